@@ -1,0 +1,60 @@
+# yardsynth
+
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+CORNER ?= typical
+
+.PHONY: all setup tools test loop ring signoff pending plots behavioural clean
+
+all: loop
+
+# set up the Python environment
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done tools
+
+# check the machine's tools
+tools:
+	@for tool in ngspice iverilog yosys tclsh signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing d_cosim Icarus library"; exit 1; }
+
+# unit tests of the measurements and the logic
+test: setup
+	iverilog -g2012 -o build/fracacc.lint rtl/fracacc.sv
+	$(PYTHON) -m pytest -q tests
+
+# closed loop at one corner
+loop: setup
+	signoff sim signoff/yardsynth.toml loop --corner $(CORNER)
+
+# ring tuning bench at one corner
+ring: setup
+	signoff sim signoff/yardsynth.toml ring --corner $(CORNER)
+
+# behavioural loop at typical
+behavioural: setup
+	tclsh scripts/behavioural.tcl build/behavioural
+
+# whole sign-off
+signoff: setup
+	signoff run signoff/yardsynth.toml
+
+pending:
+	@cat signoff/pending
+
+# plots for the documents
+plots: setup
+	$(PYTHON) scripts/plot_ring.py
+	$(PYTHON) scripts/plot_lock.py
+
+clean:
+	rm -rf build

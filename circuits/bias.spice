@@ -1,0 +1,79 @@
+* Bandgap bias
+.subckt bias VDDA VSS vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out
+
+* Current-mode bandgap core
+XQ1 na na VSS VSS npn13G2 Nx=1 $ unit diode
+XR1 nb nb2 VSS rppd w=1u l=33u $ sets the PTAT share, about 8 uA
+XQ2 nb2 nb2 VSS VSS npn13G2 Nx=8 $ 8:1 area ratio
+XR3A na VSS VSS rppd w=1u l=202u $ VBE/R3 share, about 12 uA
+XR3B nb VSS VSS rppd w=1u l=202u
+
+* Core mirror and its cascodes
+XMPM pm pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ master, L=2u for matching
+XMPMC pg pc pm VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPA pa pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPAC na pc pa VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPB pb pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPBC nb pc pb VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+
+* Master driver and cascode bias
+XMND pg amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMND2 pc amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMPCB pc pc VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ low W/L so the mirror keeps 0.3 V of VDS
+
+* Error amplifier
+XMPT ot pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMI1 od na ot VDDA sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMI2 amp nb ot VDDA sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMN1 od od VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMN2 amp od VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XCC amp VSS cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole
+
+* Start-up
+XMSS su ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=3 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ senses the PTAT branch, which is dead in the false state
+XRSU su VSS VSS rhigh w=0.5u l=147u $ 400 kOhm
+XMST amp su VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ lifts the driver gate until Q2 conducts
+
+* PTAT copy of Q2
+XQ4 ptg nb2 VSS VSS npn13G2 Nx=10
+XMPTM ptm ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPTMC ptg pc ptm VDDA sg13_hv_pmos w=8u l=1u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPTO pto ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ 5:2 for 20 uA at 27 C
+XMPTOC ib_ptat pc pto VDDA sg13_hv_pmos w=8u l=1u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+
+* Reference voltage taps
+XMPG pgv pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPGC vbr pc pgv VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XR4 vbr VSS VSS rppd w=1u l=232.2u $ 1.2 V at 20 uA
+XR5 vbr vbg VSS rppd w=0.5u l=38.3u $ 20 kOhm, keeps the filter under 0.2 us
+XCBG vbg VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+XMPP ppv pg VDDA VDDA sg13_hv_pmos w=8u l=2u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPPC vpre pc ppv VDDA sg13_hv_pmos w=8u l=1u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XR6 vpre VSS VSS rppd w=1u l=48.3u $ 80 uA into 12.5 kOhm, so the 37.5 pF filter presets within about 2 us
+
+* Constant current outputs
+XMO1 po1 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO1C ib_reg pc po1 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO2 po2 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO2C ib_vtoi pc po2 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO3 po3 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO3C ib_rbuf pc po3 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO4 po4 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO4C ib_ref pc po4 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO5 po5 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO5C ib_dtc pc po5 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO6 po6 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO6C ib_gm pc po6 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO7 po7 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO7C ib_pre pc po7 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO8 po8 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO8C ib_cp pc po8 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO9 po9 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO9C ib_out pc po9 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+
+* Wire loads
+Cw1 pg VSS 40f
+Cw2 pc VSS 40f
+Cw3 vbg VSS 20f
+Cw4 vpre VSS 30f
+.ends bias

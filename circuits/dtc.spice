@@ -1,0 +1,147 @@
+* ECL digital-to-time converter
+
+.subckt dtc VDDA VDDD VSS rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk
+
+* bias mirror, 20 uA a unit
+XMB ib_dtc ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ pin near 0.65 V
+XCB ib_dtc VSS cap_cmim w=26u l=26u $ 1 pF, holds the mirror gate against tail kicks
+XMT1 t1 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=12 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.24 mA
+XMT2 t2 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=16 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.32 mA
+XMT3 e2p ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.12 mA
+XMT4 e2n ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMT5 t4 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=30 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.6 mA, 0.6 V swing at the widest load
+XMT6 fp ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.1 mA
+XMT7 fn ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMT8 t6 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
+XMT9 t7 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
+
+* first CML buffer
+XQ11 a1n rp t1 VSS npn13G2 Nx=1
+XQ12 a1p rn t1 VSS npn13G2 Nx=1
+XR11 VDDA a1n VSS rppd w=1u l=4.6u $ 1.25 kOhm, 0.3 V swing
+XR12 VDDA a1p VSS rppd w=1u l=4.6u
+Cw11 a1p VSS 3f
+Cw12 a1n VSS 3f
+
+* second CML buffer
+XQ21 a2n a1p t2 VSS npn13G2 Nx=1
+XQ22 a2p a1n t2 VSS npn13G2 Nx=1
+XR21 VDDA a2n VSS rppd w=1u l=3.6u $ 1 kOhm
+XR22 VDDA a2p VSS rppd w=1u l=3.6u
+Cw21 a2p VSS 3f
+Cw22 a2n VSS 3f
+
+* level shift into the delay pair
+XQ31 VDDA a2p e2p VSS npn13G2 Nx=1
+XQ32 VDDA a2n e2n VSS npn13G2 Nx=1
+
+* delay pair
+XQ41 dn e2p t4 VSS npn13G2 Nx=1
+XQ42 dp e2n t4 VSS npn13G2 Nx=1
+
+* load resistors, coarse range segments
+XR40P mp1 dp VSS rppd w=1u l=1.9u $ 550 Ohm, always in
+XR41P mp2 mp1 VSS rppd w=2u l=0.93u $ 150 Ohm, s0
+XR42P VDDA mp2 VSS rppd w=2u l=2.08u $ 300 Ohm, s1
+XR40N mn1 dn VSS rppd w=1u l=1.9u
+XR41N mn2 mn1 VSS rppd w=2u l=0.93u
+XR42N VDDA mn2 VSS rppd w=2u l=2.08u
+XMS0P mp2 g0h mp1 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ shorts the segment while s0 is 0
+XMS1P VDDA g1h mp2 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMS0N mn2 g0h mn1 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMS1N VDDA g1h mn2 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+
+* level shifters for s0 and s1
+XIS0 s0b s0 VDDD VSS sg13g2_inv_1
+XML0A g0l s0 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XML0B g0h s0b VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XML0C g0l g0h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XML0D g0h g0l VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XIS1 s1b s1 VDDD VSS sg13g2_inv_1
+XML1A g1l s1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XML1B g1h s1b VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XML1C g1l g1h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XML1D g1h g1l VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+
+* code drivers
+XB0 g0 c0 VDDD VSS sg13g2_buf_1
+XB1 g1 c1 VDDD VSS sg13g2_buf_1
+XB2 g2 c2 VDDD VSS sg13g2_buf_1
+XB3 g3 c3 VDDD VSS sg13g2_buf_1
+XB4 g4 c4 VDDD VSS sg13g2_buf_1
+XB5 g5 c5 VDDD VSS sg13g2_buf_2
+XB6 g6 c6 VDDD VSS sg13g2_buf_2
+XB7 g7 c7 VDDD VSS sg13g2_buf_4
+
+* switched capacitor array, unit 3.2 fF
+XC0P dp b0p cap_cmim w=1.46u l=1.46u m=1
+XC1P dp b1p cap_cmim w=1.46u l=1.46u m=2
+XC2P dp b2p cap_cmim w=1.46u l=1.46u m=4
+XC3P dp b3p cap_cmim w=1.46u l=1.46u m=8
+XC4P dp b4p cap_cmim w=1.46u l=1.46u m=16
+XC5P dp b5p cap_cmim w=1.46u l=1.46u m=32
+XC6P dp b6p cap_cmim w=1.46u l=1.46u m=64
+XC7P dp b7p cap_cmim w=1.46u l=1.46u m=128
+XC0N dn b0n cap_cmim w=1.46u l=1.46u m=1
+XC1N dn b1n cap_cmim w=1.46u l=1.46u m=2
+XC2N dn b2n cap_cmim w=1.46u l=1.46u m=4
+XC3N dn b3n cap_cmim w=1.46u l=1.46u m=8
+XC4N dn b4n cap_cmim w=1.46u l=1.46u m=16
+XC5N dn b5n cap_cmim w=1.46u l=1.46u m=32
+XC6N dn b6n cap_cmim w=1.46u l=1.46u m=64
+XC7N dn b7n cap_cmim w=1.46u l=1.46u m=128
+XM0P b0p g0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u $ switch scales with its capacitor
+XM1P b1p g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM2P b2p g2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM3P b3p g3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM4P b4p g4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM5P b5p g5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM6P b6p g6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=64 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM7P b7p g7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=128 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM0N b0n g0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM1N b1n g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM2N b2n g2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM3N b3n g3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM4N b4n g4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM5N b5n g5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM6N b6n g6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=64 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM7N b7n g7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=128 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+Cw41 dp VSS 15f
+Cw42 dn VSS 15f
+
+* recovery limiter
+XQ51 VDDA dp fp VSS npn13G2 Nx=1
+XQ52 VDDA dn fn VSS npn13G2 Nx=1
+XQ61 l1n fp t6 VSS npn13G2 Nx=1
+XQ62 l1p fn t6 VSS npn13G2 Nx=1
+XR61 VDDA l1n VSS rppd w=1u l=3.6u $ 1 kOhm
+XR62 VDDA l1p VSS rppd w=1u l=3.6u
+XQ71 l2n l1p t7 VSS npn13G2 Nx=1
+XQ72 l2p l1n t7 VSS npn13G2 Nx=1
+XR71 VDDA l2n VSS rppd w=1u l=3.6u
+XR72 VDDA l2p VSS rppd w=1u l=3.6u
+Cw61 l1p VSS 3f
+Cw62 l1n VSS 3f
+Cw71 l2p VSS 5f
+Cw72 l2n VSS 5f
+
+* CML to CMOS, AC-coupled self-biased inverters
+XCK1 l2n x1 cap_cmim w=11.5u l=11.5u $ 0.2 pF
+XCK2 l2p x2 cap_cmim w=11.5u l=11.5u
+XRF1 y1 x1 VSS rhigh w=0.5u l=60u $ about 200 kOhm
+XRF2 y2 x2 VSS rhigh w=0.5u l=60u
+XMP1 y1 x1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ wide, since the input swings only 0.4 V
+XMN1 y1 x1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMP2 y2 x2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ dummy side, keeps the limiter load balanced
+XMN2 y2 x2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* sclk driver
+XMP5 z0 y1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMN5 z0 y1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=2 as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMN3 z1 z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=2 as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMP4 sclk z1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u m=3 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=4 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 8 um for a 40 ps fall into 60 fF at the slow corner
+Cw81 sclk VSS 20f
+
+.ends dtc

@@ -1,0 +1,36 @@
+* Ring buffer, two CML branches
+
+.subckt ringbuf VREG VSS ip in ib_rbuf ap an sp sn
+
+* Tail mirror input
+XQD ib_rbuf hb ed VSS npn13G2 Nx=1
+XMH VREG ib_rbuf hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ supplies the tail base current
+XRH hb VSS VSS rppd w=0.5u l=40u
+XRD ed VSS VSS rppd w=0.5u l=29u $ 15 kOhm, 0.3 V at 20 uA
+
+* Branch A, prescaler and output buffer
+XRCA VREG ca VSS rppd w=4u l=2u $ shifts the common mode to 1.5 V
+XRAp ca an VSS rppd w=2u l=3u $ about 420 Ohm for 0.25 V at 3.5 GHz
+XRAn ca ap VSS rppd w=2u l=3u
+XQAp an ip ta VSS npn13G2 Nx=1
+XQAn ap in ta VSS npn13G2 Nx=1
+XQTA ta hb eta VSS npn13G2 Nx=2 $ 1.05 mA
+XRTA eta VSS VSS rppd w=2u l=1.4u
+
+* Branch B, sampler
+XRCB VREG cb VSS rppd w=4u l=2u
+XRBp cb sn VSS rppd w=2u l=3u
+XRBn cb sp VSS rppd w=2u l=3u
+XQBp sn ip tb VSS npn13G2 Nx=1
+XQBn sp in tb VSS npn13G2 Nx=1
+XQTB tb hb etb VSS npn13G2 Nx=2 $ 1.05 mA
+XRTB etb VSS VSS rppd w=2u l=1.4u
+
+* Wire loads
+Cw1 ap VSS 10f
+Cw2 an VSS 10f
+Cw3 sp VSS 10f
+Cw4 sn VSS 10f
+Cw5 ta VSS 3f
+Cw6 tb VSS 3f
+.ends ringbuf

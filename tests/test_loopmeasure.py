@@ -1,0 +1,538 @@
+# Loop measurement tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import jv
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "loopmeasure"
+SCRIPT = ROOT / "model" / "loopmeasure.py"
+sys.path.insert(0, str(ROOT / "model"))
+
+import loopmeasure as lm  # noqa: E402
+
+F_REF = 125e6
+RATIO = 24.3
+F_RING = RATIO * F_REF
+PS = 1e-12
+
+
+def uneven_grid(t_end, f, seed):
+    # Draw steps between 0.3 and 1 of T/50, as trap does with a maximum step
+    rng = np.random.default_rng(seed)
+    step = 1.0 / (50 * f)
+    steps = step * rng.uniform(0.3, 1.0, size=int(t_end / step * 2) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= t_end]
+
+
+def edge_wave(t, falls, high_time, vdd, edge=40 * PS):
+    # Build a CMOS clock that rises high_time before each given instant and falls at it
+    knots = [0.0]
+    levels = [0.0]
+    for fall in falls:
+        rise = fall - high_time
+        if rise > knots[-1] + edge:
+            knots += [rise - edge / 2, rise + edge / 2]
+            levels += [0.0, vdd]
+        knots += [fall - edge / 2, fall + edge / 2]
+        levels += [vdd, 0.0]
+    return np.interp(t, knots, levels)
+
+
+def locked_waves(t, errors, phase=0.1e-9, offset=2.0e-9, f_ring=F_RING):
+    # Place each sampling instant on a ring crossing, the way the DTC does, then add its error
+    crossings = phase + np.arange(int(t[-1] * f_ring) + 2) / f_ring
+    starts = offset + np.arange(len(errors)) / F_REF
+    nearest = crossings[np.searchsorted(crossings, starts)]
+    instants = nearest + np.asarray(errors)
+    sclk = edge_wave(t, instants, 3e-9, 1.2)
+    vring = 0.3 * np.sin(2 * np.pi * f_ring * (t - phase))
+    return sclk, vring, instants
+
+
+def write_wrdata(path, t, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [t, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
+
+
+# crossings
+
+def test_crossing_of_delayed_sine():
+    f = 3.1e9
+    delay = 37.3 * PS
+    t = uneven_grid(5e-9, f, 1)
+    v = 0.25 * np.sin(2 * np.pi * f * (t - delay))
+    rises = lm.crossings(t, v, 0.0, "rise")
+    falls = lm.crossings(t, v, 0.0, "fall")
+    periods = np.arange(len(rises))
+    print(f"rise error {np.max(np.abs(rises - delay - periods / f)) / PS:.4f} ps")
+    assert np.max(np.abs(rises - delay - periods / f)) < 0.1 * PS
+    assert np.max(np.abs(falls - delay - (periods[:len(falls)] + 0.5) / f)) < 0.1 * PS
+
+
+def test_crossing_hysteresis_ignores_glitch():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+    v = np.array([-1.0, -0.2, 0.01, -0.01, 0.5, 1.0, -1.0, 1.0])
+    assert np.allclose(lm.crossings(t, v, 0.0, "rise"), [1.952381, 3.019608, 6.5], atol=1e-6)
+    assert np.allclose(lm.crossings(t, v, 0.0, "rise", hysteresis=0.1), [1.952381, 6.5], atol=1e-6)
+
+
+def test_crossing_rejects_bad_edge():
+    with pytest.raises(ValueError):
+        lm.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# phase_errors and static_error
+
+@pytest.mark.parametrize("error_ps", [7.0, -7.0, 14.0])
+def test_phase_error_sign_and_size(error_ps):
+    t = uneven_grid(100e-9, F_RING, 2)
+    errors = np.full(10, error_ps * PS)
+    sclk, vring, instants = locked_waves(t, errors)
+    found_instants, found = lm.phase_errors(t, sclk, vring, 1.2)
+    print(f"error {error_ps} ps measured {np.mean(found) / PS:.4f} ps")
+    assert len(found) == 10
+    assert np.max(np.abs(found_instants - instants)) < 0.1 * PS
+    assert np.max(np.abs(found - error_ps * PS)) < 0.1 * PS
+
+
+def test_phase_error_uses_falling_edge_of_sclk():
+    t = uneven_grid(60e-9, F_RING, 3)
+    sclk, vring, _ = locked_waves(t, np.zeros(6))
+    _, found = lm.phase_errors(t, sclk, vring, 1.2)
+    _, rising = lm.phase_errors(t, 1.2 - sclk, vring, 1.2)
+    assert np.max(np.abs(found)) < 0.1 * PS
+    assert np.min(np.abs(rising)) > 5 * PS
+
+
+def test_static_error_is_signed_mean():
+    assert lm.static_error(np.array([1.0, 2.0, 6.0]) * PS) == pytest.approx(3.0 * PS)
+    assert lm.static_error(np.array([-1.0, -2.0, -6.0]) * PS) == pytest.approx(-3.0 * PS)
+    with pytest.raises(ValueError):
+        lm.static_error([])
+
+
+# mean_frequency and locked
+
+@pytest.mark.parametrize("f", [2.5e9, 3.5e9])
+def test_mean_frequency(f):
+    t = uneven_grid(60e-9, f, 4)
+    v = 0.2 * np.sin(2 * np.pi * f * t + 0.3)
+    measured = lm.mean_frequency(t, v, 10e-9, 50e-9)
+    print(f"{f / 1e9} GHz measured {(measured / f - 1) * 1e6:.3f} ppm off")
+    assert abs(measured / f - 1) < 1e-6
+
+
+def test_locked_signal_with_wander():
+    t = uneven_grid(280e-9, F_RING, 5)
+    wander = 1.5 * PS * np.sin(2 * np.pi * np.arange(34) / 11)
+    sclk, vring, _ = locked_waves(t, 4 * PS + wander)
+    instants, errors = lm.phase_errors(t, sclk, vring, 1.2)
+    window = errors[(instants >= 10e-9) & (instants < 266e-9)]
+    f_mean = lm.mean_frequency(t, vring, 10e-9, 266e-9)
+    assert len(window) == 32
+    assert np.ptp(window) == pytest.approx(3 * PS, abs=0.3 * PS)
+    assert lm.locked(window, f_mean, F_RING) == 1
+
+
+def test_unlocked_signal_with_large_wander():
+    t = uneven_grid(280e-9, F_RING, 6)
+    wander = 7.5 * PS * np.sin(2 * np.pi * np.arange(34) / 11)
+    sclk, vring, _ = locked_waves(t, wander)
+    instants, errors = lm.phase_errors(t, sclk, vring, 1.2)
+    window = errors[(instants >= 10e-9) & (instants < 266e-9)]
+    assert lm.locked(window, lm.mean_frequency(t, vring, 10e-9, 266e-9), F_RING) == 0
+
+
+def test_lock_limits():
+    steady = np.full(32, 4 * PS)
+    assert lm.locked(steady, F_RING * (1 + 30e-6), F_RING) == 1
+    assert lm.locked(steady, F_RING * (1 + 100e-6), F_RING) == 0
+    assert lm.locked(steady, F_RING * (1 - 100e-6), F_RING) == 0
+    assert lm.locked(steady + np.linspace(0, 9, 32) * PS, F_RING, F_RING) == 1
+    assert lm.locked(steady + np.linspace(0, 15, 32) * PS, F_RING, F_RING) == 0
+    assert lm.locked(steady + np.linspace(15, 0, 32) * PS, F_RING, F_RING) == 0
+
+
+def test_ring_off_frequency_reads_unlocked():
+    t = uneven_grid(280e-9, F_RING, 7)
+    f = F_RING * (1 + 100e-6)
+    vring = 0.3 * np.sin(2 * np.pi * f * t)
+    assert lm.locked(np.zeros(32), lm.mean_frequency(t, vring, 10e-9, 266e-9), F_RING) == 0
+
+
+# ref_spur_dbc
+
+SPUR_T0 = 10e-9
+SPUR_T1 = SPUR_T0 + 32 / F_REF
+
+
+@pytest.fixture(scope="module")
+def spur_grid():
+    return uneven_grid(SPUR_T1 + 5e-9, F_RING, 8)
+
+
+@pytest.mark.parametrize("ratio", [20.0, 24.3, 27.77])
+def test_spur_of_phase_modulated_carrier(ratio):
+    f = ratio * F_REF
+    t = uneven_grid(SPUR_T1 + 5e-9, f, 8)
+    beta = 0.02
+    expected = 20 * np.log10(jv(1, beta) / jv(0, beta))
+    vout = 0.24 * np.sin(2 * np.pi * f * t + beta * np.sin(2 * np.pi * F_REF * t))
+    measured = lm.ref_spur_dbc(t, vout, SPUR_T0, SPUR_T1)
+    print(f"spur expected {expected:.2f} dBc measured {measured:.2f} dBc")
+    assert measured == pytest.approx(expected, abs=1.0)
+
+
+def test_spur_floor_of_clean_carrier(spur_grid):
+    t = spur_grid
+    vout = 0.24 * np.tanh(2.5 * np.sin(2 * np.pi * F_RING * t))
+    measured = lm.ref_spur_dbc(t, vout, SPUR_T0, SPUR_T1)
+    print(f"floor {measured:.1f} dBc")
+    assert measured < -60
+
+
+@pytest.mark.parametrize("upper_dbc, lower_dbc", [(-34.0, -50.0), (-50.0, -34.0)])
+def test_spur_takes_larger_sideband(spur_grid, upper_dbc, lower_dbc):
+    t = spur_grid
+    carrier = 0.24 * np.sin(2 * np.pi * F_RING * t)
+    upper = 0.24 * 10 ** (upper_dbc / 20) * np.sin(2 * np.pi * (F_RING + F_REF) * t + 1.0)
+    lower = 0.24 * 10 ** (lower_dbc / 20) * np.sin(2 * np.pi * (F_RING - F_REF) * t + 2.0)
+    measured = lm.ref_spur_dbc(t, carrier + upper + lower, SPUR_T0, SPUR_T1)
+    assert measured == pytest.approx(-34.0, abs=1.0)
+
+
+def test_spur_ignores_nearby_fractional_spurs(spur_grid):
+    t = spur_grid
+    vout = 0.24 * np.sin(2 * np.pi * F_RING * t)
+    vout += 0.24 * 10 ** (-50 / 20) * np.sin(2 * np.pi * (F_RING + F_REF) * t)
+    for offset in (-137.5e6, -112.5e6, 112.5e6, 137.5e6):
+        vout += 0.24 * 10 ** (-40 / 20) * np.sin(2 * np.pi * (F_RING + offset) * t)
+    measured = lm.ref_spur_dbc(t, vout, SPUR_T0, SPUR_T1)
+    print(f"spur with fractional neighbours {measured:.2f} dBc")
+    assert measured == pytest.approx(-50.0, abs=1.0)
+
+
+def test_spur_needs_enough_cycles(spur_grid):
+    vout = np.sin(2 * np.pi * F_RING * spur_grid)
+    with pytest.raises(ValueError):
+        lm.ref_spur_dbc(spur_grid, vout, SPUR_T0, SPUR_T0 + 4 / F_REF)
+
+
+# power_mw
+
+def test_power_of_pulsed_current():
+    fine = np.arange(1000) * 1 * PS
+    coarse = 1e-9 + np.arange(140) * 50 * PS
+    period = np.concatenate((fine, coarse))
+    t = np.concatenate([period + cycle * 8e-9 for cycle in range(5)] + [[40e-9]])
+    pulse = np.where(np.mod(np.round(t / PS), 8000) < 1000, 20e-3, 0.0)
+    i_vdda = 10e-3 + pulse
+    i_vddd = np.full_like(t, 5e-3)
+    measured = lm.power_mw(t, i_vdda, i_vddd, 2.5, 1.2, 8e-9, 40e-9)
+    expected = 2.5 * 12.5 + 1.2 * 5.0
+    print(f"power expected {expected:.3f} mW measured {measured:.3f} mW")
+    assert measured == pytest.approx(expected, rel=0.01)
+    swapped = lm.power_mw(t, i_vddd, i_vdda, 2.5, 1.2, 8e-9, 40e-9)
+    assert abs(swapped / expected - 1) > 0.2
+
+
+def test_power_clips_window_ends():
+    t = np.array([0.0, 1.0, 3.0, 7.0, 10.0]) * 1e-9
+    ramp = t / 10e-9 * 20e-3
+    measured = lm.power_mw(t, ramp, np.zeros_like(t), 2.5, 1.2, 2e-9, 6e-9)
+    assert measured == pytest.approx(2.5 * 8.0, rel=1e-9)
+
+
+# out_swing_mvppd
+
+def test_swing_of_sine():
+    t = uneven_grid(40e-9, F_RING, 9)
+    vout = 0.25 * np.sin(2 * np.pi * F_RING * t)
+    measured = lm.out_swing_mvppd(t, vout, 5e-9, 35e-9)
+    print(f"swing measured {measured:.2f} mVppd")
+    assert measured == pytest.approx(500.0, rel=0.002)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_swing_is_mean_of_cycles(first, second):
+    t = uneven_grid(40e-9, F_RING, 10)
+    amplitude = np.where(t < 20e-9 + 0.1 / F_RING, first, second)
+    vout = amplitude * np.sin(2 * np.pi * F_RING * t)
+    edges = lm.crossings(t, vout, 0.0, "rise")
+    measured = lm.out_swing_mvppd(t, vout, edges[2] - 1 * PS, edges[-3] + 1 * PS)
+    starts = edges[2:-3]
+    before = np.count_nonzero(starts < 20e-9)
+    expected = 2e3 * (first * before + second * (len(starts) - before)) / len(starts)
+    assert measured == pytest.approx(expected, rel=0.003)
+
+
+def test_swing_ignores_one_glitch():
+    t = uneven_grid(40e-9, F_RING, 11)
+    vout = 0.25 * np.sin(2 * np.pi * F_RING * t)
+    vout[np.argmin(np.abs(t - 20e-9))] += 0.5
+    measured = lm.out_swing_mvppd(t, vout, 5e-9, 35e-9)
+    assert measured == pytest.approx(500.0, rel=0.01)
+
+
+# step_response
+
+def test_step_response_is_referred_to_before():
+    before = np.array([5.0, 5.2, 4.8]) * PS
+    after = np.array([25.0, 15.0, 10.0]) * PS
+    assert np.allclose(lm.step_response(before, after), np.array([20.0, 10.0, 5.0]) * PS)
+    with pytest.raises(ValueError):
+        lm.step_response([], after)
+
+
+# read_wrdata
+
+def test_read_good_file():
+    waves = lm.read_wrdata(CASES / "good.txt", lm.VECTORS)
+    assert np.allclose(waves["t"], [0.0, 5e-12, 7e-12, 13e-12])
+    assert np.allclose(waves["sclk"], [1.2, 1.2, 0.6, 0.0])
+    assert np.allclose(waves["i_vdda"], [15e-3, 16e-3, 17e-3, 16e-3])
+    assert np.allclose(waves["i_vddd"], [4e-3, 4e-3, 4.1e-3, 4e-3])
+
+
+def test_read_merges_equal_time_stamps(tmp_path):
+    lines = (CASES / "good.txt").read_text().splitlines()
+    path = tmp_path / "repeat.txt"
+    path.write_text("\n".join(lines[:2] + [lines[1]] + lines[2:]) + "\n")
+    assert len(lm.read_wrdata(path, lm.VECTORS)["t"]) == 4
+
+
+BAD_FILES = ["missing.txt", "empty.txt", "wrong_columns.txt", "text.txt", "nan.txt", "falling_time.txt",
+             "unequal_time.txt", "truncated.txt"]
+
+
+@pytest.mark.parametrize("name", BAD_FILES)
+def test_read_rejects_bad_file(name):
+    with pytest.raises(ValueError) as caught:
+        lm.read_wrdata(CASES / name, lm.VECTORS)
+    print(f"{name}: {caught.value}")
+
+
+def test_read_rejects_one_row(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text((CASES / "good.txt").read_text().splitlines()[0] + "\n")
+    with pytest.raises(ValueError):
+        lm.read_wrdata(path, lm.VECTORS)
+
+
+# Command line
+
+def cli_args(path, *extra):
+    return [str(path), "--vdda", "2.5", "--vddd", "1.2", "--ratio", str(RATIO), "--settle-ns", "20",
+            "--cycles", "32", *extra]
+
+
+@pytest.fixture(scope="module")
+def bench_file(tmp_path_factory):
+    # Lock with the ring 6 ps late, then step the reference by 20 ps before cycle 35
+    t = uneven_grid(360e-9, F_RING, 12)
+    cycle = np.arange(44)
+    settled = -6 * PS + 0.5 * PS * np.sin(cycle)
+    errors = settled + np.where(cycle >= 35, 20 * PS * np.exp(-(cycle - 35) / 8.0), 0.0)
+    sclk, vring, _ = locked_waves(t, errors, offset=2.5e-9)
+    vout = 0.24 * np.sin(2 * np.pi * F_RING * t + 0.004 * np.sin(2 * np.pi * F_REF * t))
+    vctrl = np.full_like(t, 0.9)
+    i_vdda = np.full_like(t, 16e-3)
+    i_vddd = np.full_like(t, 3e-3)
+    path = tmp_path_factory.mktemp("bench") / "loop.txt"
+    write_wrdata(path, t, [sclk, vring, vout, vctrl, i_vdda, i_vddd])
+    return path
+
+
+def test_cli_prints_figures(bench_file, capsys):
+    assert lm.main(cli_args(bench_file)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["locked", "static_error_ps", "ref_spur_dbc", "power_mw", "out_swing_mvppd"]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    print(figures)
+    assert figures["locked"] == 1
+    assert figures["static_error_ps"] == pytest.approx(6.0, abs=0.2)
+    assert figures["ref_spur_dbc"] == pytest.approx(20 * np.log10(jv(1, 0.004) / jv(0, 0.004)), abs=1.0)
+    assert figures["power_mw"] == pytest.approx(2.5 * 16 + 1.2 * 3, rel=1e-6)
+    assert figures["out_swing_mvppd"] == pytest.approx(480.0, rel=0.002)
+
+
+def test_cli_writes_step_response(bench_file, tmp_path, capsys):
+    out = tmp_path / "step.csv"
+    step_ns = 2.5 + 35 * 8 - 1.0
+    assert lm.main(cli_args(bench_file, "--step-ns", str(step_ns), "--step-cycles", "8",
+                            "--step-out", str(out))) == 0
+    rows = np.loadtxt(out, delimiter=",", skiprows=1)
+    assert out.read_text().startswith("cycle,time_ns,error_ps\n")
+    assert len(rows) == 8
+    settled = 0.5 * (np.sin(np.arange(35, 43)) - np.mean(np.sin(np.arange(3, 35))))
+    expected = 20 * np.exp(-np.arange(8) / 8.0) + settled
+    assert np.allclose(rows[:, 2], expected, atol=0.1)
+
+
+def test_cli_step_past_end_fails(bench_file, tmp_path, capsys):
+    out = tmp_path / "step.csv"
+    assert lm.main(cli_args(bench_file, "--step-ns", "300", "--step-out", str(out))) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+
+
+def test_cli_window_past_end_fails(bench_file, capsys):
+    assert lm.main(cli_args(bench_file)[:-4] + ["--settle-ns", "200", "--cycles", "32"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "error" in captured.err
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "wrong_columns.txt", "text.txt", "falling_time.txt"])
+def test_cli_rejects_bad_file(name, capsys):
+    assert lm.main(cli_args(CASES / name)) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "error" in captured.err
+
+
+def test_script_exit_status():
+    run = subprocess.run([sys.executable, str(SCRIPT), *cli_args(CASES / "text.txt")],
+                         capture_output=True, text=True)
+    print(run.stderr.strip())
+    assert run.returncode == 1
+    assert run.stdout == ""
+
+
+# runs started in lock
+
+def _pulses(t, starts, width, vdd, edge=20 * PS):
+    knots = [0.0]
+    levels = [0.0]
+    for start in starts:
+        knots += [start, start + edge, start + width, start + width + edge]
+        levels += [0.0, vdd, vdd, 0.0]
+    return np.interp(t, knots, levels)
+
+
+@pytest.mark.parametrize("counts", [[24, 24, 25, 24, 24, 25, 24, 24, 25, 24], [25, 24, 24, 25, 24, 24, 25, 24, 24, 24]])
+def test_divider_counts_known_sequence(counts):
+    t = uneven_grid(100e-9, F_RING, 11)
+    vring = 0.3 * np.sin(2 * np.pi * F_RING * (t - 0.1e-9))
+    div = _pulses(t, 0.1e-9 + (2 + np.cumsum([0] + counts)) / F_RING + 0.25 / F_RING, 1.0e-9, 1.2)
+    measured = lm.divider_counts(t, div, vring, 1.2)
+    assert list(measured) == counts
+
+
+def test_counts_ok_accepts_fractional_pattern():
+    assert lm.counts_ok([24, 24, 25, 24, 24, 25, 24, 24, 25, 24], 24, 24.3) == 1
+
+
+@pytest.mark.parametrize("counts", [[48] * 10, [12] * 10, [23, 24, 25, 24, 24, 25, 24, 24, 25, 24], [25] * 10, [24] * 10])
+def test_counts_ok_rejects_wrong_counts(counts):
+    # A factor of 2, a count outside N_int and N_int + 1, or a sum off the ratio
+    assert lm.counts_ok(counts, 24, 24.3) == 0
+
+
+def test_counts_ok_rejects_empty():
+    with pytest.raises(ValueError):
+        lm.counts_ok([], 24, 24.3)
+
+
+def test_settled_error_mean_and_drift():
+    errors = np.array([30, 20, 10, 5, 5.0, 5.0, 5.0, 5.0, 6.0, 6.0, 6.0, 6.0]) * PS
+    mean, drift = lm.settled_error(errors)
+    assert mean == pytest.approx(5.5 * PS)
+    assert drift == pytest.approx(1.0 * PS)
+    mean, drift = lm.settled_error(np.array([6.0, 6.0, 6.0, 6.0, 5.0, 5.0, 5.0, 5.0]) * PS)
+    assert mean == pytest.approx(5.5 * PS)
+    assert drift == pytest.approx(-1.0 * PS)
+
+
+def test_settled_error_needs_eight_cycles():
+    with pytest.raises(ValueError):
+        lm.settled_error(np.ones(7) * PS)
+
+
+@pytest.mark.parametrize("step_ps", [20.0, -20.0])
+def test_correction_sign_of_settling_loop(step_ps):
+    # An error that jumps with the step and decays back reads right for either sign
+    cycles = np.arange(48)
+    response = step_ps * PS * np.exp(-cycles / 7.0)
+    assert lm.correction_sign_ok(response, step_ps * PS) == 1
+    assert lm.correction_sign_ok(-response, step_ps * PS) == 0
+
+
+def test_correction_sign_catches_growing_error():
+    cycles = np.arange(48)
+    response = 20 * PS * (1 + cycles / 10.0)
+    assert lm.correction_sign_ok(response, 20 * PS) == 0
+
+
+def test_phase_error_at_picks_nearest_instant():
+    t = uneven_grid(60e-9, F_RING, 12)
+    sclk, vring, instants = locked_waves(t, np.array([3.0, -6.0, 9.0, 4.0]) * PS)
+    assert lm.phase_error_at(t, sclk, vring, 1.2, instants[2] + 0.5e-9) == pytest.approx(9.0 * PS, abs=0.05 * PS)
+    assert lm.phase_error_at(t, sclk, vring, 1.2, instants[1] - 0.5e-9) == pytest.approx(-6.0 * PS, abs=0.05 * PS)
+    with pytest.raises(ValueError):
+        lm.phase_error_at(t, sclk, vring, 1.2, 200e-9)
+
+
+def in_lock_file(path, settled_ps, drift_ps):
+    # Start in lock, step the reference by 20 ps before cycle 12, and divide by 24 and 25 in turn
+    t = uneven_grid(520e-9, F_RING, 13)
+    cycle = np.arange(64)
+    after = np.clip(cycle - 12, 0, None)
+    errors = settled_ps * PS + drift_ps * PS * after / 52.0
+    errors = errors + np.where(cycle >= 12, 20 * PS * np.exp(-after / 6.0), 0.0)
+    sclk, vring, instants = locked_waves(t, errors, offset=2.5e-9)
+    counts = [24 + (k % 10 in (2, 5, 8)) for k in range(66)]
+    div = _pulses(t, 0.1e-9 + (1 + np.cumsum([0] + counts)) / F_RING + 0.25 / F_RING, 1.0e-9, 1.2)
+    vout = 0.24 * np.sin(2 * np.pi * F_RING * t)
+    write_wrdata(path, t, [sclk, vring, vout, np.full_like(t, 0.9), np.full_like(t, 16e-3),
+                           np.full_like(t, 3e-3), div])
+    return 2.5 + 12 * 8 - 1.0
+
+
+def in_lock_args(path, step_ns, out):
+    return [str(path), "--vdda", "2.5", "--vddd", "1.2", "--ratio", str(RATIO), "--settle-ns", "10",
+            "--cycles", "10", "--step-ns", str(step_ns), "--step-cycles", "48", "--step-out", str(out),
+            "--with-div", "--nint", "24"]
+
+
+def test_cli_in_lock_run(tmp_path, capsys):
+    path = tmp_path / "inlock.txt"
+    step_ns = in_lock_file(path, -7.0, 0.0)
+    assert lm.main(in_lock_args(path, step_ns, tmp_path / "step.csv")) == 0
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    print(figures)
+    assert "locked" not in figures
+    assert figures["count_ok"] == 1
+    assert figures["correction_sign_ok"] == 1
+    assert figures["static_error_ps"] == pytest.approx(7.0, abs=0.2)
+
+
+def test_cli_in_lock_drifting_leaves_out_static_error(tmp_path, capsys):
+    path = tmp_path / "drift.txt"
+    step_ns = in_lock_file(path, -7.0, 40.0)
+    assert lm.main(in_lock_args(path, step_ns, tmp_path / "step.csv")) == 0
+    captured = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
+    assert "static_error_ps" not in figures
+    assert figures["static_drift_ps"] > 2.0
+    assert "drifting" in captured.err
+
+
+def test_cli_phase_at(tmp_path, capsys):
+    path = tmp_path / "inlock.txt"
+    in_lock_file(path, -7.0, 0.0)
+    args = [str(path), "--vdda", "2.5", "--vddd", "1.2", "--ratio", str(RATIO), "--phase-at-ns", "26.5",
+            "--with-div", "--nint", "24"]
+    assert lm.main(args) == 0
+    out = capsys.readouterr().out.strip()
+    assert out.startswith("phase_error_ps = ")
+    assert float(out.split(" = ")[1]) == pytest.approx(-7.0, abs=0.1)
