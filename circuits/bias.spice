@@ -3,9 +3,9 @@
 
 * Current-mode bandgap core
 XQ1 na na VSS VSS npn13G2 Nx=1 $ unit diode
-XR1 nb nb2 VSS rppd w=1u l=33u $ sets the PTAT share, about 8 uA
+XR1 nb nb2 VSS rppd w=1u l=33u $ sets the PTAT share, about 6.4 uA
 XQ2 nb2 nb2 VSS VSS npn13G2 Nx=8 $ 8:1 area ratio
-XR3A na VSS VSS rppd w=1u l=202u $ VBE/R3 share, about 12 uA
+XR3A na VSS VSS rppd w=1u l=202u $ VBE/R3 share, about 13.7 uA
 XR3B nb VSS VSS rppd w=1u l=202u
 
 * Core mirror and its cascodes
@@ -17,13 +17,13 @@ XMPB pb pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96
 XMPBC nb pc pb VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 
 * Master driver and cascode bias
-XMND pg amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMND pg amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ keeps the amplifier output near 1 V
 XMND2 pc amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMPCB pc pc VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ low W/L so the mirror keeps 0.3 V of VDS
 
 * Error amplifier
 XMPT ot pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMI1 od na ot VDDA sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMI1 od na ot VDDA sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u $ wide pair, weak inversion at 10 uA for low offset
 XMI2 amp nb ot VDDA sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
 XMN1 od od VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMN2 amp od VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
@@ -33,9 +33,10 @@ XCC amp VSS cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole
 XMSS su ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=3 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ senses the PTAT branch, which is dead in the false state
 XRSU su VSS VSS rhigh w=0.5u l=147u $ 400 kOhm
 XMST amp su VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ lifts the driver gate until Q2 conducts
+XCSU su VSS cap_cmim w=11.5u l=11.5u $ 200 fF softens the release edge
 
 * PTAT copy of Q2
-XQ4 ptg nb2 VSS VSS npn13G2 Nx=10
+XQ4 ptg nb2 VSS VSS npn13G2 Nx=10 $ 1.25 times the Q2 current
 XMPTM ptm ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMPTMC ptg pc ptm VDDA sg13_hv_pmos w=8u l=1u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMPTO pto ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ 5:2 for 20 uA at 27 C
@@ -52,7 +53,7 @@ XMPPC vpre pc ppv VDDA sg13_hv_pmos w=8u l=1u m=4 as=3.84p ad=3.84p ps=16.96u pd
 XR6 vpre VSS VSS rppd w=1u l=48.3u $ 80 uA into 12.5 kOhm, so the 37.5 pF filter presets within about 2 us
 
 * Constant current outputs
-XMO1 po1 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO1 po1 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ unit copy, 20 uA
 XMO1C ib_reg pc po1 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO2 po2 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO2C ib_vtoi pc po2 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
@@ -76,4 +77,14 @@ Cw1 pg VSS 40f
 Cw2 pc VSS 40f
 Cw3 vbg VSS 20f
 Cw4 vpre VSS 30f
+Cw5 ib_reg VSS 50f
+Cw6 ib_vtoi VSS 50f
+Cw7 ib_ptat VSS 50f
+Cw8 ib_rbuf VSS 50f
+Cw9 ib_ref VSS 50f
+Cw10 ib_dtc VSS 50f
+Cw11 ib_gm VSS 50f
+Cw12 ib_pre VSS 50f
+Cw13 ib_cp VSS 50f
+Cw14 ib_out VSS 50f
 .ends bias

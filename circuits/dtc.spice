@@ -3,7 +3,7 @@
 .subckt dtc VDDA VDDD VSS rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk
 
 * bias mirror, 20 uA a unit
-XMB ib_dtc ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ pin near 0.65 V
+XMB ib_dtc ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ long and narrow, pin near 0.72 V
 XCB ib_dtc VSS cap_cmim w=26u l=26u $ 1 pF, holds the mirror gate against tail kicks
 XMT1 t1 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=12 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.24 mA
 XMT2 t2 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=16 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.32 mA
@@ -16,7 +16,7 @@ XMT8 t6 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd
 XMT9 t7 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
 
 * first CML buffer
-XQ11 a1n rp t1 VSS npn13G2 Nx=1
+XQ11 a1n rp t1 VSS npn13G2 Nx=1 $ smallest device, far below its peak-fT current
 XQ12 a1p rn t1 VSS npn13G2 Nx=1
 XR11 VDDA a1n VSS rppd w=1u l=4.6u $ 1.25 kOhm, 0.3 V swing
 XR12 VDDA a1p VSS rppd w=1u l=4.6u
@@ -32,30 +32,30 @@ Cw21 a2p VSS 3f
 Cw22 a2n VSS 3f
 
 * level shift into the delay pair
-XQ31 VDDA a2p e2p VSS npn13G2 Nx=1
+XQ31 VDDA a2p e2p VSS npn13G2 Nx=1 $ keeps the delay pair out of saturation at the widest load
 XQ32 VDDA a2n e2n VSS npn13G2 Nx=1
 
 * delay pair
-XQ41 dn e2p t4 VSS npn13G2 Nx=1
+XQ41 dn e2p t4 VSS npn13G2 Nx=1 $ Nx=1 keeps the collector capacitance small against the array
 XQ42 dp e2n t4 VSS npn13G2 Nx=1
 
 * load resistors, coarse range segments
-XR40P mp1 dp VSS rppd w=1u l=1.9u $ 550 Ohm, always in
-XR41P mp2 mp1 VSS rppd w=2u l=0.93u $ 150 Ohm, s0
-XR42P VDDA mp2 VSS rppd w=2u l=2.08u $ 300 Ohm, s1
-XR40N mn1 dn VSS rppd w=1u l=1.9u
-XR41N mn2 mn1 VSS rppd w=2u l=0.93u
-XR42N VDDA mn2 VSS rppd w=2u l=2.08u
-XMS0P mp2 g0h mp1 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ shorts the segment while s0 is 0
+XR40P mp1 dp VSS rppd w=1u l=1.32u $ 400 Ohm, always in
+XR41P mp2 mp1 VSS rppd w=2u l=1.32u $ 200 Ohm, s0
+XR42P VDDA mp2 VSS rppd w=2u l=2.85u $ 400 Ohm, s1
+XR40N mn1 dn VSS rppd w=1u l=1.32u
+XR41N mn2 mn1 VSS rppd w=2u l=1.32u
+XR42N VDDA mn2 VSS rppd w=2u l=2.85u
+XMS0P mp2 g0h mp1 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ shorts the segment while s0 is 0, about 180 Ohm
 XMS1P VDDA g1h mp2 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMS0N mn2 g0h mn1 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMS1N VDDA g1h mn2 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
 * level shifters for s0 and s1
 XIS0 s0b s0 VDDD VSS sg13g2_inv_1
-XML0A g0l s0 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XML0A g0l s0 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ hv, the drain swings to VDDA
 XML0B g0h s0b VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XML0C g0l g0h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XML0C g0l g0h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ weak, so that a 1.2 V gate on the NMOS can flip it
 XML0D g0h g0l VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XIS1 s1b s1 VDDD VSS sg13g2_inv_1
 XML1A g1l s1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -63,17 +63,27 @@ XML1B g1h s1b VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.
 XML1C g1l g1h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XML1D g1h g1l VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* code drivers
-XB0 g0 c0 VDDD VSS sg13g2_buf_1
-XB1 g1 c1 VDDD VSS sg13g2_buf_1
-XB2 g2 c2 VDDD VSS sg13g2_buf_1
-XB3 g3 c3 VDDD VSS sg13g2_buf_1
-XB4 g4 c4 VDDD VSS sg13g2_buf_1
-XB5 g5 c5 VDDD VSS sg13g2_buf_2
-XB6 g6 c6 VDDD VSS sg13g2_buf_2
-XB7 g7 c7 VDDD VSS sg13g2_buf_4
+* bottom-plate refresh pulse, about 0.7 to 1.75 ns after sclk falls
+XD1 sd1 sclk VDDD VSS sg13g2_dlygate4sd3_1
+XD2 sd2 sd1 VDDD VSS sg13g2_dlygate4sd3_1
+XD3 sd3 sd2 VDDD VSS sg13g2_dlygate4sd3_1
+XD4 sd4 sd3 VDDD VSS sg13g2_dlygate4sd3_1
+XD5 sd5 sd4 VDDD VSS sg13g2_dlygate4sd3_1
+XP1 refresh sd2 sd5 VDDD VSS sg13g2_nor2b_1
 
-* switched capacitor array, unit 3.2 fF
+* code drivers
+* Close every switch during the refresh pulse, so that each open bottom plate was last tied to VSS
+* in the same quiet window and its voltage does not depend on the code history.
+XB0 g0 c0 refresh VDDD VSS sg13g2_or2_1
+XB1 g1 c1 refresh VDDD VSS sg13g2_or2_1
+XB2 g2 c2 refresh VDDD VSS sg13g2_or2_1
+XB3 g3 c3 refresh VDDD VSS sg13g2_or2_1
+XB4 g4 c4 refresh VDDD VSS sg13g2_or2_1
+XB5 g5 c5 refresh VDDD VSS sg13g2_or2_2
+XB6 g6 c6 refresh VDDD VSS sg13g2_or2_2
+XB7 g7 c7 refresh VDDD VSS sg13g2_or2_2
+
+* switched capacitor array, unit 3.4 fF
 XC0P dp b0p cap_cmim w=1.46u l=1.46u m=1
 XC1P dp b1p cap_cmim w=1.46u l=1.46u m=2
 XC2P dp b2p cap_cmim w=1.46u l=1.46u m=4
@@ -110,9 +120,9 @@ Cw41 dp VSS 15f
 Cw42 dn VSS 15f
 
 * recovery limiter
-XQ51 VDDA dp fp VSS npn13G2 Nx=1
+XQ51 VDDA dp fp VSS npn13G2 Nx=1 $ small base load on the array node
 XQ52 VDDA dn fn VSS npn13G2 Nx=1
-XQ61 l1n fp t6 VSS npn13G2 Nx=1
+XQ61 l1n fp t6 VSS npn13G2 Nx=1 $ gain of about 5 a stage at 0.3 mA and 1 kOhm
 XQ62 l1p fn t6 VSS npn13G2 Nx=1
 XR61 VDDA l1n VSS rppd w=1u l=3.6u $ 1 kOhm
 XR62 VDDA l1p VSS rppd w=1u l=3.6u
@@ -125,23 +135,34 @@ Cw62 l1n VSS 3f
 Cw71 l2p VSS 5f
 Cw72 l2n VSS 5f
 
-* CML to CMOS, AC-coupled self-biased inverters
-XCK1 l2n x1 cap_cmim w=11.5u l=11.5u $ 0.2 pF
-XCK2 l2p x2 cap_cmim w=11.5u l=11.5u
-XRF1 y1 x1 VSS rhigh w=0.5u l=60u $ about 200 kOhm
-XRF2 y2 x2 VSS rhigh w=0.5u l=60u
-XMP1 y1 x1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ wide, since the input swings only 0.4 V
-XMN1 y1 x1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMP2 y2 x2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ dummy side, keeps the limiter load balanced
-XMN2 y2 x2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* level shift to the CMOS receiver
+* Keep this path DC-coupled. An AC-coupled receiver lets its baseline follow the code-dependent
+* duty cycle, which gave over 1 ps of code-history error.
+XQ81 VDDA l2n k1 VSS npn13G2 Nx=1
+XQ82 VDDA l2p k2 VSS npn13G2 Nx=1
+XR81 k1 m1 VSS rppd w=0.5u l=28.6u $ 15 kOhm, 0.6 V drop at 40 uA
+XR82 k2 m2 VSS rppd w=0.5u l=28.6u
+XC81 k1 m1 cap_cmim w=8.2u l=8.2u $ 0.1 pF speed-up
+XC82 k2 m2 cap_cmim w=8.2u l=8.2u
+XMT10 m1 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 40 uA
+XMT11 m2 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* CMOS receiver on VDDD
+XMT12 t8 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=7 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 140 uA
+XMN1 y2 m2 t8 VSS sg13_lv_nmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ wide, keeps the tail out of triode at -40 C
+XMN2 y1 m1 t8 VSS sg13_lv_nmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMP1 y2 y2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ short, mirror pole near 8 GHz
+XMP2 y1 y2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+Cw81 m1 VSS 2f
+Cw82 m2 VSS 2f
 
 * sclk driver
-XMP5 z0 y1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMP5 z0 y1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ small, light load on the receiver
 XMN5 z0 y1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=2 as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=3 as=1.44p ad=1.44p ps=6.96u pd=6.96u $ its rising edge makes the sampling edge
 XMN3 z1 z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=2 as=0.72p ad=0.72p ps=3.96u pd=3.96u
 XMP4 sclk z1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u m=3 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=4 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 8 um for a 40 ps fall into 60 fF at the slow corner
-Cw81 sclk VSS 20f
+XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=6 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 12 um for a 40 ps fall into 60 fF at the slow corner
+Cw91 sclk VSS 20f
 
 .ends dtc

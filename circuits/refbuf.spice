@@ -1,36 +1,36 @@
-* refbuf: reference input buffer
+* Reference input buffer
 
 .subckt refbuf VDDA VDDD VSS REF ib_ref rp rn clk
 
 * bias mirror
-XMB ib_ref ib_ref VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 20 uA diode, pin near 0.65 V
+XMB ib_ref ib_ref VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ long and narrow, pin near 0.72 V
 XCB ib_ref VSS cap_cmim w=26u l=26u $ 1 pF, holds the mirror gate against tail kicks
 XMT tail ib_ref VSS VSS sg13_lv_nmos w=1u l=2u m=10 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.2 mA pair tail
 
 * input common mode, two VBE
 XRCM VDDA vcm VSS rhigh w=0.5u l=13u $ about 45 kOhm, 20 uA into the diode stack
-XQD1 vcm vcm vmid VSS npn13G2 Nx=1
+XQD1 vcm vcm vmid VSS npn13G2 Nx=1 $ two VBE, about 1.5 V, keep the tail below 1.3 V and the pair out of saturation
 XQD2 vmid vmid VSS VSS npn13G2 Nx=1
 XCCM vcm VSS cap_cmim w=20u l=20u $ 0.6 pF decoupling
 
 * AC coupling with a 2:1 capacitive divider
 XCIN REF ra cap_cmim w=16u l=16u $ 0.38 pF, REF swing halved against the shunt
 XCSH ra VSS cap_cmim w=16u l=16u
-XRB1 vcm ra VSS rhigh w=0.5u l=9u $ about 30 kOhm, settles in 25 ns
-XRB2 vcm rb VSS rhigh w=0.5u l=9u $ matches the base current drop of XRB1
+XRB1 vcm ra VSS rhigh w=0.5u l=4.5u $ about 15 kOhm, 11 ns with the input capacitors
+XRB2 vcm rb VSS rhigh w=0.5u l=4.5u $ matches the base current drop of XRB1
 XCRB rb VSS cap_cmim w=16u l=16u
 
 * CML pair
-XQ1 rn ra tail VSS npn13G2 Nx=1
+XQ1 rn ra tail VSS npn13G2 Nx=1 $ 0.2 mA, far below its peak-fT current
 XQ2 rp rb tail VSS npn13G2 Nx=1
 XRL1 VDDA rn VSS rppd w=1u l=7.5u $ 2 kOhm, 0.4 V swing at 0.2 mA
 XRL2 VDDA rp VSS rppd w=1u l=7.5u
 Cw1 rp VSS 10f
 Cw2 rn VSS 10f
 
-* CMOS clock path, self-biased inverter
+* CMOS clock path
 XCCK REF ca cap_cmim w=11.5u l=11.5u $ 0.2 pF
-XMP1 cb ca VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMP1 cb ca VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ twice the NMOS, threshold near mid-rail
 XMN1 cb ca VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XRFB cb ca VSS rhigh w=0.5u l=60u $ about 200 kOhm, holds ca at the inverter threshold
 XI1 cc cb VDDD VSS sg13g2_inv_1

@@ -4,17 +4,19 @@
 
 * Tune and PTAT mirror inputs
 XQD itune hb ed VSS npn13G2 Nx=1
-XMH VREG itune hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ follower feeds the tail bases, whose current is a large share of itune at the slow corner
+XMH VREG itune hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ feeds the tail bases, whose current would take half of itune at the slow corner
 XRH hb VSS VSS rppd w=0.5u l=40u
-XRD ed VSS VSS rppd w=0.5u l=8u $ degeneration sets the x20 tail ratio
+XRD ed VSS VSS rppd w=0.5u l=8u $ 4.2 kOhm, tails at about 23 times itune
 XQPD ib_ptat hp epd VSS npn13G2 Nx=1
 XMHP VREG ib_ptat hp VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XRHP hp VSS VSS rppd w=0.5u l=40u
-XRPD epd VSS VSS rppd w=0.5u l=30u $ PTAT share of the tails
+XRPD epd VSS VSS rppd w=0.5u l=30u $ 15.6 kOhm, about 0.3 mA a tail at 27 C
 
 * Stage 1
-XRL1p VREG o1p VSS rppd w=2u l=2.3u $ about 300 Ohm, 0.35 V swing at 1.2 mA
-XRL1n VREG o1n VSS rppd w=2u l=2.3u
+XRH1p VREG h1p VSS rhigh w=10u l=0.47u $ negative TC share of the load holds the drift down
+XRL1p h1p o1p VSS rppd w=2u l=1.68u
+XRH1n VREG h1n VSS rhigh w=10u l=0.47u
+XRL1n h1n o1n VSS rppd w=2u l=1.68u
 XQ1p o1p op t1 VSS npn13G2 Nx=1 $ smallest device, the load sets the speed
 XQ1n o1n on t1 VSS npn13G2 Nx=1
 XQT1 t1 hb et1 VSS npn13G2 Nx=2 $ tune share of the tail
@@ -24,8 +26,10 @@ XRP1 ep1 VSS VSS rppd w=1u l=3.4u
 Cw1t t1 VSS 3f
 
 * Stage 2
-XRL2p VREG o2p VSS rppd w=2u l=2.3u
-XRL2n VREG o2n VSS rppd w=2u l=2.3u
+XRH2p VREG h2p VSS rhigh w=10u l=0.47u
+XRL2p h2p o2p VSS rppd w=2u l=1.68u
+XRH2n VREG h2n VSS rhigh w=10u l=0.47u
+XRL2n h2n o2n VSS rppd w=2u l=1.68u
 XQ2p o2p o1p t2 VSS npn13G2 Nx=1
 XQ2n o2n o1n t2 VSS npn13G2 Nx=1
 XQT2 t2 hb et2 VSS npn13G2 Nx=2
@@ -35,8 +39,10 @@ XRP2 ep2 VSS VSS rppd w=1u l=3.4u
 Cw2t t2 VSS 3f
 
 * Stage 3
-XRL3p VREG op VSS rppd w=2u l=2.3u
-XRL3n VREG on VSS rppd w=2u l=2.3u
+XRH3p VREG h3p VSS rhigh w=10u l=0.47u
+XRL3p h3p op VSS rppd w=2u l=1.68u
+XRH3n VREG h3n VSS rhigh w=10u l=0.47u
+XRL3n h3n on VSS rppd w=2u l=1.68u
 XQ3p op o2p t3 VSS npn13G2 Nx=1
 XQ3n on o2n t3 VSS npn13G2 Nx=1
 XQT3 t3 hb et3 VSS npn13G2 Nx=2
@@ -46,7 +52,7 @@ XRP3 ep3 VSS VSS rppd w=1u l=3.4u
 Cw3t t3 VSS 3f
 
 * Fixed load and wires
-XCFo1p o1p VSS cap_cmim w=9.2u l=9.2u
+XCFo1p o1p VSS cap_cmim w=9.2u l=9.2u $ 127 fF sets the top band
 Cwo1p o1p VSS 6f
 XCFo1n o1n VSS cap_cmim w=9.2u l=9.2u
 Cwo1n o1n VSS 6f
@@ -78,7 +84,7 @@ XQYT2b y2b hp ey2b VSS npn13G2 Nx=1
 XRYT2b ey2b VSS VSS rppd w=0.5u l=12u
 
 * Capacitor bands, bottom plates switched to VSS
-XCBo1p0 o1p xo1p0 cap_cmim w=2.57u l=2.57u $ band unit
+XCBo1p0 o1p xo1p0 cap_cmim w=2.57u l=2.57u $ 9.9 fF band unit
 XMBo1p0 xo1p0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XCBo1p1 o1p xo1p1 cap_cmim w=2.57u l=5.14u
 XMBo1p1 xo1p1 b1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
@@ -87,7 +93,7 @@ XMBo1p2 xo1p2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u
 XCBo1p3 o1p xo1p3 cap_cmim w=5.14u l=10.28u
 XMBo1p3 xo1p3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
 XCBo1p4 o1p xo1p4 cap_cmim w=10.28u l=10.28u
-XMBo1p4 xo1p4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u $ Ron times C well under a tenth of the period
+XMBo1p4 xo1p4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u $ switch width follows the capacitor
 XCBo1n0 o1n xo1n0 cap_cmim w=2.57u l=2.57u
 XMBo1n0 xo1n0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XCBo1n1 o1n xo1n1 cap_cmim w=2.57u l=5.14u

@@ -9,22 +9,22 @@ XRH hb VSS VSS rppd w=0.5u l=40u
 XRD ed VSS VSS rppd w=0.5u l=29u $ 15 kOhm, 0.3 V at 20 uA
 
 * Branch A, prescaler and output buffer
-XRCA VREG ca VSS rppd w=4u l=2u $ shifts the common mode to 1.5 V
+XRCA VREG ca VSS rppd w=4u l=1.4u $ shifts the common mode to 1.5 V
 XRAp ca an VSS rppd w=2u l=3u $ about 420 Ohm for 0.25 V at 3.5 GHz
 XRAn ca ap VSS rppd w=2u l=3u
 XQAp an ip ta VSS npn13G2 Nx=1
 XQAn ap in ta VSS npn13G2 Nx=1
 XQTA ta hb eta VSS npn13G2 Nx=2 $ 1.05 mA
-XRTA eta VSS VSS rppd w=2u l=1.4u
+XRTA eta VSS VSS rppd w=2u l=1.2u
 
 * Branch B, sampler
-XRCB VREG cb VSS rppd w=4u l=2u
+XRCB VREG cb VSS rppd w=4u l=1.4u
 XRBp cb sn VSS rppd w=2u l=3u
 XRBn cb sp VSS rppd w=2u l=3u
 XQBp sn ip tb VSS npn13G2 Nx=1
 XQBn sp in tb VSS npn13G2 Nx=1
 XQTB tb hb etb VSS npn13G2 Nx=2 $ 1.05 mA
-XRTB etb VSS VSS rppd w=2u l=1.4u
+XRTB etb VSS VSS rppd w=2u l=1.2u
 
 * Wire loads
 Cw1 ap VSS 10f

@@ -3,69 +3,87 @@
 .subckt sampler VDDA VDDD VSS sp sn sclk gmen ib_gm vctrl hp hn
 
 * Input coupling and bias
-XCcp xp sp cap_cmim w=12u l=12u $ 216 fF, ten times the hold node
-XCcn xn sn cap_cmim w=12u l=12u
-XRt VDDD vb VSS rppd w=0.5u l=55u $ divider of 40 kOhm, 30 uA
-XRb vb VSS VSS rppd w=0.5u l=22u $ sets vb to 0.35 V
+XCcp xp sp cap_cmim w=14u l=14u $ 294 fF, about six times the hold node
+XCcn xn sn cap_cmim w=14u l=14u
+XRt VDDD vb VSS rppd w=0.5u l=110u $ 62 kOhm divider, 19 uA
+XRb vb VSS VSS rppd w=0.5u l=10u $ vb at 0.1 V so that the switch opens near the 50% point of sclk
 XCb vb VSS cap_cmim w=10u l=10u
-XRp vb xp VSS rppd w=0.5u l=38u $ 20 kOhm, corner far below the ring
-XRn vb xn VSS rppd w=0.5u l=38u
+XRp vb xp VSS rppd w=0.5u l=19u $ 10 kOhm, corner far below the ring
+XRn vb xn VSS rppd w=0.5u l=19u
 
 * Track and hold switches
-XMsp xp sclk hp VSS sg13_lv_nmos w=10u l=0.13u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ about 140 Ohm at 0.35 V
-XMsn xn sclk hn VSS sg13_lv_nmos w=10u l=0.13u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XChp hp VSS cap_cmim w=3u l=3u
-XChn hn VSS cap_cmim w=3u l=3u
+XMsp xp sclk hp VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u $ Ron times hold node near 4 ps
+XMsn xn sclk hn VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
+
+* Charge cancellation on the hold nodes
+XMkp hp sclkb hp VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half the switch takes back its channel charge
+XMkn hn sclkb hn VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 
 * Dummy sampler in antiphase
 Xib sclkb sclk VDDD VSS sg13g2_inv_2
-XMdp xp sclkb dp VSS sg13_lv_nmos w=10u l=0.13u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMdn xn sclkb dn VSS sg13_lv_nmos w=10u l=0.13u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XCdp dp VSS cap_cmim w=4.5u l=4.5u $ stands in for hold cap, Gm and comparator gates
-XCdn dn VSS cap_cmim w=4.5u l=4.5u
+XMdp xp sclkb hold_dp VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
+XMdn xn sclkb hold_dn VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
+XCdp hold_dp VSS cap_cmim w=5u l=5u $ 38 fF stands in for the Gm and comparator gates
+XCdn hold_dn VSS cap_cmim w=5u l=5u
 
 * Bias mirrors
-XMb0 ib_gm ib_gm VSS VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMb1 pb ib_gm VSS VSS sg13_hv_nmos w=2u l=2u m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 20 uA into the Gm tail reference
+XMb0 ib_gm ib_gm VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMb1 pb ib_gm VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ 20 uA into the Gm tail reference
 XMb2 pb pb VDDD VDDD sg13_lv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMb3 fb ib_gm VSS VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMb3 fb ib_gm VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMb4 fb fb VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * Gm input pair
-XMt t pb VDDD VDDD sg13_lv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 4 uA tail, one fifth of the reference
-XM1 d1 hp t VDDD sg13_lv_pmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM2 d2 hn t VDDD sg13_lv_pmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM3 d1 d1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM4 d2 d2 VSS VSS sg13_lv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMt t pb VDDD VDDD sg13_lv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ 8 uA tail, low current keeps the steering charge small
+XM1 d1 hp t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u $ wide and short for gm at 4 uA a side
+XM2 d2 hn t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ low VGS leaves the input pair in saturation
+XM4 d2 d2 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
-* Output mirrors
-XM5 x d2 VSS VSS sg13_lv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM6 c d1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* Output mirrors, cascodes hold b and c at one voltage
+XM5 b d2 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM5c x VDDD b VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XM6 c d1 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XM6c m VDDD c VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM7 m m VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XM8 y m VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM7 m m VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM8 y m VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * Output steering
-XMs1 x en vctrl VSS sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMs2 x enb dummy VSS sg13_hv_nmos w=0.5u l=0.45u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMs3 y enb vctrl VDDA sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMs4 y en dummy VDDA sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* Both pairs share one gate pair, so the sink and the source are switched for the same time
+XMs1 x gate_n vctrl VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMs2 x gate_p dummy VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMs3 y gate_p vctrl VDDA sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMs4 y gate_n dummy VDDA sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* Level shift of the window to VDDA
+XMl1 shift_a en VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.88p ad=2.88p ps=12.96u pd=12.96u
+XMl2 shift_b enb VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.88p ad=2.88p ps=12.96u pd=12.96u
+XMl3 shift_a shift_b VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMl4 shift_b shift_a VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* Complementary steering gates
+XMi1 gate_n shift_a VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMi2 gate_n shift_a VDDA VDDA sg13_hv_pmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMi3 gate_p gate_n VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMi4 gate_p gate_n VDDA VDDA sg13_hv_pmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * Dummy node follower
-XMf0 ft fb VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ 20 uA
+XCdm dummy VSS cap_cmim w=18u l=18u $ 0.5 pF soaks up Gm transients while steered off
+XMf0 ft fb VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ 20 uA, twice the Gm output swing
 XMf1 f1 vctrl ft VDDA sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMf2 dummy dummy ft VDDA sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMf3 f1 f1 VSS VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMf4 dummy f1 VSS VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * Gm window
-Xw1 w1 sclk VDDD VSS sg13g2_dlygate4sd3_1
-Xw2 w2 w1 VDDD VSS sg13g2_dlygate4sd3_1
-Xw3 w2b w2 VDDD VSS sg13g2_inv_1
-Xw4 gmenb gmen VDDD VSS sg13g2_inv_1
-Xw5 enx sclk w2b gmenb VDDD VSS sg13g2_nor3_1
-Xw6 enb enx VDDD VSS sg13g2_inv_1
-Xw7 en enb VDDD VSS sg13g2_inv_1
+Xw1 late1 sclk VDDD VSS sg13g2_dlygate4sd3_1
+Xw2 late2 late1 VDDD VSS sg13g2_dlygate4sd3_1
+Xw3 late3 late2 VDDD VSS sg13g2_dlygate4sd1_1
+Xw4 late_n late3 VDDD VSS sg13g2_inv_1
+Xw5 gmen_n gmen VDDD VSS sg13g2_inv_1
+Xw6 window_n sclk late_n gmen_n VDDD VSS sg13g2_nor3_1
+Xw7 enb window_n VDDD VSS sg13g2_inv_1
+Xw8 en enb VDDD VSS sg13g2_inv_1
 
 * Wire loads
 Cw1 xp VSS 5f

@@ -13,7 +13,7 @@ XMPF VSS vctrl s s sg13_hv_pmos w=80u l=0.6u ng=16 as=38.4p ad=38.4p ps=161u pd=
 
 * Degenerated transconductor
 XMNG d s e VSS sg13_hv_nmos w=20u l=1u ng=4 as=9.6p ad=9.6p ps=41u pd=41u $ VGS close to the follower VSG
-XRE e VSS VSS rppd w=0.5u l=87u $ 45 kOhm, 22 uA/V
+XRE e VSS VSS rppd w=0.5u l=87u $ 45 kOhm, about 17 uA/V after body effect
 XMN2 d ib_vtoi VSS VSS sg13_hv_nmos w=1.7u l=2u ng=1 as=0.816p ad=0.816p ps=4.36u pd=4.36u $ offset current
 
 * Output mirror

@@ -14,7 +14,7 @@ proc envget {name {default ""}} {
 
 # read the options
 set options [dict create mode split top yardsynth nint 24 frac 0.3 settle 1000 cycles 32 stepcycles 48 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 include {} error 0.2]
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 include {} error 0.2 start 150]
 foreach {key value} $argv {
     set key [string trimleft $key -]
     if {![dict exists $options $key]} { fail "unknown option -$key" }
@@ -43,7 +43,8 @@ set tring [expr {1.0 / $fout}]
 set fracword [expr {round($frac * 16777216.0)}]
 set maxstep [expr {$tring / 50.0}]
 set period 8e-9
-set tfirst 10e-9
+set tstart [expr {$start * 1e-9}]
+set tfirst [expr {$tstart + 2e-9}]
 puts "loop: $corner, N = $ratio ([format %.4f [expr {$fout / 1e9}]] GHz), max step [format %.2f [expr {$maxstep * 1e12}]] ps"
 
 # compile the logic for d_cosim
@@ -85,7 +86,8 @@ proc static_controls {band gmen} {
     set lines {}
     set levels [list s0 [expr {$range & 1}] s1 [expr {($range >> 1) & 1}] gmen $gmen cpen 0 preset 0 clr 0]
     for {set i 0} {$i < 5} {incr i} {
-        lappend levels b$i [expr {($band >> $i) & 1}] k$i [expr {($nint >> $i) & 1}]
+        if {$band >= 0} { lappend levels b$i [expr {($band >> $i) & 1}] }
+        lappend levels k$i [expr {($nint >> $i) & 1}]
     }
     foreach {name level} $levels {
         if {$level} {
@@ -97,8 +99,9 @@ proc static_controls {band gmen} {
     return [join $lines \n]
 }
 
-# top level with behavioural oscillator and dividers
-proc settle_top {f0 v0 kv amp vcm} {
+# top level variants
+# Instances named in replace are swapped for the given lines, and the rest stay transistors.
+proc variant_top {name replace} {
     global root rundir
     set in [open [file join $root circuits yardsynth.spice]]
     set text [read $in]
@@ -106,20 +109,24 @@ proc settle_top {f0 v0 kv amp vcm} {
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.subckt yardsynth } $line]} {
-            set line [string map {".subckt yardsynth " ".subckt yardsynth_settle "} $line]
-        } elseif {[regexp {^xvtoi } $line]} {
-            continue
-        } elseif {[regexp {^xring } $line]} {
-            set line "xosc VREG VSS vctrl b0 b1 b2 b3 b4 rop ron osc_behav f0=$f0 v0=$v0 kv=$kv amp=$amp vcm=$vcm"
-        } elseif {[regexp {^(xpre|xcnt) } $line]} {
-            continue
+            set line [string map [list ".subckt yardsynth " ".subckt yardsynth_$name "] $line]
+        } elseif {[regexp {^(x[a-z]+) } $line -> instance] && [dict exists $replace $instance]} {
+            set line [dict get $replace $instance]
+            if {$line eq ""} { continue }
         }
         lappend lines $line
     }
-    set out [open [file join $rundir yardsynth_settle.spice] w]
+    set path [file join $rundir yardsynth_$name.spice]
+    set out [open $path w]
     puts $out [join $lines \n]
     close $out
-    return [file join $rundir yardsynth_settle.spice]
+    return $path
+}
+
+proc settle_top {f0 v0 kv amp vcm} {
+    return [variant_top settle [list xvtoi "" \
+        xring "xosc VREG VSS vctrl b0 b1 b2 b3 b4 rop ron osc_behav f0=$f0 v0=$v0 kv=$kv amp=$amp vcm=$vcm" \
+        xpre "" xcnt ""]]
 }
 
 # write a deck
@@ -138,7 +145,7 @@ proc write_deck {name body control} {
 # run ngspice on a deck in the background
 proc start_run {name} {
     global rundir
-    set channel [open "|sh -c {cd $rundir && exec ngspice -b $name.sp > $name.log 2>&1; echo \$?}" r]
+    set channel [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?}" r]
     return [list $name $channel [clock milliseconds]]
 }
 
@@ -175,10 +182,10 @@ proc figures {text} {
 proc pll_lines {top} {
     global vdd vddd
     return "
-* supplies
-VA vdda 0 $vdd
-VD vddd 0 $vddd
-VL vddl 0 $vddd
+* supplies, ramped in 1 ns
+VA vdda 0 PWL(0 0 1n $vdd)
+VD vddd 0 PWL(0 0 1n $vddd)
+VL vddl 0 PWL(0 0 1n $vddd)
 
 * ADC clock input
 ROUT OUTP OUTN 100
@@ -192,7 +199,7 @@ xpll vdda vddd 0 REF OUTP OUTN clk sclk sign div esc c0 c1 c2 c3 c4 c5 c6 c7 s0 
 * logic clocks through kit buffers
 xbclk clkl clk vddl 0 sg13g2_buf_1
 xbsclk sclkl sclk vddl 0 sg13g2_buf_1
-Vrst rstsrc 0 PWL(0 0 5n 0 5.05n $vddd)
+Vrst rstsrc 0 PWL(0 0 [format %.4e [expr {$::tfirst - 5e-9}]] 0 [format %.4e [expr {$::tfirst - 4.95e-9}]] $vddd)
 Rrst rstsrc rstl 1k
 .model tologic adc_bridge in_low=[expr {$vddd / 2}] in_high=[expr {$vddd / 2}] rise_delay=1p fall_delay=1p
 .model fromlogic dac_bridge out_low=0 out_high=$vddd out_undef=0 t_rise=30p t_fall=30p input_load=1e-15"
@@ -205,65 +212,71 @@ proc buffers {names} {
 }
 
 # ring characterisation on transistors
-proc ring_frequency {band vctrl} {
-    global rundir tring maxstep
-    set name ring_b${band}_[string map {. p} $vctrl]
-    set tstop 16e-9
-    set body "[pll_lines yardsynth]
-.include [file join $::root circuits yardsynth.spice]
+# Each run starts from ramped supplies and holds the preset band at one control voltage.
+proc ring_deck {name bandlines vctrl tstop measures} {
+    global maxstep tstart
+    set top [variant_top ring [list xref "Rrp rp VDDA 10k\nRrn rn VDDA 10k\nRclk clk VSS 10k" \
+        xdtc "Rsclk sclk VDDD 10k" xcmp "Rsign sign VSS 10k" xcnt "Rdiv div VSS 10k\nRmc mc VSS 10k" \
+        xpfd "Rup up VSS 10k\nRdn dn VSS 10k\nResc esc VSS 10k" xcp ""]]
+    set body "[pll_lines yardsynth_ring]
+.include $top
 VREF REF 0 0
-[static_controls $band 0]
+[static_controls -1 0]
 Rtdivrst_n divrst_n 0 1k
+$bandlines
 [buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-Vln0 ln0 0 0
-Vln1 ln1 0 0
-Vln2 ln2 0 0
-Vln3 ln3 0 $::vddd
-Vln4 ln4 0 $::vddd
-Vlc0 lc0 0 0
-Vlc1 lc1 0 0
-Vlc2 lc2 0 0
-Vlc3 lc3 0 0
-Vlc4 lc4 0 0
-Vlc5 lc5 0 0
-Vlc6 lc6 0 0
-Vlc7 lc7 0 0
-.ic v(xpll.vctrl)=$vctrl v(xpll.xlf.z)=$vctrl v(xpll.rop)=1.7 v(xpll.ron)=1.4"
+[constant_inputs]
+.ic v(xpll.vctrl)=$vctrl v(xpll.xlf.mid)=$vctrl
+* start-up kick of the ring
+Ikick xpll.rop 0 pulse(0 300u [format %.4e [expr {$tstart / 2}]] 10p 10p 60p)"
     set control "save v(xpll.rop) v(xpll.ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
 let vd = v(xpll.rop) - v(xpll.ron)
-meas tran ta when vd=0 rise=10
-meas tran tb when vd=0 rise=30
-meas tran hi max v(xpll.rop) from=10n to=16n
-meas tran lo min v(xpll.rop) from=10n to=16n
-print (20/(tb-ta)) > /dev/null
-echo \"freq = \$&ta \$&tb\""
+$measures"
     write_deck $name $body $control
-    lassign [run_now $name] text
-    set values [figures $text]
-    foreach key {ta tb hi lo} {
-        if {![dict exists $values $key]} { fail "ring run $name printed no $key" }
-    }
-    set f [expr {20.0 / ([dict get $values tb] - [dict get $values ta])}]
-    return [list $f [dict get $values hi] [dict get $values lo]]
+    return [start_run $name]
 }
 
-# pick the band as band search does, then fit the fine tuning
+# hold the logic's outputs at 0 for runs without the logic
+proc constant_inputs {} {
+    set lines {}
+    foreach name {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7} { lappend lines "Vl$name l$name 0 0" }
+    return [join $lines \n]
+}
+
+proc band_lines {band} {
+    global vddd
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {(($band >> $bit) & 1) ? $vddd : 0}]
+        lappend lines "Vband$bit bandsrc$bit 0 $level\nRband$bit bandsrc$bit b$bit 1k"
+    }
+    return [join $lines \n]
+}
+
+# fit the fine tuning of the preset band on transistors
 proc characterise_ring {} {
-    global fout band
-    if {$band < 0} {
-        set band 16
-        foreach step {8 4 2 1} {
-            lassign [ring_frequency $band 1.0] f
-            puts "loop: band $band runs at [format %.4f [expr {$f / 1e9}]] GHz at 1.0 V"
-            if {$f > $fout} { incr band $step } else { incr band -$step }
-        }
+    global fout band tstart
+    set runs [dict create]
+    foreach v {0.8 1.0 1.2} {
+        set from [format %.4e [expr {$tstart + 4e-9}]]
+        set to [format %.4e [expr {$tstart + 10e-9}]]
+        set measures "meas tran ta when vd=0 rise=1 td=$from
+meas tran tb when vd=0 rise=16 td=$from
+meas tran hi max v(xpll.rop) from=$from to=$to
+meas tran lo min v(xpll.rop) from=$from to=$to"
+        dict set runs $v [ring_deck ring_[string map {. p} $v] [band_lines $band] $v [expr {$tstart + 10e-9}] $measures]
     }
     set points {}
     foreach v {0.8 1.0 1.2} {
-        lassign [ring_frequency $band $v] f hi lo
+        lassign [finish_run [dict get $runs $v]] text
+        set values [figures $text]
+        foreach key {ta tb hi lo} {
+            if {![dict exists $values $key]} { fail "ring run at $v V printed no $key" }
+        }
+        set f [expr {15.0 / ([dict get $values tb] - [dict get $values ta])}]
         puts "loop: band $band runs at [format %.4f [expr {$f / 1e9}]] GHz at $v V"
-        lappend points $v $f $hi $lo
+        lappend points $v $f [dict get $values hi] [dict get $values lo]
     }
     lassign $points v1 f1 hi1 lo1 v2 f2 hi2 lo2 v3 f3 hi3 lo3
     set kv [expr {($f3 - $f1) / ($v3 - $v1)}]
@@ -302,9 +315,9 @@ alogic \[dring drst dsclk dclk\] \[ddiv dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
 adac \[ddiv dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ldiv ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
 [buffers {div n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-.ic v(xpll.vctrl)=$vlock v(xpll.xlf.z)=$vlock"
+.ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock"
     set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
 let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
 let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
@@ -322,16 +335,18 @@ proc transistor_run {name vlock gain accinit gmen tstop tstep} {
 .include [file join $::root circuits yardsynth.spice]
 [ref_source $tstop $tstep $stepps]
 [static_controls $band $gmen]
-Vdivrst divrstsrc 0 PWL(0 0 5n 0 5.05n $::vddd)
+Vdivrst divrstsrc 0 PWL(0 0 [format %.4e [expr {$::tfirst - 3e-9}]] 0 [format %.4e [expr {$::tfirst - 2.95e-9}]] $::vddd)
 Rdivrst divrstsrc divrst_n 1k
 aadc \[rstl sclkl clkl\] \[drst dsclk dclk\] tologic
 alogic \[drst dsclk dclk\] \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
 adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
 [buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-.ic v(xpll.vctrl)=$vlock v(xpll.xlf.z)=$vlock v(xpll.rop)=1.7 v(xpll.ron)=1.4"
+.ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock
+* start-up kick of the ring
+Ikick xpll.rop 0 pulse(0 300u [format %.4e [expr {$::tstart / 2}]] 10p 10p 60p)"
     set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD) v(div) v(xpll.rop) v(xpll.ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
 let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
 let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
@@ -359,9 +374,9 @@ alogic \[drst dsclk dclk\] \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
 adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
 [buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-.ic v(xpll.vctrl)=$vctrl v(xpll.xlf.z)=$vctrl"
+.ic v(xpll.vctrl)=$vctrl v(xpll.xlf.mid)=$vctrl"
     set control "save sclk v(xpll.sp) v(xpll.sn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
 let vring = v(xpll.sp) - v(xpll.sn)
 let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
@@ -374,6 +389,13 @@ wrdata behavioural.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
         --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles --step-out [file join $rundir step.csv]]
     puts "cpu_minutes = [format %.2f [expr {$seconds / 60.0}]]"
     exit 0
+}
+
+# preset band of the channel at each corner, as band search finds it on the ring bench
+array set preset_band {typical 12 slow 5 fast 21}
+if {$band < 0} {
+    if {![info exists preset_band($corner)]} { fail "no preset band for corner $corner" }
+    set band $preset_band($corner)
 }
 
 # characterise the ring at this corner

@@ -1,0 +1,70 @@
+* pfd block bench
+
+* supplies, ramped for a power-up start
+Vddd vddd 0 pwl(0 0 1n {vddd})
+Vddl vddl 0 pwl(0 0 1n {vddd})
+
+* reference and divider edges, div offset by the phase error of each cycle
+Vclk clks 0 pwl(0n 0 4n 0 4.1n {vddd} 8n {vddd} 8.1n 0 12n 0 12.1n {vddd} 16n {vddd} 16.1n 0 20n 0 20.1n {vddd} 24n {vddd} 24.1n 0 28n 0 28.1n {vddd} 32n {vddd} 32.1n 0 36n 0 36.1n {vddd} 40n {vddd} 40.1n 0 44n 0 44.1n {vddd} 48n {vddd} 48.1n 0 52n 0 52.1n {vddd} 56n {vddd} 56.1n 0 60n 0 60.1n {vddd} 64n {vddd} 64.1n 0 68n 0 68.1n {vddd} 72n {vddd} 72.1n 0 76n 0 76.1n {vddd} 80n {vddd} 80.1n 0 84n 0 84.1n {vddd} 88n {vddd} 88.1n 0 92n 0 92.1n {vddd} 96n {vddd} 96.1n 0)
+Vdiv divs 0 pwl(0n 0 4n 0 4.1n {vddd} 8n {vddd} 8.1n 0 12.9n 0 13n {vddd} 16.9n {vddd} 17n 0 19.1n 0 19.2n {vddd} 23.1n {vddd} 23.2n 0 28.25n 0 28.35n {vddd} 32.25n {vddd} 32.35n 0 35.75n 0 35.85n {vddd} 39.75n {vddd} 39.85n 0 45n 0 45.1n {vddd} 49n {vddd} 49.1n 0 53.4n 0 53.5n {vddd} 57.4n {vddd} 57.5n 0 60n 0 60.1n {vddd} 64n {vddd} 64.1n 0 66.6n 0 66.7n {vddd} 70.6n {vddd} 70.7n 0 76.9n 0 77n {vddd} 80.9n {vddd} 81n 0 83.1n 0 83.2n {vddd} 87.1n {vddd} 87.2n 0 92n 0 92.1n {vddd} 96n {vddd} 96.1n 0)
+Ven ens 0 pwl(0n {vddd} 75n {vddd} 75.1n 0 91n 0 91.1n {vddd})
+Vclr clrs 0 pwl(0n {vddd} 9n {vddd} 9.1n 0 57n 0 57.1n {vddd} 65n {vddd} 65.1n 0)
+Xb1 clk clks vddl 0 sg13g2_buf_2
+Xb2 div divs vddl 0 sg13g2_buf_2
+Xb3 en ens vddl 0 sg13g2_buf_1
+Xb4 clr clrs vddl 0 sg13g2_buf_1
+
+* block under test
+X1 vddd 0 clk div en clr up dn esc pfd
+
+* charge pump gating gates as the load
+Xl1 lu up vddl vddl 0 sg13g2_and2_1
+Xl2 ld dn vddl vddl 0 sg13g2_and2_2
+Xl3 le esc vddl 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+echo "pfd: transient, phase offsets 0.25 to 1.4 ns, enable and clear"
+tran 10p 100n uic
+
+* dead zone from the width of a 0.9 ns error
+meas tran wup trig v(up) val=0.6 rise=1 td=11n targ v(up) val=0.6 fall=1 td=11n
+meas tran wdn trig v(dn) val=0.6 rise=1 td=19n targ v(dn) val=0.6 fall=1 td=19n
+let dzu = (0.9e-9 - wup)*1e9
+let dzd = (0.9e-9 - wdn)*1e9
+echo "deadzone_up_ns = $&dzu"
+echo "deadzone_dn_ns = $&dzd"
+
+* no pulse below the dead zone
+meas tran mu25 max v(up) from=27n to=32n
+meas tran md25 max v(dn) from=35n to=40n
+echo "up_peak_0p25ns_v = $&mu25"
+echo "dn_peak_0p25ns_v = $&md25"
+
+* escape flag, read before the clear of the next cycle
+meas tran vlog find v(vddl) at=10n
+meas tran escx1p0 find v(esc) at=48.5n
+let escx1p0_l = (escx1p0/vlog) gt 0.5
+echo "esc_1p0ns = $&escx1p0_l"
+meas tran escx1p4 find v(esc) at=56.5n
+let escx1p4_l = (escx1p4/vlog) gt 0.5
+echo "esc_1p4ns = $&escx1p4_l"
+meas tran escxcleared find v(esc) at=64.5n
+let escxcleared_l = (escxcleared/vlog) gt 0.5
+echo "esc_cleared = $&escxcleared_l"
+meas tran escxm1p4 find v(esc) at=72.5n
+let escxm1p4_l = (escxm1p4/vlog) gt 0.5
+echo "esc_m1p4ns = $&escxm1p4_l"
+
+* outputs held off while en is 0
+meas tran mue max v(up) from=75n to=80n
+meas tran mde max v(dn) from=83n to=88n
+echo "up_peak_en0_v = $&mue"
+echo "dn_peak_en0_v = $&mde"
+
+* supply
+meas tran iv avg i(vddd) from=4n to=100n
+let iv_ua = -iv*1e6
+echo "i_vddd_ua = $&iv_ua"
+.endc
+.end

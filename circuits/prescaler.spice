@@ -1,0 +1,107 @@
+* CML 4/5 prescaler
+
+.subckt prescaler VDDA VDDD VSS ap an mc ib_pre pclk
+
+* tail bias
+XMb ib_pre ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 20 uA a unit keeps the pin above 0.6 V
+
+* first stage master, NOR of q2 and q3 against the reference
+XQ1a m1p q2 t1m VSS npn13G2 Nx=1 $ smallest device, 140 uA is ample at 3.85 GHz
+XQ1b m1p q3 t1m VSS npn13G2 Nx=1
+XQ1c m1n vref t1m VSS npn13G2 Nx=1
+XQ1d m1n m1p h1m VSS npn13G2 Nx=1
+XQ1e m1p m1n h1m VSS npn13G2 Nx=1
+XQ1f t1m an c1m VSS npn13G2 Nx=1 $ six clock pairs keep the input under 40 fF a side
+XQ1g h1m ap c1m VSS npn13G2 Nx=1
+XM1m c1m ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 140 uA tail
+XR1a VDDA m1p VSS rppd w=1u l=6.2u $ 0.3 V swing at 140 uA
+XR1b VDDA m1n VSS rppd w=1u l=6.2u
+
+* first stage slave
+XQ2a q1n m1p t1s VSS npn13G2 Nx=1
+XQ2b q1p m1n t1s VSS npn13G2 Nx=1
+XQ2c q1n q1p h1s VSS npn13G2 Nx=1
+XQ2d q1p q1n h1s VSS npn13G2 Nx=1
+XQ2e t1s ap c1s VSS npn13G2 Nx=1
+XQ2f h1s an c1s VSS npn13G2 Nx=1
+XM2m c1s ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR2a VDDA q1p VSS rppd w=1u l=6.2u
+XR2b VDDA q1n VSS rppd w=1u l=6.2u
+
+* second stage master
+XQ3a m2n q1p t2m VSS npn13G2 Nx=1
+XQ3b m2p q1n t2m VSS npn13G2 Nx=1
+XQ3c m2n m2p h2m VSS npn13G2 Nx=1
+XQ3d m2p m2n h2m VSS npn13G2 Nx=1
+XQ3e t2m an c2m VSS npn13G2 Nx=1
+XQ3f h2m ap c2m VSS npn13G2 Nx=1
+XM3m c2m ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR3a VDDA m2p VSS rppd w=1u l=6.2u
+XR3b VDDA m2n VSS rppd w=1u l=6.2u
+
+* second stage slave
+XQ4a q2n m2p t2s VSS npn13G2 Nx=1
+XQ4b q2 m2n t2s VSS npn13G2 Nx=1
+XQ4c q2n q2 h2s VSS npn13G2 Nx=1
+XQ4d q2 q2n h2s VSS npn13G2 Nx=1
+XQ4e t2s ap c2s VSS npn13G2 Nx=1
+XQ4f h2s an c2s VSS npn13G2 Nx=1
+XM4m c2s ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR4a VDDA q2 VSS rppd w=1u l=6.2u
+XR4b VDDA q2n VSS rppd w=1u l=6.2u
+
+* third stage master, NOR of q2n and mcn against the reference
+XQ5a m3p q2n t3m VSS npn13G2 Nx=1
+XQ5b m3p mcn t3m VSS npn13G2 Nx=1
+XQ5c m3n vref t3m VSS npn13G2 Nx=1
+XQ5d m3n m3p h3m VSS npn13G2 Nx=1
+XQ5e m3p m3n h3m VSS npn13G2 Nx=1
+XQ5f t3m an c3m VSS npn13G2 Nx=1
+XQ5g h3m ap c3m VSS npn13G2 Nx=1
+XM5m c3m ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR5a VDDA m3p VSS rppd w=1u l=6.2u
+XR5b VDDA m3n VSS rppd w=1u l=6.2u
+
+* third stage slave
+XQ6a q3n m3p t3s VSS npn13G2 Nx=1
+XQ6b q3 m3n t3s VSS npn13G2 Nx=1
+XQ6c q3n q3 h3s VSS npn13G2 Nx=1
+XQ6d q3 q3n h3s VSS npn13G2 Nx=1
+XQ6e t3s ap c3s VSS npn13G2 Nx=1
+XQ6f h3s an c3s VSS npn13G2 Nx=1
+XM6m c3s ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR6a VDDA q3 VSS rppd w=1u l=6.2u
+XR6b VDDA q3n VSS rppd w=1u l=6.2u
+
+* reference at mid swing
+XRr VDDA vref VSS rppd w=1u l=10.9u $ 1.75 times the load at 40 uA gives half the swing
+XMr vref ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=2 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+
+* modulus control into the CML domain
+Xmci mcb mc VDDD VSS sg13g2_inv_1
+XMm1 mcn mc cmc VSS sg13_hv_nmos w=4u l=0.5u m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ hv, the drain sits near VDDA
+XMm2 VDDA mcb cmc VSS sg13_hv_nmos w=4u l=0.5u m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMmt cmc ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=3 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 60 uA
+XRm VDDA mcn VSS rppd w=1u l=14.5u $ 0.3 V swing at 60 uA
+
+* CML to CMOS, AC coupled into a biased inverter
+XCc q2n xin cap_cmim w=6u l=6u $ 54 fF, about ten times the inverter input
+XRx vm xin VSS rhigh w=0.5u l=11u $ 30 kOhm, 100 MHz corner, settles in 10 ns
+XMpr vm vm VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+XMnr vm vm VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMp1 x1 xin VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u $ twice the replica, fast enough at the slow corner
+XMn1 x1 xin VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+XMp2 x2 x1 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u as=1.152p ad=1.152p ps=5.76u pd=5.76u $ twice the first stage
+XMn2 x2 x1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u
+Xob pclk x2 VDDD VSS sg13g2_buf_2 $ drives the four flip-flop clocks of the counters
+
+* wire loads
+Cw1 ap VSS 5f
+Cw2 an VSS 5f
+Cw3 q2 VSS 3f
+Cw4 q2n VSS 3f
+Cw5 q3 VSS 2f
+Cw6 mcn VSS 3f
+Cw7 pclk VSS 5f
+
+.ends prescaler

@@ -1,0 +1,101 @@
+Reference buffer (refbuf)
+=========================
+
+The reference buffer takes the 125 MHz reference at the REF pin and makes two
+copies of it. The first is a differential CML clock (rp, rn) on VDDA, which
+drives the first buffer of the DTC. The second is a CMOS clock (clk) on VDDD
+for the logic and the PFD. Both rise on the rising edge of REF. REF is
+AC-coupled on chip, so its DC level does not matter as long as it swings
+about 1.2 V.
+
+How it works
+------------
+
+REF reaches the CML path through a 0.38 pF cap_cmim into node ``ra``, which
+has an equal capacitor to VSS. The divider halves the swing to about 0.6 V
+peak to peak, which switches the pair fully and keeps its tail node below
+1.3 V at the fast corner. ``ra`` is biased at two VBE (about 1.5 V) through
+a 15 kOhm rhigh resistor. The other base (``rb``) takes the same bias
+through an equal resistor and is decoupled to VSS, so that the base-current
+drops cancel. An npn13G2 pair with a 0.2 mA tail and 2 kOhm rppd loads makes
+rp and rn.
+
+The clk path uses a separate 0.2 pF coupling capacitor into an inverter that
+is held at its own threshold by a 200 kOhm rhigh feedback resistor. An
+sg13g2_inv_1 and an sg13g2_buf_2 follow it, so clk has the polarity of REF.
+
+ib_ref sinks into a 1 um by 2 um NMOS diode, which sits at about 0.72 V and
+is decoupled by 1 pF. A 10:1 mirror sets the pair tail.
+
+Note that without a reference the self-biased inverter rests at its
+threshold. It then draws a crowbar current of some tens of microamperes from
+VDDD and clk can toggle on noise, so the logic must not rely on clk before
+REF is present.
+
+Ports
+-----
+
+========  =========  ====================================================
+Port      Direction  Description
+========  =========  ====================================================
+VDDA      supply     2.5 V, CML pair and input bias
+VDDD      supply     1.2 V, clk path
+VSS       supply     ground
+REF       input      125 MHz reference, 1.2 V swing through 50 Ohm
+ib_ref    input      20 uA bias current from the bias block
+rp, rn    output     CML copy of REF for the DTC, rp rises with REF
+clk       output     CMOS clock on VDDD, rises with REF
+========  =========  ====================================================
+
+Results
+-------
+
+Every figure below is schematic and comes from ``benches/blocks/refbuf.sp``.
+The bench drives REF from a 0 to 1.2 V source with 0.3 ns edges through
+50 Ohm, loads rp and rn with the DTC at mid code, and loads clk with four
+sg13g2_dfrbp_1 clock inputs. It measures the sixth reference cycle. Delays
+are taken from REF crossing 0.6 V at the pin.
+
+=================================  ========  ========  ========
+Figure                             typical   slow      fast
+=================================  ========  ========  ========
+clk delay, rising (ps)             187       246       139
+clk delay, falling (ps)            171       231       120
+clk rise time, 20 to 80 % (ps)     56        76        41
+clk fall time, 20 to 80 % (ps)     44        63        34
+clk duty cycle                     0.498     0.498     0.498
+rp minus rn zero crossing (ps)     5         13        -7
+rp, rn common mode (V)             2.29      2.15      2.43
+rp, rn swing, single-ended (V)     0.42      0.45      0.39
+VDDA current (mA)                  0.226     0.222     0.233
+VDDD current (mA)                  0.011     0.010     0.012
+=================================  ========  ========  ========
+
+The VDDA current does not include the 20 uA of ib_ref itself. The bench takes
+about 1.5 CPU minutes at each corner.
+
+Design failures
+---------------
+
+The bias pin sat at 0.49 V with a 2 um by 1 um diode, below the 0.6 V that
+the bias block needs. The diode was changed to 1 um by 2 um, which lifts the
+pin well into that range.
+
+Each edge of REF moved the tail node by about 0.5 V, and the tail mirror's
+gate capacitance coupled this into the ib_ref node. The pin recovered over
+several nanoseconds, so the two output levels differed by 0.2 V. A 1 pF
+capacitor on ib_ref fixed it.
+
+A 100 kOhm input bias resistor gave the coupling network a time constant of
+76 ns, and the delay kept moving for over 300 ns after the clock started.
+With 15 kOhm the time constant is 11 ns. The edge then crosses the bias
+level slightly before the middle of the REF edge, which moves the delay by a
+few picoseconds and does not matter.
+
+What was not run
+----------------
+
+The bench does not cover mismatch, noise or jitter, supply ripple, a REF
+with other swings, edge rates or duty cycles, or a missing REF. The
+crossings of process, supply and temperature beyond the three corners were
+not run, and there is no layout.

@@ -1,0 +1,105 @@
+Regulator
+=========
+
+The regulator is a low-dropout regulator with an sg13_hv_pmos pass device. It makes VREG (1.8 V) from VDDA for the ring and the ring buffer, which draw 6 to 7.5 mA. Its own current is about 0.24 mA.
+
+How it works
+------------
+
+An error amplifier compares ``vbg`` with VREG divided by an rppd divider (30 kΩ over 60 kΩ). It has a PMOS input pair with 28 kΩ of rppd degeneration and a 14 µA tail, and its output sits on an NMOS mirror, so the output is referred to VSS and not to the rippling VDDA. The output drives a degenerated NMOS transconductor, whose drain current flows through a diode-connected PMOS. The pass device mirrors that diode at 40:1. The amplifier output is loaded by 7 pF in series with 17 kΩ, which gives an integrator below 1.3 MHz and a flat gain above it. The dominant pole of the loop is VREG itself, with its 100 pF cap_cmim and the current-source load of the ring.
+
+Because the pass gate is held to VDDA by the diode, the gate follows supply ripple and the pass current stays nearly constant. The remaining error comes from the pass Cgd, which pulls the gate toward the quieter VREG. A 1.94 pF capacitor from VDDA to the transconductor source cancels most of it by lowering the mirror current as VDDA rises. The rejection at 10 MHz has a null near this value. With the capacitor 30% high it falls to 19 dB at typical and fast, and with it 30% low to 20 dB at slow, so the capacitor must be rescaled whenever the pass device is resized. The pass device (3600 µm by 1 µm) is wide enough to stay saturated at 0.55 V of VDS on the slow corner, because in triode both the loop gain and the rejection collapse.
+
+The amplifier is biased from ``ib_reg``, so VREG stays at 0 V until the bias block has started.
+
+Ports
+-----
+
+=======  ===========  ===============================================
+Port     Direction    Description
+=======  ===========  ===============================================
+VDDA     supply       2.5 V
+VSS      supply       ground
+vbg      in           1.20 V reference, one PMOS gate load
+ib_reg   in           20 µA bias, sunk into an NMOS diode (about 1.05 V)
+VREG     out          1.8 V for the ring and the ring buffer
+=======  ===========  ===============================================
+
+Results
+-------
+
+All figures are schematic, from ``benches/blocks/regulator.sp``. The bench takes ``vbg`` and ``ib_reg`` from the bias block and loads VREG with an NMOS current sink (a copy of the ring tails) and 2 pF. The sink runs about 4% above its nominal ratio of 100, so every load named below is about 4% higher in the bench (7.3 mA for 7 mA, as ``iload_ma`` shows). ``own_ma`` is the regulator's supply current less the load.
+
+The figures are measured as follows:
+
+- The supply rejection is the AC ratio from VDDA to VREG, with the same ripple on the bias block.
+- The dropout is taken on a second copy whose reference is 1.224 V (2% high) and whose load is 7.5 mA. It is the VDDA at which VREG falls 1% below its regulated value (``vreg_hi_v``), minus VREG there. The headroom is the corner VDDA minus ``vreg_hi_v`` minus the dropout.
+- The start-up ramps VDDA from 0 V in 10 µs, and the ready time is the moment after which VREG stays within 1%.
+- The load ramps last 1 µs, from 7 to 3 mA and from 3.5 to 8 mA, and the deviation is the largest excursion of VREG from its value after the ramp.
+- The load steps of 0.5 mA have 20 ns edges, from 3 to 3.5 mA and from 8 to 7.5 mA. Their settling time is to within 0.2 mV, and the crossings count the passes of VREG through its final value.
+
+============================  =========  =========  =========
+Figure                        typical    slow       fast
+============================  =========  =========  =========
+vreg_v (V)                    1.7988     1.8110     1.7900
+iload_ma                      7.30       7.24       7.35
+own_ma                        0.238      0.230      0.246
+psrr_1mhz_db                  23.6       15.8       28.8
+psrr_10mhz_db                 30.1       29.6       31.0
+psrr_100mhz_db                26.9       27.4       26.3
+vreg_hi_v (V)                 1.8346     1.8339     1.8351
+dropout_v (V)                 0.095      0.128      0.075
+headroom_v (V)                0.571      0.414      0.715
+vreg_ready_us                 9.00       9.91       8.28
+vreg_settle_us                -1.00      -0.09      -1.72
+ramp_peak_mv                  147        255        98
+ramp_dip_mv                   146        234        99
+load_reg_mv_per_ma            0.61       0.65       0.57
+step3_settle_ns               515        775        285
+step3_crossings               1          1          0
+step8_settle_ns               555        775        425
+step8_crossings               0          0          0
+============================  =========  =========  =========
+
+The dropout limit of 0.3 V at 7.5 mA with the reference 2% high holds at the slow corner (0.128 V), and the rejection at 10 MHz is above 20 dB at every corner. No step rings beyond one crossing. The bench takes about 17 s of CPU time at each corner.
+
+The same deck was also run at two crossings of the specification ranges, with the header of the slow or fast corner edited for temperature and supply:
+
+=====================================  ========  ============  =============  =========  ==========  =========
+Crossing                               vreg_v    psrr_1mhz_db  psrr_10mhz_db  dropout_v  headroom_v  crossings
+=====================================  ========  ============  =============  =========  ==========  =========
+slow models, -40 °C, VDDA 2.375 V      1.8036    19.7          26.4           0.091      0.450       0 and 0
+fast models, 125 °C, VDDA 2.375 V      1.7859    19.6          22.7           0.107      0.433       2 and 1
+=====================================  ========  ============  =============  =========  ==========  =========
+
+Design failures
+---------------
+
+=====================================================  ===========================================================
+Cause                                                  Fix
+=====================================================  ===========================================================
+A 125:1 mirror on a pass device with 0.2 V of          The mirror was set to 40:1, the pass length raised to 1 µm
+overdrive gave 6 dB of rejection at 10 MHz. The pass   for output resistance, and the feedforward capacitor added.
+Cgd and its low output resistance (1.4 kΩ at
+L = 0.5 µm) both let the ripple through.
+The transconductor could not sink enough current       The transconductor was widened four times and its
+at the slow corner, so VREG fell to 1.70 V at 7 mA.    degeneration cut to 1 kΩ.
+At the slow corner the pass device sat in triode       The pass width was raised to 3600 µm.
+and the rejection at 10 MHz was 17 dB.
+After the width change the feedforward capacitor,      The capacitor was reset to 1.94 pF from a sweep at the three
+scaled with the width, missed the null (21 dB at       corners.
+typical).
+A 2.5 µA amplifier tail slewed its 7 pF at             The tail was raised to 14 µA with degeneration in the pair
+0.36 V/µs, so a 1 µs load ramp pulled VREG down by     to keep the gain. A step from 3 to 8 mA with a 20 ns edge
+about 240 mV.                                          still pulls VREG down to 0.71 V at typical, below 1 V for
+                                                       80 ns, and back within 5% after 300 ns.
+A fast-corner transient showed VREG at 0.96 V.         The cause was the bias block stuck in its false state, and
+                                                       it was fixed there.
+The operating point reported a singular matrix at      The compensation capacitor was placed on the amplifier side
+the node between the compensation R and C.             and the resistor on the ground side.
+=====================================================  ===========================================================
+
+Not run
+-------
+
+No mismatch run was made. The bench loads VREG with a copy of the ring tails, not the ring itself. One run at typical outside the bench, with the project's bias, V-to-I, ring (band 0) and ring buffer, held VREG between 1.7985 V and 1.8003 V for ``vctrl`` from 0.4 V to 1.6 V, while the regulator input current went from 4.45 mA to 7.38 mA. That load is below the 6 mA assumed here at the bottom of the span. The rejection at 1 MHz is not a requirement and is only 16 dB at the slow corner. Fast load steps of several milliamperes are outside the bench, because the ring current moves only as fast as the loop filter allows, and the one such step above was run at typical only.
