@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 
-.PHONY: all setup tools test loop ring signoff pending plots behavioural clean
+.PHONY: all setup tools test loop loop-settle loop-transistor ring signoff pending plots behavioural clean
 
 all: loop
 
@@ -40,9 +40,17 @@ loop: setup
 ring: setup
 	signoff sim signoff/yardsynth.toml ring --corner $(CORNER)
 
+# full settling run, 1.0 us, at one corner
+loop-settle: setup
+	tclsh scripts/looprun.tcl build/loop-settle-$(CORNER) $(CORNER) -settle 1000
+
+# settling run and the ten-cycle run on transistors alone
+loop-transistor: setup
+	tclsh scripts/looprun.tcl build/loop-transistor-$(CORNER) $(CORNER) -settle 1000 -transistor 1
+
 # behavioural loop at typical
 behavioural: setup
-	tclsh scripts/behavioural.tcl build/behavioural
+	tclsh scripts/looprun.tcl build/behavioural typical -mode behavioural -settle 400
 
 # whole sign-off
 signoff: setup
@@ -53,8 +61,8 @@ pending:
 
 # plots for the documents
 plots: setup
-	$(PYTHON) scripts/plot_ring.py
-	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_lock.py build/behavioural/behavioural.dat --out doc/lock_behavioural.png \
+	    --title "Behavioural loop, N = 24.3, typical (make behavioural)"
 
 clean:
 	rm -rf build

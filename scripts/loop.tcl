@@ -14,7 +14,7 @@ proc envget {name {default ""}} {
 
 # read the options
 set options [dict create mode split top yardsynth nint 24 frac 0.3 settle 1000 cycles 32 stepcycles 48 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 include {} error 0.2 start 150]
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 include {} error 0.2 start 8 transistor 0]
 foreach {key value} $argv {
     set key [string trimleft $key -]
     if {![dict exists $options $key]} { fail "unknown option -$key" }
@@ -130,7 +130,7 @@ proc settle_top {f0 v0 kv amp vcm} {
 }
 
 # write a deck
-proc write_deck {name body control} {
+proc write_deck {name body control {options "noopiter"}} {
     global header netlist rundir root
     set deck [open [file join $rundir $name.sp] w]
     puts $deck "yardsynth $name"
@@ -138,6 +138,7 @@ proc write_deck {name body control} {
     puts $deck ".include $netlist"
     puts $deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     puts $deck $body
+    puts $deck "\n* operating point from gmin stepping\n.option $options"
     puts $deck ".control\nset num_threads=1\n$control\necho ${name}_done\n.endc\n.end"
     close $deck
 }
@@ -182,10 +183,10 @@ proc figures {text} {
 proc pll_lines {top} {
     global vdd vddd
     return "
-* supplies, ramped in 1 ns
-VA vdda 0 PWL(0 0 1n $vdd)
-VD vddd 0 PWL(0 0 1n $vddd)
-VL vddl 0 PWL(0 0 1n $vddd)
+* supplies
+VA vdda 0 $vdd
+VD vddd 0 $vddd
+VL vddl 0 $vddd
 
 * ADC clock input
 ROUT OUTP OUTN 100
@@ -212,27 +213,43 @@ proc buffers {names} {
 }
 
 # ring characterisation on transistors
-# Each run starts from ramped supplies and holds the preset band at one control voltage.
+# Each run holds the preset band at one control voltage, with the ring's loads as on the ring bench.
 proc ring_deck {name bandlines vctrl tstop measures} {
-    global maxstep tstart
-    set top [variant_top ring [list xref "Rrp rp VDDA 10k\nRrn rn VDDA 10k\nRclk clk VSS 10k" \
-        xdtc "Rsclk sclk VDDD 10k" xcmp "Rsign sign VSS 10k" xcnt "Rdiv div VSS 10k\nRmc mc VSS 10k" \
-        xpfd "Rup up VSS 10k\nRdn dn VSS 10k\nResc esc VSS 10k" xcp ""]]
-    set body "[pll_lines yardsynth_ring]
-.include $top
-VREF REF 0 0
-[static_controls -1 0]
-Rtdivrst_n divrst_n 0 1k
+    global maxstep vdd vddd
+    set body "
+* supplies
+VA vdda 0 $vdd
+VD vddd 0 $vddd
+
+* bias and regulator, with the absent blocks' bias pins in diodes
+xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias
+xreg vdda 0 vbg ib_reg vreg regulator
+XQref ib_ref ib_ref 0 0 npn13G2 Nx=1
+XQdtc ib_dtc ib_dtc 0 0 npn13G2 Nx=1
+XQgm ib_gm ib_gm 0 0 npn13G2 Nx=1
+XQpre ib_pre ib_pre 0 0 npn13G2 Nx=1
+XQcp ib_cp ib_cp 0 0 npn13G2 Nx=1
+XQout ib_out ib_out 0 0 npn13G2 Nx=1
+
+* control voltage and band through 1 kOhm
+Vctl vctrl 0 $vctrl
 $bandlines
-[buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-[constant_inputs]
-.ic v(xpll.vctrl)=$vctrl v(xpll.xlf.mid)=$vctrl
+
+* oscillator with its loads: prescaler and output buffer inputs, sampler coupling
+xvtoi vdda 0 vctrl ib_vtoi itune vtoi
+xring vreg 0 itune ib_ptat b0 b1 b2 b3 b4 rop ron ring
+xrbuf vreg 0 rop ron ib_rbuf ap an sp sn ringbuf
+XCap ap 0 cap_cmim w=8.16u l=8.16u
+XCan an 0 cap_cmim w=8.16u l=8.16u
+XCsp sp 0 cap_cmim w=8.16u l=8.16u
+XCsn sn 0 cap_cmim w=8.16u l=8.16u
+
 * start-up kick of the ring
-Ikick xpll.rop 0 pulse(0 300u [format %.4e [expr {$tstart / 2}]] 10p 10p 60p)"
-    set control "save v(xpll.rop) v(xpll.ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
-let vd = v(xpll.rop) - v(xpll.ron)
-$measures"
+Ikick rop 0 pulse(0 300u 20p 10p 10p 60p)"
+    set control "save v(rop) v(ron)
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+let vd = v(rop) - v(ron)
+[string map {xpll. {}} $measures]"
     write_deck $name $body $control
     return [start_run $name]
 }
@@ -317,7 +334,7 @@ adac \[ddiv dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ldiv ln4 ln3
 [buffers {div n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
 .ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock"
     set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
 let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
 let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
@@ -344,9 +361,9 @@ adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 l
 [buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
 .ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock
 * start-up kick of the ring
-Ikick xpll.rop 0 pulse(0 300u [format %.4e [expr {$::tstart / 2}]] 10p 10p 60p)"
+Ikick xpll.rop 0 pulse(0 300u 20p 10p 10p 60p)"
     set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD) v(div) v(xpll.rop) v(xpll.ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
 let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
 let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
@@ -376,7 +393,7 @@ adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 l
 [buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
 .ic v(xpll.vctrl)=$vctrl v(xpll.xlf.mid)=$vctrl"
     set control "save sclk v(xpll.sp) v(xpll.sn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep] uic
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
 let vring = v(xpll.sp) - v(xpll.sn)
 let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
@@ -416,51 +433,51 @@ proc preset_residue {name args} {
     return $residue
 }
 set alignstop [expr {$tfirst + 4 * $period}]
-set runs [list [transistor_run align $vlock $gain $accinit 0 $alignstop 0] \
-    [settle_run settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]]
-foreach run $runs { finish_run $run }
-set lockinit [expr {round([preset_residue align --with-div --nint $nint])}]
+finish_run [settle_run settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
 set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
-puts "loop: residue preset $lockinit for the transistor run, $errorinit for the settling run ($error ring periods of error)"
+puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
 
-# run the settling run and the transistor run side by side
+# settling run, and the transistor run where asked for
+# The whole-transistor deck finds no operating point yet, so its run is made only with -transistor 1.
 set tstep [expr {$tfirst + ($lockcycles + 2) * $period + 1e-9}]
 set tstop [expr {$tstep + ($stepcycles + 1) * $period}]
 set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
 set settling [settle_run settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit 1 $settlestop]
-set inlock [transistor_run inlock $vlock $gain $lockinit 1 $tstop $tstep]
+if {$transistor} {
+    finish_run [transistor_run align $vlock $gain $accinit 0 $alignstop 0]
+    set lockinit [expr {round([preset_residue align --with-div --nint $nint])}]
+    set inlock [transistor_run inlock $vlock $gain $lockinit 1 $tstop $tstep]
+}
 lassign [finish_run $settling] text seconds_settle
-lassign [finish_run $inlock] text seconds_lock
 
-# measure both runs
+# measure the settling run
 set settle_t0 [expr {($tfirst + $settle * 1e-9) * 1e9}]
-set settled [measure [file join $rundir settle.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
-    --settle-ns $settle_t0 --cycles $cycles]
-set settled [figures $settled]
-set lock_t0 [expr {($tfirst + 2 * $period) * 1e9 - 1.0}]
-set inlocked [measure [file join $rundir inlock.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
-    --settle-ns $lock_t0 --cycles $lockcycles --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles \
-    --step-out [file join $rundir step.csv] --step-ps $stepps --with-div --nint $nint]
-set inlocked [figures $inlocked]
-
-foreach key {locked static_error_ps} {
+set settled [figures [measure [file join $rundir settle.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
+    --settle-ns $settle_t0 --cycles $cycles]]
+foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd} {
     if {![dict exists $settled $key]} { fail "settling run gave no $key" }
+    puts "settle_$key = [dict get $settled $key]"
 }
-foreach key {count_ok correction_sign_ok static_error_ps ref_spur_dbc power_mw out_swing_mvppd} {
-    if {![dict exists $inlocked $key]} { fail "transistor run gave no $key" }
-}
+puts "settle_cpu_minutes = [format %.2f [expr {$seconds_settle / 60.0}]]"
+puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
+puts "loop: its power leaves out the ring, V-to-I, prescaler and counters, and the logic's cells"
 
-# report each figure with its run
-puts "loop: settling run (behavioural ring and dividers, other blocks transistors): locked [dict get $settled locked], static error [dict get $settled static_error_ps] ps"
-puts "loop: transistor run (started in lock): count [dict get $inlocked count_ok], correction sign [dict get $inlocked correction_sign_ok]"
-set locked [expr {[dict get $settled locked] && [dict get $inlocked count_ok] && [dict get $inlocked correction_sign_ok]}]
-puts "locked = $locked"
-puts "settle_locked = [dict get $settled locked]"
-puts "settle_static_error_ps = [dict get $settled static_error_ps]"
-puts "static_error_ps = [dict get $inlocked static_error_ps]"
-puts "ref_spur_dbc = [dict get $inlocked ref_spur_dbc]"
-puts "power_mw = [dict get $inlocked power_mw]"
-puts "out_swing_mvppd = [dict get $inlocked out_swing_mvppd]"
-puts "cpu_minutes_settle = [format %.2f [expr {$seconds_settle / 60.0}]]"
-puts "cpu_minutes_transistor = [format %.2f [expr {$seconds_lock / 60.0}]]"
-puts "loop: power counts both rails of the analog blocks, not the logic's cells"
+# measure the transistor run
+if {$transistor} {
+    lassign [finish_run $inlock] text seconds_lock
+    set lock_t0 [expr {($tfirst + 2 * $period) * 1e9 - 1.0}]
+    set inlocked [figures [measure [file join $rundir inlock.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
+        --settle-ns $lock_t0 --cycles $lockcycles --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles \
+        --step-out [file join $rundir step.csv] --step-ps $stepps --with-div --nint $nint]]
+    foreach key {count_ok correction_sign_ok ref_spur_dbc power_mw out_swing_mvppd} {
+        if {![dict exists $inlocked $key]} { fail "transistor run gave no $key" }
+    }
+    set locked [expr {[dict get $settled locked] && [dict get $inlocked count_ok] && [dict get $inlocked correction_sign_ok]}]
+    puts "locked = $locked"
+    foreach key {static_error_ps ref_spur_dbc power_mw out_swing_mvppd} {
+        if {[dict exists $inlocked $key]} { puts "$key = [dict get $inlocked $key]" }
+    }
+    puts "transistor_cpu_minutes = [format %.2f [expr {$seconds_lock / 60.0}]]"
+} else {
+    puts "loop: the ten-cycle run on transistors alone was not made, so locked, static_error_ps, ref_spur_dbc, power_mw and out_swing_mvppd are not printed"
+}

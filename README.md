@@ -26,7 +26,24 @@ Both commands set up the Python environment in `build/venv` first. `make signoff
 
 ## Results
 
-RESULTS_TABLE
+The specification's rows and the state of each. Every figure is schematic and names the run that made it. `signoff/pending` lists every row that is not met yet, with its reason.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| ring_low | at most 2.5 GHz | 1.882 | 1.583 | 2.379 | ring bench (`benches/ring.sp`) |
+| ring_high | at least 3.5 GHz | 4.561 | 3.692 | 5.686 | ring bench |
+| band_overlap | at least 5% | 8.22 | 6.07 | 7.69 | ring bench |
+| dtc_range | at least 400 ps | 540.5 | 638.2 | 451.6 | DTC testbench without mismatch (`benches/blocks/dtc.sp`); the row's mismatch bench is not built |
+| dtc_inl | at most 2 ps | 0.82 | 0.88 | 0.64 | DTC testbench without mismatch; as above |
+| lock_typical, lock | locked | not yet | not yet | not yet | the ten-cycle run on transistors alone has no operating point yet |
+| static_error, ref_spur, power, out_swing | | not yet | not yet | not yet | as above |
+| jitter, supply_jitter, lock_time, frac_spur | | not yet | not yet | not yet | the model is not built |
+| model_agreement | | not yet | | | the model is not built |
+| logic rows and slack | | not yet | | | the logic bench and the flow are not built |
+
+The closed loop has been run on its behavioural stand-ins (`make behavioural`, every block a stand-in): it locks at N = 24.3 with 11.7 ps of static error, and the plot of that run is `doc/lock_behavioural.png`. The loop bench itself makes a settling run in which the ring, V-to-I, prescaler and counters are stand-ins fitted to the ring's transistors at that corner, and every other block is transistors. That run takes about 4.5 CPU seconds for each simulated nanosecond at typical, so the full 1.27 us run (`make loop-settle`) takes about 95 CPU minutes, and CI runs it with a 150 ns settling time under the names `settle_*`. The deck with every block on transistors finds no DC operating point in ngspice yet (`doc/design_failures.rst`), so the ten-cycle run on transistors alone, which the rows of the loop bench need, is not made (`make loop-transistor` tries it).
+
+The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`.
 
 ## Layout of the repository
 
