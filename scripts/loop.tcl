@@ -13,8 +13,8 @@ proc envget {name {default ""}} {
 }
 
 # read the options
-set options [dict create mode split top yardsynth nint 24 frac 0.3 settle 1000 cycles 32 stepcycles 48 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 include {} error 0.2 start 8 transistor 0]
+set options [dict create mode split nint 24 frac 0.3 settle 1000 cycles 32 stepcycles 48 \
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 start 8 transistor 0]
 foreach {key value} $argv {
     set key [string trimleft $key -]
     if {![dict exists $options $key]} { fail "unknown option -$key" }
@@ -254,13 +254,6 @@ let vd = v(rop) - v(ron)
     return [start_run $name]
 }
 
-# hold the logic's outputs at 0 for runs without the logic
-proc constant_inputs {} {
-    set lines {}
-    foreach name {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7} { lappend lines "Vl$name l$name 0 0" }
-    return [join $lines \n]
-}
-
 proc band_lines {band} {
     global vddd
     set lines {}
@@ -306,6 +299,64 @@ meas tran lo min v(xpll.rop) from=$from to=$to"
     set vcm [expr {($hi2 + $lo2) / 2.0}]
     puts "loop: ring fit at band $band: Kv [format %.1f [expr {$kv / 1e6}]] MHz/V, channel at [format %.4f $vlock] V"
     return [list $f2 $v2 $kv $amp $vcm $vlock]
+}
+
+# DTC delay at codes 0 and 255 on transistors, for the preset gain
+proc dtc_deck {name code} {
+    global vdd vddd range
+    set bits {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? $vddd : 0}]
+        lappend bits "Vc$bit csrc$bit 0 $level\nRc$bit csrc$bit c$bit 1k"
+    }
+    foreach bit {0 1} {
+        set level [expr {(($range >> $bit) & 1) ? $vddd : 0}]
+        lappend bits "Vs$bit ssrc$bit 0 $level\nRs$bit ssrc$bit s$bit 1k"
+    }
+    set body "
+* supplies
+VA vdda 0 $vdd
+VD vddd 0 $vddd
+
+* bias, reference buffer and DTC with the sampling clock's loads
+xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias
+XQreg ib_reg ib_reg 0 0 npn13G2 Nx=1
+XQvtoi ib_vtoi ib_vtoi 0 0 npn13G2 Nx=1
+XQptat ib_ptat ib_ptat 0 0 npn13G2 Nx=1
+XQrbuf ib_rbuf ib_rbuf 0 0 npn13G2 Nx=1
+XQgm ib_gm ib_gm 0 0 npn13G2 Nx=1
+XQpre ib_pre ib_pre 0 0 npn13G2 Nx=1
+XQcp ib_cp ib_cp 0 0 npn13G2 Nx=1
+XQout ib_out ib_out 0 0 npn13G2 Nx=1
+VREF refsrc 0 PULSE(0 1.2 4n 0.3n 0.3n 3.7n 8n)
+RREF refsrc REF 50
+xref vdda vddd 0 REF ib_ref rp rn clk refbuf
+xdtc vdda vddd 0 rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
+[join $bits \n]
+xlsclk sclkl sclk vddd 0 sg13g2_buf_1
+xlcmp sclkc sclk vddd 0 sg13g2_inv_2
+XCsw sclk 0 cap_cmim w=4.5u l=4.5u"
+    set control "save v(REF) v(sclk)
+tran 5p 30n 0 10p
+meas tran delay trig v(REF) val=0.6 rise=3 targ v(sclk) val=[expr {$vddd / 2}] fall=3"
+    write_deck $name $body $control
+    return [start_run $name]
+}
+
+proc dtc_lsb {} {
+    set runs [list [dtc_deck dtc_0 0] [dtc_deck dtc_255 255]]
+    set delays {}
+    foreach run $runs {
+        lassign [finish_run $run] text
+        set values [figures $text]
+        if {![dict exists $values delay]} { fail "DTC run [lindex $run 0] printed no delay" }
+        lappend delays [dict get $values delay]
+    }
+    lassign $delays low high
+    set lsb [expr {($high - $low) / 255.0}]
+    if {$lsb <= 0} { fail "DTC delay does not rise with its code" }
+    puts "loop: DTC delay [format %.1f [expr {$low * 1e12}]] ps at code 0, LSB [format %.3f [expr {$lsb * 1e12}]] ps"
+    return $lsb
 }
 
 proc measure {args} {
@@ -415,9 +466,11 @@ if {$band < 0} {
     set band $preset_band($corner)
 }
 
-# characterise the ring at this corner
+# characterise the ring and the DTC at this corner
+set dtcrun [dtc_lsb]
 lassign [characterise_ring] f0 v0 kv amp vcm vlock
-if {$gain == 0} { set gain [expr {round($tring / 2.0e-12 * 16)}] }
+if {$gain == 0} { set gain [expr {round($tring / $dtcrun * 16)}] }
+puts "loop: preset DTC gain [format %.2f [expr {$gain / 16.0}]] codes a ring period"
 
 # align the sampling edges with short open-loop runs
 proc preset_residue {name args} {
