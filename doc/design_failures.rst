@@ -15,7 +15,7 @@ State: the ten-cycle run on transistors alone cannot start yet, so the rows that
 Start-up from a fast supply ramp
 --------------------------------
 
-A transient from zero state (``uic``) with both rails ramped in 1 ns leaves the bandgap at zero current: after 80 ns ``vbg`` is still 6 mV and VREG 42 mV. The bias testbench starts correctly with a 10 us ramp. The start-up circuit senses the PTAT branch and does not act on a step of the supply from a zero state. A start-up that fires on any ramp (for example a pulse from a capacitive supply detector) is needed before a cold-start run or a rail-ramp bench at every corner can be made.
+A transient from zero state (``uic``) with both rails ramped in 1 ns leaves the bandgap at zero current: after 80 ns ``vbg`` is still 6 mV and VREG 42 mV. With a 100 ns ramp it is the same: 100 ns after the rails are up, ``vbg`` is 4 mV and the ring has not started. Both runs were made at typical on the whole-transistor deck. The bias testbench starts correctly with a 10 us ramp. The start-up circuit senses the PTAT branch and does not act on a step of the supply from a zero state. A start-up that fires on any ramp (for example a pulse from a capacitive supply detector) is needed before a cold-start run or a rail-ramp bench at every corner can be made.
 
 Ring operating point in the ring's own deck
 -------------------------------------------

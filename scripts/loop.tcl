@@ -212,24 +212,25 @@ proc buffers {names} {
     return [join $lines \n]
 }
 
+# supplies and bias for a block deck
+# The bias pins of the blocks that a deck leaves out end in npn diodes, as in their own blocks.
+proc bias_lines {used} {
+    global vdd vddd
+    set lines [list "* supplies" "VA vdda 0 $vdd" "VD vddd 0 $vddd" "" "* bias" \
+        "xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias"]
+    foreach pin {ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out} {
+        if {$pin ni $used} { lappend lines "XQ$pin $pin $pin 0 0 npn13G2 Nx=1" }
+    }
+    return [join $lines \n]
+}
+
 # ring characterisation on transistors
 # Each run holds the preset band at one control voltage, with the ring's loads as on the ring bench.
 proc ring_deck {name bandlines vctrl tstop measures} {
     global maxstep vdd vddd
     set body "
-* supplies
-VA vdda 0 $vdd
-VD vddd 0 $vddd
-
-* bias and regulator, with the absent blocks' bias pins in diodes
-xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias
+[bias_lines {ib_reg ib_vtoi ib_ptat ib_rbuf}]
 xreg vdda 0 vbg ib_reg vreg regulator
-XQref ib_ref ib_ref 0 0 npn13G2 Nx=1
-XQdtc ib_dtc ib_dtc 0 0 npn13G2 Nx=1
-XQgm ib_gm ib_gm 0 0 npn13G2 Nx=1
-XQpre ib_pre ib_pre 0 0 npn13G2 Nx=1
-XQcp ib_cp ib_cp 0 0 npn13G2 Nx=1
-XQout ib_out ib_out 0 0 npn13G2 Nx=1
 
 * control voltage and band through 1 kOhm
 Vctl vctrl 0 $vctrl
@@ -314,20 +315,9 @@ proc dtc_deck {name code} {
         lappend bits "Vs$bit ssrc$bit 0 $level\nRs$bit ssrc$bit s$bit 1k"
     }
     set body "
-* supplies
-VA vdda 0 $vdd
-VD vddd 0 $vddd
+[bias_lines {ib_ref ib_dtc}]
 
-* bias, reference buffer and DTC with the sampling clock's loads
-xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias
-XQreg ib_reg ib_reg 0 0 npn13G2 Nx=1
-XQvtoi ib_vtoi ib_vtoi 0 0 npn13G2 Nx=1
-XQptat ib_ptat ib_ptat 0 0 npn13G2 Nx=1
-XQrbuf ib_rbuf ib_rbuf 0 0 npn13G2 Nx=1
-XQgm ib_gm ib_gm 0 0 npn13G2 Nx=1
-XQpre ib_pre ib_pre 0 0 npn13G2 Nx=1
-XQcp ib_cp ib_cp 0 0 npn13G2 Nx=1
-XQout ib_out ib_out 0 0 npn13G2 Nx=1
+* reference buffer and DTC with the sampling clock's loads
 VREF refsrc 0 PULSE(0 1.2 4n 0.3n 0.3n 3.7n 8n)
 RREF refsrc REF 50
 xref vdda vddd 0 REF ib_ref rp rn clk refbuf
