@@ -12,6 +12,11 @@ Cause, as far as it was traced: the chip holds several bistable parts (the presc
 
 State: the ten-cycle run on transistors alone cannot start yet, so the rows that it feeds stay in ``signoff/pending``. The settling run (ring, V-to-I and dividers as stand-ins) converges with ``.option noopiter``. The next step is a defined DC state for each bistable part (a reset or a weak pull on the latch nodes that the design can keep), a preset of the loop filter through its own switch at the start, and a supply ramp that the bias survives (next entry).
 
+Ring stand-in off its set frequency
+-----------------------------------
+
+The first ring stand-in was a quadrature resonator (two integrators with amplitude control). With trap at 50 steps a cycle it ran about 0.13% away from its set frequency, which is the warping of the trapezoidal rule, (omega h) squared over 12. In the settling run that put the stand-in about 4 MHz off the transistor ring it was fitted to, and the loop slipped cycles at about 8 ps a reference cycle (CI run at typical and slow with a 150 ns settling time). The stand-in now integrates its phase from the frequency and takes the sine of it, which trap integrates exactly: a 100 ns run at a fixed control voltage gives 3.03750 GHz for a set 3.0375 GHz.
+
 Start-up from a fast supply ramp
 --------------------------------
 

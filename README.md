@@ -41,7 +41,7 @@ The specification's rows and the state of each. Every figure is schematic and na
 | model_agreement | | not yet | | | the model is not built |
 | logic rows and slack | | not yet | | | the logic bench and the flow are not built |
 
-The closed loop has been run on its behavioural stand-ins (`make behavioural`, every block a stand-in): it locks at N = 24.3 with 11.7 ps of static error, and the plot of that run is `doc/lock_behavioural.png`. The loop bench itself makes a settling run in which the ring, V-to-I, prescaler and counters are stand-ins fitted to the ring's transistors at that corner, and every other block is transistors. Before it, the bench fits the stand-in ring to three short runs of the transistor ring in the preset band, presets the DTC gain from the DTC's delay at codes 0 and 255 on transistors, and aligns the sampling edge with a short open-loop run so that the loop starts 0.2 ring periods away from lock. That run takes about 4.5 CPU seconds for each simulated nanosecond at typical, so the full 1.27 us run (`make loop-settle`) takes about 95 CPU minutes, and CI runs it with a 150 ns settling time under the names `settle_*`. The deck with every block on transistors finds no DC operating point in ngspice yet (`doc/design_failures.rst`), so the ten-cycle run on transistors alone, which the rows of the loop bench need, is not made (`make loop-transistor` tries it).
+The closed loop has been run on its behavioural stand-ins (`make behavioural`, every block a stand-in): it locks at N = 24.3 with 15.8 ps of static error (5.6 CPU minutes), and the plot of that run is `doc/lock_behavioural.png`. The loop bench itself makes a settling run in which the ring, V-to-I, prescaler and counters are stand-ins fitted to the ring's transistors at that corner, and every other block is transistors. Before it, the bench fits the stand-in ring to three short runs of the transistor ring in the preset band, presets the DTC gain from the DTC's delay at codes 0 and 255 on transistors, and aligns the sampling edge with a short open-loop run so that the loop starts 0.2 ring periods away from lock. That run takes about 4.5 CPU seconds for each simulated nanosecond at typical, so the full 1.27 us run (`make loop-settle`) takes about 95 CPU minutes, and CI runs it with a 150 ns settling time under the names `settle_*`. The deck with every block on transistors finds no DC operating point in ngspice yet (`doc/design_failures.rst`), so the ten-cycle run on transistors alone, which the rows of the loop bench need, is not made (`make loop-transistor` tries it).
 
 The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`.
 
