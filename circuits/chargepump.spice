@@ -6,11 +6,11 @@
 XMb ib_cp ib_cp VSS VSS sg13_hv_nmos w=20u l=0.5u as=9.6p ad=9.6p ps=40.96u pd=40.96u $ wide for a low saturation voltage in the legs
 
 * current DAC, 9 uA a unit
-XMk0 s0 ib_cp VSS VSS sg13_hv_nmos w=9u l=0.5u m=1 as=4.32p ad=4.32p ps=18.96u pd=18.96u $ 0.45 of the diode
-XMk1 s1 ib_cp VSS VSS sg13_hv_nmos w=9u l=0.5u m=2 as=4.32p ad=4.32p ps=18.96u pd=18.96u
-XMk2 s2 ib_cp VSS VSS sg13_hv_nmos w=9u l=0.5u m=4 as=4.32p ad=4.32p ps=18.96u pd=18.96u
-XMk3 s3 ib_cp VSS VSS sg13_hv_nmos w=9u l=0.5u m=8 as=4.32p ad=4.32p ps=18.96u pd=18.96u
-XMk4 s4 ib_cp VSS VSS sg13_hv_nmos w=9u l=0.5u m=16 as=4.32p ad=4.32p ps=18.96u pd=18.96u
+XMk0 s0 ib_cp VSS VSS sg13_hv_nmos w=9.5u l=0.5u m=1 as=4.56p ad=4.56p ps=19.96u pd=19.96u $ 0.475 of the diode, a little above 0.45 for the lower drain voltage
+XMk1 s1 ib_cp VSS VSS sg13_hv_nmos w=9.5u l=0.5u m=2 as=4.56p ad=4.56p ps=19.96u pd=19.96u
+XMk2 s2 ib_cp VSS VSS sg13_hv_nmos w=9.5u l=0.5u m=4 as=4.56p ad=4.56p ps=19.96u pd=19.96u
+XMk3 s3 ib_cp VSS VSS sg13_hv_nmos w=9.5u l=0.5u m=8 as=4.56p ad=4.56p ps=19.96u pd=19.96u
+XMk4 s4 ib_cp VSS VSS sg13_hv_nmos w=9.5u l=0.5u m=16 as=4.56p ad=4.56p ps=19.96u pd=19.96u
 XMs0 sum k0 s0 VSS sg13_lv_nmos w=1u l=0.13u m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ scaled with the leg, about 10 mV drop
 XMs1 sum k1 s1 VSS sg13_lv_nmos w=1u l=0.13u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMs2 sum k2 s2 VSS sg13_lv_nmos w=1u l=0.13u m=4 as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -30,9 +30,18 @@ XN1 nd nd VSS VSS sg13_lv_nmos w=10u l=1u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96
 XN2 sd nd VSS VSS sg13_lv_nmos w=10u l=1u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
 * switch gating
-Xgu upi up en VDDD VSS sg13g2_and2_1
-Xgd dni dn en VDDD VSS sg13g2_and2_2
-Xiu upb upi VDDD VSS sg13g2_inv_1
+XGu1 upb up gx VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGu2 gx en VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGu3 upb up VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGu4 upb en VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGu5 upi upb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGu6 upi upb VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XGd1 dnb dn gy VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGd2 gy en VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGd3 dnb dn VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGd4 dnb en VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XGd5 dni dnb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ drives the 40 um switch gate
+XGd6 dni dnb VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * up level shifter
 XMl1 la upi VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ four times the cross-coupled PMOS

@@ -2,43 +2,64 @@
 
 .subckt comparator VDDD VSS hp hn sclk sign
 
-* Firing delay from the hold edge
-Xd1 s1 sclk VDDD VSS sg13g2_dlygate4sd3_1
-Xd2 s2 s1 VDDD VSS sg13g2_dlygate4sd3_1
-Xd3 s3 s2 VDDD VSS sg13g2_dlygate4sd3_1
-Xd4 s4 s3 VDDD VSS sg13g2_dlygate4sd3_1
-Xd5 s5 s4 VDDD VSS sg13g2_dlygate4sd1_1
+* delay the falling edge of sclk
+XMa1 sa sclk VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMa2 sa sclk VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XRa sa sb VSS rppd w=0.5u l=20u $ about 11 kOhm, with XCa fires after the sampler has steered its Gm off vctrl
+XCa sb VSS cap_cmim w=9.5u l=9.5u $ about 140 fF
+XMb1 late sb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMb2 late sb VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
-* Reset shortly after tracking starts, so that hp and hn see the small reset load
-Xd6 track sclk VDDD VSS sg13g2_dlygate4sd1_1
-Xf1 fire track s5 VDDD VSS sg13g2_or2_1
+* end the evaluation about 1.5 ns later
+XMc1 ea late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMc2 ea late VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XRe ea eb VSS rppd w=0.5u l=20u
+XCe eb VSS cap_cmim w=8.5u l=8.5u
 
-* PMOS input latch, reset while fire is high
-XMt t fire VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XM1 a1 hp t VDDD sg13_lv_pmos w=10u l=1.25u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 12.5 um2 for 0.9 mV sigma
-XM2 a2 hn t VDDD sg13_lv_pmos w=10u l=1.25u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XM3 o1 o2 a1 VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM4 o2 o1 a2 VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM5 o1 o2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XM6 o2 o1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* reset unless late is low and eb is still low
+XMo1 fire late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMo2 fire eb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMo3 fire late om VDDD sg13_lv_pmos w=3u l=0.13u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMo4 om eb VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMo5 rst fire VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMo6 rst fire VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
-* Reset switches
-XR1 o1 fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XR2 o2 fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XR3 a1 fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XR4 a2 fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XR5 t fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ empties the input channels so that hp and hn see little gate charge while tracking
+* PMOS input latch, reset while rst is high
+XMt t rst VDDD VDDD sg13_lv_pmos w=32u l=0.13u as=15.36p ad=15.36p ps=64.96u pd=64.96u
+XM1 a1 hp t VDDD sg13_lv_pmos w=48u l=0.25u as=23.04p ad=23.04p ps=96.96u pd=96.96u $ 12 um2 for 0.64 mV sigma a device, short for gain over the latch
+XM2 a2 hn t VDDD sg13_lv_pmos w=48u l=0.25u as=23.04p ad=23.04p ps=96.96u pd=96.96u
+XM3 o1 o2 a1 VDDD sg13_lv_pmos w=12u l=0.13u as=5.76p ad=5.76p ps=24.96u pd=24.96u
+XM4 o2 o1 a2 VDDD sg13_lv_pmos w=12u l=0.13u as=5.76p ad=5.76p ps=24.96u pd=24.96u
+XM5 o1 o2 VSS VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XM6 o2 o1 VSS VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 
-* Hold latch behind equal inverter loads
-Xi1 o1b o1 VDDD VSS sg13g2_inv_1
-Xi2 o2b o2 VDDD VSS sg13g2_inv_1
-Xs q o2b qb VDDD VSS sg13g2_nand2_1
-Xr qb o1b q VDDD VSS sg13g2_nand2_1
-Xo sign q VDDD VSS sg13g2_buf_1
+* reset switches
+XR1 o1 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR2 o2 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR3 a1 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR4 a2 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XR5 t rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ empties the input channels so that hp and hn see little gate charge while tracking
 
-* Wire loads
-Cw1 fire VSS 3f
+* equal inverter loads
+XMi1 o1b o1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMi2 o1b o1 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ low threshold, switches early in the regeneration
+XMi3 o2b o2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMi4 o2b o2 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+
+* hold latch, sign = nand(o2b, qb) and qb = nand(o1b, sign)
+XMs1 sign o2b sx VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMs2 sx qb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMs3 sign o2b VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMs4 sign qb VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMq1 qb o1b qx VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMq2 qx sign VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMq3 qb o1b VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMq4 qb sign VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* wire loads
+Cw1 rst VSS 5f
 Cw2 o1 VSS 1f
 Cw3 o2 VSS 1f
+Cw4 sign VSS 3f
 
 .ends comparator

@@ -32,7 +32,8 @@ Cw2 rn VSS 10f
 XCCK REF ca cap_cmim w=11.5u l=11.5u $ 0.2 pF
 XMP1 cb ca VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ twice the NMOS, threshold near mid-rail
 XMN1 cb ca VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XRFB cb ca VSS rhigh w=0.5u l=60u $ about 200 kOhm, holds ca at the inverter threshold
+XRT VDDD ca VSS rhigh w=0.5u l=110u $ about 300 kOhm
+XRU ca VSS VSS rhigh w=0.5u l=68u $ about 185 kOhm, rests ca near 0.46 V, below the inverter threshold, so clk idles low
 XI1 cc cb VDDD VSS sg13g2_inv_1
 XI2 clk cc VDDD VSS sg13g2_buf_2
 Cw3 clk VSS 10f

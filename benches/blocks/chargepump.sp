@@ -50,6 +50,12 @@ Xf vddd 0 vf vpre preset loopfilter
 
 .control
 set num_threads=1
+echo "chargepump: operating point, filter preset high"
+op
+let vop = v(vf)
+let opok = length(v(vdda)) > 0
+echo "op_converged = $&opok"
+echo "vctrl_off_op_v = $&vop"
 echo "chargepump: transient, pump currents at k = 20 and 28, then 1 us with en = 0"
 tran 50p 1020n
 
@@ -138,5 +144,19 @@ echo "dv_en0_1us_mv = $&dv_mv"
 meas tran ia avg i(vdda) from=30n to=40n
 let ia_ua = -ia*1e6
 echo "i_vdda_k20_up_ua = $&ia_ua"
+
+* largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
+let top = 0
+let bottom = 0
+foreach node x1.s0 x1.s1 x1.s2 x1.s3 x1.s4 x1.sum x1.nd x1.sd x1.upb x1.upi x1.dnb x1.dni x1.gx x1.gy x2.s4 x2.sum x2.nd x2.sd k4 vddd
+  if vecmax(v($node)) > top
+    let top = vecmax(v($node))
+  end
+  if vecmin(v($node)) < bottom
+    let bottom = vecmin(v($node))
+  end
+end
+let max_lv = top - bottom
+echo "max_lv_v = $&max_lv"
 .endc
 .end

@@ -1,61 +1,113 @@
 comparator block bench
 
-* Supplies
+* supplies
 Vddd vddd 0 {vddd}
 Vdddb vdddb 0 {vddd}
 
-* Sampling clock from a CMOS driver, hold edge at 2 ns in every 8 ns cycle
+* sampling clock from a CMOS driver, hold edge at 2 ns in every 8 ns cycle
 Vclk clksrc 0 PULSE(0 {vddd} 1.97n 60p 60p 3.94n 8n)
 Rclk clksrc clkin 50
 Xdrv sclk clkin vdddb 0 sg13g2_inv_8
 
-* Input of +2 mV in odd cycles and -2 mV in even cycles, changed while tracking
+* input hp - hn, changed while tracking: -2 mV, +2 mV, -2 mV, +2 mV for the decision time, then a staircase from -4 mV to +4 mV in 0.25 mV steps for the offset
 Vcm cm 0 0.1
-Vd dp cm PWL(0 1m 7n 1m 7.1n -1m 15n -1m 15.1n 1m 23n 1m 23.1n -1m 31n -1m 31.1n 1m 39n 1m 39.1n -1m)
-Vdn cm dn PWL(0 1m 7n 1m 7.1n -1m 15n -1m 15.1n 1m 23n 1m 23.1n -1m 31n -1m 31.1n 1m 39n 1m 39.1n -1m)
+Vd dp cm PWL(0 -1m 7n -1m 7.1n 1m 15n 1m 15.1n -1m 23n -1m 23.1n 1m 31n 1m 31.1n -2m 39.0n -2m 39.1n -1.875m 47.0n -1.875m 47.1n -1.75m 55.0n -1.75m 55.1n -1.625m 63.0n -1.625m 63.1n -1.5m 71.0n -1.5m 71.1n -1.375m 79.0n -1.375m 79.1n -1.25m 87.0n -1.25m 87.1n -1.125m 95.0n -1.125m 95.1n -1m 103.0n -1m 103.1n -0.875m 111.0n -0.875m 111.1n -0.75m 119.0n -0.75m 119.1n -0.625m 127.0n -0.625m 127.1n -0.5m 135.0n -0.5m 135.1n -0.375m 143.0n -0.375m 143.1n -0.25m 151.0n -0.25m 151.1n -0.125m 159.0n -0.125m 159.1n 0m 167.0n 0m 167.1n 0.125m 175.0n 0.125m 175.1n 0.25m 183.0n 0.25m 183.1n 0.375m 191.0n 0.375m 191.1n 0.5m 199.0n 0.5m 199.1n 0.625m 207.0n 0.625m 207.1n 0.75m 215.0n 0.75m 215.1n 0.875m 223.0n 0.875m 223.1n 1m 231.0n 1m 231.1n 1.125m 239.0n 1.125m 239.1n 1.25m 247.0n 1.25m 247.1n 1.375m 255.0n 1.375m 255.1n 1.5m 263.0n 1.5m 263.1n 1.625m 271.0n 1.625m 271.1n 1.75m 279.0n 1.75m 279.1n 1.875m 287.0n 1.875m 287.1n 2m 295.0n 2m)
+Edn cm dn dp cm 1
 Rsp dp sp 300
 Rsn dn sn 300
 
-* Track-and-hold source with switches of the sampler size
+* track-and-hold source with switches of the sampler size
 XMsp sp sclk hp 0 sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
 XMsn sn sclk hn 0 sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
 XChp hp 0 cap_cmim w=4u l=4u
 XChn hn 0 cap_cmim w=4u l=4u
 
-* Comparator under test and its load
+* comparator under test and its load
 Xc vddd 0 hp hn sclk sign comparator
 Xld q sign vdddb 0 sg13g2_buf_1
 
-.tran 2p 42n 0 10p
-
 .control
 set num_threads=1
-run
+echo "comparator: operating point"
+op
+let sign_op = v(sign)/v(vddd)
+let opok = length(v(vddd)) > 0
+echo "op_converged = $&opok"
+echo "sign_at_op = $&sign_op"
 
-* Decisions, read 5.5 ns after each hold edge
-meas tran s1 find v(sign) at=15.5n
-meas tran s2 find v(sign) at=23.5n
-meas tran s3 find v(sign) at=31.5n
-meas tran s4 find v(sign) at=39.5n
+echo "comparator: transient, 2 mV decisions and an offset staircase"
+tran 2p 298n 0 10p
+
+* decisions of the +2 mV and -2 mV cycles, read before the next hold edge
 meas tran rail find v(vddd) at=1n
-let pos = (s2 + s4) / 2 / rail
-let neg = (s1 + s3) / 2 / rail
+meas tran s1 find v(sign) at=17.5n
+meas tran s2 find v(sign) at=25.5n
+meas tran s3 find v(sign) at=33.5n
+let pos = (s1 + s3) / 2 / rail
+let neg = s2 / rail
 echo "sign_at_plus_2mv = $&pos"
 echo "sign_at_minus_2mv = $&neg"
 
-* Delay from the hold edge to the decision
-meas tran te1 when v(sclk)=0.6 fall=3
-meas tran td1 when v(sign)=0.6 rise=1 td=18n
-meas tran te2 when v(sclk)=0.6 fall=4
-meas tran td2 when v(sign)=0.6 fall=1 td=26n
+* delay from the 50% point of the hold edge to the decision
+meas tran te1 when v(sclk)=0.6 fall=2
+meas tran td1 when v(sign)=0.6 rise=1 td=10n
+meas tran te2 when v(sclk)=0.6 fall=3
+meas tran td2 when v(sign)=0.6 fall=1 td=18n
+meas tran tf when v(xc.fire)=0.6 rise=1 td=18n
 let rise_ns = (td1 - te1) * 1e9
 let fall_ns = (td2 - te2) * 1e9
+let fire_ns = (tf - te2) * 1e9
+echo "fire_ns = $&fire_ns"
 echo "decision_rise_ns = $&rise_ns"
 echo "decision_fall_ns = $&fall_ns"
 
-* Supply current
-meas tran ic avg i(vddd) from=10n to=42n
+* systematic offset from the staircase, midway between the last step that reads 0 and the first that reads 1
+meas tran tflip when v(sign)=0.6 rise=1 td=36n
+let step = floor((tflip - 34e-9) / 8e-9)
+let offset_sys_mv = -4 + 0.25 * step - 0.125
+echo "offset_sys_mv = $&offset_sys_mv"
+set offset_sys = "$&offset_sys_mv"
+
+* supply current over the 2 mV cycles
+meas tran ic avg i(vddd) from=10n to=34n
 let current_ua = -ic * 1e6
 echo "current_ua = $&current_ua"
+
+* largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
+let top = 0
+let bottom = 0
+foreach node xc.sa xc.sb xc.late xc.ea xc.eb xc.fire xc.rst xc.om xc.t xc.a1 xc.a2 xc.o1 xc.o2 xc.o1b xc.o2b xc.sx xc.qx xc.qb sign hp hn sclk vddd
+  if vecmax(v($node)) > top
+    let top = vecmax(v($node))
+  end
+  if vecmin(v($node)) < bottom
+    let bottom = vecmin(v($node))
+  end
+end
+let max_lv = top - bottom
+echo "max_lv_v = $&max_lv"
+
+* random offset from the kit's threshold mismatch: the input pair counts one for one, the latch pairs by the shift that a 10 mV threshold step gives
+alter @n.xc.xm3.nsg13_lv_pmos[delvto] = 0.01
+tran 2p 298n 0 10p
+meas tran tflip3 when v(sign)=0.6 rise=1 td=36n
+let sens3 = ((-4 + 0.25 * floor((tflip3 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
+set sens3 = "$&sens3"
+alter @n.xc.xm3.nsg13_lv_pmos[delvto] = 0
+alter @n.xc.xm5.nsg13_lv_nmos[delvto] = 0.01
+tran 2p 298n 0 10p
+meas tran tflip5 when v(sign)=0.6 rise=1 td=36n
+let sens5 = ((-4 + 0.25 * floor((tflip5 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
+set sens5 = "$&sens5"
+alter @n.xc.xm5.nsg13_lv_nmos[delvto] = 0
+let sigma1 = 2.2 / sqrt(48 * 0.25)
+let sigma3 = 2.2 / sqrt(12 * 0.13) * $sens3
+let sigma5 = 3.9 / sqrt(8 * 0.13) * $sens5
+let offset_sigma_mv = sqrt(2 * (sigma1^2 + sigma3^2 + sigma5^2))
+let offset_3sigma_mv = 3 * offset_sigma_mv + abs($offset_sys)
+echo "latch_pmos_sensitivity = $sens3"
+echo "latch_nmos_sensitivity = $sens5"
+echo "offset_sigma_mv = $&offset_sigma_mv"
+echo "offset_3sigma_mv = $&offset_3sigma_mv"
 .endc
 .end

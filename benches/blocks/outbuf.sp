@@ -10,15 +10,15 @@ Vout2 vdd2 0 {vdd}
 Xbias vdda 0 vbg vpre spare spare spare spare spare spare spare ibb spare iba bias
 XDspare spare spare 0 0 npn13G2 Nx=10
 
-* Drive ap and an through 150 Ohm at 1.5 V common mode
-Vsp1 sp1 0 sin(1.5 0.25 2.5g 0 0 0)
-Vsn1 sn1 0 sin(1.5 0.25 2.5g 0 0 180)
-Rsp1 sp1 ap1 150
-Rsn1 sn1 an1 150
-Vsp2 sp2 0 sin(1.5 0.25 3.5g 0 0 0)
-Vsn2 sn2 0 sin(1.5 0.25 3.5g 0 0 180)
-Rsp2 sp2 ap2 150
-Rsn2 sn2 an2 150
+* Drive ap and an as ring buffer branch A does at its weakest (158 mVpp a side at the slow corner), through its 420 Ohm loads at 1.47 V
+Vsp1 sp1 0 sin(1.47 0.079 2.5g 0 0 0)
+Vsn1 sn1 0 sin(1.47 0.079 2.5g 0 0 180)
+Rsp1 sp1 ap1 420
+Rsn1 sn1 an1 420
+Vsp2 sp2 0 sin(1.47 0.079 3.5g 0 0 0)
+Vsn2 sn2 0 sin(1.47 0.079 3.5g 0 0 180)
+Rsp2 sp2 ap2 420
+Rsn2 sn2 an2 420
 
 * Place one buffer at 2.5 GHz and one at 3.5 GHz
 X1 vdd1 0 ap1 an1 iba outp1 outn1 outbuf
@@ -34,10 +34,16 @@ Cn2 outn2 0 150f
 
 * Start the operating point near balance
 * Without it the typical operating point reports a singular matrix in the pair
-.nodeset v(outp1)=1.85 v(outn1)=1.85 v(outp2)=1.85 v(outn2)=1.85 v(ap1)=1.5 v(an1)=1.5 v(ap2)=1.5 v(an2)=1.5
+.nodeset v(outp1)=1.85 v(outn1)=1.85 v(outp2)=1.85 v(outn2)=1.85 v(ap1)=1.47 v(an1)=1.47 v(ap2)=1.47 v(an2)=1.47
 
 .control
 set num_threads=1
+echo "outbuf: operating point"
+op
+let tail_op = v(x2.tail)
+let opok = length(v(vdda)) > 0
+echo "op_converged = $&opok"
+echo "tail_op_v = $&tail_op"
 echo "outbuf: transient at 2.5 and 3.5 GHz"
 tran 2p 12n 0 5p
 
@@ -59,5 +65,14 @@ let out_swing_3g5_mvppd = (d2max - d2min)*1e3
 let in_swing_3g5_mvppd = (in2max - in2min)*1e3
 let supply_ma = -iavg*1e3
 print out_swing_2g5_mvppd out_swing_3g5_mvppd in_swing_3g5_mvppd supply_ma
+
+* largest voltage across the thin-oxide devices (the tail mirrors)
+let top = 0
+foreach node x1.tail x2.tail iba ibb
+  if vecmax(v($node)) > top
+    let top = vecmax(v($node))
+  end
+end
+echo "max_lv_v = $&top"
 .endc
 .end

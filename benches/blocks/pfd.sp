@@ -1,8 +1,8 @@
 * pfd block bench
 
-* supplies, ramped for a power-up start
-Vddd vddd 0 pwl(0 0 1n {vddd})
-Vddl vddl 0 pwl(0 0 1n {vddd})
+* supplies
+Vddd vddd 0 {vddd}
+Vddl vddl 0 {vddd}
 
 * reference and divider edges, div offset by the phase error of each cycle
 Vclk clks 0 pwl(0n 0 4n 0 4.1n {vddd} 8n {vddd} 8.1n 0 12n 0 12.1n {vddd} 16n {vddd} 16.1n 0 20n 0 20.1n {vddd} 24n {vddd} 24.1n 0 28n 0 28.1n {vddd} 32n {vddd} 32.1n 0 36n 0 36.1n {vddd} 40n {vddd} 40.1n 0 44n 0 44.1n {vddd} 48n {vddd} 48.1n 0 52n 0 52.1n {vddd} 56n {vddd} 56.1n 0 60n 0 60.1n {vddd} 64n {vddd} 64.1n 0 68n 0 68.1n {vddd} 72n {vddd} 72.1n 0 76n 0 76.1n {vddd} 80n {vddd} 80.1n 0 84n 0 84.1n {vddd} 88n {vddd} 88.1n 0 92n 0 92.1n {vddd} 96n {vddd} 96.1n 0)
@@ -17,15 +17,26 @@ Xb4 clr clrs vddl 0 sg13g2_buf_1
 * block under test
 X1 vddd 0 clk div en clr up dn esc pfd
 
-* charge pump gating gates as the load
-Xl1 lu up vddl vddl 0 sg13g2_and2_1
-Xl2 ld dn vddl vddl 0 sg13g2_and2_2
+* the charge pump as the load, its output held at 1 V
+Vdda vdda 0 {vdd}
+Icp vdda ibcp 20u
+Vvc vc 0 1.0
+Xcp vdda vddl 0 up dn en ibcp vddl 0 vddl 0 vddl vc chargepump
 Xl3 le esc vddl 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 echo "pfd: transient, phase offsets 0.25 to 1.4 ns, enable and clear"
-tran 10p 100n uic
+op
+let opok = length(v(vddd)) > 0
+echo "op_converged = $&opok"
+let qu_op = v(x1.qu)
+let qd_op = v(x1.qd)
+let esc_op = v(esc)
+echo "qu_op_v = $&qu_op"
+echo "qd_op_v = $&qd_op"
+echo "esc_op_v = $&esc_op"
+tran 10p 100n
 
 * dead zone from the width of a 0.9 ns error
 meas tran wup trig v(up) val=0.6 rise=1 td=11n targ v(up) val=0.6 fall=1 td=11n
@@ -56,6 +67,16 @@ meas tran escxm1p4 find v(esc) at=72.5n
 let escxm1p4_l = (escxm1p4/vlog) gt 0.5
 echo "esc_m1p4ns = $&escxm1p4_l"
 
+* escape window: from qu or qd rising to the npn collector falling, in the 1.4 ns cycles
+meas tran tqu when v(x1.qu)=0.6 rise=1 td=52n
+meas tran tcu when v(x1.cu)=0.6 fall=1 td=52n
+meas tran tqd when v(x1.qd)=0.6 rise=1 td=66n
+meas tran tcd when v(x1.cd)=0.6 fall=1 td=66n
+let winu = (tcu - tqu) * 1e9
+let wind = (tcd - tqd) * 1e9
+echo "escape_window_up_ns = $&winu"
+echo "escape_window_dn_ns = $&wind"
+
 * outputs held off while en is 0
 meas tran mue max v(up) from=75n to=80n
 meas tran mde max v(dn) from=83n to=88n
@@ -66,5 +87,19 @@ echo "dn_peak_en0_v = $&mde"
 meas tran iv avg i(vddd) from=4n to=100n
 let iv_ua = -iv*1e6
 echo "i_vddd_ua = $&iv_ua"
+
+* largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
+let top = 0
+let bottom = 0
+foreach node x1.qu x1.qd x1.rsta x1.rstb x1.rstd x1.ub x1.ue x1.db x1.de x1.ub2 x1.db2 x1.cu x1.cd x1.eu x1.ed x1.escb up dn esc clk div vddd
+  if vecmax(v($node)) > top
+    let top = vecmax(v($node))
+  end
+  if vecmin(v($node)) < bottom
+    let bottom = vecmin(v($node))
+  end
+end
+let max_lv = top - bottom
+echo "max_lv_v = $&max_lv"
 .endc
 .end

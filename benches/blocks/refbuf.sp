@@ -37,6 +37,16 @@ XLR regclk sclk vl VSS sg13g2_buf_1
 
 .control
 set num_threads=1
+echo refbuf bench: operating point with REF idle at 0.6 V
+op
+let ca_idle = v(xref.ca)
+let cb_idle = v(xref.cb)
+let clk_idle = v(clk)
+let opok = length(v(vd1)) > 0
+echo op_converged = $&opok
+echo ca_idle_v = $&ca_idle
+echo cb_idle_v = $&cb_idle
+echo clk_idle_v = $&clk_idle
 echo refbuf bench: transient of 8 reference cycles
 tran 10p 66n
 
@@ -81,6 +91,20 @@ echo cml_cm = $&cml_cm
 echo cml_swing = $&cml_swing
 echo idda_ma = $&idda_ma
 echo iddd_ma = $&iddd_ma
+
+* largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
+let top = 0
+let bottom = 0
+foreach node xref.ib_ref xref.tail xref.ca xref.cb vd1
+  if vecmax(v($node)) > top
+    let top = vecmax(v($node))
+  end
+  if vecmin(v($node)) < bottom
+    let bottom = vecmin(v($node))
+  end
+end
+let max_lv = top - bottom
+echo max_lv_v = $&max_lv
 echo refbuf bench: done
 .endc
 .end

@@ -6,9 +6,9 @@ The comparator gives the sign of the held phase error (``hp - hn``) once a refer
 How it works
 ------------
 
-The latch is a StrongARM with a PMOS input pair (10 µm by 1.25 µm each), a PMOS tail and cross-coupled PMOS and NMOS pairs. It fires when the falling edge of ``sclk`` has passed four sg13g2_dlygate4sd3_1 cells and one sg13g2_dlygate4sd1_1 (1.69 ns at typical), 0.19 ns after the sampler's Gm steering has ended. It is reset by an OR2 as soon as ``sclk`` has been high for one short delay cell, so the large gate capacitance of the evaluating pair does not load the sampler's hold nodes for most of the track phase. In reset every internal node, the tail node included, is pulled to VSS, which keeps the channels of the input pair off and their gate charge small.
+The latch is a StrongARM with a PMOS input pair (48 µm by 0.25 µm each), a 32 µm PMOS tail and cross-coupled PMOS (12 µm) and NMOS (8 µm) pairs at minimum length. Its timing is drawn from its own transistors, with no kit cells. An inverter drives about 11 kΩ of rppd into about 140 fF of cap_cmim, and a second inverter turns the slow node into ``late``, which falls about 1.6 ns after the falling edge of ``sclk`` at typical. That is after the sampler has steered its Gm off ``vctrl`` at every corner, so the kickback of the latch onto ``hp`` and ``hn`` cannot reach the filter. A second stage of the same kind ends the evaluation about 1.5 ns later. A NOR of ``late`` and the end of that second stage gives ``fire``, and ``rst`` is its inverse. The latch therefore evaluates only inside a pulse after each hold edge and is reset at every other time, including any static state of ``sclk``. In reset every internal node, the tail node included, is pulled to VSS, which keeps the channels of the input pair off and their gate charge small.
 
-Each latch output drives one sg13g2_inv_1, so both sides see the same load whatever the stored state. The inverters set and reset a NAND2 latch, which holds ``sign`` through the reset phase until the next decision. ``sign`` is driven by an sg13g2_buf_1.
+Each latch output drives an inverter with a low threshold (NMOS twice the PMOS), so both sides see the same load and the decision is passed on early in the regeneration. The inverters set and reset a NAND latch, which holds ``sign`` until the next decision and drives the output directly.
 
 When ``hp`` is above ``hn`` the left input carries less current, the right output wins and ``sign`` goes to 1.
 
@@ -28,39 +28,60 @@ sign     out        1 when ``hp - hn`` > 0, held until the next decision
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches and 24 fF hold caps, 300 Ω sources at 0.1 V, the sampler's bias). The input alternates between +2 mV and -2 mV from one cycle to the next, so a comparator that sticks to its last decision fails. ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The sign is read 5.5 ns after each hold edge, averaged over two cycles of each polarity and given as a fraction of VDDD. The decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``.
+All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches, 24 fF hold caps, 300 Ω sources at 0.1 V). ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -4 mV to +4 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset.
 
 ==========================  ========  ========  ========
 Figure (schematic)          typical   slow      fast
 ==========================  ========  ========  ========
-sign_at_plus_2mv            1         1         1
-sign_at_minus_2mv           0         0         0
-decision_rise_ns (ns)       2.69      3.87      1.91
-decision_fall_ns (ns)       2.75      3.96      1.96
-current_ua (µA)             58.4      54.3      63.2
+sign at the operating       1         1         1
+point
+fire_ns (ns)                1.58      1.97      1.24
+decision_rise_ns (ns)       2.40      3.12      1.78
+decision_fall_ns (ns)       2.46      3.19      1.83
+offset_sys_mv (mV)          -0.13     -0.13     -0.13
+latch PMOS sensitivity      -0.33     -0.33     -0.35
+latch NMOS sensitivity      0.25      0.23      0.30
+offset_sigma_mv (mV)        1.81      1.72      2.05
+offset_3sigma_mv (mV)       5.57      5.27      6.27
+current_ua (µA)             95.7      96.5      102.0
+max_lv_v (V)                1.48      1.39      1.55
 ==========================  ========  ========  ========
 
-The bench takes about 8 s of CPU time a corner.
-
-The offset was not simulated. From the kit's mismatch coefficients for sg13_lv_pmos (2.2 mV µm for the threshold), the input pair alone gives 0.88 mV one sigma, so 2.6 mV at three sigma against the 3 mV budget. The latch devices add a little to this after the gain of the input stage.
+``max_lv_v`` is the spread between the highest and the lowest voltage that any node of a thin-oxide device reaches, an upper bound for the voltage across any one device. The bench takes 54 to 56 s of CPU time a corner. The block has 36 MOS devices, against 82 (70 of them in kit cells) before its timing was drawn from its own transistors.
 
 Design notes
 ------------
 
-Note that ``sign`` is valid 2.7 ns after the hold edge at typical and 4.0 ns at the slow corner, not 1.5 ns. The comparator fires at 1.7 ns, but a 2 mV input needs a long regeneration. The logic must sample ``sign`` on the next rising edge of ``clk`` or later.
+The comparator fires 1.58 ns (typical), 1.97 ns (slow) and 1.24 ns (fast) after the hold edge. The sampler's steering on ``vctrl`` ends at 1.40 ns, 1.92 ns and 1.04 ns, so the latch fires after it at every corner, with 50 ps to spare at the slow corner. The decision then takes 0.5 to 1.2 ns more, so ``sign`` is valid 2.5 ns after the hold edge at typical and 3.2 ns at the slow corner, not within 2 ns. The logic must take ``sign`` no earlier than 3.5 ns after the hold edge. A decision within 2 ns at the slow corner needs the sampler's steering to end well before 1.5 ns there.
 
-The firing delay comes from kit delay cells, so it follows the process corner. The Gm window of the sampler is made from the same cells and moves with it.
+The 3 sigma offset is 5.3 to 6.3 mV against 3 mV. The NMOS latch pair gives about 0.95 mV a device after its sensitivity and the PMOS latch pair about 0.57 mV, against 0.64 mV from the input pair. Larger latch devices lower the offset slowly and slow the decision (see below), so a second integrating stage in front of the latch is the likely fix.
+
+The hold latch behind the inverters is bistable at DC. The operating point lands on ``sign`` = 1 at every corner, but no device of the design forces it there.
 
 Design failures
 ---------------
 
-The first bench read the sign 2.5 ns after the hold edge, before a 2 mV decision had finished, so it reported the previous decision and looked like an inverted comparator. The bench now reads the sign 5.5 ns after the edge. The latch outputs were also moved from the NOR latch inputs onto equal inverter loads, so that the stored state no longer changes the load on either side.
+Kit delay cells fired the latch 1.69 ns after the hold edge, and the NAND latch and output buffer behind it added about 0.3 ns, so a 2 mV decision took 2.7 ns at typical and 3.9 ns at the slow corner. The timing is now drawn with rppd and cap_cmim between own inverters, the output inverters switch early and the buffer is gone.
 
-Resetting the latch exactly at the rising edge of ``sclk`` cut off the decision at the slow corner, where five long delay cells fired the latch about 2.7 ns after the hold edge. The last delay cell is now a short one, and the reset waits for one short delay cell after the rising edge.
+An evaluation that lasted as long as ``sclk`` stayed low left the latch at its balanced point whenever ``sclk`` was static and ``hp`` equalled ``hn``, which is the operating point of the whole deck. The evaluation is now a pulse of about 1.5 ns, so the latch is in reset at any static ``sclk``.
 
-The first input pair (5 µm by 2.5 µm) regenerated too slowly. The same area at 10 µm by 1.25 µm gives the same matching and a faster decision.
+The first bench counted the staircase in single-ended steps and gave half the true offset. With the input pair at 24 µm by 0.5 µm and minimum latch pairs (4 µm PMOS, 2 µm NMOS) the latch decided 0.57 ns after firing at typical, but its sensitivities, read again in differential steps, put the 3 sigma offset near 12 mV. Sizings tried at typical, all with 1.12 ns firing:
+
+====================================================  ==============  ===============
+Input pair, PMOS latch, NMOS latch, tail (µm)         decision (ns)   3 sigma (mV)
+====================================================  ==============  ===============
+48 by 0.25, 12, 8, 32 (kept)                          1.93 to 2.02    5.6
+48 by 0.25, 12, 12 by 0.2, 32                         2.01 to 2.10    5.0
+64 by 0.25, 16, 16, 32                                2.41 to 2.50    4.2
+====================================================  ==============  ===============
+
+A double-tail version (integrating PMOS stage, NMOS-tail latch) was tried once outside the project. Its hold latch sat at its balanced point at the operating point and the transient stalled, so it was dropped for lack of time.
+
+A first firing delay of about 1.1 ns at typical (1.46 ns at slow) fired the latch while the sampler was still steering its Gm onto ``vctrl``. The firing capacitor was raised from 80 fF to 140 fF.
+
+The first bench read the sign 2.5 ns after the hold edge, before a 2 mV decision had finished, so it reported the previous decision and looked like an inverted comparator. Resetting the latch exactly at the rising edge of ``sclk`` cut off the decision at the slow corner. The first input pair (5 µm by 2.5 µm) regenerated too slowly.
 
 Not run
 -------
 
-No mismatch or Monte Carlo run was made, so the offset above is an estimate. The kickback onto the held nodes (about 0.3 V of common mode when the tail opens) was seen but not measured as a figure. The metastable case (inputs below 0.1 mV) was not run.
+No Monte Carlo run was made, so the random offset comes from the sensitivities above. The kickback onto the held nodes and the metastable case (inputs below 0.1 mV) were not measured.

@@ -8,7 +8,7 @@ How it works
 
 R1 (6 kΩ rppd, 2 µm wide) in series with C1 (35 pF) sets the zero, and C2 (2.5 pF) from ``vctrl`` to VSS sets the pole. C1 is made of four equal cap_cmim squares of 76.4 µm. With the ring's Kv of 190 to 400 MHz/V, the zero sits near 0.76 MHz and the pole near 11 MHz, a factor 3.7 either side of the 3 MHz loop bandwidth.
 
-The preset switch is a transmission gate of sg13_lv devices (NMOS 1 µm, PMOS 2 µm, both at minimum length) with its own sg13g2_inv_1 on VDDD. While ``preset`` is high it ties ``vctrl`` to ``vpre`` (1.0 V), so band search starts from the middle of the filter span. The gate is kept small because its channel charge and leakage land on ``vctrl`` for as long as the loop runs.
+The preset switch is a transmission gate of sg13_hv devices (NMOS 2 µm, PMOS 4 µm, both 0.45 µm long) driven by its own inverter on VDDD. While ``preset`` is high it ties ``vctrl`` to ``vpre`` (1.0 V), so band search starts from the middle of the filter span, and it is the only DC path of ``vctrl`` while the Gm and the charge pump are off. The loop therefore holds ``preset`` high through reset and the operating point, and releases it when the loop starts. The switch uses hv devices because the charge pump can drive ``vctrl`` above 1.6 V while the gate of the NMOS is at 0 V. The gate is kept small because its channel charge and leakage land on ``vctrl`` for as long as the loop runs.
 
 Ports
 -----
@@ -26,33 +26,40 @@ preset   in         1 connects ``vctrl`` to ``vpre``
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/loopfilter.sp``. The bench drives ``vctrl`` with an AC current and extracts R1, C1 and C2 from the impedance at 1 kHz and 1 GHz. The zero and pole follow from those three values. The preset run starts ``vctrl`` and the C1 node at 0.4 V, asserts ``preset`` through a kit buffer at 10 ns and drives ``vpre`` from 1.0 V through 12.5 kΩ, the source resistance of the bias block. The settling time is counted from the preset edge until ``vctrl`` is within 1 mV of 1.0 V. The release step is the change of ``vctrl`` when ``preset`` falls at 7 µs. The area is the cap_cmim plate area plus 10% for spacing, plus 120 µm² for R1 and the switch.
+All figures are schematic, from ``benches/blocks/loopfilter.sp``. The bench computes its operating point with ``preset`` high. A second copy of the filter with ``preset`` low takes an AC current, its DC level set through 1 GΩ, and R1, C1 and C2 are extracted from its impedance at 30 kHz and 1 GHz. The zero and pole follow from those three values. In the transient, ``preset`` falls at 10 ns, a 400 µA pull for 4 ns stands for the charge pump and takes ``vctrl`` to about 0.6 V, and ``preset`` returns at 20 ns with ``vpre`` driven from 1.0 V through 12.5 kΩ, the source resistance of the bias block. The settling time runs from that edge until ``vctrl`` is within 1 mV of 1.0 V. The release step is the change of ``vctrl`` when ``preset`` falls at 7 µs. The area is the cap_cmim plate area plus 10% for spacing, plus 120 µm² for R1 and the switch.
 
 ==========================  ========  ========  ========
 Figure (schematic)          typical   slow      fast
 ==========================  ========  ========  ========
-r1_kohm (kΩ)                5.92      6.65      5.28
+vctrl at the operating      1.000     1.000     1.000
+point (V)
+r1_kohm (kΩ)                5.94      6.66      5.31
 c1_pf (pF)                  34.97     38.47     31.47
 c2_pf (pF)                  2.53      2.78      2.28
-zero_mhz (MHz)              0.77      0.62      0.96
-pole_mhz (MHz)              11.39     9.22      14.17
-area_um2 (µm²)              27,620    27,622    27,623
-preset_settle_us (µs)       4.86      5.64      4.15
-release_step_mv (mV)        0.002     -0.072    0.005
-release_charge_fc (fC)      0.07      -2.95     0.18
+zero_mhz (MHz)              0.77      0.62      0.95
+pole_mhz (MHz)              11.35     9.21      14.08
+area_um2 (µm²)              27,621    27,623    27,624
+preset_settle_us (µs)       3.38      3.74      2.93
+release_step_mv (mV)        0.016     0.006     0.018
+release_charge_fc (fC)      0.58      0.25      0.61
+max_lv_v (V)                1.31      1.27      1.34
 ==========================  ========  ========  ========
 
-The bench takes about 1 s of CPU time a corner. The zero and pole move with rppd and cap_cmim by -19% (slow) to +25% (fast) from typical, and their ratio stays at 14.8 at every corner.
+The bench takes about 1 s of CPU time a corner. ``max_lv_v`` is the largest voltage across the thin-oxide devices, which are now only the preset inverter. The zero and pole move with rppd and cap_cmim by -19% (slow) to +25% (fast) from typical, and their ratio stays at 14.8 at every corner. The release charge is a single step of under 0.7 fC when the loop starts, not a charge a cycle.
 
 Design notes
 ------------
 
 Note that the preset settling is set by the 12.5 kΩ source resistance of ``vpre`` in series with R1 and C1, not by the switch. A faster preset needs a stiffer ``vpre``.
 
-The PMOS of the preset gate has its well on VDDD. With ``vctrl`` above 1.2 V its drain junction is forward biased by up to 0.4 V at the top of the span. The leakage that results is far below 1 nA, and 1 nA would move the lock point by less than 0.05 ps, so the well is left on VDDD.
+The hv PMOS of the preset gate has its well on VDDD. With ``vctrl`` above 1.2 V its drain junction is forward biased by up to 0.4 V at the top of the span. The leakage that results is far below 1 nA, and 1 nA would move the lock point by less than 0.05 ps, so the well is left on VDDD.
 
 Design failures
 ---------------
+
+The first bench computed its operating point with ``preset`` low and started its transient from ``uic``. ``vctrl`` then had no DC path, which is the singular matrix that the whole deck meets. The bench now holds ``preset`` high through the operating point, and the impedance is taken from a second copy.
+
+The lv transmission gate saw 1.6 V from gate to drain with ``vctrl`` at the top of the span and more whenever the charge pump drives ``vctrl`` higher. It is now made of hv devices. Their larger channel charge raises the release step from 0.07 fC to about 0.6 fC, once per start.
 
 The first bench read the AC impedance with ``meas ... imag()``, which ngspice does not accept. The real and imaginary parts are now taken into vectors before the measure.
 

@@ -20,7 +20,7 @@ Port     Direction    Description
 =======  ===========  ==========================================================
 VDDA     supply       2.5 V
 VSS      supply       ground
-ap, an   in           ring buffer branch A, CML about 1.5 V common mode, 0.25 V a side
+ap, an   in           ring buffer branch A, CML near 1.47 V
 ib_out   in           20 µA bias, sunk into an NMOS diode (0.65 to 0.77 V)
 OUTP     out          CML clock, in phase with ``ap``
 OUTN     out          CML clock, in phase with ``an``
@@ -29,28 +29,21 @@ OUTN     out          CML clock, in phase with ``an``
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives ``ap`` and ``an`` with 0.25 V sines at 1.5 V common mode through 150 Ω each, takes ``ib_out`` from the bias block, and loads the outputs with 100 Ω differential and 150 fF a side. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the supply current is the mean over the same window.
+All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench computes its operating point (seeded near balance with ``.nodeset``), then drives ``ap`` and ``an`` as ring buffer branch A does at its weakest, 158 mVpp a side (its least swing over the bands at the slow corner, from the ring buffer's note), from 1.47 V through 420 Ω, the branch's load resistance. This drive is used at every corner. ``ib_out`` comes from the bias block, and the outputs are loaded with 100 Ω differential and 150 fF a side. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the supply current is the mean over the same window.
 
 =====================  =========  =========  =========
 Figure                 typical    slow       fast
 =====================  =========  =========  =========
-out_swing_2g5_mvppd    590        542        638
-out_swing_3g5_mvppd    614        566        661
-in_swing_3g5_mvppd     997        992        999
-supply_ma              6.49       5.76       7.30
-out_cm_v (V)           1.85       1.74       1.97
+out_swing_2g5_mvppd    474        383        550
+out_swing_3g5_mvppd    464        369        546
+in_swing_3g5_mvppd     280        264        292
+supply_ma              6.31       5.63       7.07
+max_lv_v (V)           0.72       0.82       0.65
 =====================  =========  =========  =========
 
-The swing is above the 440 mVppd limit at every corner, with 126 mV of margin at the slow corner. The supply current follows the rppd spread of ``ib_out``. The bench takes about 6 s of CPU time at each corner.
+The swing misses the 440 mVppd limit at the slow corner with this drive. The bench takes about 3 s of CPU time at each corner. ``max_lv_v`` is the highest voltage on the nodes of the lv tail mirror, whose sources are at VSS.
 
-The same deck was also run at two crossings of the specification ranges, with the header of the slow or fast corner edited for temperature and supply:
-
-=====================================  ====================  ====================  =========
-Crossing                               out_swing_2g5_mvppd   out_swing_3g5_mvppd   supply_ma
-=====================================  ====================  ====================  =========
-slow models, -40 °C, VDDA 2.375 V      558                   583                   5.95
-fast models, 125 °C, VDDA 2.375 V      616                   640                   6.99
-=====================================  ====================  ====================  =========
+Runs at the slow corner outside the project (copies of the circuit in the build folder) show where the swing is lost. With 0.25 V amplitude a side the buffer gives 542 to 566 mVppd, and with 125 mV amplitude 465 mVppd, so the pair is not switched fully by 158 mVpp a side. A tail of 370 units (6.5 mA at slow) gives 405 to 424 mVppd, and input pairs of Nx = 2, 3, 6 and 8 give 302 to 408 mVppd, so neither fixes it alone. Branch A needs about 250 mVpp a side at the slow corner, or the buffer needs a pre-driver.
 
 Design failures
 ---------------
@@ -62,9 +55,12 @@ A tail of 325 units drew 6.63 mA at typical in      The tail was cut to 318 unit
 switching, above the 6.5 mA budget.
 The operating point at typical reported a singular  The bench sets node voltages near the balanced
 matrix inside the pair.                             state before the operating point.
+Driven with 0.25 V a side, the bench showed 566     Open. The bench now drives at branch A's level,
+mVppd at slow, but branch A gives 158 mVpp a side   and a pre-driver or more swing from branch A is
+there, and the buffer then gives 369 mVppd.         needed.
 ==================================================  ====================================================
 
 Not run
 -------
 
-The bench drives the buffer from sine sources, not from the ring buffer. One run at typical outside the bench, with the project's bias, regulator, V-to-I, ring (band 0, ``vctrl`` at 1.6 V) and ring buffer, gave 552 mVppd at the load at 4.58 GHz from 615 mVppd at ``ap`` and ``an``. Duty-cycle error and the jitter added by the buffer were not measured, and no mismatch run was made.
+The bench drives the buffer from sine sources at branch A's level, not from the ring buffer itself. One run at typical outside the bench, with the project's bias, regulator, V-to-I, ring (band 0, ``vctrl`` at 1.6 V) and ring buffer, gave 552 mVppd at the load at 4.58 GHz from 615 mVppd at ``ap`` and ``an``. Duty-cycle error and the jitter added by the buffer were not measured, and no mismatch run was made.

@@ -1,16 +1,16 @@
 PFD
 ===
 
-The PFD compares the reference clock ``clk`` with the divider output ``div`` for the frequency-locked helper. It drives the charge pump's ``up`` and ``dn`` only when the phase error exceeds a dead zone of about 0.43 ns, and it raises a sticky flag ``esc`` when the error exceeds about 1.2 ns. It is built from kit standard cells, rppd and cap_cmim on VDDD and draws about 45 µA at 125 MHz.
+The PFD compares the reference clock ``clk`` with the divider output ``div`` for the frequency-locked helper. It drives the charge pump's ``up`` and ``dn`` only when the phase error exceeds a dead zone of about 0.4 ns, and it raises a sticky flag ``esc`` when the error exceeds about 1.2 ns. It is built from three kit flip-flops, its own gates, rppd, cap_cmim and two npn13G2 on VDDD.
 
 How it works
 ------------
 
-Two sg13g2_dfrbp_1 flip-flops with D tied high are clocked by ``clk`` and ``div``. When both are set, an sg13g2_nand2_1 resets them through an sg13g2_dlygate4sd1_1. The kit flip-flops need this delay in their reset path to reset reliably. The internal outputs ``qu`` and ``qd`` therefore form an ordinary tri-state PFD whose net pulse, ``qu`` AND NOT ``qd``, is as wide as the phase error.
+Two sg13g2_dfrbp_1 flip-flops with D tied high are clocked by ``clk`` and ``div``. When both are set, or while ``clr`` is high, an AOI gate pulls ``rsta`` low, and an inverter, 11 kΩ of rppd into 18 fF of cap_cmim and a second inverter pass it on as the active-low reset ``rstb``. The kit flip-flops need this delay in their reset path to reset reliably. The internal outputs ``qu`` and ``qd`` therefore form an ordinary tri-state PFD whose net pulse, ``qu`` AND NOT ``qd``, is as wide as the phase error. Because ``clr`` also resets both flip-flops, the PFD has a defined state whenever ``clr`` is high, and the logic holds ``clr`` high through reset. A ``clr`` pulse in operation costs one comparison.
 
-Each internal output also passes through a delay of an sg13g2_inv_2, 20 kΩ of rppd into 4.6 fF of cap_cmim, and an sg13g2_inv_1. ``up`` is the AND of ``en``, ``qu``, ``qd`` inverted and the delayed ``qu`` (one sg13g2_and4_1), and ``dn`` is its mirror image. The delayed copy starts the output pulse one dead zone after the error begins, and the other flip-flop ends it, so an error shorter than the dead zone never reaches the pump and a longer one gives a pulse that is shorter by the dead zone.
+Each internal output also passes through a delay of an inverter, 20 kΩ of rppd into about 14 fF of cap_cmim, and a second inverter. ``up`` is the AND of ``en``, ``qu``, ``qd`` inverted and the delayed ``qu`` (a NAND4 and an inverter), and ``dn`` is its mirror image. The delayed copy starts the output pulse one dead zone after the error begins, and the other flip-flop ends it, so an error shorter than the dead zone never reaches the pump and a longer one gives a pulse that is shorter by the dead zone.
 
-A second stage of the same kind (20 kΩ into 32 fF) delays the delayed copy again, to between 1.0 and 1.4 ns at typical. An error that is still open when it arrives produces a pulse through two sg13g2_nand3_1 and an sg13g2_nand2_1, which clocks an sg13g2_dfrbpq_1 with D tied high. ``esc`` stays set until ``clr`` resets that flip-flop.
+The escape window is a second RC from each flip-flop (20 kΩ into about 43 fF), sensed by the base of an npn13G2 whose collector has a 50 kΩ rppd load to VDDD. An inverter threshold would let the window follow the CMOS corner together with the RC. The base-emitter voltage falls by about 2 mV/K, so at the slow corner (125 °C) the threshold is lower and at the fast corner (-40 °C) higher, which cancels most of the spread of rppd, cap_cmim and the gates. The collector draws about 24 µA only while an error is open beyond the window. An error that is still open when the collector falls produces a pulse through a NOR3, and the two NOR3 outputs clock an sg13g2_dfrbpq_1 with D tied high through a NOR2 and an inverter. ``esc`` stays set until ``clr`` resets that flip-flop.
 
 While ``en`` is 0, ``up`` and ``dn`` stay low, but the flip-flops and the escape detector keep running, so ``esc`` still works with the charge pump off.
 
@@ -25,7 +25,7 @@ VSS        supply      ground
 clk        in          reference clock from refbuf, rising edge active
 div        in          divider output, rising edge active
 en         in          1 lets ``up`` and ``dn`` reach the charge pump
-clr        in          1 clears ``esc``
+clr        in          1 clears ``esc`` and holds both flip-flops in reset
 up         out         raise ``vctrl``, pulse width is the error minus the dead zone
 dn         out         lower ``vctrl``
 esc        out         sticky, set by an error beyond about 1.2 ns
@@ -34,32 +34,52 @@ esc        out         sticky, set by an error beyond about 1.2 ns
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/pfd.sp``. The bench drives ``clk`` and ``div`` at 125 MHz through sg13g2_buf_2 cells, with ``div`` offset by a different phase error in each cycle, and loads ``up`` and ``dn`` with the charge pump's gating cells. The dead zone is 0.9 ns minus the width of the output pulse for a 0.9 ns error, taken at 0.6 V. The escape flag is read at the end of the cycle with the given error, and 1 means set.
+All figures are schematic, from ``benches/blocks/pfd.sp``. The bench computes its operating point with ``clr`` high, then drives ``clk`` and ``div`` at 125 MHz through sg13g2_buf_2 cells, with ``div`` offset by a different phase error in each cycle. ``up`` and ``dn`` drive the charge pump itself (k = 21, output held at 1 V). The dead zone is 0.9 ns minus the width of the output pulse for a 0.9 ns error, taken at 0.6 V. The escape flag is read at the end of the cycle with the given error, and 1 means set. The escape window runs from ``qu`` (or ``qd``) rising to the npn collector falling in the 1.4 ns cycles. The flag needs a short pulse beyond that to set, so the error at which it sets is a little longer than the window.
 
 ============================  ==========  ==========  ==========
 Figure                        typical     slow        fast
 ============================  ==========  ==========  ==========
-Dead zone, up (ns)            0.432       0.567       0.333
-Dead zone, dn (ns)            0.433       0.569       0.334
+qu, qd and esc at the         0           0           0
+operating point (V)
+Dead zone, up (ns)            0.404       0.514       0.322
+Dead zone, dn (ns)            0.399       0.508       0.314
 up peak, 0.25 ns error (V)    0.001       0.001       0.001
 dn peak, 0.25 ns error (V)    0.001       0.001       0.001
-esc after a 1.0 ns error      0           0           1
-esc after a 1.4 ns error      1           0           1
+Escape window, up (ns)        1.160       1.234       0.980
+Escape window, dn (ns)        1.161       1.241       0.980
+esc after a 1.0 ns error      0           0           0
+esc after a 1.4 ns error      1           1           1
 esc after clr                 0           0           0
-esc after a -1.4 ns error     1           0           1
-up peak with en = 0 (V)       0.001       0.001       0.001
-dn peak with en = 0 (V)       0.000       0.000       0.001
-VDDD current (µA)             47.7        44.4        51.9
+esc after a -1.4 ns error     1           1           1
+up peak with en = 0 (V)       0.000       0.000       0.000
+dn peak with en = 0 (V)       0.000       0.000       0.000
+VDDD current (µA)             55.3        54.5        58.7
+max_lv_v (V)                  1.41        1.34        1.48
 ============================  ==========  ==========  ==========
+
+``max_lv_v`` is the spread between the highest and the lowest voltage on the block's nodes, an upper bound for the voltage across any thin-oxide device. The bench takes about 27 s of CPU time a corner, against 37 s before with a lighter load. The block has 132 MOS devices (64 of its own and the two sg13g2_dfrbp_1) and two npn13G2, against 166 MOS in kit cells before.
 
 Design notes
 ------------
 
-The first sizing, with 26 fF in the dead-zone delay, gave a dead zone of 0.85 ns. About 0.3 ns of the delay comes from the flip-flop outputs, the inverters and the resistor's own capacitance, and the capacitor adds about 21 ps per fF. The dead zone was then set near 0.43 ns at typical, so that the slow and fast corners stay inside 0.3 to 0.6 ns.
+The escape window spreads by -16% (fast) to +6% (slow) around typical, against roughly -25% to +30% with an inverter threshold. Both escape checks pass at every corner, but the margins are small: at the fast corner the window is 0.98 ns, so a 1.0 ns error leaves the collector falling about 20 ps before the error closes, too short to set the flag, and at the slow corner the 1.4 ns error sets it with about 0.16 ns to spare. The dead zone at the fast corner is 0.31 ns, close to its 0.3 ns limit.
 
-The escape window misses its corners. Its delay follows rppd times cap_cmim and the CMOS corner, which spread it by roughly -25% and +30%, so at the fast corner a 1.0 ns error already sets ``esc`` and at the slow corner a 1.4 ns error does not. A window of 1.2 ns within ±15% needs a delay that does not depend on the product of two ±10% passives, for example one counted from a faster clock. In lock the error at the PFD is expected to stay below the dead zone, so the narrower window at the fast corner should raise no false flag, and the wider one at the slow corner reports a loss of lock later.
+In lock the error at the PFD is expected to stay inside the dead zone, so a flag set near the edge of the window means a real loss of lock.
+
+Design failures
+---------------
+
+The first sizing, with 26 fF in the dead-zone delay, gave a dead zone of 0.85 ns. About 0.3 ns of the delay comes from the flip-flop outputs, the inverters and the resistor's own capacitance.
+
+The escape delay of an inverter threshold on rppd and cap_cmim spread with the product of both passives and the CMOS corner, so at the fast corner a 1.0 ns error set ``esc`` and at the slow corner a 1.4 ns error did not. The window is now sensed by an npn base.
+
+With the npn window at 1.29 ns at the slow corner, the flag, then an sg13g2_dfrbpq_1 clocked through a NOR2 and an inverter, missed the 0.1 ns pulse of a 1.4 ns error. The flag is now a NOR latch of the block's own devices with the late input nearest the output, and the window capacitor was trimmed to 43 fF.
+
+The flip-flops had no defined state at the operating point (any of three states, with the slave latches bistable), and the bench ran with ``uic``. The reset gate now also takes ``clr``, the bench computes its operating point with ``clr`` high, and the flip-flops and the flag rest at 0.
+
+Kit gates and delay cells (and4, nand3, nand2, inverters, a delay cell and the flag's flip-flop) made up 98 of the 166 devices. They were replaced by the block's own gates.
 
 Not run
 -------
 
-The dead zone was not swept finely near its edge, and no mismatch or extracted run was made. The bench has no case with ``div`` missing for a whole cycle.
+The error at which ``esc`` sets was not swept, only checked at 1.0 and 1.4 ns. The dead zone was not swept finely near its edge, and no mismatch or extracted run was made. The bench has no case with ``div`` missing for a whole cycle.

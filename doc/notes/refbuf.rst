@@ -20,17 +20,19 @@ through an equal resistor and is decoupled to VSS, so that the base-current
 drops cancel. An npn13G2 pair with a 0.2 mA tail and 2 kOhm rppd loads makes
 rp and rn.
 
-The clk path uses a separate 0.2 pF coupling capacitor into an inverter that
-is held at its own threshold by a 200 kOhm rhigh feedback resistor. An
+The clk path uses a separate 0.2 pF coupling capacitor into an inverter. Its
+input ``ca`` is biased at about 0.46 V by a divider of two rhigh resistors
+(300 kOhm and 185 kOhm) from VDDD, below the inverter's threshold, so that
+clk idles low when REF is absent or static. REF's coupled swing of about
+1.1 V crosses the threshold about 0.1 V above the bias, which delays the
+rising edge of clk by about 30 ps and advances the falling edge. An
 sg13g2_inv_1 and an sg13g2_buf_2 follow it, so clk has the polarity of REF.
 
 ib_ref sinks into a 1 um by 2 um NMOS diode, which sits at about 0.72 V and
 is decoupled by 1 pF. A 10:1 mirror sets the pair tail.
 
-Note that without a reference the self-biased inverter rests at its
-threshold. It then draws a crowbar current of some tens of microamperes from
-VDDD and clk can toggle on noise, so the logic must not rely on clk before
-REF is present.
+Note that without a reference clk rests low and the input inverter draws no
+crowbar current. The logic must still not rely on clk before REF is present.
 
 Ports
 -----
@@ -51,31 +53,45 @@ Results
 -------
 
 Every figure below is schematic and comes from ``benches/blocks/refbuf.sp``.
-The bench drives REF from a 0 to 1.2 V source with 0.3 ns edges through
-50 Ohm, loads rp and rn with the DTC at mid code, and loads clk with four
-sg13g2_dfrbp_1 clock inputs. It measures the sixth reference cycle. Delays
-are taken from REF crossing 0.6 V at the pin.
+The bench first computes its operating point with REF idle at 0.6 V. It then
+drives REF from a 0 to 1.2 V source with 0.3 ns edges through 50 Ohm, loads
+rp and rn with the DTC at mid code, and loads clk with four sg13g2_dfrbp_1
+clock inputs. It measures the sixth reference cycle. Delays are taken from
+REF crossing 0.6 V at the pin.
 
 =================================  ========  ========  ========
 Figure                             typical   slow      fast
 =================================  ========  ========  ========
-clk delay, rising (ps)             187       246       139
-clk delay, falling (ps)            171       231       120
-clk rise time, 20 to 80 % (ps)     56        76        41
+ca at idle (V)                     0.459     0.436     0.482
+cb at idle (V)                     1.190     1.130     1.248
+clk at idle (V)                    0.000     0.000     0.000
+clk delay, rising (ps)             214       268       173
+clk delay, falling (ps)            124       182       75
+clk rise time, 20 to 80 % (ps)     56        75        40
 clk fall time, 20 to 80 % (ps)     44        63        34
-clk duty cycle                     0.498     0.498     0.498
+clk duty cycle                     0.489     0.489     0.488
 rp minus rn zero crossing (ps)     5         13        -7
 rp, rn common mode (V)             2.29      2.15      2.43
 rp, rn swing, single-ended (V)     0.42      0.45      0.39
 VDDA current (mA)                  0.226     0.222     0.233
-VDDD current (mA)                  0.011     0.010     0.012
+VDDD current (mA)                  0.010     0.009     0.011
+max_lv_v (V)                       1.38      1.35      1.43
 =================================  ========  ========  ========
 
-The VDDA current does not include the 20 uA of ib_ref itself. The bench takes
-about 1.5 CPU minutes at each corner.
+The VDDA current does not include the 20 uA of ib_ref itself. ``max_lv_v``
+is the spread between the highest and lowest voltage on the nodes of the
+thin-oxide devices (bias mirror, tail and the clk input inverter), an upper
+bound for the voltage across any one of them. The bench takes 36 to 41 s of
+CPU time a corner.
 
 Design failures
 ---------------
+
+The self-biased input inverter of the clk path rested at its own threshold
+whenever REF was idle, so the operating point of the whole deck had clk in
+the middle of the rail and the logic behind it undefined. ``ca`` is now
+biased by a divider below the threshold, and ``cb`` sits within 12 mV of
+VDDD at every corner.
 
 The bias pin sat at 0.49 V with a 2 um by 1 um diode, below the 0.6 V that
 the bias block needs. The diode was changed to 1 um by 2 um, which lifts the
