@@ -5,15 +5,24 @@
 * bias mirror, 20 uA a unit
 XMB ib_dtc ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ long and narrow, pin near 0.72 V
 XCB ib_dtc VSS cap_cmim w=26u l=26u $ 1 pF, holds the mirror gate against tail kicks
-XMT1 t1 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=12 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.24 mA
-XMT2 t2 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=16 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.32 mA
-XMT3 e2p ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.12 mA
-XMT4 e2n ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMT1 t1m ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=12 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.24 mA
+XMT2 t2m ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=16 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.32 mA
+XMT3 e2pm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.12 mA
+XMT4 e2nm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMT5 t4 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=30 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.6 mA, 0.6 V swing at the widest load
-XMT6 fp ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.1 mA
-XMT7 fn ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMT6 fpm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.1 mA
+XMT7 fnm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMT8 t6 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
-XMT9 t7 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
+XMT9 t7m ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
+
+* series drops, keep the lv tails below 1.6 V at the fast corner
+XRT1 t1 t1m VSS rppd w=1u l=9.6u $ 2.5 kOhm, 0.6 V at 0.24 mA
+XRT2 t2 t2m VSS rppd w=1u l=7.2u $ 1.9 kOhm, 0.6 V at 0.32 mA
+XRT3 e2p e2pm VSS rppd w=1u l=19.6u $ 5 kOhm, 0.6 V at 0.12 mA
+XRT4 e2n e2nm VSS rppd w=1u l=19.6u
+XRT6 fp fpm VSS rppd w=1u l=17.6u $ 4.5 kOhm, only 0.45 V because fp falls to 1.0 V at the slow corner
+XRT7 fn fnm VSS rppd w=1u l=17.6u
+XRT9 t7 t7m VSS rppd w=1u l=7.6u $ 2 kOhm, 0.6 V at 0.3 mA
 
 * first CML buffer
 XQ11 a1n rp t1 VSS npn13G2 Nx=1 $ smallest device, far below its peak-fT current
@@ -52,36 +61,39 @@ XMS0N mn2 g0h mn1 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u 
 XMS1N VDDA g1h mn2 VDDA sg13_hv_pmos w=10u l=0.45u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
 * level shifters for s0 and s1
-XIS0 s0b s0 VDDD VSS sg13g2_inv_1
+XIS0P s0b s0 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ static, minimum size
+XIS0N s0b s0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XML0A g0l s0 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ hv, the drain swings to VDDA
 XML0B g0h s0b VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XML0C g0l g0h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ weak, so that a 1.2 V gate on the NMOS can flip it
 XML0D g0h g0l VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XIS1 s1b s1 VDDD VSS sg13g2_inv_1
+XIS1P s1b s1 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XIS1N s1b s1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XML1A g1l s1 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XML1B g1h s1b VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XML1C g1l g1h VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XML1D g1h g1l VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* bottom-plate refresh pulse, about 0.7 to 1.75 ns after sclk falls
-XD1 sd1 sclk VDDD VSS sg13g2_dlygate4sd3_1
-XD2 sd2 sd1 VDDD VSS sg13g2_dlygate4sd3_1
-XD3 sd3 sd2 VDDD VSS sg13g2_dlygate4sd3_1
-XD4 sd4 sd3 VDDD VSS sg13g2_dlygate4sd3_1
-XD5 sd5 sd4 VDDD VSS sg13g2_dlygate4sd3_1
-XP1 refresh sd2 sd5 VDDD VSS sg13g2_nor2b_1
-
-* code drivers
-* Close every switch during the refresh pulse, so that each open bottom plate was last tied to VSS
-* in the same quiet window and its voltage does not depend on the code history.
-XB0 g0 c0 refresh VDDD VSS sg13g2_or2_1
-XB1 g1 c1 refresh VDDD VSS sg13g2_or2_1
-XB2 g2 c2 refresh VDDD VSS sg13g2_or2_1
-XB3 g3 c3 refresh VDDD VSS sg13g2_or2_1
-XB4 g4 c4 refresh VDDD VSS sg13g2_or2_1
-XB5 g5 c5 refresh VDDD VSS sg13g2_or2_2
-XB6 g6 c6 refresh VDDD VSS sg13g2_or2_2
-XB7 g7 c7 refresh VDDD VSS sg13g2_or2_2
+* bottom-plate refresh pulse, about 1.1 to 2.3 ns after sclk falls
+* Two RC delays of rppd and cap_cmim set the pulse, so it tracks the array's own RC over corners.
+XMRA1 ra1 sclk VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMRA2 ra1 sclk VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XRR1 ra1 ra2 VSS rppd w=0.5u l=19.6u $ 10 kOhm
+XCR1 ra2 VSS cap_cmim w=6.1u l=6.1u $ 60 fF, sets the start
+XMRB1 rb1 ra2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMRB2 rb1 ra2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XRR2 rb1 rb2 VSS rppd w=0.5u l=47.6u $ 24 kOhm
+XCR2 rb2 VSS cap_cmim w=6.1u l=6.1u $ sets the width, about 1.2 ns
+XMRC1 rc1 rb2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMRC2 rc1 rb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMRN1 rn1 rb1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ NOR, high while rb1 has fallen and rc1 has not yet risen
+XMRN2 refresh rc1 rn1 VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMRN3 refresh rb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMRN4 refresh rc1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+Cw31 ra1 VSS 2f
+Cw32 rb1 VSS 2f
+Cw33 rc1 VSS 2f
+Cw34 refresh VSS 10f
 
 * switched capacitor array, unit 3.4 fF
 XC0P dp b0p cap_cmim w=1.46u l=1.46u m=1
@@ -100,22 +112,46 @@ XC4N dn b4n cap_cmim w=1.46u l=1.46u m=16
 XC5N dn b5n cap_cmim w=1.46u l=1.46u m=32
 XC6N dn b6n cap_cmim w=1.46u l=1.46u m=64
 XC7N dn b7n cap_cmim w=1.46u l=1.46u m=128
-XM0P b0p g0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u $ switch scales with its capacitor
-XM1P b1p g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM2P b2p g2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM3P b3p g3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM4P b4p g4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM5P b5p g5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM6P b6p g6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=64 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM7P b7p g7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=128 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM0N b0n g0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM1N b1n g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM2N b2n g2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM3N b3n g3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM4N b4n g4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM5N b5n g5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM6N b6n g6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=64 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XM7N b7n g7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=128 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM0P b0p c0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u $ switch scales with its capacitor, gate driven by the code register
+XM1P b1p c1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM2P b2p c2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM3P b3p c3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM4P b4p c4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM5P b5p c5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM6P b6p c6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=64 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM7P b7p c7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=128 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM0N b0n c0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM1N b1n c1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM2N b2n c2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM3N b3n c3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM4N b4n c4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM5N b5n c5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM6N b6n c6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=64 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XM7N b7n c7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=128 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+* refresh switches, one finger up to bit 3 and 2^k/8 above
+* They tie every open bottom plate to vbp in the same quiet window after each active edge, so that
+* its voltage does not depend on the code history. vbp sits 0.45 V above VSS because the open plates
+* swing 0.6 V below their refresh level before the next active edge. Refreshed to VSS they fell to
+* -0.4 V, where the open switch turns on and clamps them by an amount that varies with its threshold.
+XRV1 VDDD vbp VSS rhigh w=0.5u l=22u $ about 75 kOhm, 10 uA
+XRV2 vbp VSS VSS rhigh w=0.5u l=13u $ about 45 kOhm, vbp near 0.45 V
+XCV vbp VSS cap_cmim w=26u l=26u $ 1 pF, holds vbp against the charge of each refresh
+XMR0P b0p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR1P b1p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR2P b2p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR3P b3p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR4P b4p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR5P b5p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR6P b6p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR7P b7p refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=16 as=0.072p ad=0.072p ps=1.26u pd=1.26u $ about 0.1 ns on the largest plate
+XMR0N b0n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR1N b1n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR2N b2n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR3N b3n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=1 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR4N b4n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=2 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR5N b5n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=4 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR6N b6n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=8 as=0.072p ad=0.072p ps=1.26u pd=1.26u
+XMR7N b7n refresh vbp VSS sg13_lv_nmos w=0.15u l=0.13u m=16 as=0.072p ad=0.072p ps=1.26u pd=1.26u
 Cw41 dp VSS 15f
 Cw42 dn VSS 15f
 

@@ -58,7 +58,9 @@ VS1 e1 VSS PWL(0n {vddd} 250.7n {vddd} 250.75n 0 298.7n 0 298.75n {vddd})
 .control
 set num_threads=1
 echo dtc bench: transient of 40 reference cycles
-save REF sclk vd2 VA2#branch VD2#branch
+save REF sclk vd2 VA2#branch VD2#branch ib_dtc
+save xdtc.t1m xdtc.t2m xdtc.e2pm xdtc.e2nm xdtc.t4 xdtc.fpm xdtc.fnm xdtc.t6 xdtc.t7m xdtc.m1 xdtc.m2 xdtc.t8
+save xdtc.b7p xdtc.b7n xdtc.b6p xdtc.b0p c7 c0 xdtc.y1 xdtc.y2 xdtc.refresh
 * Tighten the tolerances, because with the defaults the receiver edge moved by up to 1 ps
 * with the time-step grid, which showed as INL.
 option trtol=1 reltol=1e-4
@@ -167,6 +169,15 @@ let vhi = v(vd2)[0] * 0.8
 meas tran tfall trig v(sclk) val=$&vhi fall=1 td=$&tf0 targ v(sclk) val=$&vlo fall=1 td=$&tf0
 let fall_ps = tfall * 1e12
 echo fall_ps = $&fall_ps
+
+* refresh pulse after the same sclk edge
+meas tran tsclk when v(sclk)=$&vh fall=1 td=$&tf0
+meas tran ton when v(xdtc.refresh)=$&vh rise=1 td=$&tf0
+meas tran toff when v(xdtc.refresh)=$&vh fall=1 td=$&tf0
+let refresh_on_ns = (ton - tsclk) * 1e9
+let refresh_off_ns = (toff - tsclk) * 1e9
+echo refresh_on_ns = $&refresh_on_ns
+echo refresh_off_ns = $&refresh_off_ns
 let tw1 = 8.5e-9 + (last - 1) * 8e-9
 let tw2 = tw1 + 8e-9
 meas tran ia avg i(VA2) from=$&tw1 to=$&tw2
@@ -175,6 +186,27 @@ let idda_ma = -ia * 1e3
 let iddd_ma = -id * 1e3
 echo idda_ma = $&idda_ma
 echo iddd_ma = $&iddd_ma
+* largest voltage across any two terminals of an lv device
+* Tails are checked drain to source and drain to gate, the switches plate to ground and gate to
+* plate, the receiver pair drain to gate and drain to source. Everything else sits on VDDD.
+let max_lv_v = vecmax(v(vd2))
+foreach node t1m t2m e2pm e2nm t4 fpm fnm t6 t7m m1 m2 t8 b7p b7n b6p b0p
+  let vt = vecmax(abs(v(xdtc.$node)))
+  let vg = vecmax(abs(v(xdtc.$node) - v(ib_dtc)))
+  let max_lv_v = max(max_lv_v, max(vt, vg))
+end
+let vt = vecmax(abs(v(xdtc.b7p) - v(c7)))
+let vg = vecmax(abs(v(xdtc.b0p) - v(c0)))
+let max_lv_v = max(max_lv_v, max(vt, vg))
+let vt = vecmax(abs(v(xdtc.b7p) - v(xdtc.refresh)))
+let vg = vecmax(abs(v(xdtc.y1) - v(xdtc.m1)))
+let max_lv_v = max(max_lv_v, max(vt, vg))
+let vt = vecmax(abs(v(xdtc.y1) - v(xdtc.t8)))
+let vg = vecmax(abs(v(xdtc.y2) - v(xdtc.m2)))
+let max_lv_v = max(max_lv_v, max(vt, vg))
+echo max_lv_v = $&max_lv_v
+let ib_pin_v = v(ib_dtc)[0]
+echo ib_pin_v = $&ib_pin_v
 echo dtc bench: done
 .endc
 .end

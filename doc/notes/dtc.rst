@@ -39,6 +39,13 @@ All tails are lv NMOS mirrors of the 20 uA at ib_dtc, which sinks into a
 the tail nodes move by up to 0.5 V at each edge and would otherwise kick the
 mirror gate.
 
+The tails of both CML buffers, of both follower pairs and of the second
+limiter sit one VBE below a node near VDDA, which is about 1.6 V at the fast
+corner. Each of these mirrors therefore hangs below an rppd series resistor
+that drops 0.6 V (0.45 V under the limiter's followers, whose emitters fall to
+about 1.0 V at the slow corner). The current is set by the mirror, so the
+resistors change no current, and no lv device sees more than 1.6 V.
+
 The receiver is DC-coupled on purpose. The DTC moves the edges of its own
 output from cycle to cycle, so the duty cycle of every node after the delay
 pair changes with the code. An AC-coupled receiver would turn this into
@@ -55,13 +62,23 @@ the same relative parasitic, and the delay stays linear in the code. A code
 bit of 1 closes the switch and adds the capacitor.
 
 An open bottom plate floats. Its voltage then depends on when it was last
-tied to VSS, and on the forward bias of the switch junction when the top
-plate falls, so the delay of a code would depend on the codes before it. To
-avoid this, every switch is closed for about 1 ns in each cycle, from about
-0.7 ns to 1.75 ns after sclk falls (a chain of sg13g2_dlygate4sd3_1 cells
-and an sg13g2_nor2b_1 make the pulse, and an sg13g2_or2 per bit merges it
-with the code). Each open plate has therefore been tied to VSS in the same
-quiet part of the cycle before every active edge.
+tied down, so the delay of a code would depend on the codes before it. To
+avoid this, a refresh NMOS beside every switch ties each open bottom plate
+to vbp for about 1.2 ns in each cycle, starting about 1.1 ns after sclk falls
+at typical. Bits 0 to 3 have one 0.15 um finger each and bit k above has
+2^k/8 fingers. The pulse comes from two RC delays of rppd and cap_cmim
+(10 kOhm with 60 fF, then 24 kOhm with 60 fF) between minimum inverters and
+a NOR of the two delayed copies of sclk, all drawn in the block.
+
+vbp is 0.45 V, from an rhigh divider on VDDD with 1 pF. It is not VSS,
+because after the refresh the open plates follow their top plate through
+REF's falling edge, which takes one side 0.6 V down. Refreshed to VSS, the
+plates of that side fell to about -0.4 V, where the open switch turns on and
+clamps them by an amount that varies with its threshold. From 0.45 V they
+swing between -0.15 V and 1.05 V.
+
+The code bits drive the switch gates directly, so c7 carries the gates of
+256 fingers (about 0.1 pF) and must come from a buffer of the logic.
 
 Range setting
 ~~~~~~~~~~~~~
@@ -81,11 +98,13 @@ Code timing
 The DTC delays both edges of REF, and a switched bottom plate kicks a
 moving output. You must therefore change c0 to c7 only while the DTC is
 quiet, after sclk has fallen and before the falling edge of REF reaches the
-delay pair. At code 255 and the slow corner, that window closes 2.8 ns after
-sclk falls. A change 1.5 ns after sclk falls is inside the window at every
-corner, and it may overlap the refresh pulse, which runs from about 1.0 to
-2.5 ns after sclk falls at the slow corner and from 0.5 to 1.3 ns at the fast
-corner. s0 and s1 are static and must be set before the loop is closed.
+delay pair. REF falls 4 ns after it rises, so at code 255 and the slow
+corner, where sclk falls 1.16 ns after REF, that window is about 3.5 ns long. The logic copies the next code into its register at the falling
+edge of sclk, so the code settles about 0.5 ns after sclk falls, before the
+refresh pulse starts. The refresh pulse must end inside the same window; it
+runs from 1.1 to 2.3 ns after sclk falls at typical (see the results for the
+other corners). s0 and s1 are static and must be set before the loop is
+closed.
 
 Ports
 -----
@@ -106,6 +125,9 @@ sclk        output     CMOS sampling clock, falls at the delayed REF edge
 Results
 -------
 
+Block bench
+~~~~~~~~~~~
+
 Every figure below is schematic and comes from ``benches/blocks/dtc.sp``.
 The bench drives REF from a 0 to 1.2 V source with 0.3 ns edges through
 50 Ohm into refbuf, and refbuf into the DTC. sclk is loaded with 30 fF for
@@ -117,33 +139,98 @@ code, 62 to 65, 124 to 131, 184, 192 and 255) in the order of a first-order
 accumulator with fraction 8/25, so that every code follows a different one.
 It then measures codes 0 and 255 at the three narrower range settings, each
 after one cycle for the range switches to settle. Delays are taken
-from REF crossing 0.6 V at the pin to sclk crossing VDDD/2.
+from REF crossing 0.6 V at the pin to sclk crossing VDDD/2. The bench has no
+mismatch.
 
 INL is the largest deviation from a least-squares line through the stepped
 codes whose delay lies within 400 ps (or 286 ps) of code 0. Range is the
-delay at code 255 minus the delay at code 0.
+delay at code 255 minus the delay at code 0. The largest lv voltage is taken
+over the whole transient, across the terminals of the tails, the array
+switches and the receiver.
 
-=========================================  ========  ========  ========
-Figure (s1 s0 = 11)                        typical   slow      fast
-=========================================  ========  ========  ========
-Range, code 0 to 255 (ps)                  540       638       452
-Mean LSB (ps)                              2.12      2.50      1.77
-INL, codes within 400 ps of code 0 (ps)    0.82      0.88      0.64
-INL, codes within 286 ps of code 0 (ps)    0.82      0.85      0.57
-Delay at code 64 (ps)                      548       677       448
-Delay at code 128 (ps)                     684       838       561
-Delay at code 192 (ps)                     820       999       675
-Delay at code 255 (ps)                     952       1152      786
-sclk fall time, 20 to 80 % (ps)            24        35        18
-VDDA current (mA)                          2.38      2.34      2.44
-VDDD current (mA)                          0.21      0.17      0.26
-Bench CPU time (min)                       4.7       3.6       5.6
-=========================================  ========  ========  ========
+=========================================  ==========  ==========  ==========
+Figure (s1 s0 = 11)                        typical     slow        fast
+=========================================  ==========  ==========  ==========
+Range, code 0 to 255 (ps)                  538         634         449
+Mean LSB (ps)                              2.11        2.49        1.76
+INL, codes within 400 ps of code 0 (ps)    0.79        0.79        0.81
+INL, codes within 286 ps of code 0 (ps)    0.79        0.80        0.87
+Delay at code 64 (ps)                      553         684         452
+Delay at code 128 (ps)                     688         846         565
+Delay at code 192 (ps)                     824         1006        678
+Delay at code 255 (ps)                     955         1157        788
+sclk fall time, 20 to 80 % (ps)            25          36          19
+Refresh pulse after sclk falls (ns)        1.08-2.31   1.44-2.91   0.79-1.81
+Largest lv terminal voltage (V)            1.27        1.24        1.39
+ib_dtc pin voltage (V)                     0.72        0.86        0.63
+VDDA current (mA)                          2.33        2.29        2.39
+VDDD current (mA)                          0.19        0.15        0.21
+Bench CPU time (s)                         96          67          73
+=========================================  ==========  ==========  ==========
 
-The largest single step is 3.1 ps from code 63 to code 64 at typical, against
-a mean LSB of 2.1 ps. The currents do not include the 20 uA of ib_dtc and are
-averaged over one cycle, so the VDDD figure includes the switching of the
-sclk driver and the refresh logic.
+The currents do not include the 20 uA of ib_dtc and are averaged over one
+cycle, so the VDDD figure includes the switching of the sclk driver, the
+refresh logic and the 10 uA of the vbp divider.
+
+The block now holds 81 PSP devices of its own and no kit cells, against 51
+of its own and 98 inside kit cells (five sg13g2_dlygate4sd3_1, an
+sg13g2_nor2b_1, eight sg13g2_or2 and two sg13g2_inv_1) before, and the
+block bench takes 96 CPU s at typical against 216 s.
+
+DTC bench with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/dtc.sp`` is the signoff bench of rows dtc_range and dtc_inl, with
+``model/dtcmeasure.py`` as its post script. It has the block bench's REF
+drive, refbuf and sclk load, and it steps the codes as the loop does. A
+model of the logic's code register (XSPICE flip-flops with 0.2 ns from clock
+to output, driving c0 to c7 through 2 kOhm with 50 ps edges) copies the next
+code at the falling edge of sclk. The next code changes just after REF's
+falling edge, a cycle ahead, as the logic retimes it. A first-order
+accumulator with fraction 8/25 (N = 24.32) gives code = 255 (1 - r) rounded
+for 35 cycles, and eight cycles of codes 0 and 255 in a pseudo-random
+order follow, as in the gain calibration burst. The first 14 rising edges
+are left out while the bias and the refbuf coupling settle.
+
+The deck writes REF, sclk, VDDD and c0 to c7. The script pairs each rising
+REF edge with the next falling sclk edge, reads the code at c0 to c7 at that
+REF edge (and fails if a bit is moving there), and prints ``range_ps`` (the
+mean delay at code 255 minus the mean at code 0) and ``inl_ps`` (the largest
+deviation from a least-squares line through every measured cycle whose delay
+lies within 400 ps of code 0). Its tests are in ``tests/test_dtcmeasure.py``.
+
+signoff runs it with the kit's mismatch sections (mos_*_mismatch,
+res_*_mismatch, cap_*_mismatch, hbt_*_mismatch) and one seed a sample. What
+varies, each instance drawing its own values:
+
+- lv and hv MOS: threshold, mobility, width and length, with a sigma that
+  scales with 1 over the square root of m times W times L, so the switch of
+  bit k (m = 2^k) is drawn correctly.
+- npn13G2: emitter area, 10 % sigma whatever its size.
+- rppd and rhigh: sheet resistance, width and length.
+- cap_cmim: capacitance, 1 % sigma divided by the square root of the
+  area of one instance in um2. The kit draws once per instance and ignores
+  m, so each bit of the array (one instance with m = 2^k) moves as a whole by
+  the sigma of one unit, which overstates the array's mismatch by the square
+  root of 2^k (11 times for bit 7).
+
+What does not vary: the wire capacitors, the bench's ideal sources and the
+XSPICE register. The kit cells on sclk have MOS mismatch like
+the rest.
+
+=====================  ==========================  ==========================
+Corner (5 samples)     range_ps, lowest to highest inl_ps, lowest to highest
+=====================  ==========================  ==========================
+typical                531 to 546                  0.61 to 1.29
+slow                   621 to 645                  0.54 to 1.96
+fast                   446 to 456                  0.73 to 1.42
+=====================  ==========================  ==========================
+
+Both rows are met at every corner, and the INL stays under the 1.5 ps
+design target at typical and fast. The slow corner comes closest (1.96 ps
+in one sample), and there the LSB reaches 2.56 ps with mismatch against
+2.49 ps without. A run takes 89 CPU s at typical, 80 s at fast and 72 s at
+slow.
 
 Delay for the loop model
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -156,15 +243,15 @@ settings were measured at codes 0 and 255 only.
 ==========  ==========================  ==========================
 s1 s0       t0 (ps) typ / slow / fast   LSB (ps) typ / slow / fast
 ==========  ==========================  ==========================
-11          411 / 514 / 334             2.12 / 2.50 / 1.77
-10          414 / 495 / 336             1.93 / 2.42 / 1.58
-01          385 / 486 / 310             1.54 / 1.92 / 1.25
-00          377 / 480 / 302             1.31 / 1.70 / 1.03
+11          417 / 523 / 339             2.11 / 2.49 / 1.76
+10          419 / 503 / 341             1.92 / 2.41 / 1.57
+01          390 / 493 / 313             1.53 / 1.91 / 1.24
+00          381 / 486 / 304             1.31 / 1.69 / 1.02
 ==========  ==========================  ==========================
 
-Use s1 s0 = 11. It covers the 400 ps ring period with 52 ps to spare at the
+Use s1 s0 = 11. It covers the 400 ps ring period with 49 ps to spare at the
 fast corner, and the calibrated gain absorbs the spread of the LSB. At the
-slow corner, s1 s0 = 10 still covers 617 ps with an LSB of 2.42 ps if a finer
+slow corner, s1 s0 = 10 still covers 614 ps with an LSB of 2.41 ps if a finer
 step is wanted there.
 
 Design failures
@@ -198,11 +285,38 @@ with the step grid and showed as 2.3 ps of INL at the fast corner, while a
 bench with a 10 ps limit gave a smooth curve. The bench now runs with
 reltol of 1e-4 and trtol of 1.
 
+The lv tail mirrors under the CML buffers, the followers and the second
+limiter sat at 1.59 to 1.62 V at the fast corner's operating point and
+higher on each swing, over the 1.6 V that thin oxide may see. rppd series
+drops of 0.45 to 0.6 V under those mirrors bring the largest lv voltage to
+1.39 V at the fast corner.
+
+The refresh pulse and the code gating were chains of kit cells (five delay
+cells, a NOR and eight OR gates) that held two thirds of the block's PSP
+devices and most of its simulation time. They were replaced by the RC pulse
+generator and the refresh switches described above.
+
+With mismatch, the delay at code 0 moved by up to 5 ps with the codes before
+it (typical, one sample of five). The open plates were refreshed to VSS and
+then fell to about -0.4 V on REF's falling edge, where the open switches
+turn on and clamp them. Refreshing to vbp (0.45 V) removed the spread, to
+0.4 ps in the same sample.
+
+The operating point of one mismatch sample failed with KLU and converged
+with the default solver, so the DTC bench does not use KLU.
+
+The first mismatch runs of the DTC bench used the default tolerances and
+read up to 3.1 ps of INL at typical (two samples of five over 2 ps). Code 0
+sat 2 to 3 ps below the line and the first codes 2 ps above it, the same
+with the array's capacitor mismatch switched off. It was the time-step grid
+again: with the block bench's reltol of 1e-4 and trtol of 1 the same seeds
+give 0.6 to 1.3 ps.
+
 What was not run
 ----------------
 
-The bench has no mismatch, so the INL here is systematic only. Noise and
-jitter, supply ripple, the crossings of process, supply and temperature
-beyond the three corners, and an extracted layout were not run. INL was
-measured at s1 s0 = 11 only, and the code change comes at a fixed time
-after REF rather than from the logic's own register clocked by sclk.
+Noise and jitter, supply ripple, the crossings of process, supply
+and temperature beyond the three corners, and an extracted layout were not
+run. INL was measured at s1 s0 = 11 only. The sclk load in both benches is
+a capacitor and two kit cells standing for the sampler, the comparator and
+the logic, not those blocks themselves.
