@@ -90,8 +90,8 @@ while code < 32
   alter vc3 = $&bit3*$vdig
   alter vc4 = $&bit4*$vdig
   let tstep = per/35
-  let tstop = 7*per
-  let td = 3*per
+  let tstop = 9*per
+  let td = 4*per
   foreach vend 0.4 1.6
     alter vctl = $vend
     tran $&tstep $&tstop
@@ -213,7 +213,8 @@ if best >= 0
   let fcurve = vector(7)
   let vcurve = vector(7)
   let icurve = vector(7)
-  echo tune_table vctrl f_ghz amp_a_v amp_b_v cm_a_v cm_b_v idda_ma
+  echo tune_table vctrl f_ghz amp_a_v amp_b_v cm_a_v cm_b_v idda_ma amp_ring_v
+  let lvmax = 0
   let j = 0
   foreach vpoint 0.4 0.6 0.8 1.0 1.2 1.4 1.6
     alter vctl = $vpoint
@@ -230,11 +231,35 @@ if best >= 0
     let fghz = 3e-9/tper
     let aswing = amax - amin
     let bswing = bmax - bmin
+    meas tran rmax max v(op) from=$&td to=$&tstop
+    meas tran rmin min v(op) from=$&td to=$&tstop
     let idda_ma = -1000*idda
+    let rswing = rmax - rmin
     set r0 = "$&fghz"
     set r1 = "$&idda_ma"
-    echo tune_table $vpoint $&fghz $&aswing $&bswing $&acm $&bcm $&idda_ma
+    echo tune_table $vpoint $&fghz $&aswing $&bswing $&acm $&bcm $&idda_ma $&rswing
+
+    * Largest voltage on the thin-oxide devices of ring and ring buffer, all sources at VSS
+    let lvrun = vecmax(v(b0))
+    foreach node itune ib_ptat ib_rbuf xring.dh xbuf.dh b1 b2 b3 b4
+      let lvnode = vecmax(v($node))
+      if lvnode > lvrun
+        let lvrun = lvnode
+      end
+    end
+    foreach out o1p o1n o2p o2n op on
+      foreach bit 0 1 2 3 4
+        let lvnode = vecmax(abs(v(xring.x$out$bit)))
+        if lvnode > lvrun
+          let lvrun = lvnode
+        end
+      end
+    end
+    set r2 = "$&lvrun"
     setplot const
+    if $r2 > lvmax
+      let lvmax = $r2
+    end
     let fcurve[j] = $r0
     let vcurve[j] = $vpoint
     let icurve[j] = $r1
@@ -263,6 +288,7 @@ if best >= 0
   echo vctrl_3g = $&vlock
   let idda_mid = icurve[3]
   echo idda_ma = $&idda_mid
+  echo max_lv_v = $&lvmax
 end
 .endc
 .end

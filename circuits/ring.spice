@@ -4,13 +4,14 @@
 
 * Tune and PTAT mirror inputs
 XQD itune hb ed VSS npn13G2 Nx=1
-XMH VREG itune hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ feeds the tail bases, whose current would take half of itune at the slow corner
+XMH dh itune hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ feeds the tail bases, whose current would take half of itune at the slow corner
+XRDH VREG dh VSS rppd w=0.5u l=7u $ keeps the follower drains below 1.6 V
 XRH hb VSS VSS rppd w=0.5u l=40u
-XRD ed VSS VSS rppd w=0.5u l=8u $ 4.2 kOhm, tails at about 23 times itune
+XRD ed VSS VSS rppd w=0.5u l=4u $ 2.1 kOhm, low drop keeps the itune pin under 1.6 V
 XQPD ib_ptat hp epd VSS npn13G2 Nx=1
-XMHP VREG ib_ptat hp VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMHP dh ib_ptat hp VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XRHP hp VSS VSS rppd w=0.5u l=40u
-XRPD epd VSS VSS rppd w=0.5u l=30u $ 15.6 kOhm, about 0.3 mA a tail at 27 C
+XRPD epd VSS VSS rppd w=0.5u l=15u $ 7.8 kOhm, about 0.4 mA a tail at 27 C
 
 * Stage 1
 XRH1p VREG h1p VSS rhigh w=10u l=0.47u $ negative TC share of the load holds the drift down
@@ -19,10 +20,10 @@ XRH1n VREG h1n VSS rhigh w=10u l=0.47u
 XRL1n h1n o1n VSS rppd w=2u l=1.68u
 XQ1p o1p op t1 VSS npn13G2 Nx=1 $ smallest device, the load sets the speed
 XQ1n o1n on t1 VSS npn13G2 Nx=1
-XQT1 t1 hb et1 VSS npn13G2 Nx=2 $ tune share of the tail
-XRT1 et1 VSS VSS rppd w=2u l=0.9u
-XQP1 t1 hp ep1 VSS npn13G2 Nx=1 $ PTAT share of the tail
-XRP1 ep1 VSS VSS rppd w=1u l=3.4u
+XQT1 t1 hb et1 VSS npn13G2 Nx=6 $ tune share of the tail, area above the ratio lifts the bottom of the span
+XRT1 et1 VSS VSS rppd w=4u l=0.9u
+XQP1 t1 hp ep1 VSS npn13G2 Nx=4 $ PTAT share of the tail
+XRP1 ep1 VSS VSS rppd w=2.8u l=3.4u
 Cw1t t1 VSS 3f
 
 * Stage 2
@@ -32,10 +33,10 @@ XRH2n VREG h2n VSS rhigh w=10u l=0.47u
 XRL2n h2n o2n VSS rppd w=2u l=1.68u
 XQ2p o2p o1p t2 VSS npn13G2 Nx=1
 XQ2n o2n o1n t2 VSS npn13G2 Nx=1
-XQT2 t2 hb et2 VSS npn13G2 Nx=2
-XRT2 et2 VSS VSS rppd w=2u l=0.9u
-XQP2 t2 hp ep2 VSS npn13G2 Nx=1
-XRP2 ep2 VSS VSS rppd w=1u l=3.4u
+XQT2 t2 hb et2 VSS npn13G2 Nx=6
+XRT2 et2 VSS VSS rppd w=4u l=0.9u
+XQP2 t2 hp ep2 VSS npn13G2 Nx=4
+XRP2 ep2 VSS VSS rppd w=2.8u l=3.4u
 Cw2t t2 VSS 3f
 
 * Stage 3
@@ -45,10 +46,10 @@ XRH3n VREG h3n VSS rhigh w=10u l=0.47u
 XRL3n h3n on VSS rppd w=2u l=1.68u
 XQ3p op o2p t3 VSS npn13G2 Nx=1
 XQ3n on o2n t3 VSS npn13G2 Nx=1
-XQT3 t3 hb et3 VSS npn13G2 Nx=2
-XRT3 et3 VSS VSS rppd w=2u l=0.9u
-XQP3 t3 hp ep3 VSS npn13G2 Nx=1
-XRP3 ep3 VSS VSS rppd w=1u l=3.4u
+XQT3 t3 hb et3 VSS npn13G2 Nx=6
+XRT3 et3 VSS VSS rppd w=4u l=0.9u
+XQP3 t3 hp ep3 VSS npn13G2 Nx=4
+XRP3 ep3 VSS VSS rppd w=2.8u l=3.4u
 Cw3t t3 VSS 3f
 
 * Fixed load and wires
@@ -69,19 +70,19 @@ Cwon on VSS 6f
 XQY1ap VREG o1p y1a VSS npn13G2 Nx=1
 XQY1an VREG o1n y1a VSS npn13G2 Nx=1
 XQYT1a y1a hp ey1a VSS npn13G2 Nx=1
-XRYT1a ey1a VSS VSS rppd w=0.5u l=12u
+XRYT1a ey1a VSS VSS rppd w=0.5u l=6u
 XQY1bp VREG o1p y1b VSS npn13G2 Nx=1
 XQY1bn VREG o1n y1b VSS npn13G2 Nx=1
 XQYT1b y1b hp ey1b VSS npn13G2 Nx=1
-XRYT1b ey1b VSS VSS rppd w=0.5u l=12u
+XRYT1b ey1b VSS VSS rppd w=0.5u l=6u
 XQY2ap VREG o2p y2a VSS npn13G2 Nx=1
 XQY2an VREG o2n y2a VSS npn13G2 Nx=1
 XQYT2a y2a hp ey2a VSS npn13G2 Nx=1
-XRYT2a ey2a VSS VSS rppd w=0.5u l=12u
+XRYT2a ey2a VSS VSS rppd w=0.5u l=6u
 XQY2bp VREG o2p y2b VSS npn13G2 Nx=1
 XQY2bn VREG o2n y2b VSS npn13G2 Nx=1
 XQYT2b y2b hp ey2b VSS npn13G2 Nx=1
-XRYT2b ey2b VSS VSS rppd w=0.5u l=12u
+XRYT2b ey2b VSS VSS rppd w=0.5u l=6u
 
 * Capacitor bands, bottom plates switched to VSS
 XCBo1p0 o1p xo1p0 cap_cmim w=2.57u l=2.57u $ 9.9 fF band unit

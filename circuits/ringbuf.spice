@@ -4,9 +4,10 @@
 
 * Tail mirror input
 XQD ib_rbuf hb ed VSS npn13G2 Nx=1
-XMH VREG ib_rbuf hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ supplies the tail base current
+XMH dh ib_rbuf hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ supplies the tail base current
+XRDH VREG dh VSS rppd w=0.5u l=12u $ keeps the follower drain below 1.6 V
 XRH hb VSS VSS rppd w=0.5u l=40u
-XRD ed VSS VSS rppd w=0.5u l=29u $ 15 kOhm, 0.3 V at 20 uA
+XRD ed VSS VSS rppd w=0.5u l=14.5u $ 7.5 kOhm, low drop keeps the ib_rbuf pin under 1.6 V
 
 * Branch A, prescaler and output buffer
 XRCA VREG ca VSS rppd w=4u l=1.4u $ shifts the common mode to 1.5 V
@@ -14,17 +15,16 @@ XRAp ca an VSS rppd w=2u l=3u $ about 420 Ohm for 0.25 V at 3.5 GHz
 XRAn ca ap VSS rppd w=2u l=3u
 XQAp an ip ta VSS npn13G2 Nx=1
 XQAn ap in ta VSS npn13G2 Nx=1
-XQTA ta hb eta VSS npn13G2 Nx=2 $ 1.05 mA
-XRTA eta VSS VSS rppd w=2u l=1.2u
+XQTA ta hb eta VSS npn13G2 Nx=7 $ 1.05 mA, area makes up for the halved degeneration
+XRTA eta VSS VSS rppd w=4u l=1.2u
 
 * Branch B, sampler
-XRCB VREG cb VSS rppd w=4u l=1.4u
-XRBp cb sn VSS rppd w=2u l=3u
-XRBn cb sp VSS rppd w=2u l=3u
+XRBp VREG sn VSS rppd w=2u l=3.6u $ about 500 Ohm, no level shift because the sampler is AC-coupled
+XRBn VREG sp VSS rppd w=2u l=3.6u
 XQBp sn ip tb VSS npn13G2 Nx=1
 XQBn sp in tb VSS npn13G2 Nx=1
-XQTB tb hb etb VSS npn13G2 Nx=2 $ 1.05 mA
-XRTB etb VSS VSS rppd w=2u l=1.2u
+XQTB tb hb etb VSS npn13G2 Nx=7 $ 1.05 mA
+XRTB etb VSS VSS rppd w=4u l=1.2u
 
 * Wire loads
 Cw1 ap VSS 10f

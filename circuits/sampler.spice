@@ -12,17 +12,18 @@ XRp vb xp VSS rppd w=0.5u l=19u $ 10 kOhm, corner far below the ring
 XRn vb xn VSS rppd w=0.5u l=19u
 
 * Track and hold switches
-XMsp xp sclk hp VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u $ Ron times hold node near 4 ps
-XMsn xn sclk hn VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
+XMsp xp sclk hp VSS sg13_lv_nmos w=24u l=0.13u as=11.5p ad=11.5p ps=48.96u pd=48.96u $ Ron times hold node below 5 ps at the slow corner
+XMsn xn sclk hn VSS sg13_lv_nmos w=24u l=0.13u as=11.5p ad=11.5p ps=48.96u pd=48.96u
 
 * Charge cancellation on the hold nodes
-XMkp hp sclkb hp VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half the switch takes back its channel charge
-XMkn hn sclkb hn VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMkp hp sclkb hp VSS sg13_lv_nmos w=12u l=0.13u as=5.76p ad=5.76p ps=24.96u pd=24.96u $ half the switch takes back its channel charge
+XMkn hn sclkb hn VSS sg13_lv_nmos w=12u l=0.13u as=5.76p ad=5.76p ps=24.96u pd=24.96u
 
 * Dummy sampler in antiphase
-Xib sclkb sclk VDDD VSS sg13g2_inv_2
-XMdp xp sclkb hold_dp VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
-XMdn xn sclkb hold_dn VSS sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
+XMib sclkb sclk VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.74p ad=0.42p ps=5.8u pd=2.98u
+XMip sclkb sclk VDDD VDDD sg13_lv_pmos w=3.4u l=0.13u ng=2 as=1.16p ad=0.65p ps=8.2u pd=4.2u
+XMdp xp sclkb hold_dp VSS sg13_lv_nmos w=24u l=0.13u as=11.5p ad=11.5p ps=48.96u pd=48.96u
+XMdn xn sclkb hold_dn VSS sg13_lv_nmos w=24u l=0.13u as=11.5p ad=11.5p ps=48.96u pd=48.96u
 XCdp hold_dp VSS cap_cmim w=5u l=5u $ 38 fF stands in for the Gm and comparator gates
 XCdn hold_dn VSS cap_cmim w=5u l=5u
 
@@ -34,19 +35,19 @@ XMb3 fb ib_gm VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMb4 fb fb VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * Gm input pair
-XMt t pb VDDD VDDD sg13_lv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ 8 uA tail, low current keeps the steering charge small
+XMt t pb VDDD VDDD sg13_lv_pmos w=6u l=1u as=2.88p ad=2.88p ps=12.96u pd=12.96u $ 12 uA tail, low current keeps the steering charge small
 XM1 d1 hp t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u $ wide and short for gm at 4 uA a side
 XM2 d2 hn t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XM3 d1 d1 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ low VGS leaves the input pair in saturation
-XM4 d2 d2 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XM3 d1 d1 VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.44p ad=1.44p ps=6.96u pd=6.96u $ low VGS leaves the input pair in saturation
+XM4 d2 d2 VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 
 * Output mirrors, cascodes hold b and c at one voltage
-XM5 b d2 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XM5c x VDDD b VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM6 c d1 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XM6c m VDDD c VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XM7 m m VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XM8 y m VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XM5 b d2 VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XM5c x VDDD b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XM6 c d1 VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XM6c m VDDD c VSS sg13_hv_nmos w=1.5u l=0.45u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XM7 m m VDDA VDDA sg13_hv_pmos w=6u l=1u as=2.88p ad=2.88p ps=12.96u pd=12.96u
+XM8 y m VDDA VDDA sg13_hv_pmos w=6u l=1u as=2.88p ad=2.88p ps=12.96u pd=12.96u
 
 * Output steering
 * Both pairs share one gate pair, so the sink and the source are switched for the same time
@@ -56,10 +57,10 @@ XMs3 y gate_p vctrl VDDA sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd
 XMs4 y gate_n dummy VDDA sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * Level shift of the window to VDDA
-XMl1 shift_a en VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.88p ad=2.88p ps=12.96u pd=12.96u
-XMl2 shift_b enb VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.88p ad=2.88p ps=12.96u pd=12.96u
-XMl3 shift_a shift_b VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMl4 shift_b shift_a VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMl1 shift_a en VSS VSS sg13_hv_nmos w=10u l=0.45u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMl2 shift_b enb VSS VSS sg13_hv_nmos w=10u l=0.45u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMl3 shift_a shift_b VDDA VDDA sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMl4 shift_b shift_a VDDA VDDA sg13_hv_pmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * Complementary steering gates
 XMi1 gate_n shift_a VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -76,14 +77,23 @@ XMf3 f1 f1 VSS VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMf4 dummy f1 VSS VSS sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * Gm window
-Xw1 late1 sclk VDDD VSS sg13g2_dlygate4sd3_1
-Xw2 late2 late1 VDDD VSS sg13g2_dlygate4sd3_1
-Xw3 late3 late2 VDDD VSS sg13g2_dlygate4sd1_1
-Xw4 late_n late3 VDDD VSS sg13g2_inv_1
-Xw5 gmen_n gmen VDDD VSS sg13g2_inv_1
-Xw6 window_n sclk late_n gmen_n VDDD VSS sg13g2_nor3_1
-Xw7 enb window_n VDDD VSS sg13g2_inv_1
-Xw8 en enb VDDD VSS sg13g2_inv_1
+* An RC delay sets the window, so its length follows rppd and cap_cmim rather than the gate speed of the corner
+XRw sclk late VSS rppd w=0.5u l=38u $ 20 kOhm
+XCw late VSS cap_cmim w=4.3u l=4.3u $ 30 fF, window about 0.75 ns
+
+* gmen low holds late_n high and the window closed
+XMwn late_n late mid_n VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMgn mid_n gmen VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMwp late_n late VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMgp late_n gmen VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* Window while sclk is low and late still high
+XMon1 en sclk VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMon2 en late_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMop1 window_p sclk VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMop2 en late_n window_p VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMen enb en VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMep enb en VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * Wire loads
 Cw1 xp VSS 5f
@@ -93,5 +103,7 @@ Cw4 hn VSS 3f
 Cw5 sclk VSS 10f
 Cw6 vctrl VSS 5f
 Cw7 dummy VSS 5f
+Cw8 late VSS 2f
+Cw9 en VSS 3f
 
 .ends sampler

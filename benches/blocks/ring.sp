@@ -96,6 +96,24 @@ echo cm_a_v = $&acm
 echo cm_b_v = $&bcm
 echo vreg_ma = $&vreg_ma
 echo vdda_ma = $&vdda_ma
+
+* Largest voltage on the thin-oxide devices of ring and ring buffer, all sources at VSS
+let lvmax = vecmax(v(b0))
+foreach node itune_in ib_ptat ib_rbuf xring.dh xbuf.dh b1 b2 b3 b4
+  let lvnode = vecmax(v($node))
+  if lvnode > lvmax
+    let lvmax = lvnode
+  end
+end
+foreach out o1p o1n o2p o2n op on
+  foreach bit 0 1 2 3 4
+    let lvnode = vecmax(abs(v(xring.x$out$bit)))
+    if lvnode > lvmax
+      let lvmax = lvnode
+    end
+  end
+end
+echo max_lv_v = $&lvmax
 set fnom = "$&f_ghz"
 destroy all
 

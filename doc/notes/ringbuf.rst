@@ -1,14 +1,14 @@
 Ring buffer
 ===========
 
-The ring buffer takes one stage output of the ring (``ip``/``in``) and drives two separate CML branches from VREG. Branch A (``ap``/``an``) feeds the prescaler and the output buffer. Branch B (``sp``/``sn``) feeds the sampler alone, so the hold capacitor that the sampler switches every reference cycle never loads the output path. Each branch is an npn13G2 pair (Nx=1) with rppd loads and an npn13G2 tail of about 1.05 mA, so the buffer draws 2.1 mA from VREG in all.
+The ring buffer takes one stage output of the ring (``ip``/``in``) and drives two separate CML branches from VREG. Branch A (``ap``/``an``) feeds the prescaler and the output buffer. Branch B (``sp``/``sn``) feeds the sampler alone, so the hold capacitor that the sampler switches every reference cycle never loads the output path. Each branch is an npn13G2 pair (Nx=1) with rppd loads and an npn13G2 tail (Nx=7) of about 1.05 mA, so the buffer draws 2.1 mA from VREG in all.
 
 How it works
 ------------
 
-The input pair is driven directly from the ring output, whose common mode is near 1.65 V. The loads hang from a shared rppd (about 110 Ω) that drops the output common mode to about 1.47 V without a larger load resistor, which would slow the output. The load resistors (about 420 Ω) were chosen for the swing into 100 fF a side at 3.5 GHz.
+The input pair is driven directly from the ring output, whose common mode is near 1.68 V. On branch A the loads hang from a shared rppd (about 110 Ω) that drops the output common mode to about 1.47 V for the DC-coupled prescaler, and the load resistors (about 420 Ω) were chosen for the swing into 100 fF a side at 3.5 GHz. Branch B has larger loads (about 500 Ω) straight from VREG. The sampler is AC-coupled, so branch B needs no level shift, and the larger load raises the swing that sets the phase detector gain.
 
-The tails mirror ``ib_rbuf`` (20 µA) at a ratio of about 52. The mirror input is an npn13G2 diode with a 15 kΩ emitter resistor. An sg13_lv_nmos follower supplies the base current of the two tails, because at the slow corner that base current would otherwise take a large part of the 20 µA reference.
+The tails mirror ``ib_rbuf`` (20 µA) at a ratio of about 52. The mirror input is an npn13G2 diode with a 7.5 kΩ emitter resistor, and the tails are Nx=7 so that the area ratio makes up for the low degeneration. An sg13_lv_nmos follower supplies the base current of the two tails, because at the slow corner that base current would otherwise take a large part of the 20 µA reference. The follower's drain is fed from VREG through about 6 kΩ of rppd, so that it stays below 1.6 V (1.45 V to 1.53 V), and the low emitter drop keeps the ``ib_rbuf`` pin at 1.32 V to 1.51 V. Both limits are for the thin-oxide follower.
 
 The other two ring stages carry a dummy copy of the buffer's input devices inside the ring, so all three stages see the same load.
 
@@ -29,27 +29,26 @@ sp, sn     out         branch B, to the sampler only
 Results
 -------
 
-The figures are schematic. Each branch is loaded with a 100 fF cap_cmim a side, which stands for the prescaler and output buffer inputs on branch A and for the sampler's coupling capacitor and switches on branch B. Swing is single-ended peak to peak. Both branches carry the same load, so they give the same figures.
+The figures are schematic and come from ``benches/ring.sp`` (ring, bias, regulator, ``vtoi`` and ring buffer, each branch loaded with a 100 fF cap_cmim a side). Swing is single-ended peak to peak.
 
-==============================================  =======  ====  ====
-Figure                                          typical  slow  fast
-==============================================  =======  ====  ====
-Swing at band 12 and 1.0 V (mV) [1]_            373      299   406
-Common mode at band 12 and 1.0 V (V) [1]_       1.48     1.51  1.44
-Least swing, bands in 2.5 to 3.5 GHz (mV) [2]_  290      85    384
-Swing of the run nearest 3.5 GHz (mV) [3]_      290      293   384
-Tail current, both branches (mA) [4]_           2.07     1.68  2.46
-==============================================  =======  ====  ====
+==========================================================  =======  ======  ======
+Figure (``benches/ring.sp``)                                typical  slow    fast
+==========================================================  =======  ======  ======
+Branch B swing, band holding 3.0375 GHz, at 0.4 V (mV)      370      214     474
+Branch B swing, band holding 3.0375 GHz, at 1.6 V (mV)      439      334     533
+Least branch B swing, bands in 2.5 to 3.5 GHz (mV)          335      206     441
+Least branch A swing, bands in 2.5 to 3.5 GHz (mV)          310      194     400
+==========================================================  =======  ======  ======
 
-.. [1] ``benches/blocks/ring.sp``. Band 12 runs at 3.04 GHz at typical, 2.49 GHz at slow and 3.84 GHz at fast.
-.. [2] ``benches/ring.sp``, both ends of the span in every band that touches 2.5 to 3.5 GHz.
-.. [3] ``benches/ring.sp``: band 5 at 0.4 V (3.47 GHz) at typical, band 2 at 1.6 V (3.47 GHz) at slow, band 13 at 0.4 V (3.50 GHz) at fast.
-.. [4] Operating point of ``benches/blocks/ring.sp``, from the tail emitter voltages.
+With the real sampler and comparator as its load, branch B gives 0.17 V to 0.25 V amplitude a side over the corners and the span (``benches/blocks/sampler.sp``, where the ring is replaced by a sine through 333 Ω). At the slow corner with ``vctrl`` at 0.4 V this is below the 0.2 V wanted at the sampler.
 
-The swing is lowest at the slow corner with ``vctrl`` at 0.4 V. The ring's own swing is small there, so the input pairs are not fully switched. This is described in the ring's note.
+The swing is lowest at the slow corner with ``vctrl`` at 0.4 V. The ring's own swing is small there (96 mV at ``op``), so the input pairs are not fully switched. This is described in the ring's note.
 
 Design failures
 ---------------
+
+- The follower on VREG had 1.8 V from drain to bulk, and its gate (the ``ib_rbuf`` pin) reached 1.69 V at the fast corner, both above the 1.6 V allowed on thin-oxide devices. An sg13_hv_nmos follower raised the pin by about 0.35 V, which the bias output cannot give. The follower now has a series rppd in its drain, and the emitter resistor was halved with Nx=7 tails to keep the ratio.
+- The shared 110 Ω level shift on branch B cost swing that the AC-coupled sampler does not need. Branch B now has 500 Ω loads from VREG.
 
 - With a plain npn diode at the mirror input, the base current of the two 1 mA tails took a large part of the 20 µA reference at the slow corner. An NMOS follower now supplies it.
 - The first tails gave 1.86 mA in all at typical instead of 2.1 mA, because the ΔVBE between the diode and the tails is larger than the emitter resistor ratio allows for. The emitter resistors were shortened, and the common-mode resistor with them, to keep the output at about 1.47 V.
@@ -57,4 +56,4 @@ Design failures
 Not run
 -------
 
-The buffer was not run with the real prescaler, output buffer or sampler attached, only with their estimated capacitance. No noise, mismatch or extracted run was made.
+Branch A was not run with the real prescaler or output buffer attached, only with their estimated capacitance. No noise, mismatch or extracted run was made.

@@ -6,26 +6,15 @@ The sampler is the phase detector of the sub-sampling loop. It samples the ring 
 How it works
 ------------
 
-Each input is AC-coupled through a 294 fF cap_cmim and biased at 0.1 V through 10 kΩ of rppd from a divider on VDDD. The bias is kept this low on purpose. The switch opens when ``sclk`` has fallen to the input voltage plus a threshold, and at 0.1 V that is close to the 50% point of ``sclk``, which keeps the sampling skew small. Each side has an sg13_lv_nmos switch (16 µm, minimum length) that tracks while ``sclk`` is high. There is no separate hold capacitor. The hold node is the gate capacitance of the Gm and the comparator, the switch junction and a half-size switch clocked by the inverted clock, which takes back most of the channel charge. A dummy sampler of the same size, clocked in antiphase by an sg13g2_inv_2, keeps the load on the AC-coupled nodes the same in both halves of the reference cycle.
+Each input is AC-coupled through a 294 fF cap_cmim and biased at 0.1 V through 10 kΩ of rppd from a divider on VDDD. The bias is kept this low on purpose. The switch opens when ``sclk`` has fallen to the input voltage plus a threshold, and at 0.1 V that is close to the 50% point of ``sclk``, which keeps the sampling skew small. Each side has an sg13_lv_nmos switch (24 µm, minimum length) that tracks while ``sclk`` is high. There is no separate hold capacitor. The hold node is the gate capacitance of the Gm and the comparator, the switch junction and a half-size switch clocked by the inverted clock, which takes back most of the channel charge. A dummy sampler of the same size, clocked in antiphase by the sampler's own inverter, keeps the load on the AC-coupled nodes the same in both halves of the reference cycle.
 
-The Gm is a PMOS pair (5 µm by 0.2 µm) on VDDD with an 8 µA tail copied from ``ib_gm``. Its NMOS loads are mirrored to a sink (through an hv cascode) and, through a second hv cascode and an sg13_hv_pmos mirror on VDDA, to a source. When ``hp`` is above ``hn`` the sink wins and current leaves ``vctrl``.
+The Gm is a PMOS pair (5 µm by 0.2 µm) on VDDD with a 12 µA tail copied from ``ib_gm``. Its NMOS loads are mirrored to a sink (through an hv cascode) and, through a second hv cascode and an sg13_hv_pmos mirror on VDDA, to a source. When ``hp`` is above ``hn`` the sink wins and current leaves ``vctrl``.
 
-Both output currents are steered, never switched off. While the window is closed they flow into a dummy node, which a unity-gain follower (hv PMOS pair, 20 µA) holds at ``vctrl`` and a 0.5 pF cap_cmim keeps quiet. The window is made from ``sclk`` by kit delay cells and a NOR3 (``gmen`` low keeps it closed), shifted to VDDA by a cross-coupled level shifter and buffered into one complementary pair of gate signals. The NMOS and the PMOS steering pairs share those two gate signals, so the sink and the source are switched for the same time and their standing currents cancel on ``vctrl``.
+Both output currents are steered, never switched off. While the window is closed they flow into a dummy node, which a unity-gain follower (hv PMOS pair, 20 µA) holds at ``vctrl`` and a 0.5 pF cap_cmim keeps quiet. The window opens when ``sclk`` falls and closes when a copy of ``sclk`` delayed by a 20 kΩ rppd and a 30 fF cap_cmim has fallen through a NAND threshold (``gmen`` low holds that NAND high and the window closed). The window is shifted to VDDA by a cross-coupled level shifter and buffered into one complementary pair of gate signals. The NMOS and the PMOS steering pairs share those two gate signals, so the sink and the source are switched for the same time and their standing currents cancel on ``vctrl``.
 
-The timing of one reference cycle at typical, from a run of the bench with waveforms saved, is as follows.
+The window's delay is a passive RC, so its length follows rppd and cap_cmim rather than the gate speed of the corner. The sampler contains no kit cell, and its 51 MOS devices replace the 39 MOS and eight kit cells (40 MOS) of the first version, which dominated its simulation cost.
 
-========================  =========================================
-Event                     Time after the falling edge of ``sclk``
-========================  =========================================
-hold starts               0
-Gm window open (``en``)   0.24 ns to 1.03 ns
-steering on ``vctrl``     0.57 ns to 1.50 ns
-comparator fires          1.69 ns
-tracking starts           4.00 ns (rising edge of ``sclk``)
-comparator reset          4.24 ns
-========================  =========================================
-
-The window and the firing delay are made from the same kit cells and scale together at the slow and fast corners. Their order was checked with waveforms at typical only, where the margin is 0.19 ns, so a longer window needs a later comparator.
+The steering times below come from ``benches/blocks/sampler.sp`` (``steer_on_ns`` and ``steer_off_ns``, at the half swing of the NMOS steering gate, after the 50% point of the falling edge of ``sclk``). The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends at 1.94 ns, so a comparator that fires at 1.5 ns there would see the Gm still driving ``vctrl``.
 
 Ports
 -----
@@ -47,51 +36,84 @@ hp, hn   out        held voltages, about 0.1 V common mode, to the comparator
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/sampler.sp``. The bench drives ``sp`` and ``sn`` with 0.25 V sines at 3.0375 GHz (N = 24.3) on 1.5 V through 300 Ω. The sampling edges come from a PWL source through 50 Ω and an sg13g2_inv_8, and each edge is moved by the fractional residue as the DTC would move it, so that every sample lands at the same ring phase. Each ``sclk`` is loaded by the comparator and one sg13g2_buf_1, each ``hp`` and ``hn`` by the comparator, and each ``vctrl`` by the loop filter at 1.0 V. Two copies run side by side with the sine advanced by 24 ps and 30 ps. For each copy the bench measures, over four reference cycles, the time from the sine's zero crossing at the switch inputs to the 50% point of ``sclk`` at the switch gates (positive when the ring is early), the held difference, and the charge into ``vctrl``. It then interpolates both to the offset where the held difference is zero:
+All figures are schematic, from ``benches/blocks/sampler.sp``. The bench drives each sampler from its own ring buffer, so that the sampler sees branch B's real swing, edges and output impedance, with the comparator and the dummy sampler as branch B's load and 100 fF a side on branch A. The ring buffer is fed by sines at 3.0375 GHz (N = 24.3) on 1.68 V through 333 Ω, the ring's load resistance. Their amplitude is the swing at ``op`` that ``benches/ring.sp`` gives in the band holding 3.0375 GHz at the same corner, at each end of the span. The sampling edges come from a PWL source through 50 Ω and an sg13g2_inv_8, and each edge is moved by the fractional residue as the DTC would move it, so that every sample lands at the same ring phase. Each ``sclk`` is loaded by the comparator and one sg13g2_buf_1, and each ``vctrl`` by the loop filter, held by its initial condition at 0.4 V or 1.6 V. Four copies run side by side, two at each end of the span, with the ring advanced by 6 ps more in the second copy of each pair. The advance of the first copy is set for each corner so that the pair brackets the lock point. For each copy the bench measures, over four reference cycles, the time from the zero crossing at the switch inputs to the 50% point of ``sclk`` at the switch gates (positive when the ring is early), the held difference, and the charge into ``vctrl``. It then interpolates both to the offset where the held difference is zero:
 
 - ``sampling_skew_ps`` is that offset, the aperture and track lag of the switch.
 - ``net_charge_fc`` is the charge a cycle at that offset.
 - ``kd_ua_per_rad`` is the slope of the charge against the phase offset, divided by 8 ns.
 - ``static_offset_ps`` is the further shift of the lock point that the net charge gives, so the sampler locks at the sum of the skew and this offset.
-- ``ron_chold_ps`` is the lag of ``hp - hn`` behind the switch inputs late in the track phase.
+- ``ron_chold_ps`` is the lag of ``hp - hn`` behind the switch inputs late in the track phase, at the top of the span.
+- ``max_lv_v`` is the largest voltage across any two terminals of the thin-oxide devices of one sampler and its ring buffer.
 
-===============================  ========  ========  ========
-Figure (schematic)               typical   slow      fast
-===============================  ========  ========  ========
-kd_ua_per_rad (µA/rad)           1.39      1.12      1.32
-net_charge_fc (fC a cycle)       0.15      -0.21     -0.09
-static_offset_ps (ps)            0.71      -1.21     -0.44
-sampling_skew_ps (ps)            2.80      4.59      0.73
-held_slope_mv_per_ps (mV/ps)     5.74      5.26      6.03
-ron_chold_ps (ps)                3.31      4.67      2.77
-window_ns (``en``, ns)           0.79      1.15      0.57
-sclk_fall_ps (10% to 90%, ps)    47.0      64.3      39.2
-idda_ua (µA)                     94.6      89.3      99.4
-iddd_ua (µA)                     77.5      71.8      84.1
-supply_ua (µA)                   172.0     161.1     183.5
-===============================  ========  ========  ========
+The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V), and the plain names give the worse end.
 
-The bench takes 144 s to 174 s of CPU time a corner.
+============================================  ========  ========  ========
+Figure (schematic)                            typical   slow      fast
+============================================  ========  ========  ========
+kd_low_ua_per_rad (µA/rad), 0.4 V             1.76      1.13      1.93
+kd_high_ua_per_rad (µA/rad), 1.6 V            2.08      1.93      2.02
+net_charge_low_fc (fC a cycle)                0.40      0.94      0.31
+net_charge_high_fc (fC a cycle)               0.60      1.05      0.36
+sampling_skew_low_ps (ps)                     1.82      1.28      -0.38
+sampling_skew_high_ps (ps)                    2.03      1.45      -0.14
+static_offset_low_ps (ps)                     1.48      5.46      1.04
+static_offset_high_ps (ps)                    1.89      3.56      1.17
+held_slope_low_mv_per_ps (mV/ps)              4.15      2.54      4.91
+held_slope_high_mv_per_ps (mV/ps)             5.26      4.73      5.53
+swing at ``sp``, 0.4 V (mV amplitude)         208       171       223
+swing at ``sp``, 1.6 V (mV amplitude)         249       244       255
+ron_chold_ps (ps)                             3.74      5.04      3.18
+window_ns (``en``, ns)                        0.80      0.99      0.63
+steer_on_ns (ns)                              0.44      0.72      0.28
+steer_off_ns (ns)                             1.40      1.94      1.04
+sclk_fall_ps (10% to 90%, ps)                 66.0      93.1      53.9
+max_lv_v (V)                                  1.520     1.509     1.520
+idda_ua (µA)                                  104.8     102.4     109.7
+iddd_ua (µA)                                  81.3      73.8      89.1
+supply_ua (µA)                                186.1     176.2     198.9
+============================================  ========  ========  ========
 
-The supply current is that of one sampler, without the comparator, the bias current into ``ib_gm`` and the bench's drivers.
+The bench takes 130 s to 160 s of CPU time a corner (132 s at typical, 154 s at slow, 156 s at fast). The supply current is that of one sampler, without the comparator, the bias current into ``ib_gm`` and the bench's drivers.
+
+Loop crossover
+--------------
+
+Near crossover the filter looks like R1 (6 kΩ), and there is no 1/N, so the crossover is about f_c = Kd R1 Kv. The table takes Kd from the table above and Kv from ``benches/ring.sp`` at the same corner and end of the span (0.4 V to 0.6 V and 1.4 V to 1.6 V, band holding 3.0375 GHz).
+
+=======  =====  ===========  ==========  ==========
+Corner   vctrl  Kd (µA/rad)  Kv (MHz/V)  f_c (MHz)
+=======  =====  ===========  ==========  ==========
+typical  0.4    1.76         383         4.05
+typical  1.6    2.08         216         2.70
+slow     0.4    1.13         204         1.38
+slow     1.6    1.93         260         3.01
+fast     0.4    1.93         407         4.72
+fast     1.6    2.02         154         1.87
+=======  =====  ===========  ==========  ==========
+
+The crossover stays within 0.5 to 2 times the 3 MHz of the loop design everywhere except at the bottom of the span at the slow corner (1.38 MHz). Kv varies by a factor of up to 2.6 across the span at one corner, and Kd cannot follow it, because branch B limits the swing at typical and fast.
 
 Budget check
 ------------
 
-The sampler's part of the static phase error is the skew plus the static offset. The static error budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The sum is 3.5 ps at typical, 3.4 ps at the slow corner and 0.3 ps at the fast corner, and the net charge stays below 0.5 fC a cycle at every corner.
-
-Kd is 1.39 µA/rad at typical and 1.12 µA/rad at the slow corner, 7% and 25% below the 1.5 µA/rad of the loop design. This is inside the factor of 0.5 to 2 that the loop tolerates, but the loop must be set from these figures. A wider Gm pair or a longer window can raise Kd, and a longer window needs a later comparator.
-
-Note that the skew is a fixed delay between the ``sclk`` edge and the effective sampling instant. It shifts the lock point like any other delay in the reference path, so the loop bench's static error includes it. It grows with a slower ``sclk`` edge.
+The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The sum stays within 7 ps at every corner and end of the span, but the static offset alone is 5.5 ps at the bottom of the span at slow, over the 2 ps for the Gm offset. The net charge is below 0.5 fC a cycle at fast and at the bottom of the span at typical, but reaches 0.60 fC at the top of the span at typical and about 1 fC at slow. Ron times Chold is 5.04 ps at the slow corner, just over the 5 ps of the budget.
 
 Design failures
 ---------------
+
+The kit delay and logic cells of the Gm window (40 MOS in eight cells) dominated the sampler's simulation cost. The window is now made from its own 12 devices, with a 20 kΩ rppd and a 30 fF cap_cmim as the delay. A first version gated ``gmen`` with a series device under the level shifter's input NMOS, which delayed the steering by a further 0.4 ns, so ``gmen`` now holds the delay's NAND high instead.
+
+Driven from the ring buffer instead of 0.25 V sines, the 8 µA Gm gave Kd of about 1.0 µA/rad at typical and 0.7 µA/rad at slow, and a crossover near 1 MHz at slow. Branch B's loads were raised to 500 Ω without the level shift and the Gm's tail and mirrors were scaled to 12 µA. The larger tail brought back part of the steering charge that the 8 µA tail had removed (0.6 fC at the top of the span at typical, about 1 fC at slow).
+
+The first runs of the new bench assumed a 25 ps delay through the ring buffer and the ``sclk`` driver at every corner. The sampling edges then fell 8 ps to 25 ps from the held zero, the held difference reached 50 mV to 116 mV, the Gm pair left its linear range, and Kd read 30 % to 50 % low. The advance is now set for each corner so that each pair of copies brackets the held zero.
+
+With a 20 µm switch Ron times Chold was 5.6 ps at the slow corner. The switches, the dummy sampler and the cancelling switches were widened by 20 %, which gives 5.04 ps.
 
 The first hold node carried a 13.5 fF cap_cmim and the comparator stayed in evaluation into the track phase. Ron times Chold came out near 9 ps. The cap_cmim was removed and the comparator now resets shortly after tracking starts.
 
 With the input biased at 0.35 V the switch opened 15 to 20 ps before the 50% point of ``sclk``, because it turns off when the gate has fallen to the input voltage plus a threshold. At 0.2 V the skew was still 13.4 ps at the slow corner, where the bench's edge is slowest. The bias is now 0.1 V, and the input pair of the Gm was widened to win back the transconductance that the lower common mode costs.
 
-The charge injection of the 16 µm switch pulled the hold nodes down by about 0.2 V, which left the Gm input pair in its linear region. A half-size cancelling switch on each hold node fixed this.
+The charge injection of the first 16 µm switch pulled the hold nodes down by about 0.2 V, which left the Gm input pair in its linear region. A half-size cancelling switch on each hold node fixed this.
 
 The Gm first had 1 µm long mirrors and settled in about 2 ns, so the charge in a 1 ns window was a third of the DC value. The mirrors were shortened to 0.5 µm.
 
@@ -104,4 +126,4 @@ With a 16 µA tail the steering edges left about 0.6 fC a cycle on ``vctrl`` eve
 Not run
 -------
 
-No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or 0.5 ps at the bench's held slope. The bench holds ``vctrl`` at 1.0 V only, so the net charge at the ends of the 0.4 V to 1.6 V span was not simulated. A DC check of the Gm with the window held open (a test copy with ``en`` brought out, not kept in the project) gave an output offset of 0.24 µA at 0.4 V, 0.06 µA at 1.0 V and 0.01 µA at 1.6 V at typical, and 0.48 µA at 0.4 V at the fast corner. Over the 0.93 ns of steering that is at most 0.45 fC a cycle at the bottom of the span, on top of the dynamic part that the bench measures. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
+No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or 0.5 ps at the bench's held slope. The earlier DC check of the Gm with the window held open (a test copy with ``en`` brought out, 8 µA tail) was not repeated for the 12 µA Gm. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
