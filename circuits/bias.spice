@@ -19,7 +19,7 @@ XMPBC nb pc pb VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 * Master driver and cascode bias
 XMND pg amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ keeps the amplifier output near 1 V
 XMND2 pc amp VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XMPCB pc pc VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ low W/L so the mirror keeps 0.3 V of VDS
+XMPCB pc pc VDDA VDDA sg13_hv_pmos w=3u l=2u as=1.44p ad=1.44p ps=6.96u pd=6.96u $ low W/L so the mirror keeps 0.3 V of VDS
 
 * Error amplifier
 XMPT ot pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
@@ -32,45 +32,70 @@ XCC amp VSS cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole
 * Start-up
 XMSS su ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=3 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ senses the PTAT branch, which is dead in the false state
 XRSU su VSS VSS rhigh w=0.5u l=147u $ 400 kOhm
-XMST amp su VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ lifts the driver gate until Q2 conducts
+XMST amp su VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ lifts the driver gate until Q2 conducts, 8 times the first size; 16 times overshot into the false state at the fast corner
 XCSU su VSS cap_cmim w=11.5u l=11.5u $ 200 fF softens the release edge
+
+* Gate line filters
+* Every output hangs on these lines, so VDDA ripple above 1 MHz leaves its gate-source voltage alone. The ladders settle to 1% in about 1.2 us.
+XRF1 pg pgm VSS rhigh w=0.5u l=37u $ 100 kOhm
+XCF1 pgm VDDA cap_cmim w=25.8u l=25.8u $ 1 pF
+XRF2 pgm pgf VSS rhigh w=0.5u l=37u
+XCF2 pgf VDDA cap_cmim w=25.8u l=25.8u
+XRF3 ptg ptm1 VSS rhigh w=0.5u l=37u
+XCF3 ptm1 VDDA cap_cmim w=25.8u l=25.8u
+XRF4 ptm1 ptgf VSS rhigh w=0.5u l=37u
+XCF4 ptgf VDDA cap_cmim w=25.8u l=25.8u
+XRF5 pc pcf VSS rhigh w=0.5u l=37u
+XCF5 pcf VDDA cap_cmim w=25.8u l=25.8u
+
+* Filter bypass during start-up
+* The switches short the ladders until about 0.8 us after the start-up lets go, so the outputs come up with the core instead of 3 us later.
+XRSB su sb VSS rhigh w=0.5u l=147u $ 400 kOhm
+XCSB sb VSS cap_cmim w=36.5u l=36.5u $ 2 pF holds the bypass until the core has settled
+XINP sn sb VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XINN sn sb VSS VSS sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XSF1 pg sn pgm VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ NMOS, because the lines sit 1.2 V to 1.6 V below VDDA
+XSF2 pgm sn pgf VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XSF3 ptg sn ptm1 VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XSF4 ptm1 sn ptgf VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XSF5 pc sn pcf VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * PTAT copy of Q2
 XQ4 ptg nb2 VSS VSS npn13G2 Nx=10 $ 1.25 times the Q2 current
 XMPTM ptm ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMPTMC ptg pc ptm VDDA sg13_hv_pmos w=8u l=1u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMPTO pto ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ 5:2 for 20 uA at 27 C
-XMPTOC ib_ptat pc pto VDDA sg13_hv_pmos w=8u l=1u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPTO pto ptgf VDDA VDDA sg13_hv_pmos w=8u l=2u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ 5:2 for 20 uA at 27 C
+XMPTOC ib_ptat pcf pto VDDA sg13_hv_pmos w=8u l=1u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 
 * Reference voltage taps
-XMPG pgv pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMPGC vbr pc pgv VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPG pgv pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPGC vbr pcf pgv VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XR4 vbr VSS VSS rppd w=1u l=232.2u $ 1.2 V at 20 uA
 XR5 vbr vbg VSS rppd w=0.5u l=38.3u $ 20 kOhm, keeps the filter under 0.2 us
 XCBG vbg VSS cap_cmim w=36.5u l=36.5u $ 2 pF
-XMPP ppv pg VDDA VDDA sg13_hv_pmos w=8u l=2u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMPPC vpre pc ppv VDDA sg13_hv_pmos w=8u l=1u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPP ppv pgf VDDA VDDA sg13_hv_pmos w=8u l=2u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMPPC vpre pcf ppv VDDA sg13_hv_pmos w=8u l=1u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XR6 vpre VSS VSS rppd w=1u l=48.3u $ 80 uA into 12.5 kOhm, so the 37.5 pF filter presets within about 2 us
 
 * Constant current outputs
-XMO1 po1 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ unit copy, 20 uA
-XMO1C ib_reg pc po1 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO2 po2 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO2C ib_vtoi pc po2 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO3 po3 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO3C ib_rbuf pc po3 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO4 po4 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO4C ib_ref pc po4 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO5 po5 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO5C ib_dtc pc po5 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO6 po6 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO6C ib_gm pc po6 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO7 po7 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO7C ib_pre pc po7 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO8 po8 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO8C ib_cp pc po8 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO9 po9 pg VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO9C ib_out pc po9 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO1 po1 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ unit copy, 20 uA
+XMO1C ib_reg pcf po1 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO2 po2 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO2C ib_vtoi pcf po2 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO3 po3 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO3C ib_rbuf pcf po3 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO4 po4 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO4C ib_ref pcf po4 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO5 po5 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO5C ib_dtc pcf po5 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO6 po6 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO6C ib_gm pcf po6 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO7 po7 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO7C ib_pre pcf po7 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO8 po8 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO8C ib_cp pcf po8 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO9 po9 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO9C ib_out pcf po9 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 
 * Wire loads
 Cw1 pg VSS 40f

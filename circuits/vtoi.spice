@@ -8,17 +8,28 @@ XMN1 nf ib_vtoi VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.48p ad=0.48p ps=2.96u p
 XMP0 nf nf VDDA VDDA sg13_hv_pmos w=40u l=1u ng=8 as=19.2p ad=19.2p ps=81u pd=81u
 XMP1 s nf VDDA VDDA sg13_hv_pmos w=40u l=1u ng=8 as=19.2p ad=19.2p ps=81u pd=81u $ wide so it holds 5 uA with 0.2 V across it
 
+* Cascode bias
+XMN3 vcp ib_vtoi VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMPB vcp vcp VDDA VDDA sg13_hv_pmos w=2u l=3u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ one overdrive above the cascodes, so the mirror keeps about 0.45 V
+Cw3 vcp VDDA 20f
+
 * PMOS level shift
 XMPF VSS vctrl s s sg13_hv_pmos w=80u l=0.6u ng=16 as=38.4p ad=38.4p ps=161u pd=161u $ lifts vctrl by one VSG so the span reaches 0.4 V
 
 * Degenerated transconductor
-XMNG d s e VSS sg13_hv_nmos w=20u l=1u ng=4 as=9.6p ad=9.6p ps=41u pd=41u $ VGS close to the follower VSG
-XRE e VSS VSS rppd w=0.5u l=87u $ 45 kOhm, about 17 uA/V after body effect
+XMNG y s e VSS sg13_hv_nmos w=10u l=1u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ half the W/L of its cascode, so the cascode leaves it VDS
+XRE e VSS VSS rppd w=0.5u l=77u $ 40 kOhm, about 19 uA/V after body effect
 XMN2 d ib_vtoi VSS VSS sg13_hv_nmos w=1.7u l=2u ng=1 as=0.816p ad=0.816p ps=4.36u pd=4.36u $ offset current
 
-* Output mirror
-XMP3 d d VDDA VDDA sg13_hv_pmos w=40u l=1u ng=8 as=19.2p ad=19.2p ps=81u pd=81u $ low VSG keeps the transconductor out of triode at the top of the span
-XMP4 itune d VDDA VDDA sg13_hv_pmos w=80u l=1u ng=16 as=38.4p ad=38.4p ps=161u pd=161u $ x2 into the ring
+* Transconductor cascode
+* The gate rides on the follower, so the cascode tracks the span and keeps the rippling mirror input off the transconductor.
+XMNC d s y VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ small, because every fF on d reaches itune twice
+
+* Low-voltage cascode output mirror
+XMP3 x3 d VDDA VDDA sg13_hv_pmos w=40u l=1u ng=8 as=19.2p ad=19.2p ps=81u pd=81u $ low VSG keeps the transconductor in saturation at the top of the span
+XMP3C d vcp x3 VDDA sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8p ad=4.8p ps=24u pd=24u
+XMP4 x4 d VDDA VDDA sg13_hv_pmos w=80u l=1u ng=16 as=38.4p ad=38.4p ps=161u pd=161u $ x2 into the ring
+XMP4C itune vcp x4 VDDA sg13_hv_pmos w=40u l=0.5u ng=8 as=9.6p ad=4.8p ps=48u pd=24u $ shared drains keep the output junction small
 
 * Wire loads
 Cw1 itune VSS 20f

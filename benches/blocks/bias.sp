@@ -97,6 +97,58 @@ let ib_cp_ua = i_cp_a*1e6
 let ib_out_ua = i_out_a*1e6
 print ib_reg_ua ib_vtoi_ua ib_ptat_ua ib_rbuf_ua ib_ref_ua ib_dtc_ua ib_gm_ua ib_pre_ua ib_cp_ua ib_out_ua
 
+* Take the largest voltage across the preset switch, the only thin-oxide devices here
+let max_lv_v = 0
+let lvpair = vecmax(abs(v(vpre)-v(vddd)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vpre)-v(vctrl)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vpre)-0))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vddd)-v(vctrl)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vddd)-0))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vctrl)-0))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vpre)-0))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vpre)-v(vctrl)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vpre)-v(vddd)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(0-v(vctrl)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(0-v(vddd)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+let lvpair = vecmax(abs(v(vctrl)-v(vddd)))
+if lvpair > max_lv_v
+  let max_lv_v = lvpair
+end
+print max_lv_v
+
 * Measure supply rejection at the corner voltage
 echo "bias: ac from VDDA"
 alter vdda dc=$&vddc

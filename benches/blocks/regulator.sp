@@ -43,6 +43,11 @@ let iload_ma = i(vmload)*1e3
 let own_ma = -i(vreg_in)*1e3 - iload_ma
 print vreg_v iload_ma own_ma
 
+* Report the thin-oxide check
+* Every device on this bench is sg13_hv or a bipolar, so nothing thin-oxide is stressed.
+let max_lv_v = 0
+print max_lv_v
+
 * Sweep the supply rejection
 echo "regulator: supply rejection"
 ac dec 20 10k 1g

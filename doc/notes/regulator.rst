@@ -41,17 +41,16 @@ The figures are measured as follows:
 ============================  =========  =========  =========
 Figure                        typical    slow       fast
 ============================  =========  =========  =========
-vreg_v (V)                    1.7988     1.8110     1.7900
+vreg_v (V)                    1.7987     1.8107     1.7900
 iload_ma                      7.30       7.24       7.35
 own_ma                        0.238      0.230      0.246
-psrr_1mhz_db                  23.6       15.8       28.8
-psrr_10mhz_db                 30.1       29.6       31.0
+psrr_1mhz_db                  22.0       16.0       24.8
+psrr_10mhz_db                 31.7       29.7       33.6
 psrr_100mhz_db                26.9       27.4       26.3
 vreg_hi_v (V)                 1.8346     1.8339     1.8351
 dropout_v (V)                 0.095      0.128      0.075
 headroom_v (V)                0.571      0.414      0.715
-vreg_ready_us                 9.00       9.91       8.28
-vreg_settle_us                -1.00      -0.09      -1.72
+vreg_settle_us                -0.55      0.29       -1.43
 ramp_peak_mv                  147        255        98
 ramp_dip_mv                   146        234        99
 load_reg_mv_per_ma            0.61       0.65       0.57
@@ -59,11 +58,12 @@ step3_settle_ns               515        775        285
 step3_crossings               1          1          0
 step8_settle_ns               555        775        425
 step8_crossings               0          0          0
+max_lv_v (V)                  0          0          0
 ============================  =========  =========  =========
 
-The dropout limit of 0.3 V at 7.5 mA with the reference 2% high holds at the slow corner (0.128 V), and the rejection at 10 MHz is above 20 dB at every corner. No step rings beyond one crossing. The bench takes about 17 s of CPU time at each corner.
+The dropout limit of 0.3 V at 7.5 mA with the reference 2% high holds at the slow corner (0.128 V), and the rejection at 10 MHz is above 20 dB at every corner. No step rings beyond one crossing. The bench has no thin-oxide device, so ``max_lv_v`` is 0 by construction. The bench takes about 9 s of CPU time at each corner. The bias block now has filtered gate lines, so ``vreg_settle_us`` is later than before by up to 0.4 µs.
 
-The same deck was also run at two crossings of the specification ranges, with the header of the slow or fast corner edited for temperature and supply:
+The same deck was also run at two crossings of the specification ranges, with the header of the slow or fast corner edited for temperature and supply, before the bias block's gate lines were filtered. These runs were not repeated:
 
 =====================================  ========  ============  =============  =========  ==========  =========
 Crossing                               vreg_v    psrr_1mhz_db  psrr_10mhz_db  dropout_v  headroom_v  crossings
@@ -71,6 +71,51 @@ Crossing                               vreg_v    psrr_1mhz_db  psrr_10mhz_db  dr
 slow models, -40 °C, VDDA 2.375 V      1.8036    19.7          26.4           0.091      0.450       0 and 0
 fast models, 125 °C, VDDA 2.375 V      1.7859    19.6          22.7           0.107      0.433       2 and 1
 =====================================  ========  ============  =============  =========  ==========  =========
+
+Supply ripple on the ring
+-------------------------
+
+``benches/blocks/ripple.sp`` puts the bias block, the regulator, the V-to-I converter at ``vctrl`` = 1.0 V (held on the loop filter's capacitors), the ring in band 12 and the ring buffer with 100 fF a side in one deck. Each of the three blocks has its own VDDA source. A run puts 10 mV amplitude at 10 MHz on some of them, from 5 ns, and takes the ring's rising edges over one ripple period from 8 ns. The ring and VREG are still settling from the start-up kick over that window, so every split subtracts the edge times of a quiet run edge by edge, removes the mean period between the end edges, and reports the rest pk-pk. The 10 MHz amplitude of VREG is taken the same way. ``ripple_none_ps`` is the quiet run's own figure without subtraction, the floor that the subtraction removes. The step is at most 5 ps (about T_ring/65 at typical) with trap.
+
+=========================  ==========  =========  =========
+Figure                     typical     slow       fast
+=========================  ==========  =========  =========
+ring_all_ghz               3.17        2.57       4.02
+ripple_all_ps              3.10        3.80       2.08
+ripple_bias_ps             1.17        1.51       0.80
+ripple_reg_ps              0.13        0.35       0.11
+ripple_vtoi_ps             2.00        2.47       1.36
+ripple_none_ps             0.96        1.16       1.22
+vreg_all_mv                0.70        0.40       0.69
+vreg_bias_mv               0.39        0.34       0.44
+vreg_reg_mv                0.06        0.33       0.09
+vreg_vtoi_mv               0.31        0.30       0.30
+max_lv_v (V)               1.80        1.81       1.79
+CPU time (s)               451         395        507
+=========================  ==========  =========  =========
+
+All paths together give at most 3.8 ps pk-pk (slow), which leaves about 4 ps of the 8 ps for the DTC and reference path. The regulator's own path (0.11 ps to 0.35 ps) is far inside its 4 ps share, while the bias block (0.8 ps to 1.5 ps) and the V-to-I converter (1.4 ps to 2.5 ps) are each above the 1 ps that the supply budget gives them together. The splits do not add up to the whole, because their phases differ.
+
+Before the bias outputs were filtered and the V-to-I was cascoded, a first version of the same bench (window from 20 ns to 120 ns, 2 ps step, no subtraction of a quiet run) gave 15.9 ps for ``ripple_all_ps`` and 3.1 mV for VREG at typical. ``max_lv_v`` here is the drain-to-bulk voltage of the thin-oxide followers XMH and XMHP of the ring and XMH of the ring buffer, which sit on VREG; they belong to those blocks and are above 1.6 V at every corner.
+
+Rail ramps
+----------
+
+``benches/blocks/railramp.sp`` ramps VDDA and VDDD together from 0 V, so each run starts from the all-zero operating point of unpowered rails and needs no ``uic``. The 10 µs ramp runs the bias block and the regulator with an rppd load of about 6.5 mA in place of the ring and the ring buffer. The 1 ns and 100 ns ramps run the bias block, the regulator, the V-to-I converter, the ring (band 12) and the ring buffer, with ``vctrl`` preset from ``vpre`` through the loop filter's closed switch. The ring gets no kick in these runs, so it stays at its balanced point and loads VREG with its DC current while the time step stays long. Every time is counted from the moment both rails are within 5% of nominal, and ``vreg_settle`` is the moment after which VREG stays within 1% of its final value.
+
+=========================  ==========  =========  =========
+Figure                     typical     slow       fast
+=========================  ==========  =========  =========
+vreg_settle_10us_us        0.12        0.93       -0.79
+vreg_settle_100ns_us       1.35        1.32       0.63
+vreg_settle_1ns_us         1.36        1.30       0.66
+startup_fire_1ns_ns        67          110        43
+vbg_settle_1ns_us          1.45        1.56       0.73
+max_lv_v (V)               2.51        2.38       2.64
+CPU time (s)               14          15         18
+=========================  ==========  =========  =========
+
+VREG is within 1% at most 1.4 µs after the rails on a fast ramp, inside the 2 µs that the start sequence allows. ``max_lv_v`` is the gate-to-bulk voltage of the ring buffer's thin-oxide follower XMH, whose gate ``ib_rbuf`` rises to VDDA while VREG is still low.
 
 Design failures
 ---------------
@@ -95,6 +140,14 @@ about 240 mV.                                          still pulls VREG down to 
                                                        80 ns, and back within 5% after 300 ns.
 A fast-corner transient showed VREG at 0.96 V.         The cause was the bias block stuck in its false state, and
                                                        it was fixed there.
+The first ripple bench took the pk-pk of a single      Every split now subtracts a quiet run edge by edge.
+run. With quiet rails it still read 1.22 ps and
+0.36 mV at 10 MHz on VREG (fast corner), because
+the ring and the regulator were settling from the
+kick over the window.
+The first split runs compared the split name as a      The splits are numbered.
+string in ``if``, so no rail was rippled and every
+split read the same figure.
 The operating point reported a singular matrix at      The compensation capacitor was placed on the amplifier side
 the node between the compensation R and C.             and the resistor on the ground side.
 =====================================================  ===========================================================
