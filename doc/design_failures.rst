@@ -20,7 +20,7 @@ The first ring stand-in was a quadrature resonator (two integrators with amplitu
 Start-up from a fast supply ramp
 --------------------------------
 
-A transient from zero state (``uic``) with both rails ramped in 1 ns leaves the bandgap at zero current: after 80 ns ``vbg`` is still 6 mV and VREG 42 mV. With a 100 ns ramp it is the same: 100 ns after the rails are up, ``vbg`` is 4 mV and the ring has not started. Both runs were made at typical on the whole-transistor deck. The bias testbench starts correctly with a 10 us ramp. The start-up circuit senses the PTAT branch and does not act on a step of the supply from a zero state. A start-up that fires on any ramp (for example a pulse from a capacitive supply detector) is needed before a cold-start run or a rail-ramp bench at every corner can be made.
+An earlier version of this entry said that the bandgap does not start when both rails ramp in 1 ns or 100 ns. That was wrong. The runs behind it ended 80 to 100 ns after the ramp, and the bandgap did start, only slowly: ``vbg`` came within 1% about 0.9 to 1.0 us after the rails. The start-up device is now stronger and the filtered bias lines are shorted while the core starts, so the start-up fires 21 to 110 ns after the rails and VREG settles 0.6 to 1.4 us after both rails are within 5% of nominal (``benches/blocks/railramp.sp`` at typical, slow and fast, schematic). A start-up device twice as strong again let the core fall back into its false state at the fast corner, which is why the size stops there. The details are in the bias note.
 
 Ring operating point in the ring's own deck
 -------------------------------------------
