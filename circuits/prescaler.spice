@@ -1,12 +1,12 @@
 * CML 4/5 prescaler
 
-.subckt prescaler VDDA VDDD VSS ap an mc ib_pre pclk
+.subckt prescaler VDDA VDDD VSS ap an mc rst_n ib_pre pclk
 
 * tail bias
 XMb ib_pre ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 20 uA a unit keeps the pin above 0.6 V
 
 * first stage master, NOR of q2 and q3 against the reference
-XQ1a m1p q2 t1m VSS npn13G2 Nx=1 $ smallest device, 140 uA is ample at 3.85 GHz
+XQ1a m1p q2 t1m VSS npn13G2 Nx=1 $ smallest device, 140 uA still toggles at 6.25 GHz at the fast corner
 XQ1b m1p q3 t1m VSS npn13G2 Nx=1
 XQ1c m1n vref t1m VSS npn13G2 Nx=1
 XQ1d m1n m1p h1m VSS npn13G2 Nx=1
@@ -27,6 +27,12 @@ XQ2f h1s an c1s VSS npn13G2 Nx=1
 XM2m c1s ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XR2a VDDA q1p VSS rppd w=1u l=6.2u
 XR2b VDDA q1n VSS rppd w=1u l=6.2u
+
+* reset, pulls q1n well below the latch swing
+* A static clock leaves the divider loop with no state of its own, so this sets slave 1 while rst_n is low.
+Xri rst rst_n VDDD VSS sg13g2_inv_1
+XQrs q1n rst ers VSS npn13G2 Nx=1 $ about 0.3 mA, twice the tail, at every corner
+XRrs ers VSS VSS rppd w=1u l=3.5u
 
 * second stage master
 XQ3a m2n q1p t2m VSS npn13G2 Nx=1
@@ -75,31 +81,33 @@ XR6b VDDA q3n VSS rppd w=1u l=6.2u
 
 * reference at mid swing
 XRr VDDA vref VSS rppd w=1u l=10.9u $ 1.75 times the load at 40 uA gives half the swing
-XMr vref ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=2 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XRrd vref vrd VSS rhigh w=0.5u l=11u $ drops about 1 V, so the lv sink stays below 1.6 V
+XMr vrd ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=2 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * modulus control into the CML domain
-Xmci mcb mc VDDD VSS sg13g2_inv_1
-XMm1 mcn mc cmc VSS sg13_hv_nmos w=4u l=0.5u m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ hv, the drain sits near VDDA
-XMm2 VDDA mcb cmc VSS sg13_hv_nmos w=4u l=0.5u m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+Xmci mcb mc VDDD VSS sg13g2_inv_1 $ keeps the counters' flip-flop lightly loaded
+Xmcd mcd mcb VDDD VSS sg13g2_inv_1
+XMm1 mcn mcd cmc VSS sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ hv for the drain near VDDA, wide for the tail's headroom at 1.14 V
+XMm2 VDDA mcb cmc VSS sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMmt cmc ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=3 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 60 uA
 XRm VDDA mcn VSS rppd w=1u l=14.5u $ 0.3 V swing at 60 uA
 
 * CML to CMOS, AC coupled into a biased inverter
-XCc q2n xin cap_cmim w=6u l=6u $ 54 fF, about ten times the inverter input
+* Master 2 leads Q2 by half an input cycle, which the modulus path needs at the slow corner.
+XCc m2n xin cap_cmim w=6u l=6u $ 54 fF, about ten times the inverter input
 XRx vm xin VSS rhigh w=0.5u l=11u $ 30 kOhm, 100 MHz corner, settles in 10 ns
 XMpr vm vm VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u
 XMnr vm vm VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 XMp1 x1 xin VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u $ twice the replica, fast enough at the slow corner
 XMn1 x1 xin VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMp2 x2 x1 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u as=1.152p ad=1.152p ps=5.76u pd=5.76u $ twice the first stage
-XMn2 x2 x1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u
-Xob pclk x2 VDDD VSS sg13g2_buf_2 $ drives the four flip-flop clocks of the counters
+XMp2 pclk x1 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u as=1.152p ad=1.152p ps=5.76u pd=5.76u $ drives the four flip-flop clocks of the counters without a buffer
+XMn2 pclk x1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u
 
 * wire loads
 Cw1 ap VSS 5f
 Cw2 an VSS 5f
 Cw3 q2 VSS 3f
-Cw4 q2n VSS 3f
+Cw4 m2n VSS 3f $ route to the output coupling
 Cw5 q3 VSS 2f
 Cw6 mcn VSS 3f
 Cw7 pclk VSS 5f

@@ -22,7 +22,7 @@ xcmp VDDD VSS hp hn sclk sign comparator
 xlf VDDD VSS vctrl vpre preset loopfilter
 
 * frequency-locked helper
-xpre VDDA VDDD VSS ap an mc ib_pre pclk prescaler
+xpre VDDA VDDD VSS ap an mc divrst_n ib_pre pclk prescaler
 xcnt VDDD VSS pclk n0 n1 n2 n3 n4 divrst_n div mc counters
 xpfd VDDD VSS clk div cpen clr up dn esc pfd
 xcp VDDA VDDD VSS up dn cpen ib_cp k0 k1 k2 k3 k4 vctrl chargepump

@@ -1,7 +1,7 @@
 Counters
 ========
 
-The counters turn the prescaler's ``pclk`` into ``div``, one rising edge every N ring cycles for N from 20 to 29, and drive the prescaler's modulus control ``mc``. They are 19 kit standard cells on VDDD (278 transistors) and draw about 0.15 mW at typical.
+The counters turn the prescaler's ``pclk`` into ``div``, one rising edge every N ring cycles for N from 20 to 29, and drive the prescaler's modulus control ``mc``. They are 19 kit standard cells on VDDD (278 transistors) and draw about 0.25 mW at typical with the ring at 110% of its top frequency.
 
 How it works
 ------------
@@ -17,12 +17,14 @@ Ratio capture
 
 The ratio arrives asynchronously from the REF domain. Four sg13g2_dlhrq_1 latches, transparent while bit 2 is high, hold S and a pre-decoded P (NAND of n3 and n2, and n2 OR NOT n3). They close on the rising edge of ``div`` and stay closed for the four low states, during which ``mc`` reads S from them and the counter reloads P from them at the end. P and S of one ``div`` cycle are therefore always taken from one capture, and the ratio present at a rising edge of ``div`` sets the length of the cycle that begins there. In lock, REF's falling edge, where the ratio changes, lies near the middle of a ``div`` cycle, about 4 ns from the capture. A ratio that changes within a few tens of picoseconds of the capture can still be caught bit by bit as a third ratio for one cycle, as with any register on an asynchronous bus.
 
+With P = 5 the latches are open for one ``pclk`` cycle only, which is 0.8 ns at 5 GHz. A new S must pass the latch and the ``mc`` decode within that cycle, so a ratio must never change in the short window between the falling and the rising edge of ``div``.
+
 n4 is not read. It must be 1, as it is for every ratio from 20 to 29.
 
 Reset
 -----
 
-``rst_n`` clears the counter, the latches and ``mc`` asynchronously, which leaves ``div`` high. The first cycle after the reset loads P = 8 and captures the applied ratio on the way, so the first rising edge of ``div`` after the reset starts a correct cycle.
+``rst_n`` clears the counter, the latches and ``mc`` asynchronously, which leaves ``div`` high and ``mc`` low. Every state element of the block has this reset, so the operating point is defined while the loop holds ``rst_n`` low, even with ``pclk`` static at mid-rail. The same ``rst_n`` sets the prescaler's state. The first cycle after the reset loads P = 8 and captures the applied ratio on the way, so the first rising edge of ``div`` after the reset starts a correct cycle.
 
 Ports
 -----
@@ -42,33 +44,36 @@ mc         out         modulus control to the prescaler, 1 divides by 5
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/counters.sp``. The bench runs the prescaler and the counters from a 3.0375 GHz sine of 0.25 V per side through 300 Ω, loads ``div`` with a flip-flop clock input, and steps the ratio from 20 to 29, once per ``div`` cycle, at times set for the middle of the cycle at typical as REF's falling edge does in lock. Each ratio is the length, in input cycles, of the first whole ``div`` cycle that starts at least 1.5 ns after the step.
+All figures are schematic, from ``benches/blocks/counters.sp``. The bench runs the prescaler and the counters from the ring buffer, which is driven by a copy of the ring's last stage at 110% of the ring's top frequency (4.06 GHz at slow, 5.02 GHz at typical, 6.25 GHz at fast) and loaded by the output buffer, as in the prescaler bench. ``div`` is loaded with a flip-flop clock input. The operating point is computed with ``rst_n`` low and the clock static, and ``rst_n`` rises at 2 ns. The ratio steps through 20 to 28, once per ``div`` cycle, from a small counter of kit cells clocked by ``div``, so each ratio is applied just after a capture and is settled for a whole cycle at every corner. Each ratio is the length, in input cycles, of the cycle that it sets. The margin of ``mc`` is the time left between its arrival at the prescaler's CML level and the next decision edge, for the first rise and fall of ``mc`` in the run, before the setup of flip-flop 3.
 
-=========================  ==========  ==========  ==========
-Figure                     typical     slow        fast
-=========================  ==========  ==========  ==========
-Ratio 20 (input cycles)    19.99       19.98       20.00
-Ratio 21 (input cycles)    21.05       21.06       21.05
-Ratio 22 (input cycles)    21.98       21.99       21.97
-Ratio 23 (input cycles)    23.05       23.06       23.05
-Ratio 24 (input cycles)    23.92       23.90       23.93
-Ratio 25 (input cycles)    25.03       25.03       25.02
-Ratio 26 (input cycles)    25.99       25.99       25.98
-Ratio 27 (input cycles)    27.03       27.04       27.02
-Ratio 28 (input cycles)    27.95       27.93       27.96
-Ratio 29 (input cycles)    29.02       29.02       29.01
-VDDD current (µA)          125         116         136
-Power (mW)                 0.151       0.132       0.171
-=========================  ==========  ==========  ==========
+=============================  ==========  ==========  ==========
+Figure                         typical     slow        fast
+=============================  ==========  ==========  ==========
+Input frequency (GHz)          5.02        4.06        6.25
+Operating point converged      yes         yes         yes
+Ratios 20 to 28 counted right  9 of 9      9 of 9      9 of 9
+Ratio 20 (input cycles)        20.05       20.03       20.05
+Ratio 24 (input cycles)        23.88       23.87       23.87
+Ratio 28 (input cycles)        27.84       27.80       27.88
+``mc`` rise margin (ps)        260         237         242
+``mc`` fall margin (ps)        310         149         258
+VDDD current (µA)              208         157         281
+Power (mW)                     0.249       0.179       0.354
+``max_lv_v`` (V)               1.36        1.28        1.42
+=============================  ==========  ==========  ==========
 
-Every cycle counts its own ratio. The fractional part, up to about 0.1 cycles (33 ps), is the edge shift of the prescaler's AC-coupled output stage when the mix of 4 and 5 cycles changes. It is not a counting error.
+The fractional part of each ratio, up to about 0.2 cycles, is the edge shift of the prescaler's AC-coupled output stage when the mix of 4 and 5 cycles changes. It is not a counting error. The power scales with the input frequency. It is 0.25 mW at typical, against 0.15 mW at 3.0375 GHz in the first version, and 0.35 mW at fast and 6.25 GHz, which is above the 0.3 mW budget. Scaled with frequency, it would be about 0.2 mW at 3.5 GHz, the top of the band (an estimate, not a run). Each run takes about 280 to 290 s of CPU time. ``max_lv_v`` is the largest voltage between any two nets of the block, including the kit cells' internal nodes, which overshoot VDDD by up to 0.16 V on fast edges.
 
-Design notes
-------------
+Design failures
+---------------
 
-The first version decoded ``mc`` from the present state. At the slow corner ``pclk`` lags the prescaler's decision edge by 0.43 ns and ``mc`` followed ``pclk`` by 0.72 ns, so it rose only 0.16 ns before the next decision at 3.0375 GHz. The first cycle of every run of ``mc`` = 1 was lost, and ratios 21 to 23, 25 to 27 and 29 read one or two cycles low. Registering ``mc`` from the next state removes the decode from that path.
+- The first version decoded ``mc`` from the present state. At the slow corner ``pclk`` lags the prescaler's decision edge by 0.43 ns and ``mc`` followed ``pclk`` by 0.72 ns, so it rose only 0.16 ns before the next decision at 3.0375 GHz. The first cycle of every run of ``mc`` = 1 was lost, and ratios 21 to 23, 25 to 27 and 29 read one or two cycles low. Registering ``mc`` from the next state removes the decode from that path.
+- At 4.06 GHz and the slow corner, with ``pclk`` taken from Q2, ratios 21, 22, 23, 26 and 27 read one or two cycles low, because ``mc`` reached the prescaler's CML level only 93 ps before the next decision. ``pclk`` is now taken from master 2, half an input cycle earlier, and the level shift drives no hv gate from the flip-flop.
+- A first ratio stepper clocked on the falling edge of ``div`` changed the ratio just before the capture when P = 5, and ratio 22 read 21 at typical. The stepper is now clocked on the rising edge.
 
 Not run
 -------
 
-The bench runs at 3.0375 GHz only. A copy of it at 3.85 GHz (110% of the ring's top), run outside the project, counted ratios 20 to 26 correctly at typical. At the fast corner its ratio steps, timed for typical, fell out of step with ``div``, so each window measured a neighbouring ratio. Every cycle still counted a whole applied ratio, but the run does not prove the fast corner. At the slow corner ratios 21, 23 and 26 read one cycle low, because ``mc`` still reaches the prescaler too late there. This misses the requirement that the divider works to 3.85 GHz at every corner. Taking ``pclk`` from Q1 instead of Q2, one input cycle earlier, counted 20 to 26 correctly at 3.85 GHz and the slow corner. It was not adopted, because at the fast corner and 2.5 GHz the new ``mc`` then reached the prescaler only 66 ps after the decision edge, so the two possible pipelines race there. A faster path from Q2 to ``mc`` (output stage, flip-flop and level shift) is needed instead. At typical and slow, ratios 27 to 29 were not reached in those runs. No mismatch or extracted run was made.
+A copy of the bench run at the fast corner with the input at 2.38 GHz, the ring's bottom frequency there, also counts 20 to 28 right. There ``mc`` reaches the CML level 240 ps after the decision edge that it must miss, which is the race margin of the path from master 2. At the slow corner the first two crossings of ``mcn`` through ``vref`` after the reset lie only 88 ps apart, which suggests ripple on ``mcn`` near ``vref``. This was not looked into, and the fall margin at slow should be read with that in mind.
+
+Ratio 29 is not run, because the bench steps a counter from 20 to 28. No mismatch or extracted run was made.

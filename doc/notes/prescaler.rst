@@ -1,7 +1,7 @@
 Prescaler
 =========
 
-The prescaler is a dual-modulus 4/5 divider of npn13G2 CML on VDDA. It is clocked by the ring buffer's branch A (``ap``/``an``), divides by 4 while ``mc`` is 0 and by 5 while ``mc`` is 1, and hands its output to the counters as the CMOS clock ``pclk`` on VDDD. It draws about 1 mA in all.
+The prescaler is a dual-modulus 4/5 divider of npn13G2 CML on VDDA. It is clocked by the ring buffer's branch A (``ap``/``an``), divides by 4 while ``mc`` is 0 and by 5 while ``mc`` is 1, and hands its output to the counters as the CMOS clock ``pclk`` on VDDD. It draws about 0.94 mA from VDDA and 0.05 mA from VDDD at typical.
 
 How it works
 ------------
@@ -10,16 +10,21 @@ Three master-slave flip-flops form the usual synchronous 4/5 state machine. Flip
 
 Each latch is a clock pair over an NMOS tail of 140 µA, a tracking pair and a cross-coupled hold pair, with rppd collector loads of about 2.1 kΩ for a 0.3 V swing. The masters track while ``an`` is high and the slaves while ``ap`` is high, so every state change follows a rising edge of ``ap``. The latch outputs drive the next stage directly, without emitter followers. This is possible because the clock pairs sit at the ring buffer's 1.5 V common mode, which leaves about 0.6 V across each tail.
 
-The two gates are folded into the master latches of flip-flops 1 and 3 to avoid a third level of series gating. In each, two tracking transistors in parallel (Q2 and Q3, or Q2 inverted and ``mc`` inverted) face one transistor on ``vref``, a replica of the mid-swing level made by 40 µA in a 1.75 times longer rppd. The single-ended decision has ±150 mV of margin.
+The two gates are folded into the master latches of flip-flops 1 and 3 to avoid a third level of series gating. In each, two tracking transistors in parallel (Q2 and Q3, or Q2 inverted and ``mc`` inverted) face one transistor on ``vref``, a replica of the mid-swing level made by 40 µA in a 1.75 times longer rppd. The single-ended decision has ±150 mV of margin. The 40 µA sink hangs below 30 kΩ of rhigh, which drops about 1 V, so the lv sink never sees more than 1.6 V.
 
-``mc`` is a 1.2 V CMOS signal. An hv NMOS pair, driven by ``mc`` and by its inverse from an sg13g2_inv_1, steers 60 µA into an rppd load on VDDA and gives ``mc`` inverted at CML levels.
+``mc`` is a 1.2 V CMOS signal. It is buffered by two sg13g2_inv_1, so the counters' flip-flop drives one small gate, and the two phases drive an sg13_hv_nmos pair that steers 60 µA into an rppd load on VDDA. That load gives ``mc`` inverted at CML levels.
 
-``pclk`` is Q2 inverted. The CML swing is AC-coupled through 54 fF of cap_cmim into a small CMOS inverter on VDDD, whose input is biased through 30 kΩ of rhigh from a diode-connected replica at its own trip point. A second inverter and an sg13g2_buf_2 restore full CMOS levels.
+``pclk`` is master 2 inverted, which leads Q2 by half an input cycle. The CML swing of ``m2n`` is AC-coupled through 54 fF of cap_cmim into a small CMOS inverter on VDDD, whose input is biased through 30 kΩ of rhigh from a diode-connected replica at its own trip point. A second inverter of twice the size drives the four flip-flop clocks of the counters directly.
+
+Reset
+-----
+
+With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 driven from an sg13g2_inv_1 pulls about 0.3 mA from ``q1n``, twice the tail current, so slave 1 is held with Q1 high. Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use. The switch draws no current once ``rst_n`` is high.
 
 Timing of the modulus control
 -----------------------------
 
-The modulus is decided at the rising edge of ``ap`` on which Q2 falls, because that edge loads Q3 from Q2 AND ``mc``. ``pclk`` rises on that same edge. A change of ``mc`` caused by a ``pclk`` edge therefore has four input periods, less the setup of flip-flop 3 (about 0.9 ns at 3.85 GHz), to reach flip-flop 3 before the next decision, and it never races the current one. The counters are designed around this one-cycle pipeline. At the slow corner the output stage alone takes 0.43 ns of that time.
+The modulus is decided at the rising edge of ``ap`` on which Q2 falls, because that edge loads Q3 from Q2 AND ``mc``. ``pclk`` follows master 2, whose edge comes half an input cycle before that decision edge. A change of ``mc`` caused by a ``pclk`` edge therefore has four and a half input periods, less the setup of flip-flop 3, to reach flip-flop 3 before the next decision. It must also take longer than half an input period, so that it never races the current decision. The path is the output stage, the counters' ``mc`` flip-flop and the level shift, about 0.4 ns at the fast corner against 0.21 ns of half period at the ring's bottom frequency there (2.38 GHz). At 110% of the ring's top frequency the four and a half periods are 1108 ps at slow (4.06 GHz), 896 ps at typical (5.02 GHz) and 720 ps at fast (6.25 GHz). The counters note gives the margin that is left.
 
 Ports
 -----
@@ -28,50 +33,54 @@ Ports
 Port       Direction   Description
 =========  ==========  ============================================================
 VDDA       supply      2.5 V, CML core and modulus level shift
-VDDD       supply      1.2 V, CMOS output stage
+VDDD       supply      1.2 V, CMOS output stage, reset and ``mc`` inverters
 VSS        supply      ground
 ap, an     in          ring buffer branch A, CML on VREG, common mode about 1.5 V
 mc         in          modulus control, 1.2 V CMOS, 1 divides by 5
-ib_pre     in          20 µA bias, sunk by an NMOS diode (pin about 0.73 V)
+rst_n      in          reset, active low, 1.2 V CMOS, the counters' ``rst_n``
+ib_pre     in          20 µA bias, sunk by an NMOS diode (pin 0.65 to 0.89 V)
 pclk       out         CMOS clock on VDDD, rises once per 4 or 5 input cycles
 =========  ==========  ============================================================
 
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/prescaler.sp``. The bench drives two copies of the prescaler from sines of 0.25 V amplitude per side at 1.5 V common mode through 300 Ω, one at 2.5 GHz and one at 3.85 GHz, loads each ``pclk`` with three sg13g2_dfrbpq_1 clock inputs (the counters have four, and their bench uses the real counters), and switches ``mc`` from 0 to 1 at 20 ns. Each ratio is the mean over four output cycles. The currents, swing and input load are taken at 3.85 GHz.
+All figures are schematic, from ``benches/blocks/prescaler.sp``. The bench drives the ring buffer from a copy of the ring's last stage (its loads, its 127 fF and an npn13G2 pair with a 1.6 mA tail, its bases driven by a sine), and loads branch A with the output buffer (into 100 Ω and 150 fF a side) and the prescaler, as in the chip. The sine runs at 110% of the ring's top frequency at each corner. ``pclk`` is loaded with four sg13g2_dfrbpq_1 clock inputs. The operating point is computed with ``rst_n`` low and the clock static, and the transient starts from it. ``rst_n`` rises at 2 ns and ``mc`` at 14 ns. Each ratio is the mean over four output cycles, with ``mc`` at 0 from 9 ns and at 1 from 17 ns. Currents are taken with ``mc`` at 0. Swings are single-ended peak to peak.
 
-===============================  ==========  ==========  ==========
-Figure                           typical     slow        fast
-===============================  ==========  ==========  ==========
-Ratio, mc = 0, 2.5 GHz           3.99        3.98        3.99
-Ratio, mc = 1, 2.5 GHz           5.01        5.00        5.00
-Ratio, mc = 0, 3.85 GHz          3.99        4.03        3.99
-Ratio, mc = 1, 3.85 GHz          5.01        5.01        5.00
-VDDA current (mA)                0.895       0.802       0.938
-VDDD current (mA)                0.109       0.093       0.132
-Total current (mA)               1.005       0.895       1.071
-Latch swing, single-ended (V)    0.306       0.329       0.273
-Input load a side (fF)           37.5        42.4        33.1
-ib_pre pin (V)                   0.74        0.84        0.65
-===============================  ==========  ==========  ==========
+===================================  ==========  ==========  ==========
+Figure                               typical     slow        fast
+===================================  ==========  ==========  ==========
+Input frequency (GHz)                5.02        4.06        6.25
+Operating point converged            yes         yes         yes
+Least latch output at the op (mV)    228         245         209
+Ratio, mc = 0                        4.04        4.07        4.01
+Ratio, mc = 1                        5.03        5.05        5.02
+Master 2 to ``pclk`` (ps)            209         193         191
+``mc`` to ``mcn`` (ps)               144         238         97
+VDDA current (mA)                    0.936       0.911       0.955
+VDDD current (mA)                    0.054       0.034       0.088
+Swing at ``ap`` (V)                  0.395       0.384       0.377
+Latch swing (V)                      0.301       0.323       0.274
+``ib_pre`` pin (V)                   0.75        0.89        0.65
+``max_lv_v`` (V)                     1.21        1.15        1.27
+===================================  ==========  ==========  ==========
 
-The ratios differ from 4 and 5 by a few hundredths because the AC coupling is still settling after the bias start and after the change of duty cycle at the switch of ``mc``. Its time constant is 1.7 ns. The input load includes the 5 fF of wire load on each input. It meets the ring buffer's budget of 40 fF a side at typical and fast, but not at the slow corner (42 fF), where the base capacitance of the six clock pairs is larger.
+The bench takes 40 to 50 s of CPU time at each corner. ``max_lv_v`` is the largest voltage between any two terminals of the block's lv devices, at the operating point and over the transient. It is set by VDDD and the output stage's edges. The reference sink sits at about 1 V. The VDDA current is 0.04 mA above the first version's figure at typical (0.11 mA at slow, 0.02 mA at fast), which was taken at 3.85 GHz from a sine source, and the VDDD current is about half, because the output buffer is gone. The total stays within the 1.2 mA budget at every corner.
 
-Design notes
-------------
+The ratio with ``mc`` at 0 differs from 4 by a few hundredths because the AC coupling of the output stage is still settling after the reset, whose static output leaves the coupling at a different mean. Its time constant is 1.7 ns.
 
-The first version biased the tails from units of W = 1 µm and L = 2 µm. Their 0.7 pF of gate capacitance took 25 ns to charge from the 20 µA of ``ib_pre``, so the bench saw no tail current at all. Units of 0.5 µm by 1 µm keep the same pin voltage and charge in a few nanoseconds.
+Design failures
+---------------
 
-The first output bias resistor of 100 kΩ gave a 5 ns time constant and the counters miscounted for 20 ns after power-up. 30 kΩ keeps the corner near 100 MHz, well below the lowest output frequency of 500 MHz, and settles in about 10 ns.
-
-The first output stage used an inverter of 0.6 µm and 0.3 µm. At the slow corner it could not follow the 0.96 GHz output at 3.85 GHz with ``mc`` at 0 and dropped every other edge (ratio 8.3). Doubling both inverters fixed it at a cost of up to 50 µA from VDDD.
-
-ngspice finds no DC operating point for this block together with kit flip-flops on ``pclk``. Both gmin stepping and source stepping fail. The benches therefore start from a supply ramp with ``uic``. A closed-loop deck that includes this block needs the same start.
+- The first version had no defined DC state, and its benches started from a supply ramp with ``uic``. A skew of the static clock towards the hold pairs (a small rppd in the emitter of each tracking clock transistor) with a 3% offset in one load of each latch gave every latch a latched state, but ngspice still converged to the balanced point, which stays a solution. The reset now pulls one latch far outside its swing.
+- The first reset switch was an sg13_hv_nmos of 1 µm. At the slow corner its threshold is near 0.9 V, it conducted about 30 µA from the 1.14 V gate, and the latches stayed within a few millivolts of balance. An npn13G2 with an emitter rppd now sets the current.
+- The reset on master 1 (``m1n``) converged with ideal clock sources but not with the ring buffer and output buffer in place at the slow corner. On slave 1 it converges in both block benches at every corner. An npn13G2 switch in place of the hv pair of the level shift also stopped the operating point from converging, with any reset, so the hv pair stays.
+- With a 2 µm hv pair, the level-shift tail had 0.16 V at the slow corner, ``mcn`` fell only to 10 mV above ``vref`` with ``mc`` at 1, and the divider ignored ``mc``. The pair is 4 µm wide again and driven from local inverters, so the counters' flip-flop no longer drives 18 fF of hv gate.
+- The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series now takes about 1 V.
+- The output stage ended in an sg13g2_buf_2. The second inverter now drives the four flip-flop clocks itself, which cuts two gate delays from the modulus path.
+- Taken from Q2, ``pclk`` left ``mc`` only 93 ps before the next decision at 4.06 GHz and the slow corner, and the counters lost swallows (see the counters note). The output stage now takes master 2.
 
 Not run
 -------
 
-With ``mc`` driven by the counters instead of a static source, the divider miscounts at 3.85 GHz at the slow corner (see the counters note). It counts correctly at 3.0375 GHz at every corner and at 3.85 GHz at typical (ratios 20 to 26).
-
-No mismatch or extracted run was made. The prescaler was not run with the real ring buffer as its source. The CML-to-CMOS stage adds an edge shift of about 10 ps when the duty cycle changes between 4 and 5, which moves ``div`` by the same amount. This was not measured at the closed-loop level.
+No mismatch or extracted run was made. The ring's last stage is a copy with an ideal tail, because the ring itself cannot run at 110% of its top frequency. The CML-to-CMOS stage adds an edge shift of about 10 ps when the duty cycle changes between 4 and 5, which moves ``div`` by the same amount. This was not measured at the closed-loop level.
