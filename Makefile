@@ -40,13 +40,13 @@ loop: setup
 ring: setup
 	signoff sim signoff/yardsynth.toml ring --corner $(CORNER)
 
-# full settling run, 1.0 us, at one corner
+# settling run alone at one corner
 loop-settle: setup
-	tclsh scripts/looprun.tcl build/loop-settle-$(CORNER) $(CORNER) -settle 1000
+	tclsh scripts/looprun.tcl build/loop-settle-$(CORNER) $(CORNER) -transistor 0
 
-# settling run and the ten-cycle run on transistors alone
+# settling run and then the run on transistors alone, outside signoff
 loop-transistor: setup
-	tclsh scripts/looprun.tcl build/loop-transistor-$(CORNER) $(CORNER) -settle 1000 -transistor 1
+	tclsh scripts/looprun.tcl build/loop-transistor-$(CORNER) $(CORNER)
 
 # behavioural loop at typical
 behavioural: setup

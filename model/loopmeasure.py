@@ -18,7 +18,6 @@ LOCK_PPM = 50.0
 SPUR_POINTS_PER_PERIOD = 16
 SPUR_MIN_CYCLES = 8
 SETTLED_CYCLES = 8
-DRIFT_LIMIT_S = 2e-12
 
 
 def _parse_rows(path, text, columns):
@@ -289,11 +288,15 @@ def step_response(errors_before, errors_after):
     return after - np.mean(before)
 
 
-def divider_counts(t, div, vring, vdd_digital, hysteresis=HYSTERESIS_V):
-    """Return the ring's rising zero crossings counted between successive rising edges of div."""
+def divider_counts(t, div, vring, vdd_digital, t0=None, t1=None, hysteresis=HYSTERESIS_V):
+    """Return the ring's rising zero crossings counted between successive rising edges of div in [t0, t1]."""
     t, div, vring = _check_grid(t, div, vring)
+    t0 = t[0] if t0 is None else t0
+    t1 = t[-1] if t1 is None else t1
+    _check_window(t, t0, t1)
     edges = crossings(t, div, 0.5 * vdd_digital, "rise")
     ring = crossings(t, vring, 0.0, "rise", hysteresis)
+    edges = edges[(edges >= t0) & (edges <= t1)]
     edges = edges[(edges > ring[0]) & (edges < ring[-1])] if len(ring) else edges[:0]
     if len(edges) < 2:
         raise ValueError("fewer than 2 divider edges inside the ring record")
@@ -310,14 +313,11 @@ def counts_ok(counts, nint, ratio):
     return int(allowed and total)
 
 
-def settled_error(errors, cycles=SETTLED_CYCLES):
-    """Return (mean, drift) of the last cycles of errors, drift being the later half's mean less the earlier half's."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < cycles or cycles < 2:
-        raise ValueError(f"{errors.size} phase errors, need at least {cycles}")
-    tail = errors[-cycles:]
-    half = cycles // 2
-    return float(np.mean(tail)), float(np.mean(tail[half:]) - np.mean(tail[:half]))
+def mean_value(t, v, t0, t1):
+    """Return the time average of v over [t0, t1]."""
+    t, v = _check_grid(t, v)
+    tw, vw = _clip(t, v, t0, t1)
+    return float(np.trapezoid(vw, tw) / (t1 - t0))
 
 
 def correction_sign_ok(response, step):
@@ -374,6 +374,8 @@ def _measure(args):
         ("ref_spur_dbc", ref_spur_dbc(t, waves["vout"], t0, t1), "{:.2f}"),
         ("power_mw", power_mw(t, waves["i_vdda"], waves["i_vddd"], args.vdda, args.vddd, t0, t1), "{:.3f}"),
         ("out_swing_mvppd", out_swing_mvppd(t, waves["vout"], t0, t1), "{:.1f}"),
+        ("phase_offset_ps", static_error(window) * 1e12, "{:.3f}"),
+        ("vctrl_v", mean_value(t, waves["vctrl"], t0, t1), "{:.5f}"),
     ]
     for name, value, _ in figures:
         if not np.isfinite(value):
@@ -394,21 +396,14 @@ def _measure(args):
         print(f"loopmeasure: wrote {len(response)} cycles of step response to {args.step_out}", file=sys.stderr)
 
         # Judge a run started in lock by its divider and its answer to the step
-        # The static error of such a run comes from the end of the step response, because
-        # a run started with aligned edges would average a settling error.
+        # Its lock decision belongs to the settling run, so it prints none of its own.
         if args.with_div:
-            counts = divider_counts(t, waves["div"], waves["vring"], args.vddd)
+            counts = divider_counts(t, waves["div"], waves["vring"], args.vddd, t0, step)
             print(f"loopmeasure: divider counts {' '.join(str(c) for c in counts)}", file=sys.stderr)
-            figures = [figure for figure in figures if figure[0] not in ("locked", "static_error_ps")]
+            figures = [figure for figure in figures if figure[0] != "locked"]
             figures.append(("count_ok", counts_ok(counts, args.nint, args.ratio), "{:d}"))
             figures.append(("correction_sign_ok", correction_sign_ok(response, args.step_ps * 1e-12), "{:d}"))
-            mean, drift = settled_error(after[:args.step_cycles])
-            figures.append(("static_drift_ps", abs(drift) * 1e12, "{:.3f}"))
-            if abs(drift) <= DRIFT_LIMIT_S:
-                figures.append(("static_error_ps", abs(mean) * 1e12, "{:.3f}"))
-            else:
-                print(f"loopmeasure: static error still drifting by {drift * 1e12:.2f} ps, not reported",
-                      file=sys.stderr)
+            figures.append(("window_ptp_ps", float(np.ptp(window)) * 1e12, "{:.3f}"))
     elif args.with_div:
         raise ValueError("--with-div needs --step-ns")
 

@@ -17,6 +17,9 @@ module fracacc (
     logic [24:0] remain;
     logic [36:0] product;
     logic [12:0] code_full;
+    logic [7:0]  code_next;
+    logic [7:0]  code_retimed;
+    logic        carry;
 
     // accumulate once a reference cycle
     assign sum = {1'b0, acc} + {1'b0, frac};
@@ -28,31 +31,44 @@ module fracacc (
             acc <= sum[23:0];
     end
 
-    // scale (1 - r) by the gain
-    assign remain    = 25'h1000000 - {1'b0, acc};
+    // scale (1 - r) of the next state by the gain
+    // The multiply runs from acc to code_next over a whole reference cycle.
+    assign remain    = 25'h1000000 - {8'd0, sum[23:0]};
     assign product   = remain * gain;
     assign code_full = product[36:28] + {12'd0, product[27]};
 
-    // update the code while the DTC is quiet
-    // The code register follows sclk's falling edge, after the active edge has left the DTC and
-    // well before REF's falling edge enters it, because a switched bottom plate kicks a moving edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_next <= 8'd0;
+            carry     <= 1'b0;
+        end else begin
+            code_next <= (code_full > 13'd255) ? 8'd255 : code_full[7:0];
+            carry     <= sum[24];
+        end
+    end
+
+    // retime the code and the carry on REF's falling edge
+    // Carry and code come from the addition that made acc, and the counters load the ratio at
+    // the terminal count of the cycle before the one it serves.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_retimed <= 8'd0;
+            ratio        <= nint;
+        end else begin
+            code_retimed <= code_next;
+            ratio        <= nint + {4'd0, carry};
+        end
+    end
+
+    // copy the code while the DTC is quiet
+    // The copy follows sclk's falling edge, after the active edge has left the DTC and well before
+    // the next REF edge enters it, because a switched bottom plate kicks a moving edge. Its source
+    // changed on REF's falling edge, about 4 ns earlier.
     always_ff @(negedge sclk or negedge rst_n) begin
         if (!rst_n)
             code <= 8'd0;
-        else if (code_full > 13'd255)
-            code <= 8'd255;
         else
-            code <= code_full[7:0];
-    end
-
-    // hand the ratio to the divider on REF's falling edge
-    // The carry is that of the next addition, because the counters load the ratio at the terminal
-    // count of the cycle before the one it serves; carry and code then come from one state.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            ratio <= nint;
-        else
-            ratio <= nint + {4'd0, sum[24]};
+            code <= code_retimed;
     end
 
 endmodule

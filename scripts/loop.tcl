@@ -13,8 +13,8 @@ proc envget {name {default ""}} {
 }
 
 # read the options
-set options [dict create mode split nint 24 frac 0.3 settle 1000 cycles 32 stepcycles 48 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 start 8 transistor 0]
+set options [dict create mode split nint 24 frac 0.3 settle 600 cycles 32 stepcycles 30 \
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 start 8 transistor 1 reuse 0]
 foreach {key value} $argv {
     set key [string trimleft $key -]
     if {![dict exists $options $key]} { fail "unknown option -$key" }
@@ -23,6 +23,8 @@ foreach {key value} $argv {
 dict with options {}
 
 set root [pwd]
+set python [file join $root build venv bin python]
+if {![file executable $python]} { fail "no project Python at $python, run make setup" }
 set header [envget SIGNOFF_HEADER]
 set netlist [envget SIGNOFF_NETLIST]
 set rundir [envget SIGNOFF_DIR]
@@ -84,7 +86,8 @@ proc ref_source {tstop tstep stepps} {
 proc static_controls {band gmen} {
     global range nint
     set lines {}
-    set levels [list s0 [expr {$range & 1}] s1 [expr {($range >> 1) & 1}] gmen $gmen cpen 0 preset 0 clr 0]
+    set levels [list s0 [expr {$range & 1}] s1 [expr {($range >> 1) & 1}] cpen 0]
+    if {$gmen ne "start"} { lappend levels gmen $gmen }
     for {set i 0} {$i < 5} {incr i} {
         if {$band >= 0} { lappend levels b$i [expr {($band >> $i) & 1}] }
         lappend levels k$i [expr {($nint >> $i) & 1}]
@@ -95,6 +98,20 @@ proc static_controls {band gmen} {
         } else {
             lappend lines "Rt$name $name 0 1k"
         }
+    }
+
+    # hold the filter preset through the operating point
+    # The preset switch gives vctrl its only DC path while the Gm and charge pump are off. It
+    # opens at the start of the transient, and .ic holds vctrl at the run's own start value.
+    lappend lines "Vpreset presetsrc 0 PWL(0 $::vddd 20p $::vddd 50p 0)" "Rtpreset presetsrc preset 1k"
+
+    # hold the PFD in reset through the operating point, as the logic does until frequency lock
+    lappend lines "Vclr clrsrc 0 PWL(0 $::vddd 20p $::vddd 50p 0)" "Rtclr clrsrc clr 1k"
+
+    # enable the Gm as the preset opens
+    # A transistor run then starts from the same operating point as the deck that seeded it.
+    if {$gmen eq "start"} {
+        lappend lines "Vgmen gmensrc 0 PWL(0 0 20p 0 50p $::vddd)" "Rtgmen gmensrc gmen 1k"
     }
     return [join $lines \n]
 }
@@ -130,7 +147,7 @@ proc settle_top {f0 v0 kv amp vcm} {
 }
 
 # write a deck
-proc write_deck {name body control {options "noopiter"}} {
+proc write_deck {name body control {options "noopiter klu"}} {
     global header netlist rundir root
     set deck [open [file join $rundir $name.sp] w]
     puts $deck "yardsynth $name"
@@ -138,32 +155,44 @@ proc write_deck {name body control {options "noopiter"}} {
     puts $deck ".include $netlist"
     puts $deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     puts $deck $body
-    puts $deck "\n* operating point from gmin stepping\n.option $options"
+    puts $deck "\n* solver and operating point\n.option $options"
     puts $deck ".control\nset num_threads=1\n$control\necho ${name}_done\n.endc\n.end"
     close $deck
 }
 
 # run ngspice on a deck in the background
+# The shell's times builtin gives the run's own CPU time, which the machine's load does not inflate.
 proc start_run {name} {
     global rundir
-    set channel [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?}" r]
-    return [list $name $channel [clock milliseconds]]
+    set channel [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]
+    return [list $name $channel]
 }
 
-proc finish_run {run} {
+proc cpu_seconds {lines} {
+    set children [lindex [split [string trim $lines] \n] end]
+    set total 0.0
+    foreach field $children {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} { fail "cannot read CPU time from '$children'" }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
+proc finish_run {run {check 1}} {
     global rundir
-    lassign $run name channel started
-    set status [string trim [read $channel]]
+    lassign $run name channel
+    set output [read $channel]
     catch {close $channel}
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set status [lindex [split [string trim $output] \n] 0]
+    set seconds [cpu_seconds $output]
     set log [open [file join $rundir $name.log]]
     set text [read $log]
     close $log
-    puts "loop: $name took [format %.0f $seconds] s"
-    if {$status ne "0" || ![string match *${name}_done* $text] || [regexp -nocase {\nerror|singular matrix|timestep too small} $text]} {
+    puts "loop: $name took [format %.0f $seconds] CPU s"
+    if {$check && ($status ne "0" || ![string match *${name}_done* $text] || [regexp -nocase {\nerror|singular matrix|timestep too small} $text])} {
         fail "ngspice failed on $name, see $rundir/$name.log"
     }
-    return [list $text $seconds]
+    return [list $text $seconds $status]
 }
 
 proc run_now {name} {
@@ -351,7 +380,7 @@ proc dtc_lsb {} {
 
 proc measure {args} {
     global root
-    if {[catch {exec python3 [file join $root model loopmeasure.py] {*}$args 2>@1} output]} {
+    if {[catch {exec $::python [file join $root model loopmeasure.py] {*}$args 2>@1} output]} {
         fail "measurement: $output"
     }
     return $output
@@ -371,8 +400,8 @@ Rtdivrst_n divrst_n vddl 1k
 aadc \[rstl sclkl clkl %vd(xpll.ap xpll.an)\] \[drst dsclk dclk dring\] tologic
 alogic \[dring drst dsclk dclk\] \[ddiv dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
-adac \[ddiv dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ldiv ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
-[buffers {div n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
+adac \[ddiv dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ldiv lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
+[buffers {div c0 c1 c2 c3 c4 c5 c6 c7}]
 .ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock"
     set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
 tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
@@ -385,12 +414,25 @@ wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
     return [start_run $name]
 }
 
-# transistor run started in lock
-proc transistor_run {name vlock gain accinit gmen tstop tstep} {
+# filter start voltage, or the preset's own where none is given
+proc start_voltage {vlock} {
+    if {$vlock eq ""} { return "" }
+    return ".ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock"
+}
+
+# transistor deck started in lock
+# Without a prescaler the deck gives the seeds of every other block.
+proc transistor_run {name vlock gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu"} {measures ""}} {
     global rundir maxstep band stepps
     set logic [build_logic ${name}_logic loop_logic.sv.in $accinit $gain]
-    set body "[pll_lines yardsynth]
-.include [file join $::root circuits yardsynth.spice]
+    if {$top eq "yardsynth"} {
+        set topfile [file join $::root circuits yardsynth.spice]
+    } else {
+        set topfile [variant_top nopre [list xpre ""]]
+    }
+    set body "[pll_lines $top]
+.include $topfile
+[nodesets $seeds]
 [ref_source $tstop $tstep $stepps]
 [static_controls $band $gmen]
 Vdivrst divrstsrc 0 PWL(0 0 [format %.4e [expr {$::tfirst - 3e-9}]] 0 [format %.4e [expr {$::tfirst - 2.95e-9}]] $::vddd)
@@ -400,9 +442,21 @@ alogic \[drst dsclk dclk\] \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
 adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
 [buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-.ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock
+[start_voltage $vlock]
 * start-up kick of the ring
 Ikick xpll.rop 0 pulse(0 300u 20p 10p 10p 60p)"
+    if {$tstop < 1e-9} {
+        write_deck $name $body "tran 1p [format %.4e $tstop]" $options
+        return [start_run $name]
+    }
+    if {$measures ne ""} {
+        set control "save v(xpll.rop) v(xpll.ron)
+tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+let vd = v(xpll.rop) - v(xpll.ron)
+$measures"
+        write_deck $name $body $control $options
+        return [start_run $name]
+    }
     set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD) v(div) v(xpll.rop) v(xpll.ron)
 tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
 let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
@@ -410,8 +464,220 @@ let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
 let ivddd = -i(VD)
 wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd v(div)"
-    write_deck $name $body $control
+    write_deck $name $body $control $options
     return [start_run $name]
+}
+
+# node voltages of a run's operating point
+# ngspice prints the initial transient solution in batch mode. Branch currents are left out.
+proc solution {text} {
+    set result [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "Initial Transient Solution*" $line]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp {^\s*$} $line] && [dict size $result] > 0} break
+        if {[regexp {^([a-z0-9_]\S*)\s+([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$} $line -> node value] && ![string match *#* $node]} {
+            dict set result $node $value
+        }
+    }
+    return $result
+}
+
+proc nodesets {seeds} {
+    set lines {}
+    dict for {node value} $seeds { lappend lines ".nodeset v($node)=$value" }
+    return [join $lines \n]
+}
+
+# bias with the prescaler's bias diode as its load
+proc bias_seed_run {} {
+    global netlist
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    if {![regexp -nocase {\n\.subckt prescaler [^\n]*\n(.*?)\n\.ends} $text -> cell]} { fail "no prescaler in $netlist" }
+    set diodes {}
+    foreach line [split $cell \n] {
+        if {[regexp -nocase {^(x\S+) ib_pre ib_pre vss vss (.*)$} $line -> device rest]} {
+            lappend diodes "${device}load ib_pre ib_pre 0 0 $rest"
+        }
+    }
+    if {![llength $diodes]} { fail "the prescaler has no diode on ib_pre, so its bias load cannot be copied" }
+    set body "[bias_lines {ib_pre}]
+[join $diodes \n]"
+    write_deck seed_bias $body "tran 1p 2p" "noopiter itl1=500"
+    return [start_run seed_bias]
+}
+
+# prescaler alone with a balanced clock at the ring buffer's common mode
+proc prescaler_seed_run {clock mc ibpre} {
+    global vdd vddd
+    set body "
+VA vdda 0 $vdd
+VD vddd 0 $vddd
+Vclk ap 0 $clock
+Vclkn an 0 $clock
+Vmc mc 0 $mc
+Vib ib_pre 0 $ibpre
+Vrst rst_n 0 0
+xpre vdda vddd 0 ap an mc rst_n ib_pre pclk prescaler"
+    write_deck seed_prescaler $body "tran 1p 2p" "noopiter itl1=500"
+    return [start_run seed_prescaler]
+}
+
+proc node_value {values node} {
+    if {![dict exists $values $node]} { fail "no $node in the operating point" }
+    return [dict get $values $node]
+}
+
+# seed the whole deck from its parts
+proc whole_deck_seeds {gain} {
+    global rundir
+    lassign [finish_run [bias_seed_run]] text
+    set bias [solution $text]
+    lassign [finish_run [transistor_run seed_nopre "" $gain 0 0 2e-12 0 yardsynth_nopre "" "noopiter itl1=500"]] text
+    set partial [solution $text]
+    set clock [expr {([node_value $partial xpll.ap] + [node_value $partial xpll.an]) / 2.0}]
+    lassign [finish_run [prescaler_seed_run $clock [node_value $partial xpll.mc] [node_value $bias ib_pre]]] text
+    set prescaler [solution $text]
+
+    # take each node from the deck in which it is driven
+    set seeds [dict create]
+    dict for {node value} $partial {
+        if {[string match xpll.* $node] && $node ni {xpll.pclk xpll.ib_pre xpll.vctrl xpll.xlf.mid}} {
+            dict set seeds $node $value
+        }
+    }
+    dict set seeds xpll.ib_pre [node_value $bias ib_pre]
+    dict for {node value} $prescaler {
+        if {[string match xpre.* $node]} { dict set seeds xpll.$node $value }
+    }
+    dict set seeds xpll.pclk [node_value $prescaler pclk]
+    puts "loop: [dict size $seeds] seeds from the deck without the prescaler, the prescaler and the bias"
+    return $seeds
+}
+
+# nodes that KLU cannot seed
+# KLU makes no new matrix entry for a nodeset, and the kit's resistors leave none on a node that
+# joins only resistors, or inside a resistor cell. Such nodes follow their neighbours anyway.
+proc unseedable {} {
+    global netlist root
+    set resistors {rppd rhigh rsil}
+    set in [open $netlist]
+    set text [string map [list "\n+" " "] [read $in]]
+    close $in
+    set blocks [dict create]
+    set block ""
+    foreach line [split $text \n] {
+        set line [string tolower [string trim $line]]
+        if {[regexp {^\.subckt (\S+)} $line -> block]} {
+            set marks [dict create]
+            set cells {}
+            continue
+        }
+        if {$block eq ""} continue
+        if {[string match .ends* $line]} {
+            set only {}
+            dict for {node kinds} $marks {
+                if {[lsort -unique $kinds] eq "r"} { lappend only $node }
+            }
+            dict set blocks $block [list $only $cells]
+            set block ""
+            continue
+        }
+        if {![regexp {^[a-z]} $line]} continue
+        set words {}
+        foreach word [lrange [regexp -all -inline {\S+} [lindex [split $line \$] 0]] 1 end] {
+            if {[string first = $word] < 0} { lappend words $word }
+        }
+        if {[string index $line 0] eq "x" && [lindex $words end] in $resistors} {
+            lappend cells [lindex [regexp -all -inline {\S+} $line] 0]
+            lassign $words one two
+            dict lappend marks $one r
+            dict lappend marks $two r
+            continue
+        }
+        foreach node $words { dict lappend marks $node other }
+    }
+    set patterns {}
+    set in [open [file join $root circuits yardsynth.spice]]
+    foreach line [split [string map [list "\n+" " "] [read $in]] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![string match x* [lindex $words 0]] || ![dict exists $blocks [lindex $words end]]} continue
+        lassign [dict get $blocks [lindex $words end]] only cells
+        foreach node $only { lappend patterns "xpll.[lindex $words 0].$node" }
+        foreach cell $cells { lappend patterns "xpll.[lindex $words 0].$cell.*" }
+    }
+    close $in
+    return $patterns
+}
+
+proc klu_seeds {seeds} {
+    set result [dict create]
+    set patterns [unseedable]
+    dict for {node value} $seeds {
+        set keep 1
+        foreach pattern $patterns {
+            if {[string match $pattern $node]} { set keep 0; break }
+        }
+        if {$keep} { dict set result $node $value }
+    }
+    puts "loop: [dict size $result] of [dict size $seeds] nodes seeded in the KLU runs"
+    return $result
+}
+
+# operating point of the whole deck, the filter at the preset voltage
+# Its solution seeds the transistor runs, which then hold the filter at their own start voltage.
+proc whole_deck_op {name gain seeds} {
+    lassign [finish_run [transistor_run $name "" $gain 0 0 2e-12 0 yardsynth $seeds "itl1=500"] 0] text seconds status
+    set values [solution $text]
+    set converged [expr {$status eq "0" && [string match *${name}_done* $text] && [dict size $values] > 0}]
+    puts "op_converged = $converged"
+    puts "op_cpu_s = [format %.1f $seconds]"
+    if {!$converged} { fail "the whole deck has no operating point, see $::rundir/$name.log" }
+    # KLU cannot seed a node that only a source drives, so the seeds stay inside the PLL.
+    set seeds [dict create]
+    dict for {node value} $values {
+        if {[string match xpll.* $node] && $node ni {xpll.vctrl xpll.xlf.mid}} { dict set seeds $node $value }
+    }
+    return [klu_seeds $seeds]
+}
+
+# refit the stand-in on the whole transistor deck
+# The ring deck loads the ring with capacitors alone, and in the whole deck the same band and control
+# voltage run about 0.2% slower, which the settled loop cannot carry into the transistor run. Two
+# open-loop runs close to the channel's voltage give the frequency and the slope as the whole deck has them.
+proc characterise_whole_ring {vguess gain seeds} {
+    global fout tstart
+    set from [format %.4e [expr {$tstart + 8e-9}]]
+    set measures "meas tran ta when vd=0 rise=1 td=$from
+meas tran tb when vd=0 rise=21 td=$from"
+    set runs [dict create]
+    foreach v [list [expr {$vguess - 0.05}] [expr {$vguess + 0.05}]] {
+        set name whole_[string map {. p - m} [format %.3f $v]]
+        dict set runs $v [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $measures]
+    }
+    set points {}
+    dict for {v run} $runs {
+        lassign [finish_run $run] text
+        set values [figures $text]
+        foreach key {ta tb} {
+            if {![dict exists $values $key]} { fail "whole-deck ring run at $v V printed no $key" }
+        }
+        set f [expr {20.0 / ([dict get $values tb] - [dict get $values ta])}]
+        puts "loop: whole deck runs at [format %.5f [expr {$f / 1e9}]] GHz at [format %.3f $v] V"
+        lappend points $v $f
+    }
+    lassign $points v1 f1 v2 f2
+    set kv [expr {($f2 - $f1) / ($v2 - $v1)}]
+    if {$kv <= 0} { fail "the whole deck's ring frequency does not rise with vctrl" }
+    set vlock [expr {$v1 + ($fout - $f1) / $kv}]
+    if {$vlock < 0.4 || $vlock > 1.6} {
+        fail "the whole deck needs vctrl [format %.3f $vlock] V for the channel, outside 0.4 to 1.6 V"
+    }
+    puts "loop: whole-deck ring fit: Kv [format %.1f [expr {$kv / 1e6}]] MHz/V, channel at [format %.4f $vlock] V"
+    return [list $f1 $v1 $kv $vlock]
 }
 
 # behavioural loop, every block a stand-in
@@ -450,7 +716,7 @@ wrdata behavioural.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
 }
 
 # preset band of the channel at each corner, as band search finds it on the ring bench
-array set preset_band {typical 12 slow 5 fast 21}
+array set preset_band {typical 13 slow 6 fast 23}
 if {$band < 0} {
     if {![info exists preset_band($corner)]} { fail "no preset band for corner $corner" }
     set band $preset_band($corner)
@@ -476,51 +742,75 @@ proc preset_residue {name args} {
     return $residue
 }
 set alignstop [expr {$tfirst + 4 * $period}]
-finish_run [settle_run settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
-set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
-puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
-
-# settling run, and the transistor run where asked for
-# The whole-transistor deck finds no operating point yet, so its run is made only with -transistor 1.
 set tstep [expr {$tfirst + ($lockcycles + 2) * $period + 1e-9}]
 set tstop [expr {$tstep + ($stepcycles + 1) * $period}]
 set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
-set settling [settle_run settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit 1 $settlestop]
+
+# whole deck's operating point, and the stand-in refitted on it
 if {$transistor} {
-    finish_run [transistor_run align $vlock $gain $accinit 0 $alignstop 0]
-    set lockinit [expr {round([preset_residue align --with-div --nint $nint])}]
-    set inlock [transistor_run inlock $vlock $gain $lockinit 1 $tstop $tstep]
+    set seeds [whole_deck_op op $gain [whole_deck_seeds $gain]]
+    lassign [characterise_whole_ring $vlock $gain $seeds] f0 v0 kv vlock
 }
-lassign [finish_run $settling] text seconds_settle
+
+# settling run
+# With -reuse 1 a finished settling run in the same folder is measured again instead of rerun.
+set settlecpu [file join $rundir settle.cpu]
+if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle.dat]]} {
+    set in [open $settlecpu]
+    set seconds_settle [string trim [read $in]]
+    close $in
+    puts "loop: reusing the settling run in $rundir"
+} else {
+    finish_run [settle_run settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
+    set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
+    puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
+    lassign [finish_run [settle_run settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit 1 $settlestop]] text seconds_settle
+    set out [open $settlecpu w]
+    puts $out $seconds_settle
+    close $out
+}
 
 # measure the settling run
 set settle_t0 [expr {($tfirst + $settle * 1e-9) * 1e9}]
 set settled [figures [measure [file join $rundir settle.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
     --settle-ns $settle_t0 --cycles $cycles]]
-foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd} {
+foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps vctrl_v} {
     if {![dict exists $settled $key]} { fail "settling run gave no $key" }
     puts "settle_$key = [dict get $settled $key]"
 }
 puts "settle_cpu_minutes = [format %.2f [expr {$seconds_settle / 60.0}]]"
-puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
-puts "loop: its power leaves out the ring, V-to-I, prescaler and counters, and the logic's cells"
-
-# measure the transistor run
-if {$transistor} {
-    lassign [finish_run $inlock] text seconds_lock
-    set lock_t0 [expr {($tfirst + 2 * $period) * 1e9 - 1.0}]
-    set inlocked [figures [measure [file join $rundir inlock.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
-        --settle-ns $lock_t0 --cycles $lockcycles --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles \
-        --step-out [file join $rundir step.csv] --step-ps $stepps --with-div --nint $nint]]
-    foreach key {count_ok correction_sign_ok ref_spur_dbc power_mw out_swing_mvppd} {
-        if {![dict exists $inlocked $key]} { fail "transistor run gave no $key" }
-    }
-    set locked [expr {[dict get $settled locked] && [dict get $inlocked count_ok] && [dict get $inlocked correction_sign_ok]}]
-    puts "locked = $locked"
-    foreach key {static_error_ps ref_spur_dbc power_mw out_swing_mvppd} {
-        if {[dict exists $inlocked $key]} { puts "$key = [dict get $inlocked $key]" }
-    }
-    puts "transistor_cpu_minutes = [format %.2f [expr {$seconds_lock / 60.0}]]"
-} else {
-    puts "loop: the ten-cycle run on transistors alone was not made, so locked, static_error_ps, ref_spur_dbc, power_mw and out_swing_mvppd are not printed"
+if {!$transistor} {
+    puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
+    puts "loop: the transistor run was not made, so locked and the plain figures are not printed"
+    exit 0
 }
+
+# whole deck at the settled filter voltage
+set vsettled [dict get $settled vctrl_v]
+set offset [expr {[dict get $settled phase_offset_ps] * 1e-12}]
+
+# align the transistor ring's edges with the settled phase offset
+finish_run [transistor_run align $vsettled $gain $accinit 0 $alignstop 0 yardsynth $seeds]
+set residue [preset_residue align --with-div --nint $nint]
+set lockinit [expr {round(fmod($residue - $offset / $tring * 16777216.0 + 2 * 16777216.0, 16777216.0))}]
+puts "loop: residue preset $lockinit for the transistor run ([format %.2f [expr {$offset * 1e12}]] ps of phase offset)"
+
+# transistor run started in lock, ten cycles and then the phase step
+lassign [finish_run [transistor_run inlock $vsettled $gain $lockinit start $tstop $tstep yardsynth $seeds]] text seconds_lock
+set lock_t0 [expr {($tfirst + 2 * $period) * 1e9 - 1.0}]
+set inlocked [figures [measure [file join $rundir inlock.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
+    --settle-ns $lock_t0 --cycles $lockcycles --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles \
+    --step-out [file join $rundir step.csv] --step-ps $stepps --with-div --nint $nint]]
+foreach key {count_ok correction_sign_ok static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps window_ptp_ps} {
+    if {![dict exists $inlocked $key]} { fail "transistor run gave no $key" }
+}
+set locked [expr {[dict get $settled locked] && [dict get $inlocked count_ok] && [dict get $inlocked correction_sign_ok]}]
+puts "locked = $locked"
+foreach key {count_ok correction_sign_ok static_error_ps phase_offset_ps window_ptp_ps ref_spur_dbc power_mw out_swing_mvppd} {
+    puts "$key = [dict get $inlocked $key]"
+}
+puts "transistor_cpu_minutes = [format %.2f [expr {$seconds_lock / 60.0}]]"
+puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
+puts "loop: locked combines the settling run's lock with the transistor run's divider count and correction sign"
+puts "loop: the other plain figures come from the transistor run (every block transistors), its ten cycles before the step"
+puts "loop: power_mw counts both rails of the PLL and leaves out the logic's cells"

@@ -355,7 +355,8 @@ def test_cli_prints_figures(bench_file, capsys):
     assert lm.main(cli_args(bench_file)) == 0
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["locked", "static_error_ps", "ref_spur_dbc", "power_mw", "out_swing_mvppd"]
+    assert names == ["locked", "static_error_ps", "ref_spur_dbc", "power_mw", "out_swing_mvppd",
+                     "phase_offset_ps", "vctrl_v"]
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     print(figures)
     assert figures["locked"] == 1
@@ -363,6 +364,8 @@ def test_cli_prints_figures(bench_file, capsys):
     assert figures["ref_spur_dbc"] == pytest.approx(20 * np.log10(jv(1, 0.004) / jv(0, 0.004)), abs=1.0)
     assert figures["power_mw"] == pytest.approx(2.5 * 16 + 1.2 * 3, rel=1e-6)
     assert figures["out_swing_mvppd"] == pytest.approx(480.0, rel=0.002)
+    assert figures["phase_offset_ps"] == pytest.approx(-6.0, abs=0.2)
+    assert figures["vctrl_v"] == pytest.approx(0.9, abs=1e-6)
 
 
 def test_cli_writes_step_response(bench_file, tmp_path, capsys):
@@ -443,19 +446,19 @@ def test_counts_ok_rejects_empty():
         lm.counts_ok([], 24, 24.3)
 
 
-def test_settled_error_mean_and_drift():
-    errors = np.array([30, 20, 10, 5, 5.0, 5.0, 5.0, 5.0, 6.0, 6.0, 6.0, 6.0]) * PS
-    mean, drift = lm.settled_error(errors)
-    assert mean == pytest.approx(5.5 * PS)
-    assert drift == pytest.approx(1.0 * PS)
-    mean, drift = lm.settled_error(np.array([6.0, 6.0, 6.0, 6.0, 5.0, 5.0, 5.0, 5.0]) * PS)
-    assert mean == pytest.approx(5.5 * PS)
-    assert drift == pytest.approx(-1.0 * PS)
+def test_mean_value_of_ramp():
+    # A ramp from 0.8 to 1.0 V over 100 ns averages 0.85 V over its first half
+    t = uneven_grid(100e-9, F_RING, 14)
+    v = 0.8 + 0.2 * t / 100e-9
+    assert lm.mean_value(t, v, 0.0, 50e-9) == pytest.approx(0.85, abs=1e-6)
+    assert lm.mean_value(t, v, 40e-9, 90e-9) == pytest.approx(0.93, abs=1e-6)
+    assert lm.mean_value(t, 2 * v, 0.0, 50e-9) == pytest.approx(1.7, abs=2e-6)
 
 
-def test_settled_error_needs_eight_cycles():
+def test_mean_value_rejects_window_outside_record():
+    t = uneven_grid(100e-9, F_RING, 14)
     with pytest.raises(ValueError):
-        lm.settled_error(np.ones(7) * PS)
+        lm.mean_value(t, np.ones_like(t), 50e-9, 150e-9)
 
 
 @pytest.mark.parametrize("step_ps", [20.0, -20.0])
@@ -482,15 +485,19 @@ def test_phase_error_at_picks_nearest_instant():
         lm.phase_error_at(t, sclk, vring, 1.2, 200e-9)
 
 
-def in_lock_file(path, settled_ps, drift_ps):
+def in_lock_file(path, settled_ps, final_ps, odd_count_at=None):
     # Start in lock, step the reference by 20 ps before cycle 12, and divide by 24 and 25 in turn
     t = uneven_grid(520e-9, F_RING, 13)
     cycle = np.arange(64)
     after = np.clip(cycle - 12, 0, None)
-    errors = settled_ps * PS + drift_ps * PS * after / 52.0
+    errors = np.where(cycle >= 12, final_ps * PS + (settled_ps - final_ps) * PS * np.exp(-after / 6.0),
+                      settled_ps * PS)
     errors = errors + np.where(cycle >= 12, 20 * PS * np.exp(-after / 6.0), 0.0)
     sclk, vring, instants = locked_waves(t, errors, offset=2.5e-9)
     counts = [24 + (k % 10 in (2, 5, 8)) for k in range(66)]
+    if odd_count_at is not None:
+        counts[odd_count_at] = 23
+        counts[odd_count_at + 1] = 26
     div = _pulses(t, 0.1e-9 + (1 + np.cumsum([0] + counts)) / F_RING + 0.25 / F_RING, 1.0e-9, 1.2)
     vout = 0.24 * np.sin(2 * np.pi * F_RING * t)
     write_wrdata(path, t, [sclk, vring, vout, np.full_like(t, 0.9), np.full_like(t, 16e-3),
@@ -516,15 +523,25 @@ def test_cli_in_lock_run(tmp_path, capsys):
     assert figures["static_error_ps"] == pytest.approx(7.0, abs=0.2)
 
 
-def test_cli_in_lock_drifting_leaves_out_static_error(tmp_path, capsys):
-    path = tmp_path / "drift.txt"
-    step_ns = in_lock_file(path, -7.0, 40.0)
+def test_cli_in_lock_static_error_comes_before_the_step(tmp_path, capsys):
+    # The error settles from -7 to +3 ps after the step, and the figures keep the ten cycles before it
+    path = tmp_path / "moving.txt"
+    step_ns = in_lock_file(path, -7.0, 3.0)
     assert lm.main(in_lock_args(path, step_ns, tmp_path / "step.csv")) == 0
-    captured = capsys.readouterr()
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
-    assert "static_error_ps" not in figures
-    assert figures["static_drift_ps"] > 2.0
-    assert "drifting" in captured.err
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert figures["static_error_ps"] == pytest.approx(7.0, abs=0.2)
+    assert figures["phase_offset_ps"] == pytest.approx(-7.0, abs=0.2)
+    assert figures["window_ptp_ps"] < 0.5
+
+
+@pytest.mark.parametrize("odd_count_at, count_ok", [(0, 1), (40, 1), (6, 0)])
+def test_cli_in_lock_counts_only_the_window(tmp_path, capsys, odd_count_at, count_ok):
+    # Wrong counts before the window or after the step are left out, and one inside fails
+    path = tmp_path / "counts.txt"
+    step_ns = in_lock_file(path, -7.0, -7.0, odd_count_at)
+    assert lm.main(in_lock_args(path, step_ns, tmp_path / "step.csv")) == 0
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert figures["count_ok"] == count_ok
 
 
 def test_cli_phase_at(tmp_path, capsys):
@@ -536,3 +553,15 @@ def test_cli_phase_at(tmp_path, capsys):
     out = capsys.readouterr().out.strip()
     assert out.startswith("phase_error_ps = ")
     assert float(out.split(" = ")[1]) == pytest.approx(-7.0, abs=0.1)
+
+
+# code timing of the accumulator
+
+def test_fracacc_code_serves_its_residue(tmp_path):
+    # Each sampling edge must land on the ring edge that the divider counts, with a settled code
+    binary = tmp_path / "fracacc_tb"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "fracacc_tb.sv"),
+                    str(ROOT / "rtl" / "fracacc.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    print(run.stdout)
+    assert "fracacc_tb: 60 edges, 0 failures" in run.stdout

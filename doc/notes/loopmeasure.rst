@@ -1,16 +1,113 @@
-Loop bench measurements
-=======================
+Loop bench and its measurements
+===============================
 
-The closed-loop bench writes its waveforms with ngspice's ``wrdata``, and
-``model/loopmeasure.py`` turns that file into the figures of the loop rows:
-``locked``, ``static_error_ps``, ``ref_spur_dbc``, ``power_mw`` and
-``out_swing_mvppd``. It also writes the response to a reference phase step,
-which the model comparison reads. The script uses NumPy and SciPy only.
+The closed-loop bench (``scripts/loop.tcl``, bench ``loop``) runs the PLL at a
+fractional channel (N = 24.3, 3.0375 GHz) as two runs in turn, because the
+whole transistor deck is too slow to settle within the CPU budget. The
+settling run has a behavioural ring, V-to-I and dividers fitted to their
+transistor benches at the corner, and every other block on transistors. The
+transistor run has every block on transistors and starts in lock from the
+settling run's filter voltage and phase offset.
+``model/loopmeasure.py`` turns each run's ``wrdata`` file into figures. The
+bench calls it with the project's own Python (``build/venv/bin/python``) and
+stops at once if that is missing, in which case you must run ``make setup``.
 
-Every measurement works on the simulator's own uneven time grid. Crossing
-times are interpolated linearly between the two samples that bracket the
-level, averages are trapezoidal, and the spectrum is taken after a cubic
-spline resamples the output onto a uniform grid.
+You can run the bench inside signoff or on its own::
+
+    signoff sim signoff/yardsynth.toml loop --corner typical
+    tclsh scripts/looprun.tcl build/loop-typical typical
+
+With ``-transistor 0`` the bench stops after the settling run. With
+``-reuse 1`` it measures a finished settling run found in the same folder
+instead of running it again, which is meant for work on the transistor run
+only.
+
+Sequence
+--------
+
+1. The DTC's delay at codes 0 and 255 sets the preset gain, and three ring
+   runs at 0.8, 1.0 and 1.2 V in the preset band fit the ring stand-in.
+2. A four-cycle open-loop run aligns the sampling edges, and the settling run
+   starts 0.2 ring periods off. It settles for 600 ns and then judges lock
+   over 32 reference cycles.
+3. Beside the settling run, the bench solves three partial decks at the same
+   corner for the seeds of the whole deck (see below).
+4. The whole deck's operating point is solved at the settling run's mean
+   filter voltage (``op_converged``, ``op_cpu_s``).
+5. A four-cycle transistor run aligns the transistor ring's edges, and the
+   accumulator is preset so that the transistor run starts with the settling
+   run's mean phase error.
+6. The transistor run measures ten reference cycles (one residue period at
+   N = 24.3), steps REF's phase by 20 ps, and records 30 cycles of the
+   response in ``step.csv`` for the comparison with the model.
+
+Every run uses trap with a maximum step of T_ring/50 and KLU. The filter's
+preset switch is closed at each operating point, so vctrl has a DC path, and
+opens at the start of the transient. ``.ic`` sets the filter to the run's start
+voltage, and no run uses ``uic``.
+
+Operating point of the whole deck
+---------------------------------
+
+The whole deck converges only from seeds. The bench sets ``.nodeset`` on every
+node of the PLL from three partial solutions at the same corner: the deck
+without the prescaler, the bias alone with the prescaler's bias diode as its
+load (for ``ib_pre``), and the prescaler alone with a balanced clock at the
+ring buffer's common mode (for the prescaler and ``pclk``). A node that floats
+in a partial deck is taken from the deck that drives it. The whole deck then
+runs with ``itl1=500`` and without ``noopiter``, because a nodeset acts only in
+plain Newton, and gmin and source stepping remain as fallbacks. Its solution
+then seeds the transistor runs. KLU cannot seed a node that joins only kit
+resistors or lies inside a resistor cell, so the bench finds those nodes in the
+netlist and leaves them out.
+
+Figures
+-------
+
+Each figure names its run. The ``settle_`` figures come from the settling run,
+the plain figures from the transistor run, and ``locked`` from both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Meaning
+   * - ``locked``
+     - both
+     - 1 when the settling run is locked and the transistor run's divider
+       count and correction sign are right
+   * - ``settle_locked``
+     - settling
+     - Lock over the 32 cycles after 600 ns
+   * - ``settle_phase_offset_ps``, ``settle_vctrl_v``
+     - settling
+     - Mean phase error and filter voltage over the window, handed to the
+       transistor run
+   * - ``op_converged``, ``op_cpu_s``
+     - whole deck
+     - Operating point at the settled filter voltage and its CPU time
+   * - ``count_ok``
+     - transistor
+     - Every divider count in the ten cycles is 24 or 25, and their sum fits N
+   * - ``correction_sign_ok``
+     - transistor
+     - The error jumps with the 20 ps step and the loop takes back at least
+       half of it
+   * - ``static_error_ps``, ``phase_offset_ps``, ``window_ptp_ps``
+     - transistor
+     - Magnitude, signed mean and spread of the phase error over the ten
+       cycles
+   * - ``ref_spur_dbc``, ``power_mw``, ``out_swing_mvppd``
+     - transistor
+     - Over the ten cycles. The power counts both rails of the PLL and leaves
+       out the logic's cells
+   * - ``settle_cpu_minutes``, ``transistor_cpu_minutes``
+     - each
+     - CPU time of the run itself, from the shell's ``times``
+
+The CPU budget at typical is 35 minutes for the settling run and 30 for the
+transistor run.
 
 Input file
 ----------
@@ -61,7 +158,7 @@ Running it
 Run the script on the bench's file with the corner's rail voltages and the
 channel's divide ratio::
 
-    python3 model/loopmeasure.py loop.txt --vdda 2.5 --vddd 1.2 --ratio 24.3 \
+    build/venv/bin/python model/loopmeasure.py loop.txt --vdda 2.5 --vddd 1.2 --ratio 24.3 \
         --settle-ns 1000 --cycles 32 --step-ns 1256 --step-out step.csv
 
 .. list-table::
@@ -91,6 +188,16 @@ channel's divide ratio::
    * - ``--step-out``
      - CSV file for the step response, needed with ``--step-ns``
      - none
+   * - ``--step-ps``
+     - Size of the reference phase step (ps)
+     - 20
+   * - ``--with-div``, ``--nint``
+     - The file carries ``div`` as a seventh vector, and the integer part of N
+       for the divider counts
+     - off
+   * - ``--phase-at-ns``
+     - Print only the phase error of the sampling instant nearest this time
+     - none
 
 Every figure comes from the ``--cycles`` reference cycles that follow
 ``--settle-ns``. The figures are printed on standard output as ``name =
@@ -111,7 +218,8 @@ Instants that lie outside the first and last ring crossings of the record
 are dropped.
 
 **Static error.** ``static_error_ps`` is the magnitude of the mean phase error
-over the window. The function itself returns the signed mean.
+over the window, and ``phase_offset_ps`` is the signed mean. ``vctrl_v`` is the
+time average of the filter voltage over the window.
 
 **Lock.** ``locked`` is 1 when the phase errors of the window lie within a
 10 ps peak-to-peak band and the ring's mean frequency is within 50 ppm of N
@@ -143,6 +251,12 @@ hysteresis), and each peak is refined by the parabola through the largest
 sample and its two neighbours. A single glitch moves the mean by its height
 divided by the number of cycles, 640 to 900 in the window.
 
+**Run started in lock.** With ``--with-div`` the script counts the ring's
+rising crossings between rising edges of ``div`` inside the window and up to
+the step (``count_ok``), judges the step response (``correction_sign_ok``), and
+prints no ``locked`` of its own. Its static error comes from the window before
+the step.
+
 **Step response.** With ``--step-ns``, the script writes the phase errors of
 the ``--step-cycles`` sampling instants after the step, minus the mean error
 of the ``--cycles`` instants before it. The CSV columns are ``cycle``,
@@ -152,11 +266,8 @@ the last of those instants.
 Tests
 -----
 
-Run the tests from the repository root::
-
-    python3 -m pytest -q tests/test_loopmeasure.py
-
-They need pytest, NumPy and SciPy and take about 10 s. The signals are
+Run the tests from the repository root with ``make test``. They need pytest,
+NumPy, SciPy and Icarus and take about 20 s. The signals are
 synthetic and are built in the tests on uneven grids whose steps are drawn
 between 0.3 and 1 of T/50, like trap with a maximum step. The small input
 files are in ``tests/cases/loopmeasure/``.
@@ -198,6 +309,18 @@ files are in ``tests/cases/loopmeasure/``.
    * - Step response
      - The errors are referred to the mean before the step, and the CSV
        carries the expected decay within 0.1 ps.
+   * - Run started in lock
+     - The static error is taken before the step even when the error moves
+       after it. Wrong divider counts before the window or after the step are
+       ignored, and one inside the window fails.
+   * - Filter voltage
+     - The mean of a ramp is exact over two windows and doubles with the
+       signal. A window past the record raises.
+   * - Accumulator
+     - An Icarus run over 60 edges at N = 24.3 checks that each sampling edge
+       lands on the ring edge that the divider counts, that ``acc_init`` moves
+       every code by the gain times its shift, and that the code's source
+       settles at least 3 ns before sclk falls.
    * - Input
      - A missing, empty, garbled (wrong column count, bad number, ``nan``,
        truncated row), falling-time or mismatched-time file raises, and the
@@ -207,7 +330,47 @@ On these signals the tests show a crossing error of 0.002 ps, a spur floor
 of -121 dBc for a sine and -128 dBc for a clipped carrier, and the -40 dBc
 sidebands within 0.01 dB.
 
-The script has not yet measured a closed-loop transistor run. It was run on
-a ``wrdata`` file that ngspice-45 wrote from sine and pulse sources (1.7 us,
-264,000 rows), where it took about 5 s and the phase errors agreed with
-their analytic values within 0.004 ps.
+CPU time
+--------
+
+The figures below are CPU time of each ngspice run itself, at typical, with the
+blocks as schematic transistors. The machine was heavily loaded, so the wall
+time was about twice as long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (loop bench, typical)
+     - Simulated
+     - CPU
+   * - DTC at codes 0 and 255, two runs
+     - 30 ns each
+     - 0.5 min each
+   * - Ring fit, three runs
+     - 18 ns each
+     - 0.3 min each
+   * - Open-loop alignment of the settling run
+     - 42 ns
+     - 2.1 min
+   * - Settling run (600 ns and 32 cycles)
+     - 874 ns
+     - about 34 min
+   * - Seed decks and the whole deck's operating point
+     - 2 ps each
+     - 0.3 min together
+   * - Open-loop alignment of the transistor run
+     - 42 ns
+     - 3.2 min
+
+The settling run's CPU time was read from the process table, because that run
+was started before the bench took CPU time from ``times``. It works out at
+2.35 CPU s a simulated ns, against 3.3 to 3.5 before KLU and the removal of the
+unused logic buffers. The transistor run (355 ns, started from the settling
+run's filter voltage and phase offset) took 21.6 CPU min, or 3.6 CPU s a
+simulated ns.
+
+The whole deck's operating point converges by plain Newton from the seeds at
+typical (7.7 CPU s) and fast (7.3 CPU s). At slow it does not converge: plain
+Newton, gmin stepping, source stepping and the transient operating point all
+fail in 236 CPU s, and in 173 CPU s with gmin stepping off, with the VBIC NaN
+reported in the bandgap.
