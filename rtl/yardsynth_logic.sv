@@ -161,7 +161,17 @@ module yardsynth_logic (
     assign gain = gain_override ? gain_preset : cal_gain;
 
     // accumulator, frozen at the nearest integer during a burst
-    assign acc_nint = (freeze && frac[23]) ? nint + 5'd1 : nint;
+    // Register N_int on clk's rising edge, because the accumulator adds it to the carry that it
+    // registered on that edge. Unregistered, the freeze of 28 + 1 - 2^-24 gave a ratio of 30 for
+    // one cycle, since the raised N_int met the carry of the old fraction. The reset value is
+    // N_int's own.
+    always_ff @(posedge clk or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            acc_nint <= 5'd24;
+        else
+            acc_nint <= (freeze && frac[23]) ? nint + 5'd1 : nint;
+    end
+
     assign acc_frac = freeze ? 24'd0 : frac;
 
     fracacc accumulator (

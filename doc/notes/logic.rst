@@ -66,7 +66,7 @@ The step starts at one code (16 LSB of G) and is halved each time a window of 64
 Accumulator and DTC code
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``rtl/fracacc.sv`` is instantiated as it is, with ``acc_init`` tied to 0 and its gain taken from the calibration (or from GAIN_PRESET with the override set). Its code and ratio come from one accumulator state. During a burst the DTC code comes instead from a register beside it, computed on REF's rising edge, retimed on REF's falling edge and copied on ``sclk``'s falling edge, so it follows the same timing rule as the accumulator's code. The select is copied with it.
+``rtl/fracacc.sv`` is instantiated as it is, with ``acc_init`` tied to 0 and its gain taken from the calibration (or from GAIN_PRESET with the override set). Its code and ratio come from one accumulator state. The accumulator registers its carry on REF's rising edge and adds N_int to it on the falling edge, so its N_int input is registered on the rising edge as well. N_int and the fraction then reach the ratio from the same cycle, also when a burst freezes the fraction and raises N_int by one. During a burst the DTC code comes instead from a register beside it, computed on REF's rising edge, retimed on REF's falling edge and copied on ``sclk``'s falling edge, so it follows the same timing rule as the accumulator's code. The select is copied with it.
 
 Escapes and lock
 ~~~~~~~~~~~~~~~~
@@ -172,32 +172,32 @@ The reset test runs the RTL under Icarus with random inputs that change every na
 Results
 -------
 
-The figures below come from ``tclsh tb/run.tcl logic`` (23 cases, 0 failures, 45.6 CPU s on a machine loaded about one and a half times over) and ``tclsh tb/run.tcl reset`` (reset_unknowns = 0, 0.6 CPU s). Lock time is counted from the release of ``rst_n`` and includes the 2 µs bias hold. G is compared with one ring period divided by the DTC's LSB, fitted from the plant's delays. The frequency error is the mean over the 64 cycles after lock.
+The figures below come from ``tclsh tb/run.tcl all`` (reset_unknowns = 0, then 23 cases and 0 failures, 33.8 CPU s for both on a shared machine). Lock time is counted from the release of ``rst_n`` and includes the 2 µs bias hold. G is compared with one ring period divided by the DTC's LSB, fitted from the plant's delays. The frequency error is the mean over the 64 cycles after lock.
 
 ===============================  ============  ===========  ====================================
 Case                             Lock (µs)     G error (%)  Other figures
 ===============================  ============  ===========  ====================================
-lock_n20_f0                      18.74         -0.09        +1.7 ppm
-lock_n20_f2m24                   18.74         -0.22        -0.8 ppm
-lock_n20_f2m12                   18.74         -0.20        +0.7 ppm
-lock_n20_f0p37                   18.73         +0.17        +3.7 ppm
-lock_n20_f0p5                    18.74         -0.55        -6.6 ppm
+lock_n20_f0                      18.74         -0.02        +1.8 ppm
+lock_n20_f2m24                   18.74         -0.29        -0.9 ppm
+lock_n20_f2m12                   18.74         -0.20        +0.8 ppm
+lock_n20_f0p37                   18.74         -0.03        +5.2 ppm
+lock_n20_f0p5                    18.74         -0.01        -3.5 ppm
 lock_n20_f1m2m24                 18.74         -0.22        +2.7 ppm
 lock_n28_f0                      18.74         -0.30        +0.4 ppm
-lock_n28_f2m24                   18.74         -0.20        -2.8 ppm
-lock_n28_f2m12                   18.74         -0.73        -4.7 ppm
-lock_n28_f0p37                   18.75         -0.58        +0.6 ppm
-lock_n28_f0p5                    18.74         +0.12        -4.0 ppm
+lock_n28_f2m24                   18.75         -0.20        -2.6 ppm
+lock_n28_f2m12                   18.75         -0.73        -4.9 ppm
+lock_n28_f0p37                   18.75         -0.20        +0.9 ppm
+lock_n28_f0p5                    18.75         +0.12        -4.3 ppm
 lock_n28_f1m2m24                 19.26         +0.58        -0.3 ppm
 band_search_div_0p9                                         counts 115 to 116, trials 16, 8, 4, 2, 1
 band_search_div_1p0                                         counts 128
 band_search_div_1p1                                         counts 140 to 141, trials 16, 24, 28, 30, 31
 escape_single                                               one escape drops lock, BAND within 12 cycles
 channel_change_20_to_28          16.66                      relock at 3.5000 GHz
-warming_m40_to_125                                          lock held, no restart, vctrl 1.127 V at 125 C, +6.1 ppm
-n24p3_no_escape                                             0 escapes in 10,000 cycles, worst sampling error 7.5 ps
+warming_m40_to_125                                          lock held, no restart, vctrl 1.127 V at 125 C, +6.9 ppm
+n24p3_no_escape                                             0 escapes in 10,000 cycles, worst sampling error 7.0 ps
 calibration_impossible                                      CALFAIL at 255 codes, never locked (250 ps DTC range)
-gain_holds_f2m12                                            G 157.44 codes, unchanged over 12,288 cycles
+gain_holds_f2m12                                            G 157.56 codes, unchanged over 12,288 cycles
 bad_register_writes                                         8 bad writes refused, nothing lost
 fll_timeout_fault                                           two band searches, then FAULT at 38.3 µs
 ===============================  ============  ===========  ====================================
@@ -207,16 +207,16 @@ The lock time is set by the sequence's fixed counts: 2 µs of bias hold, 5.8 µs
 Planted fault
 -------------
 
-``tests/faults/calibration_lag.patch`` (for ``patch -p1`` from the project root, on a copy only) adds a one-cycle lag to the calibration pipeline of ``rtl/dtccal.sv``. The DTC code is captured once more on REF's falling edge before it is used, so the regressor that meets the comparator's sign is one cycle older than the fixed pipeline allows. On a copy with the patch the bench reported 15 failures of 23 cases:
+``tests/faults/calibration_lag.patch`` (for ``patch -p1`` from the project root, on a copy only) adds a one-cycle lag to the calibration pipeline of ``rtl/dtccal.sv``. The DTC code is captured once more on REF's falling edge before it is used, so the regressor that meets the comparator's sign is one cycle older than the fixed pipeline allows. On a copy with the patch the bench reported 15 failures of 23 cases (40.8 CPU s):
 
 - At fractions 0.37 and 0.5 (N = 20 and 28) the calibration ran into a gain limit and ended in CALFAIL, so those channels never locked.
 - At the other lock channels G ended 16 to 30% away from one ring period.
-- ``calibration_impossible`` locked with G at 98.25 codes instead of setting the failure flag.
-- ``n24p3_no_escape`` saw 1930 escapes and a worst sampling error of 165 ps, and ``warming_m40_to_125`` was not locked at 125 °C.
+- ``calibration_impossible`` locked with G at 98.19 codes instead of setting the failure flag.
+- ``n24p3_no_escape`` saw 3267 escapes and a worst sampling error of 164.5 ps, and ``warming_m40_to_125`` was not locked at 125 °C.
 
 On the clean tree the same bench reports 0 failures, so the bench catches this pipeline fault.
 
-Yosys (``yosys -p "read_slang rtl/*.sv; synth -top yardsynth_logic"``) runs clean and gives 3511 generic cells, of which 300 are flip-flops. Five of those are asynchronous-load flip-flops from the accumulator's ratio register, which loads N_int in reset.
+Yosys (``yosys -p "read_slang rtl/*.sv; synth -top yardsynth_logic"``) runs clean and gives 3540 generic cells, of which 322 are flip-flops. Five of those are asynchronous-load flip-flops from the accumulator's ratio register, which loads N_int in reset.
 
 Design failures
 ---------------
@@ -226,6 +226,8 @@ The ratio register of the accumulator read as x after reset in the first bench r
 The first run on ``model.plant`` was stopped by the kernel's out-of-memory killer at 23 GB. The bench passed the outputs that were still unknown early in reset to the plant as 0, and at ratio 0 the model's divider loop never ends. The bench now passes the reset values instead (ratio 24, preset closed), and the plant refuses a ratio outside 20 to 29 with an error.
 
 With the divider held at 1.1 times 125 MHz, the first search kept band 16. Every trial counted 140 or 141, and the nearest-count rule kept the first of the equal errors. The later trial now wins a tie, which is also the band the binary search itself would pick.
+
+When the accumulator moved its code and carry one cycle ahead, ``lock_n28_f1m2m24`` (N = 28 + 1 - 2^-24) stopped on entry to HANDOVER, because the plant refused a ratio of 30. The burst froze the fraction to 0 and raised N_int to 29 on the same edge, while the accumulator's registered carry still came from the last addition of the old fraction, and the ratio register added the two. At N = 20 + 1 - 2^-24 the same edge gave a ratio of 22, one ring cycle too many, and the release at the end of CAL gave one too few, which neither the sampler nor the PFD's window shows. N_int is now registered beside the carry in ``rtl/yardsynth_logic.sv``, and a trace of the ratio through every state now shows it steady at 29 (21 at N = 20). The calibration's pipeline was not involved, because its regressor is taken from the applied code.
 
 Not done
 --------
