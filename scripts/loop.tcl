@@ -147,6 +147,7 @@ proc settle_top {f0 v0 kv amp vcm} {
 }
 
 # write a deck
+# KLU stays out of the small block decks, whose operating point it turns to nan.
 proc write_deck {name body control {options "noopiter klu"}} {
     global header netlist rundir root
     set deck [open [file join $rundir $name.sp] w]
@@ -280,7 +281,7 @@ Ikick rop 0 pulse(0 300u 20p 10p 10p 60p)"
 tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
 let vd = v(rop) - v(ron)
 [string map {xpll. {}} $measures]"
-    write_deck $name $body $control
+    write_deck $name $body $control noopiter
     return [start_run $name]
 }
 
@@ -358,7 +359,7 @@ XCsw sclk 0 cap_cmim w=4.5u l=4.5u"
     set control "save v(REF) v(sclk)
 tran 5p 30n 0 10p
 meas tran delay trig v(REF) val=0.6 rise=3 targ v(sclk) val=[expr {$vddd / 2}] fall=3"
-    write_deck $name $body $control
+    write_deck $name $body $control noopiter
     return [start_run $name]
 }
 
@@ -506,7 +507,7 @@ proc bias_seed_run {} {
     if {![llength $diodes]} { fail "the prescaler has no diode on ib_pre, so its bias load cannot be copied" }
     set body "[bias_lines {ib_pre}]
 [join $diodes \n]"
-    write_deck seed_bias $body "tran 1p 2p" "noopiter itl1=500"
+    write_deck seed_bias $body "tran 1p 2p" $::seedoptions
     return [start_run seed_bias]
 }
 
@@ -522,7 +523,7 @@ Vmc mc 0 $mc
 Vib ib_pre 0 $ibpre
 Vrst rst_n 0 0
 xpre vdda vddd 0 ap an mc rst_n ib_pre pclk prescaler"
-    write_deck seed_prescaler $body "tran 1p 2p" "noopiter itl1=500"
+    write_deck seed_prescaler $body "tran 1p 2p" $::seedoptions
     return [start_run seed_prescaler]
 }
 
@@ -532,15 +533,35 @@ proc node_value {values node} {
 }
 
 # seed the whole deck from its parts
+# The seed decks converge through gmin stepping at one corner and through plain Newton at
+# another, so each option set is tried in turn until all three decks converge.
+set seedoptions "noopiter itl1=500"
+proc seed_ok {run} {
+    lassign [finish_run $run 0] text seconds status
+    set ok [expr {$status eq "0" && [string match *[lindex $run 0]_done* $text] && ![regexp -nocase {\nerror|singular matrix|timestep too small|simulation\(s\) aborted} $text]}]
+    return [list $ok $text]
+}
+
 proc whole_deck_seeds {gain} {
-    global rundir
-    lassign [finish_run [bias_seed_run]] text
-    set bias [solution $text]
-    lassign [finish_run [transistor_run seed_nopre "" $gain 0 0 2e-12 0 yardsynth_nopre "" "noopiter itl1=500"]] text
-    set partial [solution $text]
-    set clock [expr {([node_value $partial xpll.ap] + [node_value $partial xpll.an]) / 2.0}]
-    lassign [finish_run [prescaler_seed_run $clock [node_value $partial xpll.mc] [node_value $bias ib_pre]]] text
-    set prescaler [solution $text]
+    global rundir seedoptions
+    foreach seedoptions {"noopiter itl1=500" "itl1=500" "noopiter itl1=500 gmin=1e-10"} {
+        lassign [seed_ok [bias_seed_run]] ok text
+        if {!$ok} continue
+        set bias [solution $text]
+        lassign [seed_ok [transistor_run seed_nopre "" $gain 0 0 2e-12 0 yardsynth_nopre "" $seedoptions]] ok text
+        if {!$ok} continue
+        set partial [solution $text]
+        set clock [expr {([node_value $partial xpll.ap] + [node_value $partial xpll.an]) / 2.0}]
+        lassign [seed_ok [prescaler_seed_run $clock [node_value $partial xpll.mc] [node_value $bias ib_pre]]] ok text
+        if {!$ok} continue
+        set prescaler [solution $text]
+        break
+    }
+    if {!$ok} {
+        puts "loop: no option set gave all three seed decks an operating point, see $rundir/seed_*.log"
+        return ""
+    }
+    puts "loop: seed decks converged with .option $seedoptions"
 
     # take each node from the deck in which it is driven
     set seeds [dict create]
@@ -635,7 +656,7 @@ proc whole_deck_op {name gain seeds} {
     set converged [expr {$status eq "0" && [string match *${name}_done* $text] && [dict size $values] > 0}]
     puts "op_converged = $converged"
     puts "op_cpu_s = [format %.1f $seconds]"
-    if {!$converged} { fail "the whole deck has no operating point, see $::rundir/$name.log" }
+    if {!$converged} { return "" }
     # KLU cannot seed a node that only a source drives, so the seeds stay inside the PLL.
     set seeds [dict create]
     dict for {node value} $values {
@@ -747,9 +768,18 @@ set tstop [expr {$tstep + ($stepcycles + 1) * $period}]
 set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
 
 # whole deck's operating point, and the stand-in refitted on it
+# Without an operating point the settling run is still made on the ring deck's fit, and the
+# bench fails after printing its figures.
+set opfailure ""
 if {$transistor} {
-    set seeds [whole_deck_op op $gain [whole_deck_seeds $gain]]
-    lassign [characterise_whole_ring $vlock $gain $seeds] f0 v0 kv vlock
+    set seeds [whole_deck_seeds $gain]
+    if {$seeds ne ""} { set seeds [whole_deck_op op $gain $seeds] }
+    if {$seeds eq ""} {
+        set opfailure "the whole deck has no operating point, see the seed_*.log and op.log files in $rundir"
+        puts "loop: $opfailure"
+    } else {
+        lassign [characterise_whole_ring $vlock $gain $seeds] f0 v0 kv vlock
+    }
 }
 
 # settling run
@@ -764,7 +794,7 @@ if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle
     finish_run [settle_run settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
     set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
     puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
-    lassign [finish_run [settle_run settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit 1 $settlestop]] text seconds_settle
+    lassign [finish_run [settle_run settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit start $settlestop]] text seconds_settle
     set out [open $settlecpu w]
     puts $out $seconds_settle
     close $out
@@ -784,6 +814,8 @@ if {!$transistor} {
     puts "loop: the transistor run was not made, so locked and the plain figures are not printed"
     exit 0
 }
+
+if {$opfailure ne ""} { fail "$opfailure, so the transistor run was not made" }
 
 # whole deck at the settled filter voltage
 set vsettled [dict get $settled vctrl_v]
