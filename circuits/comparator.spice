@@ -5,8 +5,8 @@
 * delay the falling edge of sclk
 XMa1 sa sclk VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XMa2 sa sclk VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XRa sa sb VSS rppd w=0.5u l=20u $ about 11 kOhm, with XCa fires after the sampler has steered its Gm off vctrl
-XCa sb VSS cap_cmim w=9.5u l=9.5u $ about 140 fF
+XRa sa sb VSS rppd w=0.5u l=20u $ about 11 kOhm
+XCa sb VSS cap_cmim w=11.2u l=11.2u $ about 190 fF, fires at least 0.25 ns after the Gm steering ends
 XMb1 late sb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XMb2 late sb VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 

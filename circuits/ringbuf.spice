@@ -6,13 +6,13 @@
 XQD ib_rbuf hb ed VSS npn13G2 Nx=1
 XMH dh ib_rbuf hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ supplies the tail base current
 XRDH VREG dh VSS rppd w=0.5u l=12u $ keeps the follower drain below 1.6 V
+XCDH dh VSS cap_cmim w=8u l=8u $ about 100 fF, holds the drain at its DC level against the tails' kick at twice the ring frequency
 XRH hb VSS VSS rppd w=0.5u l=40u
 XRD ed VSS VSS rppd w=0.5u l=14.5u $ 7.5 kOhm, low drop keeps the ib_rbuf pin under 1.6 V
 
 * Branch A, prescaler and output buffer
-XRCA VREG ca VSS rppd w=4u l=1.4u $ shifts the common mode to 1.5 V
-XRAp ca an VSS rppd w=2u l=3u $ about 420 Ohm for 0.25 V at 3.5 GHz
-XRAn ca ap VSS rppd w=2u l=3u
+XRAp VREG an VSS rppd w=2u l=4.3u $ about 600 Ohm, the drop sets the common mode near 1.5 V
+XRAn VREG ap VSS rppd w=2u l=4.3u
 XQAp an ip ta VSS npn13G2 Nx=1
 XQAn ap in ta VSS npn13G2 Nx=1
 XQTA ta hb eta VSS npn13G2 Nx=7 $ 1.05 mA, area makes up for the halved degeneration

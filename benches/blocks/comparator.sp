@@ -31,7 +31,11 @@ set num_threads=1
 echo "comparator: operating point"
 op
 let sign_op = v(sign)/v(vddd)
-let opok = length(v(vddd)) > 0
+* Test with if, because a comparison in let redirects the output to a file
+let opok = 0
+if length(v(vddd)) > 0
+  let opok = 1
+end
 echo "op_converged = $&opok"
 echo "sign_at_op = $&sign_op"
 

@@ -1,76 +1,165 @@
-* Output buffer into the ADC clock load
+* Output buffer bench, driven from the ring buffer
 
-* Power each buffer from its own source
+* Ring swing at op (single-ended amplitude) at each end of the span, from benches/ring.sp at each corner
+.param aring_lo = {vdd < 2.45 ? 0.048 : (vdd > 2.55 ? 0.072 : 0.066)}
+.param aring_hi = {vdd < 2.45 ? 0.146 : (vdd > 2.55 ? 0.173 : 0.162)}
+.param cmring = 1.68
+.param rring = 333
+
+* Supply each channel's ring buffer from its own VREG source to read its current
 Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vddl vddl 0 {vddd}
+Vreg1 vreg1 0 1.8
+Vreg2 vreg2 0 1.8
+Vreg3 vreg3 0 1.8
 Vout1 vdd1 0 {vdd}
 Vout2 vdd2 0 {vdd}
+Vout3 vdd3 0 {vdd}
 
-* Bias both buffers from the bias block
-* Use ib_pre as the second copy of ib_out
-Xbias vdda 0 vbg vpre spare spare spare spare spare spare spare ibb spare iba bias
-XDspare spare spare 0 0 npn13G2 Nx=10
+* Drive the prescaler's controls through kit buffers, reset released at 1 ns, modulus control low
+Vrst rsts 0 pwl(0 0 1n 0 1.05n {vddd})
+Xrb rst_n rsts vddl 0 sg13g2_buf_1
+Vmc mcs 0 0
+Xmb mc mcs vddl 0 sg13g2_buf_1
 
-* Drive ap and an as ring buffer branch A does at its weakest (158 mVpp a side at the slow corner), through its 420 Ohm loads at 1.47 V
-Vsp1 sp1 0 sin(1.47 0.079 2.5g 0 0 0)
-Vsn1 sn1 0 sin(1.47 0.079 2.5g 0 0 180)
-Rsp1 sp1 ap1 420
-Rsn1 sn1 an1 420
-Vsp2 sp2 0 sin(1.47 0.079 3.5g 0 0 0)
-Vsn2 sn2 0 sin(1.47 0.079 3.5g 0 0 180)
-Rsp2 sp2 ap2 420
-Rsn2 sn2 an2 420
-
-* Place one buffer at 2.5 GHz and one at 3.5 GHz
-X1 vdd1 0 ap1 an1 iba outp1 outn1 outbuf
-X2 vdd2 0 ap2 an2 ibb outp2 outn2 outbuf
-
-* Load each with the ADC clock input
+* Channel 1, 3.5 GHz at the bottom of the span
+Xbias1 vdda 0 vbg1 vpre1 sp1a sp1a sp1a ibr1 sp1a sp1a sp1a ibp1 sp1a ibo1 bias
+XDs1 sp1a sp1a 0 0 npn13G2 Nx=10
+Vrp1 rps1 0 sin({cmring} {aring_lo} 3.5g 0 0 0)
+Vrn1 rns1 0 sin({cmring} {-aring_lo} 3.5g 0 0 0)
+Rrp1 rps1 ip1 {rring}
+Rrn1 rns1 in1 {rring}
+Xb1 vreg1 0 ip1 in1 ibr1 ap1 an1 sp1 sn1 ringbuf
+XCsp1 sp1 0 cap_cmim w=8.16u l=8.16u
+XCsn1 sn1 0 cap_cmim w=8.16u l=8.16u
+Xp1 vdda vddd 0 ap1 an1 mc rst_n ibp1 pclk1 prescaler
+Xf11 f11 pclk1 f11 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf12 f12 pclk1 f12 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf13 f13 pclk1 f13 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf14 f14 pclk1 f14 rst_n vddl 0 sg13g2_dfrbpq_1
+X1 vdd1 0 ap1 an1 ibo1 outp1 outn1 outbuf
 Rl1 outp1 outn1 100
 Cp1 outp1 0 150f
 Cn1 outn1 0 150f
+
+* Channel 2, 3.0375 GHz at the bottom of the span
+Xbias2 vdda 0 vbg2 vpre2 sp2a sp2a sp2a ibr2 sp2a sp2a sp2a ibp2 sp2a ibo2 bias
+XDs2 sp2a sp2a 0 0 npn13G2 Nx=10
+Vrp2 rps2 0 sin({cmring} {aring_lo} 3.0375g 0 0 0)
+Vrn2 rns2 0 sin({cmring} {-aring_lo} 3.0375g 0 0 0)
+Rrp2 rps2 ip2 {rring}
+Rrn2 rns2 in2 {rring}
+Xb2 vreg2 0 ip2 in2 ibr2 ap2 an2 sp2 sn2 ringbuf
+XCsp2 sp2 0 cap_cmim w=8.16u l=8.16u
+XCsn2 sn2 0 cap_cmim w=8.16u l=8.16u
+Xp2 vdda vddd 0 ap2 an2 mc rst_n ibp2 pclk2 prescaler
+Xf21 f21 pclk2 f21 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf22 f22 pclk2 f22 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf23 f23 pclk2 f23 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf24 f24 pclk2 f24 rst_n vddl 0 sg13g2_dfrbpq_1
+X2 vdd2 0 ap2 an2 ibo2 outp2 outn2 outbuf
 Rl2 outp2 outn2 100
 Cp2 outp2 0 150f
 Cn2 outn2 0 150f
 
-* Start the operating point near balance
-* Without it the typical operating point reports a singular matrix in the pair
-.nodeset v(outp1)=1.85 v(outn1)=1.85 v(outp2)=1.85 v(outn2)=1.85 v(ap1)=1.47 v(an1)=1.47 v(ap2)=1.47 v(an2)=1.47
+* Channel 3, 3.5 GHz at the top of the span
+Xbias3 vdda 0 vbg3 vpre3 sp3a sp3a sp3a ibr3 sp3a sp3a sp3a ibp3 sp3a ibo3 bias
+XDs3 sp3a sp3a 0 0 npn13G2 Nx=10
+Vrp3 rps3 0 sin({cmring} {aring_hi} 3.5g 0 0 0)
+Vrn3 rns3 0 sin({cmring} {-aring_hi} 3.5g 0 0 0)
+Rrp3 rps3 ip3 {rring}
+Rrn3 rns3 in3 {rring}
+Xb3 vreg3 0 ip3 in3 ibr3 ap3 an3 sp3 sn3 ringbuf
+XCsp3 sp3 0 cap_cmim w=8.16u l=8.16u
+XCsn3 sn3 0 cap_cmim w=8.16u l=8.16u
+Xp3 vdda vddd 0 ap3 an3 mc rst_n ibp3 pclk3 prescaler
+Xf31 f31 pclk3 f31 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf32 f32 pclk3 f32 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf33 f33 pclk3 f33 rst_n vddl 0 sg13g2_dfrbpq_1
+Xf34 f34 pclk3 f34 rst_n vddl 0 sg13g2_dfrbpq_1
+X3 vdd3 0 ap3 an3 ibo3 outp3 outn3 outbuf
+Rl3 outp3 outn3 100
+Cp3 outp3 0 150f
+Cn3 outn3 0 150f
 
 .control
 set num_threads=1
 echo "outbuf: operating point"
 op
-let tail_op = v(x2.tail)
-let opok = length(v(vdda)) > 0
+* Test with if, because a comparison in let redirects the output to a file
+let opok = 0
+if length(v(vdda)) > 0
+  let opok = 1
+end
 echo "op_converged = $&opok"
+let tail_op = v(x1.tail)
 echo "tail_op_v = $&tail_op"
-echo "outbuf: transient at 2.5 and 3.5 GHz"
-tran 2p 12n 0 5p
+let ap_op = v(ap1)
+echo "branch_a_cm_op_v = $&ap_op"
 
-* Take swings and current over the last 4 ns
-let vd1 = v(outp1) - v(outn1)
-let vd2 = v(outp2) - v(outn2)
-let vin2 = v(ap2) - v(an2)
-meas tran d1max max vd1 from=8n to=12n
-meas tran d1min min vd1 from=8n to=12n
-meas tran d2max max vd2 from=8n to=12n
-meas tran d2min min vd2 from=8n to=12n
-meas tran in2max max vin2 from=8n to=12n
-meas tran in2min min vin2 from=8n to=12n
-meas tran iavg avg i(vout2) from=8n to=12n
-meas tran out_cm_v avg v(outp2) from=8n to=12n
-meas tran tail_v avg v(x2.tail) from=8n to=12n
-let out_swing_2g5_mvppd = (d1max - d1min)*1e3
-let out_swing_3g5_mvppd = (d2max - d2min)*1e3
-let in_swing_3g5_mvppd = (in2max - in2min)*1e3
-let supply_ma = -iavg*1e3
-print out_swing_2g5_mvppd out_swing_3g5_mvppd in_swing_3g5_mvppd supply_ma
+echo "outbuf: transient, 3.5 GHz and 3.0375 GHz from the ring buffer"
+tran 2p 12n 0 4p
 
-* largest voltage across the thin-oxide devices (the tail mirrors)
+* Take swings and currents over the last 4 ns
+let swing = vector(3)
+let branch = vector(3)
+let supply = vector(3)
+let vreg = vector(3)
+foreach i 1 2 3
+  let vd = v(outp$i) - v(outn$i)
+  let va = v(ap$i)
+  meas tran dmax max vd from=8n to=12n
+  meas tran dmin min vd from=8n to=12n
+  meas tran amax max va from=8n to=12n
+  meas tran amin min va from=8n to=12n
+  meas tran iout avg i(vout$i) from=8n to=12n
+  meas tran ireg avg i(vreg$i) from=8n to=12n
+  let swing[$i - 1] = (dmax - dmin) * 1e3
+  let branch[$i - 1] = (amax - amin) * 1e3
+  let supply[$i - 1] = -iout * 1e3
+  let vreg[$i - 1] = -ireg * 1e3
+end
+print swing branch supply vreg
+
+let s1 = swing[0]
+let s2 = swing[1]
+let s3 = swing[2]
+let a1 = branch[0]
+let a2 = branch[1]
+let a3 = branch[2]
+let i1 = supply[0]
+let r1 = vreg[0]
+echo "out_swing_3g5_low_mvppd = $&s1"
+echo "out_swing_3g04_low_mvppd = $&s2"
+echo "out_swing_3g5_high_mvppd = $&s3"
+echo "branch_a_3g5_low_mvpp = $&a1"
+echo "branch_a_3g04_low_mvpp = $&a2"
+echo "branch_a_3g5_high_mvpp = $&a3"
+echo "supply_ma = $&i1"
+echo "ringbuf_vreg_ma = $&r1"
+
+* Report the least swing over the channels
+let worst = s1
+if s2 < worst
+  let worst = s2
+end
+if s3 < worst
+  let worst = s3
+end
+echo "out_swing_mvppd = $&worst"
+
+* Find the largest voltage on the thin-oxide devices, the output buffer's tail mirror and the ring buffer's follower, all with sources at VSS
 let top = 0
-foreach node x1.tail x2.tail iba ibb
+foreach node x1.tail x2.tail x3.tail ibo1 ibo2 ibo3 xb1.dh xb2.dh xb3.dh xb1.hb xb2.hb xb3.hb ibr1 ibr2 ibr3
   if vecmax(v($node)) > top
     let top = vecmax(v($node))
+  end
+end
+foreach i 1 2 3
+  let vdg = vecmax(abs(v(xb{$i}.dh) - v(ibr{$i})))
+  if vdg > top
+    let top = vdg
   end
 end
 echo "max_lv_v = $&top"

@@ -108,7 +108,14 @@ Iib4 vdda ib4 20u
 
 .control
 set num_threads=1
+echo "sampler: operating point with vctrl held by .ic, then the transient"
 run
+* Test with if, because a comparison in let redirects the output to a file
+let opok = 0
+if length(v(vddd)) > 0
+  let opok = 1
+end
+echo "op_converged = $&opok"
 
 * Time the edges and crossings of each channel
 meas tran rail find v(vddd) at=1n
@@ -219,6 +226,13 @@ let steer_on = (ts1 - ts0) * 1e9
 let steer_off = (ts2 - ts0) * 1e9
 echo "steer_on_ns = $&steer_on"
 echo "steer_off_ns = $&steer_off"
+
+* Time the comparator's firing against the end of the steering
+meas tran tfire when v(xc1.fire)=$&half rise=1 td=26n
+let fire = (tfire - ts0) * 1e9
+let fire_margin = fire - steer_off
+echo "comparator_fire_ns = $&fire"
+echo "fire_margin_ns = $&fire_margin"
 meas tran tf1 when v(sclk1)=$&top fall=4
 meas tran tf2 when v(sclk1)=$&bottom fall=4
 let fall = (tf2 - tf1) * 1e12

@@ -8,9 +8,9 @@ How it works
 
 An npn13G2 pair (Nx=4 each) takes ``ap`` and ``an`` directly and switches the tail current into two 200 Ω rppd loads to VDDA. The tail is an NMOS mirror of ``ib_out`` at 318:1. Because ``ib_out`` is the bandgap voltage over an rppd in the bias block, the tail scales inversely with rppd and the drop across the collector loads stays constant over process, so the output common mode moves only with VDDA. The external 100 Ω does not track rppd, so the differential swing still falls by about 8% at the slow corner.
 
-With 6.5 mA fully switched, the DC differential swing into the load is about 520 mVppd. The bench shows more than that at 2.5 and 3.5 GHz, most likely because the emitter node of the pair moves at twice the clock frequency and its capacitance adds to the tail current near each peak.
+With 6.5 mA fully switched, the DC differential swing into the load is about 520 mVppd. At typical and fast the bench shows more than that at 3.5 GHz, most likely because the emitter node of the pair moves at twice the clock frequency and its capacitance adds to the tail current near each peak.
 
-The input of one side loads ``ap`` or ``an`` with about 39 fF (small-signal at balance, wire included), below the 60 fF a side allowed for the ring buffer, so no pre-driver is used. With a 1.5 V input common mode the pair emitters sit between 0.6 V (fast, -40 °C) and 0.73 V (fast, 125 °C), which keeps the tail NMOS, at about 0.3 V of overdrive, in saturation.
+The input of one side loads ``ap`` or ``an`` with about 39 fF (small-signal at balance, wire included), below the 60 fF a side allowed for the ring buffer, so no pre-driver is used. With branch A at 1.48 V to 1.53 V the pair emitters sit at 0.58 V (fast) to 0.74 V (slow) at the operating point, which keeps the tail NMOS in saturation.
 
 Ports
 -----
@@ -20,7 +20,7 @@ Port     Direction    Description
 =======  ===========  ==========================================================
 VDDA     supply       2.5 V
 VSS      supply       ground
-ap, an   in           ring buffer branch A, CML near 1.47 V
+ap, an   in           ring buffer branch A, CML near 1.5 V
 ib_out   in           20 µA bias, sunk into an NMOS diode (0.65 to 0.77 V)
 OUTP     out          CML clock, in phase with ``ap``
 OUTN     out          CML clock, in phase with ``an``
@@ -29,21 +29,27 @@ OUTN     out          CML clock, in phase with ``an``
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench computes its operating point (seeded near balance with ``.nodeset``), then drives ``ap`` and ``an`` as ring buffer branch A does at its weakest, 158 mVpp a side (its least swing over the bands at the slow corner, from the ring buffer's note), from 1.47 V through 420 Ω, the branch's load resistance. This drive is used at every corner. ``ib_out`` comes from the bias block, and the outputs are loaded with 100 Ω differential and 150 fF a side. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the supply current is the mean over the same window.
+All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives each buffer from the real ring buffer, fed as the sampler bench feeds it: a sine on 1.68 V through 333 Ω (the ring's load resistance) at the amplitude that ``benches/ring.sp`` gives at ``op`` at the same corner. Three channels run side by side: 3.5 GHz and 3.0375 GHz with the ring at the bottom of the span (its weakest swing), and 3.5 GHz at the top of the span. The ring's swing is taken from the band that holds 3.0375 GHz in all three. Branch A of each ring buffer carries the real prescaler as its second load (divide by 4, its clock output into four kit flip-flops, reset released at 1 ns) and branch B a 100 fF cap_cmim a side. Each channel has its own bias block for ``ib_rbuf``, ``ib_pre`` and ``ib_out``, and the outputs are loaded with 100 Ω differential and 150 fF a side. The bench computes its operating point with the prescaler in reset. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the currents are means over the same window.
 
-=====================  =========  =========  =========
-Figure                 typical    slow       fast
-=====================  =========  =========  =========
-out_swing_2g5_mvppd    474        383        550
-out_swing_3g5_mvppd    464        369        546
-in_swing_3g5_mvppd     280        264        292
-supply_ma              6.31       5.63       7.07
-max_lv_v (V)           0.72       0.82       0.65
-=====================  =========  =========  =========
+==================================  =========  =========  =========
+Figure                              typical    slow       fast
+==================================  =========  =========  =========
+op_converged                        1          1          1
+out_swing_3g5_low_mvppd             603        459        687
+out_swing_3g04_low_mvppd            604        473        685
+out_swing_3g5_high_mvppd            619        537        689
+out_swing_mvppd (least)             603        459        685
+branch_a_3g5_low_mvpp (a side)      405        199        543
+branch_a_3g04_low_mvpp (a side)     437        222        571
+branch_a_3g5_high_mvpp (a side)     530        385        635
+branch A common mode at op (V)      1.502      1.530      1.480
+supply_ma (output buffer)           6.44       5.68       7.31
+ringbuf_vreg_ma                     2.06       1.66       2.46
+max_lv_v (V)                        1.524      1.527      1.517
+CPU time (s)                        70         59         76
+==================================  =========  =========  =========
 
-The swing misses the 440 mVppd limit at the slow corner with this drive. The bench takes about 3 s of CPU time at each corner. ``max_lv_v`` is the highest voltage on the nodes of the lv tail mirror, whose sources are at VSS.
-
-Runs at the slow corner outside the project (copies of the circuit in the build folder) show where the swing is lost. With 0.25 V amplitude a side the buffer gives 542 to 566 mVppd, and with 125 mV amplitude 465 mVppd, so the pair is not switched fully by 158 mVpp a side. A tail of 370 units (6.5 mA at slow) gives 405 to 424 mVppd, and input pairs of Nx = 2, 3, 6 and 8 give 302 to 408 mVppd, so neither fixes it alone. Branch A needs about 250 mVpp a side at the slow corner, or the buffer needs a pre-driver.
+``max_lv_v`` is the highest voltage on any node of the thin-oxide devices of the output buffer (the tail mirror) and the ring buffer (the follower), whose sources and bulks are at VSS, and the follower's drain to gate. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
 
 Design failures
 ---------------
@@ -53,14 +59,21 @@ Cause                                               Fix
 ==================================================  ====================================================
 A tail of 325 units drew 6.63 mA at typical in      The tail was cut to 318 units.
 switching, above the 6.5 mA budget.
-The operating point at typical reported a singular  The bench sets node voltages near the balanced
-matrix inside the pair.                             state before the operating point.
-Driven with 0.25 V a side, the bench showed 566     Open. The bench now drives at branch A's level,
-mVppd at slow, but branch A gives 158 mVpp a side   and a pre-driver or more swing from branch A is
-there, and the buffer then gives 369 mVppd.         needed.
+The operating point at typical reported a singular  The bench set node voltages near the balanced
+matrix inside the pair (sine-driven bench).         state before the operating point. The bench now
+                                                    runs from the ring buffer and needs no nodeset.
+Driven by sines at branch A's weakest level (158    The bench now drives the buffer from the ring
+mVpp a side at slow through 420 Ω), the buffer      buffer with the prescaler on branch A, which gave
+gave 369 mVppd at slow.                             433 mVppd at slow. Branch A's loads were then
+                                                    raised from 420 Ω to 600 Ω (see the ring buffer's
+                                                    note), which gives 459 mVppd.
+In a copy of the ring buffer at slow, a larger      Raising the load resistance, not the current, is
+branch A tail (Nx=8) with 364 Ω loads gave 426      what lifts branch A's swing at 3.5 GHz.
+mVppd against 433, because the degenerated mirror
+gave only 2% more current.
 ==================================================  ====================================================
 
 Not run
 -------
 
-The bench drives the buffer from sine sources at branch A's level, not from the ring buffer itself. One run at typical outside the bench, with the project's bias, regulator, V-to-I, ring (band 0, ``vctrl`` at 1.6 V) and ring buffer, gave 552 mVppd at the load at 4.58 GHz from 615 mVppd at ``ap`` and ``an``. Duty-cycle error and the jitter added by the buffer were not measured, and no mismatch run was made.
+The ring's swing at 3.5 GHz is taken from the band that holds 3.0375 GHz, not from the band that holds 3.5 GHz. Duty-cycle error and the jitter added by the buffer were not measured, and no mismatch run was made.

@@ -14,7 +14,7 @@ Both output currents are steered, never switched off. While the window is closed
 
 The window's delay is a passive RC, so its length follows rppd and cap_cmim rather than the gate speed of the corner. The sampler contains no kit cell, and its 51 MOS devices replace the 39 MOS and eight kit cells (40 MOS) of the first version, which dominated its simulation cost.
 
-The steering times below come from ``benches/blocks/sampler.sp`` (``steer_on_ns`` and ``steer_off_ns``, at the half swing of the NMOS steering gate, after the 50% point of the falling edge of ``sclk``). The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends at 1.94 ns, so a comparator that fires at 1.5 ns there would see the Gm still driving ``vctrl``.
+The steering times below come from ``benches/blocks/sampler.sp`` (``steer_on_ns`` and ``steer_off_ns``, at the half swing of the NMOS steering gate, after the 50% point of the falling edge of ``sclk``). The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends at 1.94 ns, so a comparator that fires at 1.5 ns there would see the Gm still driving ``vctrl``. The bench loads each ``sclk`` with the comparator and prints when it fires (``comparator_fire_ns``) and its margin over the end of the steering (``fire_margin_ns``).
 
 Ports
 -----
@@ -43,6 +43,7 @@ All figures are schematic, from ``benches/blocks/sampler.sp``. The bench drives 
 - ``kd_ua_per_rad`` is the slope of the charge against the phase offset, divided by 8 ns.
 - ``static_offset_ps`` is the further shift of the lock point that the net charge gives, so the sampler locks at the sum of the skew and this offset.
 - ``ron_chold_ps`` is the lag of ``hp - hn`` behind the switch inputs late in the track phase, at the top of the span.
+- ``fire_margin_ns`` is the time from the end of the steering to the comparator's firing, both after the 50% point of the falling ``sclk``.
 - ``max_lv_v`` is the largest voltage across any two terminals of the thin-oxide devices of one sampler and its ring buffer.
 
 The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V), and the plain names give the worse end.
@@ -50,30 +51,34 @@ The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V),
 ============================================  ========  ========  ========
 Figure (schematic)                            typical   slow      fast
 ============================================  ========  ========  ========
-kd_low_ua_per_rad (µA/rad), 0.4 V             1.76      1.13      1.93
-kd_high_ua_per_rad (µA/rad), 1.6 V            2.08      1.93      2.02
-net_charge_low_fc (fC a cycle)                0.40      0.94      0.31
-net_charge_high_fc (fC a cycle)               0.60      1.05      0.36
-sampling_skew_low_ps (ps)                     1.82      1.28      -0.38
-sampling_skew_high_ps (ps)                    2.03      1.45      -0.14
-static_offset_low_ps (ps)                     1.48      5.46      1.04
-static_offset_high_ps (ps)                    1.89      3.56      1.17
-held_slope_low_mv_per_ps (mV/ps)              4.15      2.54      4.91
-held_slope_high_mv_per_ps (mV/ps)             5.26      4.73      5.53
-swing at ``sp``, 0.4 V (mV amplitude)         208       171       223
-swing at ``sp``, 1.6 V (mV amplitude)         249       244       255
-ron_chold_ps (ps)                             3.74      5.04      3.18
+op_converged                                  1         1         1
+kd_low_ua_per_rad (µA/rad), 0.4 V             1.77      1.09      1.93
+kd_high_ua_per_rad (µA/rad), 1.6 V            2.07      1.83      2.02
+net_charge_low_fc (fC a cycle)                0.43      0.96      0.31
+net_charge_high_fc (fC a cycle)               0.62      1.03      0.36
+sampling_skew_low_ps (ps)                     1.62      0.19      -0.41
+sampling_skew_high_ps (ps)                    1.75      0.21      -0.24
+static_offset_low_ps (ps)                     1.58      5.76      1.05
+static_offset_high_ps (ps)                    1.96      3.68      1.15
+held_slope_low_mv_per_ps (mV/ps)              4.13      2.48      4.90
+held_slope_high_mv_per_ps (mV/ps)             5.25      4.60      5.56
+swing at ``sp``, 0.4 V (mV amplitude)         226       170       222
+swing at ``sp``, 1.6 V (mV amplitude)         263       244       255
+ron_chold_ps (ps)                             3.72      4.98      3.18
 window_ns (``en``, ns)                        0.80      0.99      0.63
 steer_on_ns (ns)                              0.44      0.72      0.28
 steer_off_ns (ns)                             1.40      1.94      1.04
-sclk_fall_ps (10% to 90%, ps)                 66.0      93.1      53.9
-max_lv_v (V)                                  1.520     1.509     1.520
-idda_ua (µA)                                  104.8     102.4     109.7
-iddd_ua (µA)                                  81.3      73.8      89.1
-supply_ua (µA)                                186.1     176.2     198.9
+comparator_fire_ns (ns)                       1.86      2.24      1.51
+fire_margin_ns (ns)                           0.46      0.30      0.47
+sclk_fall_ps (10% to 90%, ps)                 66.1      93.3      53.9
+max_lv_v (V)                                  1.513     1.506     1.509
+idda_ua (µA)                                  104.8     102.3     109.7
+iddd_ua (µA)                                  80.3      73.9      89.1
+supply_ua (µA)                                185.1     176.2     198.8
+CPU time (s)                                  117       120       132
 ============================================  ========  ========  ========
 
-The bench takes 130 s to 160 s of CPU time a corner (132 s at typical, 154 s at slow, 156 s at fast). The supply current is that of one sampler, without the comparator, the bias current into ``ib_gm`` and the bench's drivers.
+The supply current is that of one sampler, without the comparator, the bias current into ``ib_gm`` and the bench's drivers.
 
 Loop crossover
 --------------
@@ -83,23 +88,27 @@ Near crossover the filter looks like R1 (6 kΩ), and there is no 1/N, so the cro
 =======  =====  ===========  ==========  ==========
 Corner   vctrl  Kd (µA/rad)  Kv (MHz/V)  f_c (MHz)
 =======  =====  ===========  ==========  ==========
-typical  0.4    1.76         383         4.05
-typical  1.6    2.08         216         2.70
-slow     0.4    1.13         204         1.38
-slow     1.6    1.93         260         3.01
+typical  0.4    1.77         383         4.08
+typical  1.6    2.07         216         2.68
+slow     0.4    1.09         204         1.34
+slow     1.6    1.83         260         2.85
 fast     0.4    1.93         407         4.72
 fast     1.6    2.02         154         1.87
 =======  =====  ===========  ==========  ==========
 
-The crossover stays within 0.5 to 2 times the 3 MHz of the loop design everywhere except at the bottom of the span at the slow corner (1.38 MHz). Kv varies by a factor of up to 2.6 across the span at one corner, and Kd cannot follow it, because branch B limits the swing at typical and fast.
+The crossover stays within 0.5 to 2 times the 3 MHz of the loop design everywhere except at the bottom of the span at the slow corner (1.34 MHz). Kv varies by a factor of up to 2.6 across the span at one corner, and Kd cannot follow it, because branch B limits the swing at typical and fast.
 
 Budget check
 ------------
 
-The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The sum stays within 7 ps at every corner and end of the span, but the static offset alone is 5.5 ps at the bottom of the span at slow, over the 2 ps for the Gm offset. The net charge is below 0.5 fC a cycle at fast and at the bottom of the span at typical, but reaches 0.60 fC at the top of the span at typical and about 1 fC at slow. Ron times Chold is 5.04 ps at the slow corner, just over the 5 ps of the budget.
+The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The sum stays within 7 ps at every corner and end of the span, but the static offset alone is 5.8 ps at the bottom of the span at slow, over the 2 ps for the Gm offset. The net charge is below 0.5 fC a cycle at fast and at the bottom of the span at typical, but reaches 0.62 fC at the top of the span at typical and about 1 fC at slow. Ron times Chold is 4.98 ps at the slow corner, just inside the 5 ps of the budget.
 
 Design failures
 ---------------
+
+A run at the slow corner with the earlier comparator, which fired 13 ps after the steering had ended, gave Kd of 1.12 µA/rad and 1.89 µA/rad at the two ends of the span and a sampling skew of 1.41 ps, against 1.09 µA/rad, 1.83 µA/rad and 0.21 ps now that the comparator fires 0.30 ns after the steering. The latch's kickback onto ``hp`` and ``hn`` most likely still reached ``vctrl`` through the closing steering gates. The lower figures are the sampler's own, so the crossover at the bottom of the span at slow is 1.34 MHz rather than 1.38 MHz.
+
+A faster level shifter was tried on a copy at the slow corner, to end the steering earlier without shortening it. With 20 µm input NMOS the steering began 0.12 ns earlier but ended 0.09 ns later, because the larger gates slowed the falling edge of ``en``. Stronger ``en`` and ``enb`` drivers as well brought the start to 0.54 ns but left the end at 1.95 ns. The end is set by the NAND that turns the slow RC edge into ``late_n`` (0.32 ns to 0.44 ns) and by the level shifter's PMOS pull-up (0.38 ns), so the window was left as it was and the comparator now fires later instead.
 
 The kit delay and logic cells of the Gm window (40 MOS in eight cells) dominated the sampler's simulation cost. The window is now made from its own 12 devices, with a 20 kΩ rppd and a 30 fF cap_cmim as the delay. A first version gated ``gmen`` with a series device under the level shifter's input NMOS, which delayed the steering by a further 0.4 ns, so ``gmen`` now holds the delay's NAND high instead.
 
