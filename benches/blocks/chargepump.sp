@@ -53,7 +53,10 @@ set num_threads=1
 echo "chargepump: operating point, filter preset high"
 op
 let vop = v(vf)
-let opok = length(v(vdda)) > 0
+let opok = 0
+if length(v(vdda)) > 0
+  let opok = 1
+end
 echo "op_converged = $&opok"
 echo "vctrl_off_op_v = $&vop"
 echo "chargepump: transient, pump currents at k = 20 and 28, then 1 us with en = 0"

@@ -27,7 +27,10 @@ set num_threads=1
 echo "loopfilter: operating point with preset high"
 op
 let vop = v(vctrl)
-let opok = length(v(vddd)) > 0
+let opok = 0
+if length(v(vddd)) > 0
+  let opok = 1
+end
 echo "op_converged = $&opok"
 echo "vctrl_op_v = $&vop"
 let density = v(ca)

@@ -28,7 +28,10 @@ Xl3 le esc vddl 0 sg13g2_buf_1
 set num_threads=1
 echo "pfd: transient, phase offsets 0.25 to 1.4 ns, enable and clear"
 op
-let opok = length(v(vddd)) > 0
+let opok = 0
+if length(v(vddd)) > 0
+  let opok = 1
+end
 echo "op_converged = $&opok"
 let qu_op = v(x1.qu)
 let qd_op = v(x1.qd)

@@ -42,7 +42,10 @@ op
 let ca_idle = v(xref.ca)
 let cb_idle = v(xref.cb)
 let clk_idle = v(clk)
-let opok = length(v(vd1)) > 0
+let opok = 0
+if length(v(vd1)) > 0
+  let opok = 1
+end
 echo op_converged = $&opok
 echo ca_idle_v = $&ca_idle
 echo cb_idle_v = $&cb_idle
