@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 
-.PHONY: all setup tools test loop loop-settle loop-transistor ring signoff pending plots behavioural clean
+.PHONY: all setup tools test loop loop-settle loop-transistor ring logic dtc signoff pending plots behavioural clean
 
 all: loop
 
@@ -63,6 +63,16 @@ pending:
 plots: setup
 	$(PYTHON) scripts/plot_lock.py build/behavioural/behavioural.dat --out doc/lock_behavioural.png \
 	    --title "Behavioural loop, N = 24.3, typical (make behavioural)"
+	$(PYTHON) scripts/plot_lock.py build/loop-settle-typical/settle.dat --out doc/lock_settle_typical.png \
+	    --title "Settling run, N = 24.3, typical (loop bench, schematic)"
+
+# logic bench and reset test
+logic: setup
+	tclsh tb/run.tcl all
+
+# DTC bench with mismatch at one corner
+dtc: setup
+	signoff sim signoff/yardsynth.toml dtc --corner $(CORNER)
 
 clean:
 	rm -rf build

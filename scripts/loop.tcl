@@ -446,8 +446,10 @@ adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 l
 [start_voltage $vlock]
 * start-up kick of the ring
 Ikick xpll.rop 0 pulse(0 300u 20p 10p 10p 60p)"
+    # operating point alone
+    # A 1 ps first step fails at the initial time point at 125 C, while 10 ps gives the same solution.
     if {$tstop < 1e-9} {
-        write_deck $name $body "tran 1p [format %.4e $tstop]" $options
+        write_deck $name $body "tran 10p 20p" $options
         return [start_run $name]
     }
     if {$measures ne ""} {
@@ -507,7 +509,7 @@ proc bias_seed_run {} {
     if {![llength $diodes]} { fail "the prescaler has no diode on ib_pre, so its bias load cannot be copied" }
     set body "[bias_lines {ib_pre}]
 [join $diodes \n]"
-    write_deck seed_bias $body "tran 1p 2p" $::seedoptions
+    write_deck seed_bias $body "tran 10p 20p" $::seedoptions
     return [start_run seed_bias]
 }
 
@@ -523,7 +525,7 @@ Vmc mc 0 $mc
 Vib ib_pre 0 $ibpre
 Vrst rst_n 0 0
 xpre vdda vddd 0 ap an mc rst_n ib_pre pclk prescaler"
-    write_deck seed_prescaler $body "tran 1p 2p" $::seedoptions
+    write_deck seed_prescaler $body "tran 10p 20p" $::seedoptions
     return [start_run seed_prescaler]
 }
 
