@@ -78,6 +78,18 @@ class PlantParams:
         # preset source resistance (fitted to the 4.86 us preset settling) are estimates.
         return cls()
 
+    @classmethod
+    def from_json(cls, path):
+        """Plant figures from the plant section of a parameter file."""
+        import json
+        with open(path) as handle:
+            plant = json.load(handle)["plant"]
+        fields = {field.name for field in dataclasses.fields(cls)}
+        if set(plant) != fields:
+            raise ValueError(f"{path}: plant section lacks {sorted(fields - set(plant))} "
+                             f"or has unknown {sorted(set(plant) - fields)}")
+        return cls(**{key: tuple(value) if isinstance(value, list) else value for key, value in plant.items()})
+
     @property
     def dtc_lsb_s(self):
         return self.dtc_range_s / 255.0

@@ -7,7 +7,7 @@ import math
 import sys
 
 from model.loop import (
-    crossover_hz, loop_at, model_error_pct, phase_margin_deg, read_step_csv, settling_time_s, step_response,
+    reference_transfer, ring_transfer, crossover_hz, loop_at, model_error_pct, phase_margin_deg, read_step_csv, settling_time_s, step_response,
 )
 from model.noise import (
     fractional_jitter_s, fractional_timing_error, integrated_rms, jitter_by_source, supply_jitter_pkpk_s,
@@ -25,8 +25,10 @@ NOISE_KEYS = {
 }
 SUPPLY_KEYS = ("ripple_v", "ripple_hz", "regulator_psrr_db", "ring_vreg_hz_per_v", "bias_a_per_v",
                "ring_hz_per_a_ptat", "itune_per_ib_vtoi", "ring_hz_per_a_itune", "dtc_s_per_v", "refbuf_s_per_v")
+MEASURED_SUPPLY_KEYS = ("ripple_v", "ripple_hz", "ring_paths_pkpk_s", "reference_paths_pkpk_s")
 FRACTIONAL_KEYS = ("gain_error", "cycles")
 TOP_KEYS = ("corner", "origin", "plant", "noise", "supply", "fractional", "channels", "nominal_ratio")
+OPTIONAL_KEYS = ("rail_settle_s",)
 RANDOM_NOTE = "random jitter is a model estimate from sensitivities and device noise, not from a noisy simulation"
 
 
@@ -67,7 +69,9 @@ def load_params(path):
         raise ValueError(f"{path}: {error.strerror}") from error
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not JSON ({error})") from error
-    _section(data, TOP_KEYS, path)
+    if not isinstance(data, dict):
+        raise ValueError(f"{path}: expected an object")
+    _section({key: value for key, value in data.items() if key not in OPTIONAL_KEYS}, TOP_KEYS, path)
 
     # plant figures, exactly the fields of PlantParams
     fields = [field.name for field in dataclasses.fields(PlantParams)]
@@ -80,7 +84,16 @@ def load_params(path):
         _numbers(_section(data["noise"][name], keys, f"noise.{name}"), f"noise.{name}")
     if len(data["noise"]["reference"]["xo_offset_hz"]) != len(data["noise"]["reference"]["xo_dbc_per_hz"]):
         raise ValueError("noise.reference: offsets and levels differ in length")
-    _numbers(_section(data["supply"], SUPPLY_KEYS, "supply"), "supply")
+    # supply paths as open-loop edge errors from the ripple runs, or as sensitivities
+    if isinstance(data["supply"], dict) and "ring_paths_pkpk_s" in data["supply"]:
+        supply = _section(data["supply"], MEASURED_SUPPLY_KEYS, "supply")
+        _numbers({key: supply[key] for key in ("ripple_v", "ripple_hz")}, "supply")
+        for key in ("ring_paths_pkpk_s", "reference_paths_pkpk_s"):
+            if not isinstance(supply[key], dict) or not supply[key]:
+                raise ValueError(f"supply.{key}: expected an object of paths")
+            _numbers(supply[key], f"supply.{key}")
+    else:
+        _numbers(_section(data["supply"], SUPPLY_KEYS, "supply"), "supply")
     _numbers(_section(data["fractional"], FRACTIONAL_KEYS, "fractional"), "fractional")
     if not isinstance(data["channels"], list) or not data["channels"]:
         raise ValueError("channels: expected a list of ratios")
@@ -98,12 +111,23 @@ def channel_figures(data, plant, ratio):
     error = fractional_timing_error(plant, ratio, data["fractional"]["gain_error"], int(data["fractional"]["cycles"]))
     jitter["fractional_residue_and_inl"] = fractional_jitter_s(loop, error)
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
-    supply, supply_parts = supply_jitter_pkpk_s(loop, data["supply"])
+    supply, supply_parts = supply_figures(loop, data["supply"])
     spur, spur_offset = worst_fractional_spur(loop, error)
     return {
         "ratio": ratio, "loop": loop, "jitter": jitter, "total": total,
         "supply": supply, "supply_parts": supply_parts, "spur": spur, "spur_offset": spur_offset,
     }
+
+
+def supply_figures(loop, supply):
+    """Peak-to-peak supply jitter with every path added in phase, each through its own loop transfer."""
+    if "ring_paths_pkpk_s" not in supply:
+        return supply_jitter_pkpk_s(loop, supply)
+    ring_gain = abs(complex(ring_transfer(loop, supply["ripple_hz"])))
+    reference_gain = abs(complex(reference_transfer(loop, supply["ripple_hz"])))
+    parts = {f"ring_{name}": value * ring_gain for name, value in supply["ring_paths_pkpk_s"].items()}
+    parts.update({f"reference_{name}": value * reference_gain for name, value in supply["reference_paths_pkpk_s"].items()})
+    return sum(parts.values()), parts
 
 
 def worst(results, key):

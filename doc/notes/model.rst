@@ -150,11 +150,188 @@ preset from 0.4 V and 0.1 V, 0.05 ns steps  same edges, 5 ps            1.5 ps, 
 
 A ratio of 0, 19, 30 or 24.5 must raise an error in both plants. Worst-picking is tested in both orders, and missing, garbled, incomplete and out-of-range parameter files must fail.
 
+Model bench
+-----------
+
+The signoff bench ``model`` (``scripts/model.tcl``) makes every figure of the model from block runs at the corner that signoff gives, writes a parameter file for that corner and runs the report and the lock-time cases on it. Its decks are templates in ``benches/model/``. Each deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread, trap and the operating point computed, and loads each block with its next stage. Up to four decks run side by side. You can run it alone with::
+
+    signoff sim signoff/yardsynth.toml model --corner typical
+
+The runs come in two stages, because the second stage works in the band that holds N = 24.3 at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Blocks
+     - What it gives
+   * - ``bands``
+     - bias, regulator, V-to-I, ring, ring buffer
+     - ring frequency at 1.0 V in 17 bands, fitted to f0 (1 + s b)^-p
+   * - ``tune``
+     - the same, in the channel's band
+     - tuning curve and sampler-branch swing at 0.4 to 1.6 V, Kv at both ends of the span, df/dI of ``itune`` and ``ib_ptat`` (10 µA added), df/dVREG (10 mV), drift from runs 5 K above and below the corner's temperature
+   * - ``sampler``
+     - the same, with sampler and comparator on the ring buffer's branch B
+     - 14 sampling edges spread over the ring period: Kd, lock point, net charge a cycle, held slope and Gm window, from a fit of charge = -Kd Tref sin(2 pi (e - e0) / T) + net
+   * - ``dtc``
+     - bias, reference buffer, DTC, loads of ``clk`` and ``sclk``
+     - after six settling cycles, the delay at 10 codes of range 3 and at codes 0 and 255 of ranges 0 to 2, one code a REF cycle, fitted to the plant's offset, LSB, bow and the weights of bits 5 to 7. Two shorter runs put 10 mV of 10 MHz on the reference buffer's rail and on the DTC's rail.
+   * - ``ripple_*``
+     - bias, regulator, V-to-I, ring, ring buffer on three rails
+     - edge times with 10 mV of 10 MHz on one rail at a time (bias, regulator, V-to-I), against a quiet run edge by edge
+   * - ``isf``
+     - the ring chain, ``vctrl`` from a source
+     - 36 kicks of 2 fC into ``op`` in one transient at T_ring/200, against a quiet run: Gamma at 36 phases, Gamma rms and dc, and the node capacitance from the kick's voltage step
+   * - ``noise_ring``, ``noise_vtoi``
+     - the same, with the ring held switched by 1 mA into ``op``
+     - ``.noise`` (no KLU) of a test current across ``op`` and ``on`` and of the V-to-I referred to ``vctrl``, each as a white level and a flicker corner
+   * - ``railramp``
+     - bias and regulator with the ring's DC load
+     - settling of VREG and ``vbg`` within 1% after the rails reach 95% on a 10 µs ramp
+   * - ``pump``
+     - bias, charge pump, loop filter
+     - up and down currents at k = 20 and 28 into 1.0 V, the filter's impedance fitted to R1, C1 and C2, and the preset switch's resistance
+
+The code bits change 1.25 ns after the REF edge before the one they serve, once ``sclk`` has fallen and before the DTC refreshes its bottom plates, as the logic copies them. Bits changed 1.5 ns before the edge, after the refresh, gave delays up to 166 ps off the line at codes reached by a large step, and the first cycles after the operating point are off by up to 45 ps while the reference buffer's coupling settles, so they are not fitted.
+
+The ring's noise is taken at a switched point of its cycle. At the balanced point the closed ring refers the noise of every node, and VREG's noise through the loads, to the test port through its own gain, which read 130 pA/√Hz at ``op`` single-ended and 250 pA/√Hz across ``op`` and ``on`` at typical. A test current across ``op`` and ``on`` sees half of each node's own noise, so the per-node level is twice the measured one.
+
+``model/params.py`` turns the runs into the parameter file. Each ring path of the supply figure is the 10 MHz edge-time deviation of its ripple run open loop, and the report applies 1 / (1 + L) at 10 MHz to the ring paths and L / (1 + L) to the reference buffer and DTC, and adds every path in phase. The ring's white current noise is written as ``load_ohm``, the resistance whose thermal noise equals it, with ``shot_noise_a2_per_hz`` at 0.
+
+Some figures are not made by any run of the bench and are carried from ``tests/cases/model/typical.json`` at every corner: the ring's random walk in the plant, the sampling jitter, comparator offset and noise, the Gm's largest charge, the clock and divider delays, the PFD's dead zone and escape window, the DTC jitter and its flicker corner, the hold capacitance, the Gm noise and the reference profile (the same assumed crystal oscillator as above). The parameter file names them in its ``origin``.
+
+Lock time
+~~~~~~~~~
+
+``model/locktime.py`` runs the RTL under cocotb on Icarus around ``model.plant`` with the corner's parameters, reusing the logic bench's ``Bench``. It takes 11 channels: fractions 0, 2^-24, 2^-12, 1/2 and 1 - 2^-24 at N = 20, the first three at N = 28 and the last two at N = 27 (28.5 and 29 lie above 3.5 GHz), and a channel 0.2% inside the top of the fine range of the band that holds N = 24.3. Each case counts from the release of reset with both rails within 5% to ``lock`` and allows 100 µs. The figure is the worst case plus whatever part of the rail ramp's settling outlasts the logic's bias hold (250 cycles, 2 µs). A case that does not lock fails the bench.
+
+Model bench results
+~~~~~~~~~~~~~~~~~~~
+
+These are model figures of the bench ``model`` from schematic block runs at each corner. Random jitter is an estimate from the impulse sensitivity and ``.noise``, as the bench prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, schematic)
+     - typical
+     - slow
+     - fast
+   * - jitter_ps, worst channel (ps rms)
+     - 33.4
+     - 39.1
+     - 31
+   * - ring part of the jitter (ps rms)
+     - 33.3
+     - 38.8
+     - 30.9
+   * - filter resistor and V-to-I part (ps rms)
+     - 2.86
+     - 3.37
+     - 2.86
+   * - fractional residue and INL part (ps rms)
+     - 1.91
+     - 2.85
+     - 0.000399
+   * - supply_jitter_ps (ps pk-pk)
+     - 4.44
+     - 6.53
+     - 2.92
+   * - supply, bias path (ps)
+     - 1.36
+     - 1.69
+     - 1.13
+   * - supply, regulator path (ps)
+     - 0.0267
+     - 0.615
+     - 0.0172
+   * - supply, V-to-I path (ps)
+     - 2.33
+     - 2.71
+     - 1.54
+   * - supply, DTC path (ps)
+     - 0.707
+     - 1.49
+     - 0.225
+   * - supply, reference buffer path (ps)
+     - 0.021
+     - 0.0208
+     - 0.0154
+   * - frac_spur_dbc
+     - -35.8
+     - -32.3
+     - -41.5
+   * - lock_time_us
+     - 19.8
+     - 18.8
+     - 18.7
+   * - rail settling after 95% (µs)
+     - 0.127
+     - 0.935
+     - -0.783
+   * - crossover at N = 24.3 (MHz)
+     - 1.71
+     - 1.59
+     - 1.44
+   * - phase margin at N = 24.3 (degrees)
+     - 56.7
+     - 58.1
+     - 50.3
+   * - Kd from the ring buffer (µA/rad)
+     - 0.991
+     - 0.881
+     - 0.937
+   * - net charge a cycle (fC)
+     - 0.159
+     - 0.694
+     - -0.0753
+   * - Kv at 0.4 V (MHz/V)
+     - 375
+     - 242
+     - 400
+   * - Kv at 1.6 V (MHz/V)
+     - 212
+     - 260
+     - 151
+   * - drift at fixed band and control (ppm/K)
+     - -147
+     - -234
+     - -51.8
+   * - DTC LSB, range 3 (ps)
+     - 2.11
+     - 2.49
+     - 1.77
+   * - DTC INL at the fitted codes, pk-pk (ps)
+     - 4.81
+     - 8.42
+     - 2.72
+   * - Gamma rms
+     - 0.155
+     - 0.153
+     - 0.245
+   * - ring node noise (pA/√Hz)
+     - 88.5
+     - 80.6
+     - 91.4
+   * - ring flicker corner (kHz)
+     - 934
+     - 1.26e+03
+     - 795
+   * - CPU minutes
+     - 15.6
+     - 18.6
+     - 20.5
+
+The ring dominates the jitter, and its figure is not yet trustworthy. The per-node noise is taken with the ring held switched, where the whole tail current and its mirrors' noise reach one output, and the model weights it with Gamma rms over the whole cycle, which overstates the tail's share. The node noise at typical (88 pA/√Hz a node, flicker corner 0.93 MHz) is about 30 times the first-cut estimate above, which gave 2.7 ps for the ring. The block figures behind each corner are printed as ``block_`` lines in the bench's log. The fractional spur and the jitter are worst at N = 20 + 2^-12 (20.5 for jitter at fast), and the DTC path dominates the supply figure's growth at slow (11.1 ps open loop, 1.5 ps after the loop).
+
+
 Not done
 --------
 
-* The figures come from the block notes' first-cut figures, not from block simulations that CI makes at each corner, and only a typical file exists.
-* No impulse sensitivity run or ``.noise`` run was made on any block. Gamma, the device noise densities, the DTC jitter, the V-to-I noise and every supply sensitivity except the regulator's, the ring's VREG gain and the bias current ripple are estimates.
+* The ring's node noise is taken at one switched point of the cycle and weighted by Gamma rms, not as cyclostationary noise over the cycle, so the ring's jitter is a pessimistic estimate. The impulse sensitivity comes from kicks into ``op`` alone.
+* The DTC jitter and flicker corner, the hold capacitance, the Gm noise, the comparator's offset and noise, the sampling jitter, the ring's random walk in the plant, the divider and clock delays, the PFD's dead zone and escape window and the Gm's largest charge are carried from the typical file at every corner. The reference profile is an assumed crystal oscillator.
+* The bench costs 15.6, 18.6 and 20.5 CPU minutes at typical, slow and fast against the 10 in the plan. The DTC runs take about 230 CPU s and the kicked ring about 170 CPU s of that.
 * The model has not been compared with a transistor ``step.csv``, so ``model_error_pct`` has not been measured.
-* The lock time (band search, FLL, calibration) is measured by the logic bench on this plant (see the logic note), not by the report.
 * The linear loop takes the Gm as linear; the plant limits it, and the settling time from a 0.2-period error is therefore optimistic.
+* The rail-ramp run covers the 10 µs ramp of bias and regulator only. The short ramps with the ring are in ``benches/blocks/railramp.sp``, not in this bench.

@@ -1,0 +1,299 @@
+#!/usr/bin/env tclsh
+# Model bench
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc envget {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    if {$default ne ""} { return $default }
+    fail "$name is not set"
+}
+
+# read the options
+set options [dict create jobs 4 lock 1]
+foreach {key value} $argv {
+    set key [string trimleft $key -]
+    if {![dict exists $options $key]} { fail "unknown option -$key" }
+    dict set options $key $value
+}
+dict with options {}
+
+set root [pwd]
+set python [file join $root build venv bin python]
+if {![file executable $python]} { fail "no project Python at $python, run make setup" }
+set header [envget SIGNOFF_HEADER]
+set netlist [envget SIGNOFF_NETLIST]
+set rundir [file normalize [envget SIGNOFF_DIR]]
+set vdd [envget SIGNOFF_VDD]
+set vddd [envget SIGNOFF_VDDD]
+set temp [envget SIGNOFF_TEMP]
+set corner [envget SIGNOFF_CORNER typical]
+foreach path [list $header $netlist] {
+    if {![file exists $path]} { fail "missing $path" }
+}
+file mkdir $rundir
+set ::env(PDK) ihp-sg13g2
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit [file join $rundir .spiceinit]
+set ::env(OMP_NUM_THREADS) 1
+set ::env(OPENBLAS_NUM_THREADS) 1
+set cpu_total 0.0
+puts "model: $corner corner, VDDA $vdd V, VDDD $vddd V, $temp C, runs in $rundir"
+
+proc slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# bias outputs that a deck leaves unused end in npn diodes, as in their own blocks
+proc diodes {used} {
+    set lines {}
+    foreach pin {ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out} {
+        if {$pin ni $used} { lappend lines "XQ$pin $pin $pin 0 0 npn13G2 Nx=1" }
+    }
+    return [join $lines \n]
+}
+
+# control voltage on the loop filter, or straight from a source for .noise
+set filter_hold "* Control voltage on the loop filter
+Vctl vset 0 dc 1.0 ac 0
+XRset vset vctrl 0 rppd w=0.5u l=96u
+XRz vctrl vz 0 rppd w=1u l=23u
+XC1 vz 0 cap_cmim w=152.8u l=152.8u
+XC2 vctrl 0 cap_cmim w=40.8u l=40.8u"
+proc source_hold {ac} {
+    return "* Control voltage straight from its source, so that .noise refers the V-to-I to its input\nVctl vctrl 0 dc 1.0 ac $ac"
+}
+
+proc oscillator {{hold ""}} {
+    global root filter_hold
+    if {$hold eq ""} { set hold $filter_hold }
+    return [string map [list @HOLD@ $hold] [slurp [file join $root benches model oscillator.part]]]
+}
+
+# write a deck from its template
+proc write_deck {name template map} {
+    global header netlist rundir root
+    set text [string map $map [slurp [file join $root benches model $template]]]
+    if {[regexp {@[A-Z0-9]+@} $text missing]} { fail "$template: $missing is not filled" }
+    set lines [split $text \n]
+    set deck [open [file join $rundir $name.sp] w]
+    puts $deck [lindex $lines 0]
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    puts $deck [join [lrange $lines 1 end] \n]
+    close $deck
+}
+
+# run decks, at most jobs at a time
+# The shell's times builtin gives each run's own CPU time, which the machine's load does not inflate.
+proc start_run {name} {
+    global rundir
+    return [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]
+}
+
+proc cpu_seconds {output} {
+    set children [lindex [split [string trim $output] \n] end]
+    set total 0.0
+    foreach field $children {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} { fail "cannot read CPU time from '$children'" }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
+proc finish_run {name channel} {
+    global rundir cpu_total
+    set output [read $channel]
+    catch {close $channel}
+    set status [lindex [split [string trim $output] \n] 0]
+    set seconds [cpu_seconds $output]
+    set cpu_total [expr {$cpu_total + $seconds}]
+    set text [slurp [file join $rundir $name.log]]
+    append text \n [slurp [file join $rundir $name.progress]]
+    puts "model: $name took [format %.0f $seconds] CPU s"
+    # A singular-matrix warning is not taken as a failure, because the bias prints it during gmin
+    # stepping at the fast corner and recovers. A run that does not recover leaves no data, which
+    # fails the measurement.
+    if {$status ne "0" || [regexp -nocase {\nerror|timestep too small|simulation interrupted|error on line|run simulation\(s\) aborted} $text]} {
+        fail "ngspice failed on $name, see $rundir/$name.log"
+    }
+}
+
+proc run_decks {names} {
+    global jobs
+    set waiting $names
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < 2 * $jobs} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            lappend running $name [start_run $name]
+        }
+        lassign $running name channel
+        set running [lrange $running 2 end]
+        finish_run $name $channel
+    }
+}
+
+proc measure {args} {
+    global python rundir
+    if {[catch {exec $python -m model.params {*}$args --dir $rundir 2>@stderr} output]} {
+        fail "measurement $args: $output"
+    }
+    return $output
+}
+
+proc figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $line -> key value]} { dict set result $key $value }
+    }
+    return $result
+}
+
+proc need {values keys where} {
+    foreach key $keys {
+        if {![dict exists $values $key]} { fail "$where gave no $key" }
+    }
+}
+
+proc band_bits {band} {
+    global vddd
+    set map {}
+    for {set bit 0} {$bit < 5} {incr bit} { lappend map @B$bit@ [expr {(($band >> $bit) & 1) ? $vddd : 0}] }
+    return $map
+}
+
+# DTC code sequence, one code and range a REF cycle
+# REF rises at 4 ns plus a whole number of cycles. The bits for an edge change 1.25 ns after the edge before it, once sclk has fallen and before the bottom plates are refreshed, as the logic copies them.
+proc code_sources {sequence} {
+    global vddd
+    set lines {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        set name [expr {$bit < 8 ? "c$bit" : "s[expr {$bit - 8}]"}]
+        set points [list 0]
+        set previous ""
+        set k 0
+        foreach {code range} $sequence {
+            set word [expr {$code | ($range << 8)}]
+            set level [expr {(($word >> $bit) & 1) ? $vddd : 0}]
+            set at [expr {8e-9 * $k - 2.75e-9}]
+            if {$previous eq ""} {
+                set points [list 0 $level]
+            } elseif {$level != $previous} {
+                lappend points [format %.4e $at] $previous [format %.4e [expr {$at + 50e-12}]] $level
+            }
+            set previous $level
+            incr k
+        }
+        lappend lines "V$name ${name}src 0 PWL([join $points { }])\nR$name ${name}src $name 1k"
+    }
+    return [join $lines \n]
+}
+
+# stage 1: band table, DTC, rail ramp, pump and filter
+set ripple_v 0.01
+set bands {0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 31}
+# The first six cycles let the reference buffer's AC coupling settle from the operating point.
+set warm_cycles 6
+set sequence {0 3 0 3 0 3 0 3 0 3 0 3 0 3 255 3 32 3 64 3 96 3 127 3 128 3 160 3 192 3 224 3 0 0 255 0 0 1 255 1 0 2 255 2}
+set ripple_cycles 14
+write_deck bands bands.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] @BANDS@ $bands]
+write_deck dtc dtc.sp [list @DIODES@ [diodes {ib_ref ib_dtc}] @CODES@ [code_sources $sequence] \
+    @AMPLITUDE@ $ripple_v @TSTOP@ [format %.4e [expr {8e-9 * [llength $sequence] / 2 + 1e-9}]] \
+    @RIPPLESTOP@ [format %.4e [expr {8e-9 * $ripple_cycles + 1e-9}]]]
+write_deck railramp railramp.sp [list @RAMP@ "10 us" @RAMPEND@ 10.01u @TSTOP@ 16u]
+write_deck pump pump.sp [list @DIODES@ [diodes {ib_cp}] @VCTRL@ 1.0]
+run_decks {bands dtc railramp pump}
+
+# pick the channel's band from the table
+set plan [figures [measure plan --ratio 24.3]]
+need $plan {band period_s ratio_offset_s} "the band table"
+set band [dict get $plan band]
+set period [dict get $plan period_s]
+set maxstep [format %.4e [expr {$period / 50.0}]]
+puts "model: channel band $band, ring period [format %.2f [expr {$period * 1e12}]] ps at 1.0 V"
+
+# stage 2: tuning, sampler, ripple and impulse sensitivity in that band
+set rows {0 1 2 3 4 5 6 7 8 9 10 11}
+write_deck tune tune.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
+    {*}[band_bits $band] @PERIOD@ [format %.4e $period] @ROWS@ $rows @DITUNE@ 10u @DIPTAT@ 10u @DVREG@ 0.01 \
+    @TWARM@ [expr {$temp + 5}] @TCOOL@ [expr {$temp - 5}]]
+
+# sampling edges spread over the ring's period
+set sample_cycles 14
+set spacing [expr {8e-9 + [dict get $plan ratio_offset_s]}]
+set clock {0 0}
+for {set k 0} {$k < $sample_cycles} {incr k} {
+    set fall [expr {6e-9 + $k * $spacing}]
+    foreach {dt level} [list -4e-9 0 -3.94e-9 $vddd 0 $vddd 60e-12 0] {
+        lappend clock [format %.5e [expr {$fall + $dt}]] [expr {$level == 0 ? $vddd : 0}]
+    }
+}
+set samplestop [format %.4e [expr {6e-9 + $sample_cycles * $spacing + 1e-9}]]
+write_deck sampler sampler.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_gm}] \
+    {*}[band_bits $band] @VCTRL@ 1.0 @CLOCK@ [join $clock { }] @TSTOP@ $samplestop @MAXSTEP@ $maxstep]
+
+set ripples {}
+foreach {label rail amplitude} [list quiet vbias 0 bias vbias $ripple_v reg vreg $ripple_v vtoi vvtoi $ripple_v] {
+    write_deck ripple_$label ripple.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
+        {*}[band_bits $band] @VCTRL@ 1.0 @RAIL@ $rail @AMPLITUDE@ $amplitude @LABEL@ $label @TSTOP@ 110n @MAXSTEP@ $maxstep]
+    lappend ripples ripple_$label
+}
+
+# 36 kicks of 2 fC, each about four periods after the last and a little later in the period
+set kicks 36
+set charge 2e-15
+set width 10e-12
+set points {0 0}
+for {set k 0} {$k < $kicks} {incr k} {
+    set at [expr {3e-9 + $k * (4.0 + 1.0 / $kicks) * $period}]
+    foreach {dt level} [list 0 0 2e-12 [expr {$charge / $width}] $width [expr {$charge / $width}] [expr {$width + 2e-12}] 0] {
+        lappend points [format %.5e [expr {$at + $dt}]] $level
+    }
+}
+set isfstop [format %.4e [expr {3e-9 + ($kicks + 2) * 4.1 * $period}]]
+write_deck isf isf.sp [list @OSCILLATOR@ [oscillator [source_hold 0]] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
+    {*}[band_bits $band] @VCTRL@ 1.0 @KICKS@ [join $points { }] @TSTOP@ $isfstop @MAXSTEP@ [format %.4e [expr {$period / 200.0}]]]
+# device noise at a switched point of the ring's cycle, one .noise a deck
+# Only the input source of each carries an AC value, because ngspice keeps the others in the gain.
+foreach {label output source ring_ac vtoi_ac} {ring v(op,on) Inoise 1 0 vtoi v(nsense) Vctl 0 1} {
+    write_deck noise_$label noise.sp [list @OSCILLATOR@ [oscillator [source_hold $vtoi_ac]] \
+        @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] {*}[band_bits $band] @VCTRL@ 1.0 @OUTPUT@ $output \
+        @SOURCE@ $source @IAC@ $ring_ac @LABEL@ $label]
+}
+run_decks [list {*}$ripples isf sampler tune noise_ring noise_vtoi]
+
+# parameters of this corner
+set params [file join $rundir params.json]
+puts [measure build --corner $corner --temp $temp --vddd $vddd --band $band --period-s $period --kicks $kicks --kick-charge $charge \
+    --ripple $ripple_v --ripple-cycles $ripple_cycles --warm-cycles $warm_cycles --sample-cycles $sample_cycles --sequence [join $sequence ,] --out $params]
+
+# model figures
+set report [file join $rundir report.txt]
+if {[catch {exec $python -m model.report $params > $report 2>@stderr} message]} { fail "model report: $message" }
+set figures [figures [slurp $report]]
+need $figures {jitter_ps supply_jitter_ps frac_spur_dbc crossover_mhz phase_margin_deg} "the model report"
+
+# lock time with the logic in the loop
+if {$lock} {
+    set started [clock milliseconds]
+    if {[catch {exec $python -m model.locktime $params --dir [file join $rundir lock] --jobs $jobs 2>@stderr} output]} {
+        fail "lock time: $output"
+    }
+    set lockfig [figures $output]
+    need $lockfig {lock_time_us lock_cpu_s rail_settle_us} "the lock-time runs"
+    set cpu_total [expr {$cpu_total + [dict get $lockfig lock_cpu_s]}]
+    puts [string trim $output]
+}
+
+puts [string trim [slurp $report]]
+puts "cpu_minutes = [format %.2f [expr {$cpu_total / 60.0}]]"
+puts "model: every figure is a model figure from this corner's schematic block runs"
