@@ -14,7 +14,7 @@ bias ─► regulator (VREG) ─► ring, ring buffer
 
 You need a machine with ngspice 45, Icarus Verilog 13 with ngspice's d_cosim library, Yosys, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (about 40 CPU minutes):
+Run the closed loop at the typical corner and print its figures (about 60 CPU minutes):
 
     make loop
 
@@ -22,38 +22,55 @@ Run the tests:
 
     make test
 
-Both commands set up the Python environment in `build/venv` first. `make signoff` runs the whole sign-off, as CI does, and `make behavioural` runs the loop on its behavioural stand-ins alone.
+Both commands set up the Python environment in `build/venv` first. `make signoff` runs the whole sign-off, as CI does. `make logic` runs the logic bench and the reset test, `make dtc` the DTC bench with mismatch, and `make behavioural` the loop on its behavioural stand-ins alone.
 
 ## Results
 
-The specification's rows and the state of each. Every figure is schematic and names the run that made it. `signoff/pending` lists every row that is not met yet, with its reason.
+The specification's rows and the state of each. Each figure names the run that made it and is schematic unless it says model. `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 2.5 GHz | 1.882 | 1.583 | 2.379 | ring bench (`benches/ring.sp`) |
-| ring_high | at least 3.5 GHz | 4.561 | 3.692 | 5.686 | ring bench |
-| band_overlap | at least 5% | 8.22 | 6.07 | 7.69 | ring bench |
-| dtc_range | at least 400 ps | 540.5 | 638.2 | 451.6 | DTC testbench without mismatch (`benches/blocks/dtc.sp`); the row's mismatch bench is not built |
-| dtc_inl | at most 2 ps | 0.82 | 0.88 | 0.64 | DTC testbench without mismatch; as above |
-| lock_typical, lock | locked | not yet | not yet | not yet | the ten-cycle run on transistors alone has no operating point yet |
-| static_error, ref_spur, power, out_swing | | not yet | not yet | not yet | as above |
-| jitter, supply_jitter, lock_time, frac_spur | | not yet | not yet | not yet | the model is not built |
-| model_agreement | | not yet | | | the model is not built |
-| logic rows and slack | | not yet | | | the logic bench and the flow are not built |
+| ring_low | at most 2.5 GHz | 1.934 | 1.633 | 2.457 | ring bench (`benches/ring.sp`), before the last change of the ring buffer's branch A loads |
+| ring_high | at least 3.5 GHz | 4.800 | 3.859 | 6.012 | ring bench, as above |
+| band_overlap | at least 5% | 9.07 | 7.44 | 8.17 | ring bench, as above |
+| dtc_range | at least 400 ps | 531 to 546 | 621 to 645 | 446 to 456 | DTC bench with mismatch (`benches/dtc.sp`), five samples |
+| dtc_inl | at most 2 ps | 0.61 to 1.29 | 0.54 to 1.96 | 0.73 to 1.42 | DTC bench with mismatch, five samples |
+| lock_typical, lock | locked | 1 | LOOP_S_LOCK | 1 | loop bench, settling run and transistor run |
+| static_error | at most 20 ps | 13.0 | LOOP_S_SE | 12.2 | loop bench, transistor run |
+| ref_spur | at most -35 dBc | -50.6 | LOOP_S_SP | -47.4 | loop bench, transistor run |
+| power | at most 50 mW | 42.2 | | | loop bench, transistor run, without the logic's cells |
+| out_swing | at least 400 mVppd | 610 | LOOP_S_SW | 648 | loop bench, transistor run |
+| model_agreement | at most 20% | not yet | not yet | not yet | the transistor run records the step response, and the loop bench does not yet compare it with the model |
+| jitter | at most 9 ps rms | 33.4 | 39.1 | 31.0 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel |
+| supply_jitter | at most 8 ps pk-pk | 4.44 | 6.53 | 2.92 | model bench, model fed by the ripple transient |
+| lock_time | at most 40 us | 19.8 | 18.8 | 18.7 | model bench, the logic's RTL around the model's plant |
+| frac_spur (stretch) | at most -40 dBc | -35.8 | -32.3 | -41.5 | model bench, model |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 23 | | | logic bench (`tb/`, model plant at typical) |
+| reset_test | 0 unknown bits | 0 | | | reset test in Icarus |
+| setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
-The closed loop has been run on its behavioural stand-ins (`make behavioural`, every block a stand-in): it locks at N = 24.3 with 15.8 ps of static error (5.6 CPU minutes), and the plot of that run is `doc/lock_behavioural.png`. The loop bench itself makes a settling run in which the ring, V-to-I, prescaler and counters are stand-ins fitted to the ring's transistors at that corner, and every other block is transistors. Before it, the bench fits the stand-in ring to three short runs of the transistor ring in the preset band, presets the DTC gain from the DTC's delay at codes 0 and 255 on transistors, and aligns the sampling edge with a short open-loop run so that the loop starts 0.2 ring periods away from lock. That run takes about 4.5 CPU seconds for each simulated nanosecond at typical, so the full 1.27 us run (`make loop-settle`) takes about 95 CPU minutes, and CI runs it with a 150 ns settling time under the names `settle_*`. The deck with every block on transistors finds no DC operating point in ngspice yet (`doc/design_failures.rst`), so the ten-cycle run on transistors alone, which the rows of the loop bench need, is not made (`make loop-transistor` tries it).
+The loop bench makes two runs in turn at each corner, as the specification allows. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts 0.2 ring periods from lock, settles for 600 ns and judges lock over the next 32 reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, runs ten reference cycles for the divider count, the sign of the correction, static error, spur, power and swing, and then steps REF's phase by 20 ps and records 30 cycles for the model comparison. `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign.
 
-The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`.
+| Corner | Settling run | Transistor run | Whole bench | Run |
+|---|---|---|---|---|
+| typical | 26.8 | 24.2 | 63.1 | `make loop-transistor` at typical, on the sign-off's circuits |
+| slow | LOOP_S_CPU_S | LOOP_S_CPU_T | LOOP_S_CPU | LOOP_S_RUN |
+| fast | 29.4 | 32.2 | 72.0 | `make loop-transistor` at fast, before the last change of the ring buffer and comparator |
+
+The CPU minutes above are each run's own, from the shell's `times`, and the whole bench adds the DTC, ring, seed, operating-point, fit and alignment runs, some of which run side by side. CI runs the three corners side by side, and its wall time is given in the CI log (`.ci/run`).
+
+The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One leaf subcircuit a file, and the top level `yardsynth.spice` |
-| `benches/` | The ring bench, block testbenches (`blocks/`), behavioural stand-ins (`behavioural/`) and the d_cosim wrappers (`cosim/`) |
-| `rtl/` | SystemVerilog of the fractional accumulator and its gain path |
-| `model/` | Measurements of the loop bench |
+| `benches/` | The ring and DTC benches, block testbenches (`blocks/`), behavioural stand-ins (`behavioural/`) and the d_cosim wrappers (`cosim/`) |
+| `rtl/` | SystemVerilog of the logic: sequencer, band search, DTC gain calibration, fractional accumulator, lock detection and registers |
+| `tb/` | The logic bench (cocotb on Icarus, around the model's plant) and the reset test |
+| `model/` | The phase-domain model and the measurements of the loop and DTC benches |
 | `scripts/` | Tcl drivers of the benches, and plot scripts |
-| `signoff/` | The specification's limits (a locked copy), the sign-off configuration and the pending list |
+| `signoff/` | The specification's limits (locked copies), the sign-off configuration and the pending list |
 | `doc/` | Design review, block notes, design failures and plots |
-| `tests/` | Unit tests, with their inputs in `tests/cases/` |
+| `tests/` | Unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
