@@ -1,9 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, and each finding below came with a concrete failing case. A second reading of the plan added the cases S1 to S5, which were found by reading alone, with nothing simulated. Every fix went into the plan, and no limit was eased.
+The plan was reviewed before any circuit was drawn, from the specification and the plan alone, and each finding below came with a concrete failing case (R1 to R23). A second reading of the plan added the cases S1 to S5, which were found by reading alone, with nothing simulated. The first closed loop on schematic was then reviewed from its netlists, notes and waveforms and from short runs on copies of its decks, which added R24 to R31, and a reading of the revised plan found R32 to R36 in the fixes themselves. Every fix went into the plan, and no limit was eased.
 
-The last column names the test or run that covers each finding and says whether it has been run. A run marked "not yet run" belongs to a part that is not built yet, and that part stands in ``signoff/pending``.
+The last column names the test or run that covers each finding, the corner it ran at and what it gave. A figure is schematic unless it is called a model figure. The model figures come from ``model/report.py`` on the first-cut typical figures in ``tests/cases/model/typical.json``, or from the logic bench, whose plant ``model.plant`` carries the same figures. A run that is not yet made says so and gives the reason, and the part that it waits for stands in ``signoff/pending``. The loop bench makes its transistor run at typical and fast only, because at slow the whole deck gets no operating point (R24).
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -18,139 +21,217 @@ The last column names the test or run that covers each finding and says whether 
      - high
      - At N = 20.0, 24.0 or 28.0, or within about 2^-11 of an integer, the residue stands still or ramps slowly. The loop tracks the ramp, and sign-LMS on (r - 1/2) integrates the comparator's offset instead of the gain error, so the gain walks to a rail and lock is never declared. A preset gain instead leaves a sawtooth of the gain error times T_ring over root 12 (11.5 ps rms for 10% at 2.5 GHz).
      - Within 2^-6 of an integer, calibrate in a burst with the residue frozen, a PRBS choosing code G or 0, and correlate the comparator sign with the PRBS. Elsewhere the regressor is the sign of (r minus its running mean), with no update while r stands still.
-     - Logic bench at fractions 0, 2^-24, 2^-12, 1/2 and 1 - 2^-24 at N = 20 and 28, and the model's jitter sweep with near-integer channels. Not yet run (logic bench and model not built).
+     - The logic bench (cocotb on Icarus around ``model.plant``, typical, model) runs fractions 0, 2^-24, 2^-12, 0.37, 1/2 and 1 - 2^-24 at N = 20 and 28. Every case locks in 18.74 to 19.26 us with G within 0.73% of one ring period, and the bench reports 23 cases and 0 failures. The model's jitter sweep gives 3.04 ps at its worst channel, N = 20 + 2^-12 (model estimate, typical). The model bench sweeps the channels at typical, slow and fast, and its worst channel is N = 20 + 2^-12 at each (model).
    * - R2
      - high
      - 5 mA into 100 Ohm loads beside the 100 Ohm differential load gives 333 mVppd (321 at fast) against 400 mVppd.
      - 6.5 mA into 200 Ohm rppd loads with a tail that tracks the loads, at least 440 mVppd at every corner.
-     - Row out_swing of the loop bench, transistor run. Not yet run as a row, because the ten-cycle run on transistors alone has no operating point yet. The output buffer testbench gives 614, 566 and 661 mVppd at 3.5 GHz (typical, slow, fast, schematic).
+     - Row out_swing of the loop bench's transistor run gives 610, 528 and 648 mVppd (typical, slow, fast, loop bench transistor run, schematic). The output buffer testbench, driven from the real ring buffer with the prescaler on branch A, gives at least 603, 459 and 685 mVppd over its three channels (typical, slow, fast, schematic), after branch A's loads were raised to about 600 Ohm.
    * - R3
      - high
      - At the slow corner (2.375 V, 125 C) a 1.9 V regulator with a 5.1 to 6.3 mA load drops out, PSRR falls to 0 to 6 dB and ripple jitter reaches 9.5 to 19 ps pk-pk.
      - VREG of 1.8 V, dropout at most 0.3 V at 7.5 mA at the slow corner with its reference 2% high, CML stacks checked with VBE of 0.95 V at -40 C.
-     - Regulator testbench prints its headroom at each corner. The model's supply_jitter row is not yet run (model not built).
+     - The regulator testbench gives a dropout of 0.128 V at 7.5 mA with the reference 2% high and 0.414 V of headroom at slow, and 31.7, 29.7 and 33.6 dB of rejection at 10 MHz (typical, slow, fast, schematic). In the ripple bench (``benches/blocks/ripple.sp``) the regulator's own path adds 0.13, 0.35 and 0.11 ps pk-pk (same corners, schematic, open loop). The model bench gives supply_jitter of 4.44, 6.53 and 2.92 ps pk-pk (typical, slow, fast, model).
    * - R4
      - high
      - The ring buffer's common mode (about 1.78 V) lies above the sampler's 1.2 V gate drive, so an NMOS switch never turns on and a PMOS switch's junction forward-biases.
      - The sampler AC-couples the ring tap through cap_cmim, biases it at about 0.35 V with rppd, and uses NMOS switches, with PMOS inputs in the Gm and comparator.
-     - Closed loop at typical locks with the transistor sampler. The settling run of the loop bench (transistor sampler, DTC and filter, stand-in ring) is the run that shows it; see the README for its state.
+     - The loop bench closes the loop through the transistor sampler in both of its runs, and its lock figures are settle_locked = 1 at every corner and locked = 1 at typical and fast, while at slow the transistor run's correction sign reads wrong (loop bench, schematic). The sampler bench, driven from the ring buffer, gives Kd of 1.76 to 2.08, 1.13 to 1.93 and 1.93 to 2.02 uA/rad over the span (typical, slow, fast, schematic). The model bench takes Kd of 0.99, 0.88 and 0.94 uA/rad from its own sampler run, driven by the ring buffer at the channel (typical, slow, fast, schematic).
    * - R5
      - high
      - At the fast corner rppd and cap_cmim shrink a 440 ps DTC range to about 352 ps, below 400 ps.
      - Widest range at least 520 ps at typical, LSB at most 2.5 ps.
-     - Row dtc_range with mismatch. Not yet run (DTC bench with mismatch not built); the DTC testbench prints its range at the corners that it ran.
+     - Row dtc_range of the DTC bench with mismatch (``benches/dtc.sp``, codes stepped as the loop steps them, five samples a corner) gives 531 to 546, 621 to 645 and 446 to 456 ps (typical, slow, fast, schematic), so it is met at every corner. The block bench gives a mean LSB of 2.11, 2.49 and 1.76 ps, and with mismatch the LSB reaches 2.56 ps in one sample at slow, just over 2.5 ps.
    * - R6
      - high
      - A write from N = 20.0 to 28.0 in lock, or heating from -40 to 125 C, restarts frequency lock in the old band, which cannot reach the channel, and the loop stays unlocked.
      - Loss of lock, an FLL timeout (12 us) or a write to N_int or the fraction restarts at band search, and two failed tries raise a fault flag.
-     - Logic bench cases for a channel change, an FLL timeout and the fault flag. Not yet run (logic bench not built).
+     - In the logic bench (typical, model) a change from N = 20 to 28 in lock relocks at 3.5000 GHz after 16.66 us, an FLL that never settles gives two band searches and then the fault flag at 38.3 us, and warming from -40 to 125 C holds lock without a restart. The model bench's lock time does not include a channel change.
    * - R7
      - medium
      - At the fast corner near 2.5 GHz a 6.0% fine range leaves 4.4 to 4.8% band overlap against 5%.
      - Fine range at least 7.5% in every band (Kv at least 190 MHz/V over a 0.4 to 1.6 V span).
-     - Row band_overlap of the ring bench. The ring bench gives 8.22, 6.07 and 7.69% (typical, slow, fast, schematic).
+     - Row band_overlap of the ring bench gives 9.07, 7.44 and 8.17% (typical, slow, fast, schematic), and the fine range is at least 10.0% in every band that touches 2.5 to 3.5 GHz. Kv at the top of the span at fast is 154 MHz/V, below 190 MHz/V. The crossings sweep is not yet run, because its bench is not built.
    * - R8
      - medium
      - With the figures taken in the last 0.5 us after the phase step, the ring still moves by 11 to 35 ppm, so a 10 ppm lock test fails a working loop.
      - Settle 1.0 us, take the figures from the 32 cycles before the step, and record 48 cycles after it. Lock is a 10 ps peak-to-peak phase band and a mean frequency within 50 ppm.
-     - The loop bench and the unit tests of the lock decision in ``tests/test_loopmeasure.py``. The lock-decision tests in ``tests/test_loopmeasure.py`` run in ``make test``. The loop bench applies the same decision to its settling run.
+     - The loop bench settles for 600 ns (see R31) and judges lock over the next 32 cycles with ``model/loopmeasure.py``, whose lock-decision tests in ``tests/test_loopmeasure.py`` run in ``make test``. The settling run gives settle_locked = 1 at typical, slow and fast, with 5.4, 8.5 and 2.6 ps of static error (loop bench settling run, schematic).
    * - R9
      - medium
      - In the lowest-Kv band with a 50 to 100 uA charge pump, the FLL crosses over near the filter zero with 29 to 39 degrees of phase margin.
      - Charge pump of about 9 uA times N_int (180 to 250 uA), off in lock.
-     - Charge pump testbench prints its current at k = 20 and 28. The model's lock time is not yet run (model not built).
+     - The charge pump testbench gives 178.7 and 247.5 uA of up current at k = 20 and 28 at typical, 171.9 to 262.1 uA over the corners and the span, and under 3 fC in 1 us with the pump off (schematic). The logic bench's FLL brings every channel to lock on the typical model plant. The model bench gives lock times of 19.8, 18.8 and 18.7 us with the pump current and Kv measured at each corner (typical, slow, fast, model).
    * - R10
      - medium
      - A closed loop of about 650 devices over 1.7 us at 50 steps a ring cycle takes an estimated 45 to 60 CPU minutes a corner.
      - Measure the CPU time at typical first, and above 30 minutes use the settling run with a behavioural ring and dividers plus a transistor run started in lock.
-     - CPU time of the loop bench at typical, recorded in the README. Measured at typical: the whole-transistor deck finds no operating point, and the settling run takes about 4.5 CPU seconds a nanosecond, about 95 minutes for 1.27 us. CI runs it with a 150 ns settling time. See ``doc/design_failures.rst``.
+     - The loop bench is split into a settling run with stand-in ring, V-to-I and dividers and a transistor run started in lock (R31, R34), and it prints the CPU minutes of each run. At typical the settling run takes 26.8 CPU minutes and the transistor run 24.2, and the whole bench 63.1 (loop bench, schematic).
    * - R11
      - high
      - The switch's track lag (Ron times Chold) shifts the held zero from the ring's crossing by 8 to 40 ps.
      - Ron times Chold at most 5 ps, inside the static-error budget.
-     - Sampler testbench prints Ron times Chold, and row static_error. The sampler testbench gives Ron times Chold of 3.31, 4.67 and 2.77 ps (typical, slow, fast, schematic). Row static_error is not yet run on transistors alone.
+     - The sampler bench gives Ron times Chold of 3.74, 5.04 and 3.18 ps (typical, slow, fast, schematic), so slow is 0.04 ps over 5 ps. Row static_error of the transistor run gives 13.0, 9.1 and 12.2 ps (typical, slow, fast, loop bench transistor run, schematic). The model bench does not print Ron times Chold.
    * - R12
      - low
      - The power table left out the reference buffer.
      - Counted.
-     - Row power of the loop bench. Not yet run as a row (no transistor run yet). The block currents are in the block notes.
+     - Row power of the transistor run, which counts both rails of the PLL but not the logic's cells, gives 42.2 mW at typical (loop bench transistor run, schematic). The logic's share is not counted.
    * - R13
      - high
      - Near the right band the divider runs at about 125 MHz, so a REF-clocked synchroniser sees only the beat and every count reads low. A 1.2 ns escape pulse is missed by a plain synchroniser.
      - A small logic domain clocked by the divider counts over a window handed across from REF, and the PFD's escape flags are sticky until cleared.
-     - Logic bench cases with the divider at 0.9, 1.0 and 1.1 times 125 MHz. Not yet run (logic bench not built); the PFD testbench shows the sticky flag.
+     - In the logic bench (model) the divider at 0.9, 1.0 and 1.1 times 125 MHz counts 115 to 116, 128 and 140 to 141 in the window and the search takes the right band, and a single escape drops lock and restarts band search within 12 cycles. The PFD testbench sets its sticky flag after a 1.4 ns error and clears it with ``clr`` at typical, slow and fast (schematic).
    * - R14
      - high
      - With the comparator's sign one cycle late against the residue, sign-LMS drives the gain away for fractions with lag times fraction between 0.21 and 0.79.
      - The calibration pipeline is fixed: code from r_k before edge k+1, decision on edge k+1 captured before the next code change, update at k+2 with r_k.
-     - Logic bench cases at fractions 0.37 and 0.5, and a planted one-cycle lag in the logic. Not yet run (logic bench not built).
+     - In the logic bench (typical, model) fractions 0.37 and 0.5 at N = 20 and 28 lock with G within 0.2% of one ring period. With the planted one-cycle lag (``tests/faults/calibration_lag.patch``) 15 of the 23 cases fail, and the sign-off's fault check catches it.
    * - R15
      - high
      - The hold node switched every REF cycle on the branch that feeds the output buffer phase-modulates the output, up to -30 dBc at 50 fF.
      - The sampler has its own ring-buffer branch, and a dummy sampler in antiphase keeps that branch's load constant.
-     - Row ref_spur of the loop bench, transistor run. Not yet run as a row (no transistor run yet).
+     - Row ref_spur of the transistor run gives -50.6, -53.9 and -47.4 dBc (typical, slow, fast, loop bench transistor run, schematic).
    * - R16
      - high
      - Stray charge into the filter shifts lock by 4.4 ps a femtocoulomb at 3 GHz. A Gm output node that drifts to a rail while off dumps 5 to 10 fC each enable.
      - The Gm's current is steered into a dummy node held at the filter voltage while off, the PFD is held off the CP switches while the CP is disabled, and the Gm window closes before the comparator fires.
-     - Sampler testbench prints the net charge a cycle, and row static_error. The sampler testbench gives 0.15, -0.21 and -0.09 fC a cycle (typical, slow, fast, schematic).
+     - The sampler bench gives a net charge of 0.40 to 0.60, 0.94 to 1.05 and 0.31 to 0.36 fC a cycle over the span (typical, slow, fast, schematic), which is over 0.5 fC at the top of the span at typical and at slow. The pump leaves 0.02 fC a cycle while it is off. The comparator fires 1.86, 2.24 and 1.51 ns after the hold edge, after the steering has ended at 1.40, 1.94 and 1.04 ns, so the margin is 0.46, 0.30 and 0.47 ns (sampler bench, schematic). Row static_error of the transistor run gives 13.0, 9.1 and 12.2 ps (typical, slow, fast, loop bench transistor run, schematic).
    * - R17
      - high
      - A code change at REF's falling edge lands while that edge moves through the DTC, and a switched bottom plate kicks the slow output, which can double-toggle the recovery stage.
      - REF rising is the active edge, the recovery stage inverts it, and the code changes only while the DTC is quiet, clocked from the delayed sampling clock.
-     - The loop locks with the code register clocked on the sampling clock's falling edge, and the DTC testbench steps its codes in an accumulator sequence. The settling run clocks the code register from the sampling clock's falling edge. The DTC testbench steps its codes in accumulator order and gives 0.82, 0.88 and 0.64 ps of INL (typical, slow, fast, schematic, no mismatch).
+     - The DTC bench with mismatch copies each code on sclk's falling edge from a register that moved after REF's falling edge, as the logic does, and gives 0.61 to 1.29, 0.54 to 1.96 and 0.73 to 1.42 ps of INL (typical, slow, fast, schematic, five samples), so row dtc_inl is met. The loop bench uses the same code timing, and its lock figures are settle_locked = 1 at every corner, and locked = 1 at typical and fast.
    * - R18
      - medium
      - At N = 24.3 the divider used the previous state's carry while the DTC used the current one, so the PFD saw a one-ring-period spike after every carry.
      - Carry and code from one accumulator state serve the same reference cycle.
-     - The transistor run checks the divider's count against the accumulator's ratio in every cycle. The RTL takes the ratio's carry from the same accumulator state as the code, and the check of the divider count in the transistor run has its unit tests. The transistor run itself is not yet made.
+     - The RTL takes carry and code from one accumulator state and registers N_int beside the carry. An Icarus test (``tests/cases/loopmeasure/fracacc_tb.sv``) checks over 60 edges at N = 24.3 that each sampling edge lands on the ring edge that the divider counts, and the logic bench sees no escape in 10,000 cycles at N = 24.3 (typical, model). The transistor run checks every divider count (count_ok) and gives count_ok = 1 at typical, slow and fast (loop bench transistor run, schematic).
    * - R19
      - medium
      - At 3.5 GHz one 1.5 mA buffer into 130 to 150 fF a side gives about 0.14 V, cutting the sampler's slope by about 45%.
      - Two ring-buffer branches sized for their own loads, power recounted, regulator dropout set at 7.5 mA.
-     - Ring bench prints the ring buffer's amplitude at each load. The ring bench gives a least ring-buffer swing of 290, 85 and 384 mV over 2.5 to 3.5 GHz (typical, slow, fast, schematic). The slow corner misses 0.2 V at the bottom of the span.
+     - The ring bench gives a least branch B swing of 335, 206 and 441 mVpp a side into 100 fF over 2.5 to 3.5 GHz, and the sampler bench, with the real sampler and comparator as the load, 171 to 255 mV amplitude at ``sp`` (typical, slow, fast, schematic). The regulator testbench gives 0.414 V of headroom at 7.5 mA at slow. Row power of the transistor run gives 42.2 mW at typical (loop bench transistor run, schematic).
    * - R20
      - medium
      - With a fixed tail current the ring drifts about -550 ppm/K, so a warm-up after lock uses up the fine range.
      - Band search aims at the middle of the fine range, a PTAT share of tail current holds the drift to 200 ppm/K, and loss of lock restarts at band search.
-     - Ring drift at the crossings and a model case swept from -40 to 125 C in lock. Not yet run (crossings sweep and model not built).
+     - The ring's block bench gives a drift of -156, -95 and -212 ppm/K at a fixed band and control (typical, slow, fast, schematic), so fast is over 200 ppm/K. In the logic bench (typical, model) the loop holds lock without a restart while warming from -40 to 125 C. The drift at the crossings is not yet run, because the crossings bench is not built.
    * - R21
      - low
      - At the 0.4 V bottom of the span a thin-oxide NMOS V-to-I is nearly off, so the tail current and ring amplitude collapse.
      - PMOS input or an offset current, linear over the span, with at least 0.2 V of ring amplitude at the bottom.
-     - Ring bench prints Kv and amplitude at both ends of the span. The ring bench gives Kv of 341 and 201 MHz/V at the two ends of the span at typical and 398 and 148 MHz/V at fast, which misses 190 MHz/V at the top. The slow corner misses the 0.2 V swing at 0.4 V (85 mV).
+     - The ring bench gives Kv of 383 and 216, 205 and 260, and 407 and 154 MHz/V at 0.4 and 1.6 V (typical, slow, fast, schematic), so fast misses 190 MHz/V at the top. Kd times Kv gives a crossover of 1.38 to 4.72 MHz over the corners and both ends. At the bottom of the span at slow the sampler sees 171 mV amplitude at ``sp``, below 0.2 V.
    * - R22
      - low
      - The prescaler's CMOS output, its modulus control and an asynchronously loaded ratio each cross a supply or clock domain.
      - CMOS output on VDDD, level-shifted modulus control, ratio double-buffered in the divider domain.
-     - Counters testbench at every ratio from 20 to 29 at typical. The counters testbench counts every ratio from 20 to 29 at 3.0375 GHz at three corners (schematic). At 3.85 GHz at the slow corner ratios 21, 23 and 26 read one low, which is open.
+     - The counters bench, driven from the ring buffer at 110% of the ring's top frequency, counts every ratio from 20 to 28 right at typical, slow and fast (schematic). Ratio 29 is not run, because the bench's ratio stepper stops at 28. The counters draw 0.354 mW at fast, over their 0.3 mW budget.
    * - R23
      - low
      - A lock-time figure from one benign channel would hide R1.
      - Lock time is the worst over fractions 0, 2^-24, 2^-12, 1/2 and 1 - 2^-24 at N = 20 and 28 and a band-edge channel.
-     - Row lock_time. Not yet run (model not built).
+     - Row lock_time from ``model/locktime.py`` over 11 channels gives 19.8, 18.8 and 18.7 us (typical, slow, fast, model bench, model). The logic bench's channels lock in 18.74 to 19.26 us on the typical model plant.
    * - S1
      - high
      - At fraction 2^-12 the residue moves every cycle, so background updates run, and a 256-cycle running mean lags the ramp, giving sign(r - mean) = +1 on about 94% of cycles. The comparator's offset then walks G away after lock, and a 10% error at 2.5 GHz gives 11.5 ps rms.
      - Within 2^-6 of an integer, the background loop holds G after the burst.
-     - Logic bench case at fraction 2^-12 that runs several residue periods past lock and checks G. Not yet run (logic bench not built); the rule is listed with the calibration in ``signoff/pending``.
+     - The logic bench's case at fraction 2^-12 holds G at 157.56 codes, unchanged over 12,288 cycles past lock (typical, model).
    * - S2
      - high
      - With 5% overlap a channel midway between band centres sits 2.5% from the end of the fine range, and 200 ppm/K over 165 K is 3.3%, so warming from -40 to 125 C in lock exhausts the span.
      - Hold the drift to 100 ppm/K or design for at least 9% overlap.
-     - Ring bench case that picks a band at one temperature extreme and checks that it still reaches its channel at the other. Not yet run (listed in ``signoff/pending``).
+     - The ring bench case that picks a band at one temperature extreme and checks the channel at the other is not yet run, because it is not built. The ring gives 9.07, 7.44 and 8.17% of overlap and -156, -95 and -212 ppm/K (typical, slow, fast, schematic), so at fast neither half of the fix holds.
    * - S3
      - high
      - The supply-jitter figure takes only the regulator and ring, yet a DTC that moves 2 ps/mV on VDDA adds about 5 ps at 10 MHz, taking the total to about 9 ps against 8 ps.
      - Measure the VDDA sensitivity of the reference buffer, DTC, bias, V-to-I and output buffer at each corner and include every path in supply_jitter_ps.
-     - Model bench's supply_jitter row. Not yet run (model not built; listed in ``signoff/pending``).
+     - The ripple bench puts the ripple on the bias, regulator and V-to-I rails and gives 3.10, 3.80 and 2.08 ps pk-pk with all three rippled (typical, slow, fast, schematic, open loop). The model bench adds the DTC and reference buffer paths and gives supply_jitter of 4.44, 6.53 and 2.92 ps pk-pk (typical, slow, fast, model). Before the ripple bench existed, the model gave 10.5 ps on the first-cut typical figures (model estimate).
    * - S4
      - high
      - In the split loop bench, ten cycles started with aligned edges average a settling error, so a true 40 ps equilibrium reads as 18 ps.
      - Take the static error from the last eight cycles of the 48-cycle transistor run after the phase step, and fail the run if it is still drifting.
-     - Loop bench transistor run. The measurement takes the static error from the last eight cycles after the step and leaves it out when the two halves differ by more than 2 ps, with unit tests. The transistor run is not yet made.
+     - R34 replaced this fix. The transistor run starts from the settling run's filter voltage and phase offset and takes the static error from the ten cycles before the step, and the measurement has its unit tests. It gives 13.0, 9.1 and 12.2 ps (typical, slow, fast, loop bench transistor run, schematic).
    * - S5
      - medium
      - Lock time assumes 2 us for bias and regulator, but no bench ramps the rails. An 8 us start-up at a cold or slow corner puts lock past 40 us, and band search would measure a ring whose current is still rising.
      - A rail-ramp bench of bias, regulator and ring at every corner feeds its settling time into lock_time_us and sets the documented reset hold time.
-     - The bias testbench ramps VDDA and prints the settling time at the corners it ran. The rail-ramp bench at every corner and its use in lock_time are not yet run (listed in ``signoff/pending``).
+     - The rail-ramp bench (``benches/blocks/railramp.sp``) puts VREG within 1% 0.63 to 1.36 us after both rails are within 5% on 1 ns and 100 ns ramps, and at -0.79 to 0.93 us on a 10 us ramp (typical, slow, fast, schematic). The model bench runs the 10 us ramp at each corner and adds its settling to lock_time, and the 10 us ramp of the bias testbench aborts at fast.
+
+First loop on schematic
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 28 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R24
+     - high
+     - The deck with every block on transistors had no operating point, and gmin stepping, source stepping and the transient operating point all failed after 381 CPU s. Built up block by block, vctrl had no DC path while preset, Gm and charge pump were all off, and every block but the prescaler converged in 11 s. Adding the prescaler, whose CML latches rest at their balanced point with a static clock, drove a VBIC self-heating node of the bandgap to NaN. The prescaler, counters and PFD benches started from ``uic`` and so proved no operating point.
+     - The filter's preset switch is closed from reset until the loop starts, so vctrl always has a DC path (on the bench, preset is high at the operating point and released at the start). Every bistable part gets a defined DC state, from a reset that the design keeps or an unbalancing nodeset on the bench, and every block bench computes its operating point.
+     - Every block bench now computes its operating point, and none uses ``uic``. The loop bench seeds the whole deck from three partial decks, and the whole deck converges at typical, slow and fast in 5 to 153 CPU s (loop bench, schematic). Started from the whole deck's solution, the transistor run locks at typical and fast (count_ok = 1 at every corner, with 13.0, 9.1 and 12.2 ps of static error; at slow the correction sign reads wrong).
+   * - R25
+     - medium
+     - The bias note said that the bandgap does not start from zero on a ramp of 100 ns or less. It does start, slowly. With 1, 10 and 100 ns ramps vbg was within 1% after 0.92, 0.92 and 0.99 us (1.64 us on a 1 us ramp), and the runs that had been judged ended at 80 to 100 ns. A start-up device four times stronger gave 155 ns on a 100 ns ramp, but its 1 ns run aborted.
+     - Correct the note and the pending row, make the start-up fire within about 200 ns on any ramp from 1 ns to 10 us, and hold the logic in reset until the bias is up.
+     - The note and the pending row are corrected. The rail-ramp bench runs bias, regulator, V-to-I, ring and ring buffer on 1 ns and 100 ns ramps and bias and regulator on a 10 us ramp. The start-up fires 21 to 110 ns after both rails are within 5%, vbg settles within 1.56 us and VREG within 1.36 us (typical, slow, fast, schematic). The logic waits in its hold state for a fixed 250 REF cycles (2 us), not for a bias-good signal. The model bench feeds the 10 us ramp's settling time into lock_time at each corner.
+   * - R26
+     - high
+     - The accumulator moved on clk's rising edge (139 to 246 ps after REF), and sclk's falling edge (334 to 514 ps after REF at code 0) copied the code from a combinational multiply of gain and residue with rounding and saturation. That left 195 to 268 ps for the multiply, which needs several ns at slow, so the DTC would take a half-settled code. A zero-delay co-simulation cannot show it.
+     - Register the next code from the next accumulator state over a whole reference cycle and copy it at sclk's falling edge, with carry and code from one state, and let the flow time the transfer between the two clocks.
+     - The code is now computed a cycle ahead, as R32 sets out. The Icarus test ``tests/cases/loopmeasure/fracacc_tb.sv`` checks over 60 edges at N = 24.3 that the code's source settles at least 3 ns before sclk falls and that each sampling edge lands on the ring edge that the divider counts. The logic bench at N = 24.3 sees no escape in 10,000 cycles (typical, model). The flow's setup slack is not yet run, because the flow is not built.
+   * - R27
+     - high
+     - 10 mV of 10 MHz on VDDA moved the ring's edges by 18.8 ps pk-pk at typical and 21.5 ps at slow, open loop, against the 1 ps given to bias and V-to-I. The ripple came through the PMOS mirrors that set the ring's tail current (the bias's ib_ptat copy at 17.7 uA/V and the V-to-I's output at 9.8 uA/V), and the loop gives no help at 10 MHz. Through ib_reg alone the bias put 3.3 mV of ripple on VREG.
+     - Filter the gate line of every bias output to VDDA far below 10 MHz and cascode the outputs, and treat the V-to-I as in R33. The ripple is taken as 10 mV amplitude.
+     - The ripple bench gives 3.10, 3.80 and 2.08 ps pk-pk with all three paths rippled (typical, slow, fast, schematic, open loop), where the same ripple gave 18.8 ps at typical before the fix. The bias alone gives 1.17, 1.51 and 0.80 ps and the V-to-I alone 2.00, 2.47 and 1.36 ps, each over its 1 ps share. Row supply_jitter gives 4.44, 6.53 and 2.92 ps pk-pk (typical, slow, fast, model bench, model).
+   * - R28
+     - medium
+     - The sampler bench drove 0.25 V a side, but the ring buffer's sampler branch gave 0.187 V at typical and 85 mV at the bottom of the span at slow. Driven at 0.187 V the sampler gave Kd of 1.09 instead of 1.39 uA/rad, the crossover at slow fell to 1.0 to 1.1 MHz against 3 MHz, and a model fed the bench's Kd would be 1.3 to 1.8 times too fast.
+     - Raise the branch's swing or the Gm so that the crossover stays near 3 MHz at every corner and both ends of the span, and measure Kd with the sampler driven from the ring buffer.
+     - The sampler bench drives the sampler from its own ring buffer. With the ring bench's Kv it gives a crossover of 4.05 and 2.70, 1.38 and 3.01, and 4.72 and 1.87 MHz at 0.4 and 1.6 V (typical, slow, fast, schematic), so the bottom of the span at slow is still low. Row model_agreement is not yet run, because the loop bench does not yet compare its step response with the model.
+   * - R29
+     - medium
+     - At the fast corner's operating point the prescaler's XMr had 2.50 V from drain to source, the DTC's thin-oxide tails 1.59 to 1.62 V and more on each swing, and the ring and ring-buffer followers on VREG 1.8 V from drain to bulk, against the 1.6 V that thin oxide may see.
+     - Use hv devices or a series drop wherever a thin-oxide device can see more than 1.6 V at the fast corner.
+     - Each block bench prints max_lv_v. At fast it gives 1.27 V for the prescaler (XMr behind 30 kOhm of rhigh), 1.39 V for the DTC (tails behind rppd drops), 1.570 V for the ring in ``benches/ring.sp`` and 1.520 V for the sampler with its ring buffer (schematic). The ripple bench still reads 1.79 to 1.81 V across the followers on VREG at every corner, and the rail-ramp bench 2.64 V from gate to bulk of the ring buffer's follower at fast while VREG is still low. Both are open.
+   * - R30
+     - medium
+     - At slow the counters read ratios 21, 23 and 26 one low at 3.85 GHz, and the ring buffer gave the prescaler 293 mVpp a side near 3.5 GHz against the bench's 500 mVpp, so the FLL could not acquire the top channels.
+     - A faster modulus-control path (an earlier tap, emitter followers) and a prescaler bench driven from the ring buffer.
+     - ``pclk`` now comes from master 2, half an input cycle earlier. The counters bench, driven from the ring buffer at 110% of the ring's top frequency (5.02, 4.06 and 6.25 GHz), counts every ratio from 20 to 28 right at typical, slow and fast (schematic). Ratio 29 is not run.
+   * - R31
+     - high
+     - The settling run cost 3.3 to 3.5 CPU s a simulated ns at typical. Its deck held 649 PSP devices, about two thirds of them inside kit cells, device evaluation took 85% of the time, and the step stayed at T/50, because gear or a longer step moved the sampling edge by 1.3 to 2.3 ps. A 1.27 us settling run took about 70 CPU minutes, and CI's 150 ns settling time could not show settling.
+     - KLU in the transient runs and never in ``.noise``. Analog blocks draw their own small delay and gate elements instead of kit cells, and buffers that drive nothing go. The settling time is the model's predicted settling at the corner with 50% margin, at least 400 ns. At typical the settling run must fit in 40 CPU minutes and the transistor run in 30.
+     - The DTC (149 to 81 PSP devices), sampler, comparator, PFD and charge pump draw their own gates, KLU serves every large transient, and the unused logic buffers are gone from the settling deck. The settling time is a fixed 600 ns, because the loop bench does not yet take it from the model bench. The loop bench prints the CPU minutes of each run. At typical the settling run takes 26.8 CPU minutes and the transistor run 24.2, at slow 25.6 and 23.2, and at fast 29.4 and 32.2 (loop bench, schematic), so the fast transistor run is over its 30 minutes.
+   * - R32
+     - high
+     - R26's first fix registered the code on clk's rising edge. A kit flip-flop takes about 290 ps from clock to output at 1.08 V and 125 C, so with setup the code was ready about 580 ps after REF, while sclk falls at 514 ps plus 2.5 ps a code. At slow the copy kept the old code for codes below about 26, which is R14's lag and R18's split again, and fast kept under 50 ps of margin.
+     - Compute the code for edge k+1 a cycle ahead, retime it on REF's falling edge, and copy it on sclk's falling edge about 4 ns later, so that nothing launched on REF's rising edge feeds the copy.
+     - ``rtl/fracacc.sv`` works this way, and its Icarus test shows the code's source settled at least 3 ns before sclk falls over 60 edges at N = 24.3. The logic bench at N = 24.3 sees no escape in 10,000 cycles (typical, model). The flow's setup slack at slow is not yet run, because the flow is not built.
+   * - R33
+     - high
+     - R27's gate-line filter on the V-to-I's output mirror would sit inside the loop. Bringing itune's share within 1 ps needs a pole at or below 1.6 MHz, which costs 62 to 69 degrees at 3 MHz against the filter's 61, so the loop would oscillate. VREG leaves the mirror no room either.
+     - Filter only the bias outputs. The V-to-I gets a low-voltage cascoded output mirror on VDDA and a cascoded transconductor, with no pole below 30 MHz.
+     - The V-to-I's slowest pole is at 75, 52 and 98 MHz (typical, slow, fast, schematic), and its share of the ripple is 2.00, 2.47 and 1.36 ps pk-pk, over 1 ps. The model bench gives supply_jitter of 4.44, 6.53 and 2.92 ps pk-pk and phase margins of 56.7, 58.1 and 50.3 degrees (typical, slow, fast, model). Whether its loop carries the V-to-I's measured pole was not checked.
+   * - R34
+     - high
+     - A transistor run started at the open-loop zero read the static offset at 46% of its final value over its first ten cycles, and the offset overshot to 117% at 150 to 200 ns. A 30 ps static error then read 14 ps and passed, and the step after twelve cycles landed on the overshoot.
+     - Make the two runs in turn at each corner. The transistor run starts from the settling run's settled filter voltage and phase offset and averages ten cycles (one residue period at N = 24.3) before the step.
+     - The loop bench hands the settled filter voltage and phase offset to the transistor run, and it refits the ring stand-in on the whole transistor deck, because the ring's own deck put the channel 1650 ppm off (``doc/design_failures.rst``). Row static_error of the transistor run gives 13.0, 9.1 and 12.2 ps (typical, slow, fast, loop bench transistor run, schematic). Row model_agreement is not yet run, because the loop bench does not yet compare its step response with the model.
+   * - R35
+     - high
+     - CI did not fit in 60 minutes. The block runs of the model bench filled its 10 minutes and the loop bench repeated them, a 10 us rail ramp with the ring took 50 to 125 CPU minutes a corner, the transistor run 30 to 32 minutes and the DTC mismatch runs about 70, about 530 CPU minutes against the 480 that 8 cores give in an hour.
+     - The 10 us ramp runs bias and regulator with the ring's DC load, and the ring runs only in the short ramps. The two loop runs stay within 35 and 30 CPU minutes, with 30 cycles recorded after the step, and CI within 75 minutes.
+     - The rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run. The loop runs take 26.8 and 24.2 CPU minutes at typical (loop bench, schematic). CI's wall time with the full loop bench is not yet measured.
+   * - R36
+     - medium
+     - With a 10 us rail ramp VREG regulated only after 7.6 to 8.3 us, so with the 33 us sequence a lock time counted from the start of the ramp was 40.6 us against 40 us.
+     - Count lock time from the moment both rails are within 5% of nominal, and state it in the datasheet.
+     - ``model/locktime.py`` counts from the release of reset with both rails within 5% and adds the part of the rail-ramp settling that outlasts the 2 us bias hold. Row lock_time gives 19.8, 18.8 and 18.7 us (typical, slow, fast, model bench, model). The rail-ramp bench puts VREG within 1% at 0.12, 0.93 and -0.79 us after the rails on a 10 us ramp (typical, slow, fast, schematic). The project has no datasheet yet.

@@ -35,11 +35,11 @@ The specification's rows and the state of each. Each figure names the run that m
 | band_overlap | at least 5% | 9.07 | 7.44 | 8.17 | ring bench, as above |
 | dtc_range | at least 400 ps | 531 to 546 | 621 to 645 | 446 to 456 | DTC bench with mismatch (`benches/dtc.sp`), five samples |
 | dtc_inl | at most 2 ps | 0.61 to 1.29 | 0.54 to 1.96 | 0.73 to 1.42 | DTC bench with mismatch, five samples |
-| lock_typical, lock | locked | 1 | LOOP_S_LOCK | 1 | loop bench, settling run and transistor run |
-| static_error | at most 20 ps | 13.0 | LOOP_S_SE | 12.2 | loop bench, transistor run |
-| ref_spur | at most -35 dBc | -50.6 | LOOP_S_SP | -47.4 | loop bench, transistor run |
+| lock_typical, lock | locked | 1 | 0 | 1 | loop bench, settling run and transistor run; at slow the settling run locks, and the transistor run's phase error wanders and its correction sign reads wrong |
+| static_error | at most 20 ps | 13.0 | 9.1 | 12.2 | loop bench, transistor run |
+| ref_spur | at most -35 dBc | -50.6 | -53.9 | -47.4 | loop bench, transistor run |
 | power | at most 50 mW | 42.2 | | | loop bench, transistor run, without the logic's cells |
-| out_swing | at least 400 mVppd | 610 | LOOP_S_SW | 648 | loop bench, transistor run |
+| out_swing | at least 400 mVppd | 610 | 528 | 648 | loop bench, transistor run |
 | model_agreement | at most 20% | not yet | not yet | not yet | the transistor run records the step response, and the loop bench does not yet compare it with the model |
 | jitter | at most 9 ps rms | 33.4 | 39.1 | 31.0 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel |
 | supply_jitter | at most 8 ps pk-pk | 4.44 | 6.53 | 2.92 | model bench, model fed by the ripple transient |
@@ -49,12 +49,14 @@ The specification's rows and the state of each. Each figure names the run that m
 | reset_test | 0 unknown bits | 0 | | | reset test in Icarus |
 | setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
+The fast loop figures come from a run made before the last change of the ring buffer's branch A loads and the comparator's firing delay, and the ring bench figures from runs before the branch A change. The sign-off run in CI remakes both on the present circuits.
+
 The loop bench makes two runs in turn at each corner, as the specification allows. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts 0.2 ring periods from lock, settles for 600 ns and judges lock over the next 32 reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, runs ten reference cycles for the divider count, the sign of the correction, static error, spur, power and swing, and then steps REF's phase by 20 ps and records 30 cycles for the model comparison. `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign.
 
 | Corner | Settling run | Transistor run | Whole bench | Run |
 |---|---|---|---|---|
 | typical | 26.8 | 24.2 | 63.1 | `make loop-transistor` at typical, on the sign-off's circuits |
-| slow | LOOP_S_CPU_S | LOOP_S_CPU_T | LOOP_S_CPU | LOOP_S_RUN |
+| slow | 25.6 | 23.2 | 61.8 | `make loop-transistor` at slow, on the sign-off's circuits |
 | fast | 29.4 | 32.2 | 72.0 | `make loop-transistor` at fast, before the last change of the ring buffer and comparator |
 
 The CPU minutes above are each run's own, from the shell's `times`, and the whole bench adds the DTC, ring, seed, operating-point, fit and alignment runs, some of which run side by side. CI runs the three corners side by side, and its wall time is given in the CI log (`.ci/run`).
