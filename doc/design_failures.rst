@@ -79,3 +79,8 @@ Settling run within its CPU budget
 ----------------------------------
 
 After the first cuts the settling run still cost 3.3 to 3.5 CPU s a simulated ns at typical. KLU now serves every large transient of the loop bench, the settling time is 600 ns, and the logic's output buffers that drove the removed counters' ratio inputs are gone from the settling deck. The run recorded in the loop bench's note took 2.35 CPU s a simulated ns at typical. The step stays at T_ring/50 with trap, because a larger step or gear moved the sampling edge by 1.3 to 2.3 ps. CI now runs the loop bench with its full settling time.
+
+Settling run stopped at the fast corner
+---------------------------------------
+
+After the ring buffer's branch A loads were raised to about 600 Ohm (for the output swing at slow), the settling run at fast stopped at 478 ns with a time step too small in branch A's input pair (``xrbuf.xqap``), with KLU and trap at T_ring/50 (sign-off run of the loop bench, schematic). The same bench had run to the end at fast before that change and locked. The larger loads put branch A's pair closer to saturation at the fast corner, which is the first thing to check. It is not mended yet, so the loop's rows at fast stay in ``signoff/pending``.

@@ -49,7 +49,7 @@ The specification's rows and the state of each. Each figure names the run that m
 | reset_test | 0 unknown bits | 0 | | | reset test in Icarus |
 | setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
-The fast loop figures come from a run made before the last change of the ring buffer's branch A loads and the comparator's firing delay, and the ring bench figures from runs before the branch A change. The sign-off run in CI remakes both on the present circuits.
+The fast loop figures come from a run made before the last change of the ring buffer's branch A loads and the comparator's firing delay, and the ring bench figures from runs before the branch A change. On the present circuits the fast settling run stops at 478 ns with a time step too small in the ring buffer's branch A pair (sign-off run in CI), so the loop bench prints no figure at fast and its rows stay in `signoff/pending`.
 
 The loop bench makes two runs in turn at each corner, as the specification allows. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts 0.2 ring periods from lock, settles for 600 ns and judges lock over the next 32 reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, runs ten reference cycles for the divider count, the sign of the correction, static error, spur, power and swing, and then steps REF's phase by 20 ps and records 30 cycles for the model comparison. `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign.
 
