@@ -59,7 +59,7 @@ The loop bench makes two runs in turn at each corner, as the specification allow
 | slow | 25.6 | 23.2 | 61.8 | `make loop-transistor` at slow, on the sign-off's circuits |
 | fast | 29.4 | 32.2 | 72.0 | `make loop-transistor` at fast, before the last change of the ring buffer and comparator |
 
-The CPU minutes above are each run's own, from the shell's `times`, and the whole bench adds the DTC, ring, seed, operating-point, fit and alignment runs, some of which run side by side. CI runs the three corners side by side, and its wall time is given in the CI log (`.ci/run`).
+The CPU minutes above are each run's own, from the shell's `times`, and the whole bench adds the DTC, ring, seed, operating-point, fit and alignment runs, some of which run side by side. CI runs the three corners side by side. A whole `.ci/run` took about 77 minutes on 8 cores, 71 of them in the sign-off, which is over the 75 minutes aimed at; the loop bench's two runs in turn at each corner are the longest part.
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
