@@ -208,8 +208,8 @@ if best >= 0
   alter vc4 = $&bit4*$vdig
   let per = 1/(1e9*flo[best])
   let tstep = per/35
-  let tstop = 7*per
-  let td = 3*per
+  let tstop = 9*per
+  let td = 4*per
   let fcurve = vector(7)
   let vcurve = vector(7)
   let icurve = vector(7)

@@ -88,8 +88,8 @@ XMO4 po4 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.
 XMO4C ib_ref pcf po4 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO5 po5 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO5C ib_dtc pcf po5 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO6 po6 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMO6C ib_gm pcf po6 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
+XMO6 po6 ptgf VDDA VDDA sg13_hv_pmos w=8u l=2u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ PTAT like ib_ptat, 20 uA at 27 C, so that the Gm's gm holds up at 125 C
+XMO6C ib_gm pcf po6 VDDA sg13_hv_pmos w=8u l=1u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO7 po7 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO7C ib_pre pcf po7 VDDA sg13_hv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMO8 po8 pgf VDDA VDDA sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u

@@ -46,11 +46,20 @@ XMi2 o1b o1 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=
 XMi3 o2b o2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMi4 o2b o2 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* hold latch, sign = nand(o2b, qb) and qb = nand(o1b, sign)
-XMs1 sign o2b sx VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMs2 sx qb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* clock presence, refreshed by every evaluation pulse
+* The leak discharges alive within a few tens of ns once sclk stops, so the hold latch has exactly one DC state.
+XMk1 alive rst VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ charges alive early in the pulse
+XCk alive VSS cap_cmim w=7u l=7u $ about 75 fF, droops about 0.2 V between pulses at fast
+XMk2 alive VDDD kx VSS sg13_lv_nmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u $ 1 uA to 2 uA with XMk3
+XMk3 kx VDDD VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+
+* hold latch, sign = nand(o2b, qb, alive) and qb = nand(o1b, sign)
+XMs1 sign o2b sx VSS sg13_lv_nmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u $ three in series
+XMs2 sx qb sy VSS sg13_lv_nmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMs5 sy alive VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u
 XMs3 sign o2b VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u
 XMs4 sign qb VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMs6 sign alive VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ sign = 1 without a clock
 XMq1 qb o1b qx VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMq2 qx sign VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMq3 qb o1b VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u

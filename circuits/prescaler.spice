@@ -92,14 +92,23 @@ XMm2 VDDA mcb cmc VSS sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.
 XMmt cmc ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=3 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 60 uA
 XRm VDDA mcn VSS rppd w=1u l=14.5u $ 0.3 V swing at 60 uA
 
-* CML to CMOS, AC coupled into a biased inverter
+* CML to CMOS, AC coupled into an inverter whose two gates are biased apart
+* Each gate sits at its own device's VGS at 20 uA. At cold ss MOS the two VGS add up to about 1.6 V, above VDDD, so an inverter biased at its trip point would sit in weak inversion.
 * Master 2 leads Q2 by half an input cycle, which the modulus path needs at the slow corner.
-XCc m2n xin cap_cmim w=6u l=6u $ 54 fF, about ten times the inverter input
-XRx vm xin VSS rhigh w=0.5u l=11u $ 30 kOhm, 100 MHz corner, settles in 10 ns
-XMpr vm vm VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u
-XMnr vm vm VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMp1 x1 xin VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u $ twice the replica, fast enough at the slow corner
-XMn1 x1 xin VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+XCn m2n gn cap_cmim w=6u l=6u $ 54 fF, about twenty times the nmos gate
+XCp m2n gp cap_cmim w=6u l=6u $ 54 fF, about ten times the pmos gate
+XRn vbn gn VSS rhigh w=0.5u l=11u $ 30 kOhm, 1.6 ns, long against the 4 and 5 cycle duty change
+XRp vbp gp VSS rhigh w=0.5u l=11u
+
+* gate bias, 20 uA a branch at every corner
+XMbo vbp ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ copies ib_pre
+XMpb vbp vbp VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u $ a third of Mp1, so the inverter idles at 60 uA
+XMpm vbn vbp VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u $ same as Mpb, 20 uA into Mnb
+XMnb vbn vbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u $ a third of Mn1
+
+* inverters
+XMp1 x1 gp VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.864p ad=0.864p ps=4.56u pd=4.56u $ 60 uA idle, 35 ps faster than 40 uA at slow_cold
+XMn1 x1 gn VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.432p ad=0.432p ps=2.76u pd=2.76u
 XMp2 pclk x1 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u as=1.152p ad=1.152p ps=5.76u pd=5.76u $ drives the four flip-flop clocks of the counters without a buffer
 XMn2 pclk x1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd=3.36u
 
@@ -107,9 +116,12 @@ XMn2 pclk x1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.576p ad=0.576p ps=3.36u pd
 Cw1 ap VSS 5f
 Cw2 an VSS 5f
 Cw3 q2 VSS 3f
-Cw4 m2n VSS 3f $ route to the output coupling
+Cw4 m2n VSS 5f $ route to both coupling capacitors
 Cw5 q3 VSS 2f
 Cw6 mcn VSS 3f
 Cw7 pclk VSS 5f
+Cw8 gn VSS 1f
+Cw9 gp VSS 1f
+Cw10 x1 VSS 2f
 
 .ends prescaler

@@ -146,4 +146,39 @@ XMBon3 xon3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u 
 XCBon4 on xon4 cap_cmim w=10.28u l=10.28u
 XMBon4 xon4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u
 
+* Band plate resistors
+* Tie every bottom plate to VSS through 50 kOhm, because with its switch off a plate has no other DC path and the
+* switch's drain junction pumps it up while the ring swings. A larger resistor loads the output less but adds its
+* own capacitance to the plate, and the largest plate must settle within about 10 ns after its switch opens.
+XRBo1p0 xo1p0 VSS VSS rhigh w=0.5u l=16.8u $ 50 kOhm, 2% of the load conductance with every bit off
+XRBo1p1 xo1p1 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1p2 xo1p2 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1p3 xo1p3 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1p4 xo1p4 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1n0 xo1n0 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1n1 xo1n1 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1n2 xo1n2 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1n3 xo1n3 VSS VSS rhigh w=0.5u l=16.8u
+XRBo1n4 xo1n4 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2p0 xo2p0 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2p1 xo2p1 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2p2 xo2p2 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2p3 xo2p3 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2p4 xo2p4 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2n0 xo2n0 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2n1 xo2n1 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2n2 xo2n2 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2n3 xo2n3 VSS VSS rhigh w=0.5u l=16.8u
+XRBo2n4 xo2n4 VSS VSS rhigh w=0.5u l=16.8u
+XRBop0 xop0 VSS VSS rhigh w=0.5u l=16.8u
+XRBop1 xop1 VSS VSS rhigh w=0.5u l=16.8u
+XRBop2 xop2 VSS VSS rhigh w=0.5u l=16.8u
+XRBop3 xop3 VSS VSS rhigh w=0.5u l=16.8u
+XRBop4 xop4 VSS VSS rhigh w=0.5u l=16.8u
+XRBon0 xon0 VSS VSS rhigh w=0.5u l=16.8u
+XRBon1 xon1 VSS VSS rhigh w=0.5u l=16.8u
+XRBon2 xon2 VSS VSS rhigh w=0.5u l=16.8u
+XRBon3 xon3 VSS VSS rhigh w=0.5u l=16.8u
+XRBon4 xon4 VSS VSS rhigh w=0.5u l=16.8u
+
 .ends ring

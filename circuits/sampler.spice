@@ -35,8 +35,8 @@ XMb3 fb ib_gm VSS VSS sg13_hv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMb4 fb fb VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * Gm input pair
-XMt t pb VDDD VDDD sg13_lv_pmos w=6u l=1u as=2.88p ad=2.88p ps=12.96u pd=12.96u $ 12 uA tail, low current keeps the steering charge small
-XM1 d1 hp t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u $ wide and short for gm at 4 uA a side
+XMt t pb VDDD VDDD sg13_lv_pmos w=8u l=1u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ 16 uA tail at 27 C, PTAT through ib_gm so that Kd holds up at 125 C
+XM1 d1 hp t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u $ wide and short for gm at 8 uA a side
 XM2 d2 hn t VDDD sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u
 XM3 d1 d1 VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.44p ad=1.44p ps=6.96u pd=6.96u $ low VGS leaves the input pair in saturation
 XM4 d2 d2 VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.44p ad=1.44p ps=6.96u pd=6.96u

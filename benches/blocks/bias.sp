@@ -21,7 +21,9 @@ Vm9 ib_cp r9 0
 Vm10 ib_out r10 0
 XD1 r1 r1 0 0 sg13_hv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XD2 r2 r2 0 0 sg13_hv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XD3 r3 r3 0 0 npn13G2 Nx=1
+* ib_ptat loaded as the ring takes it, through its emitter resistor
+XD3 r3 r3 e3 0 npn13G2 Nx=1
+XRE3 e3 0 0 rppd w=0.5u l=15u
 XD4 r4 r4 0 0 npn13G2 Nx=1
 XD5 r5 r5 0 0 sg13_hv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XD6 r6 r6 0 0 npn13G2 Nx=1

@@ -9,9 +9,20 @@ Vclk clksrc 0 PULSE(0 {vddd} 1.97n 60p 60p 3.94n 8n)
 Rclk clksrc clkin 50
 Xdrv sclk clkin vdddb 0 sg13g2_inv_8
 
-* input hp - hn, changed while tracking: -2 mV, +2 mV, -2 mV, +2 mV for the decision time, then a staircase from -4 mV to +4 mV in 0.25 mV steps for the offset
+* input hp - hn, changed while tracking: -2 mV, +2 mV, -2 mV, +2 mV for the decision time, then a staircase from -8 mV to +8 mV in 0.25 mV steps for the offset
 Vcm cm 0 0.1
-Vd dp cm PWL(0 -1m 7n -1m 7.1n 1m 15n 1m 15.1n -1m 23n -1m 23.1n 1m 31n 1m 31.1n -2m 39.0n -2m 39.1n -1.875m 47.0n -1.875m 47.1n -1.75m 55.0n -1.75m 55.1n -1.625m 63.0n -1.625m 63.1n -1.5m 71.0n -1.5m 71.1n -1.375m 79.0n -1.375m 79.1n -1.25m 87.0n -1.25m 87.1n -1.125m 95.0n -1.125m 95.1n -1m 103.0n -1m 103.1n -0.875m 111.0n -0.875m 111.1n -0.75m 119.0n -0.75m 119.1n -0.625m 127.0n -0.625m 127.1n -0.5m 135.0n -0.5m 135.1n -0.375m 143.0n -0.375m 143.1n -0.25m 151.0n -0.25m 151.1n -0.125m 159.0n -0.125m 159.1n 0m 167.0n 0m 167.1n 0.125m 175.0n 0.125m 175.1n 0.25m 183.0n 0.25m 183.1n 0.375m 191.0n 0.375m 191.1n 0.5m 199.0n 0.5m 199.1n 0.625m 207.0n 0.625m 207.1n 0.75m 215.0n 0.75m 215.1n 0.875m 223.0n 0.875m 223.1n 1m 231.0n 1m 231.1n 1.125m 239.0n 1.125m 239.1n 1.25m 247.0n 1.25m 247.1n 1.375m 255.0n 1.375m 255.1n 1.5m 263.0n 1.5m 263.1n 1.625m 271.0n 1.625m 271.1n 1.75m 279.0n 1.75m 279.1n 1.875m 287.0n 1.875m 287.1n 2m 295.0n 2m)
+Vd dp cm PWL(0 -1m 7n -1m 7.1n 1m 15n 1m 15.1n -1m 23n -1m 23.1n 1m 31n 1m
++ 31.1n -4m 39.0n -4m 39.1n -3.875m 47.0n -3.875m 47.1n -3.75m 55.0n -3.75m 55.1n -3.625m 63.0n -3.625m 63.1n -3.5m 71.0n -3.5m 71.1n -3.375m 79.0n -3.375m
++ 79.1n -3.25m 87.0n -3.25m 87.1n -3.125m 95.0n -3.125m 95.1n -3m 103.0n -3m 103.1n -2.875m 111.0n -2.875m 111.1n -2.75m 119.0n -2.75m 119.1n -2.625m 127.0n -2.625m
++ 127.1n -2.5m 135.0n -2.5m 135.1n -2.375m 143.0n -2.375m 143.1n -2.25m 151.0n -2.25m 151.1n -2.125m 159.0n -2.125m 159.1n -2m 167.0n -2m 167.1n -1.875m 175.0n -1.875m
++ 175.1n -1.75m 183.0n -1.75m 183.1n -1.625m 191.0n -1.625m 191.1n -1.5m 199.0n -1.5m 199.1n -1.375m 207.0n -1.375m 207.1n -1.25m 215.0n -1.25m 215.1n -1.125m 223.0n -1.125m
++ 223.1n -1m 231.0n -1m 231.1n -0.875m 239.0n -0.875m 239.1n -0.75m 247.0n -0.75m 247.1n -0.625m 255.0n -0.625m 255.1n -0.5m 263.0n -0.5m 263.1n -0.375m 271.0n -0.375m
++ 271.1n -0.25m 279.0n -0.25m 279.1n -0.125m 287.0n -0.125m 287.1n 0m 295.0n 0m 295.1n 0.125m 303.0n 0.125m 303.1n 0.25m 311.0n 0.25m 311.1n 0.375m 319.0n 0.375m
++ 319.1n 0.5m 327.0n 0.5m 327.1n 0.625m 335.0n 0.625m 335.1n 0.75m 343.0n 0.75m 343.1n 0.875m 351.0n 0.875m 351.1n 1m 359.0n 1m 359.1n 1.125m 367.0n 1.125m
++ 367.1n 1.25m 375.0n 1.25m 375.1n 1.375m 383.0n 1.375m 383.1n 1.5m 391.0n 1.5m 391.1n 1.625m 399.0n 1.625m 399.1n 1.75m 407.0n 1.75m 407.1n 1.875m 415.0n 1.875m
++ 415.1n 2m 423.0n 2m 423.1n 2.125m 431.0n 2.125m 431.1n 2.25m 439.0n 2.25m 439.1n 2.375m 447.0n 2.375m 447.1n 2.5m 455.0n 2.5m 455.1n 2.625m 463.0n 2.625m
++ 463.1n 2.75m 471.0n 2.75m 471.1n 2.875m 479.0n 2.875m 479.1n 3m 487.0n 3m 487.1n 3.125m 495.0n 3.125m 495.1n 3.25m 503.0n 3.25m 503.1n 3.375m 511.0n 3.375m
++ 511.1n 3.5m 519.0n 3.5m 519.1n 3.625m 527.0n 3.625m 527.1n 3.75m 535.0n 3.75m 535.1n 3.875m 543.0n 3.875m 543.1n 4m 551.0n 4m)
 Edn cm dn dp cm 1
 Rsp dp sp 300
 Rsn dn sn 300
@@ -40,7 +51,7 @@ echo "op_converged = $&opok"
 echo "sign_at_op = $&sign_op"
 
 echo "comparator: transient, 2 mV decisions and an offset staircase"
-tran 2p 298n 0 10p
+tran 2p 554n 0 10p
 
 * decisions of the +2 mV and -2 mV cycles, read before the next hold edge
 meas tran rail find v(vddd) at=1n
@@ -68,7 +79,7 @@ echo "decision_fall_ns = $&fall_ns"
 * systematic offset from the staircase, midway between the last step that reads 0 and the first that reads 1
 meas tran tflip when v(sign)=0.6 rise=1 td=36n
 let step = floor((tflip - 34e-9) / 8e-9)
-let offset_sys_mv = -4 + 0.25 * step - 0.125
+let offset_sys_mv = -8 + 0.25 * step - 0.125
 echo "offset_sys_mv = $&offset_sys_mv"
 set offset_sys = "$&offset_sys_mv"
 
@@ -80,7 +91,7 @@ echo "current_ua = $&current_ua"
 * largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
 let top = 0
 let bottom = 0
-foreach node xc.sa xc.sb xc.late xc.ea xc.eb xc.fire xc.rst xc.om xc.t xc.a1 xc.a2 xc.o1 xc.o2 xc.o1b xc.o2b xc.sx xc.qx xc.qb sign hp hn sclk vddd
+foreach node xc.sa xc.sb xc.late xc.ea xc.eb xc.fire xc.rst xc.om xc.t xc.a1 xc.a2 xc.o1 xc.o2 xc.o1b xc.o2b xc.sx xc.sy xc.qx xc.qb xc.alive xc.kx sign hp hn sclk vddd
   if vecmax(v($node)) > top
     let top = vecmax(v($node))
   end
@@ -93,15 +104,15 @@ echo "max_lv_v = $&max_lv"
 
 * random offset from the kit's threshold mismatch: the input pair counts one for one, the latch pairs by the shift that a 10 mV threshold step gives
 alter @n.xc.xm3.nsg13_lv_pmos[delvto] = 0.01
-tran 2p 298n 0 10p
+tran 2p 554n 0 10p
 meas tran tflip3 when v(sign)=0.6 rise=1 td=36n
-let sens3 = ((-4 + 0.25 * floor((tflip3 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
+let sens3 = ((-8 + 0.25 * floor((tflip3 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
 set sens3 = "$&sens3"
 alter @n.xc.xm3.nsg13_lv_pmos[delvto] = 0
 alter @n.xc.xm5.nsg13_lv_nmos[delvto] = 0.01
-tran 2p 298n 0 10p
+tran 2p 554n 0 10p
 meas tran tflip5 when v(sign)=0.6 rise=1 td=36n
-let sens5 = ((-4 + 0.25 * floor((tflip5 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
+let sens5 = ((-8 + 0.25 * floor((tflip5 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
 set sens5 = "$&sens5"
 alter @n.xc.xm5.nsg13_lv_nmos[delvto] = 0
 let sigma1 = 2.2 / sqrt(48 * 0.25)

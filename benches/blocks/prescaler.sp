@@ -85,7 +85,7 @@ echo op_latch_q2_mv = $&dq2
 echo op_latch_m3_mv = $&dm3
 echo op_latch_q3_mv = $&dq3
 let maxlv = 0
-set lvnets = ( v(vdddp)-v(pclk) v(vdddp)-v(xp.vm) v(vdddp)-v(xp.x1) v(vdddp)-v(xp.xin) v(xp.c1m) v(xp.c1s) v(xp.c2m) v(xp.c2s) v(xp.c3m) v(xp.c3s) v(xp.cmc) v(ibp) v(pclk) v(xp.vm) v(xp.vrd) v(xp.x1) v(xp.xin) v(xp.c1m)-v(ibp) v(xp.c1s)-v(ibp) v(xp.c2m)-v(ibp) v(xp.c2s)-v(ibp) v(xp.c3m)-v(ibp) v(xp.c3s)-v(ibp) v(xp.cmc)-v(ibp) v(ibp)-v(xp.vrd) v(pclk)-v(xp.x1) v(xp.x1)-v(xp.xin) v(vdddp) )
+set lvnets = ( v(vdddp)-v(pclk) v(vdddp)-v(xp.x1) v(vdddp)-v(xp.gp) v(vdddp)-v(xp.vbp) v(vdddp)-v(xp.vbn) v(xp.c1m) v(xp.c1s) v(xp.c2m) v(xp.c2s) v(xp.c3m) v(xp.c3s) v(xp.cmc) v(ibp) v(pclk) v(xp.vrd) v(xp.x1) v(xp.gn) v(xp.vbn) v(xp.vbp) v(xp.c1m)-v(ibp) v(xp.c1s)-v(ibp) v(xp.c2m)-v(ibp) v(xp.c2s)-v(ibp) v(xp.c3m)-v(ibp) v(xp.c3s)-v(ibp) v(xp.cmc)-v(ibp) v(ibp)-v(xp.vrd) v(xp.vbp)-v(ibp) v(xp.vbn)-v(xp.vbp) v(pclk)-v(xp.x1) v(xp.x1)-v(xp.gn) v(xp.x1)-v(xp.gp) v(vdddp) )
 foreach e $lvnets
   let lvv = vecmax(abs($e))
   if lvv > maxlv

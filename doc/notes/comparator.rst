@@ -12,6 +12,8 @@ Each latch output drives an inverter with a low threshold (NMOS twice the PMOS),
 
 When ``hp`` is above ``hn`` the left input carries less current, the right output wins and ``sign`` goes to 1.
 
+Between decisions the set and reset inputs are both inactive, as they are at any static ``sclk``, so the NAND latch alone has no defined DC state. Its ``sign`` gate therefore has a third input, ``alive``, which marks that the clock is running. Every evaluation pulse charges ``alive`` to VDDD through a 2 µm PMOS driven by ``rst``, and two 10 µm long NMOS in series discharge its 75 fF with 1 µA to 2 µA. Between pulses it droops by about 0.2 V at fast and 0.11 V at typical, which leaves the NAND's inputs well defined. Once ``sclk`` stops, ``alive`` falls and forces ``sign`` to 1 between 31 ns (fast) and 56 ns (slow_cold) after the last hold edge, so the operating point has exactly one solution. The first decision after a static clock is still held (checked at fast and fast_hot), because ``alive`` is charged early in the pulse, before the latch has decided.
+
 Ports
 -----
 
@@ -28,7 +30,7 @@ sign     out        1 when ``hp - hn`` > 0, held until the next decision
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches, 24 fF hold caps, 300 Ω sources at 0.1 V). ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -4 mV to +4 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset.
+All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches, 24 fF hold caps, 300 Ω sources at 0.1 V). ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -8 mV to +8 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset.
 
 ==========================  ========  ========  ========
 Figure (schematic)          typical   slow      fast
@@ -37,19 +39,19 @@ op_converged                1         1         1
 sign at the operating       1         1         1
 point
 fire_ns (ns)                1.88      2.27      1.52
-decision_rise_ns (ns)       2.71      3.48      2.06
-decision_fall_ns (ns)       2.76      3.51      2.11
+decision_rise_ns (ns)       2.73      3.50      2.07
+decision_fall_ns (ns)       2.77      3.52      2.12
 offset_sys_mv (mV)          -0.12     -0.12     -0.12
 latch PMOS sensitivity      -0.325    -0.325    -0.350
 latch NMOS sensitivity      0.250     0.225     0.300
 offset_sigma_mv (mV)        1.81      1.72      2.05
 offset_3sigma_mv (mV)       5.57      5.27      6.27
-current_ua (µA)             98.8      104.9     106.6
+current_ua (µA)             100.8     106.2     109.5
 max_lv_v (V)                1.48      1.39      1.56
-CPU time (s)                57        56        57
+CPU time (s)                132       113       131
 ==========================  ========  ========  ========
 
-``max_lv_v`` is the spread between the highest and the lowest voltage that any node of a thin-oxide device reaches, an upper bound for the voltage across any one device. The block has 36 MOS devices, against 82 (70 of them in kit cells) before its timing was drawn from its own transistors.
+``max_lv_v`` is the spread between the highest and the lowest voltage that any node of a thin-oxide device reaches, an upper bound for the voltage across any one device. The droop of ``alive`` and the time to ``sign`` = 1 after a stopped clock were read from probe copies of the bench. The block has 41 MOS devices, against 82 (70 of them in kit cells) before its timing was drawn from its own transistors.
 
 Design notes
 ------------
@@ -64,16 +66,62 @@ comparator_fire_ns (ns)                     1.86      2.24      1.51
 fire_margin_ns (ns)                         0.46      0.30      0.47
 ==========================================  ========  ========  ========
 
-The logic captures ``sign`` on the first rising edge of ``clk`` after the decision, which is the next reference cycle's edge. ``sclk`` falls at most 1152 ps after REF and ``clk`` rises at least 139 ps after REF, so the capture comes at least 6.99 ns after the hold edge. The slowest decision (3.51 ns at the slow corner) leaves at least 3.5 ns. The next decision comes at least 2 ns after the next hold edge, so ``sign`` is stable across the capturing edge. The evaluation pulse ends about 2 ns after firing at the slow corner, shortly after ``sclk`` has risen, by which time a 2 mV decision is held in the NAND latch.
+The logic captures ``sign`` on the first rising edge of ``clk`` after the decision, which is the next reference cycle's edge. ``sclk`` falls at most 1152 ps after REF and ``clk`` rises at least 139 ps after REF, so the capture comes at least 6.99 ns after the hold edge. The slowest decision (3.52 ns at the slow corner) leaves at least 3.4 ns. The next decision comes at least 2 ns after the next hold edge, so ``sign`` is stable across the capturing edge. The evaluation pulse ends about 2 ns after firing at the slow corner, shortly after ``sclk`` has risen, by which time a 2 mV decision is held in the NAND latch.
 
-The 3 sigma offset is 5.3 to 6.3 mV against 3 mV. The NMOS latch pair gives about 0.95 mV a device after its sensitivity and the PMOS latch pair about 0.57 mV, against 0.64 mV from the input pair. Larger latch devices lower the offset slowly and slow the decision (see below). A static preamplifier would keep its input channels on while the sampler tracks and add their gate capacitance to the hold node, whose Ron times Chold is already at its 5 ps limit at slow, so a second integrating stage in front of the latch is the likely fix. Either way the decision must fit between firing and the rising edge of ``sclk``, about 1.7 ns at the slow corner, where a 2 mV decision already takes 1.2 ns.
+The 3 sigma offset is 5.3 to 6.3 mV at the three corners and 3.8 to 9.0 mV at the crossings, against 3 mV. At typical the NMOS latch pair (``XM5``, ``XM6``) gives 0.95 mV a device after its sensitivity, which is 55% of the variance. The input pair (``XM1``, ``XM2``) gives 0.64 mV (25%) and the PMOS latch pair (``XM3``, ``XM4``) 0.57 mV (20%). A 3 mV figure allows 0.96 mV at one sigma, or 0.46 mV² a side, and the input pair alone takes 0.40 mV² of it. Its width is bounded by the overlap capacitance it puts on the hold node, where Ron times Chold is at its 5 ps limit at slow. A longer input device (48 µm by 0.5 µm) brings it to 0.20 mV², which leaves 0.26 mV² for both latch pairs against 1.24 mV² now. The latch share must therefore fall by a factor of 4.8 at typical, 6.5 at fast, 7.6 at ff_wcs and 15 at fast_hot.
+
+Larger latch pairs do not give this, because their sensitivity grows with their size. The sizings below were run at typical with probe copies of the bench (fire at 1.88 ns in every case):
+
+====================================================  ===============  ==============  ============  ==========
+Input pair, PMOS latch, NMOS latch, tail (µm)         decision (ns)    sensitivities   3 sigma (mV)  VDDD (µA)
+====================================================  ===============  ==============  ============  ==========
+48 by 0.25, 12, 8, 32 (kept)                          2.73 to 2.77     -0.325, 0.250   5.57          100.8
+48 by 0.5, 24, 16, 48                                 3.34 to 3.38     -0.400, 0.450   6.02          119.0
+48 by 0.25, 24, 16, 64                                3.10 to 3.14     -0.350, 0.400   5.76          125.1
+48 by 0.5, 48, 40, 64                                 none in time     not measured    not measured  126.1
+48 by 0.25, 12, 8, 16                                 2.72 to 2.76     -0.325, 0.225   5.27          93.6
+48 by 0.25, 12, 8, 8                                  2.81 to 2.86     -0.325, 0.225   5.27          89.7
+48 by 0.25, 12, 8, 4                                  3.02 to 3.06     -0.300, 0.200   4.90          86.5
+====================================================  ===============  ==============  ============  ==========
+
+A narrower tail lowers the input pair's overdrive and raises its gain a little. At 16 µm the gain is a single resolution step of the NMOS sensitivity at typical, and the offsets at slow_cold (3.78 mV) and fast_hot (8.95 mV) equal those of the kept tail, so the kept sizes stay. A 3 mV offset needs an input-referred gain of about 2.2 (typical) to 3.9 (fast_hot) more ahead of the latch pairs, for example a second integrating stage whose input channels are empty while the sampler tracks, as the current input pair is. The decision must still fit between firing and the rising edge of ``sclk``, about 1.7 ns at the slow corner, where a 2 mV decision takes 1.2 ns.
 
 The comparator's offset does not enter the static phase error. The lock point is where the Gm's net charge is zero, which the Gm's own offset sets (about 3.1 mV at one sigma). The comparator's sign serves the DTC gain calibration and the lock detector only. At the held slopes of the sampler bench (2.5 mV/ps to 5.5 mV/ps) a 6.3 mV offset moves the comparator's threshold by 1.1 ps to 2.5 ps of sampling phase. The calibration correlates the sign with a regressor of zero mean, so a constant threshold shift cancels to first order.
 
-The hold latch behind the inverters is bistable at DC. The operating point lands on ``sign`` = 1 at every corner, but no device of the design forces it there.
+Crossings
+---------
+
+``benches/blocks/comparator.sp`` was run once at each crossing of ``scripts/corners.tcl`` with ``scripts/blocksim.tcl``. slow_cold is ss MOS with wcs resistors, capacitors and HBT at 1.14 V and -40 °C, fast_hot is ff with bcs at 1.14 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 1.2 V and 25 °C. Every figure is schematic.
+
+==========================  ==========  ==========  ==========  ==========
+Figure (schematic)          slow_cold   fast_hot    ss_bcs      ff_wcs
+==========================  ==========  ==========  ==========  ==========
+op_converged                1           1           1           1
+sign at the operating       1           1           1           1
+point
+sign at +2 mV and -2 mV     1 and 0     1 and 0     1 and 0     1 and 0
+fire_ns (ns)                2.53        1.61        1.90        1.86
+decision_rise_ns (ns)       4.41        2.27        3.14        2.51
+decision_fall_ns (ns)       4.47        2.33        3.20        2.52
+offset_sys_mv (mV)          -0.12       -0.12       -0.12       -0.12
+latch PMOS sensitivity      -0.250      -0.450      -0.300      -0.375
+latch NMOS sensitivity      0.100       0.475       0.150       0.325
+offset_3sigma_mv (mV)       **3.78**    **8.95**    **4.39**    **6.68**
+current_ua (µA)             101.0       106.4       94.6        108.7
+max_lv_v (V)                1.46        1.35        1.49        1.46
+CPU time (s)                155         149         116         124
+==========================  ==========  ==========  ==========  ==========
+
+The 3 sigma offset misses 3 mV at every crossing, as at the three corners, and is largest at fast_hot, where both latch pairs count nearly half their threshold shift. The 2 mV decisions come out right everywhere, 1.88 ns after firing at slow_cold against 1.23 ns at the slow corner. ``alive`` droops to 1.07 V at slow_cold and to 1.03 V at fast_hot between pulses.
 
 Design failures
 ---------------
+
+At slow_cold the operating point left ``sign`` at 0.49 V. The set and reset inputs of the NAND hold latch are both inactive at any static ``sclk``, no device preferred one state, and Newton settled on the balanced point. A weak pull would only have moved that point, because a latch that still regenerates keeps three DC solutions. The ``alive`` node now forces ``sign`` to 1 whenever the clock has stopped and leaves the latch alone while it runs, so ``sign`` is 1 at the operating point at every corner and crossing.
+
+With a staircase of ±4 mV a 10 mV threshold step on either latch pair moved the trip point out of reach at fast_hot, so the sensitivities there could not be measured. The staircase now spans ±8 mV, which doubles the bench's CPU time.
+
+Latch pairs four to five times wider, with a longer input pair and a 64 µm tail, did not decide a 2 mV input before the evaluation pulse ended, so ``sign`` stayed at 1. Twice the latch width decided in time but raised both sensitivities, and the offset grew.
 
 Kit delay cells fired the latch 1.69 ns after the hold edge, and the NAND latch and output buffer behind it added about 0.3 ns, so a 2 mV decision took 2.7 ns at typical and 3.9 ns at the slow corner. The timing is now drawn with rppd and cap_cmim between own inverters, the output inverters switch early and the buffer is gone.
 
@@ -100,4 +148,4 @@ The first bench read the sign 2.5 ns after the hold edge, before a 2 mV decision
 Not run
 -------
 
-No Monte Carlo run was made, so the random offset comes from the sensitivities above. The kickback onto the held nodes and the metastable case (inputs below 0.1 mV) were not measured.
+No Monte Carlo run was made, so the random offset comes from the sensitivities above. The whole deck's operating point was not run again with the ``alive`` node. The kickback onto the held nodes and the metastable case (inputs below 0.1 mV) were not measured.

@@ -52,17 +52,49 @@ Figure                         typical     slow        fast
 Input frequency (GHz)          5.02        4.06        6.25
 Operating point converged      yes         yes         yes
 Ratios 20 to 28 counted right  9 of 9      9 of 9      9 of 9
-Ratio 20 (input cycles)        20.05       20.03       20.05
-Ratio 24 (input cycles)        23.88       23.87       23.87
-Ratio 28 (input cycles)        27.84       27.80       27.88
-``mc`` rise margin (ps)        260         237         242
-``mc`` fall margin (ps)        310         149         258
+Ratio 20 (input cycles)        20.03       20.02       20.03
+Ratio 24 (input cycles)        23.90       23.91       23.89
+Ratio 28 (input cycles)        27.93       27.93       27.92
+``mc`` rise margin (ps)        326         331         273
+``mc`` fall margin (ps)        354         146         275
 VDDD current (µA)              208         157         281
 Power (mW)                     0.249       0.179       0.354
 ``max_lv_v`` (V)               1.36        1.28        1.42
+CPU time (s)                   373         380         384
 =============================  ==========  ==========  ==========
 
-The fractional part of each ratio, up to about 0.2 cycles, is the edge shift of the prescaler's AC-coupled output stage when the mix of 4 and 5 cycles changes. It is not a counting error. The power scales with the input frequency. It is 0.25 mW at typical, against 0.15 mW at 3.0375 GHz in the first version, and 0.35 mW at fast and 6.25 GHz, which is above the 0.3 mW budget. Scaled with frequency, it would be about 0.2 mW at 3.5 GHz, the top of the band (an estimate, not a run). Each run takes about 280 to 290 s of CPU time. ``max_lv_v`` is the largest voltage between any two nets of the block, including the kit cells' internal nodes, which overshoot VDDD by up to 0.16 V on fast edges.
+The fractional part of each ratio, up to about 0.1 cycles, is the edge shift of the prescaler's AC-coupled output stage when the mix of 4 and 5 cycles changes. It is not a counting error. The power scales with the input frequency. It is 0.25 mW at typical, against 0.15 mW at 3.0375 GHz in the first version, and 0.35 mW at fast and 6.25 GHz, which is above the 0.3 mW budget. Scaled with frequency, it would be about 0.2 mW at 3.5 GHz, the top of the band (an estimate, not a run). ``max_lv_v`` is the largest voltage between any two nets of the block, including the kit cells' internal nodes, which overshoot VDDD by up to 0.16 V on fast edges.
+
+Crossings
+---------
+
+``benches/blocks/counters.sp`` was run at the crossings of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. As for the prescaler, ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing into a copy of the deck. Every figure is schematic.
+
+=============================  ==========  ==========  ==========  ==========
+Figure                         slow_cold   fast_hot    ss_bcs      ff_wcs
+=============================  ==========  ==========  ==========  ==========
+Input frequency (GHz)          4.37        6.32        6.46        4.42
+Operating point converged      yes         yes         yes         yes
+Ratios 20 to 28 counted right  **8 of 9**  9 of 9      **0 of 9**  9 of 9
+Ratio 20 (input cycles)        20.04       20.01                   20.04
+Ratio 23 (input cycles)        **22.03**   23.08                   23.04
+Ratio 24 (input cycles)        23.93       23.87                   23.93
+Ratio 28 (input cycles)        27.93       27.90                   27.94
+``mc`` rise margin (ps)        303         182                     530
+``mc`` fall margin (ps)        364         226                     568
+VDDD current (µA)              169         268                     189
+Power (mW)                     0.193       **0.306**               0.227
+``max_lv_v`` (V)               1.34        1.25        1.36        1.34
+CPU time (s)                   743         309         332         349
+=============================  ==========  ==========  ==========  ==========
+
+The prescaler now switches at every crossing, and the two failures left lie in the counters' own next-state logic at ss MOS. The timings below come from probe copies of the bench that save the waveforms (slow_cold to 34 ns, 423 CPU s, and ss_bcs to 14 ns, 100 CPU s).
+
+At slow_cold ratio 23 reads 22.03, one swallow short, and the other eight ratios come out right. With P = 5 the counter spends one ``pclk`` cycle (911 ps) in state 4, and within it ``md`` must be decoded for state 3. The path runs from the clock edge through b2 (345 ps), d2, d1, zd and yd, and ``md`` settles 785 ps after the edge, only 126 ps before the next one. The ``mc`` flip-flop then takes 506 ps to switch instead of 281 ps, ``mc`` reaches the prescaler's CML level 58 ps before the decision edge, and the first swallow of the cycle is lost. Ratio 23 is the first to fail because s0 changes in the same cycle and slows the fall of yd. The margins in the table are those of the first rise and fall of ``mc`` and do not show this case. The path to ``md`` must become shorter, for example by decoding the swallow of state 3 one state earlier or by using faster cells on that path. The prescaler's output stage is not part of it.
+
+At ss_bcs ``div`` rises once after the reset and then stops. At 6.46 GHz ``pclk`` has a period of 620 ps. In state 0, b0 falls 249 ps after the clock edge, and d2 (b2 XOR z) rises only 112 ps before the next edge, inside the flip-flop's setup. The counter then steps from 0 to 1 instead of reloading 4, and it keeps toggling between 1 and 0. The reload path of the down counter needs to be faster at ss MOS for ``pclk`` at 1.6 GHz.
+
+The power at fast_hot is 0.306 mW at 6.32 GHz, over the 0.3 mW budget, as at the fast corner, and it scales with the input frequency.
 
 Design failures
 ---------------
@@ -70,6 +102,7 @@ Design failures
 - The first version decoded ``mc`` from the present state. At the slow corner ``pclk`` lags the prescaler's decision edge by 0.43 ns and ``mc`` followed ``pclk`` by 0.72 ns, so it rose only 0.16 ns before the next decision at 3.0375 GHz. The first cycle of every run of ``mc`` = 1 was lost, and ratios 21 to 23, 25 to 27 and 29 read one or two cycles low. Registering ``mc`` from the next state removes the decode from that path.
 - At 4.06 GHz and the slow corner, with ``pclk`` taken from Q2, ratios 21, 22, 23, 26 and 27 read one or two cycles low, because ``mc`` reached the prescaler's CML level only 93 ps before the next decision. ``pclk`` is now taken from master 2, half an input cycle earlier, and the level shift drives no hv gate from the flip-flop.
 - A first ratio stepper clocked on the falling edge of ``div`` changed the ratio just before the capture when P = 5, and ratio 22 read 21 at typical. The stepper is now clocked on the rising edge.
+- At slow_cold the counters first counted none of the ratios, because the prescaler's output stage did not switch there. See the prescaler's note for the cause and the new stage.
 
 Not run
 -------

@@ -254,6 +254,86 @@ fast corner, and the calibrated gain absorbs the spread of the LSB. At the
 slow corner, s1 s0 = 10 still covers 614 ps with an LSB of 2.41 ps if a finer
 step is wanted there.
 
+Supply ripple
+~~~~~~~~~~~~~
+
+The model bench's DTC deck (``benches/model/dtc.sp``, run by
+``scripts/model.tcl``) puts 10 mV of 10 MHz ripple on the DTC's own VDDA and
+reads the peak-to-peak change of the delay against a quiet run over 14
+cycles. To find the path, the VDDA terminals of one group of devices at a
+time were moved to the rippled rail while the rest stayed on a quiet one
+(slow corner, schematic).
+
+======================================================  ==================
+Devices on the rippled rail (slow corner)               Delay change (ps)
+======================================================  ==================
+All of VDDA                                             11.1
+CML buffer loads (XR11, XR12, XR21, XR22)               0.42
+Followers into the delay pair (XQ31, XQ32)              0.01
+Delay pair loads, range switches and level shifters     0.20
+Followers into the limiter (XQ51, XQ52)                 0.01
+First limiter loads (XR61, XR62)                        0.28
+Second limiter loads (XR71, XR72)                       12.0
+Followers to the receiver (XQ81, XQ82)                  0.00
+======================================================  ==================
+
+The second limiter's loads set the common mode of l2p and l2n, and the
+DC-coupled level shifter carries it to m1 and m2, so the receiver's input
+common mode follows VDDA one to one. At the slow corner the receiver
+(NMOS pair, PMOS mirror on VDDD at 1.14 V) had y2 at 0.43 V and t8 at
+0.31 V, which left the pair in triode (0.12 V across it against a
+saturation voltage of 0.21 V). Its gain then depended on the common mode,
+and the delay rose with VDDA. An ideal tail current in place of XMT12 only
+took the figure from 11.1 to 9.7 ps, so the tail, which is also in triode,
+is the smaller part.
+
+A receiver pair and mirror three times wider (XMN1 at 6 x 2 um, XMN2 at
+7 x 2 um, XMP1 and XMP2 at 3 x 2 um) kept the pair near saturation and brought
+the figure from 11.1 to 3.6 ps at the slow corner and from 4.1 to 1.7 ps at
+typical (model bench's DTC deck, schematic). The change was not kept. With
+mismatch, sample 1 of the DTC bench at the slow corner stopped at 221 ns with a
+time step too small in XQ12, the INL at typical rose to 1.95 ps, and the delay
+grew by 130 to 150 ps. The circuit in the tables above is the unchanged one.
+A receiver whose input common mode is held to VDDD rather than VDDA is the
+next candidate.
+
+
+Crossings
+---------
+
+``benches/blocks/dtc.sp`` was run once at each crossing of
+``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs
+resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff
+with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS
+corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every
+figure is schematic and without mismatch.
+
+=========================================  =========  ========  ========  ========
+Figure (s1 s0 = 11)                        slow_cold  fast_hot  ss_bcs    ff_wcs
+=========================================  =========  ========  ========  ========
+Range, code 0 to 255 (ps)                  636        450       440       637
+Mean LSB (ps)                              2.49       1.76      1.72      2.50
+INL, codes within 400 ps of code 0 (ps)    1.30       **1.64**  **2.23**  1.46
+INL, codes within 286 ps of code 0 (ps)    0.88       1.21      **2.21**  1.23
+Delay at code 0 (ps)                       485        399       518       386
+Delay at code 255 (ps)                     1121       849       958       1023
+sclk fall time, 20 to 80 % (ps)            30         28        31        21
+Refresh pulse after sclk falls (ns)        1.55-3.14  0.88-1.94 1.15-2.33 1.04-2.34
+Largest lv terminal voltage (V)            1.20       1.29      1.34      1.23
+ib_dtc pin voltage (V)                     0.73       0.75      0.77      0.67
+VDDA current (mA)                          2.27       2.33      2.33      2.34
+VDDD current (mA)                          0.12       0.21      0.19      0.19
+Bench CPU time (s)                         116        94        110       112
+=========================================  =========  ========  ========  ========
+
+The range covers the 400 ps period at every crossing (440 ps at ss_bcs), and
+the LSB stays at 2.5 ps or less, with nothing to spare at ff_wcs. The INL
+misses its 1.5 ps design target at fast_hot (1.64 ps) and at ss_bcs
+(2.23 ps), where it is over the specification's 2 ps even before mismatch.
+Both have bcs capacitors, so the array's unit is smallest there, and ss_bcs
+adds the slow ss switches of that array. The worst code was not located, and
+the INL with mismatch (``benches/dtc.sp``) was not run at the crossings.
+
 Design failures
 ---------------
 
@@ -312,10 +392,23 @@ with the array's capacitor mismatch switched off. It was the time-step grid
 again: with the block bench's reltol of 1e-4 and trtol of 1 the same seeds
 give 0.6 to 1.3 ps.
 
+With 10 mV of 10 MHz ripple on VDDA the delay moved by 11.1 ps peak to
+peak at the slow corner (4.1 ps at typical), which the loop passes on at
+10 MHz and which made the DTC the second largest part of the supply jitter.
+The receiver's input common mode follows VDDA through the second limiter's
+loads and the level shifter, and the receiver's NMOS pair is in triode at
+the slow corner, so its delay follows the common mode. A pair and mirror
+three times wider cut the figure to 3.6 ps, but a mismatch sample at the slow
+corner then stopped with a time step too small in XQ12 and the INL at typical
+rose to 1.95 ps, so the change was taken back (see Supply ripple). With the
+pair and mirror equally wide, y1 sat at the first inverter's threshold at the
+operating point, because the refbuf coupling leaves m1 and m2 equal, and the
+block bench's operating point failed at typical.
+
 What was not run
 ----------------
 
-Noise and jitter, supply ripple, the crossings of process, supply
+Noise and jitter, supply ripple at the fast corner, the crossings of process, supply
 and temperature beyond the three corners, and an extracted layout were not
 run. INL was measured at s1 s0 = 11 only. The sclk load in both benches is
 a capacitor and two kit cells standing for the sampler, the comparator and

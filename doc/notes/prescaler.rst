@@ -1,7 +1,7 @@
 Prescaler
 =========
 
-The prescaler is a dual-modulus 4/5 divider of npn13G2 CML on VDDA. It is clocked by the ring buffer's branch A (``ap``/``an``), divides by 4 while ``mc`` is 0 and by 5 while ``mc`` is 1, and hands its output to the counters as the CMOS clock ``pclk`` on VDDD. It draws about 0.94 mA from VDDA and 0.05 mA from VDDD at typical.
+The prescaler is a dual-modulus 4/5 divider of npn13G2 CML on VDDA. It is clocked by the ring buffer's branch A (``ap``/``an``), divides by 4 while ``mc`` is 0 and by 5 while ``mc`` is 1, and hands its output to the counters as the CMOS clock ``pclk`` on VDDD. It draws about 0.94 mA from VDDA and 0.12 mA from VDDD at typical.
 
 How it works
 ------------
@@ -14,7 +14,7 @@ The two gates are folded into the master latches of flip-flops 1 and 3 to avoid 
 
 ``mc`` is a 1.2 V CMOS signal. It is buffered by two sg13g2_inv_1, so the counters' flip-flop drives one small gate, and the two phases drive an sg13_hv_nmos pair that steers 60 µA into an rppd load on VDDA. That load gives ``mc`` inverted at CML levels.
 
-``pclk`` is master 2 inverted, which leads Q2 by half an input cycle. The CML swing of ``m2n`` is AC-coupled through 54 fF of cap_cmim into a small CMOS inverter on VDDD, whose input is biased through 30 kΩ of rhigh from a diode-connected replica at its own trip point. A second inverter of twice the size drives the four flip-flop clocks of the counters directly.
+``pclk`` is master 2 inverted, which leads Q2 by half an input cycle. The CML swing of ``m2n`` is AC-coupled through two 54 fF cap_cmim, one to each gate of a CMOS inverter on VDDD. Each gate is biased through 30 kΩ of rhigh from a diode of its own type, which carries 20 µA copied from ``ib_pre`` and is a third of the inverter's device. The inverter therefore idles at 60 µA with both devices conducting at every corner, and the 0.34 V from master 2 switches it fully. A single gate biased at the inverter's trip point does not work at cold ss MOS, where the two gate voltages at 20 µA add up to about 1.6 V against 1.14 V of VDDD (see Design failures). A second inverter twice the size of the first drives the four flip-flop clocks of the counters directly.
 
 Reset
 -----
@@ -53,21 +53,49 @@ Figure                               typical     slow        fast
 Input frequency (GHz)                5.02        4.06        6.25
 Operating point converged            yes         yes         yes
 Least latch output at the op (mV)    228         245         209
-Ratio, mc = 0                        4.04        4.07        4.01
-Ratio, mc = 1                        5.03        5.05        5.02
-Master 2 to ``pclk`` (ps)            209         193         191
-``mc`` to ``mcn`` (ps)               144         238         97
-VDDA current (mA)                    0.936       0.911       0.955
-VDDD current (mA)                    0.054       0.034       0.088
-Swing at ``ap`` (V)                  0.395       0.384       0.377
-Latch swing (V)                      0.301       0.323       0.274
+Ratio, mc = 0                        4.01        4.01        4.01
+Ratio, mc = 1                        5.01        5.01        5.01
+Master 2 to ``pclk`` (ps)            192         219         176
+``mc`` to ``mcn`` (ps)               145         237         98
+VDDA current (mA)                    0.941       0.914       0.960
+VDDD current (mA)                    0.120       0.100       0.144
+Swing at ``ap`` (V)                  0.458       0.446       0.435
+Latch swing (V)                      0.309       0.332       0.282
 ``ib_pre`` pin (V)                   0.75        0.89        0.65
-``max_lv_v`` (V)                     1.21        1.15        1.27
+``max_lv_v`` (V)                     1.22        1.16        1.28
+CPU time (s)                         47          47          57
 ===================================  ==========  ==========  ==========
 
-The bench takes 40 to 50 s of CPU time at each corner. ``max_lv_v`` is the largest voltage between any two terminals of the block's lv devices, at the operating point and over the transient. It is set by VDDD and the output stage's edges. The reference sink sits at about 1 V. The VDDA current is 0.04 mA above the first version's figure at typical (0.11 mA at slow, 0.02 mA at fast), which was taken at 3.85 GHz from a sine source, and the VDDD current is about half, because the output buffer is gone. The total stays within the 1.2 mA budget at every corner.
+``max_lv_v`` is the largest voltage between any two terminals of the block's lv devices, at the operating point and over the transient. It is set by VDDD and the output stage's edges. The reference sink sits at about 1 V. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget at every corner and crossing, with 1.10 mA at fast.
 
-The ratio with ``mc`` at 0 differs from 4 by a few hundredths because the AC coupling of the output stage is still settling after the reset, whose static output leaves the coupling at a different mean. Its time constant is 1.7 ns.
+The ratio with ``mc`` at 0 differs from 4 by about a hundredth because the AC coupling of the output stage is still settling after the reset, whose static output leaves the coupling at a different mean. Its time constant is 1.7 ns.
+
+Crossings
+---------
+
+``benches/blocks/prescaler.sp`` was run at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. The bench picks its input frequency from the supply, which does not tell the crossings apart, so ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing (from ``benches/ring.sp`` there) into a copy of the deck. Every figure is schematic.
+
+===================================  =========  ========  ========  ========
+Figure                               slow_cold  fast_hot  ss_bcs    ff_wcs
+===================================  =========  ========  ========  ========
+Input frequency (GHz)                4.37       6.32      6.46      4.42
+Operating point converged            yes        yes       yes       yes
+Ratio, mc = 0                        4.02       4.00      4.01      4.01
+Ratio, mc = 1                        5.02       5.01      5.02      5.01
+Master 2 to ``pclk`` (ps)            204        188       217       164
+``mc`` to ``mcn`` (ps)               191        151       174       119
+VDDA current (mA)                    0.918      0.950     0.932     0.946
+VDDD current (mA)                    0.102      0.141     0.128     0.118
+Swing at ``ap`` (V)                  0.564      0.302     0.368     0.504
+Latch swing (V)                      0.343      0.267     0.273     0.342
+``ib_pre`` pin (V)                   0.78       0.76      0.82      0.69
+``max_lv_v`` (V)                     1.18       1.39      1.28      1.22
+CPU time (s)                         53         49        45        48
+===================================  =========  ========  ========  ========
+
+The prescaler divides correctly at every crossing. At slow_cold the two gates swing 0.29 V (``gn`` between 0.67 V and 0.96 V, ``gp`` between 0.22 V and 0.50 V), the first inverter's output ``x1`` reaches 0.04 V and 1.10 V, and ``pclk`` swings from rail to rail. These swings come from a probe copy of the bench at slow_cold and 4.37 GHz that measures them (67 CPU s). A second probe copy at 1.6 GHz, about the ring's bottom frequency at slow_cold, with the run stretched to 42 ns so that four output cycles fit at each modulus, gives ratios of 4.00 and 5.00 with the same swings (84 CPU s). The 1.6 ns coupling therefore still holds the stage at the longest output period. At ss_bcs the deck's own 5.02 GHz, where the first output stage miscounted, gives 4.00 and 5.01 (61 CPU s).
+
+While ``rst_n`` is low, ``m2n`` rests at its low level and the coupling capacitors charge to it. When the divider starts, the mean of ``m2n`` rises by half the swing, and for about 1.7 ns ``pclk`` misses edges (two at ss_bcs in a probe copy of the counters bench). This only lengthens the first ``div`` cycle after the reset.
 
 Design failures
 ---------------
@@ -78,6 +106,7 @@ Design failures
 - With a 2 µm hv pair, the level-shift tail had 0.16 V at the slow corner, ``mcn`` fell only to 10 mV above ``vref`` with ``mc`` at 1, and the divider ignored ``mc``. The pair is 4 µm wide again and driven from local inverters, so the counters' flip-flop no longer drives 18 fF of hv gate.
 - The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series now takes about 1 V.
 - The output stage ended in an sg13g2_buf_2. The second inverter now drives the four flip-flop clocks itself, which cuts two gate delays from the modulus path.
+- The first output stage biased the single input of its inverter at the trip point, from a diode-connected replica. At slow_cold both devices then sat in weak inversion, because their gate voltages at 20 µA add up to about 1.6 V against 1.14 V of VDDD. The coupled input swung 0.35 V around 0.59 V, the first inverter reached only 0.79 V, and ``pclk`` moved between 0.45 V and 1.15 V, so it crossed the flip-flops' 0.6 V threshold on some cycles only. The prescaler bench read ratios of 5.24 for both moduli at 4.37 GHz (4.70 and 5.14 at 3.0 GHz), and the counters counted none of the nine ratios. At ss_bcs the same stage miscounted from about 5 GHz (4.10 and 5.14 at 5.02 GHz, 9.91 and 5.15 at 6.46 GHz). The two gates are now coupled separately and biased from diodes at a fixed current, so both devices have the same overdrive at every corner.
 - Taken from Q2, ``pclk`` left ``mc`` only 93 ps before the next decision at 4.06 GHz and the slow corner, and the counters lost swallows (see the counters note). The output stage now takes master 2.
 
 Not run
