@@ -54,6 +54,47 @@ def ring_phase_noise_dbc(frequency, ring, temp_c):
     return 10.0 * np.log10(white * (1.0 + corner / frequency))
 
 
+def cycle_timing_rates(sensitivity, white, flicker):
+    """White and flicker timing rates of a cyclostationary source from samples evenly spread over the cycle.
+
+    sensitivity is the edge delay per injected charge h (s/C), white the source's white PSD (A^2/Hz) and
+    flicker its flicker coefficient (A^2, the PSD being flicker / f) at each phase. The free timing PSD is
+    (white_rate + flicker_rate / f) / (2 pi f)^2, one-sided. The flicker rate assumes that every phase's
+    flicker adds in step, which bounds it from above whatever the signs of the sources.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise ValueError("a noise PSD is negative")
+    white_rate = float(np.mean(sensitivity ** 2 * white))
+    flicker_rate = float(np.mean(np.abs(sensitivity) * np.sqrt(flicker)) ** 2)
+    return white_rate, flicker_rate
+
+
+def cycle_timing_psd(frequency, white_rate, flicker_rate):
+    """Free-running timing PSD (s^2/Hz) from the cycle's white and flicker rates."""
+    frequency = np.asarray(frequency, dtype=float)
+    return (white_rate + flicker_rate / frequency) / (2 * math.pi * frequency) ** 2
+
+
+def timing_to_ssb_dbc(timing_psd, carrier_hz):
+    """L(f) in dBc/Hz from a one-sided timing PSD at the carrier."""
+    return 10.0 * np.log10(np.asarray(timing_psd) * (2 * math.pi * carrier_hz) ** 2 / 2.0)
+
+
+def tail_fm_phase_psd(frequency, current_psd, hz_per_a):
+    """Free phase PSD (rad^2/Hz) of a current noise on a tail mirror input that moves the ring by hz_per_a."""
+    frequency = np.asarray(frequency, dtype=float)
+    return hz_per_a ** 2 * np.asarray(current_psd, dtype=float) / frequency ** 2
+
+
+def log_interpolate(frequency, known_frequency, known_psd):
+    """A PSD known at some frequencies, interpolated in log-log onto others."""
+    known_psd = np.maximum(np.asarray(known_psd, dtype=float), 1e-300)
+    return 10.0 ** np.interp(np.log10(frequency), np.log10(np.asarray(known_frequency, dtype=float)), np.log10(known_psd))
+
+
 def reference_source_dbc(frequency, reference):
     """Crystal oscillator L(f), interpolated in log frequency between the stated points."""
     offsets = np.log10(np.asarray(reference["xo_offset_hz"], dtype=float))
@@ -80,8 +121,16 @@ def jitter_by_source(loop, noise, temp_c, frequency=None):
     sources = {}
 
     # ring, high-passed by the loop
+    # With the tail section the ring's node noise holds its own devices only, and the noise that reaches every tail
+    # through the tuning and PTAT mirror inputs moves the ring's frequency instead.
+    tail = noise.get("tail")
     ring = phase_to_time_psd(ssb_to_phase_psd(ring_phase_noise_dbc(frequency, noise["ring"], temp_c)), carrier)
-    sources["ring"] = ring * through_ring
+    sources["ring_own" if tail else "ring"] = ring * through_ring
+    if tail:
+        for part in ("tuning", "bias"):
+            current = log_interpolate(frequency, tail["frequency_hz"], tail[f"{part}_a2_per_hz"])
+            free_phase = tail_fm_phase_psd(frequency, current, tail[f"{part}_hz_per_a"])
+            sources[f"{part}_path"] = phase_to_time_psd(free_phase, carrier) * through_ring
 
     # DTC and reference path
     dtc = noise["dtc"]
@@ -98,8 +147,9 @@ def jitter_by_source(loop, noise, temp_c, frequency=None):
 
     # filter resistor and V-to-I, integrated by the ring
     resistor, vtoi = control_voltage_noise(frequency, loop, noise["filter"], temp_c)
-    free_phase = (resistor + vtoi) * loop.kv_hz_per_v ** 2 / frequency ** 2
-    sources["filter_resistor_and_vtoi"] = phase_to_time_psd(free_phase, carrier) * through_ring
+    for name, voltage in (("filter_resistor", resistor), ("vtoi", vtoi)):
+        free_phase = voltage * loop.kv_hz_per_v ** 2 / frequency ** 2
+        sources[name] = phase_to_time_psd(free_phase, carrier) * through_ring
 
     # reference source
     reference = phase_to_time_psd(ssb_to_phase_psd(reference_source_dbc(frequency, noise["reference"])), F_REF)

@@ -25,7 +25,7 @@ KICK_START_S = 3e-9
 KICK_WIDTH_S = 10e-12
 
 # Figures that no block run of this bench makes, carried from the typical parameter file
-CARRIED_PLANT = ("ring_walk_s", "vctrl_init_v", "preset_v", "gm_charge_max_c", "sample_jitter_s",
+CARRIED_PLANT = ("ring_walk_s", "vctrl_init_v", "preset_v", "sample_jitter_s",
                  "comparator_offset_v", "comparator_noise_v", "clk_delay_s", "div_delay_s", "dead_zone_s",
                  "escape_window_s")
 CARRIED_NOISE = {"dtc": ("jitter_s", "flicker_corner_hz"), "sampler": ("hold_capacitance_f", "gm_noise_a2_per_hz"),
@@ -175,6 +175,21 @@ def sampler_fit(errors, charges, helds, period):
     return amplitude / T_REF, lock, float(net), held_slope
 
 
+def sampler_law(errors, charges, helds, period):
+    """Kd (A/rad), largest charge (C), lock point (s), net charge (C), held slope (V/s) and the sine's Kd (A/rad).
+
+    Kd and the largest charge come from the plant's own law, q_max tanh(Kd Tref sin / q_max). The Gm's
+    charge flattens beyond about 30 ps from lock, so a plain sine over the ring period reads Kd up to
+    40 % low. The sine fit still checks the sign and the spread of the samples and gives the held slope.
+    """
+    # imported here because model.step imports this module
+    from model.step import gm_fit
+
+    kd_sine, _, _, held_slope = sampler_fit(errors, charges, helds, period)
+    kd, largest, lock, net = gm_fit(errors, charges, period)
+    return kd, largest, lock, net, held_slope, kd_sine
+
+
 def nearest_edge_errors(samples, edges):
     """Sampling time minus the nearest rising crossing, with the local period."""
     edges = np.asarray(edges, dtype=float)
@@ -224,37 +239,45 @@ def cycle_delays(time, ref, sclk, vddd, cycles):
 
 
 # impulse sensitivity
-def impulse_sensitivity(quiet_edges, kicked_edges, kick_times, charge, capacitance, swing):
-    """Gamma at each kick's phase, from the step in edge time that the kick leaves.
-
-    A kick that delays the following edges by d gives Gamma = -2 pi d / T q_max / q, with
-    q_max = C swing. Returns phases in [0, 1), Gamma, Gamma rms and Gamma dc over a uniform phase.
-    """
+def kick_steps(quiet_edges, kicked_edges, kick_times):
+    """Phase in [0, 1) of each kick, counted from the last quiet edge before it, and the step (s) it leaves in the
+    edges after it. The step is taken before the next kick, whatever node that one goes into."""
     quiet = np.asarray(quiet_edges, dtype=float)
     count = min(len(quiet), len(kicked_edges))
     quiet = quiet[:count]
     shift = np.asarray(kicked_edges, dtype=float)[:count] - quiet
     period = float(np.median(np.diff(quiet)))
     kick_times = np.asarray(kick_times, dtype=float)
-    phases, gammas = [], []
+    phases, steps = [], []
     for k, at in enumerate(kick_times):
         following = kick_times[k + 1] if k + 1 < len(kick_times) else quiet[-1] + period
         before = np.nonzero(quiet < at)[0]
         after = np.nonzero((quiet > at + 1.5 * period) & (quiet < following))[0]
         if not len(before) or not len(after):
             fail(f"kick {k} at {at * 1e9:.3f} ns has no edges on both sides")
-        step = shift[after].mean() - shift[before[-1]]
+        steps.append(shift[after].mean() - shift[before[-1]])
         phases.append(((at - quiet[before[-1]]) / period) % 1.0)
-        gammas.append(-2 * math.pi * step / period * capacitance * swing / charge)
-    phases = np.array(phases)
-    gammas = np.array(gammas)
+    return np.array(phases), np.array(steps), period
+
+
+def periodic_curve(phases, values, grid):
+    """Values known at phases in [0, 1), interpolated onto grid across the cycle's wrap."""
     order = np.argsort(phases)
-    x = np.concatenate([phases[order], [phases[order][0] + 1.0]])
-    y = np.concatenate([gammas[order], [gammas[order][0]]])
-    x = np.concatenate([[x[-2] - 1.0], x])
-    y = np.concatenate([[y[-2]], y])
+    x = np.asarray(phases, dtype=float)[order]
+    y = np.asarray(values, dtype=float)[order]
+    return np.interp(np.asarray(grid, dtype=float) % 1.0, np.concatenate([x - 1.0, x, x + 1.0]), np.tile(y, 3))
+
+
+def impulse_sensitivity(quiet_edges, kicked_edges, kick_times, charge, capacitance, swing):
+    """Gamma at each kick's phase, from the step in edge time that the kick leaves.
+
+    A kick that delays the following edges by d gives Gamma = -2 pi d / T q_max / q, with
+    q_max = C swing. Returns phases in [0, 1), Gamma, Gamma rms and Gamma dc over a uniform phase.
+    """
+    phases, steps, period = kick_steps(quiet_edges, kicked_edges, kick_times)
+    gammas = -2 * math.pi * steps / period * capacitance * swing / charge
     grid = np.linspace(0.0, 1.0, 1001)
-    uniform = np.interp(grid, x, y)
+    uniform = periodic_curve(phases, gammas, grid)
     gamma_rms = math.sqrt(np.trapezoid(uniform ** 2, grid))
     gamma_dc = float(np.trapezoid(uniform, grid))
     return phases, gammas, gamma_rms, gamma_dc
@@ -272,6 +295,86 @@ def white_and_corner(frequency, density, white_band=(1e6, 1e8), corner_at=1e4):
         fail("the white noise level is not positive")
     low = float(np.interp(math.log10(corner_at), np.log10(frequency), power))
     return white, max(corner_at * (low / white - 1.0), 0.0)
+
+
+# device noise shares
+TUNING_REFERENCE = ("xqd", "xmh", "xrdh", "xrh", "xrd")
+PTAT_REFERENCE = ("xqpd", "xmhp", "xrhp", "xrpd")
+NOISE_CHECK = 0.01
+
+
+def read_noise_raw(path):
+    """Vector names and columns (frequency first) of an ASCII raw file written by ngspice."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        fail(f"{path}: {error.strerror}")
+    if "Variables:\n" not in text or "Values:\n" not in text:
+        fail(f"{path}: not an ASCII raw file")
+    head, values = text.split("Values:\n", 1)
+    names = [line.split("\t")[2] for line in head.split("Variables:\n", 1)[1].splitlines() if line.strip()]
+    try:
+        data = np.array(values.split(), dtype=float).reshape(-1, len(names) + 1)[:, 1:]
+    except ValueError:
+        fail(f"{path}: the values do not fill {len(names)} columns")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        fail(f"{path}: too few points or values that are not finite")
+    return names, data
+
+
+def device_totals(names):
+    """Indices of each device's total output noise, which ngspice lists just before the device's own generators."""
+    return [k for k in range(len(names) - 1)
+            if names[k].startswith("onoise_") and names[k + 1].startswith(names[k] + "_")]
+
+
+def device_path(name):
+    """Instance path of a device total, from onoise_q.xring.xqt1.qnpn13g2 to ['xring', 'xqt1']."""
+    return name[len("onoise_"):].split(".")[1:-1]
+
+
+def ring_noise_part(name):
+    """Part of the loop that carries a device's noise in the ring deck."""
+    path = device_path(name)
+    top = path[0] if path else ""
+    if top == "xvtoi":
+        return "vtoi"
+    if top == "xring" and len(path) > 1 and path[1] in TUNING_REFERENCE:
+        return "tuning"
+    if top in ("xbias", "xrpre") or top.startswith("xqib_") or (
+            top == "xring" and len(path) > 1 and path[1] in PTAT_REFERENCE):
+        return "bias"
+    return "own"
+
+
+def vtoi_noise_part(name):
+    """The V-to-I's own devices in the V-to-I deck, since the bias block's noise is counted in the ring deck."""
+    path = device_path(name)
+    return "vtoi" if path and path[0] == "xvtoi" else "other"
+
+
+def noise_parts(names, data, part_of):
+    """Output noise power (per Hz) of each part from the device totals, and the gain from the input to the output.
+
+    The totals must add up to ngspice's own output noise, so that no device is missed or counted twice.
+    """
+    index = {name: k for k, name in enumerate(names)}
+    for needed in ("inoise_spectrum", "onoise_spectrum"):
+        if needed not in index:
+            fail(f"the noise plot lacks {needed}")
+    output = data[:, index["onoise_spectrum"]] ** 2
+    parts = {}
+    for k in device_totals(names):
+        part = part_of(names[k])
+        parts[part] = parts.get(part, 0.0) + data[:, k] ** 2
+    if not parts:
+        fail("the noise plot has no device totals")
+    error = float(np.max(np.abs(sum(parts.values()) / output - 1.0)))
+    if error > NOISE_CHECK:
+        fail(f"the device totals miss the output noise by {100 * error:.1f} %")
+    gain = data[:, index["onoise_spectrum"]] / data[:, index["inoise_spectrum"]]
+    return parts, gain
 
 
 def settle_after(time, signal, start, band=0.01):
@@ -369,14 +472,14 @@ def build(args):
     cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     charges = np.interp(falls[2:args.sample_cycles], time, cumulative) - np.interp(samples, time, cumulative)
     helds = np.interp(samples + 1.4e-9, time, held)
-    kd, lock, net, held_slope = sampler_fit(errors, charges, helds, float(np.median(periods)))
+    kd, largest, lock, net, held_slope, kd_sine = sampler_law(errors, charges, helds, float(np.median(periods)))
     settled = time > SAMPLE_START_S
     amplitude = (branch[settled].max() - branch[settled].min()) / 2
     windows = []
     for start, charge in zip(samples, charges):
         span = (time > start) & (time < start + 4e-9)
         peak = np.max(np.abs(current[span]))
-        if abs(charge - net) > 0.5 * kd * T_REF:
+        if abs(charge - net) > 0.5 * kd_sine * T_REF:
             on = time[span][np.abs(current[span]) > 0.2 * peak]
             windows.append((on[0] - start, on[-1] - on[0]))
     if len(windows) < 2:
@@ -385,8 +488,10 @@ def build(args):
     scale = amplitude / tune["tune3"][2]
     plant.update(swing_v=tuple(vctrl), swing_amplitude_v=tuple(tune[f"tune{k}"][2] * scale for k in range(7)),
                  kd_a_per_rad_per_v=kd / amplitude, gm_window_start_s=float(window_start), gm_window_s=float(window),
-                 held_slope_v_per_s_per_v=held_slope / amplitude, sampler_skew_s=lock, sampler_offset_s=0.0)
-    notes.update(kd_ua_per_rad=kd * 1e6, net_charge_fc=net * 1e15, lock_point_ps=lock * 1e12,
+                 held_slope_v_per_s_per_v=held_slope / amplitude, sampler_skew_s=lock, sampler_offset_s=0.0,
+                 gm_charge_max_c=largest)
+    notes.update(kd_ua_per_rad=kd * 1e6, kd_sine_ua_per_rad=kd_sine * 1e6, gm_charge_max_fc=largest * 1e15,
+                 net_charge_fc=net * 1e15, lock_point_ps=lock * 1e12,
                  sampler_swing_v=amplitude, held_slope_mv_per_ps=held_slope * 1e-9)
 
     # DTC over its code sequence
@@ -458,12 +563,34 @@ def build(args):
     kicked_edges = crossings(kicked_time, kicked_ring)
     _, _, gamma_rms, gamma_dc = impulse_sensitivity(quiet_edges, kicked_edges, kick_times + KICK_WIDTH_S / 2,
                                                     args.kick_charge, capacitance, swing)
+    # split the ring deck's noise into the ring's own devices and the tail mirror inputs
+    names, data = read_noise_raw(os.path.join(directory, "devices_ring.raw"))
+    frequency = data[:, 0]
+    parts, port_gain = noise_parts(names, data, ring_noise_part)
+    for part in ("own", "tuning", "bias"):
+        if part not in parts:
+            fail(f"the ring deck has no {part} devices")
     # A test current across op and on sees half of each node's own current noise, so double it per node
-    frequency, density = read_wrdata(os.path.join(directory, "noise_ring.dat"), 1)
-    white, corner = white_and_corner(frequency, density)
+    white, corner = white_and_corner(frequency, np.sqrt(parts["own"]) / port_gain)
     white *= 2.0
-    frequency, density = read_wrdata(os.path.join(directory, "noise_vtoi.dat"), 1)
-    vtoi_white, vtoi_corner = white_and_corner(frequency, density)
+    # Mirror inputs are referred through their low-frequency gain, so that the mirrors' own roll-off stays in the spectrum.
+    tail = {"frequency_hz": frequency.tolist()}
+    for part, source, key in (("tuning", "itune", "ring_hz_per_a_itune"), ("bias", "iptat", "ring_hz_per_a_ptat")):
+        gain_frequency, gain = read_wrdata(os.path.join(directory, f"gain_{source}.dat"), 1)
+        if len(gain_frequency) != len(frequency) or gain[0] <= 0:
+            fail(f"gain_{source}.dat does not match the noise sweep")
+        tail[f"{part}_a2_per_hz"] = (parts[part] / gain[0] ** 2).tolist()
+        tail[f"{part}_hz_per_a"] = notes[key]
+    output = sum(parts.values())
+    at = {label: int(np.argmin(np.abs(frequency - value))) for label, value in (("1mhz", 1e6), ("10mhz", 1e7))}
+    for part, power in parts.items():
+        for label, k in at.items():
+            notes[f"ring_port_{part}_{label}_pct"] = 100 * power[k] / output[k]
+    names, data = read_noise_raw(os.path.join(directory, "devices_vtoi.raw"))
+    parts, vtoi_gain = noise_parts(names, data, vtoi_noise_part)
+    if "vtoi" not in parts:
+        fail("the V-to-I deck has no V-to-I devices")
+    vtoi_white, vtoi_corner = white_and_corner(data[:, 0], np.sqrt(parts["vtoi"]) / vtoi_gain)
     kelvin = args.temp + 273.15
     noise = {
         "ring": {"gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "node_capacitance_f": capacitance, "swing_v": swing,
@@ -475,8 +602,11 @@ def build(args):
                     "gm_window_s": float(window), "gm_noise_a2_per_hz": carried["noise"]["sampler"]["gm_noise_a2_per_hz"]},
         "filter": {"vtoi_noise_v2_per_hz": vtoi_white, "vtoi_flicker_corner_hz": vtoi_corner},
         "reference": dict(carried["noise"]["reference"]),
+        "tail": tail,
     }
-    notes.update(ring_period_ps=period * 1e12, ring_white_a2_per_hz=white, ring_current_noise_pa=math.sqrt(white) * 1e12)
+    notes.update(ring_period_ps=period * 1e12, ring_white_a2_per_hz=white, ring_current_noise_pa=math.sqrt(white) * 1e12,
+                 tuning_input_noise_pa=math.sqrt(tail["tuning_a2_per_hz"][at["10mhz"]]) * 1e12,
+                 bias_input_noise_pa=math.sqrt(tail["bias_a2_per_hz"][at["10mhz"]]) * 1e12)
 
     # bias and regulator after the rails reach 95%
     time, _, vreg, vbg = read_wrdata(os.path.join(directory, "railramp.dat"), 3)

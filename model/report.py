@@ -23,6 +23,7 @@ NOISE_KEYS = {
     "filter": ("vtoi_noise_v2_per_hz", "vtoi_flicker_corner_hz"),
     "reference": ("xo_offset_hz", "xo_dbc_per_hz"),
 }
+TAIL_KEYS = ("frequency_hz", "tuning_a2_per_hz", "bias_a2_per_hz", "tuning_hz_per_a", "bias_hz_per_a")
 SUPPLY_KEYS = ("ripple_v", "ripple_hz", "regulator_psrr_db", "ring_vreg_hz_per_v", "bias_a_per_v",
                "ring_hz_per_a_ptat", "itune_per_ib_vtoi", "ring_hz_per_a_itune", "dtc_s_per_v", "refbuf_s_per_v")
 MEASURED_SUPPLY_KEYS = ("ripple_v", "ripple_hz", "ring_paths_pkpk_s", "reference_paths_pkpk_s")
@@ -60,6 +61,21 @@ def _numbers(section, where):
     return section
 
 
+def _check_tail(tail):
+    frequency = tail["frequency_hz"]
+    if not isinstance(frequency, list) or len(frequency) < 2:
+        raise ValueError("noise.tail.frequency_hz: expected a list of frequencies")
+    if any(low <= 0 or high <= low for low, high in zip(frequency, frequency[1:])):
+        raise ValueError("noise.tail.frequency_hz: frequencies must be positive and rising")
+    for key in ("tuning_a2_per_hz", "bias_a2_per_hz"):
+        if not isinstance(tail[key], list) or len(tail[key]) != len(frequency) or min(tail[key]) < 0:
+            raise ValueError(f"noise.tail.{key}: expected one non-negative level a frequency")
+    for key in ("tuning_hz_per_a", "bias_hz_per_a"):
+        if isinstance(tail[key], list):
+            raise ValueError(f"noise.tail.{key}: expected a number")
+    return tail
+
+
 def load_params(path):
     """Read and check a parameter file. Every key is required and every value must be a finite number."""
     try:
@@ -79,9 +95,13 @@ def load_params(path):
     plant = {key: tuple(value) if isinstance(value, list) else value for key, value in plant.items()}
 
     # noise, supply and fractional sections
-    _section(data["noise"], tuple(NOISE_KEYS), "noise")
+    # the tail section is optional, so that files made before the ring's split still read
+    tail = isinstance(data["noise"], dict) and "tail" in data["noise"]
+    _section(data["noise"], tuple(NOISE_KEYS) + (("tail",) if tail else ()), "noise")
     for name, keys in NOISE_KEYS.items():
         _numbers(_section(data["noise"][name], keys, f"noise.{name}"), f"noise.{name}")
+    if tail:
+        _check_tail(_numbers(_section(data["noise"]["tail"], TAIL_KEYS, "noise.tail"), "noise.tail"))
     if len(data["noise"]["reference"]["xo_offset_hz"]) != len(data["noise"]["reference"]["xo_dbc_per_hz"]):
         raise ValueError("noise.reference: offsets and levels differ in length")
     # supply paths as open-loop edge errors from the ripple runs, or as sensitivities

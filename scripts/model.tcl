@@ -1,54 +1,18 @@
 #!/usr/bin/env tclsh
 # Model bench
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc envget {name {default ""}} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-    if {$default ne ""} { return $default }
-    fail "$name is not set"
-}
+set bench model
+source [file join [file dirname [info script]] benchlib.tcl]
 
 # read the options
-set options [dict create jobs 4 lock 1]
-foreach {key value} $argv {
-    set key [string trimleft $key -]
-    if {![dict exists $options $key]} { fail "unknown option -$key" }
-    dict set options $key $value
-}
+# With -part loop only the decks behind the step response run, and the bench writes params.json and stops.
+set options [read_options [dict create jobs 4 lock 1 part all] $argv]
 dict with options {}
+if {$part ni {all loop}} { fail "unknown part $part, expected all or loop" }
+set run_limit [expr {2 * $jobs}]
 
-set root [pwd]
-set python [file join $root build venv bin python]
-if {![file executable $python]} { fail "no project Python at $python, run make setup" }
-set header [envget SIGNOFF_HEADER]
-set netlist [envget SIGNOFF_NETLIST]
-set rundir [file normalize [envget SIGNOFF_DIR]]
-set vdd [envget SIGNOFF_VDD]
-set vddd [envget SIGNOFF_VDDD]
-set temp [envget SIGNOFF_TEMP]
-set corner [envget SIGNOFF_CORNER typical]
-foreach path [list $header $netlist] {
-    if {![file exists $path]} { fail "missing $path" }
-}
-file mkdir $rundir
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit [file join $rundir .spiceinit]
-set ::env(OMP_NUM_THREADS) 1
-set ::env(OPENBLAS_NUM_THREADS) 1
-set cpu_total 0.0
+read_environment
 puts "model: $corner corner, VDDA $vdd V, VDDD $vddd V, $temp C, runs in $rundir"
-
-proc slurp {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
 
 # bias outputs that a deck leaves unused end in npn diodes, as in their own blocks
 proc diodes {used} {
@@ -78,68 +42,11 @@ proc oscillator {{hold ""}} {
 
 # write a deck from its template
 proc write_deck {name template map} {
-    global header netlist rundir root
+    global root
     set text [string map $map [slurp [file join $root benches model $template]]]
     if {[regexp {@[A-Z0-9]+@} $text missing]} { fail "$template: $missing is not filled" }
     set lines [split $text \n]
-    set deck [open [file join $rundir $name.sp] w]
-    puts $deck [lindex $lines 0]
-    puts $deck ".include $header"
-    puts $deck ".include $netlist"
-    puts $deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    puts $deck [join [lrange $lines 1 end] \n]
-    close $deck
-}
-
-# run decks, at most jobs at a time
-# The shell's times builtin gives each run's own CPU time, which the machine's load does not inflate.
-proc start_run {name} {
-    global rundir
-    return [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]
-}
-
-proc cpu_seconds {output} {
-    set children [lindex [split [string trim $output] \n] end]
-    set total 0.0
-    foreach field $children {
-        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} { fail "cannot read CPU time from '$children'" }
-        set total [expr {$total + 60 * $minutes + $seconds}]
-    }
-    return $total
-}
-
-proc finish_run {name channel} {
-    global rundir cpu_total
-    set output [read $channel]
-    catch {close $channel}
-    set status [lindex [split [string trim $output] \n] 0]
-    set seconds [cpu_seconds $output]
-    set cpu_total [expr {$cpu_total + $seconds}]
-    set text [slurp [file join $rundir $name.log]]
-    append text \n [slurp [file join $rundir $name.progress]]
-    puts "model: $name took [format %.0f $seconds] CPU s"
-    # A singular-matrix warning is not taken as a failure, because the bias prints it during gmin
-    # stepping at the fast corner and recovers. A run that does not recover leaves no data, which
-    # fails the measurement.
-    if {$status ne "0" || [regexp -nocase {\nerror|timestep too small|simulation interrupted|error on line|run simulation\(s\) aborted} $text]} {
-        fail "ngspice failed on $name, see $rundir/$name.log"
-    }
-}
-
-proc run_decks {names} {
-    global jobs
-    set waiting $names
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $waiting] && [llength $running] < 2 * $jobs} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            lappend running $name [start_run $name]
-        }
-        lassign $running name channel
-        set running [lrange $running 2 end]
-        finish_run $name $channel
-    }
+    deck_file $name [lindex $lines 0] [join [lrange $lines 1 end] \n]
 }
 
 proc measure {args} {
@@ -148,20 +55,6 @@ proc measure {args} {
         fail "measurement $args: $output"
     }
     return $output
-}
-
-proc figures {text} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $line -> key value]} { dict set result $key $value }
-    }
-    return $result
-}
-
-proc need {values keys where} {
-    foreach key $keys {
-        if {![dict exists $values $key]} { fail "$where gave no $key" }
-    }
 }
 
 proc band_bits {band} {
@@ -208,10 +101,11 @@ set ripple_cycles 14
 write_deck bands bands.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] @BANDS@ $bands]
 write_deck dtc dtc.sp [list @DIODES@ [diodes {ib_ref ib_dtc}] @CODES@ [code_sources $sequence] \
     @AMPLITUDE@ $ripple_v @TSTOP@ [format %.4e [expr {8e-9 * [llength $sequence] / 2 + 1e-9}]] \
-    @RIPPLESTOP@ [format %.4e [expr {8e-9 * $ripple_cycles + 1e-9}]]]
+    @RIPPLESTOP@ [format %.4e [expr {$part eq "loop" ? 1e-9 : 8e-9 * $ripple_cycles + 1e-9}]]]
 write_deck railramp railramp.sp [list @RAMP@ "10 us" @RAMPEND@ 10.01u @TSTOP@ 16u]
 write_deck pump pump.sp [list @DIODES@ [diodes {ib_cp}] @VCTRL@ 1.0]
-run_decks {bands dtc railramp pump}
+# The step response needs neither the rail ramp nor the DTC's ripple runs, which -part loop cuts to 1 ns.
+run_decks [expr {$part eq "loop" ? {bands dtc pump} : {bands dtc railramp pump}}]
 
 # pick the channel's band from the table
 set plan [figures [measure plan --ratio 24.3]]
@@ -222,7 +116,8 @@ set maxstep [format %.4e [expr {$period / 50.0}]]
 puts "model: channel band $band, ring period [format %.2f [expr {$period * 1e12}]] ps at 1.0 V"
 
 # stage 2: tuning, sampler, ripple and impulse sensitivity in that band
-set rows {0 1 2 3 4 5 6 7 8 9 10 11}
+# The loop part leaves out the supply rows and runs the temperature rows straight after 1.0 V.
+set rows [expr {$part eq "loop" ? {0 1 2 4 5 6 3 10 11} : {0 1 2 3 4 5 6 7 8 9 10 11}}]
 write_deck tune tune.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
     {*}[band_bits $band] @PERIOD@ [format %.4e $period] @ROWS@ $rows @DITUNE@ 10u @DIPTAT@ 10u @DVREG@ 0.01 \
     @TWARM@ [expr {$temp + 5}] @TCOOL@ [expr {$temp - 5}]]
@@ -240,6 +135,18 @@ for {set k 0} {$k < $sample_cycles} {incr k} {
 set samplestop [format %.4e [expr {6e-9 + $sample_cycles * $spacing + 1e-9}]]
 write_deck sampler sampler.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_gm}] \
     {*}[band_bits $band] @VCTRL@ 1.0 @CLOCK@ [join $clock { }] @TSTOP@ $samplestop @MAXSTEP@ $maxstep]
+
+# loop part: the plant's parameters alone
+if {$part eq "loop"} {
+    run_decks {sampler tune}
+    set params [file join $rundir params.json]
+    if {[catch {exec $python -m model.step params --dir $rundir --corner $corner --temp $temp --vddd $vddd --band $band \
+            --sample-cycles $sample_cycles --warm-cycles $warm_cycles --sequence [join $sequence ,] --out $params 2>@stderr} output]} {
+        fail "loop parameters: $output"
+    }
+    puts "model: wrote $params from [format %.0f $cpu_total] CPU s of block runs"
+    exit 0
+}
 
 set ripples {}
 foreach {label rail amplitude} [list quiet vbias 0 bias vbias $ripple_v reg vreg $ripple_v vtoi vvtoi $ripple_v] {
@@ -264,10 +171,22 @@ write_deck isf isf.sp [list @OSCILLATOR@ [oscillator [source_hold 0]] @DIODES@ [
     {*}[band_bits $band] @VCTRL@ 1.0 @KICKS@ [join $points { }] @TSTOP@ $isfstop @MAXSTEP@ [format %.4e [expr {$period / 200.0}]]]
 # device noise at a switched point of the ring's cycle, one .noise a deck
 # Only the input source of each carries an AC value, because ngspice keeps the others in the gain.
-foreach {label output source ring_ac vtoi_ac} {ring v(op,on) Inoise 1 0 vtoi v(nsense) Vctl 0 1} {
+# The ring deck then reads the gain from each tail mirror input to the test port, one source at a time.
+set tail_gains "* Gain from each tail mirror input to the test port
+alter inoise acmag = 0
+alter itune acmag = 1
+ac dec 10 1k 1g
+let gain = mag(v(op,on))
+wrdata gain_itune.dat gain
+alter itune acmag = 0
+alter iptat acmag = 1
+ac dec 10 1k 1g
+let gain = mag(v(op,on))
+wrdata gain_iptat.dat gain"
+foreach {label output source ring_ac vtoi_ac gains} [list ring v(op,on) Inoise 1 0 $tail_gains vtoi v(nsense) Vctl 0 1 ""] {
     write_deck noise_$label noise.sp [list @OSCILLATOR@ [oscillator [source_hold $vtoi_ac]] \
         @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] {*}[band_bits $band] @VCTRL@ 1.0 @OUTPUT@ $output \
-        @SOURCE@ $source @IAC@ $ring_ac @LABEL@ $label]
+        @SOURCE@ $source @IAC@ $ring_ac @LABEL@ $label @GAINS@ $gains]
 }
 run_decks [list {*}$ripples isf sampler tune noise_ring noise_vtoi]
 

@@ -90,6 +90,27 @@ def test_sampler_gain_sign_and_net_charge():
         params.sampler_fit(errors * 0.05, charges, helds, period)
 
 
+def test_sampler_law_reads_kd_at_lock_when_the_gm_flattens():
+    period = 1 / 3.0375e9
+    errors = (np.arange(12) / 12.0 - 0.5) * period + 2e-12
+    kd, largest, lock, net = 1.8e-6, 6.0e-15, 4e-12, 0.3e-15
+    drive = kd * T_REF * np.sin(2 * np.pi * (errors - lock) / period)
+    charges = -largest * np.tanh(drive / largest) + net
+    helds = 0.05 * np.sin(2 * np.pi * (errors - lock) / period)
+    gain, peak, point, stray, slope, sine = params.sampler_law(errors, charges, helds, period)
+    print(f"sampler: Kd {gain * 1e6:.3f} uA/rad from the Gm law, {sine * 1e6:.3f} uA/rad from a sine, "
+          f"largest charge {peak * 1e15:.2f} fC")
+    assert gain == pytest.approx(kd, rel=0.01)
+    assert peak == pytest.approx(largest, rel=0.01)
+    assert point == pytest.approx(lock, abs=0.1e-12)
+    assert stray == pytest.approx(net, rel=0.02)
+
+    # a sine over the whole period takes the flattened curve's fundamental and reads Kd low
+    assert sine < 0.8 * kd
+    with pytest.raises(ValueError):
+        params.sampler_law(errors, -charges, helds, period)
+
+
 def test_nearest_edge_errors():
     edges = np.arange(20) * 330e-12
     errors, periods = params.nearest_edge_errors([5 * 330e-12 + 10e-12, 9 * 330e-12 - 40e-12], edges)
@@ -130,6 +151,25 @@ def test_impulse_sensitivity_of_a_known_gamma():
     assert gamma_rms == pytest.approx(math.sqrt(0.1 ** 2 + 0.4 ** 2 / 2), rel=1e-2)
 
 
+def test_kicks_taking_turns_give_each_node_its_own_sensitivity():
+    period = 330e-12
+    quiet = np.arange(600) * period
+    kicks = 3e-9 + np.arange(48) * (4 + 1 / 48) * period
+    shift = np.zeros_like(quiet)
+    for k, at in enumerate(kicks):
+        phase = (at % period) / period
+        delay = 2e-12 * np.sin(2 * np.pi * phase) if k % 2 == 0 else 0.5e-12 * np.sin(4 * np.pi * phase)
+        shift[quiet > at] += delay
+    phases, steps, found = params.kick_steps(quiet, quiet + shift, kicks)
+    print(f"kicks: period {found * 1e12:.2f} ps, largest step {np.abs(steps).max() * 1e12:.3f} ps")
+    assert found == pytest.approx(period, rel=1e-9)
+    assert steps[::2] == pytest.approx(2e-12 * np.sin(2 * np.pi * phases[::2]), abs=1e-18)
+    assert steps[1::2] == pytest.approx(0.5e-12 * np.sin(4 * np.pi * phases[1::2]), abs=1e-18)
+    grid = np.linspace(0, 1, 9)
+    curve = params.periodic_curve(phases[::2], steps[::2], grid)
+    assert curve == pytest.approx(2e-12 * np.sin(2 * np.pi * grid), abs=0.05e-12)
+
+
 def test_white_level_and_flicker_corner():
     frequency = np.geomspace(1e3, 1e9, 61)
     density = np.sqrt(4e-24 * (1 + 2e5 / frequency))
@@ -139,6 +179,83 @@ def test_white_level_and_flicker_corner():
     assert corner == pytest.approx(2e5, rel=2e-2)
     with pytest.raises(ValueError):
         params.white_and_corner(frequency[frequency > 1e5], density[frequency > 1e5])
+
+
+def write_noise_raw(path, frequency, vectors):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors) + 1}", f"No. Points: {len(frequency)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{k + 1}\t{name}\tvoltage-density" for k, name in enumerate(vectors)]
+    lines.append("Values:")
+    for row, value in enumerate(frequency):
+        lines.append(f" {row}\t{value:.8e}")
+        lines += [f"\t{vectors[name][row]:.8e}" for name in vectors]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ring_deck_vectors(frequency, split=False):
+    """Noise plot of a ring deck with one device in each part, each total followed by its generators."""
+    gain = 2e3
+    devices = {"onoise_q.xring.xqt1.qnpn13g2": 3e-12, "onoise_n.xring.xrd.nr1": 5e-12,
+               "onoise_n.xbias.xmpto.nsg13_hv_pmos": 4e-12 * np.sqrt(1 + 1e5 / frequency),
+               "onoise_n.xvtoi.xmp3.nsg13_hv_pmos": 6e-12}
+    if split:
+        tail = devices.pop("onoise_q.xring.xqt1.qnpn13g2")
+        devices["onoise_q.xring.xqt1.qnpn13g2"] = tail / math.sqrt(2)
+        devices["onoise_q.xring.xqt2.qnpn13g2"] = tail / math.sqrt(2)
+    vectors = {}
+    total = np.zeros_like(frequency)
+    for name, current in devices.items():
+        density = gain * current * np.ones_like(frequency)
+        vectors[name] = density
+        vectors[name + "_ic"] = density * math.sqrt(0.75)
+        vectors[name + "_ib thermal noise"] = density * 0.5
+        total = total + density ** 2
+    vectors["onoise_spectrum"] = np.sqrt(total)
+    vectors["inoise_spectrum"] = np.sqrt(total) / gain
+    return vectors
+
+
+def test_device_noise_parts_and_a_split_source(tmp_path):
+    frequency = np.geomspace(1e3, 1e9, 61)
+    results = []
+    for split in (False, True):
+        path = tmp_path / f"split_{split}.raw"
+        write_noise_raw(path, frequency, ring_deck_vectors(frequency, split))
+        names, data = params.read_noise_raw(path)
+        assert names[0] == "frequency" and "onoise_q.xring.xqt1.qnpn13g2_ib thermal noise" in names
+        assert data[:, 0] == pytest.approx(frequency)
+        parts, gain = params.noise_parts(names, data, params.ring_noise_part)
+        results.append(parts)
+        assert gain == pytest.approx(2e3, rel=1e-6)
+        assert sorted(parts) == ["bias", "own", "tuning", "vtoi"]
+        assert np.sqrt(parts["tuning"]) / gain == pytest.approx(5e-12, rel=1e-6)
+    print(f"noise: own part {math.sqrt(results[0]['own'][0]) / 2e3 * 1e12:.3f} pA unsplit, "
+          f"{math.sqrt(results[1]['own'][0]) / 2e3 * 1e12:.3f} pA split in two halves")
+    for part in results[0]:
+        assert results[1][part] == pytest.approx(results[0][part], rel=1e-6)
+
+    # the V-to-I deck keeps the V-to-I's own devices only
+    assert params.vtoi_noise_part("onoise_n.xvtoi.xmp3.nsg13_hv_pmos") == "vtoi"
+    assert params.vtoi_noise_part("onoise_n.xbias.xmpto.nsg13_hv_pmos") == "other"
+    assert params.ring_noise_part("onoise_q.xring.xqpd.qnpn13g2") == "bias"
+    assert params.ring_noise_part("onoise_r.xbuf.xqan.rsub") == "own"
+
+
+def test_device_noise_that_misses_the_total_fails(tmp_path):
+    frequency = np.geomspace(1e3, 1e9, 61)
+    vectors = ring_deck_vectors(frequency)
+    del vectors["onoise_n.xring.xrd.nr1"]
+    path = tmp_path / "missing.raw"
+    write_noise_raw(path, frequency, vectors)
+    names, data = params.read_noise_raw(path)
+    with pytest.raises(ValueError):
+        params.noise_parts(names, data, params.ring_noise_part)
+    path.write_text("Title: test\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\t1e3\n 1\n")
+    with pytest.raises(ValueError):
+        params.read_noise_raw(path)
+    with pytest.raises(ValueError):
+        params.read_noise_raw(tmp_path / "absent.raw")
 
 
 def test_settling_and_filter_fit():

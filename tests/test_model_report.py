@@ -95,6 +95,34 @@ def test_bad_parameter_files_fail(tmp_path):
         assert " = " not in result.stdout
 
 
+def test_tail_section_is_checked(tmp_path):
+    data = json.loads(TYPICAL.read_text())
+    data["noise"]["tail"] = {"frequency_hz": [1e3, 1e6, 1e9], "tuning_a2_per_hz": [1e-22, 4e-24, 4e-24],
+                             "bias_a2_per_hz": [1e-21, 4e-24, 1e-25], "tuning_hz_per_a": 7.5e12, "bias_hz_per_a": 6.5e12}
+    path = tmp_path / "tail.json"
+    path.write_text(json.dumps(data))
+    load_params(path)
+    figures = figures_of(run_report(path).stdout)
+    for name in ("ring_own", "tuning_path", "bias_path", "vtoi", "filter_resistor", "reference_source",
+                 "dtc_and_reference_path", "sampler_and_gm"):
+        assert f"jitter_{name}_ps" in figures
+
+    # a missing key, a short list and a falling frequency each fail
+    for change in ("missing", "short", "falling"):
+        broken = json.loads(json.dumps(data))
+        tail = broken["noise"]["tail"]
+        if change == "missing":
+            del tail["bias_hz_per_a"]
+        elif change == "short":
+            tail["bias_a2_per_hz"] = tail["bias_a2_per_hz"][:2]
+        else:
+            tail["frequency_hz"] = [1e3, 1e9, 1e6]
+        path.write_text(json.dumps(broken))
+        with pytest.raises(ValueError):
+            load_params(path)
+        print(f"report: tail section with a {change} entry fails")
+
+
 def test_step_comparison(tmp_path):
     # the model's own response compares at 0%, and a response 10% off reads 10%
     from model.loop import loop_at, step_response

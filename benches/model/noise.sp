@@ -24,8 +24,14 @@ alter vc1 = @B1@
 alter vc2 = @B2@
 alter vc3 = @B3@
 alter vc4 = @B4@
-noise @OUTPUT@ @SOURCE@ dec 10 1k 1g
+noise @OUTPUT@ @SOURCE@ dec 10 1k 1g 1
 setplot noise1
 wrdata noise_@LABEL@.dat inoise_spectrum
+
+* Keep each device's share of the output noise
+* An ASCII raw file is written because some device vectors carry spaces in their names, which wrdata's header would split.
+set filetype=ascii
+write devices_@LABEL@.raw all
+@GAINS@
 .endc
 .end

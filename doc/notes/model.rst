@@ -56,7 +56,79 @@ Linear loop
 
 The open-loop gain is L(s) = Kd Z(s) 2 pi Kv / s, with Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)) and the Gm pulse's delay (1.04 ns) after the sampling edge. There is no 1/N. Kd and Kv are taken at the channel's lock point: the band whose lock voltage is nearest 1.0 V, and the voltage that puts the ring on N times 125 MHz.
 
-The step response is computed as the sampled loop that it is: the filter and ring phase are propagated over one REF period by a matrix exponential, and the Gm charge enters at its delay. The response to a REF phase step starts at the step and is sampled once a cycle, in the same sign and columns as the loop bench's ``step.csv``. ``model_error_pct`` is the largest difference between the model's and the transistors' responses over the recorded cycles, in percent of the step. The settling time is the time after which a phase error of 0.2 ring periods stays within 1 ps, and the loop bench should settle for 1.5 times that, at least 400 ns.
+The linear step response is computed as the sampled loop that it is: the filter and ring phase are propagated over one REF period by a matrix exponential, and the Gm charge enters at its delay. It starts at the step and is sampled once a cycle, in the same sign and columns as the loop bench's ``step.csv``. The comparison with the transistors and the settling time use the plant instead (see below), because a 20 ps step already takes the Gm out of its linear range.
+
+Loop gain
+---------
+
+The Gm's charge a cycle against the phase error is not a sine. It is steep near the lock point and flat beyond about 30 ps from it, where the pair is fully steered. A sine fitted over the whole ring period takes the fundamental of that flattened curve, which is about 40 % below the slope at the lock point at typical and fast. The slope at the lock point sets the crossover, so the parameter file must carry it. ``model/step.py`` therefore fits the plant's own Gm law, -q_max tanh(Kd Tref sin(2 pi (e - e0) / T) / q_max) + net, to the 12 sampling edges of the ``sampler`` deck, and writes both Kd and q_max.
+
+These are the fits on the ``sampler`` runs of the model bench (schematic, one run at each corner). The crossover and the phase margin are those of the linear loop at N = 24.3 with that Kd.
+
+=================================  =======  =====  =====
+Figure (model, schematic)          typical  slow   fast
+=================================  =======  =====  =====
+Kd, sine over the period (µA/rad)  0.991    0.881  0.937
+Kd, Gm law at lock (µA/rad)        1.645    0.960  1.924
+q_max of the Gm law (fC)           7.20     12.2   6.36
+crossover, sine Kd (MHz)           1.71     1.59   1.44
+crossover, Gm law Kd (MHz)         2.66     1.71   2.59
+phase margin, Gm law Kd (degrees)  59.8     58.7   58.8
+=================================  =======  =====  =====
+
+The typical transistor run of the loop bench confirms the Gm law. The charge that the Gm leaves on C2 in each cycle can be read from the step of ``vctrl`` across the Gm window, less the relaxation through R1 that the slope before and after the window shows. Against the sampled phase error it crosses zero at 6 ps (the settling run's static error is 5.4 ps), its slope within 15 ps of that point is 1.36 µA/rad, and it reaches only -4.8 fC at 33 ps from it. The loop in the transistors therefore has a Kd of about 1.4 µA/rad at lock, within about 15 % of the Gm law, while the sine reads 30 % low.
+
+The sampler note's 1.1 to 2.1 µA/rad are the slope over 6 ps on either side of the held zero, with the ring buffer fed by sines, so they measure the same small-signal slope as the Gm law. They differ from it by the drive (sines of the ring bench's swing into the ring buffer against the ring itself), by the sampling edge (a PWL edge through an inverter in both, with a different load) and by the vctrl at which they are taken (0.4 V and 1.6 V against 1.0 V).
+
+At slow the Gm law is nearly a sine (q_max 12 fC is never reached), and Kd is low because the held slope is low (3.0 mV/ps against 4.1 mV/ps at typical, with 254 mV of swing against 293 mV) and because the pair's transconductance at a fixed 12 µA tail falls at 125 °C. The crossover is then 1.7 MHz. A copy of the ``sampler`` deck with a 20 µA tail (``XMt`` 10 µm wide) gave a Gm law Kd of 1.44 µA/rad at slow and 2.41 µA/rad at typical, so Kd follows the tail current to the power 0.77 at both corners, and a larger tail alone cannot bring slow up to typical.
+
+Phase step against the transistors
+----------------------------------
+
+The loop bench steps REF by 20 ps in its transistor run and records the sampled phase error for 30 cycles in ``step.csv``, relative to the mean of the ten cycles before the step. ``python -m model.step compare`` predicts the same sequence with the plant at the run's own conditions and prints ``model_error_pct``, the largest difference over the recorded cycles in percent of the step. A missing or garbled ``step.csv`` or parameter file exits with status 1 and prints no figure.
+
+The plant is quiet (no ring walk, sampling jitter or comparator noise) and carries the channel's residue on the DTC. Its ring is scaled so that it holds the channel at the voltage where the transistor ring holds it, which keeps Kv and the ring buffer's swing at that voltage. The run starts 13 cycles before the step with the filter at the settled voltage of the loop bench's settling run, as the transistor run does. A locked run of the plant without the step is subtracted, which removes the plant's own fractional pattern.
+
+The voltage where the transistor ring holds the channel comes from the transistor run itself (``--run inlock.dat``): its mean ring frequency and mean ``vctrl`` after the third sampling edge, moved to the channel along the model's Kv. At typical it is 0.8516 V, 1.9 mV below the settled voltage of 0.8534 V at which the run starts. The whole deck's ring runs about 200 ppm faster after the first 16 ns than in the two short runs that fix the settling run's ring, so the transistor loop starts with a frequency error and is still working it off when the step comes. Its ten cycles before the step rise from -0.7 ps to 20 ps, and after the step it falls to -12 ps relative to that level. The model must start the same way. Started in lock, it gives 43 % to 45 %.
+
+These are the responses at typical, from the loop bench's transistor run (schematic, every block transistors) and from the parameters of the model bench's ``sampler``, ``tune``, ``bands``, ``dtc`` and ``pump`` runs at typical with the Gm law:
+
+=====  ==========  ================  =====  ==========  ================
+Cycle  Model (ps)  Transistors (ps)  Cycle  Model (ps)  Transistors (ps)
+=====  ==========  ================  =====  ==========  ================
+0      21.41       21.27             15     -3.49       -3.36
+1      20.58       23.53             16     -4.41       -5.33
+2      19.22       23.06             17     -5.24       -3.65
+3      17.44       20.58             18     -5.92       -6.28
+4      15.34       19.84             19     -6.49       -7.86
+5      13.32       16.18             20     -6.99       -9.59
+6      11.27       13.40             21     -7.39       -9.12
+7      9.09        14.35             22     -7.72       -9.29
+8      7.09        10.70             23     -7.99       -10.50
+9      5.17        7.95              24     -8.21       -9.77
+10     3.30        4.88              25     -8.39       -11.63
+11     1.67        4.22              26     -8.52       -12.44
+12     0.18        2.87              27     -8.63       -9.94
+13     -1.18       0.30              28     -8.70       -11.47
+14     -2.44       -0.16             29     -8.76       -12.09
+=====  ==========  ================  =====  ==========  ================
+
+``model_error_pct`` is 26.3 at typical (cycle 7), against the limit of 20. With the sine Kd of the full model bench it is 47. Two parts of the difference are understood. The transistors carry their own fractional pattern of about 1.3 ps a cycle, repeating every ten cycles, and removing it leaves 20 %. The rest is a smooth lag: the transistor loop keeps rising for two cycles after the step and then undershoots 3 ps further, as a loop with an extra delay would. The tuning path does not explain it. A 20 mV step of ``vctrl`` on the model's oscillator deck (typical, band 14) moves the ring to 2000 ppm within about 3 ns, after which VREG sags by 12.6 mV over 50 ns and the frequency moves by only 3 %. A delay of 10 ns and a Kd 10 % below the Gm law would bring the difference to 11 %, but neither has been found in a run.
+
+Settling time
+-------------
+
+``python -m model.step settle params.json`` prints ``settle_ns``, the time that the loop bench's settling run should last after it starts 0.2 ring periods from lock. The plant is locked at the channel, REF's phase is stepped by 0.2 ring periods of either sign, and the time after which the error stays within 1 ps of the locked course is taken with a margin of 50 %, and at least 400 ns. A step of 0.2 periods (66 ps) drives the Gm far beyond its linear range, so the Gm law sets this time as much as Kd does.
+
+These are model figures from the ``sampler``, ``tune``, ``bands``, ``dtc`` and ``pump`` runs of the model bench at each corner (schematic).
+
+==============================  =======  ====  ====
+Figure (model, schematic)       typical  slow  fast
+==============================  =======  ====  ====
+within 1 ps, Gm law (ns)        624      792   560
+settle_ns, Gm law               936      1188  840
+within 1 ps, sine over period   712      824   1128
+==============================  =======  ====  ====
 
 Jitter, supply and spurs
 ------------------------
@@ -69,8 +141,14 @@ Every random jitter figure is an estimate from device noise and sensitivities. N
    * - Source
      - Estimate
      - Shaped by
-   * - Ring
+   * - Ring's own devices
      - impulse sensitivity: Gamma_rms^2 i_n^2 / (8 pi^2 q_max^2 f^2) summed over the nodes, flicker up-converted by (Gamma_dc / Gamma_rms)^2
+     - 1 / (1 + L)
+   * - Tuning path
+     - current noise on the ring's ``itune`` input times the ring's df/dI of ``itune``, over f
+     - 1 / (1 + L)
+   * - Bias path
+     - current noise on the ring's ``ib_ptat`` input (bias block and the ring's PTAT mirror reference) times the ring's df/dI of ``ib_ptat``, over f
      - 1 / (1 + L)
    * - DTC and reference path
      - white jitter an edge with a flicker corner
@@ -78,8 +156,11 @@ Every random jitter figure is an estimate from device noise and sensitivities. N
    * - Sampler and Gm
      - kT/C of the hold node over the held slope, Gm noise over Kd
      - L / (1 + L)
-   * - Filter resistor and V-to-I
-     - 4kT R1 through the C1/C2 divider and the V-to-I noise at its input, times Kv / f
+   * - Filter resistor
+     - 4kT R1 through the C1/C2 divider, times Kv / f
+     - 1 / (1 + L)
+   * - V-to-I
+     - the V-to-I's own devices referred to its input, times Kv / f
      - 1 / (1 + L)
    * - Reference source
      - a stated crystal oscillator profile, typed in as points
@@ -103,6 +184,20 @@ Run the report on a parameter file::
 
 It prints ``name = number`` lines, with a ``note:`` line saying that random jitter is an estimate. Every key of the file is required, every value must be a finite number, and a missing, unreadable or garbled file exits with status 1 and prints no figure. The file has the sections ``plant`` (exactly the fields of ``PlantParams``), ``noise``, ``supply``, ``fractional``, ``channels`` and ``nominal_ratio``.
 
+The ``noise`` section may hold a ``tail`` entry, which the model bench writes. It gives the current noise on each tail mirror input over frequency and the ring's frequency per ampere of that input:
+
+======================  =========================================================
+Key                     Meaning
+======================  =========================================================
+``frequency_hz``        frequencies of the ``.noise`` sweep, rising
+``tuning_a2_per_hz``    noise on ``itune`` from the ring's ``itune`` mirror reference (A²/Hz)
+``bias_a2_per_hz``      noise on ``ib_ptat`` from the bias block and the ring's PTAT mirror reference (A²/Hz)
+``tuning_hz_per_a``     ring frequency per ampere of ``itune``, from the ``tune`` deck
+``bias_hz_per_a``       ring frequency per ampere of ``ib_ptat``, from the ``tune`` deck
+======================  =========================================================
+
+With it, the ring's node noise in ``noise.ring`` holds the ring's own devices only and the report prints ``jitter_ring_own_ps``, ``jitter_tuning_path_ps`` and ``jitter_bias_path_ps``. Without it (the typical file), the node noise holds everything and the report prints ``jitter_ring_ps``.
+
 Results
 -------
 
@@ -113,7 +208,8 @@ Figure (model, typical)              Value
 ===================================  ===========
 jitter_ps (worst channel)            3.04
   ring                               2.73
-  filter resistor and V-to-I         1.10
+  V-to-I                             1.09
+  filter resistor                    0.16
   fractional residue and INL         0.71
   sampler and Gm                     0.13
   DTC and reference path             0.08
@@ -150,12 +246,16 @@ preset from 0.4 V and 0.1 V, 0.05 ns steps  same edges, 5 ps            1.5 ps, 
 
 A ratio of 0, 19, 30 or 24.5 must raise an error in both plants. Worst-picking is tested in both orders, and missing, garbled, incomplete and out-of-range parameter files must fail.
 
+The ring's split is held by known answers. A device split into two halves of its noise power gives the same parts as the whole device, a raw file whose device totals miss the output noise fails, white current noise S_i on an input with df/dI = K gives L(f) = K² S_i / (2 f²) (-99.49 dBc/Hz at 1 MHz for 2 pA/√Hz and 7.5 MHz/µA), and a ``tail`` entry with a missing key, a short list or falling frequencies fails.
+
 Model bench
 -----------
 
 The signoff bench ``model`` (``scripts/model.tcl``) makes every figure of the model from block runs at the corner that signoff gives, writes a parameter file for that corner and runs the report and the lock-time cases on it. Its decks are templates in ``benches/model/``. Each deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread, trap and the operating point computed, and loads each block with its next stage. Up to four decks run side by side. You can run it alone with::
 
     signoff sim signoff/yardsynth.toml model --corner typical
+
+The loop bench needs only the plant. ``tclsh scripts/model.tcl -part loop -jobs 1`` runs the ``bands``, ``dtc`` (its quiet run), ``pump``, ``tune`` (the tuning and temperature rows) and ``sampler`` decks, writes ``params.json`` in ``$SIGNOFF_DIR`` through ``python -m model.step params`` and stops without printing figures. The noise, supply and spur sections of that file are copied from the typical file. At typical it takes 409 CPU s and 5 minutes with two decks at a time. The procedures that the model and loop benches share (options, environment, deck files, runs and their CPU time, figures) are in ``scripts/benchlib.tcl``.
 
 The runs come in two stages, because the second stage works in the band that holds N = 24.3 at that corner.
 
@@ -185,7 +285,7 @@ The runs come in two stages, because the second stage works in the band that hol
      - 36 kicks of 2 fC into ``op`` in one transient at T_ring/200, against a quiet run: Gamma at 36 phases, Gamma rms and dc, and the node capacitance from the kick's voltage step
    * - ``noise_ring``, ``noise_vtoi``
      - the same, with the ring held switched by 1 mA into ``op``
-     - ``.noise`` (no KLU) of a test current across ``op`` and ``on`` and of the V-to-I referred to ``vctrl``, each as a white level and a flicker corner
+     - ``.noise`` (no KLU) of a test current across ``op`` and ``on`` and of the V-to-I referred to ``vctrl``, with each device's share of the output noise, and the gain from ``itune`` and ``ib_ptat`` to the test port
    * - ``railramp``
      - bias and regulator with the ring's DC load
      - settling of VREG and ``vbg`` within 1% after the rails reach 95% on a 10 µs ramp
@@ -196,6 +296,41 @@ The runs come in two stages, because the second stage works in the band that hol
 The code bits change 1.25 ns after the REF edge before the one they serve, once ``sclk`` has fallen and before the DTC refreshes its bottom plates, as the logic copies them. Bits changed 1.5 ns before the edge, after the refresh, gave delays up to 166 ps off the line at codes reached by a large step, and the first cycles after the operating point are off by up to 45 ps while the reference buffer's coupling settles, so they are not fitted.
 
 The ring's noise is taken at a switched point of its cycle. At the balanced point the closed ring refers the noise of every node, and VREG's noise through the loads, to the test port through its own gain, which read 130 pA/√Hz at ``op`` single-ended and 250 pA/√Hz across ``op`` and ``on`` at typical. A test current across ``op`` and ``on`` sees half of each node's own noise, so the per-node level is twice the measured one.
+
+Ring noise by device
+~~~~~~~~~~~~~~~~~~~~
+
+The ``noise_ring`` deck runs ``.noise`` with a summary point, so that ngspice keeps each device's share of the output noise in the noise plot, and writes the plot as an ASCII raw file (``devices_ring.raw``). ``model/params.py`` adds the devices' totals by part, checks that the parts add up to ngspice's output noise within 1 %, and divides each by the gain from the test current to the port:
+
+==========  ==========================================================================  ==========================================
+Part        Devices                                                                     Counted as
+==========  ==========================================================================  ==========================================
+own         every device of the ring (tails, pairs, loads, emitter resistors, band      node noise, weighted by Gamma rms as before
+            switches, dummy buffer inputs), the ring buffer, the regulator, the band
+            code resistors
+tuning      the ring's ``itune`` mirror reference: ``XQD``, ``XRD``, ``XMH``,          current noise on ``itune`` times the ring's
+            ``XRDH``, ``XRH``                                                           df/dI of ``itune``
+bias        the bias block, its unused outputs' loads, and the ring's PTAT mirror       current noise on ``ib_ptat`` times the
+            reference: ``XQPD``, ``XRPD``, ``XMHP``, ``XRHP``                           ring's df/dI of ``ib_ptat``
+vtoi        every device of the V-to-I                                                  left out here, counted once in the V-to-I
+==========  ==========================================================================  ==========================================
+
+The tuning and bias parts are referred to their mirror input through the gain from that input to the test port at 1 kHz. The deck measures that gain with two AC runs after ``.noise``, one with ``Itune`` and one with ``Iptat`` as the only AC source. Taking the low-frequency gain keeps the mirrors' roll-off in the noise, because the port reads the tail current through a flat load up to about 100 MHz. The two inputs give the same frequency per volt at the port within 1.2 % (bench ``model``, schematic: 7.54 MHz/µA over 8.26 kΩ and 6.54 MHz/µA over 7.09 kΩ at typical, 9.31 MHz/µA over 8.32 kΩ and 8.36 MHz/µA over 7.56 kΩ at slow), which supports treating both as one tail current. The report integrates each input's noise, df/dI squared times S_i over f², as the V-to-I's.
+
+The ``noise_vtoi`` deck writes its devices in the same way (``devices_vtoi.raw``), and the V-to-I part keeps only the V-to-I's own devices. The bias block's noise reaches the tails through ``ib_ptat`` and, through ``ib_vtoi``, the V-to-I. Both routes act on the same tail current and add in phase, so they are counted together in the ring deck's bias part and left out of the V-to-I's. At typical the ``ib_vtoi`` route carries about a third of the bias block's noise amplitude.
+
+The share of the port noise of each part (``noise_ring`` of the bench ``model``, schematic, band 14 at typical and band 6 at slow, 1.0 V) is:
+
+=======  ================  =================  =============  ==============
+Part     typical, 1 MHz    typical, 10 MHz    slow, 1 MHz    slow, 10 MHz
+=======  ================  =================  =============  ==============
+vtoi     44 %              72 %               40 %           69 %
+bias     46 %              11 %               50 %           13 %
+tuning   9.0 %             16 %               8.8 %          16 %
+own      0.9 %             1.4 %              1.0 %          1.7 %
+=======  ================  =================  =============  ==============
+
+This is the second attempt at the ring's noise. The first kept the whole node noise from one held point and tried to replace it by a cyclostationary ``.noise``: the six ring nodes and VREG held by voltage sources at 16 phases of the ``isf`` quiet run, each stage's differential current weighted by its delay per charge from tail kicks (``cycle_timing_rates``). It did not finish. The operating point of ``.noise`` with the ring nodes held failed with NaN in the bias block and the HICUM self-heating at 14 of the 16 phases, whatever the order of ``op``, ``noopiter`` and ``reset``, and a failure aborts the deck's later runs. With VREG free it did not converge at all. The tail kicks gave a delay per charge of 435 s/C rms against 652 s/C for ``op`` (typical, 24 kicks each). The second attempt keeps the one held point, whose operating point always converges, and separates the sources instead. The tuning and bias noise moves all three tails together and is band-limited by the mirrors, so its effect on the edges is frequency modulation through the tails' df/dI and not noise folded from every harmonic by the impulse sensitivity. The ring's own devices stay on the impulse sensitivity.
 
 ``model/params.py`` turns the runs into the parameter file. Each ring path of the supply figure is the 10 MHz edge-time deviation of its ripple run open loop, and the report applies 1 / (1 + L) at 10 MHz to the ring paths and L / (1 + L) to the reference buffer and DTC, and adds every path in phase. The ring's white current noise is written as ``load_ohm``, the resistance whose thermal noise equals it, with ``shot_noise_a2_per_hz`` at 0.
 
@@ -209,7 +344,7 @@ Lock time
 Model bench results
 ~~~~~~~~~~~~~~~~~~~
 
-These are model figures of the bench ``model`` from schematic block runs at each corner. Random jitter is an estimate from the impulse sensitivity and ``.noise``, as the bench prints.
+These are model figures of the bench ``model`` from schematic block runs at each corner, before the ring's noise was split by device. The jitter figures of the split are in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -218,18 +353,6 @@ These are model figures of the bench ``model`` from schematic block runs at each
      - typical
      - slow
      - fast
-   * - jitter_ps, worst channel (ps rms)
-     - 33.4
-     - 39.1
-     - 31
-   * - ring part of the jitter (ps rms)
-     - 33.3
-     - 38.8
-     - 30.9
-   * - filter resistor and V-to-I part (ps rms)
-     - 2.86
-     - 3.37
-     - 2.86
    * - fractional residue and INL part (ps rms)
      - 1.91
      - 2.85
@@ -310,28 +433,52 @@ These are model figures of the bench ``model`` from schematic block runs at each
      - 0.155
      - 0.153
      - 0.245
-   * - ring node noise (pA/√Hz)
-     - 88.5
-     - 80.6
-     - 91.4
-   * - ring flicker corner (kHz)
-     - 934
-     - 1.26e+03
-     - 795
    * - CPU minutes
      - 15.6
      - 18.6
      - 20.5
 
-The ring dominates the jitter, and its figure is not yet trustworthy. The per-node noise is taken with the ring held switched, where the whole tail current and its mirrors' noise reach one output, and the model weights it with Gamma rms over the whole cycle, which overstates the tail's share. The node noise at typical (88 pA/√Hz a node, flicker corner 0.93 MHz) is about 30 times the first-cut estimate above, which gave 2.7 ps for the ring. The block figures behind each corner are printed as ``block_`` lines in the bench's log. The fractional spur and the jitter are worst at N = 20 + 2^-12 (20.5 for jitter at fast), and the DTC path dominates the supply figure's growth at slow (11.1 ps open loop, 1.5 ps after the loop).
+These are the jitter figures of the bench ``model`` with the ring's noise split by device (schematic, worst channel N = 20 + 2^-12 at both corners). Each part is in ps rms, and its share is of the total's variance. The fast corner has not been run with the split.
 
+========================================  ============  ============
+Part (model, schematic)                   typical       slow
+========================================  ============  ============
+jitter_ps                                 4.72          6.92
+ring's own devices                        3.40 (52 %)   4.97 (52 %)
+V-to-I                                    1.99 (18 %)   2.54 (13 %)
+fractional residue and INL                1.92 (16 %)   2.84 (17 %)
+bias path                                 1.44 (9.3 %)  2.55 (14 %)
+tuning path                               1.01 (4.6 %)  1.47 (4.5 %)
+filter resistor                           0.11          0.15
+sampler and Gm                            0.092         0.13
+DTC and reference path                    0.099         0.088
+reference source                          0.043         0.039
+ring node noise, own (pA/√Hz)             12.3          13.0
+ring flicker corner, own (kHz)            164           179
+``itune`` input noise, 10 MHz (pA/√Hz)    2.37          2.44
+``ib_ptat`` input noise, 10 MHz (pA/√Hz)  2.28          2.43
+crossover at N = 24.3 (MHz)               3.21          2.52
+CPU minutes                               19.9          18.1
+========================================  ============  ============
+
+The ring's own node noise is 12.3 pA/√Hz a node at typical, against 88 pA/√Hz when every device was counted as node noise, and its jitter of 3.40 ps is close to the hand estimate of 3.4 ps. The tuning and bias paths together give 1.76 ps as frequency modulation, where the earlier estimate folded the same noise into the 33.3 ps ring part. These runs also carry the Gm law's Kd (2.03 µA/rad at typical), so the crossover is 3.21 MHz, not the 1.71 MHz of the table above. The bias path's jitter comes from 0.37 to 2.3 MHz (80 % of its variance at typical), around the crossover, where the bias block's flicker is still strong.
+
+
+Failures
+--------
+
+* The cyclostationary ``.noise`` at 16 held phases of the ring's cycle did not converge at 14 phases (see Ring noise by device). The held-point deck with the sources separated by device replaced it.
+* ``wrdata`` with ``wr_vecnames`` splits the names of the kit's resistor generators, which carry spaces (``nr1_body 1/f noise``), so the columns could not be matched to devices. The noise decks write an ASCII raw file, whose variable list is tab-separated.
+* A filter on the ring's PTAT reference line was tried on ``ib_ptat`` in the typical ``noise_ring`` deck (band 14, schematic), with the bench's other typical parameters. A ``cap_cmim`` of 40 µm by 40 µm (2.4 pF) put the mirror's pole near 5 MHz and one of 80 µm by 80 µm (9.6 pF) near 1.4 MHz, and the bias part fell from 2.64 to 2.59 and 2.29 ps. A pole below 10 kHz would need about 1.3 nF. The filter does little because a third of the bias block's noise reaches the tails through ``ib_vtoi`` and the V-to-I, and because the bias part's jitter comes from near the loop's crossover, so no capacitor was added to ``circuits/ring.spice``.
 
 Not done
 --------
 
-* The ring's node noise is taken at one switched point of the cycle and weighted by Gamma rms, not as cyclostationary noise over the cycle, so the ring's jitter is a pessimistic estimate. The impulse sensitivity comes from kicks into ``op`` alone.
+* The ring's own devices are still taken at one switched point of the cycle and weighted by Gamma rms, not as cyclostationary noise, and the impulse sensitivity comes from kicks into ``op`` alone. ``model/noise.py`` has the cycle average (``cycle_timing_rates``, held by known-answer tests), which waits for a noise deck whose operating point converges at every phase.
+* The tail paths use the ring's df/dI at DC (10 µA steps in the ``tune`` deck) at every offset. The mirrors' roll-off is kept in the noise, but any roll-off of the ring's own response to its tail current above a few MHz is not.
+* A capacitor on the ring's PTAT reference line does not cut the bias part enough to pay for its area (see the failures below), so the bias block's flicker is left as it is.
 * The DTC jitter and flicker corner, the hold capacitance, the Gm noise, the comparator's offset and noise, the sampling jitter, the ring's random walk in the plant, the divider and clock delays, the PFD's dead zone and escape window and the Gm's largest charge are carried from the typical file at every corner. The reference profile is an assumed crystal oscillator.
 * The bench costs 15.6, 18.6 and 20.5 CPU minutes at typical, slow and fast against the 10 in the plan. The DTC runs take about 230 CPU s and the kicked ring about 170 CPU s of that.
-* The model has not been compared with a transistor ``step.csv``, so ``model_error_pct`` has not been measured.
-* The linear loop takes the Gm as linear; the plant limits it, and the settling time from a 0.2-period error is therefore optimistic.
+* ``model_error_pct`` is 26 % at typical, above its 20 % limit. The transistors' fractional pattern accounts for 6 points of it, and a lag of one to two cycles after the step is not explained. The transistor run does not start at the voltage that holds the channel, so its response carries the loop's recovery from a frequency error of about 200 ppm.
+* ``model/params.py`` still fits Kd as a sine over the whole period and carries q_max from the typical file, so the full model bench reads Kd about 40 % low at typical and fast. The loop part uses the Gm law.
 * The rail-ramp run covers the 10 µs ramp of bias and regulator only. The short ramps with the ring are in ``benches/blocks/railramp.sp``, not in this bench.

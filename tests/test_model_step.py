@@ -1,0 +1,153 @@
+"""Model against the transistors on a reference phase step"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import step  # noqa: E402
+from model.loop import model_error_pct, read_step_csv, step_response, loop_at  # noqa: E402
+from model.plant import F_REF, T_REF  # noqa: E402
+from model.report import load_params  # noqa: E402
+
+TYPICAL = os.path.join(ROOT, "tests", "cases", "model", "typical.json")
+STEP_S = 20e-12
+
+
+def first_order(step_s=STEP_S, cycles=30, gain=0.2):
+    """A first-order loop takes the same fraction of the error back every cycle."""
+    return step_s * (1.0 - gain) ** np.arange(cycles)
+
+
+def write_step_csv(path, errors_s):
+    with open(path, "w") as handle:
+        handle.write("cycle,time_ns,error_ps\n")
+        for cycle, error in enumerate(errors_s):
+            handle.write(f"{cycle},{100 + 8 * cycle:.6f},{error * 1e12:.4f}\n")
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return load_params(TYPICAL)[1]
+
+
+def test_known_first_order_step_reads_back_exactly(tmp_path):
+    response = first_order()
+    path = tmp_path / "step.csv"
+    write_step_csv(path, response)
+    measured = read_step_csv(path)
+    print(f"step: first-order step read back within {np.max(np.abs(measured - response)) * 1e12:.4f} ps")
+    assert model_error_pct(response, measured, STEP_S) == pytest.approx(0.0, abs=0.01)
+    assert measured[5] == pytest.approx(STEP_S * 0.8 ** 5, abs=1e-16)
+
+
+@pytest.mark.parametrize("label, transform, expected", [
+    ("swapped sign", lambda r: -r, 200.0),
+    ("factor of 2", lambda r: 2.0 * r, 100.0),
+    ("step of 10 ps", lambda r: 0.5 * r, 50.0),
+])
+def test_wrong_responses_give_their_known_error(tmp_path, label, transform, expected):
+    model = first_order()
+    path = tmp_path / "step.csv"
+    write_step_csv(path, transform(model))
+    error = model_error_pct(model, read_step_csv(path), STEP_S)
+    print(f"step: {label} gives {error:.2f} %")
+    assert error == pytest.approx(expected, abs=0.01)
+
+
+def test_plant_step_starts_at_the_step_and_follows_the_linear_loop(typical):
+    predicted = step.predict_step(typical, 24.3, STEP_S, 30)
+    _, vctrl = step.lock_point(typical, 24.3)
+    linear = step_response(loop_at(typical, 24.3), STEP_S, 30)
+    difference = np.max(np.abs(predicted - linear))
+    print(f"step: plant against the linear loop within {difference * 1e12:.2f} ps, first cycle {predicted[0] * 1e12:.2f} ps")
+    assert predicted[0] == pytest.approx(STEP_S, abs=0.3e-12)
+    assert np.all(np.diff(predicted[:8]) < 0)
+    # The Gm's tanh limit makes the plant a little slower than the linear loop at 20 ps.
+    assert difference < 0.1 * STEP_S
+
+
+def test_plant_step_scales_with_the_step(typical):
+    small = step.predict_step(typical, 24.3, 5e-12, 30)
+    large = step.predict_step(typical, 24.3, 10e-12, 30)
+    assert np.max(np.abs(2 * small - large)) < 0.05 * 10e-12
+
+
+def test_start_off_the_channel_voltage_adds_a_drift(typical):
+    _, vctrl = step.lock_point(typical, 24.3)
+    locked = step.predict_step(typical, 24.3, STEP_S, 30, vctrl=vctrl, vlock=vctrl)
+    drifting = step.predict_step(typical, 24.3, STEP_S, 30, vctrl=vctrl + 2e-3, vlock=vctrl)
+    plain = step.predict_step(typical, 24.3, STEP_S, 30)
+    print(f"step: 2 mV above the channel voltage moves the response by up to "
+          f"{np.max(np.abs(drifting - locked)) * 1e12:.1f} ps")
+    assert np.max(np.abs(locked - plain)) < 0.5e-12
+    assert np.max(np.abs(drifting - locked)) > 2e-12
+
+
+def test_gm_law_is_recovered_from_its_samples():
+    period = 1.0 / (24.3 * F_REF)
+    errors = np.linspace(-0.5, 0.5, 12, endpoint=False) * period + 3e-12
+    kd, largest, lock, net = 1.6e-6, 7.0e-15, 12e-12, 0.2e-15
+    drive = kd * T_REF * np.sin(2 * math.pi * (errors - lock) / period)
+    charges = -largest * np.tanh(drive / largest) + net
+    fitted = step.gm_fit(errors, charges, period)
+    print(f"step: Gm law fitted to {fitted[0] * 1e6:.3f} uA/rad and {fitted[1] * 1e15:.2f} fC")
+    assert fitted[0] == pytest.approx(kd, rel=0.01)
+    assert fitted[1] == pytest.approx(largest, rel=0.01)
+    assert fitted[2] == pytest.approx(lock, abs=0.1e-12)
+
+    # an early ring that adds charge has the wrong sign
+    with pytest.raises(ValueError):
+        step.gm_fit(errors, -charges, period)
+
+
+def test_settling_time_is_bounded_and_printed(typical, capsys):
+    settling = step.settling_time_s(typical, 24.3)
+    assert 100e-9 < settling < 2e-6
+    assert step.main(["settle", TYPICAL]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("settle_ns = ")
+    assert float(printed.split("=")[1]) == pytest.approx(max(1.5 * settling, 400e-9) * 1e9, abs=1)
+
+
+def test_compare_prints_one_figure(tmp_path, capsys):
+    path = tmp_path / "step.csv"
+    write_step_csv(path, first_order())
+    assert step.main(["compare", TYPICAL, str(path)]) == 0
+    printed = capsys.readouterr().out.strip().splitlines()
+    assert len(printed) == 1 and printed[0].startswith("model_error_pct = ")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cycle,time_ns,error_ps\n",
+    "cycle,time,error\n0,100,20\n",
+    "cycle,time_ns,error_ps\n0,100,20\n2,108,19\n",
+    "cycle,time_ns,error_ps\n0,100,twenty\n",
+    "cycle,time_ns,error_ps\n0,100,nan\n",
+    "cycle,time_ns,error_ps\n0,100\n",
+])
+def test_garbled_step_file_fails_without_a_figure(tmp_path, capsys, text):
+    path = tmp_path / "step.csv"
+    path.write_text(text)
+    assert step.main(["compare", TYPICAL, str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "model_error_pct" not in captured.out
+    assert captured.err.startswith("step: ")
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path, capsys):
+    path = tmp_path / "step.csv"
+    write_step_csv(path, first_order())
+    garbled = tmp_path / "params.json"
+    garbled.write_text('{"plant": ')
+    for params in (str(tmp_path / "none.json"), str(garbled)):
+        assert step.main(["compare", params, str(path)]) == 1
+        assert step.main(["settle", params]) == 1
+    assert "=" not in capsys.readouterr().out
+    assert step.main(["compare", TYPICAL, str(tmp_path / "none.csv")]) == 1
