@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 
-.PHONY: all setup tools test loop loop-settle loop-transistor ring logic dtc signoff pending plots behavioural clean
+.PHONY: all setup tools test loop loop-settle loop-transistor ring logic dtc signoff pending plots behavioural crossings tempsweep clean
 
 all: loop
 
@@ -73,6 +73,16 @@ logic: setup
 # DTC bench with mismatch at one corner
 dtc: setup
 	signoff sim signoff/yardsynth.toml dtc --corner $(CORNER)
+
+# block benches at the crossings of process, supply and temperature
+crossings: setup
+	tclsh scripts/crossings.tcl
+
+# ring band picked at one end of the temperature range and held at the other
+tempsweep: setup
+	for corner in typical slow fast; do \
+	    tclsh scripts/blocksim.tcl benches/blocks/tempsweep.sp $$corner $(CURDIR)/build/tempsweep-$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

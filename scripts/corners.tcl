@@ -7,6 +7,14 @@ array set ::corners {
     fast {ff bcs bcs bcs ff -40 2.625 1.26}
 }
 
+# crossings of the same ranges, run outside signoff
+array set ::corners {
+    slow_cold {ss wcs wcs wcs ss -40 2.375 1.14}
+    fast_hot {ff bcs bcs bcs ff 125 2.375 1.14}
+    ss_bcs {ss bcs bcs bcs ss 25 2.5 1.2}
+    ff_wcs {ff wcs wcs wcs ff 25 2.5 1.2}
+}
+
 # write the models, temperature and supplies of a corner
 proc write_header {corner path} {
     if {![info exists ::corners($corner)]} { error "unknown corner $corner" }

@@ -69,6 +69,31 @@ With legs of 0.45 times the diode the up current was 5 to 6% below 9 µA a step,
 
 The gating was made of kit AND cells, which cost 14 devices of simulation time. They were replaced by a NAND and an inverter of the block's own devices on each side.
 
+Crossings
+---------
+
+``benches/blocks/chargepump.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every figure is schematic.
+
+======================================  ==========  ==========  ==========  ==========
+Figure                                  slow_cold   fast_hot    ss_bcs      ff_wcs
+======================================  ==========  ==========  ==========  ==========
+up current, k = 20, vctrl 0.4 V (µA)    163.7       186.6       171.4       186.4
+up current, k = 20, vctrl 1.6 V (µA)    163.1       185.2       170.8       185.7
+up current, k = 28, vctrl 0.4 V (µA)    226.3       258.1       237.1       258.4
+up current, k = 28, vctrl 1.6 V (µA)    225.3       254.9       236.2       257.2
+dn current, k = 20, vctrl 0.4 V (µA)    145.3       185.6       159.4       185.5
+dn current, k = 20, vctrl 1.6 V (µA)    147.5       190.4       162.0       190.4
+dn current, k = 28, vctrl 0.4 V (µA)    198.2       249.2       216.7       251.9
+dn current, k = 28, vctrl 1.6 V (µA)    201.4       256.6       220.5       257.8
+Worst mismatch (%)                      13.3        3.5         9.0         2.5
+Charge in 1 µs with en = 0 (fC)         -0.06       0.60        1.27        -0.37
+VDDA current, k = 20, up (µA)           553         622         576         621
+max_lv_v (V)                            1.26        1.27        1.32        1.31
+CPU time (s)                            61          57          62          62
+======================================  ==========  ==========  ==========  ==========
+
+The pump follows the MOS corner. At slow_cold the up current is 8.2 µA a step (9% below the 9 µA of the budget) and the dn current 7.3 µA a step (19% below), so the frequency-locked helper loses that much gain. That is inside the 0.5 to 2 times of loop gain that keeps 50 degrees of phase margin, and nothing else misses.
+
 Not run
 -------
 

@@ -54,6 +54,28 @@ Note that the preset settling is set by the 12.5 kΩ source resistance of ``vpre
 
 The hv PMOS of the preset gate has its well on VDDD. With ``vctrl`` above 1.2 V its drain junction is forward biased by up to 0.4 V at the top of the span. The leakage that results is far below 1 nA, and 1 nA would move the lock point by less than 0.05 ps, so the well is left on VDDD.
 
+Crossings
+---------
+
+``benches/blocks/loopfilter.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V and -40 °C, fast_hot is ff with bcs at 2.375 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V and 25 °C. Every figure is schematic, and each run took about 1 s of CPU time.
+
+==========================  =========  ========  ========  ========
+Figure (schematic)          slow_cold  fast_hot  ss_bcs    ff_wcs
+==========================  =========  ========  ========  ========
+r1_kohm (kΩ)                6.47       5.47      5.36      6.52
+c1_pf (pF)                  38.45      31.49     31.48     38.46
+c2_pf (pF)                  2.78       2.28      2.28      2.78
+zero_mhz (MHz)              0.64       0.92      0.94      0.63
+pole_mhz (MHz)              9.49       13.67     13.96     9.40
+area_um2 (µm²)              27,607     27,641    27,631    27,612
+preset_settle_us (µs)       4.07       2.79      3.51      3.33
+release_step_mv (mV)        -0.012     0.042     0.011     0.016
+release_charge_fc (fC)      -0.50      1.41      0.36      0.65
+max_lv_v (V)                1.30       1.23      1.35      1.30
+==========================  =========  ========  ========  ========
+
+The zero and pole follow the passive corner as at the three corners, and the area stays under 28,000 µm², so nothing misses its budget. The preset takes 4.07 µs at slow_cold, the longest of any corner or crossing. The release charge at fast_hot is 1.41 fC, the largest, but it is still a single step when the loop starts.
+
 Design failures
 ---------------
 

@@ -51,6 +51,30 @@ CPU time (s)                        70         59         76
 
 ``max_lv_v`` is the highest voltage on any node of the thin-oxide devices of the output buffer (the tail mirror) and the ring buffer (the follower), whose sources and bulks are at VSS, and the follower's drain to gate. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
 
+Crossings
+---------
+
+``benches/blocks/outbuf.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every figure is schematic. The bench picks the ring's amplitude from the supply, so slow_cold and fast_hot ran with the slow corner's amplitude and the other two with the typical one. ``benches/ring.sp`` at the crossings gives 75 mV and 180 mV at slow_cold (the bench's drive is smaller, so the swing below is pessimistic there), 45 mV and 138 mV at fast_hot (6% below the drive), and within 5% of the drive at ss_bcs and ff_wcs.
+
+==================================  =========  ========  ========  ========
+Figure                              slow_cold  fast_hot  ss_bcs    ff_wcs
+==================================  =========  ========  ========  ========
+op_converged                        1          1         1         1
+out_swing_3g5_low_mvppd             555        578       659       555
+out_swing_3g04_low_mvppd            558        582       657       557
+out_swing_3g5_high_mvppd            591        628       670       574
+branch_a_3g5_low_mvpp (a side)      338        270       453       357
+branch_a_3g04_low_mvpp (a side)     372        293       481       392
+branch_a_3g5_high_mvpp (a side)     535        465       568       487
+branch A common mode at op (V)      1.474      1.542     1.505     1.497
+supply_ma (output buffer)           5.85       6.93      7.11      5.90
+ringbuf_vreg_ma                     2.07       1.94      2.25      1.91
+max_lv_v (V)                        **1.616**  1.562     1.533     1.509
+CPU time (s)                        159        90        90        100
+==================================  =========  ========  ========  ========
+
+The least swing is 555 mVppd, above 440 mVppd at every crossing. ``max_lv_v`` misses at slow_cold: the gate of the ring buffer's thin-oxide follower (``ib_rbuf``) reaches 1.616 V, over 1.6 V, as in the ring's own bench there. The output buffer's current follows rppd and reaches 7.11 mA at ss_bcs, which is outside typical and has no budget of its own.
+
 Design failures
 ---------------
 

@@ -66,6 +66,29 @@ The escape window spreads by -16% (fast) to +6% (slow) around typical, against r
 
 In lock the error at the PFD is expected to stay inside the dead zone, so a flag set near the edge of the window means a real loss of lock.
 
+Crossings
+---------
+
+``benches/blocks/pfd.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 1.14 V and -40 °C, fast_hot is ff with bcs at 1.14 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 1.2 V and 25 °C. Every figure is schematic, and each run took 38 s to 41 s of CPU time.
+
+============================  ==========  ==========  ==========  ==========
+Figure                        slow_cold   fast_hot    ss_bcs      ff_wcs
+============================  ==========  ==========  ==========  ==========
+Dead zone, up (ns)            0.592       0.330       0.396       0.428
+Dead zone, dn (ns)            0.569       0.327       0.385       0.426
+Escape window, up (ns)        **1.758**   **0.817**   0.963       **1.388**
+Escape window, dn (ns)        **1.765**   **0.815**   0.963       **1.391**
+esc after a 1.0 ns error      0           **1**       0           0
+esc after a 1.4 ns error      **0**       1           1           **0**
+esc after clr                 0           0           0           0
+esc after a -1.4 ns error     **0**       1           1           **0**
+up and dn peak with en = 0    0.000       0.000       0.000       0.000
+VDDD current (µA)             50.6        58.9        55.7        56.6
+max_lv_v (V)                  1.41        1.32        1.44        1.40
+============================  ==========  ==========  ==========  ==========
+
+The escape window misses at three of the four crossings. It spans 0.82 ns to 1.76 ns, against 0.98 ns to 1.24 ns over the three corners. At slow_cold and ff_wcs a 1.4 ns error sets no flag, so a loss of lock would go unseen, and at fast_hot a 1.0 ns error sets it, so the lock detector would restart the sequence on an error that it should accept. The window is the rppd and cap_cmim time constant up to one VBE. At the three corners the cold VBE rises when the MOS and the RC are fast, so the two cancel in part, but at the crossings they add: wcs passives with a cold VBE give the longest window, bcs passives with a hot VBE the shortest. The dead zone stays within 0.3 ns to 0.6 ns everywhere, with 8 ps to spare at slow_cold.
+
 Design failures
 ---------------
 

@@ -84,6 +84,41 @@ thin-oxide devices (bias mirror, tail and the clk input inverter), an upper
 bound for the voltage across any one of them. The bench takes 36 to 41 s of
 CPU time a corner.
 
+Crossings
+---------
+
+``benches/blocks/refbuf.sp`` was run once at each crossing of
+``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs
+resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff
+with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS
+corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every
+figure is schematic.
+
+=================================  =========  ========  ========  ========
+Figure                             slow_cold  fast_hot  ss_bcs    ff_wcs
+=================================  =========  ========  ========  ========
+ca at idle (V)                     0.436      0.436     0.459     0.459
+cb at idle (V)                     1.140      1.112     1.197     1.183
+clk delay, rising (ps)             278        184       247       185
+clk delay, falling (ps)            193        93        161       92
+clk rise time, 20 to 80 % (ps)     66         53        65        46
+clk fall time, 20 to 80 % (ps)     56         47        52        38
+clk duty cycle                     0.489      0.489     0.489     0.488
+rp minus rn zero crossing (ps)     18         -19       -11       16
+rp, rn common mode (V)             2.15       2.18      2.31      2.27
+rp, rn swing, single-ended (V)     0.46       0.39      0.38      0.46
+VDDA current (mA)                  0.215      0.242     0.232     0.222
+VDDD current (mA)                  0.008      0.012     0.010     0.010
+max_lv_v (V)                       1.35       1.38      1.41      1.36
+CPU time (s)                       66         50        57        53
+=================================  =========  ========  ========  ========
+
+The current stays within the 0.3 mA budget at every crossing. Note that
+``clk`` rises 278 ps after REF at slow_cold and 247 ps at ss_bcs, later
+than the 139 ps to 246 ps that the three corners give and that the logic's
+retiming and the flow's clock latency assume. The logic's timing was not
+checked against the later figure.
+
 Design failures
 ---------------
 
@@ -112,6 +147,5 @@ What was not run
 ----------------
 
 The bench does not cover mismatch, noise or jitter, supply ripple, a REF
-with other swings, edge rates or duty cycles, or a missing REF. The
-crossings of process, supply and temperature beyond the three corners were
-not run, and there is no layout.
+with other swings, edge rates or duty cycles, or a missing REF. There is
+no layout.

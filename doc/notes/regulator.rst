@@ -115,7 +115,34 @@ max_lv_v (V)               2.51        2.38       2.64
 CPU time (s)               14          15         18
 =========================  ==========  =========  =========
 
-VREG is within 1% at most 1.4 µs after the rails on a fast ramp, inside the 2 µs that the start sequence allows. ``max_lv_v`` is the gate-to-bulk voltage of the ring buffer's thin-oxide follower XMH, whose gate ``ib_rbuf`` rises to VDDA while VREG is still low.
+VREG is within 1% at most 1.4 µs after the rails on a fast ramp in this testbench, where the ring stays at rest. The sign-off testbench ``benches/railramp.sp`` kicks the ring into oscillation 4 µs after the ramp and takes VREG's settling against its value just before the kick, which gives 1.42, 1.80 and 1.48 µs after a 1 ns ramp at typical, slow and fast (``signoff sim`` of the ``railramp`` bench, schematic), inside the 2 µs that the start sequence allows. ``max_lv_v`` is the gate-to-bulk voltage of the ring buffer's thin-oxide follower XMH, whose gate ``ib_rbuf`` rises to VDDA while VREG is still low.
+
+Crossings
+---------
+
+``benches/blocks/regulator.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``) with the present bias block. slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V and -40 °C, fast_hot is ff with bcs at 2.375 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V and 25 °C. Every figure is schematic, and each run took about 14 s of CPU time. These runs replace the older crossing table above.
+
+============================  =========  ========  ========  ========
+Figure                        slow_cold  fast_hot  ss_bcs    ff_wcs
+============================  =========  ========  ========  ========
+vreg_v (V)                    1.8034     1.7856    1.7917    1.8089
+own_ma                        0.230      0.242     0.242     0.235
+psrr_1mhz_db                  18.9       18.9      21.1      22.0
+psrr_10mhz_db                 28.0       22.5      26.6      23.7
+psrr_100mhz_db                26.4       27.3      27.1      26.9
+dropout_v (V)                 0.091      0.107     0.097     0.093
+headroom_v (V)                0.450      0.433     0.568     0.573
+vreg_settle_us                0.31       -0.23     -0.82     -0.29
+ramp_peak_mv                  187        147       124       174
+ramp_dip_mv                   169        153       124       172
+load_reg_mv_per_ma            0.50       0.69      0.54      0.66
+step3_settle_ns               605        645       455       595
+step3_crossings               0          2         1         0
+step8_settle_ns               755        455       365       735
+step8_crossings               0          1         0         0
+============================  =========  ========  ========  ========
+
+The rejection at 10 MHz stays above 20 dB (22.5 dB at fast_hot), the dropout is at most 0.107 V and the regulator's own current at most 0.242 mA, so nothing misses its budget. At fast_hot the 3 mA step passes through its final value twice before it settles, the only step at any corner or crossing that rings beyond one crossing.
 
 Design failures
 ---------------

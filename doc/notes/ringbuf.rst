@@ -58,6 +58,25 @@ With the real sampler and comparator as its load, branch B gives 0.17 V to 0.25 
 
 The swing is lowest at the slow corner with ``vctrl`` at 0.4 V. The ring's own swing is small there (96 mV at ``op``), so the input pairs are not fully switched. This is described in the ring's note.
 
+Crossings
+---------
+
+The ring buffer was run at the crossings of ``scripts/corners.tcl`` inside ``benches/ring.sp`` (100 fF a side on each branch) and ``benches/blocks/outbuf.sp`` (real prescaler and output buffer on branch A). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V and -40 °C, fast_hot is ff with bcs at 2.375 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V and 25 °C. Every figure is schematic. The CPU times are in the ring's and the output buffer's notes.
+
+==========================================================  =========  ========  ========  ========
+Figure                                                      slow_cold  fast_hot  ss_bcs    ff_wcs
+==========================================================  =========  ========  ========  ========
+Branch B swing, band holding 3.0375 GHz, at 0.4 V (mV)      398        251       399       336
+Branch B swing, band holding 3.0375 GHz, at 1.6 V (mV)      449        393       473       403
+Least branch B swing, bands in 2.5 to 3.5 GHz (mV)          362        235       367       307
+Branch A swing, 3.5 GHz, ring at 0.4 V (mV, outbuf)         338        270       453       357
+Branch A swing, 3.0375 GHz, ring at 0.4 V (mV, outbuf)      372        293       481       392
+VREG current of the ring buffer (mA, outbuf)                2.07       1.94      2.25      1.91
+Largest thin-oxide voltage (V, ``ib_rbuf``)                 **1.616**  1.562     1.533     1.509
+==========================================================  =========  ========  ========  ========
+
+The follower's gate (the ``ib_rbuf`` pin) misses the 1.6 V limit at slow_cold: 1.615 V in ``benches/blocks/ring.sp``, 1.616 V in ``benches/blocks/outbuf.sp``, and the band sweep reaches 1.671 V on a thin-oxide pin of the ring or the ring buffer. The cold ss VTH of the follower and the cold VBE of the mirror add on that pin. The pin needs about 20 mV less at that crossing, for example from a wider follower with a lower VGS. This was not tried. Branch B is weakest at fast_hot, where the ring's own swing at the bottom of the span is 90 mV.
+
 Design failures
 ---------------
 
