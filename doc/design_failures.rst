@@ -83,4 +83,21 @@ After the first cuts the settling run still cost 3.3 to 3.5 CPU s a simulated ns
 Settling run stopped at the fast corner
 ---------------------------------------
 
-After the ring buffer's branch A loads were raised to about 600 Ohm (for the output swing at slow), the settling run at fast stopped at 478 ns with a time step too small in branch A's input pair (``xrbuf.xqap``), with KLU and trap at T_ring/50 (sign-off run of the loop bench, schematic). The same bench had run to the end at fast before that change and locked. The larger loads put branch A's pair closer to saturation at the fast corner, which is the first thing to check. It is not mended yet, so the loop's rows at fast stay in ``signoff/pending``.
+After the ring buffer's branch A loads were raised to about 600 Ohm (for the output swing at slow), the settling run at fast stopped at 478 ns with a time step too small in branch A's input pair (``xrbuf.xqap``), with KLU and trap at T_ring/50 (sign-off run of the loop bench, schematic). The same bench had run to the end at fast before that change and locked. The loop had settled by then (vctrl within 0.5 mV of 0.809 V from 300 ns on, 674 mVppd at the output), and the stop fell on a REF falling edge, where the DTC code changes. The pair is not near saturation. At fast the stand-in drives its base to at most 1.68 V (1.563 V common mode, 120 mV amplitude), and its collector falls to about 1.16 V (1.47 V common mode, 1.05 mA in 600 Ohm), so the base-collector junction sees at most 0.53 V at -40 C. The stop is tied to the deck's event timing, not to the circuit. With the stand-in refitted on the settled ring (3.01202 GHz at 0.722 V instead of 3.00943 GHz) the run stopped at the same 478.192 ns with the same step of 8.2305e-24 s. With the logic's input bridges delayed by 10 ps instead of 1 ps it stopped at exactly 198.000 ns, on a falling edge of REF's PWL source, again with that step and in the same device. A breakpoint of the PWL source and an event of the bridges then land almost on one another, and the step collapses. The device that ngspice names is only the first one that fails to converge on that step. The same deck without KLU found no operating point (NaN at every node), so Sparse cannot stand in for KLU there. Solver options were then tried on the same deck, the stand-in refitted as above and the run extended to 1104 ns (settling time 830 ns). ``.option minbreak`` has no effect in this ngspice build. At 0.1 ps and at 1 ps the run stopped at the same point with a bit-identical record, and on a small test deck two PWL corners 10 fs apart were both hit with minbreak at 10 ps. A shunt of 1e12 Ohm on every node (``rshunt``) left the deck without an operating point. Gear went through 478 ns but stopped at exactly 870.000 ns, again on a falling edge of REF and in the same device. Trap damped slightly (``.option xmu=0.4``) ran to the end: ``locked = 1``, 2.98 ps static error, -65.5 dBc, 666 mVppd and vctrl at 0.8033 V over the last 32 cycles, in 40.7 CPU minutes (loop bench settling run, fast, schematic). Over 210 to 466 ns the damped run read 3.57 ps static error and 666.0 mVppd where plain trap read 4.00 ps and 674.2 mVppd, so the damping lowers the output swing by about 1%. Even the runs that finish print NaN warnings from the VBIC model's temperature limiting during the operating point's gmin stepping, so a NaN inside the model, rather than breakpoints landing close together, is the likely trigger. The loop bench now runs every large transient (the settling run, its alignment run and the whole-deck runs) with ``xmu=0.4`` at every corner. Because the stops follow the deck's event timing, this carries the fast run past 1 us but does not rule out a stop at another instant.
+
+Ring frequency creeping in the transistor run
+---------------------------------------------
+
+At slow the settling run locked, but the transistor run did not hold lock. Its phase error wandered over 31 ps in the ten cycles before the step and grew from 16 to 45 ps after it, and the correction sign read wrong (CI run of the loop bench, slow, schematic). The transistor ring's frequency crept up from the whole deck's operating point. On the ring's own deck at slow (band 6, vctrl 1.0 V, T_ring/50) it ran at 3.04178 GHz at 10 ns and 3.04357 GHz at 580 ns (+590 ppm), still rising by about 75 ppm every 100 ns. The regulator and the bias filters were not the cause, because VREG moved by less than 1 mV and the bias gate lines by less than 0.01 mV over the run. The cause is the bands that are switched off. At the operating point the ring is at rest and their bottom plates sit at 0 V. Once the ring swings, each off switch's drain junction pumps its plate up, and only leakage pulls it back, so the plates rise by 14 to 19 mV over 1.5 us and the ring speeds up by about 1000 ppm (band 6 has bits 0, 3 and 4 off). The whole deck's refit was made in the first 24 ns, so the transistor run drifted away from the stand-in's frequency. The bench now runs the ring's own deck for 1.5 us beside the whole deck's operating point and starts every whole-deck run at a set filter voltage with each slow node moved by its change on that deck (see the loop bench's note).
+
+With the slow nodes handed over, the whole deck's channel at slow moved from 0.9999 V to 0.9861 V, and its Kv over plus and minus 50 mV from 301.8 to 256.8 MHz/V. A transistor run at slow, started at the CI settling run's filter voltage moved by the same 13.8 mV, read ``locked = 1`` with the right correction sign (16.6 ps static error, -54.8 dBc, 528.5 mVppd, 25.8 CPU minutes, loop bench, schematic). It still started about 700 ppm fast, so the error rose by about 6 ps a cycle over the ten cycles (50.4 ps pk-pk) before the loop pulled it back to 2 ps by the end of the step record. The likely cause is the fit, because the plates were handed over from the channel voltage to both fit runs, and the ring's frequency then bends between them (+2130 ppm at 0.936 V and +636 ppm at 1.036 V against the fit at rest). A narrower fit span, or the slow state run at each fit voltage, has not been tried.
+
+The plates now have a DC path in the ring itself, a 50 kOhm rhigh from each bottom plate to VSS, so the ring holds its frequency from the operating point (+49 ppm after 500 ns and +110 ppm after 1.5 us at slow, against +533 and +1096 ppm with floating plates, ring deck, schematic). The bench's 1.5 us slow-state run and its hand-over were removed with that change, and a full slow loop bench on the new ring was first made in the CI run that the README names.
+
+The transistor run's REF step also fell 1 ns after a REF edge. At slow the sampling edge comes 1.07 ns after REF, so the first row of the step response was the last edge before the step, and its error could never show the jump. The step now falls half a reference period after a REF edge.
+
+
+Co-simulated logic missing in a run folder with capitals
+--------------------------------------------------------
+
+A loop bench run in a folder whose path held a capital letter ran every deck with ``d_cosim`` without its logic. ngspice folds the case of ``sim_args``, so Icarus could not open the compiled logic, printed "Unable to open input file" in the run's ``.progress`` file and left the bridges at their undefined level. The whole-deck runs then hung at the first time step. The bench now names the logic relative to the run folder, in which ngspice runs.

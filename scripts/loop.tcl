@@ -1,25 +1,13 @@
 #!/usr/bin/env tclsh
 # Closed-loop bench
 
-proc fail {message} {
-    puts stderr "loop: $message"
-    exit 1
-}
-
-proc envget {name {default ""}} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-    if {$default ne ""} { return $default }
-    fail "$name is not set"
-}
+set bench loop
+source [file join [file dirname [info script]] benchlib.tcl]
 
 # read the options
-set options [dict create mode split nint 24 frac 0.3 settle 600 cycles 32 stepcycles 30 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 start 8 transistor 1 reuse 0]
-foreach {key value} $argv {
-    set key [string trimleft $key -]
-    if {![dict exists $options $key]} { fail "unknown option -$key" }
-    dict set options $key $value
-}
+# A settle of 0 takes the model's settling time at this corner.
+set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 32 stepcycles 30 \
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.1 start 8 transistor 1 reuse 0] $argv]
 dict with options {}
 
 set root [pwd]
@@ -63,7 +51,9 @@ proc build_logic {name template accinit gain} {
             [file join $root rtl fracacc.sv] 2>@1} message]} {
         fail "iverilog: $message"
     }
-    return [file join $rundir $name]
+    # ngspice folds the case of sim_args, so the logic is named relative to the run folder, where
+    # ngspice runs.
+    return ./$name
 }
 
 # REF through 50 Ohm, with a phase step
@@ -201,13 +191,6 @@ proc run_now {name} {
 }
 
 # read name = value figures from a log
-proc figures {text} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)} $line -> key value]} { dict set result $key $value }
-    }
-    return $result
-}
 
 # pin the PLL and the logic's buffers
 proc pll_lines {top} {
@@ -256,8 +239,9 @@ proc bias_lines {used} {
 
 # ring characterisation on transistors
 # Each run holds the preset band at one control voltage, with the ring's loads as on the ring bench.
-proc ring_deck {name bandlines vctrl tstop measures} {
+proc ring_deck {name bandlines vctrl tstop measures {saves ""} {step ""}} {
     global maxstep vdd vddd
+    if {$step eq ""} { set step $maxstep }
     set body "
 [bias_lines {ib_reg ib_vtoi ib_ptat ib_rbuf}]
 xreg vdda 0 vbg ib_reg vreg regulator
@@ -277,8 +261,8 @@ XCsn sn 0 cap_cmim w=8.16u l=8.16u
 
 * start-up kick of the ring
 Ikick rop 0 pulse(0 300u 20p 10p 10p 60p)"
-    set control "save v(rop) v(ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
+    set control "save v(rop) v(ron) $saves
+tran 5p [format %.4e $tstop] 0 [format %.4e $step]
 let vd = v(rop) - v(ron)
 [string map {xpll. {}} $measures]"
     write_deck $name $body $control noopiter
@@ -411,7 +395,11 @@ let vout = v(OUTP) - v(OUTN)
 let ivdda = -i(VA)
 let ivddd = -i(VD)
 wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
-    write_deck $name $body $control
+
+    # damp trap slightly
+    # With plain trap the fast run stopped at 478 ns with a time step too small in the ring buffer's
+    # input pair, on a deck that had no circuit fault there.
+    write_deck $name $body $control "noopiter klu xmu=0.4"
     return [start_run $name]
 }
 
@@ -423,7 +411,7 @@ proc start_voltage {vlock} {
 
 # transistor deck started in lock
 # Without a prescaler the deck gives the seeds of every other block.
-proc transistor_run {name vlock gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu"} {measures ""}} {
+proc transistor_run {name vlock gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu xmu=0.4"} {measures ""}} {
     global rundir maxstep band stepps
     set logic [build_logic ${name}_logic loop_logic.sv.in $accinit $gain]
     if {$top eq "yardsynth"} {
@@ -705,6 +693,7 @@ meas tran tb when vd=0 rise=21 td=$from"
 
 # behavioural loop, every block a stand-in
 if {$mode eq "behavioural"} {
+    if {$settle <= 0} { fail "the behavioural loop needs -settle in ns" }
     if {$gain == 0} { set gain [expr {round($tring / 2.0e-12 * 16)}] }
     set logic [build_logic behavioural_logic loop_logic.sv.in $accinit $gain]
     set tstep [expr {$tfirst + $settle * 1e-9 + $cycles * $period}]
@@ -738,6 +727,24 @@ wrdata behavioural.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
     exit 0
 }
 
+# extract the model's loop parameters beside the bench's own runs
+# The model bench's loop part runs the block decks behind the step response in its own folder.
+set modeldir [file join $rundir model]
+set modelstart [clock seconds]
+set modelpipe [open "|env SIGNOFF_DIR=$modeldir tclsh [file join $root scripts model.tcl] -part loop -jobs 0.5 2>@1" r]
+
+proc model_params {} {
+    global modelpipe modeldir
+    if {$modelpipe eq ""} { return [file join $modeldir params.json] }
+    set text [read $modelpipe]
+    if {[catch {close $modelpipe} message]} { fail "the model's loop part failed: [string trim $text] $message" }
+    set modelpipe ""
+    foreach line [split [string trim $text] \n] { puts "loop: $line" }
+    set params [file join $modeldir params.json]
+    if {![file exists $params]} { fail "the model's loop part wrote no $params" }
+    return $params
+}
+
 # preset band of the channel at each corner, as band search finds it on the ring bench
 array set preset_band {typical 13 slow 6 fast 23}
 if {$band < 0} {
@@ -765,9 +772,11 @@ proc preset_residue {name args} {
     return $residue
 }
 set alignstop [expr {$tfirst + 4 * $period}]
-set tstep [expr {$tfirst + ($lockcycles + 2) * $period + 1e-9}]
-set tstop [expr {$tstep + ($stepcycles + 1) * $period}]
-set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
+
+# The step falls half a period after a REF edge, so that every corner's first sampling edge after
+# it is the first stepped one (REF to sclk takes up to 1.07 ns at slow).
+set tstep [expr {$tfirst + ($lockcycles + 2.5) * $period}]
+set tstop [expr {$tstep + $stepcycles * $period}]
 
 # whole deck's operating point, and the stand-in refitted on it
 # Without an operating point the settling run is still made on the ring deck's fit, and the
@@ -782,6 +791,26 @@ if {$transistor} {
     } else {
         lassign [characterise_whole_ring $vlock $gain $seeds] f0 v0 kv vlock
     }
+}
+
+# settling time from the model, with its margin, unless -settle gives it
+if {$settle <= 0} {
+    set params [model_params]
+    if {[catch {exec $python -m model.step settle $params --ratio $ratio --error $error 2>@stderr} output]} {
+        fail "model settling time: $output"
+    }
+    set modelfig [figures $output]
+    if {![dict exists $modelfig settle_ns]} { fail "the model printed no settle_ns" }
+    set settle [dict get $modelfig settle_ns]
+    puts "loop: the settling run settles for $settle ns, the model's time from [format %.2f $error] ring periods with its margin"
+}
+set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
+
+# align the transistor ring's edges beside the settling run
+# The run is made at the whole deck's channel voltage, and the phase that the ring gains at the
+# settled voltage by the aligned edge is added from Kv afterwards.
+if {$transistor && $opfailure eq ""} {
+    set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds]
 }
 
 # settling run
@@ -812,6 +841,7 @@ foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_
 }
 puts "settle_cpu_minutes = [format %.2f [expr {$seconds_settle / 60.0}]]"
 if {!$transistor} {
+    model_params
     puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
     puts "loop: the transistor run was not made, so locked and the plain figures are not printed"
     exit 0
@@ -823,10 +853,12 @@ if {$opfailure ne ""} { fail "$opfailure, so the transistor run was not made" }
 set vsettled [dict get $settled vctrl_v]
 set offset [expr {[dict get $settled phase_offset_ps] * 1e-12}]
 
-# align the transistor ring's edges with the settled phase offset
-finish_run [transistor_run align $vsettled $gain $accinit 0 $alignstop 0 yardsynth $seeds]
+# residue preset for the settled phase offset
+finish_run $alignrun
 set residue [preset_residue align --with-div --nint $nint]
-set lockinit [expr {round(fmod($residue - $offset / $tring * 16777216.0 + 2 * 16777216.0, 16777216.0))}]
+set gained [expr {($tfirst + 3 * $period) * $kv * ($vsettled - $vlock) / $fout}]
+puts "loop: the ring gains [format %.2f [expr {$gained * 1e12}]] ps by the aligned edge at [format %.5f $vsettled] V"
+set lockinit [expr {round(fmod($residue + ($gained - $offset) / $tring * 16777216.0 + 2 * 16777216.0, 16777216.0))}]
 puts "loop: residue preset $lockinit for the transistor run ([format %.2f [expr {$offset * 1e12}]] ps of phase offset)"
 
 # transistor run started in lock, ten cycles and then the phase step
@@ -844,7 +876,19 @@ foreach key {count_ok correction_sign_ok static_error_ps phase_offset_ps window_
     puts "$key = [dict get $inlocked $key]"
 }
 puts "transistor_cpu_minutes = [format %.2f [expr {$seconds_lock / 60.0}]]"
+
+# model against the transistors on the phase step
+set params [model_params]
+if {[catch {exec $python -m model.step compare $params [file join $rundir step.csv] --ratio $ratio --step-ps $stepps \
+        --vctrl $vsettled --run [file join $rundir inlock.dat] --vddd $vddd --lead [expr {$lockcycles + 3}] \
+        --before $lockcycles --table 2>@stderr} output]} {
+    fail "model comparison: $output"
+}
+set compared [figures $output]
+if {![dict exists $compared model_error_pct]} { fail "the model comparison printed no model_error_pct" }
+puts "model_error_pct = [dict get $compared model_error_pct]"
 puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
 puts "loop: locked combines the settling run's lock with the transistor run's divider count and correction sign"
 puts "loop: the other plain figures come from the transistor run (every block transistors), its ten cycles before the step"
 puts "loop: power_mw counts both rails of the PLL and leaves out the logic's cells"
+puts "loop: model_error_pct compares the transistor run's step response with the model's plant on this corner's block runs"

@@ -13,6 +13,7 @@ source [file join $root scripts corners.tcl]
 # stand in for what signoff sets
 file mkdir $rundir
 lassign [write_header $corner [file join $rundir header.spice]] vdd vddd
+set temp [lindex $::corners($corner) 5]
 set cells [open [file join $rundir cells.spice] w]
 foreach path [lsort [glob [file join $root circuits *.spice]]] {
     if {[file tail $path] eq "yardsynth.spice"} continue
@@ -22,7 +23,7 @@ foreach path [lsort [glob [file join $root circuits *.spice]]] {
 }
 close $cells
 array set ::env [list SIGNOFF_HEADER [file join $rundir header.spice] SIGNOFF_NETLIST [file join $rundir cells.spice] \
-    SIGNOFF_DIR $rundir SIGNOFF_VDD $vdd SIGNOFF_VDDD $vddd SIGNOFF_CORNER $corner]
+    SIGNOFF_DIR $rundir SIGNOFF_VDD $vdd SIGNOFF_VDDD $vddd SIGNOFF_TEMP $temp SIGNOFF_CORNER $corner]
 
 # run the loop bench
 puts "looprun: $corner in $rundir"

@@ -381,6 +381,21 @@ def test_cli_writes_step_response(bench_file, tmp_path, capsys):
     assert np.allclose(rows[:, 2], expected, atol=0.1)
 
 
+def test_step_half_a_period_after_ref_starts_at_stepped_edge(bench_file, tmp_path, capsys):
+    # Sample 1.07 ns after REF, as at slow, and step REF 1 ns or half a period after edge 34
+    ref = 2.5 + 34 * 8 - 1.07
+    rows = {}
+    for name, step_ns in (("early", ref + 1.0), ("half", ref + 4.0)):
+        out = tmp_path / f"step_{name}.csv"
+        assert lm.main(cli_args(bench_file, "--step-ns", str(step_ns), "--step-cycles", "8",
+                                "--step-out", str(out))) == 0
+        rows[name] = np.loadtxt(out, delimiter=",", skiprows=1)
+    print(f"first row {rows['early'][0, 2]:.2f} ps with the early step, {rows['half'][0, 2]:.2f} ps at half a period")
+    assert abs(rows["early"][0, 2]) < 2.0
+    assert rows["half"][0, 2] == pytest.approx(20.0, abs=1.0)
+    assert rows["half"][0, 1] == pytest.approx(2.5 + 35 * 8, abs=0.1)
+
+
 def test_cli_step_past_end_fails(bench_file, tmp_path, capsys):
     out = tmp_path / "step.csv"
     assert lm.main(cli_args(bench_file, "--step-ns", "300", "--step-out", str(out))) != 0

@@ -27,21 +27,33 @@ Sequence
 
 1. The DTC's delay at codes 0 and 255 sets the preset gain, and three ring
    runs at 0.8, 1.0 and 1.2 V in the preset band fit the ring stand-in.
-2. A four-cycle open-loop run aligns the sampling edges, and the settling run
-   starts 0.2 ring periods off. It settles for 600 ns and then judges lock
-   over 32 reference cycles.
-3. Beside the settling run, the bench solves three partial decks at the same
-   corner for the seeds of the whole deck (see below).
-4. The whole deck's operating point is solved at the settling run's mean
-   filter voltage (``op_converged``, ``op_cpu_s``).
-5. A four-cycle transistor run aligns the transistor ring's edges, and the
-   accumulator is preset so that the transistor run starts with the settling
-   run's mean phase error.
+2. The bench solves three partial decks at the same corner for the seeds of
+   the whole deck (see below) and then the whole deck's operating point
+   (``op_converged``, ``op_cpu_s``). Beside them, the model bench's loop part
+   (``scripts/model.tcl -part loop``) extracts the model's plant from block
+   runs at the same corner in the folder ``model``.
+3. Two short open-loop runs of the whole deck, at the channel voltage of the
+   first fit plus and minus 50 mV, refit the stand-in.
+4. A four-cycle open-loop run aligns the sampling edges, and the settling run
+   starts 0.1 ring periods off. It settles for the model's settling time to
+   within 1 ps from that error, with 50% margin and at least 400 ns, and then
+   judges lock over 32 reference cycles. Beside it, a four-cycle transistor run at the
+   whole deck's channel voltage aligns the transistor ring's edges.
+5. The accumulator is preset so that the transistor run starts with the
+   settling run's mean phase error, allowing for the phase that the ring
+   gains at the settled filter voltage by the aligned edge.
 6. The transistor run measures ten reference cycles (one residue period at
-   N = 24.3), steps REF's phase by 20 ps, and records 30 cycles of the
-   response in ``step.csv`` for the comparison with the model.
+   N = 24.3), steps REF's phase by 20 ps half a reference period after a
+   REF edge, and records 30 cycles of the response in ``step.csv`` for the
+   comparison with the model. The first row is the first stepped edge at
+   every corner.
+7. ``python -m model.step compare`` runs the model's plant on the same step
+   from the transistor run's own filter voltage and phase, and prints
+   ``model_error_pct``, the largest difference over the 30 cycles in percent
+   of the step.
 
-Every run uses trap with a maximum step of T_ring/50 and KLU. The filter's
+Every run uses trap, slightly damped (``xmu=0.4``), with a maximum step of
+T_ring/50 and KLU. The filter's
 preset switch is closed at each operating point, so vctrl has a DC path, and
 opens at the start of the transient. ``.ic`` sets the filter to the run's start
 voltage, and no run uses ``uic``.
@@ -61,6 +73,17 @@ then seeds the transistor runs. KLU cannot seed a node that joins only kit
 resistors or lies inside a resistor cell, so the bench finds those nodes in the
 netlist and leaves them out.
 
+Ring at rest at the operating point
+----------------------------------
+
+The whole deck's operating point has the ring at rest. The bottom plates of the
+bands that are switched off each have a 50 kOhm path to VSS in the ring, so
+they stay at their operating-point level once the ring oscillates, and the
+ring's frequency moves by less than 50 ppm in the first 500 ns at slow (ring
+note). With floating plates the switches' drain junctions pumped them up and
+the ring crept up by about 1000 ppm in 1.5 us, which an earlier version of the
+bench handed over from a long ring run (see the failures note).
+
 Figures
 -------
 
@@ -79,7 +102,7 @@ the plain figures from the transistor run, and ``locked`` from both.
        count and correction sign are right
    * - ``settle_locked``
      - settling
-     - Lock over the 32 cycles after 600 ns
+     - Lock over the 32 cycles after the settling time
    * - ``settle_phase_offset_ps``, ``settle_vctrl_v``
      - settling
      - Mean phase error and filter voltage over the window, handed to the
