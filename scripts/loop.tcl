@@ -659,6 +659,13 @@ proc whole_deck_op {name gain seeds} {
 # The ring deck loads the ring with capacitors alone, and in the whole deck the same band and control
 # voltage run about 0.2% slower, which the settled loop cannot carry into the transistor run. Two
 # open-loop runs close to the channel's voltage give the frequency and the slope as the whole deck has them.
+# a whole-deck ring run that finished and printed both crossings
+proc ring_run_ok {status text} {
+    set values [figures $text]
+    return [expr {$status eq "0" && [dict exists $values ta] && [dict exists $values tb]
+        && ![regexp -nocase {\nerror|singular matrix|timestep too small|solution failed} $text]}]
+}
+
 proc characterise_whole_ring {vguess gain seeds} {
     global fout tstart
     set from [format %.4e [expr {$tstart + 8e-9}]]
@@ -671,11 +678,18 @@ meas tran tb when vd=0 rise=21 td=$from"
     }
     set points {}
     dict for {v run} $runs {
-        lassign [finish_run $run] text
-        set values [figures $text]
-        foreach key {ta tb} {
-            if {![dict exists $values $key]} { fail "whole-deck ring run at $v V printed no $key" }
+        lassign [finish_run $run 0] text seconds status
+
+        # move a run whose operating point failed 15 mV towards the guess, twice at most
+        # The operating point under KLU can land on NaN at one filter voltage and converge 15 mV away.
+        for {set retry 1} {$retry <= 2 && ![ring_run_ok $status $text]} {incr retry} {
+            set v [expr {$v + ($v < $vguess ? 0.015 : -0.015)}]
+            puts "loop: whole-deck ring run failed, trying [format %.3f $v] V"
+            set name whole_[string map {. p - m} [format %.3f $v]]
+            lassign [finish_run [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $measures] 0] text seconds status
         }
+        if {![ring_run_ok $status $text]} { fail "the whole-deck ring runs near $v V failed, see $rundir" }
+        set values [figures $text]
         set f [expr {20.0 / ([dict get $values tb] - [dict get $values ta])}]
         puts "loop: whole deck runs at [format %.5f [expr {$f / 1e9}]] GHz at [format %.3f $v] V"
         lappend points $v $f
