@@ -189,12 +189,12 @@ First loop on schematic
      - high
      - 10 mV of 10 MHz on VDDA moved the ring's edges by 18.8 ps pk-pk at typical and 21.5 ps at slow, open loop, against the 1 ps given to bias and V-to-I. The ripple came through the PMOS mirrors that set the ring's tail current (the bias's ib_ptat copy at 17.7 uA/V and the V-to-I's output at 9.8 uA/V), and the loop gives no help at 10 MHz. Through ib_reg alone the bias put 3.3 mV of ripple on VREG.
      - Filter the gate line of every bias output to VDDA far below 10 MHz and cascode the outputs, and treat the V-to-I as in R33. The ripple is taken as 10 mV amplitude.
-     - The ripple bench gives 3.10, 3.80 and 2.08 ps pk-pk with all three paths rippled (typical, slow, fast, schematic, open loop), where the same ripple gave 18.8 ps at typical before the fix. The bias alone gives 1.17, 1.51 and 0.80 ps and the V-to-I alone 2.00, 2.47 and 1.36 ps, each over its 1 ps share. Row supply_jitter gives 4.44, 6.53 and 2.92 ps pk-pk (typical, slow, fast, model bench, model).
+     - The ripple bench gives 3.10, 3.80 and 2.08 ps pk-pk with all three paths rippled (typical, slow, fast, schematic, open loop), where the same ripple gave 18.8 ps at typical before the fix. The bias alone gives 1.17, 1.51 and 0.80 ps and the V-to-I alone 2.00, 2.47 and 1.36 ps, each over its 1 ps share. Row supply_jitter gives 5.62, 7.89 and 3.40 ps pk-pk (typical, slow, fast, model bench in CI, model).
    * - R28
      - medium
      - The sampler bench drove 0.25 V a side, but the ring buffer's sampler branch gave 0.187 V at typical and 85 mV at the bottom of the span at slow. Driven at 0.187 V the sampler gave Kd of 1.09 instead of 1.39 uA/rad, the crossover at slow fell to 1.0 to 1.1 MHz against 3 MHz, and a model fed the bench's Kd would be 1.3 to 1.8 times too fast.
      - Raise the branch's swing or the Gm so that the crossover stays near 3 MHz at every corner and both ends of the span, and measure Kd with the sampler driven from the ring buffer.
-     - The sampler bench drives the sampler from its own ring buffer. With the ring bench's Kv it gives a crossover of 4.05 and 2.70, 1.38 and 3.01, and 4.72 and 1.87 MHz at 0.4 and 1.6 V (typical, slow, fast, schematic), so the bottom of the span at slow is still low. Row model_agreement is not yet run, because the loop bench does not yet compare its step response with the model.
+     - The sampler bench drives the sampler from its own ring buffer. With the ring bench's Kv it gives a crossover of 4.05 and 2.70, 1.38 and 3.01, and 4.72 and 1.87 MHz at 0.4 and 1.6 V (typical, slow, fast, schematic), so the bottom of the span at slow is still low. The model bench then read Kd with a sine fitted over the ring period, which the Gm's flat charge curve beyond about 30 ps pulled 40% below the slope at lock, so its crossover read 1.4 to 1.7 MHz. Kd is now fitted with the Gm's own tanh law, and the Gm's tail is 16 uA from the PTAT line. The model's loop part then gives Kd of 2.03, 1.49 and 1.95 uA/rad and a crossover at the channel of 3.21, 2.52 and 2.62 MHz (typical, slow, fast, model on schematic block runs, before the ring's band plates were tied; the model bench in CI gives 2.98, 2.60 and 2.91 MHz), and 3.85 and 2.38, 1.83 and 2.83, and 3.67 and 1.33 MHz at 0.4 and 1.6 V, so the ends of the span still need a flatter tuning curve. The step comparison is under R34.
    * - R29
      - medium
      - At the fast corner's operating point the prescaler's XMr had 2.50 V from drain to source, the DTC's thin-oxide tails 1.59 to 1.62 V and more on each swing, and the ring and ring-buffer followers on VREG 1.8 V from drain to bulk, against the 1.6 V that thin oxide may see.
@@ -209,7 +209,7 @@ First loop on schematic
      - high
      - The settling run cost 3.3 to 3.5 CPU s a simulated ns at typical. Its deck held 649 PSP devices, about two thirds of them inside kit cells, device evaluation took 85% of the time, and the step stayed at T/50, because gear or a longer step moved the sampling edge by 1.3 to 2.3 ps. A 1.27 us settling run took about 70 CPU minutes, and CI's 150 ns settling time could not show settling.
      - KLU in the transient runs and never in ``.noise``. Analog blocks draw their own small delay and gate elements instead of kit cells, and buffers that drive nothing go. The settling time is the model's predicted settling at the corner with 50% margin, at least 400 ns. At typical the settling run must fit in 40 CPU minutes and the transistor run in 30.
-     - The DTC (149 to 81 PSP devices), sampler, comparator, PFD and charge pump draw their own gates, KLU serves every large transient, and the unused logic buffers are gone from the settling deck. The settling time is a fixed 600 ns, because the loop bench does not yet take it from the model bench. The loop bench prints the CPU minutes of each run. At typical the settling run takes 26.8 CPU minutes and the transistor run 24.2, at slow 25.6 and 23.2, and at fast 29.4 and 32.2 (loop bench, schematic), so the fast transistor run is over its 30 minutes.
+     - The DTC (149 to 81 PSP devices), sampler, comparator, PFD and charge pump draw their own gates, KLU serves every large transient, and the unused logic buffers are gone from the settling deck. The settling time now comes from the model's loop part at each corner, the time to settle within 1 ps from 0.1 ring periods with 50% margin (720 ns at typical and 684 ns at fast in CI, model). The loop bench prints the CPU minutes of each run. At typical the settling run takes 26.8 CPU minutes and the transistor run 24.2, at slow 25.6 and 23.2, and at fast 29.4 and 32.2 (loop bench, schematic), so the fast transistor run is over its 30 minutes.
    * - R32
      - high
      - R26's first fix registered the code on clk's rising edge. A kit flip-flop takes about 290 ps from clock to output at 1.08 V and 125 C, so with setup the code was ready about 580 ps after REF, while sclk falls at 514 ps plus 2.5 ps a code. At slow the copy kept the old code for codes below about 26, which is R14's lag and R18's split again, and fast kept under 50 ps of margin.
@@ -219,7 +219,7 @@ First loop on schematic
      - high
      - R27's gate-line filter on the V-to-I's output mirror would sit inside the loop. Bringing itune's share within 1 ps needs a pole at or below 1.6 MHz, which costs 62 to 69 degrees at 3 MHz against the filter's 61, so the loop would oscillate. VREG leaves the mirror no room either.
      - Filter only the bias outputs. The V-to-I gets a low-voltage cascoded output mirror on VDDA and a cascoded transconductor, with no pole below 30 MHz.
-     - The V-to-I's slowest pole is at 75, 52 and 98 MHz (typical, slow, fast, schematic), and its share of the ripple is 2.00, 2.47 and 1.36 ps pk-pk, over 1 ps. The model bench gives supply_jitter of 4.44, 6.53 and 2.92 ps pk-pk and phase margins of 56.7, 58.1 and 50.3 degrees (typical, slow, fast, model). Whether its loop carries the V-to-I's measured pole was not checked.
+     - The V-to-I's slowest pole is at 75, 52 and 98 MHz (typical, slow, fast, schematic), and its share of the ripple is 2.00, 2.47 and 1.36 ps pk-pk, over 1 ps. The model bench gives supply_jitter of 4.44, 6.53 and 2.92 ps pk-pk and phase margins of 56.7, 58.1 and 50.3 degrees (typical, slow, fast, model). Whether its loop carries the V-to-I's measured pole was not checked. With the crossover raised to 2.6 to 3.0 MHz (R28), the DTC's share passes more of the loop at 10 MHz, and supply_jitter reads 5.62, 7.89 and 3.40 ps (model bench in CI, model), so slow keeps only 0.11 ps of margin. A wider receiver pair in the DTC cut the DTC's open-loop share at slow from 11.1 to 3.6 ps but stopped a mismatch sample of the DTC bench, so it was taken back (DTC note).
    * - R34
      - high
      - A transistor run started at the open-loop zero read the static offset at 46% of its final value over its first ten cycles, and the offset overshot to 117% at 150 to 200 ns. A 30 ps static error then read 14 ps and passed, and the step after twelve cycles landed on the overshoot.
@@ -229,7 +229,7 @@ First loop on schematic
      - high
      - CI did not fit in 60 minutes. The block runs of the model bench filled its 10 minutes and the loop bench repeated them, a 10 us rail ramp with the ring took 50 to 125 CPU minutes a corner, the transistor run 30 to 32 minutes and the DTC mismatch runs about 70, about 530 CPU minutes against the 480 that 8 cores give in an hour.
      - The 10 us ramp runs bias and regulator with the ring's DC load, and the ring runs only in the short ramps. The two loop runs stay within 35 and 30 CPU minutes, with 30 cycles recorded after the step, and CI within 75 minutes.
-     - The rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run. The loop runs take 26.8 and 24.2 CPU minutes at typical (loop bench, schematic). CI's wall time with the full loop bench is not yet measured.
+     - The sign-off's rail-ramp bench (``benches/railramp.sp``, 230 to 249 CPU s a corner) gates the start-up at 200 ns and VREG's settling at 2 us on every ramp, the block rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run. The loop runs take 26.8 and 24.2 CPU minutes at typical (loop bench, schematic). CI's wall time with the full loop bench is not yet measured.
    * - R36
      - medium
      - With a 10 us rail ramp VREG regulated only after 7.6 to 8.3 us, so with the 33 us sequence a lock time counted from the start of the ramp was 40.6 us against 40 us.
