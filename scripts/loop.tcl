@@ -396,10 +396,11 @@ let ivdda = -i(VA)
 let ivddd = -i(VD)
 wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
 
-    # damp trap slightly
+    # damp trap slightly, and give the operating point more iterations
     # With plain trap the fast run stopped at 478 ns with a time step too small in the ring buffer's
-    # input pair, on a deck that had no circuit fault there.
-    write_deck $name $body $control "noopiter klu xmu=0.4"
+    # input pair, on a deck that had no circuit fault there. With the default iteration limit the
+    # fast deck's operating point ended on NaN under KLU, and converged with itl1=500.
+    write_deck $name $body $control "noopiter klu xmu=0.4 itl1=500"
     return [start_run $name]
 }
 
