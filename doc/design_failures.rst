@@ -101,3 +101,8 @@ Co-simulated logic missing in a run folder with capitals
 --------------------------------------------------------
 
 A loop bench run in a folder whose path held a capital letter ran every deck with ``d_cosim`` without its logic. ngspice folds the case of ``sim_args``, so Icarus could not open the compiled logic, printed "Unable to open input file" in the run's ``.progress`` file and left the bridges at their undefined level. The whole-deck runs then hung at the first time step. The bench now names the logic relative to the run folder, in which ngspice runs.
+
+Operating points that end on NaN under KLU
+------------------------------------------
+
+In the CI run of the loop bench after the ring's band plates were tied and the comparator, bias and sampler changed, two decks that had converged before ended on NaN at every node. At slow the whole deck's ring run at 1.007 V lost its operating point while the run at 0.907 V converged, and at fast the settling run's alignment deck did. Putting back any one of the earlier comparator, bias or sampler subcircuits made the fast deck converge, and so did each of four option changes (``itl1=500``, ``gmin=1e-13``, ``reltol=5e-4``, or no ``noopiter`` with ``gminsteps=20``), about 13 CPU s a try. The failure follows the solver's path, not a circuit fault. The settling decks now run with ``itl1=500`` as the whole-deck runs already did, and a whole-deck ring run that fails is moved 15 mV towards the channel, twice at most. At slow the run at 1.007 V then went to 0.992 V and converged.
