@@ -105,4 +105,4 @@ A loop bench run in a folder whose path held a capital letter ran every deck wit
 Operating points that end on NaN under KLU
 ------------------------------------------
 
-In the CI run of the loop bench after the ring's band plates were tied and the comparator, bias and sampler changed, two decks that had converged before ended on NaN at every node. At slow the whole deck's ring run at 1.007 V lost its operating point while the run at 0.907 V converged, and at fast the settling run's alignment deck did. Putting back any one of the earlier comparator, bias or sampler subcircuits made the fast deck converge, and so did each of four option changes (``itl1=500``, ``gmin=1e-13``, ``reltol=5e-4``, or no ``noopiter`` with ``gminsteps=20``), about 13 CPU s a try. The failure follows the solver's path, not a circuit fault. The settling decks now run with ``itl1=500`` as the whole-deck runs already did, and a whole-deck ring run that fails is moved 15 mV towards the channel, twice at most. At slow the run at 1.007 V then went to 0.992 V and converged.
+In the CI run of the loop bench after the ring's band plates were tied and the comparator, bias and sampler changed, two decks that had converged before ended on NaN at every node. At slow the whole deck's ring run at 1.007 V lost its operating point while the run at 0.907 V converged, and at fast the settling run's alignment deck did. Putting back any one of the earlier comparator, bias or sampler subcircuits made the fast deck converge, and so did each of four option changes (``itl1=500``, ``gmin=1e-13``, ``reltol=5e-4``, or no ``noopiter`` with ``gminsteps=20``), about 13 CPU s a try. The failure follows the solver's path, not a circuit fault. With ``itl1=500`` alone the fast deck still lost its operating point once its transient ran its full length, so the option set is not a fix by itself. The settling decks now run with ``itl1=500``, and a settling deck whose operating point fails is run again with ``gmin=1e-13`` and then with ``reltol=5e-4``. A whole-deck ring run that fails is moved 15 mV towards the channel, twice at most. At slow the run at 1.007 V then went to 0.992 V and converged, and at fast the alignment and settling decks converged on their second try (loop bench outside the sign-off, schematic).

@@ -372,7 +372,7 @@ proc measure {args} {
 }
 
 # settling run with behavioural oscillator and dividers
-proc settle_run {name f0 v0 kv amp vcm vlock gain accinit gmen tstop} {
+proc settle_run {name f0 v0 kv amp vcm vlock gain accinit gmen tstop {extra ""}} {
     global rundir maxstep vddd nint band
     set logic [build_logic ${name}_logic loop_logic_settle.sv.in $accinit $gain]
     set top [settle_top $f0 $v0 $kv $amp $vcm]
@@ -396,12 +396,29 @@ let ivdda = -i(VA)
 let ivddd = -i(VD)
 wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
 
-    # damp trap slightly, and give the operating point more iterations
+    # damp trap slightly
     # With plain trap the fast run stopped at 478 ns with a time step too small in the ring buffer's
-    # input pair, on a deck that had no circuit fault there. With the default iteration limit the
-    # fast deck's operating point ended on NaN under KLU, and converged with itl1=500.
-    write_deck $name $body $control "noopiter klu xmu=0.4 itl1=500"
+    # input pair, on a deck that had no circuit fault there.
+    write_deck $name $body $control [string trim "noopiter klu xmu=0.4 itl1=500 $extra"]
     return [start_run $name]
+}
+
+# settling deck run to its end, retried with other options when its operating point fails
+# Under KLU the fast deck's operating point ended on NaN with one option set and converged with a
+# gmin or reltol a step tighter, with the same circuit (see the failures note).
+proc settle_finished {args} {
+    global rundir
+    set name [lindex $args 0]
+    foreach extra {"" "gmin=1e-13" "reltol=5e-4"} {
+        lassign [finish_run [settle_run {*}$args $extra] 0] text seconds status
+        set progress [slurp [file join $rundir $name.progress]]
+        if {![regexp {operating point could not be simulated|Transient op failed} $progress]} { break }
+        puts "loop: $name found no operating point with [string trim "noopiter klu xmu=0.4 itl1=500 $extra"]"
+    }
+    if {$status ne "0" || ![string match *${name}_done* $text] || [regexp -nocase {\nerror|singular matrix|timestep too small} $text]} {
+        fail "ngspice failed on $name, see $rundir/$name.log"
+    }
+    return [list $text $seconds $status]
 }
 
 # filter start voltage, or the preset's own where none is given
@@ -837,10 +854,10 @@ if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle
     close $in
     puts "loop: reusing the settling run in $rundir"
 } else {
-    finish_run [settle_run settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
+    settle_finished settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop
     set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
     puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
-    lassign [finish_run [settle_run settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit start $settlestop]] text seconds_settle
+    lassign [settle_finished settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit start $settlestop] text seconds_settle
     set out [open $settlecpu w]
     puts $out $seconds_settle
     close $out
