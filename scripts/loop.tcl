@@ -429,7 +429,7 @@ proc start_voltage {vlock} {
 
 # transistor deck started in lock
 # Without a prescaler the deck gives the seeds of every other block.
-proc transistor_run {name vlock gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu xmu=0.4"} {measures ""}} {
+proc transistor_run {name vlock gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu"} {measures ""}} {
     global rundir maxstep band stepps
     set logic [build_logic ${name}_logic loop_logic.sv.in $accinit $gain]
     if {$top eq "yardsynth"} {

@@ -52,8 +52,10 @@ Sequence
    ``model_error_pct``, the largest difference over the 30 cycles in percent
    of the step.
 
-Every run uses trap, slightly damped (``xmu=0.4``), with a maximum step of
-T_ring/50 and KLU. The filter's
+Every run uses trap with a maximum step of T_ring/50 and KLU. The settling
+run and its alignment run damp trap slightly (``xmu=0.4``), which moves the
+transistor ring's frequency by about 2 % and so is kept out of the runs on
+transistors. The filter's
 preset switch is closed at each operating point, so vctrl has a DC path, and
 opens at the start of the transient. ``.ic`` sets the filter to the run's start
 voltage, and no run uses ``uic``.
