@@ -22,7 +22,7 @@ Run the tests:
 
     make test
 
-Both commands set up the Python environment in `build/venv` first. `make signoff` runs the whole sign-off, as CI does. `make logic` runs the logic bench and the reset test, `make dtc` the DTC bench with mismatch, and `make behavioural` the loop on its behavioural stand-ins alone.
+Both commands set up the Python environment in `build/venv` first. `make signoff` runs the whole sign-off, as CI does. `make logic` runs the logic bench and the reset test, `make dtc` the DTC bench with mismatch, `make behavioural` the loop on its behavioural stand-ins alone, `make crossings` each block's shortest testbench at the crossings of process, supply and temperature (about 110 CPU minutes), and `make tempsweep` the ring's band picked at one end of the temperature range and held at the other.
 
 ## Results
 
@@ -30,38 +30,44 @@ The specification's rows and the state of each. Each figure names the run that m
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 2.5 GHz | 1.934 | 1.633 | 2.457 | ring bench (`benches/ring.sp`), before the last change of the ring buffer's branch A loads |
-| ring_high | at least 3.5 GHz | 4.800 | 3.859 | 6.012 | ring bench, as above |
-| band_overlap | at least 5% | 9.07 | 7.44 | 8.17 | ring bench, as above |
-| dtc_range | at least 400 ps | 531 to 546 | 621 to 645 | 446 to 456 | DTC bench with mismatch (`benches/dtc.sp`), five samples |
-| dtc_inl | at most 2 ps | 0.61 to 1.29 | 0.54 to 1.96 | 0.73 to 1.42 | DTC bench with mismatch, five samples |
-| lock_typical, lock | locked | 1 | 0 | 1 | loop bench, settling run and transistor run; at slow the settling run locks, and the transistor run's phase error wanders and its correction sign reads wrong |
-| static_error | at most 20 ps | 13.0 | 9.1 | 12.2 | loop bench, transistor run |
-| ref_spur | at most -35 dBc | -50.6 | -53.9 | -47.4 | loop bench, transistor run |
-| power | at most 50 mW | 42.2 | | | loop bench, transistor run, without the logic's cells |
-| out_swing | at least 400 mVppd | 610 | 528 | 648 | loop bench, transistor run |
-| model_agreement | at most 20% | not yet | not yet | not yet | the transistor run records the step response, and the loop bench does not yet compare it with the model |
-| jitter | at most 9 ps rms | 33.4 | 39.1 | 31.0 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel |
-| supply_jitter | at most 8 ps pk-pk | 4.44 | 6.53 | 2.92 | model bench, model fed by the ripple transient |
-| lock_time | at most 40 us | 19.8 | 18.8 | 18.7 | model bench, the logic's RTL around the model's plant |
-| frac_spur (stretch) | at most -40 dBc | -35.8 | -32.3 | -41.5 | model bench, model |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 23 | | | logic bench (`tb/`, model plant at typical) |
-| reset_test | 0 unknown bits | 0 | | | reset test in Icarus |
+| ring_low | at most 2.5 GHz | 1.937 | 1.636 | 2.461 | ring bench (`benches/ring.sp`), CI run |
+| ring_high | at least 3.5 GHz | 4.804 | 3.869 | 6.018 | ring bench, CI run |
+| band_overlap | at least 5% | 9.08 | 7.23 | 8.09 | ring bench, CI run |
+| dtc_range | at least 400 ps | 531 to 546 | 621 to 645 | 446 to 456 | DTC bench with mismatch (`benches/dtc.sp`), five samples, CI run |
+| dtc_inl | at most 2 ps | 0.61 to 1.29 | 0.54 to 1.96 | 0.73 to 1.42 | DTC bench with mismatch, five samples, CI run |
+| lock_typical, lock | locked | settling run 1 | settling run 1 | no figure | loop bench; in CI the typical transistor run read 0 with damped trap, which moved its ring 1.9% off the fit, and the transistor runs are now back on plain trap; at fast the settling run stops with a time step too small in the ring buffer |
+| static_error | at most 20 ps | 6.8 | 11.4 | no figure | loop bench, settling run (CI run at typical, run outside the sign-off at slow) |
+| ref_spur | at most -35 dBc | -64.1 | -63.3 | no figure | loop bench, settling run, as above |
+| power | at most 50 mW | 42.1 | | | loop bench, transistor run in CI, without the logic's cells |
+| out_swing | at least 400 mVppd | 604 | 529 | no figure | loop bench, settling run, as above |
+| model_agreement | at most 20% | 26.3 | | | `python -m model.step compare` on an earlier typical transistor run; the CI run's 1277% came from the transistor run with its ring off the fit |
+| jitter | at most 9 ps rms | 4.87 | 6.81 | 3.75 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel, CI run |
+| jitter_stretch (stretch) | at most 7 ps rms | 4.87 | 6.81 | 3.75 | model bench, as above |
+| supply_jitter | at most 8 ps pk-pk | 5.62 | 7.89 | 3.40 | model bench, model fed by the ripple transients, CI run |
+| lock_time | at most 40 us | 18.7 | 18.8 | 19.7 | model bench, the logic's RTL around the model's plant, CI run |
+| frac_spur (stretch) | at most -40 dBc | -35.8 | -32.3 | -41.5 | model bench, model, CI run |
+| railramp_start (project rows) | at most 200 ns | 67, 46, 0 | 110, 87, 0 | 43, 21, 0 | rail-ramp bench (`benches/railramp.sp`), start-up after both rails are within 5% on 1 ns, 100 ns and 10 us ramps, CI run |
+| railramp_settle (project rows) | at most 2 us | 1.42, 1.40, 0.08 | 1.80, 1.79, 0.90 | 1.49, 1.43, 0 | rail-ramp bench, VREG within 1% after both rails are within 5%, same ramps, CI run |
+| railramp_ring (project rows) | at least 0.2 V | 0.448, 0.448 | 0.376, 0.376 | 0.474, 0.474 | rail-ramp bench, ring swing after the 1 ns and 100 ns ramps, CI run |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 23 | | | logic bench (`tb/`, model plant at typical), CI run |
+| reset_test | 0 unknown bits | 0 | | | reset test in Icarus, CI run |
 | setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
-The fast loop figures come from a run made before the last change of the ring buffer's branch A loads and the comparator's firing delay, and the ring bench figures from runs before the branch A change. On the present circuits the fast settling run stops at 478 ns with a time step too small in the ring buffer's branch A pair (sign-off run in CI), so the loop bench prints no figure at fast and its rows stay in `signoff/pending`.
+"CI run" is the `.ci/run` on a clean clone of the commit named in the last paragraph of this section. The model bench's crossover is 2.98, 2.60 and 2.91 MHz at the channel with about 60 degrees of phase margin (typical, slow, fast, model). The ring's own devices give 3.49, 4.90 and 2.68 ps of the jitter, and the rest comes from the V-to-I, the tuning and bias paths and the fractional residue (`doc/notes/model.rst`).
 
-The loop bench makes two runs in turn at each corner, as the specification allows. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts 0.2 ring periods from lock, settles for 600 ns and judges lock over the next 32 reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, runs ten reference cycles for the divider count, the sign of the correction, static error, spur, power and swing, and then steps REF's phase by 20 ps and records 30 cycles for the model comparison. `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign.
+The loop bench makes two runs in turn at each corner, as the specification allows. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Beside these runs, the model bench's loop part (`scripts/model.tcl -part loop`) extracts the model's plant from block runs at the same corner. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts 0.1 ring periods from lock, settles for the model's settling time to within 1 ps with 50% margin, and judges lock over the next 32 reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, runs ten reference cycles for the divider count, the sign of the correction, static error, spur, power and swing, and then steps REF's phase by 20 ps half a reference period after a REF edge and records 30 cycles. `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign. `model_error_pct` is the largest difference over those 30 cycles between the transistor run and the model's plant on the same step, in percent of the step. The settling run uses trap slightly damped (`xmu=0.4`), because plain trap stopped the fast settling run at 478 ns. The transistor runs keep plain trap, because the damping moves the transistor ring's frequency by about 2%.
 
-| Corner | Settling run | Transistor run | Whole bench | Run |
-|---|---|---|---|---|
-| typical | 26.8 | 24.2 | 63.1 | `make loop-transistor` at typical, on the sign-off's circuits |
-| slow | 25.6 | 23.2 | 61.8 | `make loop-transistor` at slow, on the sign-off's circuits |
-| fast | 29.4 | 32.2 | 72.0 | `make loop-transistor` at fast, before the last change of the ring buffer and comparator |
+| Corner | Settling run | Transistor run | Run |
+|---|---|---|---|
+| typical | 37.4 | 29.6 | loop bench in CI (the transistor run with damped trap) |
+| slow | 37.4 | not finished | `tclsh scripts/looprun.tcl` at slow, outside the sign-off |
+| fast | stopped at 198 ns | | `tclsh scripts/looprun.tcl` at fast, outside the sign-off |
 
-The CPU minutes above are each run's own, from the shell's `times`, and the whole bench adds the DTC, ring, seed, operating-point, fit and alignment runs, some of which run side by side. CI runs the three corners side by side. A whole `.ci/run` took about 77 minutes on 8 cores, 71 of them in the sign-off, which is over the 75 minutes aimed at; the loop bench's two runs in turn at each corner are the longest part.
+The CPU minutes above are each run's own, from the shell's `times`. The whole bench adds the DTC, ring, seed, operating-point, fit, alignment and model-part runs, some of which run side by side. Both loop runs are over their budgets (35 and 30 CPU minutes), mostly because the model's settling time with its margin is longer than the 600 ns used before. CI runs the three corners side by side, and the whole `.ci/run` took more than the 75 minutes aimed at (see the last paragraph).
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
+
+The CI run is `.ci/run` on a clean clone of commit efd0fce with an empty HOME. Its sign-off took 91 minutes of the roughly 97 for the whole run on 8 cores, well over the 75 minutes aimed at, because each corner's loop bench runs a settling run of about 37 CPU minutes and a transistor run of about 30 in turn. It ended SIGNOFF FAIL. Its slow loop bench stopped on a whole-deck ring run whose operating point failed, its fast loop bench on the settling deck's operating point, and its typical transistor run read `locked = 0` with the damped trap. The commits after it retry those operating points and put the transistor runs back on plain trap. They have not been through CI.
 
 ## Layout of the repository
 
