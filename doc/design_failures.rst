@@ -83,7 +83,7 @@ After the first cuts the settling run still cost 3.3 to 3.5 CPU s a simulated ns
 Settling run stopped at the fast corner
 ---------------------------------------
 
-After the ring buffer's branch A loads were raised to about 600 Ohm (for the output swing at slow), the settling run at fast stopped at 478 ns with a time step too small in branch A's input pair (``xrbuf.xqap``), with KLU and trap at T_ring/50 (sign-off run of the loop bench, schematic). The same bench had run to the end at fast before that change and locked. The loop had settled by then (vctrl within 0.5 mV of 0.809 V from 300 ns on, 674 mVppd at the output), and the stop fell on a REF falling edge, where the DTC code changes. The pair is not near saturation. At fast the stand-in drives its base to at most 1.68 V (1.563 V common mode, 120 mV amplitude), and its collector falls to about 1.16 V (1.47 V common mode, 1.05 mA in 600 Ohm), so the base-collector junction sees at most 0.53 V at -40 C. The stop is tied to the deck's event timing, not to the circuit. With the stand-in refitted on the settled ring (3.01202 GHz at 0.722 V instead of 3.00943 GHz) the run stopped at the same 478.192 ns with the same step of 8.2305e-24 s. With the logic's input bridges delayed by 10 ps instead of 1 ps it stopped at exactly 198.000 ns, on a falling edge of REF's PWL source, again with that step and in the same device. A breakpoint of the PWL source and an event of the bridges then land almost on one another, and the step collapses. The device that ngspice names is only the first one that fails to converge on that step. The same deck without KLU found no operating point (NaN at every node), so Sparse cannot stand in for KLU there. Solver options were then tried on the same deck, the stand-in refitted as above and the run extended to 1104 ns (settling time 830 ns). ``.option minbreak`` has no effect in this ngspice build. At 0.1 ps and at 1 ps the run stopped at the same point with a bit-identical record, and on a small test deck two PWL corners 10 fs apart were both hit with minbreak at 10 ps. A shunt of 1e12 Ohm on every node (``rshunt``) left the deck without an operating point. Gear went through 478 ns but stopped at exactly 870.000 ns, again on a falling edge of REF and in the same device. Trap damped slightly (``.option xmu=0.4``) ran to the end: ``locked = 1``, 2.98 ps static error, -65.5 dBc, 666 mVppd and vctrl at 0.8033 V over the last 32 cycles, in 40.7 CPU minutes (loop bench settling run, fast, schematic). Over 210 to 466 ns the damped run read 3.57 ps static error and 666.0 mVppd where plain trap read 4.00 ps and 674.2 mVppd, so the damping lowers the output swing by about 1%. Even the runs that finish print NaN warnings from the VBIC model's temperature limiting during the operating point's gmin stepping, so a NaN inside the model, rather than breakpoints landing close together, is the likely trigger. The loop bench runs the settling run and its alignment run with ``xmu=0.4`` at every corner. The transistor run took ``xmu=0.4`` too for one CI run, while the whole-deck runs that fit the stand-in did not, and at typical its ring then ran 19,000 ppm above the fit at the settled filter voltage (3.096 GHz at 0.836 V against 3.047 GHz at 0.862 V in the fit), so its phase error spread over 293 ps in ten cycles and ``locked`` read 0. The damping moves the transistor ring's frequency, so the transistor runs are back on plain trap, as the fits are. Because the stops follow the deck's event timing, this carries the fast run past 1 us but does not rule out a stop at another instant. It did not. On the present circuits the fast settling run, outside the sign-off with ``xmu=0.4`` and, after its operating point failed once, ``gmin=1e-13``, stopped at 198 ns with the same step of 8.2305e-24 s in the same device, and its operating point printed the VBIC model's warning about power dissipation and the heat sink. The thermal node of branch A's pair at fast is the next thing to examine.
+After the ring buffer's branch A loads were raised to about 600 Ohm (for the output swing at slow), the settling run at fast stopped at 478 ns with a time step too small in branch A's input pair (``xrbuf.xqap``), with KLU and trap at T_ring/50 (sign-off run of the loop bench, schematic). The same bench had run to the end at fast before that change and locked. The loop had settled by then (vctrl within 0.5 mV of 0.809 V from 300 ns on, 674 mVppd at the output), and the stop fell on a REF falling edge, where the DTC code changes. The pair is not near saturation. At fast the stand-in drives its base to at most 1.68 V (1.563 V common mode, 120 mV amplitude), and its collector falls to about 1.16 V (1.47 V common mode, 1.05 mA in 600 Ohm), so the base-collector junction sees at most 0.53 V at -40 C. The stop is tied to the deck's event timing, not to the circuit. With the stand-in refitted on the settled ring (3.01202 GHz at 0.722 V instead of 3.00943 GHz) the run stopped at the same 478.192 ns with the same step of 8.2305e-24 s. With the logic's input bridges delayed by 10 ps instead of 1 ps it stopped at exactly 198.000 ns, on a falling edge of REF's PWL source, again with that step and in the same device. A breakpoint of the PWL source and an event of the bridges then land almost on one another, and the step collapses. The device that ngspice names is only the first one that fails to converge on that step. The same deck without KLU found no operating point (NaN at every node), so Sparse cannot stand in for KLU there. Solver options were then tried on the same deck, the stand-in refitted as above and the run extended to 1104 ns (settling time 830 ns). ``.option minbreak`` has no effect in this ngspice build. At 0.1 ps and at 1 ps the run stopped at the same point with a bit-identical record, and on a small test deck two PWL corners 10 fs apart were both hit with minbreak at 10 ps. A shunt of 1e12 Ohm on every node (``rshunt``) left the deck without an operating point. Gear went through 478 ns but stopped at exactly 870.000 ns, again on a falling edge of REF and in the same device. Trap damped slightly (``.option xmu=0.4``) ran to the end: ``locked = 1``, 2.98 ps static error, -65.5 dBc, 666 mVppd and vctrl at 0.8033 V over the last 32 cycles, in 40.7 CPU minutes (loop bench settling run, fast, schematic). Over 210 to 466 ns the damped run read 3.57 ps static error and 666.0 mVppd where plain trap read 4.00 ps and 674.2 mVppd, so the damping lowers the output swing by about 1%. Even the runs that finish print NaN warnings from the VBIC model's temperature limiting during the operating point's gmin stepping, so a NaN inside the model, rather than breakpoints landing close together, is the likely trigger. The loop bench runs the settling run and its alignment run with ``xmu=0.4`` at every corner. The transistor run took ``xmu=0.4`` too for one CI run, while the whole-deck runs that fit the stand-in did not, and at typical its ring then ran 19,000 ppm above the fit at the settled filter voltage (3.096 GHz at 0.836 V against 3.047 GHz at 0.862 V in the fit), so its phase error spread over 293 ps in ten cycles and ``locked`` read 0. The damping moves the transistor ring's frequency, so the transistor runs are back on plain trap, as the fits are. The same typical transistor deck on plain trap, cut to 32 ns, runs its ring at 3.03691 GHz over 8 to 20 ns and 3.03775 GHz over 20 to 32 ns (-195 and +84 ppm from the channel), with vctrl moving from 0.8349 to 0.8337 V as the loop pulls it (schematic, outside the sign-off). Because the stops follow the deck's event timing, this carries the fast run past 1 us but does not rule out a stop at another instant. It did not. On the present circuits the fast settling run, outside the sign-off with ``xmu=0.4`` and, after its operating point failed once, ``gmin=1e-13``, stopped at 198 ns with the same step of 8.2305e-24 s in the same device, and its operating point printed the VBIC model's warning about power dissipation and the heat sink. The thermal node of branch A's pair at fast is the next thing to examine.
 
 Ring frequency creeping in the transistor run
 ---------------------------------------------
