@@ -106,3 +106,8 @@ Operating points that end on NaN under KLU
 ------------------------------------------
 
 In the CI run of the loop bench after the ring's band plates were tied and the comparator, bias and sampler changed, two decks that had converged before ended on NaN at every node. At slow the whole deck's ring run at 1.007 V lost its operating point while the run at 0.907 V converged, and at fast the settling run's alignment deck did. Putting back any one of the earlier comparator, bias or sampler subcircuits made the fast deck converge, and so did each of four option changes (``itl1=500``, ``gmin=1e-13``, ``reltol=5e-4``, or no ``noopiter`` with ``gminsteps=20``), about 13 CPU s a try. The failure follows the solver's path, not a circuit fault. With ``itl1=500`` alone the fast deck still lost its operating point once its transient ran its full length, so the option set is not a fix by itself. The settling decks now run with ``itl1=500``, and a settling deck whose operating point fails is run again with ``gmin=1e-13`` and then with ``reltol=5e-4``. A whole-deck ring run that fails is moved 15 mV towards the channel, twice at most. At slow the run at 1.007 V then went to 0.992 V and converged, and at fast the alignment and settling decks converged on their second try (loop bench outside the sign-off, schematic).
+
+Sampling edges drifting at the start of the transistor run
+----------------------------------------------------------
+
+The transistor run's static error read 14.2 ps at typical and 26.4 ps at slow over its ten cycles before the step, while the same runs settled to about 5 ps at both corners by the end of the step record (loop bench outside the sign-off, plain trap, schematic). The phase error climbed from about 1 ps at the third sampling edge to 34 ps at slow within five cycles and then decayed with the filter's zero. Its step response therefore sat 11 ps (typical) and 23 ps (slow) below the level before the step, which the model read as a 39.6 % and 108.3 % disagreement. The cause is the reference buffer's AC-coupled input (0.38 pF into 15 kOhm, about 11 ns) and clock path (0.2 pF, about 23 ns). The loop bench's REF source rested at 0 V through the operating point, so the coupling capacitors charged towards REF's mean once it switched, and the delay from REF to the falling sclk rose from 384 ps at the third edge to 415 ps after ten (refbuf and DTC at code 0, typical, 17 edges). The DTC bench and the model bench already started REF at its mean level or waited six cycles, but the loop bench's REF source and its DTC decks did not. REF now rests at 0.6 V and falls half a period before its first edge, and the same deck then moves by 4.4 ps from the third edge to the seventeenth instead of 31 ps.

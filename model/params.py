@@ -175,6 +175,38 @@ def sampler_fit(errors, charges, helds, period):
     return amplitude / T_REF, lock, float(net), held_slope
 
 
+def gm_fit(errors, charges, period):
+    """Kd (A/rad), largest charge (C), lock point (s) and net charge (C) of the plant's Gm law.
+
+    The law is -q_max tanh(Kd Tref sin(2 pi (e - e0) / T) / q_max) + net. The Gm leaves its linear
+    range about 30 ps from lock at typical, so a plain sine over the whole period takes the
+    fundamental of a flattened curve and reads Kd about 40 % low at the lock point.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    angle = 2 * math.pi * errors / period
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (a, b, net), *_ = np.linalg.lstsq(basis, charges, rcond=None)
+    if a >= 0:
+        fail("the Gm's charge rises with an early ring, so the phase detector has the wrong sign")
+    kd = math.hypot(a, b) / T_REF
+    lock = math.atan2(b, -a) * period / (2 * math.pi)
+    scale = 1e-15
+
+    def residual(values):
+        slope, largest, center, offset = values
+        drive = slope * T_REF * np.sin(2 * math.pi * (errors - center * 1e-12) / period)
+        return (-largest * scale * np.tanh(drive / (largest * scale)) + offset * scale - charges) / scale
+
+    start = [kd, max(2.0 * kd * T_REF / scale, float(np.max(np.abs(charges))) / scale), lock * 1e12, net / scale]
+    fit = least_squares(residual, start, x_scale=[kd, start[1], 10.0, 1.0],
+                        bounds=([0.1 * kd, 0.25 * start[1], -period * 1e12, -50.0], [10 * kd, 20 * start[1], period * 1e12, 50.0]))
+    if not fit.success:
+        fail(f"the Gm law did not fit ({fit.message})")
+    slope, largest, center, offset = fit.x
+    return float(slope), float(largest * scale), float(center * 1e-12), float(offset * scale)
+
+
 def sampler_law(errors, charges, helds, period):
     """Kd (A/rad), largest charge (C), lock point (s), net charge (C), held slope (V/s) and the sine's Kd (A/rad).
 
@@ -182,9 +214,6 @@ def sampler_law(errors, charges, helds, period):
     charge flattens beyond about 30 ps from lock, so a plain sine over the ring period reads Kd up to
     40 % low. The sine fit still checks the sign and the spread of the samples and gives the held slope.
     """
-    # imported here because model.step imports this module
-    from model.step import gm_fit
-
     kd_sine, _, _, held_slope = sampler_fit(errors, charges, helds, period)
     kd, largest, lock, net = gm_fit(errors, charges, period)
     return kd, largest, lock, net, held_slope, kd_sine
@@ -430,47 +459,47 @@ def plan(directory, ratio, cycles=12):
     print(f"ratio_offset_s = {offset:.6e}")
 
 
-# parameter file
-def build(args):
-    directory = args.dir
-    with open(TYPICAL_FILE) as handle:
-        carried = json.load(handle)
-    plant = {}
-    notes = {}
+# plant figures shared by both parameter files
+def block_plant(directory, band, temp, vddd, sample_cycles, warm_cycles, sequence, tune_labels=()):
+    """Ring, sampler, DTC, pump and filter figures of the plant from one corner's block runs.
 
-    # band table and tuning
+    Returns the plant's entries, the block figures behind them and the parsed runs that the full
+    parameter file goes on to use.
+    """
+    plant, figures = {}, {}
+
+    # band table and tuning in the channel's band
     rows = log_rows(os.path.join(directory, "bands.log"), "band_row")
+    if len(rows) < 3:
+        fail("bands.log has fewer than three band rows")
     bands = [int(row[0]) for row in rows]
     f0, step, power, law_error = band_law(bands, [finite(row[2], "band frequency") for row in rows])
     tune = {row[0]: [finite(value, f"tune row {row[0]}") for value in row[1:]] for row in
             log_rows(os.path.join(directory, "tune.log"), "tune_row")}
-    labels = [f"tune{k}" for k in range(7)] + ["itune", "iptat", "vreg", "warm", "cool"]
+    labels = [f"tune{k}" for k in range(7)] + list(tune_labels) + ["warm", "cool"]
     missing = [label for label in labels if label not in tune]
     if missing:
         fail(f"tune.log lacks rows {missing}")
     vctrl = [tune[f"tune{k}"][0] for k in range(7)]
     frequency = [tune[f"tune{k}"][1] for k in range(7)]
     slope, curve, middle, kv_low, kv_high = tuning_curve(vctrl, frequency)
-    band_middle = f0 * (1 + step * args.band) ** -power
-    reference = tune["tune3"][1]
-    drift = (tune["warm"][1] - tune["cool"][1]) / 10.0 / reference
-    plant.update(temp_c=args.temp, f_band0_hz=f0 * middle / band_middle, band_step=step, band_power=power,
+    band_middle = f0 * (1 + step * band) ** -power
+    drift = (tune["warm"][1] - tune["cool"][1]) / 10.0 / tune["tune3"][1]
+    plant.update(temp_c=temp, f_band0_hz=f0 * middle / band_middle, band_step=step, band_power=power,
                  tune_slope_per_v=slope, tune_curve_per_v2=curve, tune_center_v=1.0, drift_per_k=drift)
-    notes.update(band_law_error_pct=100 * law_error, kv_low_mhz_per_v=kv_low / 1e6, kv_high_mhz_per_v=kv_high / 1e6,
-                 ring_hz_per_a_itune=(tune["itune"][1] - reference) / TEST_CURRENT_A,
-                 ring_hz_per_a_ptat=(tune["iptat"][1] - reference) / TEST_CURRENT_A,
-                 ring_vreg_hz_per_v=(tune["vreg"][1] - reference) / TEST_VREG_V, drift_ppm_per_k=drift * 1e6)
+    figures.update(band_law_error_pct=100 * law_error, kv_low_mhz_per_v=kv_low / 1e6, kv_high_mhz_per_v=kv_high / 1e6,
+                   drift_ppm_per_k=drift * 1e6)
 
     # sampler driven from the ring buffer
     time, sclk, ring, held, current, branch = read_wrdata(os.path.join(directory, "sampler.dat"), 5)
-    falls = crossings(time, sclk, args.vddd / 2, rising=False)
+    falls = crossings(time, sclk, vddd / 2, rising=False)
     falls = falls[falls > SAMPLE_START_S - 1e-9]
-    if len(falls) < args.sample_cycles:
-        fail(f"{len(falls)} sampling edges, {args.sample_cycles} expected")
-    samples = falls[1:args.sample_cycles - 1]
+    if len(falls) < sample_cycles:
+        fail(f"{len(falls)} sampling edges, {sample_cycles} expected")
+    samples = falls[1:sample_cycles - 1]
     errors, periods = nearest_edge_errors(samples, crossings(time, ring))
     cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    charges = np.interp(falls[2:args.sample_cycles], time, cumulative) - np.interp(samples, time, cumulative)
+    charges = np.interp(falls[2:sample_cycles], time, cumulative) - np.interp(samples, time, cumulative)
     helds = np.interp(samples + 1.4e-9, time, held)
     kd, largest, lock, net, held_slope, kd_sine = sampler_law(errors, charges, helds, float(np.median(periods)))
     settled = time > SAMPLE_START_S
@@ -490,19 +519,16 @@ def build(args):
                  kd_a_per_rad_per_v=kd / amplitude, gm_window_start_s=float(window_start), gm_window_s=float(window),
                  held_slope_v_per_s_per_v=held_slope / amplitude, sampler_skew_s=lock, sampler_offset_s=0.0,
                  gm_charge_max_c=largest)
-    notes.update(kd_ua_per_rad=kd * 1e6, kd_sine_ua_per_rad=kd_sine * 1e6, gm_charge_max_fc=largest * 1e15,
-                 net_charge_fc=net * 1e15, lock_point_ps=lock * 1e12,
-                 sampler_swing_v=amplitude, held_slope_mv_per_ps=held_slope * 1e-9)
+    figures.update(kd_ua_per_rad=kd * 1e6, kd_sine_ua_per_rad=kd_sine * 1e6, gm_charge_max_fc=largest * 1e15,
+                   net_charge_fc=net * 1e15, lock_point_ps=lock * 1e12, sampler_swing_v=amplitude,
+                   held_slope_mv_per_ps=held_slope * 1e-9, gm_window_start_ns=window_start * 1e9,
+                   gm_window_ns=window * 1e9)
 
-    # DTC over its code sequence
-    sequence = [int(value) for value in args.sequence.split(",")]
+    # DTC over its code sequence, quiet run
     pairs = list(zip(sequence[::2], sequence[1::2]))
-    runs = {}
-    for label in ("quiet", "refbuf", "dtc"):
-        time, ref, sclk = read_wrdata(os.path.join(directory, f"dtc_{label}.dat"), 2)
-        runs[label] = cycle_delays(time, ref, sclk, args.vddd, len(pairs) if label == "quiet" else args.ripple_cycles)
-    edges, delays = runs["quiet"]
-    settled = list(zip(pairs, delays))[args.warm_cycles:]
+    time, ref, sclk = read_wrdata(os.path.join(directory, "dtc_quiet.dat"), 2)
+    edges, delays = cycle_delays(time, ref, sclk, vddd, len(pairs))
+    settled = list(zip(pairs, delays))[warm_cycles:]
     main = [(code, delay) for (code, rng), delay in settled if rng == 3]
     dtc = dtc_fit([code for code, _ in main], [delay for _, delay in main])
     starts, ratios = [], []
@@ -514,29 +540,64 @@ def build(args):
         ratios.append((ends[255] - ends[0]) / (255 * dtc["lsb"]))
     plant.update(dtc_range_s=255 * dtc["lsb"], dtc_t0_s=tuple(starts), dtc_lsb_ratio=tuple(ratios),
                  dtc_inl_bow_s=dtc["bow"], dtc_bit_error_s=tuple(dtc["bits"]))
-    notes.update(dtc_lsb_ps=dtc["lsb"] * 1e12, dtc_inl_pkpk_ps=dtc["inl_pkpk"] * 1e12)
-    reference_paths = {}
-    for label in ("refbuf", "dtc"):
-        count = args.ripple_cycles
-        reference_paths[label] = 2.0 * tone(edges[1:count], (runs[label][1] - delays[:count])[1:], RIPPLE_HZ,
-                                            RIPPLE_START_S, trend=False)
+    figures.update(dtc_lsb_ps=dtc["lsb"] * 1e12, dtc_inl_pkpk_ps=dtc["inl_pkpk"] * 1e12)
 
     # charge pump and loop filter
-    figures = {row[0]: finite(row[1], f"pump {row[0]}") for row in log_rows(os.path.join(directory, "pump.log"), "pump_fig")}
+    pump = {row[0]: finite(row[1], f"pump {row[0]}") for row in log_rows(os.path.join(directory, "pump.log"), "pump_fig")}
     for key in ("preset_ohm", "up20", "dn20", "up28", "dn28"):
-        if key not in figures:
+        if key not in pump:
             fail(f"pump.log lacks {key}")
-    if figures["up20"] <= 0 or figures["dn20"] >= 0:
+    if pump["up20"] <= 0 or pump["dn20"] >= 0:
         fail("the pump's up current does not flow into vctrl or its down current out of it")
-    data = np.loadtxt(os.path.join(directory, "filter_z.dat"), ndmin=2)
+    try:
+        data = np.loadtxt(os.path.join(directory, "filter_z.dat"), ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"filter_z.dat: cannot read ({error})")
     if data.shape[1] < 3:
         fail("filter_z.dat needs frequency, real and imaginary columns")
     r1, c1, c2, fit_error = filter_fit(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    plant.update(r1_ohm=r1, c1_f=c1, c2_f=c2, preset_ohm=figures["preset_ohm"],
-                 cp_up_unit_a=(figures["up20"] / 20 + figures["up28"] / 28) / 2,
-                 cp_dn_unit_a=-(figures["dn20"] / 20 + figures["dn28"] / 28) / 2)
-    notes.update(filter_fit_error=fit_error, cp_up20_ua=figures["up20"] * 1e6, cp_dn20_ua=figures["dn20"] * 1e6,
-                 cp_up28_ua=figures["up28"] * 1e6, cp_dn28_ua=figures["dn28"] * 1e6)
+    plant.update(r1_ohm=r1, c1_f=c1, c2_f=c2, preset_ohm=pump["preset_ohm"],
+                 cp_up_unit_a=(pump["up20"] / 20 + pump["up28"] / 28) / 2,
+                 cp_dn_unit_a=-(pump["dn20"] / 20 + pump["dn28"] / 28) / 2)
+    figures.update(filter_fit_error=fit_error, r1_kohm=r1 / 1e3, c1_pf=c1 * 1e12, c2_pf=c2 * 1e12,
+                   cp_up20_ua=pump["up20"] * 1e6, cp_dn20_ua=pump["dn20"] * 1e6,
+                   cp_up28_ua=pump["up28"] * 1e6, cp_dn28_ua=pump["dn28"] * 1e6)
+
+    runs = {"tune": tune, "held_slope": held_slope, "amplitude": amplitude, "window": float(window),
+            "dtc_edges": edges, "dtc_delays": delays, "pairs": pairs}
+    return plant, figures, runs
+
+
+# parameter file
+def build(args):
+    directory = args.dir
+    with open(TYPICAL_FILE) as handle:
+        carried = json.load(handle)
+    sequence = [int(value) for value in args.sequence.split(",")]
+    plant, figures, runs = block_plant(directory, args.band, args.temp, args.vddd, args.sample_cycles, args.warm_cycles,
+                                       sequence, ("itune", "iptat", "vreg"))
+    tune = runs["tune"]
+    reference = tune["tune3"][1]
+    notes = {key: figures[key] for key in ("band_law_error_pct", "kv_low_mhz_per_v", "kv_high_mhz_per_v")}
+    notes.update(ring_hz_per_a_itune=(tune["itune"][1] - reference) / TEST_CURRENT_A,
+                 ring_hz_per_a_ptat=(tune["iptat"][1] - reference) / TEST_CURRENT_A,
+                 ring_vreg_hz_per_v=(tune["vreg"][1] - reference) / TEST_VREG_V, drift_ppm_per_k=figures["drift_ppm_per_k"])
+    for key in ("kd_ua_per_rad", "kd_sine_ua_per_rad", "gm_charge_max_fc", "net_charge_fc", "lock_point_ps",
+                "sampler_swing_v", "held_slope_mv_per_ps", "dtc_lsb_ps", "dtc_inl_pkpk_ps"):
+        notes[key] = figures[key]
+    held_slope, amplitude, window = runs["held_slope"], runs["amplitude"], runs["window"]
+
+    # reference path under ripple, against the DTC's quiet run
+    edges, delays = runs["dtc_edges"], runs["dtc_delays"]
+    reference_paths = {}
+    for label in ("refbuf", "dtc"):
+        time, ref, sclk = read_wrdata(os.path.join(directory, f"dtc_{label}.dat"), 2)
+        _, rippled = cycle_delays(time, ref, sclk, args.vddd, args.ripple_cycles)
+        count = args.ripple_cycles
+        reference_paths[label] = 2.0 * tone(edges[1:count], (rippled - delays[:count])[1:], RIPPLE_HZ,
+                                            RIPPLE_START_S, trend=False)
+    for key in ("filter_fit_error", "cp_up20_ua", "cp_dn20_ua", "cp_up28_ua", "cp_dn28_ua"):
+        notes[key] = figures[key]
 
     # ring through bias, regulator and V-to-I under ripple
     edges = {}

@@ -1,10 +1,10 @@
 """Model against the transistors on a reference phase step"""
 
 import argparse
+import copy
 import dataclasses
 import json
 import math
-import os
 import sys
 
 import numpy as np
@@ -12,6 +12,7 @@ from scipy.optimize import least_squares
 
 from model import loopmeasure
 from model import params as extraction
+from model.params import gm_fit  # noqa: F401
 from model.loop import dtc_gain_codes, lock_point, model_error_pct, read_step_csv
 from model.plant import F_REF, T_REF, Plant, PlantParams, ring_frequency, ring_kv
 from model.report import load_params
@@ -24,146 +25,27 @@ SETTLE_BAND_S = 1e-12
 SETTLE_CYCLES = 1500
 SETTLE_MARGIN = 1.5
 SETTLE_LEAST_S = 400e-9
+STATE_SCALE = (1e-12, 1e-3, 1e-3)
+STATE_EVALUATIONS = 200
+STEP_CSV_TOLERANCE_S = 0.01e-12
 
 
 def fail(text):
     raise ValueError(text)
 
 
-# Gm charge against phase error
-def gm_fit(errors, charges, period):
-    """Kd (A/rad), largest charge (C), lock point (s) and net charge (C) of the plant's Gm law.
-
-    The law is -q_max tanh(Kd Tref sin(2 pi (e - e0) / T) / q_max) + net. The Gm leaves its linear
-    range about 30 ps from lock at typical, so a plain sine over the whole period takes the
-    fundamental of a flattened curve and reads Kd about 40 % low at the lock point.
-    """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    angle = 2 * math.pi * errors / period
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
-    (a, b, net), *_ = np.linalg.lstsq(basis, charges, rcond=None)
-    if a >= 0:
-        fail("the Gm's charge rises with an early ring, so the phase detector has the wrong sign")
-    kd = math.hypot(a, b) / T_REF
-    lock = math.atan2(b, -a) * period / (2 * math.pi)
-    scale = 1e-15
-
-    def residual(values):
-        slope, largest, center, offset = values
-        drive = slope * T_REF * np.sin(2 * math.pi * (errors - center * 1e-12) / period)
-        return (-largest * scale * np.tanh(drive / (largest * scale)) + offset * scale - charges) / scale
-
-    start = [kd, max(2.0 * kd * T_REF / scale, float(np.max(np.abs(charges))) / scale), lock * 1e12, net / scale]
-    fit = least_squares(residual, start, x_scale=[kd, start[1], 10.0, 1.0],
-                        bounds=([0.1 * kd, 0.25 * start[1], -period * 1e12, -50.0], [10 * kd, 20 * start[1], period * 1e12, 50.0]))
-    if not fit.success:
-        fail(f"the Gm law did not fit ({fit.message})")
-    slope, largest, center, offset = fit.x
-    return float(slope), float(largest * scale), float(center * 1e-12), float(offset * scale)
-
-
 # plant figures from the runs behind the step response
+LOOP_FIGURES = ("band_law_error_pct", "kv_low_mhz_per_v", "kv_high_mhz_per_v", "kd_ua_per_rad", "kd_sine_ua_per_rad",
+                "gm_charge_max_fc", "net_charge_fc", "lock_point_ps", "sampler_swing_v", "gm_window_start_ns",
+                "gm_window_ns", "dtc_lsb_ps", "dtc_inl_pkpk_ps", "filter_fit_error", "r1_kohm", "c1_pf", "c2_pf")
+
+
 def loop_plant(args):
     """Ring, sampler, DTC, pump and filter figures from the bands, tune, sampler, dtc and pump runs."""
-    directory = args.dir
-    plant, notes = {}, {}
-
-    # band table and tuning in the channel's band
-    rows = extraction.log_rows(os.path.join(directory, "bands.log"), "band_row")
-    if len(rows) < 3:
-        fail("bands.log has fewer than three band rows")
-    bands = [int(row[0]) for row in rows]
-    f0, step, power, law_error = extraction.band_law(bands, [extraction.finite(row[2], "band frequency") for row in rows])
-    tune = {row[0]: [extraction.finite(value, f"tune row {row[0]}") for value in row[1:]] for row in
-            extraction.log_rows(os.path.join(directory, "tune.log"), "tune_row")}
-    labels = [f"tune{k}" for k in range(7)] + ["warm", "cool"]
-    missing = [label for label in labels if label not in tune]
-    if missing:
-        fail(f"tune.log lacks rows {missing}")
-    vctrl = [tune[f"tune{k}"][0] for k in range(7)]
-    frequency = [tune[f"tune{k}"][1] for k in range(7)]
-    slope, curve, middle, kv_low, kv_high = extraction.tuning_curve(vctrl, frequency)
-    band_middle = f0 * (1 + step * args.band) ** -power
-    drift = (tune["warm"][1] - tune["cool"][1]) / 10.0 / tune["tune3"][1]
-    plant.update(temp_c=args.temp, f_band0_hz=f0 * middle / band_middle, band_step=step, band_power=power,
-                 tune_slope_per_v=slope, tune_curve_per_v2=curve, tune_center_v=1.0, drift_per_k=drift)
-    notes.update(band_law_error_pct=100 * law_error, kv_low_mhz_per_v=kv_low / 1e6, kv_high_mhz_per_v=kv_high / 1e6)
-
-    # sampler driven from the ring buffer
-    time, sclk, ring, held, current, branch = extraction.read_wrdata(os.path.join(directory, "sampler.dat"), 5)
-    falls = extraction.crossings(time, sclk, args.vddd / 2, rising=False)
-    falls = falls[falls > extraction.SAMPLE_START_S - 1e-9]
-    if len(falls) < args.sample_cycles:
-        fail(f"{len(falls)} sampling edges, {args.sample_cycles} expected")
-    samples = falls[1:args.sample_cycles - 1]
-    errors, periods = extraction.nearest_edge_errors(samples, extraction.crossings(time, ring))
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    charges = np.interp(falls[2:args.sample_cycles], time, cumulative) - np.interp(samples, time, cumulative)
-    helds = np.interp(samples + 1.4e-9, time, held)
-    period = float(np.median(periods))
-    kd_sine, _, _, held_slope = extraction.sampler_fit(errors, charges, helds, period)
-    kd, largest, lock, net = gm_fit(errors, charges, period)
-    settled = time > extraction.SAMPLE_START_S
-    amplitude = (branch[settled].max() - branch[settled].min()) / 2
-    windows = []
-    for start, charge in zip(samples, charges):
-        span = (time > start) & (time < start + 4e-9)
-        peak = np.max(np.abs(current[span]))
-        if abs(charge - net) > 0.5 * kd_sine * T_REF:
-            on = time[span][np.abs(current[span]) > 0.2 * peak]
-            windows.append((on[0] - start, on[-1] - on[0]))
-    if len(windows) < 2:
-        fail("too few sampling cycles with a clear Gm window")
-    window_start, window = np.median(np.array(windows), axis=0)
-    scale = amplitude / tune["tune3"][2]
-    plant.update(swing_v=tuple(vctrl), swing_amplitude_v=tuple(tune[f"tune{k}"][2] * scale for k in range(7)),
-                 kd_a_per_rad_per_v=kd / amplitude, gm_window_start_s=float(window_start), gm_window_s=float(window),
-                 held_slope_v_per_s_per_v=held_slope / amplitude, sampler_skew_s=lock, sampler_offset_s=0.0,
-                 gm_charge_max_c=largest)
-    notes.update(kd_ua_per_rad=kd * 1e6, kd_sine_ua_per_rad=kd_sine * 1e6, gm_charge_max_fc=largest * 1e15,
-                 net_charge_fc=net * 1e15, lock_point_ps=lock * 1e12,
-                 sampler_swing_v=amplitude, gm_window_start_ns=window_start * 1e9, gm_window_ns=window * 1e9)
-
-    # DTC over its code sequence, quiet run only
     sequence = [int(value) for value in args.sequence.split(",")]
-    pairs = list(zip(sequence[::2], sequence[1::2]))
-    time, ref, sclk = extraction.read_wrdata(os.path.join(directory, "dtc_quiet.dat"), 2)
-    _, delays = extraction.cycle_delays(time, ref, sclk, args.vddd, len(pairs))
-    settled = list(zip(pairs, delays))[args.warm_cycles:]
-    main = [(code, delay) for (code, rng), delay in settled if rng == 3]
-    dtc = extraction.dtc_fit([code for code, _ in main], [delay for _, delay in main])
-    starts, ratios = [], []
-    for rng in range(4):
-        ends = {code: delay for (code, r), delay in settled if r == rng and code in (0, 255)}
-        if set(ends) != {0, 255}:
-            fail(f"the DTC sequence lacks codes 0 and 255 at range {rng}")
-        starts.append(ends[0])
-        ratios.append((ends[255] - ends[0]) / (255 * dtc["lsb"]))
-    plant.update(dtc_range_s=255 * dtc["lsb"], dtc_t0_s=tuple(starts), dtc_lsb_ratio=tuple(ratios),
-                 dtc_inl_bow_s=dtc["bow"], dtc_bit_error_s=tuple(dtc["bits"]))
-    notes.update(dtc_lsb_ps=dtc["lsb"] * 1e12, dtc_inl_pkpk_ps=dtc["inl_pkpk"] * 1e12)
-
-    # charge pump and loop filter
-    figures = {row[0]: extraction.finite(row[1], f"pump {row[0]}")
-               for row in extraction.log_rows(os.path.join(directory, "pump.log"), "pump_fig")}
-    for key in ("preset_ohm", "up20", "dn20", "up28", "dn28"):
-        if key not in figures:
-            fail(f"pump.log lacks {key}")
-    if figures["up20"] <= 0 or figures["dn20"] >= 0:
-        fail("the pump's up current does not flow into vctrl or its down current out of it")
-    try:
-        data = np.loadtxt(os.path.join(directory, "filter_z.dat"), ndmin=2)
-    except (OSError, ValueError) as error:
-        fail(f"filter_z.dat: cannot read ({error})")
-    if data.shape[1] < 3:
-        fail("filter_z.dat needs frequency, real and imaginary columns")
-    r1, c1, c2, fit_error = extraction.filter_fit(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    plant.update(r1_ohm=r1, c1_f=c1, c2_f=c2, preset_ohm=figures["preset_ohm"],
-                 cp_up_unit_a=(figures["up20"] / 20 + figures["up28"] / 28) / 2,
-                 cp_dn_unit_a=-(figures["dn20"] / 20 + figures["dn28"] / 28) / 2)
-    notes.update(filter_fit_error=fit_error, r1_kohm=r1 / 1e3, c1_pf=c1 * 1e12, c2_pf=c2 * 1e12)
-    return plant, notes
+    plant, figures, _ = extraction.block_plant(args.dir, args.band, args.temp, args.vddd, args.sample_cycles,
+                                               args.warm_cycles, sequence)
+    return plant, {key: figures[key] for key in LOOP_FIGURES}
 
 
 def write_loop_params(args):
@@ -216,29 +98,42 @@ def operating_plant(params, ratio, vctrl=None, offset_s=None, kd_scale=1.0):
     return dataclasses.replace(params, **changes), band
 
 
+class PlantRun:
+    """The plant with its DTC fed by the first-order accumulator, one sampling edge a call."""
+
+    def __init__(self, params, band, ratio, seed=1):
+        self.plant = Plant(params, seed=seed)
+        self.band = band
+        self.nint = int(math.floor(ratio))
+        self.fraction = ratio - self.nint
+        self.gain = dtc_gain_codes(params, ratio)
+        self.residue = 0.0
+
+    def edge(self):
+        """Phase error (s) at the next sampling edge."""
+        following = self.residue + self.fraction
+        carry = int(following >= 1.0)
+        code = min(255, max(0, round(self.gain * (1.0 - self.residue))))
+        error = self.plant.cycle(band=self.band, code=code, gmen=True, ratio=self.nint + carry).phase_error_s
+        self.residue = following - carry
+        return error
+
+
 def run_plant(params, band, ratio, cycles, step_s=0.0, step_at=WARM_CYCLES, shift_v=0.0, shift_at=None, seed=1):
     """Phase error at each sampling edge, with the residue on the DTC and a REF step at step_at.
 
     At shift_at both filter capacitors move by shift_v, as when a run starts at a filter voltage
     other than the one that holds the channel.
     """
-    plant = Plant(params, seed=seed)
-    nint = int(math.floor(ratio))
-    fraction = ratio - nint
-    gain = dtc_gain_codes(params, ratio)
-    residue = 0.0
+    run = PlantRun(params, band, ratio, seed)
     errors = np.empty(cycles)
     for k in range(cycles):
         if k == step_at:
-            plant.ref_phase_s = step_s
+            run.plant.ref_phase_s = step_s
         if k == shift_at:
-            plant.filter.v1 += shift_v
-            plant.filter.v2 += shift_v
-        following = residue + fraction
-        carry = int(following >= 1.0)
-        code = min(255, max(0, round(gain * (1.0 - residue))))
-        errors[k] = plant.cycle(band=band, code=code, gmen=True, ratio=nint + carry).phase_error_s
-        residue = following - carry
+            run.plant.filter.v1 += shift_v
+            run.plant.filter.v2 += shift_v
+        errors[k] = run.edge()
     return errors
 
 
@@ -265,6 +160,56 @@ def predict_step(params, ratio, step_s=20e-12, cycles=30, vctrl=None, offset_s=N
     return response[WARM_CYCLES:] - np.mean(response[before])
 
 
+def estimate_state(params, band, ratio, observed, step_s=20e-12, cycles=30):
+    """Phase errors (s) after a REF step that follows the observed edges, from the plant's state fitted to them.
+
+    The state at the first observed edge (ring phase, vctrl and the C1 node, each as an offset from
+    the locked plant) is fitted by least squares through the plant, and the plant then runs on
+    through the step. No parameter of the plant is fitted. The plant's own fractional pattern is
+    taken out, so the prediction sits on its mean lock level. Returns the errors of the cycles
+    after the step, the state (s, V, V) and the rms residual (s).
+    """
+    observed = np.asarray(observed, dtype=float)
+    if observed.ndim != 1 or len(observed) <= len(STATE_SCALE):
+        fail(f"{observed.size} edges before the step cannot carry a fit of {len(STATE_SCALE)} state variables")
+    if not np.all(np.isfinite(observed)):
+        fail("the phase errors before the step are not all finite")
+    count = len(observed)
+    total = count + cycles
+    start = PlantRun(params, band, ratio)
+    for _ in range(WARM_CYCLES - count):
+        start.edge()
+    locked = copy.deepcopy(start)
+    quiet = np.array([locked.edge() for _ in range(total)])
+    if np.ptp(quiet) > LOCK_BAND_S:
+        fail(f"the plant has not locked before the step ({np.ptp(quiet) * 1e12:.1f} ps peak to peak)")
+    level = float(np.mean(quiet))
+    period = 1.0 / (ratio * F_REF)
+
+    def course(state, step):
+        run = copy.deepcopy(start)
+        run.plant.ring_phase += state[0] * STATE_SCALE[0] / period
+        run.plant.filter.v2 += state[1] * STATE_SCALE[1]
+        run.plant.filter.v1 += state[2] * STATE_SCALE[2]
+        errors = np.empty(total)
+        for k in range(total):
+            if k == count:
+                run.plant.ref_phase_s = step
+            errors[k] = run.edge()
+        return errors - quiet + level
+
+    def residual(state):
+        return (course(state, 0.0)[:count] - observed) / STATE_SCALE[0]
+
+    fit = least_squares(residual, np.zeros(len(STATE_SCALE)), x_scale=[10.0, 1.0, 1.0], diff_step=1e-3,
+                        max_nfev=STATE_EVALUATIONS)
+    if not fit.success:
+        fail(f"the plant's state did not fit the edges before the step ({fit.message})")
+    state = tuple(float(value * scale) for value, scale in zip(fit.x, STATE_SCALE))
+    rms = float(np.sqrt(np.mean(fit.fun ** 2))) * STATE_SCALE[0]
+    return course(fit.x, step_s)[count:], state, rms
+
+
 def settling_time_s(params, ratio, error_periods=0.2, band_s=SETTLE_BAND_S):
     """Time after which a phase error of error_periods ring periods stays within band_s, worse sign."""
     plant_params, band = operating_plant(params, ratio)
@@ -281,17 +226,23 @@ def settling_time_s(params, ratio, error_periods=0.2, band_s=SETTLE_BAND_S):
     return worst
 
 
+def run_phase_errors(path, vddd):
+    """Sampling instants and phase errors (s) of a transistor run's wrdata file."""
+    try:
+        waves = loopmeasure.read_wrdata(path, loopmeasure.VECTORS + ("div",))
+    except ValueError:
+        waves = loopmeasure.read_wrdata(path, loopmeasure.VECTORS)
+    instants, errors = loopmeasure.phase_errors(waves["t"], waves["sclk"], waves["vring"], vddd)
+    return waves, instants, errors
+
+
 def run_lock_voltage(path, params, ratio, vctrl, vddd, skip=3):
     """Filter voltage at which the transistor run's ring would hold the channel (V).
 
     The run's mean ring frequency and mean filter voltage from its fourth sampling edge to its end
     are moved along the model's Kv at vctrl to the channel's frequency.
     """
-    try:
-        waves = loopmeasure.read_wrdata(path, loopmeasure.VECTORS + ("div",))
-    except ValueError:
-        waves = loopmeasure.read_wrdata(path, loopmeasure.VECTORS)
-    instants, _ = loopmeasure.phase_errors(waves["t"], waves["sclk"], waves["vring"], vddd)
+    waves, instants, _ = run_phase_errors(path, vddd)
     if len(instants) < skip + 10:
         fail(f"{path}: {len(instants)} sampling edges, too few for the ring's frequency")
     start, stop = instants[skip], waves["t"][-1]
@@ -303,10 +254,36 @@ def run_lock_voltage(path, params, ratio, vctrl, vddd, skip=3):
 
 
 def compare(params_path, step_csv, ratio=24.3, step_s=20e-12, vctrl=None, offset_s=None, vlock=None, run=None,
-            vddd=1.2, lead=LEAD_CYCLES, before_cycles=BEFORE_CYCLES, kd_scale=1.0):
-    """model_error_pct and both responses (s) for a transistor step.csv."""
+            vddd=1.2, lead=LEAD_CYCLES, before_cycles=BEFORE_CYCLES, kd_scale=1.0, state=False):
+    """model_error_pct and both responses (s) for a transistor step.csv.
+
+    With state, the plant starts from the state fitted to the run's own edges before the step,
+    and nothing after the step enters the prediction.
+    """
     _, params = load_params(params_path)
     measured = read_step_csv(step_csv)
+    if state:
+        if run is None or vctrl is None:
+            fail("the state estimate needs the transistor run (--run) and its start voltage (--vctrl)")
+        if not 1 <= before_cycles <= lead:
+            fail(f"{before_cycles} cycles for the level before the step, but {lead} cycles run before it")
+        _, _, errors = run_phase_errors(run, vddd)
+        if len(errors) < lead + len(measured):
+            fail(f"{run}: {len(errors)} sampling edges, {lead + len(measured)} expected")
+        observed = errors[lead - before_cycles:lead]
+        level = float(np.mean(observed))
+        mismatch = np.max(np.abs(errors[lead:lead + len(measured)] - level - measured))
+        if mismatch > STEP_CSV_TOLERANCE_S:
+            fail(f"{step_csv} differs from the run's edges after its first {lead} by up to {mismatch * 1e12:.2f} ps")
+        plant_params, band = operating_plant(params, ratio, vctrl, offset_s, kd_scale)
+        absolute, fitted, rms = estimate_state(plant_params, band, ratio, observed, step_s, len(measured))
+        print(f"step: state at sampling edge {lead - before_cycles} fitted to the {before_cycles} edges before the step: "
+              f"ring phase {fitted[0] * 1e12:+.2f} ps, vctrl {fitted[1] * 1e3:+.2f} mV and C1 node "
+              f"{fitted[2] * 1e3:+.2f} mV from lock, rms residual {rms * 1e12:.2f} ps", file=sys.stderr)
+        print("step: Kd, Kv, the filter and the Gm law are the block runs' own, and only the state is fitted",
+              file=sys.stderr)
+        model = absolute - level
+        return model_error_pct(model, measured, step_s), model, measured
     if run is not None:
         if vctrl is None:
             fail("the channel voltage from a run needs the run's filter voltage (--vctrl)")
@@ -344,6 +321,8 @@ def main(argv=None):
     check.add_argument("--lead", type=int, default=LEAD_CYCLES, help="sampling edges of the run before the step")
     check.add_argument("--before", type=int, default=BEFORE_CYCLES, help="cycles that give the level before the step")
     check.add_argument("--kd-scale", type=float, default=1.0, help="factor on the model's Kd")
+    check.add_argument("--state", action="store_true",
+                       help="start the plant from its state fitted to the run's edges before the step")
     check.add_argument("--table", action="store_true", help="print both responses cycle by cycle")
 
     settle = commands.add_parser("settle", help="settle_ns for the loop bench's settling run")
@@ -358,7 +337,8 @@ def main(argv=None):
         elif args.command == "compare":
             offset = None if args.offset_ps is None else args.offset_ps * 1e-12
             error, model, measured = compare(args.params, args.step_csv, args.ratio, args.step_ps * 1e-12, args.vctrl,
-                                             offset, args.vlock, args.run, args.vddd, args.lead, args.before, args.kd_scale)
+                                             offset, args.vlock, args.run, args.vddd, args.lead, args.before, args.kd_scale,
+                                             args.state)
             if args.table:
                 for cycle, (predicted, recorded) in enumerate(zip(model, measured)):
                     print(f"step: cycle {cycle:2d}  model {predicted * 1e12:7.2f} ps  transistors {recorded * 1e12:7.2f} ps",

@@ -66,11 +66,14 @@ proc deck_file {name title body} {
     close $deck
 }
 
+# scheduling priority of the runs, raised by a bench off the longest chain
+set niceness 0
+
 # run ngspice on a deck in the background
 # The shell's times builtin gives each run's own CPU time, which the machine's load does not inflate.
 proc start_run {name} {
-    global rundir
-    return [list $name [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]]
+    global rundir niceness
+    return [list $name [open "|sh -c {cd $rundir && nice -n $niceness ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]]
 }
 
 proc cpu_seconds {output} {

@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] benchlib.tcl]
 
 # read the options
 # A settle of 0 takes the model's settling time at this corner.
-set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 32 stepcycles 30 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.1 start 8 transistor 1 reuse 0] $argv]
+set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.03 start 8 transistor 1 reuse 0] $argv]
 dict with options {}
 
 set root [pwd]
@@ -57,10 +57,14 @@ proc build_logic {name template accinit gain} {
 }
 
 # REF through 50 Ohm, with a phase step
+# REF starts at its mean level and falls half a period before its first edge, so that its AC
+# coupling in the reference buffer starts balanced instead of drifting the sampling edges by about
+# 30 ps over the first 50 ns.
 proc ref_source {tstop tstep stepps} {
     global period tfirst
     set edge 0.3e-9
-    set points [list 0 0]
+    set low [expr {$tfirst - $period / 2}]
+    set points [list 0 0.6 [format %.6e $low] 0.6 [format %.6e [expr {$low + $edge}]] 0]
     set count [expr {int(ceil($tstop / $period)) + 1}]
     for {set k 0} {$k < $count} {incr k} {
         set start [expr {$tfirst + $k * $period}]
@@ -332,7 +336,8 @@ proc dtc_deck {name code} {
 [bias_lines {ib_ref ib_dtc}]
 
 * reference buffer and DTC with the sampling clock's loads
-VREF refsrc 0 PULSE(0 1.2 4n 0.3n 0.3n 3.7n 8n)
+* REF starts at its mean level, so that the buffer's AC coupling starts balanced.
+VREF refsrc 0 PWL(0 0.6 0.5n 0.6 0.8n 1.2 4.5n 1.2 4.8n 0 8.5n 0 8.8n 1.2) r=0.8n
 RREF refsrc REF 50
 xref vdda vddd 0 REF ib_ref rp rn clk refbuf
 xdtc vdda vddd 0 rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
@@ -406,11 +411,13 @@ wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
 # settling deck run to its end, retried with other options when its operating point fails
 # Under KLU the fast deck's operating point ended on NaN with one option set and converged with a
 # gmin or reltol a step tighter, with the same circuit (see the failures note).
-proc settle_finished {args} {
+proc settle_finished {run args} {
     global rundir
     set name [lindex $args 0]
     foreach extra {"" "gmin=1e-13" "reltol=5e-4"} {
-        lassign [finish_run [settle_run {*}$args $extra] 0] text seconds status
+        if {$run eq ""} { set run [settle_run {*}$args $extra] }
+        lassign [finish_run $run 0] text seconds status
+        set run ""
         set progress [slurp [file join $rundir $name.progress]]
         if {![regexp {operating point could not be simulated|Transient op failed} $progress]} { break }
         puts "loop: $name found no operating point with [string trim "noopiter klu xmu=0.4 itl1=500 $extra"]"
@@ -805,6 +812,13 @@ proc preset_residue {name args} {
 }
 set alignstop [expr {$tfirst + 4 * $period}]
 
+# start the settling deck's open-loop run on the ring deck's fit
+# With the Gm off the stand-in runs at the channel's frequency at either fit's channel voltage, so
+# its phase error does not wait for the whole deck's fit.
+set settlealign [list settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
+set settlealignrun ""
+if {!$reuse} { set settlealignrun [settle_run {*}$settlealign] }
+
 # The step falls half a period after a REF edge, so that every corner's first sampling edge after
 # it is the first stepped one (REF to sclk takes up to 1.07 ns at slow).
 set tstep [expr {$tfirst + ($lockcycles + 2.5) * $period}]
@@ -854,10 +868,10 @@ if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle
     close $in
     puts "loop: reusing the settling run in $rundir"
 } else {
-    settle_finished settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop
+    settle_finished $settlealignrun {*}$settlealign
     set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
     puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
-    lassign [settle_finished settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit start $settlestop] text seconds_settle
+    lassign [settle_finished "" settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit start $settlestop] text seconds_settle
     set out [open $settlecpu w]
     puts $out $seconds_settle
     close $out
@@ -913,7 +927,7 @@ puts "transistor_cpu_minutes = [format %.2f [expr {$seconds_lock / 60.0}]]"
 set params [model_params]
 if {[catch {exec $python -m model.step compare $params [file join $rundir step.csv] --ratio $ratio --step-ps $stepps \
         --vctrl $vsettled --run [file join $rundir inlock.dat] --vddd $vddd --lead [expr {$lockcycles + 3}] \
-        --before $lockcycles --table 2>@stderr} output]} {
+        --before $lockcycles --state --offset-ps [expr {$offset * 1e12}] --table 2>@stderr} output]} {
     fail "model comparison: $output"
 }
 set compared [figures $output]

@@ -11,6 +11,11 @@ dict with options {}
 if {$part ni {all loop}} { fail "unknown part $part, expected all or loop" }
 set run_limit [expr {2 * $jobs}]
 
+# yield the CPU to the loop bench
+# The whole bench runs beside the loop bench's settling and transistor runs, the longest chain of
+# the sign-off, and finishes well within it at the lower priority.
+if {$part eq "all"} { set niceness 10 }
+
 read_environment
 puts "model: $corner corner, VDDA $vdd V, VDDD $vddd V, $temp C, runs in $rundir"
 

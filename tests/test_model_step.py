@@ -1,5 +1,6 @@
 """Model against the transistors on a reference phase step"""
 
+import copy
 import math
 import os
 import sys
@@ -151,3 +152,95 @@ def test_missing_or_garbled_parameters_fail(tmp_path, capsys):
         assert step.main(["settle", params]) == 1
     assert "=" not in capsys.readouterr().out
     assert step.main(["compare", TYPICAL, str(tmp_path / "none.csv")]) == 1
+
+
+def plant_course(params, band, observed_count, state, step_s, cycles=30):
+    """The locked plant moved by a known state at its first observed edge, with the step after them."""
+    start = step.PlantRun(params, band, 24.3)
+    for _ in range(step.WARM_CYCLES - observed_count):
+        start.edge()
+    total = observed_count + cycles
+    locked = copy.deepcopy(start)
+    quiet = np.array([locked.edge() for _ in range(total)])
+    moved = copy.deepcopy(start)
+    moved.plant.ring_phase += state[0] * 24.3 * F_REF
+    moved.plant.filter.v2 += state[1]
+    moved.plant.filter.v1 += state[2]
+    errors = np.empty(total)
+    for k in range(total):
+        if k == observed_count:
+            moved.plant.ref_phase_s = step_s
+        errors[k] = moved.edge()
+    return errors - quiet + np.mean(quiet)
+
+
+@pytest.fixture(scope="module")
+def known_state(typical):
+    params, band = step.operating_plant(typical, 24.3)
+    truth = (6e-12, 4e-3, 1e-3)
+    course = plant_course(params, band, 10, truth, STEP_S)
+    predicted, fitted, rms = step.estimate_state(params, band, 24.3, course[:10], STEP_S, 30)
+    return truth, course, predicted, fitted, rms
+
+
+def test_state_estimate_recovers_a_known_state(known_state):
+    truth, course, predicted, fitted, rms = known_state
+    error = model_error_pct(predicted, course[10:], STEP_S)
+    print(f"step: state fitted to {fitted[0] * 1e12:.2f} ps, {fitted[1] * 1e3:.2f} mV, {fitted[2] * 1e3:.2f} mV, "
+          f"prediction within {error:.3f} % of the step")
+    assert fitted[0] == pytest.approx(truth[0], abs=0.2e-12)
+    assert fitted[1] == pytest.approx(truth[1], abs=0.2e-3)
+    assert fitted[2] == pytest.approx(truth[2], abs=0.5e-3)
+    assert rms < 0.05e-12
+    assert error < 1.0
+
+
+def test_state_estimate_tells_a_wrong_response(known_state):
+    _, course, predicted, _, _ = known_state
+    after = course[10:] - np.mean(course[:10])
+    model = predicted - np.mean(course[:10])
+    assert model_error_pct(model, -after, STEP_S) > 150.0
+    assert model_error_pct(model, 2.0 * after, STEP_S) > 50.0
+
+
+@pytest.mark.parametrize("observed", [[5e-12] * 3, [5e-12] * 6 + [math.nan] + [5e-12] * 3, []])
+def test_state_estimate_refuses_short_or_garbled_edges(typical, observed):
+    params, band = step.operating_plant(typical, 24.3)
+    with pytest.raises(ValueError):
+        step.estimate_state(params, band, 24.3, observed, STEP_S, 30)
+
+
+def write_run(path, errors_s, vddd=1.2, dt=10e-12):
+    """wrdata file whose sampling edges trail a ring at 25 times f_ref by the given phase errors."""
+    period = T_REF / 25
+    count = len(errors_s)
+    time = np.arange(0.0, (count + 1) * T_REF, dt)
+    instants = (np.arange(count) + 0.5) * T_REF + np.asarray(errors_s)
+    corners, levels = [0.0], [vddd]
+    for instant in instants:
+        corners += [instant - 10e-12, instant + 10e-12, instant + 1e-9, instant + 1.02e-9]
+        levels += [vddd, 0.0, 0.0, vddd]
+    sclk = np.interp(time, corners, levels)
+    vring = 0.3 * np.sin(2 * math.pi * time / period)
+    columns = [sclk, vring, np.zeros_like(time), np.full_like(time, 0.8), np.zeros_like(time), np.zeros_like(time),
+               np.zeros_like(time)]
+    np.savetxt(path, np.column_stack([array for column in columns for array in (time, column)]), fmt="%.9e")
+
+
+def test_state_compare_checks_the_step_file_against_the_run(tmp_path, capsys):
+    before = 5e-12 + 1e-12 * np.sin(np.arange(13))
+    after = 5e-12 + STEP_S * 0.8 ** np.arange(30)
+    run = tmp_path / "inlock.dat"
+    write_run(run, np.concatenate([before, after]))
+    level = np.mean(before[3:])
+    good, shifted = tmp_path / "step.csv", tmp_path / "shifted.csv"
+    write_step_csv(good, after - level)
+    write_step_csv(shifted, after - level + 1e-12)
+    common = ["--run", str(run), "--vctrl", "1.0", "--state", "--lead", "13", "--before", "10"]
+    assert step.main(["compare", TYPICAL, str(good)] + common) == 0
+    printed = capsys.readouterr()
+    assert printed.out.startswith("model_error_pct = ") and "only the state is fitted" in printed.err
+    assert step.main(["compare", TYPICAL, str(shifted)] + common) == 1
+    assert step.main(["compare", TYPICAL, str(good), "--state", "--vctrl", "1.0"]) == 1
+    assert step.main(["compare", TYPICAL, str(good)] + common[:-2] + ["--before", "14"]) == 1
+    assert "model_error_pct" not in capsys.readouterr().out

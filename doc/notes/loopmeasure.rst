@@ -35,10 +35,14 @@ Sequence
 3. Two short open-loop runs of the whole deck, at the channel voltage of the
    first fit plus and minus 50 mV, refit the stand-in.
 4. A four-cycle open-loop run aligns the sampling edges, and the settling run
-   starts 0.1 ring periods off. It settles for the model's settling time to
-   within 1 ps from that error, with 50% margin and at least 400 ns, and then
-   judges lock over 32 reference cycles. Beside it, a four-cycle transistor run at the
-   whole deck's channel voltage aligns the transistor ring's edges.
+   starts 0.03 ring periods (about 10 ps) off. It settles for the model's
+   settling time to within 1 ps from that error, with 50% margin and at least
+   400 ns, and then judges lock over ten reference cycles, one residue period
+   at N = 24.3. Beside it, a
+   four-cycle transistor run at the whole deck's channel voltage aligns the
+   transistor ring's edges. The settling deck's alignment run starts on the
+   ring deck's fit, beside the whole deck's runs, because with the Gm off the
+   stand-in runs at the channel's frequency at either fit's channel voltage.
 5. The accumulator is preset so that the transistor run starts with the
    settling run's mean phase error, allowing for the phase that the ring
    gains at the settled filter voltage by the aligned edge.
@@ -104,7 +108,7 @@ the plain figures from the transistor run, and ``locked`` from both.
        count and correction sign are right
    * - ``settle_locked``
      - settling
-     - Lock over the 32 cycles after the settling time
+     - Lock over the ten cycles after the settling time
    * - ``settle_phase_offset_ps``, ``settle_vctrl_v``
      - settling
      - Mean phase error and filter voltage over the window, handed to the
@@ -262,9 +266,10 @@ coherent with the window, both sidebands sit the same fraction of a bin from
 their bins as the carrier does, so they share its scalloping loss and single
 bins compare exactly. The window needs at least 8 reference cycles.
 
-Note that over 32 cycles the bins are 3.9 MHz apart. A fractional spur 12.5
-MHz from the reference spur is rejected by more than 40 dB, but one closer
-than about 10 MHz to it cannot be told apart from it and adds to the reading.
+Note that over the transistor run's ten cycles, one residue period at
+N = 24.3, the bins are 12.5 MHz apart and every fractional spur falls on a bin
+of its own. The settling run is judged over the same ten cycles. At another
+fraction a spur can fall between bins and add to the reading.
 
 **Power.** ``power_mw`` is the trapezoidal time average of
 VDDA times ``i_vdda`` plus VDDD times ``i_vddd`` over the window, with the

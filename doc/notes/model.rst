@@ -87,33 +87,23 @@ Phase step against the transistors
 
 The loop bench steps REF by 20 ps in its transistor run and records the sampled phase error for 30 cycles in ``step.csv``, relative to the mean of the ten cycles before the step. ``python -m model.step compare`` predicts the same sequence with the plant at the run's own conditions and prints ``model_error_pct``, the largest difference over the recorded cycles in percent of the step. A missing or garbled ``step.csv`` or parameter file exits with status 1 and prints no figure.
 
-The plant is quiet (no ring walk, sampling jitter or comparator noise) and carries the channel's residue on the DTC. Its ring is scaled so that it holds the channel at the voltage where the transistor ring holds it, which keeps Kv and the ring buffer's swing at that voltage. The run starts 13 cycles before the step with the filter at the settled voltage of the loop bench's settling run, as the transistor run does. A locked run of the plant without the step is subtracted, which removes the plant's own fractional pattern.
+The plant is quiet (no ring walk, sampling jitter or comparator noise) and carries the channel's residue on the DTC. Its ring is scaled so that it holds the channel at the filter voltage that is given, which keeps Kv and the ring buffer's swing at that voltage.
 
-The voltage where the transistor ring holds the channel comes from the transistor run itself (``--run inlock.dat``): its mean ring frequency and mean ``vctrl`` after the third sampling edge, moved to the channel along the model's Kv. At typical it is 0.8516 V, 1.9 mV below the settled voltage of 0.8534 V at which the run starts. The whole deck's ring runs about 200 ppm faster after the first 16 ns than in the two short runs that fix the settling run's ring, so the transistor loop starts with a frequency error and is still working it off when the step comes. Its ten cycles before the step rise from -0.7 ps to 20 ps, and after the step it falls to -12 ps relative to that level. The model must start the same way. Started in lock, it gives 43 % to 45 %.
+The transistor run is not in lock when the step comes. Its REF-to-sclk delay is still rising after the deck starts, by 33 ps between the third and the thirteenth sampling edge at typical (37 ps at slow) and by about 1 ps more after the step, with a time constant of about two reference cycles. You can see it in the run's own sampling instants, each compared with the instant ten cycles later, which has the same DTC code. The loop tracks this ramp of its reference, so its phase error before the step sits 14 ps (typical) and 23 ps (slow) above the level to which it settles after the step (about 5 ps at both corners). Taken from those ten cycles, the reference level is too high, and the recorded response ends at -11 ps and -23 ps instead of near zero. This accounts for the whole late offset in both runs. The tuning path, Kd and the Gm law do not. Scaling Kd by 0.7 to 1.3 moves the figure by less than its spread between windows, and the whole deck's Kv (352.8 MHz/V at typical, 299.7 MHz/V at slow, from the loop bench's two open-loop runs) is 4 % and 8 % above the model's 338 and 278 MHz/V, too little to change the shape.
 
-These are the responses at typical, from the loop bench's transistor run (schematic, every block transistors) and from the parameters of the model bench's ``sampler``, ``tune``, ``bands``, ``dtc`` and ``pump`` runs at typical with the Gm law:
+With ``--state``, the comparison therefore uses only what the run did before the step. The plant's state at the first of the ten edges before the step (its ring phase, ``vctrl`` and the C1 node, each as an offset from lock) is fitted by least squares through the plant to the run's phase errors at those edges, taken from ``--run``. The plant then runs from that state through the step, and its own fractional pattern is taken out. No parameter of the plant is fitted, and the printout says so. The level of the ten edges is subtracted from the prediction as ``step.csv`` subtracts it from the run, and a ``step.csv`` that differs from the run's own edges by more than 0.01 ps is refused. The lock point is the plant's own unless ``--offset-ps`` gives the transistor loop's static phase error. The loop bench has that figure from its settling run.
 
-=====  ==========  ================  =====  ==========  ================
-Cycle  Model (ps)  Transistors (ps)  Cycle  Model (ps)  Transistors (ps)
-=====  ==========  ================  =====  ==========  ================
-0      21.41       21.27             15     -3.49       -3.36
-1      20.58       23.53             16     -4.41       -5.33
-2      19.22       23.06             17     -5.24       -3.65
-3      17.44       20.58             18     -5.92       -6.28
-4      15.34       19.84             19     -6.49       -7.86
-5      13.32       16.18             20     -6.99       -9.59
-6      11.27       13.40             21     -7.39       -9.12
-7      9.09        14.35             22     -7.72       -9.29
-8      7.09        10.70             23     -7.99       -10.50
-9      5.17        7.95              24     -8.21       -9.77
-10     3.30        4.88              25     -8.39       -11.63
-11     1.67        4.22              26     -8.52       -12.44
-12     0.18        2.87              27     -8.63       -9.94
-13     -1.18       0.30              28     -8.70       -11.47
-14     -2.44       -0.16             29     -8.76       -12.09
-=====  ==========  ================  =====  ==========  ================
+The figures below come from the loop bench's transistor runs on plain trap (schematic, every block transistors) and the loop part of the model bench at the same corner:
 
-``model_error_pct`` is 26.3 at typical (cycle 7), against the limit of 20. With the sine Kd of the full model bench it is 47. Two parts of the difference are understood. The transistors carry their own fractional pattern of about 1.3 ps a cycle, repeating every ten cycles, and removing it leaves 20 %. The rest is a smooth lag: the transistor loop keeps rising for two cycles after the step and then undershoots 3 ps further, as a loop with an extra delay would. The tuning path does not explain it. A 20 mV step of ``vctrl`` on the model's oscillator deck (typical, band 14) moves the ring to 2000 ppm within about 3 ns, after which VREG sags by 12.6 mV over 50 ns and the frequency moves by only 3 %. A delay of 10 ns and a Kd 10 % below the Gm law would bring the difference to 11 %, but neither has been found in a run.
+=====================================================  ===========  ========
+Comparison                                             Typical (%)  Slow (%)
+=====================================================  ===========  ========
+Plant from lock, channel voltage from the whole run    39.6         108.3
+State fitted before the step, plant's own lock point   30.8         29.1
+State fitted before the step, settling run's offset    14.3         27.5
+=====================================================  ===========  ========
+
+The settling run's offsets are 6.8 ps at typical and 11.4 ps at slow. With the state fitted, the typical prediction follows the transistors to within 2.9 ps over all 30 cycles, and both end levels agree to within 1 ps. At slow the largest differences (5.5 ps) fall on the cycles where the accumulator carries, where the transistors' DTC pattern has a 3 ps tooth that the plant's pattern-free prediction does not carry. The first row's method uses the run's mean frequency after the step and a reference level that includes the start-up ramp, so it is kept only for comparison.
 
 Settling time
 -------------
@@ -479,6 +469,6 @@ Not done
 * A capacitor on the ring's PTAT reference line does not cut the bias part enough to pay for its area (see the failures below), so the bias block's flicker is left as it is.
 * The DTC jitter and flicker corner, the hold capacitance, the Gm noise, the comparator's offset and noise, the sampling jitter, the ring's random walk in the plant, the divider and clock delays, the PFD's dead zone and escape window and the Gm's largest charge are carried from the typical file at every corner. The reference profile is an assumed crystal oscillator.
 * The bench costs 15.6, 18.6 and 20.5 CPU minutes at typical, slow and fast against the 10 in the plan. The DTC runs take about 230 CPU s and the kicked ring about 170 CPU s of that.
-* ``model_error_pct`` is 26 % at typical, above its 20 % limit. The transistors' fractional pattern accounts for 6 points of it, and a lag of one to two cycles after the step is not explained. The transistor run does not start at the voltage that holds the channel, so its response carries the loop's recovery from a frequency error of about 200 ppm.
+* With the state fitted before the step, ``model_error_pct`` is 14.3 % at typical and 27.5 % at slow. The transistor run's REF-to-sclk delay still rises by over 30 ps in its first cycles. A transistor run that starts its ten cycles later, or a step that comes later, would leave the fit a reference that has settled.
 * ``model/params.py`` still fits Kd as a sine over the whole period and carries q_max from the typical file, so the full model bench reads Kd about 40 % low at typical and fast. The loop part uses the Gm law.
 * The rail-ramp run covers the 10 µs ramp of bias and regulator only. The short ramps with the ring are in ``benches/blocks/railramp.sp``, not in this bench.
