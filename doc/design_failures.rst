@@ -85,6 +85,15 @@ Settling run stopped at the fast corner
 
 After the ring buffer's branch A loads were raised to about 600 Ohm (for the output swing at slow), the settling run at fast stopped at 478 ns with a time step too small in branch A's input pair (``xrbuf.xqap``), with KLU and trap at T_ring/50 (sign-off run of the loop bench, schematic). The same bench had run to the end at fast before that change and locked. The loop had settled by then (vctrl within 0.5 mV of 0.809 V from 300 ns on, 674 mVppd at the output), and the stop fell on a REF falling edge, where the DTC code changes. The pair is not near saturation. At fast the stand-in drives its base to at most 1.68 V (1.563 V common mode, 120 mV amplitude), and its collector falls to about 1.16 V (1.47 V common mode, 1.05 mA in 600 Ohm), so the base-collector junction sees at most 0.53 V at -40 C. The stop is tied to the deck's event timing, not to the circuit. With the stand-in refitted on the settled ring (3.01202 GHz at 0.722 V instead of 3.00943 GHz) the run stopped at the same 478.192 ns with the same step of 8.2305e-24 s. With the logic's input bridges delayed by 10 ps instead of 1 ps it stopped at exactly 198.000 ns, on a falling edge of REF's PWL source, again with that step and in the same device. A breakpoint of the PWL source and an event of the bridges then land almost on one another, and the step collapses. The device that ngspice names is only the first one that fails to converge on that step. The same deck without KLU found no operating point (NaN at every node), so Sparse cannot stand in for KLU there. Solver options were then tried on the same deck, the stand-in refitted as above and the run extended to 1104 ns (settling time 830 ns). ``.option minbreak`` has no effect in this ngspice build. At 0.1 ps and at 1 ps the run stopped at the same point with a bit-identical record, and on a small test deck two PWL corners 10 fs apart were both hit with minbreak at 10 ps. A shunt of 1e12 Ohm on every node (``rshunt``) left the deck without an operating point. Gear went through 478 ns but stopped at exactly 870.000 ns, again on a falling edge of REF and in the same device. Trap damped slightly (``.option xmu=0.4``) ran to the end: ``locked = 1``, 2.98 ps static error, -65.5 dBc, 666 mVppd and vctrl at 0.8033 V over the last 32 cycles, in 40.7 CPU minutes (loop bench settling run, fast, schematic). Over 210 to 466 ns the damped run read 3.57 ps static error and 666.0 mVppd where plain trap read 4.00 ps and 674.2 mVppd, so the damping lowers the output swing by about 1%. Even the runs that finish print NaN warnings from the VBIC model's temperature limiting during the operating point's gmin stepping, so a NaN inside the model, rather than breakpoints landing close together, is the likely trigger. The loop bench runs the settling run and its alignment run with ``xmu=0.4`` at every corner. The transistor run took ``xmu=0.4`` too for one CI run, while the whole-deck runs that fit the stand-in did not, and at typical its ring then ran 19,000 ppm above the fit at the settled filter voltage (3.096 GHz at 0.836 V against 3.047 GHz at 0.862 V in the fit), so its phase error spread over 293 ps in ten cycles and ``locked`` read 0. The damping moves the transistor ring's frequency, so the transistor runs are back on plain trap, as the fits are. The same typical transistor deck on plain trap, cut to 32 ns, runs its ring at 3.03691 GHz over 8 to 20 ns and 3.03775 GHz over 20 to 32 ns (-195 and +84 ppm from the channel), with vctrl moving from 0.8349 to 0.8337 V as the loop pulls it (schematic, outside the sign-off). Because the stops follow the deck's event timing, this carries the fast run past 1 us but does not rule out a stop at another instant. It did not. On the present circuits the fast settling run, outside the sign-off with ``xmu=0.4`` and, after its operating point failed once, ``gmin=1e-13``, stopped at 198 ns with the same step of 8.2305e-24 s in the same device, and its operating point printed the VBIC model's warning about power dissipation and the heat sink. The thermal node of branch A's pair at fast is the next thing to examine.
 
+Settling run stopped on REF breakpoints
+---------------------------------------
+
+The fast settling run on damped trap (``xmu=0.4``, and ``gmin=1e-13`` after its first operating point failed) stopped at exactly 198.000 ns, the start of a REF falling edge, with a step of 8.2305e-24 s and ``xrbuf.xqap`` named. Rerun alone from the same deck it stopped at the same instant in 483 CPU s (loop bench's settling deck, fast, schematic), so the stop is deterministic. The solution at 198.000 ns holds no NaN and no node near a limit. ngspice accepts the time point on the breakpoint and then fails Newton on the first step after it at every step size, from 0.66 ps down to the minimum step of 1e-11 times the maximum step (6.6e-23 s). The printed step of 8.2305e-24 s is one eighth of that minimum. No logic event lies near the stop (the last code change was at 195.69 ns and the last ring edge at 197.95 ns), so the bridges are not involved.
+
+The stop moves with the deck's timing but stays on REF breakpoints. With every corner of REF's PWL moved 0.5 ps later, the deck stopped at 54.0005 ns, again at the start of a falling edge, now with the PFD's ``xqe1`` named (141 CPU s), and it stopped at the same instant without KLU. Over the same first 70 ns the shifted deck ran through on plain trap, on gear, with REF from a sine, with the HBTs' self-heating switched off (``selft=0``, as a test only), and with the same REF waveform given as a B-source ``pwl(time, ...)``, which sets no breakpoints. On the unshifted deck gear ran through 198 ns to 260 ns (683 CPU s), and so did damped trap with the B-source REF, to 221 ns (546 CPU s). The same waveform without breakpoints passes both instants on the same solver, so the trigger is ngspice's restart on a REF breakpoint (first order and a cut step), not a fault of the circuit. The pass without self-heating suggests that the VBIC thermal node takes part, but one pass of a stop this sensitive to timing proves little.
+
+Gear is no fix. With the settling and alignment runs on gear the fast settling run went through to its end and locked (``settle_locked = 1``, 2.37 ps static error, -63.25 dBc, 685.9 mVppd, vctrl 0.79285 V, 24.8 CPU minutes, loop bench at fast with ``-error 0.02 -cycles 16``, schematic), but the typical settling run on gear stopped at exactly 150.000 ns, the start of a REF falling edge, in the PFD's ``xqe1`` with the same step (340 CPU s, same bench at typical). REF is now a B-source ``pwl`` of time with the same corners as before, so the decks have no REF breakpoints, and every run keeps its solver (damped trap for the settling decks, plain trap for the transistor decks). The B-source cost about the same CPU time a simulated ns as the PWL source (2.47 against 2.44 s on the fast deck). The DTC decks that preset the gain keep their periodic PWL source, because they are short and measure a difference of two runs. Once that source started at REF's mean level, the edge count of their delay measure, which began at zero, took REF's first rise at code 255 and not at code 0, and the bench stopped with a DTC delay that did not rise with its code (8.33 ns at code 0, 0.78 ns at code 255, fast). The measure now counts edges from 4 ns on and reads 325.9 and 778.3 ps, an LSB of 1.774 ps against 1.776 ps with the earlier PULSE source (DTC decks of the loop bench, fast, schematic).
+
 Ring frequency creeping in the transistor run
 ---------------------------------------------
 

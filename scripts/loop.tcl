@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] benchlib.tcl]
 # read the options
 # A settle of 0 takes the model's settling time at this corner.
 set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.03 start 8 transistor 1 reuse 0] $argv]
+    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.02 start 8 transistor 1 reuse 0] $argv]
 dict with options {}
 
 set root [pwd]
@@ -59,7 +59,9 @@ proc build_logic {name template accinit gain} {
 # REF through 50 Ohm, with a phase step
 # REF starts at its mean level and falls half a period before its first edge, so that its AC
 # coupling in the reference buffer starts balanced instead of drifting the sampling edges by about
-# 30 ps over the first 50 ns.
+# 30 ps over the first 50 ns. The table is a B-source's pwl of time, which sets no breakpoints,
+# because on a PWL source the settling run stopped on the first step after a REF breakpoint, on trap
+# and on gear alike (see the failures note).
 proc ref_source {tstop tstep stepps} {
     global period tfirst
     set edge 0.3e-9
@@ -73,7 +75,13 @@ proc ref_source {tstop tstep stepps} {
             lappend points [format %.6e [expr {$start + $dt}]] $level
         }
     }
-    return "VREF refsrc 0 PWL([join $points { }])\nRREF refsrc REF 50"
+    set pairs {}
+    foreach {time level} $points { lappend pairs "$time, $level" }
+    set table {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 6} {
+        lappend table "+ [join [lrange $pairs $i [expr {$i + 5}]] {, }]"
+    }
+    return "BREF refsrc 0 V = pwl(time,\n[join $table ,\n])\nRREF refsrc REF 50"
 }
 
 # static controls through 1 kOhm
@@ -345,9 +353,12 @@ xdtc vdda vddd 0 rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
 xlsclk sclkl sclk vddd 0 sg13g2_buf_1
 xlcmp sclkc sclk vddd 0 sg13g2_inv_2
 XCsw sclk 0 cap_cmim w=4.5u l=4.5u"
+
+    # count edges from 4 ns on
+    # REF rests at the measuring level until 0.5 ns, so a count from zero can take its first rise or not.
     set control "save v(REF) v(sclk)
 tran 5p 30n 0 10p
-meas tran delay trig v(REF) val=0.6 rise=3 targ v(sclk) val=[expr {$vddd / 2}] fall=3"
+meas tran delay trig v(REF) val=0.6 td=4n rise=2 targ v(sclk) val=[expr {$vddd / 2}] td=4n fall=2"
     write_deck $name $body $control noopiter
     return [start_run $name]
 }

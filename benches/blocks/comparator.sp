@@ -9,7 +9,7 @@ Vclk clksrc 0 PULSE(0 {vddd} 1.97n 60p 60p 3.94n 8n)
 Rclk clksrc clkin 50
 Xdrv sclk clkin vdddb 0 sg13g2_inv_8
 
-* input hp - hn, changed while tracking: -2 mV, +2 mV, -2 mV, +2 mV for the decision time, then a staircase from -8 mV to +8 mV in 0.25 mV steps for the offset
+* input hp - hn, changed while tracking: -2 mV, +2 mV, -2 mV, +2 mV for the decision time, then a staircase from -8 mV to +8 mV in 0.25 mV steps for the offset, then -0.25 mV and +0.25 mV
 Vcm cm 0 0.1
 Vd dp cm PWL(0 -1m 7n -1m 7.1n 1m 15n 1m 15.1n -1m 23n -1m 23.1n 1m 31n 1m
 + 31.1n -4m 39.0n -4m 39.1n -3.875m 47.0n -3.875m 47.1n -3.75m 55.0n -3.75m 55.1n -3.625m 63.0n -3.625m 63.1n -3.5m 71.0n -3.5m 71.1n -3.375m 79.0n -3.375m
@@ -22,7 +22,8 @@ Vd dp cm PWL(0 -1m 7n -1m 7.1n 1m 15n 1m 15.1n -1m 23n -1m 23.1n 1m 31n 1m
 + 367.1n 1.25m 375.0n 1.25m 375.1n 1.375m 383.0n 1.375m 383.1n 1.5m 391.0n 1.5m 391.1n 1.625m 399.0n 1.625m 399.1n 1.75m 407.0n 1.75m 407.1n 1.875m 415.0n 1.875m
 + 415.1n 2m 423.0n 2m 423.1n 2.125m 431.0n 2.125m 431.1n 2.25m 439.0n 2.25m 439.1n 2.375m 447.0n 2.375m 447.1n 2.5m 455.0n 2.5m 455.1n 2.625m 463.0n 2.625m
 + 463.1n 2.75m 471.0n 2.75m 471.1n 2.875m 479.0n 2.875m 479.1n 3m 487.0n 3m 487.1n 3.125m 495.0n 3.125m 495.1n 3.25m 503.0n 3.25m 503.1n 3.375m 511.0n 3.375m
-+ 511.1n 3.5m 519.0n 3.5m 519.1n 3.625m 527.0n 3.625m 527.1n 3.75m 535.0n 3.75m 535.1n 3.875m 543.0n 3.875m 543.1n 4m 551.0n 4m)
++ 511.1n 3.5m 519.0n 3.5m 519.1n 3.625m 527.0n 3.625m 527.1n 3.75m 535.0n 3.75m 535.1n 3.875m 543.0n 3.875m 543.1n 4m 551.0n 4m
++ 551.1n -0.125m 559.0n -0.125m 559.1n 0.125m 567.0n 0.125m)
 Edn cm dn dp cm 1
 Rsp dp sp 300
 Rsn dn sn 300
@@ -50,8 +51,8 @@ end
 echo "op_converged = $&opok"
 echo "sign_at_op = $&sign_op"
 
-echo "comparator: transient, 2 mV decisions and an offset staircase"
-tran 2p 554n 0 10p
+echo "comparator: transient, 2 mV decisions, an offset staircase and 0.25 mV decisions"
+tran 2p 570n 0 10p
 
 * decisions of the +2 mV and -2 mV cycles, read before the next hold edge
 meas tran rail find v(vddd) at=1n
@@ -75,6 +76,35 @@ let fire_ns = (tf - te2) * 1e9
 echo "fire_ns = $&fire_ns"
 echo "decision_rise_ns = $&rise_ns"
 echo "decision_fall_ns = $&fall_ns"
+
+* decision on +0.25 mV after -0.25 mV
+meas tran te3 when v(sclk)=0.6 fall=71
+meas tran td3 when v(sign)=0.6 rise=1 td=560n
+let small_ns = (td3 - te3) * 1e9
+echo "decision_small_ns = $&small_ns"
+
+* kickback onto the held nodes in the -2 mV cycle: drift inside the Gm window, while the latch is still in reset, then the excursion up to the rising edge of sclk
+let window_start = te2 + 0.3e-9
+let window_end = te2 + 4e-9
+set window_start = "$&window_start"
+set window_end = "$&window_end"
+let held = v(hp) - v(hn)
+let common = (v(hp) + v(hn)) / 2
+meas tran held_start find held at=$window_start
+meas tran held_fire find held at=$&tf
+meas tran common_fire find common at=$&tf
+let window_drift_uv = (held_fire - held_start) * 1e6
+echo "kick_window_uv = $&window_drift_uv"
+let excursion = abs(held - held_fire)
+meas tran kick_peak max excursion from=$&tf to=$window_end
+meas tran common_peak max common from=$&tf to=$window_end
+meas tran held_end find held at=$window_end
+let kick_diff_mv = kick_peak * 1e3
+let kick_common_mv = (common_peak - common_fire) * 1e3
+let kick_left_mv = (held_end - held_fire) * 1e3
+echo "kick_diff_mv = $&kick_diff_mv"
+echo "kick_common_mv = $&kick_common_mv"
+echo "kick_left_mv = $&kick_left_mv"
 
 * systematic offset from the staircase, midway between the last step that reads 0 and the first that reads 1
 meas tran tflip when v(sign)=0.6 rise=1 td=36n

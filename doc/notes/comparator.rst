@@ -30,7 +30,9 @@ sign     out        1 when ``hp - hn`` > 0, held until the next decision
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches, 24 fF hold caps, 300 Ω sources at 0.1 V). ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -8 mV to +8 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset.
+All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches, 24 fF hold caps, 300 Ω sources at 0.1 V). ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -8 mV to +8 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset. Two more cycles at -0.25 mV and +0.25 mV give the decision time for a small input (``decision_small_ns``).
+
+The kickback onto ``hp`` and ``hn`` is read in the -2 mV cycle. ``kick_window_uv`` is the change of ``hp - hn`` from 0.3 ns after the hold edge to the firing of the latch, which covers the whole Gm window while the latch is in reset. ``kick_diff_mv`` is the largest excursion of ``hp - hn`` from its value at firing until 4 ns after the hold edge (the rising edge of ``sclk``), ``kick_common_mv`` the largest rise of the common mode in the same span, and ``kick_left_mv`` what is left of the differential excursion at its end.
 
 ==========================  ========  ========  ========
 Figure (schematic)          typical   slow      fast
@@ -41,6 +43,7 @@ point
 fire_ns (ns)                1.88      2.27      1.52
 decision_rise_ns (ns)       2.73      3.50      2.07
 decision_fall_ns (ns)       2.77      3.52      2.12
+decision_small_ns (ns)      2.82      3.59      2.14
 offset_sys_mv (mV)          -0.12     -0.12     -0.12
 latch PMOS sensitivity      -0.325    -0.325    -0.350
 latch NMOS sensitivity      0.250     0.225     0.300
@@ -48,7 +51,11 @@ offset_sigma_mv (mV)        1.81      1.72      2.05
 offset_3sigma_mv (mV)       5.57      5.27      6.27
 current_ua (µA)             100.8     106.2     109.5
 max_lv_v (V)                1.48      1.39      1.56
-CPU time (s)                132       113       131
+kick_window_uv (µV)         2.0       6.6       1.3
+kick_diff_mv (mV)           60.0      55.1      63.6
+kick_common_mv (mV)         583       540       657
+kick_left_mv (mV)           7.4       -14.6     0.5
+CPU time (s)                151       153       157
 ==========================  ========  ========  ========
 
 ``max_lv_v`` is the spread between the highest and the lowest voltage that any node of a thin-oxide device reaches, an upper bound for the voltage across any one device. The droop of ``alive`` and the time to ``sign`` = 1 after a stopped clock were read from probe copies of the bench. The block has 41 MOS devices, against 82 (70 of them in kit cells) before its timing was drawn from its own transistors.
@@ -86,6 +93,24 @@ Input pair, PMOS latch, NMOS latch, tail (µm)         decision (ns)    sensitiv
 
 A narrower tail lowers the input pair's overdrive and raises its gain a little. At 16 µm the gain is a single resolution step of the NMOS sensitivity at typical, and the offsets at slow_cold (3.78 mV) and fast_hot (8.95 mV) equal those of the kept tail, so the kept sizes stay. A 3 mV offset needs an input-referred gain of about 2.2 (typical) to 3.9 (fast_hot) more ahead of the latch pairs, for example a second integrating stage whose input channels are empty while the sampler tracks, as the current input pair is. The decision must still fit between firing and the rising edge of ``sclk``, about 1.7 ns at the slow corner, where a 2 mV decision takes 1.2 ns.
 
+A gain stage ahead of the latch does not give this, because the held difference that reaches the input pair is attenuated during the evaluation. The hold nodes float on their 24 fF, so the channel charge of the input pair is drawn from them when the tail turns on. The held nodes follow the tail node up by 0.51 V to 0.66 V (``kick_common_mv``), and at typical the difference across the pair's gates falls from 2.07 mV to 0.90 mV within 0.3 ns of firing (a waveform probe of the bench's first cycles). Every stage behind the input pair is referred to the input through this factor of about 0.45, which is why the latch pairs weigh so much. Threshold shifts of the input pair itself still count one for one, because the same charge sharing scales them (a 5 mV step on ``XM1`` moved the trip point by 5 mV, within the 0.5 mV step of that probe deck).
+
+An inverted double-tail comparator was tried at typical with probe decks. Its first stage is the present input pair on a PMOS tail, integrating onto drains reset to VSS. Its second stage is a latch with an NMOS tail on ``fire``, whose outputs are held at VDDD by two PMOS gated by the first stage's drains and fall when those drains rise. The outputs reach the hold latch through two inverters a side. With the input pair in strong inversion (about 0.3 V of overdrive) the first stage's gain was only 0.8 to 1.1 when its drains reached 0.3 V, where the second stage decided. A threshold step of 20 mV on the second stage's PMOS or NMOS pair then moved the trip point by more than 4 mV, so both weigh more than 0.2, against 0.25 for the present NMOS latch pair. Only the second stage's PMOS latch pair weighed little (0.0125 or less). A weaker tail lowers the overdrive and the pair's channel charge together, but the tail node and the drains then charge slowly. The sizings tried (input pair, first-stage tail, second-stage hold PMOS, second-stage tail and latch NMOS, in µm) were:
+
+======================================================  ================  ==================================  ==========
+Sizes (µm)                                              decision (ns)     weight of the second stage          VDDD (µA)
+======================================================  ================  ==================================  ==========
+48 by 0.5, 1 by 0.5, 4, 4, 2                            none in time      not measured                        175
+48 by 0.5, 4, 4, 4, 2                                   2.61              gain 0.8 at 0.3 V                   118
+48 by 0.5, 12, 4, 4, 2                                  2.51              gain 1.1 at 0.3 V                   112
+48 by 0.5, 12, 8 by 0.25, 2, 2                          2.57 to 2.62      above 0.2 (PMOS, NMOS)              117
+24 by 1, 8, 8 by 0.25, 2, 2                             2.73 to 2.78      above 0.2 (PMOS, NMOS)              121
+48 by 0.5, 4, 16 by 0.5, 1, 2 by 0.26                   3.44 to 3.49      above 0.4 (PMOS, NMOS)              145
+24 by 1, 6, 16 by 0.5, 1, 2 by 0.26                     none in time      not measured                        139
+======================================================  ================  ==================================  ==========
+
+The decision times run from the hold edge, with firing at 1.90 ns. The slowest sizing that decided took 1.54 ns after firing at typical, which scales to about 2.2 ns at the slow corner by the present design's ratio, beyond the 1.7 ns to the rising edge of ``sclk``. The present comparator is therefore kept. A 3 mV offset needs either a larger hold capacitance, which the sampler's Ron times Chold (5 ps at slow) does not allow, or an input stage in weak inversion with more time to integrate than the firing delay leaves.
+
 The comparator's offset does not enter the static phase error. The lock point is where the Gm's net charge is zero, which the Gm's own offset sets (about 3.1 mV at one sigma). The comparator's sign serves the DTC gain calibration and the lock detector only. At the held slopes of the sampler bench (2.5 mV/ps to 5.5 mV/ps) a 6.3 mV offset moves the comparator's threshold by 1.1 ps to 2.5 ps of sampling phase. The calibration correlates the sign with a regressor of zero mean, so a constant threshold shift cancels to first order.
 
 Crossings
@@ -103,19 +128,26 @@ sign at +2 mV and -2 mV     1 and 0     1 and 0     1 and 0     1 and 0
 fire_ns (ns)                2.53        1.61        1.90        1.86
 decision_rise_ns (ns)       4.41        2.27        3.14        2.51
 decision_fall_ns (ns)       4.47        2.33        3.20        2.52
+decision_small_ns (ns)      4.54        2.35        3.29        2.54
 offset_sys_mv (mV)          -0.12       -0.12       -0.12       -0.12
 latch PMOS sensitivity      -0.250      -0.450      -0.300      -0.375
 latch NMOS sensitivity      0.100       0.475       0.150       0.325
 offset_3sigma_mv (mV)       **3.78**    **8.95**    **4.39**    **6.68**
 current_ua (µA)             101.0       106.4       94.6        108.7
 max_lv_v (V)                1.46        1.35        1.49        1.46
-CPU time (s)                155         149         116         124
+kick_window_uv (µV)         0.9         122         0.8         10.6
+kick_diff_mv (mV)           4.5         52.0        62.2        58.2
+kick_common_mv (mV)         508         585         552         599
+kick_left_mv (mV)           -4.6        0.7         -7.0        8.6
+CPU time (s)                163         156         166         155
 ==========================  ==========  ==========  ==========  ==========
 
-The 3 sigma offset misses 3 mV at every crossing, as at the three corners, and is largest at fast_hot, where both latch pairs count nearly half their threshold shift. The 2 mV decisions come out right everywhere, 1.88 ns after firing at slow_cold against 1.23 ns at the slow corner. ``alive`` droops to 1.07 V at slow_cold and to 1.03 V at fast_hot between pulses.
+The 3 sigma offset misses 3 mV at every crossing, as at the three corners, and is largest at fast_hot, where both latch pairs count nearly half their threshold shift. The 2 mV decisions come out right everywhere, 1.88 ns after firing at slow_cold against 1.23 ns at the slow corner. ``alive`` droops to 1.07 V at slow_cold and to 1.03 V at fast_hot between pulses. At slow_cold the decision ends after the rising edge of ``sclk``, so ``kick_diff_mv`` there reads only the start of the excursion. The drift in the Gm window is largest at fast_hot (122 µV in about 1.3 ns), where the bench's own switches leak most.
 
 Design failures
 ---------------
+
+An inverted double-tail comparator with the present input pair as its first stage (see Design notes) did not lower the offset. Its first stage reached a gain of only about 1 before the second stage decided, because the pair's channel charge is taken from the floating hold nodes and the held difference is attenuated to about 0.45 during the evaluation. Sizings slow enough to raise the gain missed the decision window. The StrongARM comparator was kept unchanged.
 
 At slow_cold the operating point left ``sign`` at 0.49 V. The set and reset inputs of the NAND hold latch are both inactive at any static ``sclk``, no device preferred one state, and Newton settled on the balanced point. A weak pull would only have moved that point, because a latch that still regenerates keeps three DC solutions. The ``alive`` node now forces ``sign`` to 1 whenever the clock has stopped and leaves the latch alone while it runs, so ``sign`` is 1 at the operating point at every corner and crossing.
 
@@ -148,4 +180,4 @@ The first bench read the sign 2.5 ns after the hold edge, before a 2 mV decision
 Not run
 -------
 
-No Monte Carlo run was made, so the random offset comes from the sensitivities above. The whole deck's operating point was not run again with the ``alive`` node. The kickback onto the held nodes and the metastable case (inputs below 0.1 mV) were not measured.
+No Monte Carlo run was made, so the random offset comes from the sensitivities above. The whole deck's operating point was not run again with the ``alive`` node. The metastable case (inputs below 0.1 mV) was not measured. The drift in the Gm window (``kick_window_uv``) includes the leakage of the bench's own switches, which was not separated from the comparator's.

@@ -17,6 +17,13 @@ You can run the bench inside signoff or on its own::
     signoff sim signoff/yardsynth.toml loop --corner typical
     tclsh scripts/looprun.tcl build/loop-typical typical
 
+REF comes through 50 Ohm from a B-source whose voltage is a piecewise-linear
+function of time, with 0.3 ns edges. It rests at its mean level (0.6 V)
+through the operating point and falls half a period before its first edge, so
+that the reference buffer's AC coupling starts balanced. A PWL source would
+set a breakpoint at every corner, and the settling run stopped on the first
+step after one of them (see the failures note).
+
 With ``-transistor 0`` the bench stops after the settling run. With
 ``-reuse 1`` it measures a finished settling run found in the same folder
 instead of running it again, which is meant for work on the transistor run
@@ -35,7 +42,7 @@ Sequence
 3. Two short open-loop runs of the whole deck, at the channel voltage of the
    first fit plus and minus 50 mV, refit the stand-in.
 4. A four-cycle open-loop run aligns the sampling edges, and the settling run
-   starts 0.03 ring periods (about 10 ps) off. It settles for the model's
+   starts 0.02 ring periods (about 6.6 ps) off. It settles for the model's
    settling time to within 1 ps from that error, with 50% margin and at least
    400 ns, and then judges lock over ten reference cycles, one residue period
    at N = 24.3. Beside it, a

@@ -105,6 +105,13 @@ State fitted before the step, settling run's offset    14.3         27.5
 
 The settling run's offsets are 6.8 ps at typical and 11.4 ps at slow. With the state fitted, the typical prediction follows the transistors to within 2.9 ps over all 30 cycles, and both end levels agree to within 1 ps. At slow the largest differences (5.5 ps) fall on the cycles where the accumulator carries, where the transistors' DTC pattern has a 3 ps tooth that the plant's pattern-free prediction does not carry. The first row's method uses the run's mean frequency after the step and a reference level that includes the start-up ramp, so it is kept only for comparison.
 
+With REF started at its mean level, the loop bench's transistor runs give 22.5 % at typical (settling offset 6.889 ps) and 30.8 % at slow (11.967 ps), with the third row's method. Each half of the loop was replayed against the transistor run's own waveforms to find where the model departs:
+
+- The tuning path holds. Driven by the run's own ``vctrl``, the block runs' Kv puts each ring crossing within 0.7 ps of the transistors' at every cycle except the cycle of the step, where the transistor ring gains 2.9 ps (typical) and 2.3 ps (slow) more than ``vctrl`` explains. A 2 to 3 ns delay for the V-to-I pole changes no cycle by more than 0.4 ps.
+- The Gm law holds within 10 ps of lock, where the plant's charge is within 0.1 fC of the transistors' (the charge is read from the step of ``vctrl`` across the window). At 24 to 30 ps from lock the plant gives 20 % (typical) to 30 % (slow) more charge (-5.7 fC against -4.5 fC at typical, -6.0 fC against -4.7 fC at slow), so it pulls the error down faster than the transistors in the cycles after the step.
+- The ``sampler`` deck of the model bench saturates at -7.9 fC when the ring is early and at +10.4 fC (typical) and +13.0 fC (slow) when it is late, while the plant's law has one q_max for both sides (10.5 fC and 17.5 fC). Its samples lie 27 ps apart, so only one or two fall between 10 and 30 ps from lock. Fitting the law only to the samples within 60 to 100 ps of lock raised Kd to 2.1 to 2.9 µA/rad and made the figure worse (36 % and 38 to 40 %).
+- The static offset cannot be taken from the ten edges before the step. Fitted as a fourth state variable, its standard error is 30 ps at typical and 45 ps at slow, and the slow figure rises to 66 %.
+
 Settling time
 -------------
 
