@@ -92,7 +92,7 @@ The fast settling run on damped trap (``xmu=0.4``, and ``gmin=1e-13`` after its 
 
 The stop moves with the deck's timing but stays on REF breakpoints. With every corner of REF's PWL moved 0.5 ps later, the deck stopped at 54.0005 ns, again at the start of a falling edge, now with the PFD's ``xqe1`` named (141 CPU s), and it stopped at the same instant without KLU. Over the same first 70 ns the shifted deck ran through on plain trap, on gear, with REF from a sine, with the HBTs' self-heating switched off (``selft=0``, as a test only), and with the same REF waveform given as a B-source ``pwl(time, ...)``, which sets no breakpoints. On the unshifted deck gear ran through 198 ns to 260 ns (683 CPU s), and so did damped trap with the B-source REF, to 221 ns (546 CPU s). The same waveform without breakpoints passes both instants on the same solver, so the trigger is ngspice's restart on a REF breakpoint (first order and a cut step), not a fault of the circuit. The pass without self-heating suggests that the VBIC thermal node takes part, but one pass of a stop this sensitive to timing proves little.
 
-Gear is no fix. With the settling and alignment runs on gear the fast settling run went through to its end and locked (``settle_locked = 1``, 2.37 ps static error, -63.25 dBc, 685.9 mVppd, vctrl 0.79285 V, 24.8 CPU minutes, loop bench at fast with ``-error 0.02 -cycles 16``, schematic), but the typical settling run on gear stopped at exactly 150.000 ns, the start of a REF falling edge, in the PFD's ``xqe1`` with the same step (340 CPU s, same bench at typical). REF is now a B-source ``pwl`` of time with the same corners as before, so the decks have no REF breakpoints, and every run keeps its solver (damped trap for the settling decks, plain trap for the transistor decks). The B-source cost about the same CPU time a simulated ns as the PWL source (2.47 against 2.44 s on the fast deck). The DTC decks that preset the gain keep their periodic PWL source, because they are short and measure a difference of two runs. Once that source started at REF's mean level, the edge count of their delay measure, which began at zero, took REF's first rise at code 255 and not at code 0, and the bench stopped with a DTC delay that did not rise with its code (8.33 ns at code 0, 0.78 ns at code 255, fast). The measure now counts edges from 4 ns on and reads 325.9 and 778.3 ps, an LSB of 1.774 ps against 1.776 ps with the earlier PULSE source (DTC decks of the loop bench, fast, schematic).
+Gear is no fix. With the settling and alignment runs on gear the fast settling run went through to its end and locked (``settle_locked = 1``, 2.37 ps static error, -63.25 dBc, 685.9 mVppd, vctrl 0.79285 V, 24.8 CPU minutes, loop bench at fast with ``-error 0.02 -cycles 16``, schematic), but the typical settling run on gear stopped at exactly 150.000 ns, the start of a REF falling edge, in the PFD's ``xqe1`` with the same step (340 CPU s, same bench at typical). REF is now a B-source ``pwl`` of time with the same corners as before, so the decks have no REF breakpoints, and every run keeps its solver (damped trap for the settling decks, plain trap for the transistor decks). The B-source cost about the same CPU time a simulated ns as the PWL source (2.47 against 2.44 s on the fast deck). The DTC decks that preset the gain keep their periodic PWL source, because they are short and measure a difference of two runs. Once that source started at REF's mean level, the edge count of their delay measure, which began at zero, took REF's first rise at code 255 and not at code 0, and the bench stopped with a DTC delay that did not rise with its code (8.33 ns at code 0, 0.78 ns at code 255, fast). The measure now counts edges from 4 ns on and reads 325.9 and 778.3 ps, an LSB of 1.774 ps against 1.776 ps with the earlier PULSE source (DTC decks of the loop bench, fast, schematic). With REF from the B-source, the settling runs went through at all three corners in the CI run that the README names, and every transistor run locked.
 
 Ring frequency creeping in the transistor run
 ---------------------------------------------

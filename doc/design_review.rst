@@ -174,7 +174,7 @@ First loop on schematic
      - high
      - The deck with every block on transistors had no operating point, and gmin stepping, source stepping and the transient operating point all failed after 381 CPU s. Built up block by block, vctrl had no DC path while preset, Gm and charge pump were all off, and every block but the prescaler converged in 11 s. Adding the prescaler, whose CML latches rest at their balanced point with a static clock, drove a VBIC self-heating node of the bandgap to NaN. The prescaler, counters and PFD benches started from ``uic`` and so proved no operating point.
      - The filter's preset switch is closed from reset until the loop starts, so vctrl always has a DC path (on the bench, preset is high at the operating point and released at the start). Every bistable part gets a defined DC state, from a reset that the design keeps or an unbalancing nodeset on the bench, and every block bench computes its operating point.
-     - Every block bench now computes its operating point, and none uses ``uic``. The loop bench seeds the whole deck from three partial decks, and the whole deck converges at typical, slow and fast in 5 to 153 CPU s (loop bench, schematic). Started from the whole deck's solution, the transistor run locks at typical and fast (count_ok = 1 at every corner, with 13.0, 9.1 and 12.2 ps of static error; at slow the correction sign reads wrong).
+     - Every block bench now computes its operating point, and none uses ``uic``. The loop bench seeds the whole deck from three partial decks, and the whole deck converges at typical, slow and fast in 4 to 98 CPU s (loop bench in CI, schematic). Started from the whole deck's solution at the settling run's filter voltage, the transistor run locks at every corner (count_ok and correction_sign_ok 1, 7.68, 7.78 and 6.82 ps of static error at typical, slow and fast, loop bench in CI, schematic).
    * - R25
      - medium
      - The bias note said that the bandgap does not start from zero on a ramp of 100 ns or less. It does start, slowly. With 1, 10 and 100 ns ramps vbg was within 1% after 0.92, 0.92 and 0.99 us (1.64 us on a 1 us ramp), and the runs that had been judged ended at 80 to 100 ns. A start-up device four times stronger gave 155 ns on a 100 ns ramp, but its 1 ns run aborted.
@@ -209,7 +209,7 @@ First loop on schematic
      - high
      - The settling run cost 3.3 to 3.5 CPU s a simulated ns at typical. Its deck held 649 PSP devices, about two thirds of them inside kit cells, device evaluation took 85% of the time, and the step stayed at T/50, because gear or a longer step moved the sampling edge by 1.3 to 2.3 ps. A 1.27 us settling run took about 70 CPU minutes, and CI's 150 ns settling time could not show settling.
      - KLU in the transient runs and never in ``.noise``. Analog blocks draw their own small delay and gate elements instead of kit cells, and buffers that drive nothing go. The settling time is the model's predicted settling at the corner with 50% margin, at least 400 ns. At typical the settling run must fit in 40 CPU minutes and the transistor run in 30.
-     - The DTC (149 to 81 PSP devices), sampler, comparator, PFD and charge pump draw their own gates, KLU serves every large transient, and the unused logic buffers are gone from the settling deck. The settling time now comes from the model's loop part at each corner, the time to settle within 1 ps from 0.1 ring periods with 50% margin (720 ns at typical and 684 ns at fast in CI, model). The loop bench prints the CPU minutes of each run. At typical the settling run takes 26.8 CPU minutes and the transistor run 24.2, at slow 25.6 and 23.2, and at fast 29.4 and 32.2 (loop bench, schematic), so the fast transistor run is over its 30 minutes.
+     - The DTC (149 to 81 PSP devices), sampler, comparator, PFD and charge pump draw their own gates, KLU serves every large transient, and the unused logic buffers are gone from the settling deck. The settling time comes from the model's loop part at each corner, the time to settle within 1 ps from 0.02 ring periods with 50% margin and at least 400 ns (400 ns at every corner in CI, model). REF comes from a B-source without breakpoints, which halved the cost of both runs. In CI the settling run takes 10.8, 9.7 and 12.4 CPU minutes and the transistor run 15.8, 13.9 and 19.6 (typical, slow, fast, loop bench, schematic).
    * - R32
      - high
      - R26's first fix registered the code on clk's rising edge. A kit flip-flop takes about 290 ps from clock to output at 1.08 V and 125 C, so with setup the code was ready about 580 ps after REF, while sclk falls at 514 ps plus 2.5 ps a code. At slow the copy kept the old code for codes below about 26, which is R14's lag and R18's split again, and fast kept under 50 ps of margin.
@@ -224,12 +224,12 @@ First loop on schematic
      - high
      - A transistor run started at the open-loop zero read the static offset at 46% of its final value over its first ten cycles, and the offset overshot to 117% at 150 to 200 ns. A 30 ps static error then read 14 ps and passed, and the step after twelve cycles landed on the overshoot.
      - Make the two runs in turn at each corner. The transistor run starts from the settling run's settled filter voltage and phase offset and averages ten cycles (one residue period at N = 24.3) before the step.
-     - The loop bench hands the settled filter voltage and phase offset to the transistor run, and it refits the ring stand-in on the whole transistor deck, because the ring's own deck put the channel 1650 ppm off (``doc/design_failures.rst``). Row static_error of the transistor run gives 13.0, 9.1 and 12.2 ps (typical, slow, fast, loop bench transistor run, schematic). Row model_agreement is not yet run, because the loop bench does not yet compare its step response with the model.
+     - The loop bench hands the settled filter voltage and phase offset to the transistor run, and it refits the ring stand-in on the whole transistor deck, because the ring's own deck put the channel 1650 ppm off (``doc/design_failures.rst``). REF rests at its mean level through the operating point, because the reference buffer's AC coupling had moved the sampling edges by 31 ps over the first ten cycles and so the ten cycles before the step. Row static_error of the transistor run gives 7.68, 7.78 and 6.82 ps and row model_agreement 17.7, 27.6 and 5.8 % (typical, slow, fast, loop bench in CI, schematic against model).
    * - R35
      - high
      - CI did not fit in 60 minutes. The block runs of the model bench filled its 10 minutes and the loop bench repeated them, a 10 us rail ramp with the ring took 50 to 125 CPU minutes a corner, the transistor run 30 to 32 minutes and the DTC mismatch runs about 70, about 530 CPU minutes against the 480 that 8 cores give in an hour.
      - The 10 us ramp runs bias and regulator with the ring's DC load, and the ring runs only in the short ramps. The two loop runs stay within 35 and 30 CPU minutes, with 30 cycles recorded after the step, and CI within 75 minutes.
-     - The sign-off's rail-ramp bench (``benches/railramp.sp``, 230 to 249 CPU s a corner) gates the start-up at 200 ns and VREG's settling at 2 us on every ramp, the block rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run. The loop runs take 26.8 and 24.2 CPU minutes at typical (loop bench, schematic). CI's wall time with the full loop bench is not yet measured.
+     - The sign-off's rail-ramp bench (``benches/railramp.sp``, 230 to 249 CPU s a corner) gates the start-up at 200 ns and VREG's settling at 2 us on every ramp, the block rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run, at most 12.4 for the settling run and 19.6 for the transistor run (fast, loop bench in CI, schematic). The model bench runs its decks at a lower priority beside the loop bench. The sign-off of the specification took 40 minutes of CI's wall time on 8 cores (CI run on e5e58a5).
    * - R36
      - medium
      - With a 10 us rail ramp VREG regulated only after 7.6 to 8.3 us, so with the 33 us sequence a lock time counted from the start of the ramp was 40.6 us against 40 us.

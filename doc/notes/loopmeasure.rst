@@ -370,41 +370,64 @@ sidebands within 0.01 dB.
 CPU time
 --------
 
-The figures below are CPU time of each ngspice run itself, at typical, with the
-blocks as schematic transistors. The machine was heavily loaded, so the wall
-time was about twice as long.
+The figures below are CPU time of each ngspice run itself, from the shell's
+``times``, in the CI run that the README names, with the blocks as schematic
+transistors. CI runs the three corners side by side with the other benches, so
+early runs share the cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run (loop bench, typical)
+   * - Run (loop bench, CI run)
      - Simulated
-     - CPU
+     - Typical
+     - Slow
+     - Fast
    * - DTC at codes 0 and 255, two runs
      - 30 ns each
-     - 0.5 min each
+     - 8 s each
+     - 8 s each
+     - 8 s each
    * - Ring fit, three runs
      - 18 ns each
-     - 0.3 min each
+     - 9 s each
+     - 9 s each
+     - 10 s each
+   * - Whole deck's operating point
+     -
+     - 98 s
+     - 81 s
+     - 4 s
+   * - Whole-deck ring fit, two runs
+     - 24 ns each
+     - 100 s each
+     - 89 s and 86 s (after one retry)
+     - 90 s each
    * - Open-loop alignment of the settling run
      - 42 ns
-     - 2.1 min
-   * - Settling run (600 ns and 32 cycles)
-     - 874 ns
-     - about 34 min
-   * - Seed decks and the whole deck's operating point
-     - 2 ps each
-     - 0.3 min together
+     - 69 s
+     - 49 s
+     - 63 s
+   * - Settling run
+     - 498 ns
+     - 10.8 min
+     - 9.7 min
+     - 12.4 min
    * - Open-loop alignment of the transistor run
      - 42 ns
-     - 3.2 min
+     - 133 s
+     - 121 s
+     - 144 s
+   * - Transistor run
+     - 350 ns
+     - 15.8 min
+     - 13.9 min
+     - 19.6 min
 
-The settling run's CPU time was read from the process table, because that run
-was started before the bench took CPU time from ``times``. It works out at
-2.35 CPU s a simulated ns, against 3.3 to 3.5 before KLU and the removal of the
-unused logic buffers. The transistor run (355 ns, started from the settling
-run's filter voltage and phase offset) took 21.6 CPU min, or 3.6 CPU s a
-simulated ns.
+The settling run costs about 1.3 CPU s a simulated ns at typical and the
+transistor run about 2.7. Both were about twice as costly while REF came from a
+PWL source, whose corners set a breakpoint four times a reference period, each
+followed by a restart with a short step.
 
 The whole deck's operating point converges by plain Newton from the seeds at
 typical (7.7 CPU s) and fast (7.3 CPU s). At slow it does not converge: plain

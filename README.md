@@ -14,7 +14,7 @@ bias ─► regulator (VREG) ─► ring, ring buffer
 
 You need a machine with ngspice 45, Icarus Verilog 13 with ngspice's d_cosim library, Yosys, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (about 60 CPU minutes):
+Run the closed loop at the typical corner and print its figures (about 35 CPU minutes):
 
     make loop
 
@@ -35,12 +35,12 @@ The specification's rows and the state of each. Each figure names the run that m
 | band_overlap | at least 5% | 9.08 | 7.23 | 8.09 | ring bench, CI run |
 | dtc_range | at least 400 ps | 531 to 546 | 621 to 645 | 446 to 456 | DTC bench with mismatch (`benches/dtc.sp`), five samples, CI run |
 | dtc_inl | at most 2 ps | 0.61 to 1.29 | 0.54 to 1.96 | 0.73 to 1.42 | DTC bench with mismatch, five samples, CI run |
-| lock_typical, lock | locked | 1 | 1 | no figure yet | loop bench outside the sign-off with REF started at its mean level (before REF became a B-source); the fast bench is first run through in CI |
-| static_error | at most 20 ps | 7.7 | 7.6 | no figure yet | loop bench, transistor run, outside the sign-off as above |
-| ref_spur | at most -35 dBc | -50.4 | -53.9 | no figure yet | loop bench, transistor run, as above |
-| power | at most 50 mW | 42.1 | | | loop bench, transistor run, as above, without the logic's cells |
-| out_swing | at least 400 mVppd | 610 | 527 | no figure yet | loop bench, transistor run, as above |
-| model_agreement | at most 20% | 22.5 | 30.8 | | loop bench, transistor run against `python -m model.step compare` with the state fitted before the step, as above |
+| lock_typical, lock | locked | 1 | 1 | 1 | loop bench (`scripts/loop.tcl`), settling run locked and the transistor run's divider count and correction sign right, CI run |
+| static_error | at most 20 ps | 7.68 | 7.78 | 6.82 | loop bench, transistor run, CI run |
+| ref_spur | at most -35 dBc | -50.5 | -53.9 | -49.5 | loop bench, transistor run, CI run |
+| power | at most 50 mW | 42.2 | | | loop bench, transistor run, CI run, without the logic's cells (35.8 mW at slow and 49.9 mW at fast, where the specification sets no limit) |
+| out_swing | at least 400 mVppd | 610 | 527 | 680 | loop bench, transistor run, CI run |
+| model_agreement | at most 20% | 17.7 | 27.6 | 5.8 | loop bench, transistor run against `python -m model.step compare` with the state fitted before the step, CI run |
 | jitter | at most 9 ps rms | 4.87 | 6.81 | 3.75 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel, CI run |
 | jitter_stretch (stretch) | at most 7 ps rms | 4.87 | 6.81 | 3.75 | model bench, as above |
 | supply_jitter | at most 8 ps pk-pk | 5.62 | 7.89 | 3.40 | model bench, model fed by the ripple transients, CI run |
@@ -59,15 +59,15 @@ The loop bench makes two runs in turn at each corner, as the specification allow
 
 | Corner | Settling run | Transistor run | Run |
 |---|---|---|---|
-| typical | 21.9 | 28.1 | `tclsh scripts/looprun.tcl` at typical, outside the sign-off, 0.03 ring periods and 16 judged cycles |
-| slow | 21.0 | 26.5 | the same at slow |
-| fast | | | first run through in CI |
+| typical | 10.8 | 15.8 | loop bench in CI |
+| slow | 9.7 | 13.9 | loop bench in CI |
+| fast | 12.4 | 19.6 | loop bench in CI |
 
 The CPU minutes above are each run's own, from the shell's `times`. The whole bench adds the DTC, ring, seed, operating-point, fit, alignment and model-part runs, some of which run side by side. The model bench runs its decks at a lower scheduling priority, so that the loop bench's chain, the longest in the sign-off, keeps its cores.
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
-The CI run is `.ci/run` on a clean clone of commit efd0fce with an empty HOME. Its sign-off took 91 minutes of the roughly 97 for the whole run on 8 cores, well over the 75 minutes aimed at, because each corner's loop bench runs a settling run of about 37 CPU minutes and a transistor run of about 30 in turn. It ended SIGNOFF FAIL. Its slow loop bench stopped on a whole-deck ring run whose operating point failed, its fast loop bench on the settling deck's operating point, and its typical transistor run read `locked = 0` with the damped trap. The commits after it retry those operating points and put the transistor runs back on plain trap. They have not been through CI.
+The CI run is `.ci/run` on a clean clone of commit e5e58a5 with an empty HOME. It took 52 minutes on 8 cores: 40 for the sign-off of the specification and 12 for the three planted faults, which were all caught. The loop bench locked at every corner, and its settling and transistor runs cost about half the CPU time of the earlier runs with a PWL source for REF, whose breakpoints had forced short steps at every REF corner. The run ended SIGNOFF FAIL for two reasons. Five rows in `signoff/pending` (lock_typical, lock, static_error, ref_spur and out_swing) were met and had to be removed, which the next commit did, and model_agreement misses at slow and stays open.
 
 ## Layout of the repository
 
