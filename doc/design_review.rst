@@ -229,7 +229,7 @@ First loop on schematic
      - high
      - CI did not fit in 60 minutes. The block runs of the model bench filled its 10 minutes and the loop bench repeated them, a 10 us rail ramp with the ring took 50 to 125 CPU minutes a corner, the transistor run 30 to 32 minutes and the DTC mismatch runs about 70, about 530 CPU minutes against the 480 that 8 cores give in an hour.
      - The 10 us ramp runs bias and regulator with the ring's DC load, and the ring runs only in the short ramps. The two loop runs stay within 35 and 30 CPU minutes, with 30 cycles recorded after the step, and CI within 75 minutes.
-     - The sign-off's rail-ramp bench (``benches/railramp.sp``, 230 to 249 CPU s a corner) gates the start-up at 200 ns and VREG's settling at 2 us on every ramp, the block rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run, at most 12.4 for the settling run and 19.6 for the transistor run (fast, loop bench in CI, schematic). The model bench runs its decks at a lower priority beside the loop bench. The sign-off of the specification took 40 minutes of CI's wall time on 8 cores (CI run on e5e58a5).
+     - The sign-off's rail-ramp bench (``benches/railramp.sp``, 230 to 249 CPU s a corner) gates the start-up at 200 ns and VREG's settling at 2 us on every ramp, the block rail-ramp bench takes 14 to 18 CPU s a corner, the DTC bench with mismatch 72 to 89 CPU s a run and the logic bench about 35 CPU s. The transistor run records 30 cycles after the step. The loop bench prints the CPU minutes of each run, at most 12.4 for the settling run and 19.6 for the transistor run (fast, loop bench in CI, schematic). The model bench runs its decks at a lower priority beside the loop bench. The sign-off of the specification took 40 minutes of CI's wall time on 8 cores (CI run on e5e58a5; 43 minutes in the rerun on 7cee17d with other simulations on the machine).
    * - R36
      - medium
      - With a 10 us rail ramp VREG regulated only after 7.6 to 8.3 us, so with the 33 us sequence a lock time counted from the start of the ramp was 40.6 us against 40 us.

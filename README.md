@@ -67,7 +67,7 @@ The CPU minutes above are each run's own, from the shell's `times`. The whole be
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
-The CI run is `.ci/run` on a clean clone of commit e5e58a5 with an empty HOME. It took 52 minutes on 8 cores: 40 for the sign-off of the specification and 12 for the three planted faults, which were all caught. The loop bench locked at every corner, and its settling and transistor runs cost about half the CPU time of the earlier runs with a PWL source for REF, whose breakpoints had forced short steps at every REF corner. The run ended SIGNOFF FAIL for two reasons. Five rows in `signoff/pending` (lock_typical, lock, static_error, ref_spur and out_swing) were met and had to be removed, which the next commit did, and model_agreement misses at slow and stays open.
+The CI run is `.ci/run` on a clean clone of commit 7cee17d with an empty HOME, which ended SIGNOFF OPEN: everything that failed is listed in `signoff/pending`. It took 56 minutes on 8 cores, 43 for the sign-off of the specification and 12 for the three planted faults, which were all caught, while other simulations shared the machine. The loop bench locked at every corner, and its settling and transistor runs cost about half the CPU time of the earlier runs with a PWL source for REF, whose breakpoints had forced short steps at every REF corner. model_agreement misses at slow and stays open. The run before it, on e5e58a5, gave the same figures in 52 minutes and ended SIGNOFF FAIL only because five rows of `signoff/pending` were met, which 7cee17d removed.
 
 ## Layout of the repository
 
