@@ -12,7 +12,6 @@ from scipy.optimize import least_squares
 
 from model import loopmeasure
 from model import params as extraction
-from model.params import gm_fit  # noqa: F401
 from model.loop import dtc_gain_codes, lock_point, model_error_pct, read_step_csv
 from model.plant import F_REF, T_REF, Plant, PlantParams, ring_frequency, ring_kv
 from model.report import load_params

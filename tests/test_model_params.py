@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import params  # noqa: E402
 from model.locktime import channels, lock_time_us  # noqa: E402
-from model.plant import T_REF, PlantParams, dtc_delay  # noqa: E402
+from model.plant import F_REF, T_REF, PlantParams, dtc_delay  # noqa: E402
 from model.report import load_params, supply_figures  # noqa: E402
 
 TYPICAL = ROOT / "tests" / "cases" / "model" / "typical.json"
@@ -347,3 +347,20 @@ def test_dtc_cycle_delays():
     assert measured == pytest.approx(delays[:4], abs=0.2e-12)
     with pytest.raises(ValueError):
         params.cycle_delays(time, ref, np.full_like(time, 1.2), 1.2, 4)
+
+
+def test_gm_law_is_recovered_from_its_samples():
+    period = 1.0 / (24.3 * F_REF)
+    errors = np.linspace(-0.5, 0.5, 12, endpoint=False) * period + 3e-12
+    kd, largest, lock, net = 1.6e-6, 7.0e-15, 12e-12, 0.2e-15
+    drive = kd * T_REF * np.sin(2 * np.pi * (errors - lock) / period)
+    charges = -largest * np.tanh(drive / largest) + net
+    fitted = params.gm_fit(errors, charges, period)
+    print(f"step: Gm law fitted to {fitted[0] * 1e6:.3f} uA/rad and {fitted[1] * 1e15:.2f} fC")
+    assert fitted[0] == pytest.approx(kd, rel=0.01)
+    assert fitted[1] == pytest.approx(largest, rel=0.01)
+    assert fitted[2] == pytest.approx(lock, abs=0.1e-12)
+
+    # an early ring that adds charge has the wrong sign
+    with pytest.raises(ValueError):
+        params.gm_fit(errors, -charges, period)

@@ -90,23 +90,6 @@ def test_start_off_the_channel_voltage_adds_a_drift(typical):
     assert np.max(np.abs(drifting - locked)) > 2e-12
 
 
-def test_gm_law_is_recovered_from_its_samples():
-    period = 1.0 / (24.3 * F_REF)
-    errors = np.linspace(-0.5, 0.5, 12, endpoint=False) * period + 3e-12
-    kd, largest, lock, net = 1.6e-6, 7.0e-15, 12e-12, 0.2e-15
-    drive = kd * T_REF * np.sin(2 * math.pi * (errors - lock) / period)
-    charges = -largest * np.tanh(drive / largest) + net
-    fitted = step.gm_fit(errors, charges, period)
-    print(f"step: Gm law fitted to {fitted[0] * 1e6:.3f} uA/rad and {fitted[1] * 1e15:.2f} fC")
-    assert fitted[0] == pytest.approx(kd, rel=0.01)
-    assert fitted[1] == pytest.approx(largest, rel=0.01)
-    assert fitted[2] == pytest.approx(lock, abs=0.1e-12)
-
-    # an early ring that adds charge has the wrong sign
-    with pytest.raises(ValueError):
-        step.gm_fit(errors, -charges, period)
-
-
 def test_settling_time_is_bounded_and_printed(typical, capsys):
     settling = step.settling_time_s(typical, 24.3)
     assert 100e-9 < settling < 2e-6

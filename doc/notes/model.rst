@@ -112,6 +112,8 @@ With REF started at its mean level, the loop bench's transistor runs give 22.5 %
 - The ``sampler`` deck of the model bench saturates at -7.9 fC when the ring is early and at +10.4 fC (typical) and +13.0 fC (slow) when it is late, while the plant's law has one q_max for both sides (10.5 fC and 17.5 fC). Its samples lie 27 ps apart, so only one or two fall between 10 and 30 ps from lock. Fitting the law only to the samples within 60 to 100 ps of lock raised Kd to 2.1 to 2.9 µA/rad and made the figure worse (36 % and 38 to 40 %).
 - The static offset cannot be taken from the ten edges before the step. Fitted as a fourth state variable, its standard error is 30 ps at typical and 45 ps at slow, and the slow figure rises to 66 %.
 
+A fourth attempt gave the law separate early and late saturation charges and fitted it to a second sampler run that swept the sampling edge across lock (samples 7 to 9 ps apart, model bench and loop part outside the sign-off, schematic). It was not kept. model_error_pct went to 20.5 % at typical and 32.3 % at slow. Kd at lock rose from 1.52 to 1.63 uA/rad at slow, so the crossover rose and supply_jitter at slow went from 7.89 to 8.22 ps, over its 8 ps limit. The tanh-of-sine form still misfit at slow, where the late saturation is never reached (0.65 fC rms within 40 ps of lock), and its Kd lay 12 to 22 % above the slope of a line fitted within 16 ps of lock. The next attempt needs a law shape that the dense samples support, with Kd taken from the slope at lock.
+
 Settling time
 -------------
 
