@@ -13,6 +13,7 @@ array set ::corners {
     fast_hot {ff bcs bcs bcs ff 125 2.375 1.14}
     ss_bcs {ss bcs bcs bcs ss 25 2.5 1.2}
     ff_wcs {ff wcs wcs wcs ff 25 2.5 1.2}
+    fast_hot_high {ff bcs bcs bcs ff 125 2.625 1.26}
 }
 
 # write the models, temperature and supplies of a corner

@@ -8,7 +8,7 @@ set ::env(PDK) ihp-sg13g2
 
 # shortest bench of each block, cheapest first
 set benches {loopfilter bias regulator ring pfd comparator prescaler outbuf refbuf chargepump sampler dtc counters}
-set crossings {slow_cold fast_hot ss_bcs ff_wcs}
+set crossings {slow_cold fast_hot ss_bcs ff_wcs fast_hot_high}
 set rundir [file join $root build crossings]
 
 # test frequency of the dividers, 110% of the ring's top at each crossing (benches/ring.sp there)
@@ -18,6 +18,7 @@ array set topfreq {
     fast_hot 6.32e9
     ss_bcs 6.46e9
     ff_wcs 4.42e9
+    fast_hot_high 6.32e9
 }
 set retuned {prescaler counters}
 
