@@ -18,6 +18,7 @@ LOCK_PPM = 50.0
 SPUR_POINTS_PER_PERIOD = 16
 SPUR_MIN_CYCLES = 8
 SETTLED_CYCLES = 8
+DRIFT_LIMIT_S = 2e-12
 
 
 def _parse_rows(path, text, columns):
@@ -343,6 +344,50 @@ def phase_error_at(t, sclk, vring, vdd_digital, when):
     return float(errors[index])
 
 
+def static_window(errors):
+    """Return the signed mean of the window and its drift, the second half's mean minus the first's (s)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or errors.size % 2:
+        raise ValueError(f"{errors.size} phase errors in the static window, need an even number of at least 2")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the static window holds nan or inf")
+    half = errors.size // 2
+    return float(np.mean(errors)), float(np.mean(errors[half:]) - np.mean(errors[:half]))
+
+
+def drift_ok(drift):
+    """Return 1 when the halves of the static window differ by at most 2 ps, else 0."""
+    if not np.isfinite(drift):
+        raise ValueError("the drift is not finite")
+    return int(abs(drift) <= DRIFT_LIMIT_S)
+
+
+def start_errors(t, sclk, vring, vdd_digital, t_start, f_target):
+    """Return the first sampling instant after t_start, its phase error (s) and the ring's offset in ppm.
+
+    The ring's frequency comes from its whole periods between t_start and that instant, before
+    the sampler has acted on the loop.
+    """
+    if not f_target > 0:
+        raise ValueError("target frequency must be positive")
+    instants, errors = phase_errors(t, sclk, vring, vdd_digital)
+    later = np.flatnonzero(instants > t_start)
+    if later.size == 0:
+        raise ValueError(f"no sampling instant after {t_start:g} s")
+    first = int(later[0])
+    if instants[first] - t_start > 1.0 / F_REF:
+        raise ValueError(f"the first sampling instant after {t_start:g} s comes over a reference period later")
+    f_ring = mean_frequency(t, vring, t_start, instants[first])
+    return float(instants[first]), float(errors[first]), float((f_ring / f_target - 1.0) * 1e6)
+
+
+def start_meets_lock(error_s, ppm):
+    """Return 1 when a start error and frequency offset already lie inside the lock test, else 0."""
+    if not (np.isfinite(error_s) and np.isfinite(ppm)):
+        raise ValueError("start errors must be finite")
+    return int(abs(error_s) <= LOCK_BAND_S and abs(ppm) <= LOCK_PPM)
+
+
 def _window_errors(instants, errors, t0, t1):
     inside = (instants >= t0) & (instants < t1)
     return instants[inside], errors[inside]
@@ -377,6 +422,36 @@ def _measure(args):
         ("phase_offset_ps", static_error(window) * 1e12, "{:.3f}"),
         ("vctrl_v", mean_value(t, waves["vctrl"], t0, t1), "{:.5f}"),
     ]
+
+    # Take the static error from its own window where one is given
+    if args.static_ns is not None:
+        s0 = args.static_ns * 1e-9
+        s1 = s0 + args.static_cycles / F_REF
+        _check_window(t, s0, s1)
+        _, static = _window_errors(instants, errors, s0, s1)
+        if len(static) != args.static_cycles:
+            raise ValueError(f"{len(static)} sampling instants between {s0 * 1e9:g} and {s1 * 1e9:g} ns, "
+                             f"expected {args.static_cycles}")
+        offset, drift = static_window(static)
+        figures = [figure for figure in figures if figure[0] not in ("static_error_ps", "phase_offset_ps")]
+        figures += [
+            ("static_error_ps", abs(offset) * 1e12, "{:.3f}"),
+            ("phase_offset_ps", offset * 1e12, "{:.3f}"),
+            ("static_drift_ps", drift * 1e12, "{:.3f}"),
+            ("static_drift_ok", drift_ok(drift), "{:d}"),
+        ]
+
+    # Give the start's errors from the lock point that the window reaches
+    if args.start_ns is not None:
+        _, first, ppm = start_errors(t, waves["sclk"], waves["vring"], args.vddd, args.start_ns * 1e-9,
+                                     args.ratio * F_REF)
+        from_lock = first - static_error(window)
+        figures += [
+            ("start_error_ps", from_lock * 1e12, "{:.3f}"),
+            ("start_ppm", ppm, "{:.1f}"),
+            ("start_locked", start_meets_lock(from_lock, ppm), "{:d}"),
+        ]
+
     for name, value, _ in figures:
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
@@ -425,6 +500,9 @@ def main(argv=None):
     parser.add_argument("--with-div", action="store_true", help="the file carries div as a seventh vector")
     parser.add_argument("--nint", type=int, help="integer part of the ratio, for the divider counts")
     parser.add_argument("--phase-at-ns", type=float, help="print only the phase error nearest this time (ns)")
+    parser.add_argument("--static-ns", type=float, help="start of the static-error window (ns)")
+    parser.add_argument("--static-cycles", type=int, default=8, help="reference cycles in the static-error window")
+    parser.add_argument("--start-ns", type=float, help="start of the ring's free run before the first sampling edge (ns)")
     args = parser.parse_args(argv)
     if args.with_div and args.nint is None:
         parser.error("--with-div needs --nint")
@@ -434,6 +512,8 @@ def main(argv=None):
         parser.error("--step-ns needs --step-out")
     if args.cycles < 1 or args.step_cycles < 1:
         parser.error("--cycles and --step-cycles must be positive")
+    if args.static_cycles < 2 or args.static_cycles % 2:
+        parser.error("--static-cycles must be even and at least 2")
 
     try:
         figures = _measure(args)

@@ -20,7 +20,8 @@ WARM_CYCLES = 600
 BEFORE_CYCLES = 10
 LEAD_CYCLES = 13
 LOCK_BAND_S = 10e-12
-SETTLE_BAND_S = 1e-12
+LOCK_PPM = 50.0
+LOCK_WINDOW_CYCLES = 10
 SETTLE_CYCLES = 1500
 SETTLE_MARGIN = 1.5
 SETTLE_LEAST_S = 400e-9
@@ -209,20 +210,52 @@ def estimate_state(params, band, ratio, observed, step_s=20e-12, cycles=30):
     return course(fit.x, step_s)[count:], state, rms
 
 
-def settling_time_s(params, ratio, error_periods=0.2, band_s=SETTLE_BAND_S):
-    """Time after which a phase error of error_periods ring periods stays within band_s, worse sign."""
+def time_to_lock(errors, pattern=None, window=LOCK_WINDOW_CYCLES, band_s=LOCK_BAND_S, ppm=LOCK_PPM):
+    """Time (s) from the first edge after which every window of edges meets the lock test.
+
+    A window meets it when its errors lie within band_s peak to peak and the ring's frequency is
+    within ppm. The frequency comes from the drift of the errors between the window's first and
+    last edges, less the locked loop's own pattern of the same edges where one is given, because
+    the residue's pattern moves the sampling edges and not the ring.
+    """
+    errors = np.asarray(errors, dtype=float)
+    pattern = np.zeros_like(errors) if pattern is None else np.asarray(pattern, dtype=float)
+    if errors.ndim != 1 or errors.size < window + 1:
+        fail(f"{errors.size} edges, need more than a window of {window}")
+    if pattern.shape != errors.shape:
+        fail(f"a pattern of {pattern.size} edges against {errors.size} errors")
+    if window < 2:
+        fail("a lock window needs at least 2 edges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(pattern))):
+        fail("the phase errors are not all finite")
+    spans = np.lib.stride_tricks.sliding_window_view(errors, window)
+    ring = np.lib.stride_tricks.sliding_window_view(errors - pattern, window)
+    drift = np.abs(ring[:, -1] - ring[:, 0]) / ((window - 1) * T_REF)
+    failing = np.flatnonzero((np.ptp(spans, axis=1) > band_s) | (drift > ppm * 1e-6))
+    if failing.size and failing[-1] == len(spans) - 1:
+        fail(f"the plant does not meet the lock test within {errors.size} cycles")
+    return 0.0 if failing.size == 0 else (failing[-1] + 1) * T_REF
+
+
+def start_errors(params, ratio, error_periods, ppm):
+    """Phase errors (s) of the plant from a start off its lock point and of the locked plant, first edge first.
+
+    The sampling edge starts error_periods ring periods late (ring early) and the filter ppm off
+    the channel's voltage through the model's Kv, both signed as the loop bench gives them.
+    """
     plant_params, band = operating_plant(params, ratio)
+    vlock = plant_params.vctrl_init_v
+    shift = ppm * 1e-6 * ratio * F_REF / ring_kv(plant_params, band, vlock, plant_params.temp_c)
     step_s = error_periods / (ratio * F_REF)
-    quiet = run_plant(plant_params, band, ratio, WARM_CYCLES + SETTLE_CYCLES)[WARM_CYCLES:]
-    worst = 0.0
-    for sign in (1, -1):
-        errors = run_plant(plant_params, band, ratio, WARM_CYCLES + SETTLE_CYCLES, sign * step_s)[WARM_CYCLES:]
-        response = errors - quiet
-        outside = np.nonzero(np.abs(response) > band_s)[0]
-        if outside.size and outside[-1] == SETTLE_CYCLES - 1:
-            fail(f"the plant has not settled within {SETTLE_CYCLES} cycles")
-        worst = max(worst, 0.0 if outside.size == 0 else (outside[-1] + 1) * T_REF)
-    return worst
+    total = WARM_CYCLES + SETTLE_CYCLES
+    errors = run_plant(plant_params, band, ratio, total, step_s, shift_v=shift, shift_at=WARM_CYCLES)
+    quiet = run_plant(plant_params, band, ratio, total)
+    return errors[WARM_CYCLES:], quiet[WARM_CYCLES:]
+
+
+def settling_time_s(params, ratio, error_periods=0.2, ppm=0.0):
+    """Time for the plant to meet the lock test from the given start errors (s)."""
+    return time_to_lock(*start_errors(params, ratio, error_periods, ppm))
 
 
 def run_phase_errors(path, vddd):
@@ -327,7 +360,10 @@ def main(argv=None):
     settle = commands.add_parser("settle", help="settle_ns for the loop bench's settling run")
     settle.add_argument("params")
     settle.add_argument("--ratio", type=float, default=24.3)
-    settle.add_argument("--error", type=float, default=0.2, help="start error in ring periods")
+    settle.add_argument("--error", type=float, default=0.2,
+                        help="start phase error in ring periods, positive with the sampling edge late")
+    settle.add_argument("--ppm", type=float, default=0.0,
+                        help="start frequency error of the ring in ppm, set through the filter voltage")
 
     args = parser.parse_args(argv)
     try:
@@ -345,9 +381,9 @@ def main(argv=None):
             print(f"model_error_pct = {error:.4g}")
         else:
             _, params = load_params(args.params)
-            settling = settling_time_s(params, args.ratio, args.error)
-            print(f"step: the plant settles within 1 ps {settling * 1e9:.0f} ns after an error of "
-                  f"{args.error} ring periods", file=sys.stderr)
+            settling = settling_time_s(params, args.ratio, args.error, args.ppm)
+            print(f"step: the plant meets the lock test {settling * 1e9:.0f} ns after a start "
+                  f"{args.error:+g} ring periods and {args.ppm:+g} ppm off", file=sys.stderr)
             print(f"settle_ns = {max(SETTLE_MARGIN * settling, SETTLE_LEAST_S) * 1e9:.0f}")
     except ValueError as error:
         print(f"step: {error}", file=sys.stderr)

@@ -66,14 +66,29 @@ proc deck_file {name title body} {
     close $deck
 }
 
+# fill a deck template's @NAME@ fields and write it as a deck
+# The template's first line is the deck's title. A field left unfilled fails the bench.
+proc template_deck {name template map} {
+    set text [string map $map [slurp $template]]
+    if {[regexp {@[A-Z0-9]+@} $text missing]} { fail "[file tail $template]: $missing is not filled" }
+    set lines [split $text \n]
+    deck_file $name [lindex $lines 0] [join [lrange $lines 1 end] \n]
+}
+
+# fill a part of a deck from its file
+proc template_part {template map} {
+    return [string trimright [string map $map [slurp $template]] \n]
+}
+
 # scheduling priority of the runs, raised by a bench off the longest chain
 set niceness 0
 
-# run ngspice on a deck in the background
+# run ngspice on a deck in the background, at the bench's niceness unless given
 # The shell's times builtin gives each run's own CPU time, which the machine's load does not inflate.
-proc start_run {name} {
+proc start_run {name {nice ""}} {
     global rundir niceness
-    return [list $name [open "|sh -c {cd $rundir && nice -n $niceness ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]]
+    if {$nice eq ""} { set nice $niceness }
+    return [list $name [open "|sh -c {cd $rundir && nice -n $nice ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]]
 }
 
 proc cpu_seconds {output} {

@@ -7,24 +7,15 @@ source [file join [file dirname [info script]] benchlib.tcl]
 # read the options
 # A settle of 0 takes the model's settling time at this corner.
 set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
-    lockcycles 10 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.02 start 8 transistor 1 reuse 0] $argv]
+    lockcycles 10 stepat 27 staticcycles 8 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 ppm 300 \
+    start 8 transistor 1 reuse 0] $argv]
 dict with options {}
 
-set root [pwd]
-set python [file join $root build venv bin python]
-if {![file executable $python]} { fail "no project Python at $python, run make setup" }
-set header [envget SIGNOFF_HEADER]
-set netlist [envget SIGNOFF_NETLIST]
-set rundir [envget SIGNOFF_DIR]
-set vdd [envget SIGNOFF_VDD]
-set vddd [envget SIGNOFF_VDDD]
-set corner [envget SIGNOFF_CORNER typical]
-foreach path [list $header $netlist] {
-    if {![file exists $path]} { fail "missing $path" }
-}
-file mkdir $rundir
-set ::env(PDK) ihp-sg13g2
-file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit [file join $rundir .spiceinit]
+read_environment
+set templates [file join $root benches loop]
+
+# side runs yield to the chain of settling and transistor runs
+set side_niceness 10
 
 # work out the channel
 set ratio [expr {$nint + $frac}]
@@ -37,13 +28,19 @@ set tstart [expr {$start * 1e-9}]
 set tfirst [expr {$tstart + 2e-9}]
 puts "loop: $corner, N = $ratio ([format %.4f [expr {$fout / 1e9}]] GHz), max step [format %.2f [expr {$maxstep * 1e12}]] ps"
 
+proc ns {seconds} { return [format %.4e $seconds] }
+
+# a loop run fails on its log alone, and on a singular matrix or a missing end mark as well
+proc run_failed {name status log progress} {
+    return [expr {$status ne "0" || ![string match *${name}_done* $log]
+        || [regexp -nocase {\nerror|singular matrix|timestep too small|simulation\(s\) aborted} $log]}]
+}
+
 # compile the logic for d_cosim
 proc build_logic {name template accinit gain} {
     global root rundir nint fracword
-    set in [open [file join $root benches cosim $template]]
-    set text [read $in]
-    close $in
-    set text [string map [list @NINT@ $nint @FRAC@ $fracword @GAIN@ $gain @ACCINIT@ $accinit] $text]
+    set text [string map [list @NINT@ $nint @FRAC@ $fracword @GAIN@ $gain @ACCINIT@ $accinit] \
+        [slurp [file join $root benches cosim $template]]]
     set out [open [file join $rundir $name.sv] w]
     puts -nonewline $out $text
     close $out
@@ -86,7 +83,7 @@ proc ref_source {tstop tstep stepps} {
 
 # static controls through 1 kOhm
 proc static_controls {band gmen} {
-    global range nint
+    global range nint vddd
     set lines {}
     set levels [list s0 [expr {$range & 1}] s1 [expr {($range >> 1) & 1}] cpen 0]
     if {$gmen ne "start"} { lappend levels gmen $gmen }
@@ -105,17 +102,29 @@ proc static_controls {band gmen} {
     # hold the filter preset through the operating point
     # The preset switch gives vctrl its only DC path while the Gm and charge pump are off. It
     # opens at the start of the transient, and .ic holds vctrl at the run's own start value.
-    lappend lines "Vpreset presetsrc 0 PWL(0 $::vddd 20p $::vddd 50p 0)" "Rtpreset presetsrc preset 1k"
+    lappend lines "Vpreset presetsrc 0 PWL(0 $vddd 20p $vddd 50p 0)" "Rtpreset presetsrc preset 1k"
 
     # hold the PFD in reset through the operating point, as the logic does until frequency lock
-    lappend lines "Vclr clrsrc 0 PWL(0 $::vddd 20p $::vddd 50p 0)" "Rtclr clrsrc clr 1k"
+    lappend lines "Vclr clrsrc 0 PWL(0 $vddd 20p $vddd 50p 0)" "Rtclr clrsrc clr 1k"
 
     # enable the Gm as the preset opens
     # A transistor run then starts from the same operating point as the deck that seeded it.
     if {$gmen eq "start"} {
-        lappend lines "Vgmen gmensrc 0 PWL(0 0 20p 0 50p $::vddd)" "Rtgmen gmensrc gmen 1k"
+        lappend lines "Vgmen gmensrc 0 PWL(0 0 20p 0 50p $vddd)" "Rtgmen gmensrc gmen 1k"
     }
     return [join $lines \n]
+}
+
+# PLL, supplies, loads, logic clocks, REF and static controls of a loop deck
+proc pll_part {top ref controls} {
+    global templates vdd vddd tfirst
+    return [template_part [file join $templates pll.part] [list @TOP@ $top @VDD@ $vdd @VDDD@ $vddd \
+        @HALF@ [expr {$vddd / 2}] @RSTLOW@ [ns [expr {$tfirst - 5e-9}]] @RSTHIGH@ [ns [expr {$tfirst - 4.95e-9}]] \
+        @REF@ $ref @CONTROLS@ $controls]]
+}
+
+proc code_buffers {} {
+    return [template_part [file join $::templates codebuffers.part] {}]
 }
 
 # top level variants
@@ -142,143 +151,21 @@ proc variant_top {name replace} {
     return $path
 }
 
+
 proc settle_top {f0 v0 kv amp vcm} {
     return [variant_top settle [list xvtoi "" \
         xring "xosc VREG VSS vctrl b0 b1 b2 b3 b4 rop ron osc_behav f0=$f0 v0=$v0 kv=$kv amp=$amp vcm=$vcm" \
         xpre "" xcnt ""]]
 }
 
-# write a deck
-# KLU stays out of the small block decks, whose operating point it turns to nan.
-proc write_deck {name body control {options "noopiter klu"}} {
-    global header netlist rundir root
-    set deck [open [file join $rundir $name.sp] w]
-    puts $deck "yardsynth $name"
-    puts $deck ".include $header"
-    puts $deck ".include $netlist"
-    puts $deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    puts $deck $body
-    puts $deck "\n* solver and operating point\n.option $options"
-    puts $deck ".control\nset num_threads=1\n$control\necho ${name}_done\n.endc\n.end"
-    close $deck
-}
-
-# run ngspice on a deck in the background
-# The shell's times builtin gives the run's own CPU time, which the machine's load does not inflate.
-proc start_run {name} {
-    global rundir
-    set channel [open "|sh -c {cd $rundir && ngspice -b $name.sp > $name.log 2> $name.progress; echo \$?; times}" r]
-    return [list $name $channel]
-}
-
-proc cpu_seconds {lines} {
-    set children [lindex [split [string trim $lines] \n] end]
-    set total 0.0
-    foreach field $children {
-        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} { fail "cannot read CPU time from '$children'" }
-        set total [expr {$total + 60 * $minutes + $seconds}]
-    }
-    return $total
-}
-
-proc finish_run {run {check 1}} {
-    global rundir
-    lassign $run name channel
-    set output [read $channel]
-    catch {close $channel}
-    set status [lindex [split [string trim $output] \n] 0]
-    set seconds [cpu_seconds $output]
-    set log [open [file join $rundir $name.log]]
-    set text [read $log]
-    close $log
-    puts "loop: $name took [format %.0f $seconds] CPU s"
-    if {$check && ($status ne "0" || ![string match *${name}_done* $text] || [regexp -nocase {\nerror|singular matrix|timestep too small} $text])} {
-        fail "ngspice failed on $name, see $rundir/$name.log"
-    }
-    return [list $text $seconds $status]
-}
-
-proc run_now {name} {
-    return [finish_run [start_run $name]]
-}
-
-# read name = value figures from a log
-
-# pin the PLL and the logic's buffers
-proc pll_lines {top} {
-    global vdd vddd
-    return "
-* supplies
-VA vdda 0 $vdd
-VD vddd 0 $vddd
-VL vddl 0 $vddd
-
-* ADC clock input
-ROUT OUTP OUTN 100
-COUTP OUTP 0 150f
-COUTN OUTN 0 150f
-
-* the PLL
-xpll vdda vddd 0 REF OUTP OUTN clk sclk sign div esc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1
-+ n0 n1 n2 n3 n4 k0 k1 k2 k3 k4 b0 b1 b2 b3 b4 gmen cpen preset clr divrst_n $top
-
-* logic clocks through kit buffers
-xbclk clkl clk vddl 0 sg13g2_buf_1
-xbsclk sclkl sclk vddl 0 sg13g2_buf_1
-Vrst rstsrc 0 PWL(0 0 [format %.4e [expr {$::tfirst - 5e-9}]] 0 [format %.4e [expr {$::tfirst - 4.95e-9}]] $vddd)
-Rrst rstsrc rstl 1k
-.model tologic adc_bridge in_low=[expr {$vddd / 2}] in_high=[expr {$vddd / 2}] rise_delay=1p fall_delay=1p
-.model fromlogic dac_bridge out_low=0 out_high=$vddd out_undef=0 t_rise=30p t_fall=30p input_load=1e-15"
-}
-
-proc buffers {names} {
-    set lines {}
-    foreach name $names { lappend lines "xb$name $name l$name vddl 0 sg13g2_buf_1" }
-    return [join $lines \n]
-}
-
-# supplies and bias for a block deck
+# bias for a block deck
 # The bias pins of the blocks that a deck leaves out end in npn diodes, as in their own blocks.
 proc bias_lines {used} {
-    global vdd vddd
-    set lines [list "* supplies" "VA vdda 0 $vdd" "VD vddd 0 $vddd" "" "* bias" \
-        "xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias"]
+    set lines [list "xbias vdda 0 vbg vpre ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out bias"]
     foreach pin {ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_pre ib_cp ib_out} {
         if {$pin ni $used} { lappend lines "XQ$pin $pin $pin 0 0 npn13G2 Nx=1" }
     }
     return [join $lines \n]
-}
-
-# ring characterisation on transistors
-# Each run holds the preset band at one control voltage, with the ring's loads as on the ring bench.
-proc ring_deck {name bandlines vctrl tstop measures {saves ""} {step ""}} {
-    global maxstep vdd vddd
-    if {$step eq ""} { set step $maxstep }
-    set body "
-[bias_lines {ib_reg ib_vtoi ib_ptat ib_rbuf}]
-xreg vdda 0 vbg ib_reg vreg regulator
-
-* control voltage and band through 1 kOhm
-Vctl vctrl 0 $vctrl
-$bandlines
-
-* oscillator with its loads: prescaler and output buffer inputs, sampler coupling
-xvtoi vdda 0 vctrl ib_vtoi itune vtoi
-xring vreg 0 itune ib_ptat b0 b1 b2 b3 b4 rop ron ring
-xrbuf vreg 0 rop ron ib_rbuf ap an sp sn ringbuf
-XCap ap 0 cap_cmim w=8.16u l=8.16u
-XCan an 0 cap_cmim w=8.16u l=8.16u
-XCsp sp 0 cap_cmim w=8.16u l=8.16u
-XCsn sn 0 cap_cmim w=8.16u l=8.16u
-
-* start-up kick of the ring
-Ikick rop 0 pulse(0 300u 20p 10p 10p 60p)"
-    set control "save v(rop) v(ron) $saves
-tran 5p [format %.4e $tstop] 0 [format %.4e $step]
-let vd = v(rop) - v(ron)
-[string map {xpll. {}} $measures]"
-    write_deck $name $body $control noopiter
-    return [start_run $name]
 }
 
 proc band_lines {band} {
@@ -292,25 +179,23 @@ proc band_lines {band} {
 }
 
 # fit the fine tuning of the preset band on transistors
+# Each run holds the preset band at one control voltage, with the ring's loads as on the ring bench.
 proc characterise_ring {} {
-    global fout band tstart
-    set runs [dict create]
+    global fout band tstart templates vdd vddd maxstep
+    set names {}
     foreach v {0.8 1.0 1.2} {
-        set from [format %.4e [expr {$tstart + 4e-9}]]
-        set to [format %.4e [expr {$tstart + 10e-9}]]
-        set measures "meas tran ta when vd=0 rise=1 td=$from
-meas tran tb when vd=0 rise=16 td=$from
-meas tran hi max v(xpll.rop) from=$from to=$to
-meas tran lo min v(xpll.rop) from=$from to=$to"
-        dict set runs $v [ring_deck ring_[string map {. p} $v] [band_lines $band] $v [expr {$tstart + 10e-9}] $measures]
+        set name ring_[string map {. p} $v]
+        template_deck $name [file join $templates ring.sp] [list @NAME@ $name @VDD@ $vdd @VDDD@ $vddd \
+            @BIAS@ [bias_lines {ib_reg ib_vtoi ib_ptat ib_rbuf}] @VCTRL@ $v @BANDS@ [band_lines $band] \
+            @TSTOP@ [ns [expr {$tstart + 10e-9}]] @MAXSTEP@ [ns $maxstep] \
+            @FROM@ [ns [expr {$tstart + 4e-9}]] @TO@ [ns [expr {$tstart + 10e-9}]]]
+        lappend names $name
     }
+    run_decks $names 2
     set points {}
-    foreach v {0.8 1.0 1.2} {
-        lassign [finish_run [dict get $runs $v]] text
-        set values [figures $text]
-        foreach key {ta tb hi lo} {
-            if {![dict exists $values $key]} { fail "ring run at $v V printed no $key" }
-        }
+    foreach v {0.8 1.0 1.2} name $names {
+        set values [figures [slurp [file join $::rundir $name.log]]]
+        need $values {ta tb hi lo} "ring run at $v V"
         set f [expr {15.0 / ([dict get $values tb] - [dict get $values ta])}]
         puts "loop: band $band runs at [format %.4f [expr {$f / 1e9}]] GHz at $v V"
         lappend points $v $f [dict get $values hi] [dict get $values lo]
@@ -328,48 +213,41 @@ meas tran lo min v(xpll.rop) from=$from to=$to"
     return [list $f2 $v2 $kv $amp $vcm $vlock]
 }
 
-# DTC delay at codes 0 and 255 on transistors, for the preset gain
-proc dtc_deck {name code} {
-    global vdd vddd range
-    set bits {}
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set level [expr {(($code >> $bit) & 1) ? $vddd : 0}]
-        lappend bits "Vc$bit csrc$bit 0 $level\nRc$bit csrc$bit c$bit 1k"
+# REF of the DTC decks, taken from the DTC bench so that both drive the DTC alike
+proc dtc_ref_lines {} {
+    global root
+    set lines {}
+    foreach line [split [slurp [file join $root benches dtc.sp]] \n] {
+        if {[regexp -nocase {^(VREF|RS) } $line]} { lappend lines [regsub -all {\mVSS\M} $line 0] }
     }
-    foreach bit {0 1} {
-        set level [expr {(($range >> $bit) & 1) ? $vddd : 0}]
-        lappend bits "Vs$bit ssrc$bit 0 $level\nRs$bit ssrc$bit s$bit 1k"
-    }
-    set body "
-[bias_lines {ib_ref ib_dtc}]
-
-* reference buffer and DTC with the sampling clock's loads
-* REF starts at its mean level, so that the buffer's AC coupling starts balanced.
-VREF refsrc 0 PWL(0 0.6 0.5n 0.6 0.8n 1.2 4.5n 1.2 4.8n 0 8.5n 0 8.8n 1.2) r=0.8n
-RREF refsrc REF 50
-xref vdda vddd 0 REF ib_ref rp rn clk refbuf
-xdtc vdda vddd 0 rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
-[join $bits \n]
-xlsclk sclkl sclk vddd 0 sg13g2_buf_1
-xlcmp sclkc sclk vddd 0 sg13g2_inv_2
-XCsw sclk 0 cap_cmim w=4.5u l=4.5u"
-
-    # count edges from 4 ns on
-    # REF rests at the measuring level until 0.5 ns, so a count from zero can take its first rise or not.
-    set control "save v(REF) v(sclk)
-tran 5p 30n 0 10p
-meas tran delay trig v(REF) val=0.6 td=4n rise=2 targ v(sclk) val=[expr {$vddd / 2}] td=4n fall=2"
-    write_deck $name $body $control noopiter
-    return [start_run $name]
+    if {[llength $lines] != 2} { fail "benches/dtc.sp has no VREF and RS lines for REF" }
+    return [join $lines \n]
 }
 
+# DTC delay at codes 0 and 255 on transistors, for the preset gain
 proc dtc_lsb {} {
-    set runs [list [dtc_deck dtc_0 0] [dtc_deck dtc_255 255]]
+    global templates vdd vddd range
+    set ref [dtc_ref_lines]
+    set names {}
+    foreach code {0 255} {
+        set bits {}
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set level [expr {(($code >> $bit) & 1) ? $vddd : 0}]
+            lappend bits "Vc$bit csrc$bit 0 $level\nRc$bit csrc$bit c$bit 1k"
+        }
+        foreach bit {0 1} {
+            set level [expr {(($range >> $bit) & 1) ? $vddd : 0}]
+            lappend bits "Vs$bit ssrc$bit 0 $level\nRs$bit ssrc$bit s$bit 1k"
+        }
+        template_deck dtc_$code [file join $templates dtc.sp] [list @NAME@ dtc_$code @VDD@ $vdd @VDDD@ $vddd \
+            @BIAS@ [bias_lines {ib_ref ib_dtc}] @REF@ $ref @BITS@ [join $bits \n] @HALF@ [expr {$vddd / 2}]]
+        lappend names dtc_$code
+    }
+    run_decks $names 2
     set delays {}
-    foreach run $runs {
-        lassign [finish_run $run] text
-        set values [figures $text]
-        if {![dict exists $values delay]} { fail "DTC run [lindex $run 0] printed no delay" }
+    foreach name $names {
+        set values [figures [slurp [file join $::rundir $name.log]]]
+        need $values delay "DTC run $name"
         lappend delays [dict get $values delay]
     }
     lassign $delays low high
@@ -380,43 +258,30 @@ proc dtc_lsb {} {
 }
 
 proc measure {args} {
-    global root
-    if {[catch {exec $::python [file join $root model loopmeasure.py] {*}$args 2>@1} output]} {
+    global root python
+    if {[catch {exec $python [file join $root model loopmeasure.py] {*}$args 2>@1} output]} {
         fail "measurement: $output"
     }
     return $output
 }
 
-# settling run with behavioural oscillator and dividers
-proc settle_run {name f0 v0 kv amp vcm vlock gain accinit gmen tstop {extra ""}} {
-    global rundir maxstep vddd nint band
-    set logic [build_logic ${name}_logic loop_logic_settle.sv.in $accinit $gain]
-    set top [settle_top $f0 $v0 $kv $amp $vcm]
-    set body "[pll_lines yardsynth_settle]
-.include $top
-.include [file join $::root benches behavioural osc_behav.spice]
-[ref_source $tstop 0 0]
-[static_controls $band $gmen]
-Rtdivrst_n divrst_n vddl 1k
-aadc \[rstl sclkl clkl %vd(xpll.ap xpll.an)\] \[drst dsclk dclk dring\] tologic
-alogic \[dring drst dsclk dclk\] \[ddiv dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
-adac \[ddiv dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ldiv lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
-[buffers {div c0 c1 c2 c3 c4 c5 c6 c7}]
-.ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock"
-    set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
-let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
-let vout = v(OUTP) - v(OUTN)
-let ivdda = -i(VA)
-let ivddd = -i(VD)
-wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
+# solver options of the settling deck
+# Trap is damped slightly. With plain trap the fast run stopped at 478 ns with a time step too
+# small in the ring buffer's input pair, on a deck that had no circuit fault there.
+proc settle_options {extra} {
+    return [string trim "noopiter klu xmu=0.4 itl1=500 $extra"]
+}
 
-    # damp trap slightly
-    # With plain trap the fast run stopped at 478 ns with a time step too small in the ring buffer's
-    # input pair, on a deck that had no circuit fault there.
-    write_deck $name $body $control [string trim "noopiter klu xmu=0.4 itl1=500 $extra"]
-    return [start_run $name]
+# settling run with behavioural oscillator and dividers
+proc settle_run {name f0 v0 kv amp vcm vstart gain accinit gmen tstop {extra ""} {nice ""}} {
+    global root templates maxstep band
+    set logic [build_logic ${name}_logic loop_logic_settle.sv.in $accinit $gain]
+    template_deck $name [file join $templates settle.sp] [list @NAME@ $name \
+        @PLL@ [pll_part yardsynth_settle [ref_source $tstop 0 0] [static_controls $band $gmen]] \
+        @TOPFILE@ [settle_top $f0 $v0 $kv $amp $vcm] @OSCILLATOR@ [file join $root benches behavioural osc_behav.spice] \
+        @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @VSTART@ $vstart @OPTIONS@ [settle_options $extra] \
+        @TSTOP@ [ns $tstop] @MAXSTEP@ [ns $maxstep]]
+    return [start_run $name $nice]
 }
 
 # settling deck run to its end, retried with other options when its operating point fails
@@ -431,68 +296,80 @@ proc settle_finished {run args} {
         set run ""
         set progress [slurp [file join $rundir $name.progress]]
         if {![regexp {operating point could not be simulated|Transient op failed} $progress]} { break }
-        puts "loop: $name found no operating point with [string trim "noopiter klu xmu=0.4 itl1=500 $extra"]"
+        puts "loop: $name found no operating point with [settle_options $extra]"
     }
-    if {$status ne "0" || ![string match *${name}_done* $text] || [regexp -nocase {\nerror|singular matrix|timestep too small} $text]} {
-        fail "ngspice failed on $name, see $rundir/$name.log"
-    }
+    if {[run_failed $name $status $text $progress]} { fail "ngspice failed on $name, see $rundir/$name.log" }
     return [list $text $seconds $status]
 }
 
 # filter start voltage, or the preset's own where none is given
-proc start_voltage {vlock} {
-    if {$vlock eq ""} { return "" }
-    return ".ic v(xpll.vctrl)=$vlock v(xpll.xlf.mid)=$vlock"
+proc start_voltage {vstart} {
+    if {$vstart eq ""} { return "" }
+    return ".ic v(xpll.vctrl)=$vstart v(xpll.xlf.mid)=$vstart"
 }
 
-# transistor deck started in lock
-# Without a prescaler the deck gives the seeds of every other block.
-proc transistor_run {name vlock gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu"} {measures ""}} {
-    global rundir maxstep band stepps
+# write the whole transistor deck
+# Its control part is the operating point alone (tstop under 1 ns), the ring's crossings (measures
+# given) or the recorded run. Without a prescaler the deck gives the seeds of every other block.
+proc whole_deck {name vstart gain accinit gmen tstop tstep top seeds options measures limits} {
+    global root templates maxstep band stepps tfirst vddd
     set logic [build_logic ${name}_logic loop_logic.sv.in $accinit $gain]
     if {$top eq "yardsynth"} {
-        set topfile [file join $::root circuits yardsynth.spice]
+        set topfile [file join $root circuits yardsynth.spice]
     } else {
         set topfile [variant_top nopre [list xpre ""]]
     }
-    set body "[pll_lines $top]
-.include $topfile
-[nodesets $seeds]
-[ref_source $tstop $tstep $stepps]
-[static_controls $band $gmen]
-Vdivrst divrstsrc 0 PWL(0 0 [format %.4e [expr {$::tfirst - 3e-9}]] 0 [format %.4e [expr {$::tfirst - 2.95e-9}]] $::vddd)
-Rdivrst divrstsrc divrst_n 1k
-aadc \[rstl sclkl clkl\] \[drst dsclk dclk\] tologic
-alogic \[drst dsclk dclk\] \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
-adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
-[buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-[start_voltage $vlock]
-* start-up kick of the ring
-Ikick xpll.rop 0 pulse(0 300u 20p 10p 10p 60p)"
-    # operating point alone
-    # A 1 ps first step fails at the initial time point at 125 C, while 10 ps gives the same solution.
     if {$tstop < 1e-9} {
-        write_deck $name $body "tran 10p 20p" $options
-        return [start_run $name]
+        set control [template_part [file join $templates whole_op.part] {}]
+    } elseif {$measures ne ""} {
+        set control [template_part [file join $templates whole_ring.part] [list @TSTOP@ [ns $tstop] \
+            @MAXSTEP@ [ns $maxstep] @FROM@ [ns $measures]]]
+    } else {
+        set control [template_part [file join $templates whole_run.part] [list @NAME@ $name @TSTOP@ [ns $tstop] \
+            @MAXSTEP@ [ns $maxstep]]]
     }
-    if {$measures ne ""} {
-        set control "save v(xpll.rop) v(xpll.ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
-let vd = v(xpll.rop) - v(xpll.ron)
-$measures"
-        write_deck $name $body $control $options
-        return [start_run $name]
+    template_deck $name [file join $templates whole.sp] [list @NAME@ $name \
+        @PLL@ [pll_part $top [ref_source [expr {max($tstop, 1e-9)}] $tstep $stepps] [static_controls $band $gmen]] \
+        @TOPFILE@ $topfile @VDDD@ $vddd @DIVRSTLOW@ [ns [expr {$tfirst - 3e-9}]] @DIVRSTHIGH@ [ns [expr {$tfirst - 2.95e-9}]] \
+        @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @NODESETS@ [nodesets $seeds] @START@ [start_voltage $vstart] \
+        @DEVICELIMITS@ $limits @OPTIONS@ $options @CONTROL@ $control]
+}
+
+# transistor deck run
+proc transistor_run {name vstart gain accinit gmen tstop tstep {top yardsynth} {seeds ""} {options "itl1=500 klu"} {measures ""} {nice ""}} {
+    whole_deck $name $vstart $gain $accinit $gmen $tstop $tstep $top $seeds $options $measures ""
+    return [start_run $name $nice]
+}
+
+# device limits over every device of the whole deck
+# model/devicelimits.py writes the measures for a deck and reads their maxima from its log. The
+# deck is written once without them, handed to the script, and written again with its lines.
+proc device_limits_ready {} {
+    return [file exists [file join $::root model devicelimits.py]]
+}
+
+proc device_limit_lines {name} {
+    global python rundir
+    if {![device_limits_ready]} { return "" }
+    set out [file join $rundir $name.limits]
+    if {[catch {exec $python -m model.devicelimits script [file join $rundir $name.sp] --out $out 2>@stderr} message]} {
+        fail "device limit measures: $message"
     }
-    set control "save sclk v(xpll.xsmp.xp) v(xpll.xsmp.xn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD) v(div) v(xpll.rop) v(xpll.ron)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
-let vring = v(xpll.xsmp.xp) - v(xpll.xsmp.xn)
-let vout = v(OUTP) - v(OUTN)
-let ivdda = -i(VA)
-let ivddd = -i(VD)
-wrdata $name.dat sclk vring vout v(xpll.vctrl) ivdda ivddd v(div)"
-    write_deck $name $body $control $options
-    return [start_run $name]
+    return ".include $out"
+}
+
+proc device_limit_figures {name} {
+    global python rundir
+    if {![device_limits_ready]} {
+        puts "loop: model/devicelimits.py is missing, so vce_max_v, vcev_max_v and lv_max_v are not printed"
+        return
+    }
+    if {[catch {exec $python -m model.devicelimits read [file join $rundir $name.log] 2>@stderr} output]} {
+        fail "device limits: $output"
+    }
+    set values [figures $output]
+    need $values {vce_max_v vcev_max_v lv_max_v} "the device limits of $name"
+    foreach key {vce_max_v vcev_max_v lv_max_v} { puts "$key = [dict get $values $key]" }
 }
 
 # node voltages of a run's operating point
@@ -517,13 +394,11 @@ proc nodesets {seeds} {
     return [join $lines \n]
 }
 
+
 # bias with the prescaler's bias diode as its load
 proc bias_seed_run {} {
-    global netlist
-    set in [open $netlist]
-    set text [read $in]
-    close $in
-    if {![regexp -nocase {\n\.subckt prescaler [^\n]*\n(.*?)\n\.ends} $text -> cell]} { fail "no prescaler in $netlist" }
+    global netlist templates vdd vddd seedoptions
+    if {![regexp -nocase {\n\.subckt prescaler [^\n]*\n(.*?)\n\.ends} [slurp $netlist] -> cell]} { fail "no prescaler in $netlist" }
     set diodes {}
     foreach line [split $cell \n] {
         if {[regexp -nocase {^(x\S+) ib_pre ib_pre vss vss (.*)$} $line -> device rest]} {
@@ -531,25 +406,16 @@ proc bias_seed_run {} {
         }
     }
     if {![llength $diodes]} { fail "the prescaler has no diode on ib_pre, so its bias load cannot be copied" }
-    set body "[bias_lines {ib_pre}]
-[join $diodes \n]"
-    write_deck seed_bias $body "tran 10p 20p" $::seedoptions
+    template_deck seed_bias [file join $templates seed_bias.sp] [list @NAME@ seed_bias @VDD@ $vdd @VDDD@ $vddd \
+        @BIAS@ [bias_lines {ib_pre}] @DIODES@ [join $diodes \n] @OPTIONS@ $seedoptions]
     return [start_run seed_bias]
 }
 
 # prescaler alone with a balanced clock at the ring buffer's common mode
 proc prescaler_seed_run {clock mc ibpre} {
-    global vdd vddd
-    set body "
-VA vdda 0 $vdd
-VD vddd 0 $vddd
-Vclk ap 0 $clock
-Vclkn an 0 $clock
-Vmc mc 0 $mc
-Vib ib_pre 0 $ibpre
-Vrst rst_n 0 0
-xpre vdda vddd 0 ap an mc rst_n ib_pre pclk prescaler"
-    write_deck seed_prescaler $body "tran 10p 20p" $::seedoptions
+    global templates vdd vddd seedoptions
+    template_deck seed_prescaler [file join $templates seed_prescaler.sp] [list @NAME@ seed_prescaler \
+        @VDD@ $vdd @VDDD@ $vddd @CLOCK@ $clock @MC@ $mc @IBPRE@ $ibpre @OPTIONS@ $seedoptions]
     return [start_run seed_prescaler]
 }
 
@@ -558,14 +424,15 @@ proc node_value {values node} {
     return [dict get $values $node]
 }
 
+
 # seed the whole deck from its parts
 # The seed decks converge through gmin stepping at one corner and through plain Newton at
 # another, so each option set is tried in turn until all three decks converge.
 set seedoptions "noopiter itl1=500"
 proc seed_ok {run} {
     lassign [finish_run $run 0] text seconds status
-    set ok [expr {$status eq "0" && [string match *[lindex $run 0]_done* $text] && ![regexp -nocase {\nerror|singular matrix|timestep too small|simulation\(s\) aborted} $text]}]
-    return [list $ok $text]
+    set progress [slurp [file join $::rundir [lindex $run 0].progress]]
+    return [list [expr {![run_failed [lindex $run 0] $status $text $progress]}] $text]
 }
 
 proc whole_deck_seeds {gain} {
@@ -704,13 +571,11 @@ proc ring_run_ok {status text} {
 
 proc characterise_whole_ring {vguess gain seeds} {
     global fout tstart
-    set from [format %.4e [expr {$tstart + 8e-9}]]
-    set measures "meas tran ta when vd=0 rise=1 td=$from
-meas tran tb when vd=0 rise=21 td=$from"
+    set from [expr {$tstart + 8e-9}]
     set runs [dict create]
     foreach v [list [expr {$vguess - 0.05}] [expr {$vguess + 0.05}]] {
         set name whole_[string map {. p - m} [format %.3f $v]]
-        dict set runs $v [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $measures]
+        dict set runs $v [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $from]
     }
     set points {}
     dict for {v run} $runs {
@@ -722,9 +587,9 @@ meas tran tb when vd=0 rise=21 td=$from"
             set v [expr {$v + ($v < $vguess ? 0.015 : -0.015)}]
             puts "loop: whole-deck ring run failed, trying [format %.3f $v] V"
             set name whole_[string map {. p - m} [format %.3f $v]]
-            lassign [finish_run [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $measures] 0] text seconds status
+            lassign [finish_run [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $from] 0] text seconds status
         }
-        if {![ring_run_ok $status $text]} { fail "the whole-deck ring runs near $v V failed, see $rundir" }
+        if {![ring_run_ok $status $text]} { fail "the whole-deck ring runs near $v V failed, see $::rundir" }
         set values [figures $text]
         set f [expr {20.0 / ([dict get $values tb] - [dict get $values ta])}]
         puts "loop: whole deck runs at [format %.5f [expr {$f / 1e9}]] GHz at [format %.3f $v] V"
@@ -749,26 +614,11 @@ if {$mode eq "behavioural"} {
     set tstep [expr {$tfirst + $settle * 1e-9 + $cycles * $period}]
     set tstop [expr {$tstep + ($stepcycles + 1) * $period}]
     set includes {}
-    foreach file [lsort [glob [file join $root benches behavioural *.spice]]] { append includes ".include $file\n" }
-    set body "[pll_lines yardsynth_behav]
-$includes
-[ref_source $tstop $tstep $stepps]
-[static_controls 16 1]
-Rtdivrst_n divrst_n vddl 1k
-aadc \[rstl sclkl clkl\] \[drst dsclk dclk\] tologic
-alogic \[drst dsclk dclk\] \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
-adac \[dn4 dn3 dn2 dn1 dn0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0\] \[ln4 ln3 ln2 ln1 ln0 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0\] fromlogic
-[buffers {n0 n1 n2 n3 n4 c0 c1 c2 c3 c4 c5 c6 c7}]
-.ic v(xpll.vctrl)=$vctrl v(xpll.xlf.mid)=$vctrl"
-    set control "save sclk v(xpll.sp) v(xpll.sn) v(OUTP) v(OUTN) v(xpll.vctrl) i(VA) i(VD)
-tran 5p [format %.4e $tstop] 0 [format %.4e $maxstep]
-let vring = v(xpll.sp) - v(xpll.sn)
-let vout = v(OUTP) - v(OUTN)
-let ivdda = -i(VA)
-let ivddd = -i(VD)
-wrdata behavioural.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
-    write_deck behavioural $body $control
+    foreach file [lsort [glob [file join $root benches behavioural *.spice]]] { lappend includes ".include $file" }
+    template_deck behavioural [file join $templates behavioural.sp] [list @NAME@ behavioural \
+        @PLL@ [pll_part yardsynth_behav [ref_source $tstop $tstep $stepps] [static_controls 16 1]] \
+        @INCLUDES@ [join $includes \n] @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @VSTART@ $vctrl \
+        @TSTOP@ [ns $tstop] @MAXSTEP@ [ns $maxstep]]
     lassign [run_now behavioural] text seconds
     puts [measure [file join $rundir behavioural.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
         --settle-ns [expr {($tfirst + $settle * 1e-9) * 1e9}] --cycles $cycles \
@@ -778,18 +628,21 @@ wrdata behavioural.dat sclk vring vout v(xpll.vctrl) ivdda ivddd"
 }
 
 # extract the model's loop parameters beside the bench's own runs
-# The model bench's loop part runs the block decks behind the step response in its own folder.
+# The model bench's loop part runs the block decks behind the step response in its own folder, one
+# at a time and at the side runs' niceness, which its ngspice runs inherit.
 set modeldir [file join $rundir model]
 set modelstart [clock seconds]
-set modelpipe [open "|env SIGNOFF_DIR=$modeldir tclsh [file join $root scripts model.tcl] -part loop -jobs 0.5 2>@1" r]
+set modelpipe [open "|env SIGNOFF_DIR=$modeldir nice -n $side_niceness tclsh [file join $root scripts model.tcl] -part loop -jobs 0.5 2>@1" r]
 
 proc model_params {} {
-    global modelpipe modeldir
+    global modelpipe modeldir modelstart
     if {$modelpipe eq ""} { return [file join $modeldir params.json] }
+    set waited [clock seconds]
     set text [read $modelpipe]
     if {[catch {close $modelpipe} message]} { fail "the model's loop part failed: [string trim $text] $message" }
     set modelpipe ""
     foreach line [split [string trim $text] \n] { puts "loop: $line" }
+    puts "loop: the model's loop part took [expr {[clock seconds] - $modelstart}] s, [expr {[clock seconds] - $waited}] s of them waited for"
     set params [file join $modeldir params.json]
     if {![file exists $params]} { fail "the model's loop part wrote no $params" }
     return $params
@@ -823,22 +676,24 @@ proc preset_residue {name args} {
 }
 set alignstop [expr {$tfirst + 4 * $period}]
 
-# start the settling deck's open-loop run on the ring deck's fit
+# start the settling deck's open-loop run on the ring deck's fit, at the side runs' niceness
 # With the Gm off the stand-in runs at the channel's frequency at either fit's channel voltage, so
 # its phase error does not wait for the whole deck's fit.
 set settlealign [list settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
 set settlealignrun ""
-if {!$reuse} { set settlealignrun [settle_run {*}$settlealign] }
+if {!$reuse} { set settlealignrun [settle_run {*}$settlealign "" $side_niceness] }
 
-# The step falls half a period after a REF edge, so that every corner's first sampling edge after
-# it is the first stepped one (REF to sclk takes up to 1.07 ns at slow).
-set tstep [expr {$tfirst + ($lockcycles + 2.5) * $period}]
+# REF steps half a period after the edge before the first stepped one, so that every corner's
+# first sampling edge after it is the first stepped one (REF to sclk takes up to 1.07 ns at slow).
+if {$stepat < $staticcycles + $lockcycles + 2} { fail "the step at cycle $stepat leaves no room for both windows" }
+set tstep [expr {$tfirst + ($stepat - 0.5) * $period}]
 set tstop [expr {$tstep + $stepcycles * $period}]
 
 # whole deck's operating point, and the stand-in refitted on it
 # Without an operating point the settling run is still made on the ring deck's fit, and the
 # bench fails after printing its figures.
 set opfailure ""
+set settlealigned 0
 if {$transistor} {
     set seeds [whole_deck_seeds $gain]
     if {$seeds ne ""} { set seeds [whole_deck_op op $gain $seeds] }
@@ -846,57 +701,76 @@ if {$transistor} {
         set opfailure "the whole deck has no operating point, see the seed_*.log and op.log files in $rundir"
         puts "loop: $opfailure"
     } else {
+        # The settling deck's alignment is finished first, so that the two ring runs do not make a
+        # fourth run beside it and the model's.
+        if {!$reuse} {
+            settle_finished $settlealignrun {*}$settlealign
+            set settlealigned 1
+        }
         lassign [characterise_whole_ring $vlock $gain $seeds] f0 v0 kv vlock
     }
 }
 
+# start a few hundred ppm off the channel
+# The filter starts above the channel's voltage by the offset through the fitted Kv, and the
+# sampling edge starts late by the phase error, so that the loop has both to take out.
+set vstart [expr {$vlock + $ppm * 1e-6 * $fout / $kv}]
+puts "loop: the settling run starts at [format %.5f $vstart] V, [format %.1f $ppm] ppm above the channel's [format %.5f $vlock] V"
+
 # settling time from the model, with its margin, unless -settle gives it
 if {$settle <= 0} {
     set params [model_params]
-    if {[catch {exec $python -m model.step settle $params --ratio $ratio --error $error 2>@stderr} output]} {
+    if {[catch {exec $python -m model.step settle $params --ratio $ratio --error $error --ppm $ppm 2>@stderr} output]} {
         fail "model settling time: $output"
     }
     set modelfig [figures $output]
     if {![dict exists $modelfig settle_ns]} { fail "the model printed no settle_ns" }
     set settle [dict get $modelfig settle_ns]
-    puts "loop: the settling run settles for $settle ns, the model's time from [format %.2f $error] ring periods with its margin"
+    puts "loop: the settling run settles for $settle ns, the model's time to meet the lock test from the start with its margin"
 }
 set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
-
-# align the transistor ring's edges beside the settling run
-# The run is made at the whole deck's channel voltage, and the phase that the ring gains at the
-# settled voltage by the aligned edge is added from Kv afterwards.
-if {$transistor && $opfailure eq ""} {
-    set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds]
-}
 
 # settling run
 # With -reuse 1 a finished settling run in the same folder is measured again instead of rerun.
 set settlecpu [file join $rundir settle.cpu]
 if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle.dat]]} {
-    set in [open $settlecpu]
-    set seconds_settle [string trim [read $in]]
-    close $in
+    set seconds_settle [string trim [slurp $settlecpu]]
     puts "loop: reusing the settling run in $rundir"
+    set alignrun ""
 } else {
-    settle_finished $settlealignrun {*}$settlealign
+    if {!$settlealigned} { settle_finished $settlealignrun {*}$settlealign }
     set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
     puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
-    lassign [settle_finished "" settle $f0 $v0 $kv $amp $vcm $vlock $gain $errorinit start $settlestop] text seconds_settle
+    set settlerun [settle_run settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop]
+
+    # align the transistor ring's edges beside the settling run, at the side runs' niceness
+    # The run is made at the whole deck's channel voltage, and the phase that the ring gains at the
+    # settled voltage by the aligned edge is added from Kv afterwards.
+    set alignrun ""
+    if {$transistor && $opfailure eq ""} {
+        set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds "itl1=500 klu" "" $side_niceness]
+    }
+    lassign [settle_finished $settlerun settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop] text seconds_settle
     set out [open $settlecpu w]
     puts $out $seconds_settle
     close $out
 }
 
 # measure the settling run
+# Its start errors come from the ring's free run over the 6 ns before the first sampling edge,
+# and are given from the lock point that the window reaches.
 set settle_t0 [expr {($tfirst + $settle * 1e-9) * 1e9}]
 set settled [figures [measure [file join $rundir settle.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
-    --settle-ns $settle_t0 --cycles $cycles]]
-foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps vctrl_v} {
-    if {![dict exists $settled $key]} { fail "settling run gave no $key" }
+    --settle-ns $settle_t0 --cycles $cycles --start-ns [expr {($tfirst - 6e-9) * 1e9}]]]
+need $settled {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps vctrl_v start_error_ps start_ppm start_locked} "the settling run"
+foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps vctrl_v start_error_ps start_ppm} {
     puts "settle_$key = [dict get $settled $key]"
 }
-puts "settle_cpu_minutes = [format %.2f [expr {$seconds_settle / 60.0}]]"
+puts "settle_ns = $settle"
+puts "settle_cpu_min = [format %.2f [expr {$seconds_settle / 60.0}]]"
+if {[dict get $settled start_locked]} {
+    fail "the settling run's start already meets the lock test, so it shows no lock being reached"
+}
 if {!$transistor} {
     model_params
     puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
@@ -911,6 +785,7 @@ set vsettled [dict get $settled vctrl_v]
 set offset [expr {[dict get $settled phase_offset_ps] * 1e-12}]
 
 # residue preset for the settled phase offset
+if {$alignrun eq ""} { set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds] }
 finish_run $alignrun
 set residue [preset_residue align --with-div --nint $nint]
 set gained [expr {($tfirst + 3 * $period) * $kv * ($vsettled - $vlock) / $fout}]
@@ -918,26 +793,35 @@ puts "loop: the ring gains [format %.2f [expr {$gained * 1e12}]] ps by the align
 set lockinit [expr {round(fmod($residue + ($gained - $offset) / $tring * 16777216.0 + 2 * 16777216.0, 16777216.0))}]
 puts "loop: residue preset $lockinit for the transistor run ([format %.2f [expr {$offset * 1e12}]] ps of phase offset)"
 
-# transistor run started in lock, ten cycles and then the phase step
-lassign [finish_run [transistor_run inlock $vsettled $gain $lockinit start $tstop $tstep yardsynth $seeds]] text seconds_lock
+# transistor run started in lock, its static window and then the phase step
+whole_deck inlock $vsettled $gain $lockinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" ""
+set limits [device_limit_lines inlock]
+if {$limits ne ""} { whole_deck inlock $vsettled $gain $lockinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" $limits }
+lassign [finish_run [start_run inlock]] text seconds_lock
+
+# measure the transistor run
+# Count, spur, power and swing come from cycles 2 to 11, the static error from the cycles just
+# before the step, and the divider count from every cycle from 2 up to the step.
 set lock_t0 [expr {($tfirst + 2 * $period) * 1e9 - 1.0}]
+set static_t0 [expr {($tfirst + ($stepat - $staticcycles) * $period) * 1e9 - 1.0}]
 set inlocked [figures [measure [file join $rundir inlock.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
-    --settle-ns $lock_t0 --cycles $lockcycles --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles \
-    --step-out [file join $rundir step.csv] --step-ps $stepps --with-div --nint $nint]]
-foreach key {count_ok correction_sign_ok static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps window_ptp_ps} {
-    if {![dict exists $inlocked $key]} { fail "transistor run gave no $key" }
-}
+    --settle-ns $lock_t0 --cycles $lockcycles --static-ns $static_t0 --static-cycles $staticcycles \
+    --step-ns [expr {$tstep * 1e9}] --step-cycles $stepcycles --step-out [file join $rundir step.csv] \
+    --step-ps $stepps --with-div --nint $nint]]
+need $inlocked {count_ok correction_sign_ok static_error_ps static_drift_ps static_drift_ok ref_spur_dbc power_mw
+    out_swing_mvppd phase_offset_ps window_ptp_ps} "the transistor run"
 set locked [expr {[dict get $settled locked] && [dict get $inlocked count_ok] && [dict get $inlocked correction_sign_ok]}]
 puts "locked = $locked"
-foreach key {count_ok correction_sign_ok static_error_ps phase_offset_ps window_ptp_ps ref_spur_dbc power_mw out_swing_mvppd} {
+foreach key {count_ok correction_sign_ok static_error_ps static_drift_ps phase_offset_ps window_ptp_ps ref_spur_dbc power_mw out_swing_mvppd} {
     puts "$key = [dict get $inlocked $key]"
 }
-puts "transistor_cpu_minutes = [format %.2f [expr {$seconds_lock / 60.0}]]"
+puts "transistor_cpu_min = [format %.2f [expr {$seconds_lock / 60.0}]]"
+device_limit_figures inlock
 
 # model against the transistors on the phase step
 set params [model_params]
 if {[catch {exec $python -m model.step compare $params [file join $rundir step.csv] --ratio $ratio --step-ps $stepps \
-        --vctrl $vsettled --run [file join $rundir inlock.dat] --vddd $vddd --lead [expr {$lockcycles + 3}] \
+        --vctrl $vsettled --run [file join $rundir inlock.dat] --vddd $vddd --lead $stepat \
         --before $lockcycles --state --offset-ps [expr {$offset * 1e12}] --table 2>@stderr} output]} {
     fail "model comparison: $output"
 }
@@ -946,6 +830,10 @@ if {![dict exists $compared model_error_pct]} { fail "the model comparison print
 puts "model_error_pct = [dict get $compared model_error_pct]"
 puts "loop: the settle_ figures come from the settling run (behavioural ring, V-to-I and dividers, other blocks transistors)"
 puts "loop: locked combines the settling run's lock with the transistor run's divider count and correction sign"
-puts "loop: the other plain figures come from the transistor run (every block transistors), its ten cycles before the step"
+puts "loop: static_error_ps and static_drift_ps come from the transistor run's cycles [expr {$stepat - $staticcycles}] to [expr {$stepat - 1}], just before the step"
+puts "loop: spur, power and swing come from its cycles 2 to [expr {$lockcycles + 1}], and count_ok from its cycles 2 to [expr {$stepat - 1}]"
 puts "loop: power_mw counts both rails of the PLL and leaves out the logic's cells"
 puts "loop: model_error_pct compares the transistor run's step response with the model's plant on this corner's block runs"
+if {![dict get $inlocked static_drift_ok]} {
+    fail "the static-error window drifts by [dict get $inlocked static_drift_ps] ps between its halves, over 2 ps"
+}
