@@ -1,5 +1,6 @@
 # Loop measurement tests
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -580,3 +581,157 @@ def test_fracacc_code_serves_its_residue(tmp_path):
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     print(run.stdout)
     assert "fracacc_tb: 60 edges, 0 failures" in run.stdout
+
+
+# static-error window before a late step
+
+def test_static_window_mean_and_drift():
+    mean, drift = lm.static_window(np.array([-6, -6, -6, -6, -9, -9, -9, -9]) * PS)
+    assert mean == pytest.approx(-7.5 * PS)
+    assert drift == pytest.approx(-3 * PS)
+    mean, drift = lm.static_window(np.array([-9, -9, -9, -9, -6, -6, -6, -6]) * PS)
+    assert mean == pytest.approx(-7.5 * PS)
+    assert drift == pytest.approx(3 * PS)
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12], [1e-12, 2e-12, 3e-12], [1e-12, math.nan]])
+def test_static_window_refuses_odd_empty_or_garbled(errors):
+    with pytest.raises(ValueError):
+        lm.static_window(errors)
+
+
+def test_drift_limit():
+    assert lm.drift_ok(1.9 * PS) == 1
+    assert lm.drift_ok(-1.9 * PS) == 1
+    assert lm.drift_ok(2.1 * PS) == 0
+    assert lm.drift_ok(-2.1 * PS) == 0
+    with pytest.raises(ValueError):
+        lm.drift_ok(math.nan)
+
+
+STEP_AT = 27
+FIRST_EDGE_NS = 2.5
+
+
+def late_step_file(path, before_ps):
+    # Edges every reference period from 2.5 ns, the given errors up to cycle 26 and a 20 ps step after
+    t = uneven_grid(470e-9, F_RING, 14)
+    after = 20 * np.exp(-np.arange(30) / 6.0) + before_ps[-1]
+    errors = np.concatenate([before_ps, after]) * PS
+    sclk, vring, _ = locked_waves(t, errors, offset=FIRST_EDGE_NS * 1e-9)
+    counts = [24 + (k % 10 in (2, 5, 8)) for k in range(70)]
+    div = _pulses(t, 0.1e-9 + (1 + np.cumsum([0] + counts)) / F_RING + 0.25 / F_RING, 1.0e-9, 1.2)
+    vout = 0.24 * np.sin(2 * np.pi * F_RING * t)
+    write_wrdata(path, t, [sclk, vring, vout, np.full_like(t, 0.9), np.full_like(t, 16e-3),
+                           np.full_like(t, 3e-3), div])
+
+
+def late_step_args(path, out, *extra):
+    # The windows as the bench sets them: cycles 2 to 11, 19 to 26, and the step before cycle 27
+    return [str(path), "--vdda", "2.5", "--vddd", "1.2", "--ratio", str(RATIO),
+            "--settle-ns", str(FIRST_EDGE_NS + 2 * 8 - 1), "--cycles", "10",
+            "--static-ns", str(FIRST_EDGE_NS + 19 * 8 - 1), "--static-cycles", "8",
+            "--step-ns", str(FIRST_EDGE_NS + (STEP_AT - 0.5) * 8), "--step-cycles", "30", "--step-out", str(out),
+            "--with-div", "--nint", "24", *extra]
+
+
+def run_figures(args, capsys):
+    assert lm.main(args) == 0
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def test_cli_static_error_comes_from_the_cycles_before_the_step(tmp_path, capsys):
+    # The error moves from -12 to -7 ps at cycle 19, so the first window and the static window differ
+    before = np.where(np.arange(STEP_AT) < 19, -12.0, -7.0)
+    path = tmp_path / "late.txt"
+    late_step_file(path, before)
+    figures = run_figures(late_step_args(path, tmp_path / "step.csv"), capsys)
+    print(figures)
+    assert figures["static_error_ps"] == pytest.approx(7.0, abs=0.1)
+    assert figures["phase_offset_ps"] == pytest.approx(-7.0, abs=0.1)
+    assert figures["static_drift_ps"] == pytest.approx(0.0, abs=0.1)
+    assert figures["static_drift_ok"] == 1
+    assert figures["count_ok"] == 1
+    assert figures["correction_sign_ok"] == 1
+    assert figures["window_ptp_ps"] < 0.5
+    rows = np.loadtxt(tmp_path / "step.csv", delimiter=",", skiprows=1)
+    assert len(rows) == 30
+    assert rows[0, 1] == pytest.approx(FIRST_EDGE_NS + STEP_AT * 8, abs=0.4)
+    # The step file stays referred to the ten cycles before the step, two of them at -12 ps
+    assert rows[0, 2] == pytest.approx(20.0 - 7.0 - np.mean(before[-10:]), abs=0.2)
+
+
+@pytest.mark.parametrize("first_ps, second_ps, drift_ok", [(-6.0, -9.0, 0), (-9.0, -6.0, 0), (-7.0, -8.5, 1)])
+def test_cli_static_window_drift(tmp_path, capsys, first_ps, second_ps, drift_ok):
+    before = np.where(np.arange(STEP_AT) < 23, first_ps, second_ps)
+    path = tmp_path / "drift.txt"
+    late_step_file(path, before)
+    figures = run_figures(late_step_args(path, tmp_path / "step.csv"), capsys)
+    assert figures["static_drift_ps"] == pytest.approx(second_ps - first_ps, abs=0.1)
+    assert figures["static_error_ps"] == pytest.approx(-(first_ps + second_ps) / 2, abs=0.1)
+    assert figures["static_drift_ok"] == drift_ok
+
+
+def test_cli_static_window_needs_its_cycles(tmp_path, capsys):
+    path = tmp_path / "short.txt"
+    late_step_file(path, np.full(STEP_AT, -7.0))
+    args = late_step_args(path, tmp_path / "step.csv")
+    late = args.index("--static-ns") + 1
+    args[late] = "470"
+    assert lm.main(args) != 0
+    assert capsys.readouterr().out == ""
+    args[late] = str(FIRST_EDGE_NS + 19 * 8 - 1)
+    with pytest.raises(SystemExit):
+        lm.main(args[:args.index("--static-cycles") + 1] + ["7"] + args[args.index("--static-cycles") + 2:])
+
+
+# start of the settling run
+
+def test_start_errors_of_a_fast_ring():
+    t = uneven_grid(30e-9, F_RING, 15)
+    for ppm in (300.0, -300.0):
+        sclk, vring, instants = locked_waves(t, [20 * PS, 20 * PS], offset=10.3e-9, f_ring=F_RING * (1 + ppm * 1e-6))
+        instant, error, measured = lm.start_errors(t, sclk, vring, 1.2, 4.3e-9, F_RING)
+        print(f"start {ppm:+.0f} ppm measured {measured:+.2f} ppm, error {error / PS:.3f} ps")
+        assert instant == pytest.approx(instants[0], abs=0.1 * PS)
+        assert error == pytest.approx(20 * PS, abs=0.1 * PS)
+        assert measured == pytest.approx(ppm, abs=3.0)
+
+
+def test_start_errors_need_a_near_first_edge():
+    t = uneven_grid(30e-9, F_RING, 16)
+    sclk, vring, _ = locked_waves(t, [20 * PS, 20 * PS], offset=10.3e-9)
+    with pytest.raises(ValueError):
+        lm.start_errors(t, sclk, vring, 1.2, 1.0e-9, F_RING)
+    with pytest.raises(ValueError):
+        lm.start_errors(t, sclk, vring, 1.2, 28e-9, F_RING)
+
+
+@pytest.mark.parametrize("error_ps, ppm, meets", [
+    (5.0, 30.0, 1), (-5.0, -30.0, 1), (66.0, 0.0, 0), (-66.0, 0.0, 0), (0.0, 300.0, 0), (0.0, -300.0, 0),
+])
+def test_start_meets_lock(error_ps, ppm, meets):
+    assert lm.start_meets_lock(error_ps * PS, ppm) == meets
+
+
+def test_start_meets_lock_refuses_nan():
+    with pytest.raises(ValueError):
+        lm.start_meets_lock(math.nan, 0.0)
+
+
+@pytest.mark.parametrize("start_ps, start_locked", [(66.0, 0), (-3.0, 1)])
+def test_cli_start_errors_from_the_lock_point(tmp_path, capsys, start_ps, start_locked):
+    # Edge 0 starts off, and the loop holds -7 ps from edge 1 on
+    t = uneven_grid(200e-9, F_RING, 17)
+    errors = np.concatenate([[start_ps], np.full(22, -7.0)]) * PS
+    sclk, vring, _ = locked_waves(t, errors, offset=10.3e-9)
+    path = tmp_path / "settle.txt"
+    write_wrdata(path, t, [sclk, vring, 0.24 * np.sin(2 * np.pi * F_RING * t), np.full_like(t, 0.9),
+                           np.full_like(t, 16e-3), np.full_like(t, 3e-3)])
+    args = [str(path), "--vdda", "2.5", "--vddd", "1.2", "--ratio", str(RATIO), "--settle-ns", "90",
+            "--cycles", "10", "--start-ns", "4.3"]
+    figures = run_figures(args, capsys)
+    print(figures)
+    assert figures["start_error_ps"] == pytest.approx(start_ps + 7.0, abs=0.1)
+    assert figures["start_ppm"] == pytest.approx(0.0, abs=3.0)
+    assert figures["start_locked"] == start_locked

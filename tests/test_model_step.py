@@ -227,3 +227,84 @@ def test_state_compare_checks_the_step_file_against_the_run(tmp_path, capsys):
     assert step.main(["compare", TYPICAL, str(good), "--state", "--vctrl", "1.0"]) == 1
     assert step.main(["compare", TYPICAL, str(good)] + common[:-2] + ["--before", "14"]) == 1
     assert "model_error_pct" not in capsys.readouterr().out
+
+
+# time to meet the lock test
+
+def test_lock_time_of_a_held_error_is_its_length():
+    errors = np.where(np.arange(200) < 25, 20e-12, 0.0)
+    assert step.time_to_lock(errors) == pytest.approx(25 * T_REF)
+    assert step.time_to_lock(np.zeros(200)) == 0.0
+
+
+@pytest.mark.parametrize("early_ps, late_ps", [(30.0, 15.0), (15.0, 30.0)])
+def test_lock_time_takes_the_last_failing_window(early_ps, late_ps):
+    # The later error sets the time whichever of the two is larger
+    k = np.arange(200)
+    errors = np.where(k < 10, early_ps * 1e-12, 0.0) + np.where((k >= 40) & (k < 45), late_ps * 1e-12, 0.0)
+    assert step.time_to_lock(errors) == pytest.approx(45 * T_REF)
+
+
+def ramp_then_flat(cycles=200, until=30, slope=0.5e-12):
+    """0.5 ps a cycle is 62.5 ppm, inside the 10 ps band over ten edges but over 50 ppm."""
+    k = np.arange(cycles)
+    return slope * np.minimum(k, until - 1)
+
+
+def test_lock_time_counts_the_frequency_error():
+    # Windows from edge 22 on drift 3.5 ps over nine periods (48.6 ppm), edge 21's drifts 4 ps (55.6 ppm)
+    errors = ramp_then_flat()
+    assert step.time_to_lock(errors) == pytest.approx(22 * T_REF)
+    assert step.time_to_lock(-errors) == pytest.approx(22 * T_REF)
+    assert step.time_to_lock(errors, ppm=100.0) == 0.0
+
+
+def test_lock_time_takes_the_residue_pattern_out_of_the_frequency():
+    # A 4 ps sawtooth of ten edges moves the sampling edges by 55.6 ppm a window, not the ring
+    pattern = 4e-12 * (np.arange(200) % 10) / 9
+    errors = ramp_then_flat() + pattern
+    with pytest.raises(ValueError):
+        step.time_to_lock(errors)
+    assert step.time_to_lock(errors, pattern) == pytest.approx(22 * T_REF)
+
+
+@pytest.mark.parametrize("errors, pattern", [
+    (np.zeros(5), None),
+    (np.concatenate([np.zeros(50), [math.nan], np.zeros(50)]), None),
+    (np.zeros(100), np.zeros(90)),
+    (np.where(np.arange(100) > 95, 20e-12, 0.0), None),
+])
+def test_lock_time_refuses_short_garbled_or_unsettled_errors(errors, pattern):
+    with pytest.raises(ValueError):
+        step.time_to_lock(errors, pattern)
+
+
+def test_start_errors_reach_the_plant_with_their_signs(typical):
+    period = 1 / (24.3 * F_REF)
+    drift = {}
+    for ppm in (300.0, -300.0):
+        errors, quiet = step.start_errors(typical, 24.3, 0.0, ppm)
+        drift[ppm] = (errors[1] - quiet[1]) - (errors[0] - quiet[0])
+    phase, quiet = step.start_errors(typical, 24.3, 0.2, 0.0)
+    print(f"step: first cycle drifts {drift[300.0] * 1e12:.2f} and {drift[-300.0] * 1e12:.2f} ps, "
+          f"phase start {(phase[0] - quiet[0]) * 1e12:.2f} ps")
+    assert drift[300.0] == pytest.approx(300e-6 * T_REF, rel=0.2)
+    assert drift[-300.0] == pytest.approx(-300e-6 * T_REF, rel=0.2)
+    assert phase[0] - quiet[0] == pytest.approx(0.2 * period, abs=1e-12)
+
+
+def test_settle_command_takes_both_start_errors(typical, capsys):
+    times = {}
+    for error, ppm in ((0.2, 300.0), (0.2, -300.0), (0.0, 300.0), (0.0, 0.0)):
+        times[(error, ppm)] = step.settling_time_s(typical, 24.3, error, ppm)
+    print(f"step: lock times {', '.join(f'{key}: {value * 1e9:.0f} ns' for key, value in times.items())}")
+    assert times[(0.0, 0.0)] == 0.0
+    assert times[(0.0, 300.0)] > 100e-9
+    assert times[(0.2, 300.0)] != times[(0.2, -300.0)]
+    assert step.main(["settle", TYPICAL, "--error", "0.2", "--ppm", "300"]) == 0
+    printed = float(capsys.readouterr().out.split("=")[1])
+    assert printed == pytest.approx(max(1.5 * times[(0.2, 300.0)], 400e-9) * 1e9, abs=1)
+    assert step.main(["settle", TYPICAL, "--error", "0", "--ppm", "0"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == 400
+    with pytest.raises(SystemExit):
+        step.main(["settle", TYPICAL, "--ppm", "three hundred"])
