@@ -629,10 +629,10 @@ if {$mode eq "behavioural"} {
 
 # extract the model's loop parameters beside the bench's own runs
 # The model bench's loop part runs the block decks behind the step response in its own folder, one
-# at a time and at the side runs' niceness, which its ngspice runs inherit.
+# at a time. It keeps the chain's priority, because the settling run waits for its settling time.
 set modeldir [file join $rundir model]
 set modelstart [clock seconds]
-set modelpipe [open "|env SIGNOFF_DIR=$modeldir nice -n $side_niceness tclsh [file join $root scripts model.tcl] -part loop -jobs 0.5 2>@1" r]
+set modelpipe [open "|env SIGNOFF_DIR=$modeldir tclsh [file join $root scripts model.tcl] -part loop -jobs 0.5 2>@1" r]
 
 proc model_params {} {
     global modelpipe modeldir modelstart
