@@ -17,6 +17,17 @@ You can run the bench inside signoff or on its own::
     signoff sim signoff/yardsynth.toml loop --corner typical
     tclsh scripts/looprun.tcl build/loop-typical typical
 
+The decks are templates in ``benches/loop/`` whose ``@NAME@`` fields the
+driver fills: ``dtc.sp`` and ``ring.sp`` for the block fits, ``seed_bias.sp``
+and ``seed_prescaler.sp`` for the operating point's seeds, ``settle.sp`` for
+the settling run and its alignment, ``whole.sp`` for every run of the whole
+transistor deck, and ``behavioural.sp`` for ``make behavioural``. The parts
+``pll.part`` (supplies, loads, the PLL, logic clocks, REF and static
+controls), ``codebuffers.part`` and the three control parts of ``whole.sp``
+(``whole_op.part``, ``whole_ring.part``, ``whole_run.part``) are shared. A
+field that stays unfilled stops the bench. The DTC decks take REF's lines from
+``benches/dtc.sp``, so that both benches drive the DTC alike.
+
 REF comes through 50 Ohm from a B-source whose voltage is a piecewise-linear
 function of time, with 0.3 ns edges. It rests at its mean level (0.6 V)
 through the operating point and falls half a period before its first edge, so
@@ -33,35 +44,40 @@ Sequence
 --------
 
 1. The DTC's delay at codes 0 and 255 sets the preset gain, and three ring
-   runs at 0.8, 1.0 and 1.2 V in the preset band fit the ring stand-in.
+   runs at 0.8, 1.0 and 1.2 V in the preset band fit the ring stand-in. At
+   most two of these runs go at once.
 2. The bench solves three partial decks at the same corner for the seeds of
    the whole deck (see below) and then the whole deck's operating point
-   (``op_converged``, ``op_cpu_s``). Beside them, the model bench's loop part
-   (``scripts/model.tcl -part loop``) extracts the model's plant from block
-   runs at the same corner in the folder ``model``.
-3. Two short open-loop runs of the whole deck, at the channel voltage of the
+   (``op_converged``, ``op_cpu_s``). From the start, the model bench's loop
+   part (``scripts/model.tcl -part loop``) extracts the model's plant from
+   block runs at the same corner in the folder ``model``, one run at a time.
+   It keeps the chain's priority, because the settling run needs its
+   settling time.
+3. A four-cycle open-loop run of the settling deck aligns its sampling edges.
+   It runs beside the seeds at niceness 10 and is finished before the next
+   step, so that the bench never has more than three runs going.
+4. Two short open-loop runs of the whole deck, at the channel voltage of the
    first fit plus and minus 50 mV, refit the stand-in.
-4. A four-cycle open-loop run aligns the sampling edges, and the settling run
-   starts 0.02 ring periods (about 6.6 ps) off. It settles for the model's
-   settling time to within 1 ps from that error, with 50% margin and at least
-   400 ns, and then judges lock over ten reference cycles, one residue period
-   at N = 24.3. Beside it, a
-   four-cycle transistor run at the whole deck's channel voltage aligns the
-   transistor ring's edges. The settling deck's alignment run starts on the
-   ring deck's fit, beside the whole deck's runs, because with the Gm off the
-   stand-in runs at the channel's frequency at either fit's channel voltage.
-5. The accumulator is preset so that the transistor run starts with the
+5. The settling run starts 0.2 ring periods from lock (the sampling edge
+   late) with the filter 300 ppm of the channel's frequency above the
+   channel's voltage, through the fitted Kv. ``python -m model.step settle
+   --error 0.2 --ppm 300`` gives the plant's time to meet the lock test from
+   that start, and the run settles for that time with 50% margin, at least
+   400 ns. Lock is then judged over ten reference cycles, one residue period
+   at N = 24.3. Beside the settling run, a four-cycle transistor run at the
+   whole deck's channel voltage aligns the transistor ring's edges at
+   niceness 10.
+6. The accumulator is preset so that the transistor run starts with the
    settling run's mean phase error, allowing for the phase that the ring
    gains at the settled filter voltage by the aligned edge.
-6. The transistor run measures ten reference cycles (one residue period at
-   N = 24.3), steps REF's phase by 20 ps half a reference period after a
-   REF edge, and records 30 cycles of the response in ``step.csv`` for the
-   comparison with the model. The first row is the first stepped edge at
-   every corner.
-7. ``python -m model.step compare`` runs the model's plant on the same step
-   from the transistor run's own filter voltage and phase, and prints
-   ``model_error_pct``, the largest difference over the 30 cycles in percent
-   of the step.
+7. The transistor run runs 27 reference cycles, steps REF's phase by 20 ps
+   half a reference period after the 27th edge (cycle 26, counted from 0),
+   and records 30 cycles of the response in ``step.csv``. The first row is
+   the first stepped edge, cycle 27, at every corner.
+8. ``python -m model.step compare`` runs the model's plant on the same step
+   from the state fitted to the ten edges before it (cycles 17 to 26), and
+   prints ``model_error_pct``, the largest difference over the 30 cycles in
+   percent of the step.
 
 Every run uses trap with a maximum step of T_ring/50 and KLU. The settling
 run and its alignment run damp trap slightly (``xmu=0.4``), which moves the
@@ -70,6 +86,39 @@ transistors. The filter's
 preset switch is closed at each operating point, so vctrl has a DC path, and
 opens at the start of the transient. ``.ic`` sets the filter to the run's start
 voltage, and no run uses ``uic``.
+
+Settling time
+-------------
+
+``python -m model.step settle PARAMS --ratio 24.3 --error 0.2 --ppm 300``
+runs the model's plant from the same start as the settling run: REF's phase
+moved by the error in ring periods (positive with the sampling edge late)
+and both filter capacitors moved by the offset through the plant's Kv
+(positive with the ring fast). The time to lock is the start of the first
+ten-edge window from which every later window meets the lock test. A
+window's frequency comes from the drift of its errors between its first and
+last edges, less the locked plant's own errors on the same edges, because the
+residue's pattern moves the sampling edges and not the ring. The command
+prints ``settle_ns``, that time with 50% margin and at least 400 ns.
+
+The sign of the start matters. On the committed typical case file
+(``tests/cases/model/typical.json``, model), +0.2 periods with +300 ppm meets
+the lock test after 360 ns, +0.2 with -300 ppm and -0.2 with +300 ppm after
+600 ns, and +0.2 periods alone after 504 ns. The bench gives the model the
+start that it applies.
+
+Device limits
+-------------
+
+``whole.sp`` carries a field ``@DEVICELIMITS@`` for the measures of every
+device's terminal voltages. When ``model/devicelimits.py`` is present, the
+bench writes the transistor run's deck, has ``python -m model.devicelimits
+script inlock.sp --out inlock.limits`` write the measures, writes the deck
+again with ``.include inlock.limits`` in the field, and after the run prints
+``vce_max_v``, ``vcev_max_v`` and ``lv_max_v`` from ``python -m
+model.devicelimits read inlock.log``. Without the module the field stays
+empty, the bench says so, and the three figures are not printed, which fails
+their rows.
 
 Operating point of the whole deck
 ---------------------------------
@@ -101,7 +150,8 @@ Figures
 -------
 
 Each figure names its run. The ``settle_`` figures come from the settling run,
-the plain figures from the transistor run, and ``locked`` from both.
+the plain figures from the transistor run, and ``locked`` from both. The
+transistor run's cycles are counted from its first sampling edge (cycle 0).
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +163,16 @@ the plain figures from the transistor run, and ``locked`` from both.
      - both
      - 1 when the settling run is locked and the transistor run's divider
        count and correction sign are right
+   * - ``settle_start_error_ps``, ``settle_start_ppm``
+     - settling
+     - Phase error of the first sampling edge from the lock point that the
+       run reaches, and the ring's frequency offset over the 6 ns before that
+       edge. The bench fails when both already lie inside the lock test
+       (within 10 ps and 50 ppm)
+   * - ``settle_ns``
+     - model
+     - Settling time, the model's time to meet the lock test from the start
+       with 50% margin, at least 400 ns
    * - ``settle_locked``
      - settling
      - Lock over the ten cycles after the settling time
@@ -122,28 +182,38 @@ the plain figures from the transistor run, and ``locked`` from both.
        transistor run
    * - ``op_converged``, ``op_cpu_s``
      - whole deck
-     - Operating point at the settled filter voltage and its CPU time
+     - Operating point of the whole deck and its CPU time
    * - ``count_ok``
      - transistor
-     - Every divider count in the ten cycles is 24 or 25, and their sum fits N
+     - Every divider count in cycles 2 to 26 is 24 or 25, and their sum fits N
    * - ``correction_sign_ok``
      - transistor
      - The error jumps with the 20 ps step and the loop takes back at least
        half of it
-   * - ``static_error_ps``, ``phase_offset_ps``, ``window_ptp_ps``
+   * - ``static_error_ps``, ``phase_offset_ps``
      - transistor
-     - Magnitude, signed mean and spread of the phase error over the ten
-       cycles
+     - Magnitude and signed mean of the phase error over cycles 19 to 26,
+       over 150 ns after the start
+   * - ``static_drift_ps``
+     - transistor
+     - Mean of cycles 23 to 26 minus that of cycles 19 to 22. The bench fails
+       after printing its figures when it exceeds 2 ps either way
+   * - ``window_ptp_ps``
+     - transistor
+     - Spread of the phase error over cycles 2 to 11
    * - ``ref_spur_dbc``, ``power_mw``, ``out_swing_mvppd``
      - transistor
-     - Over the ten cycles. The power counts both rails of the PLL and leaves
+     - Over cycles 2 to 11. The power counts both rails of the PLL and leaves
        out the logic's cells
-   * - ``settle_cpu_minutes``, ``transistor_cpu_minutes``
+   * - ``settle_cpu_min``, ``transistor_cpu_min``
      - each
      - CPU time of the run itself, from the shell's ``times``
+   * - ``vce_max_v``, ``vcev_max_v``, ``lv_max_v``
+     - transistor
+     - Largest VCE of npn13G2 and npn13G2v and largest voltage across a
+       thin-oxide MOS pair, over every device of the deck (see Device limits)
 
-The CPU budget at typical is 35 minutes for the settling run and 30 for the
-transistor run.
+The two runs together must stay within 50 CPU minutes a corner.
 
 Input file
 ----------
@@ -234,6 +304,14 @@ channel's divide ratio::
    * - ``--phase-at-ns``
      - Print only the phase error of the sampling instant nearest this time
      - none
+   * - ``--static-ns``, ``--static-cycles``
+     - Start (ns) and length of a window of its own for the static error and
+       its drift. The length must be even
+     - none, 8
+   * - ``--start-ns``
+     - Start of the ring's free run before the first sampling edge (ns), for
+       the start errors
+     - none
 
 Every figure comes from the ``--cycles`` reference cycles that follow
 ``--settle-ns``. The figures are printed on standard output as ``name =
@@ -254,8 +332,20 @@ Instants that lie outside the first and last ring crossings of the record
 are dropped.
 
 **Static error.** ``static_error_ps`` is the magnitude of the mean phase error
-over the window, and ``phase_offset_ps`` is the signed mean. ``vctrl_v`` is the
-time average of the filter voltage over the window.
+over the window, and ``phase_offset_ps`` is the signed mean. With
+``--static-ns`` both come from that window instead, which must hold exactly
+``--static-cycles`` sampling instants, and ``static_drift_ps`` is the mean of
+its second half minus that of its first half. ``static_drift_ok`` is 1 when
+the drift is within 2 ps either way. ``vctrl_v`` is the time average of the
+filter voltage over the window.
+
+**Start errors.** With ``--start-ns``, the first sampling instant after that
+time must come within one reference period of it. ``start_error_ps`` is its
+phase error minus the window's mean, the error from the lock point that the
+run reaches. ``start_ppm`` is the ring's mean frequency from ``--start-ns`` to
+that instant against N times 125 MHz, before the sampler has acted on the
+filter. ``start_locked`` is 1 when the start error is within 10 ps and the
+offset within 50 ppm, that is, when the start already meets the lock test.
 
 **Lock.** ``locked`` is 1 when the phase errors of the window lie within a
 10 ps peak-to-peak band and the ring's mean frequency is within 50 ppm of N
@@ -289,10 +379,9 @@ sample and its two neighbours. A single glitch moves the mean by its height
 divided by the number of cycles, 640 to 900 in the window.
 
 **Run started in lock.** With ``--with-div`` the script counts the ring's
-rising crossings between rising edges of ``div`` inside the window and up to
-the step (``count_ok``), judges the step response (``correction_sign_ok``), and
-prints no ``locked`` of its own. Its static error comes from the window before
-the step.
+rising crossings between rising edges of ``div`` from the window's start up
+to the step (``count_ok``), judges the step response (``correction_sign_ok``),
+and prints no ``locked`` of its own.
 
 **Step response.** With ``--step-ns``, the script writes the phase errors of
 the ``--step-cycles`` sampling instants after the step, minus the mean error
@@ -350,6 +439,19 @@ files are in ``tests/cases/loopmeasure/``.
      - The static error is taken before the step even when the error moves
        after it. Wrong divider counts before the window or after the step are
        ignored, and one inside the window fails.
+   * - Static window
+     - With the error at -12 ps up to cycle 18 and -7 ps from cycle 19, the
+       figure reads 7.0 ps from cycles 19 to 26 and the first window does not
+       leak in. Halves of -6 and -9 ps give a drift of -3 ps and fail, in
+       either order, and halves 1.5 ps apart pass. A window past the record
+       or of odd length fails.
+   * - Start errors
+     - A ring 300 ppm fast or slow reads within 3 ppm with the right sign,
+       and the first edge's 20 ps error within 0.1 ps. A first edge more than
+       a reference period after the start, or none, raises. The lock test of
+       the start reads 1 for 5 ps and 30 ppm in both signs and 0 for 66 ps or
+       300 ppm in either sign. On the command line, a first edge 66 ps off a
+       -7 ps lock point reads 73 ps and 0, and one at -3 ps reads 4 ps and 1.
    * - Filter voltage
      - The mean of a ramp is exact over two windows and doubles with the
        signal. A window past the record raises.
