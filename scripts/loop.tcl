@@ -711,6 +711,15 @@ if {$transistor} {
     }
 }
 
+# align the transistor ring's edges, at the side runs' niceness
+# The run is made at the whole deck's channel voltage, and the phase that the ring gains at the
+# settled voltage by the aligned edge is added from Kv afterwards. It starts at once, so that it
+# fills the wait for the model's settling time and otherwise runs beside the settling run.
+set alignrun ""
+if {$transistor && $opfailure eq ""} {
+    set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds "itl1=500 klu" "" $side_niceness]
+}
+
 # start a few hundred ppm off the channel
 # The filter starts above the channel's voltage by the offset through the fitted Kv, and the
 # sampling edge starts late by the phase error, so that the loop has both to take out.
@@ -736,20 +745,11 @@ set settlecpu [file join $rundir settle.cpu]
 if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle.dat]]} {
     set seconds_settle [string trim [slurp $settlecpu]]
     puts "loop: reusing the settling run in $rundir"
-    set alignrun ""
 } else {
     if {!$settlealigned} { settle_finished $settlealignrun {*}$settlealign }
     set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
     puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
     set settlerun [settle_run settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop]
-
-    # align the transistor ring's edges beside the settling run, at the side runs' niceness
-    # The run is made at the whole deck's channel voltage, and the phase that the ring gains at the
-    # settled voltage by the aligned edge is added from Kv afterwards.
-    set alignrun ""
-    if {$transistor && $opfailure eq ""} {
-        set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds "itl1=500 klu" "" $side_niceness]
-    }
     lassign [settle_finished $settlerun settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop] text seconds_settle
     set out [open $settlecpu w]
     puts $out $seconds_settle
@@ -785,7 +785,6 @@ set vsettled [dict get $settled vctrl_v]
 set offset [expr {[dict get $settled phase_offset_ps] * 1e-12}]
 
 # residue preset for the settled phase offset
-if {$alignrun eq ""} { set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds] }
 finish_run $alignrun
 set residue [preset_residue align --with-div --nint $nint]
 set gained [expr {($tfirst + 3 * $period) * $kv * ($vsettled - $vlock) / $fout}]

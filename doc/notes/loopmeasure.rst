@@ -64,9 +64,10 @@ Sequence
    --error 0.2 --ppm 300`` gives the plant's time to meet the lock test from
    that start, and the run settles for that time with 50% margin, at least
    400 ns. Lock is then judged over ten reference cycles, one residue period
-   at N = 24.3. Beside the settling run, a four-cycle transistor run at the
-   whole deck's channel voltage aligns the transistor ring's edges at
-   niceness 10.
+   at N = 24.3. A four-cycle transistor run at the whole deck's channel
+   voltage aligns the transistor ring's edges at niceness 10. It starts as
+   soon as the stand-in is refitted, so that it fills any wait for the
+   model's settling time and otherwise runs beside the settling run.
 6. The accumulator is preset so that the transistor run starts with the
    settling run's mean phase error, allowing for the phase that the ring
    gains at the settled filter voltage by the aligned edge.
