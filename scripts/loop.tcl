@@ -5,10 +5,11 @@ set bench loop
 source [file join [file dirname [info script]] benchlib.tcl]
 
 # read the options
-# A settle of 0 takes the model's settling time at this corner.
+# A settle of 0 takes the model's settling time at this corner. jobs caps the bench's own block
+# and fit runs at once, beside the model's loop part, which runs one at a time.
 set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
     lockcycles 10 stepat 27 staticcycles 8 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 ppm 300 \
-    start 8 transistor 1 reuse 0] $argv]
+    start 8 transistor 1 reuse 0 jobs 2] $argv]
 dict with options {}
 
 read_environment
@@ -191,7 +192,7 @@ proc characterise_ring {} {
             @FROM@ [ns [expr {$tstart + 4e-9}]] @TO@ [ns [expr {$tstart + 10e-9}]]]
         lappend names $name
     }
-    run_decks $names 2
+    run_decks $names $::jobs
     set points {}
     foreach v {0.8 1.0 1.2} name $names {
         set values [figures [slurp [file join $::rundir $name.log]]]
@@ -243,7 +244,7 @@ proc dtc_lsb {} {
             @BIAS@ [bias_lines {ib_ref ib_dtc}] @REF@ $ref @BITS@ [join $bits \n] @HALF@ [expr {$vddd / 2}]]
         lappend names dtc_$code
     }
-    run_decks $names 2
+    run_decks $names $::jobs
     set delays {}
     foreach name $names {
         set values [figures [slurp [file join $::rundir $name.log]]]
@@ -576,10 +577,15 @@ proc characterise_whole_ring {vguess gain seeds} {
     foreach v [list [expr {$vguess - 0.05}] [expr {$vguess + 0.05}]] {
         set name whole_[string map {. p - m} [format %.3f $v]]
         dict set runs $v [transistor_run $name $v $gain 0 0 [expr {$tstart + 16e-9}] 0 yardsynth $seeds "itl1=500 klu" $from]
+        if {$::jobs < 2} { dict set runs $v [finish_run [dict get $runs $v] 0] }
     }
     set points {}
     dict for {v run} $runs {
-        lassign [finish_run $run 0] text seconds status
+        if {$::jobs < 2} {
+            lassign $run text seconds status
+        } else {
+            lassign [finish_run $run 0] text seconds status
+        }
 
         # move a run whose operating point failed 15 mV towards the guess, twice at most
         # The operating point under KLU can land on NaN at one filter voltage and converge 15 mV away.
@@ -681,7 +687,14 @@ set alignstop [expr {$tfirst + 4 * $period}]
 # its phase error does not wait for the whole deck's fit.
 set settlealign [list settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
 set settlealignrun ""
-if {!$reuse} { set settlealignrun [settle_run {*}$settlealign "" $side_niceness] }
+set settlealigned 0
+if {!$reuse} {
+    set settlealignrun [settle_run {*}$settlealign "" $side_niceness]
+    if {$jobs < 2} {
+        settle_finished $settlealignrun {*}$settlealign
+        set settlealigned 1
+    }
+}
 
 # REF steps half a period after the edge before the first stepped one, so that every corner's
 # first sampling edge after it is the first stepped one (REF to sclk takes up to 1.07 ns at slow).
@@ -693,7 +706,6 @@ set tstop [expr {$tstep + $stepcycles * $period}]
 # Without an operating point the settling run is still made on the ring deck's fit, and the
 # bench fails after printing its figures.
 set opfailure ""
-set settlealigned 0
 if {$transistor} {
     set seeds [whole_deck_seeds $gain]
     if {$seeds ne ""} { set seeds [whole_deck_op op $gain $seeds] }
@@ -703,7 +715,7 @@ if {$transistor} {
     } else {
         # The settling deck's alignment is finished first, so that the two ring runs do not make a
         # fourth run beside it and the model's.
-        if {!$reuse} {
+        if {!$reuse && !$settlealigned} {
             settle_finished $settlealignrun {*}$settlealign
             set settlealigned 1
         }
