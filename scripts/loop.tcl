@@ -29,7 +29,8 @@ set tstart [expr {$start * 1e-9}]
 set tfirst [expr {$tstart + 2e-9}]
 puts "loop: $corner, N = $ratio ([format %.4f [expr {$fout / 1e9}]] GHz), max step [format %.2f [expr {$maxstep * 1e12}]] ps"
 
-proc ns {seconds} { return [format %.4e $seconds] }
+# time in a deck
+proc deck_time {seconds} { return [format %.4e $seconds] }
 
 # a loop run fails on its log alone, and on a singular matrix or a missing end mark as well
 proc run_failed {name status log progress} {
@@ -120,7 +121,7 @@ proc static_controls {band gmen} {
 proc pll_part {top ref controls} {
     global templates vdd vddd tfirst
     return [template_part [file join $templates pll.part] [list @TOP@ $top @VDD@ $vdd @VDDD@ $vddd \
-        @HALF@ [expr {$vddd / 2}] @RSTLOW@ [ns [expr {$tfirst - 5e-9}]] @RSTHIGH@ [ns [expr {$tfirst - 4.95e-9}]] \
+        @HALF@ [expr {$vddd / 2}] @RSTLOW@ [deck_time [expr {$tfirst - 5e-9}]] @RSTHIGH@ [deck_time [expr {$tfirst - 4.95e-9}]] \
         @REF@ $ref @CONTROLS@ $controls]]
 }
 
@@ -188,8 +189,8 @@ proc characterise_ring {} {
         set name ring_[string map {. p} $v]
         template_deck $name [file join $templates ring.sp] [list @NAME@ $name @VDD@ $vdd @VDDD@ $vddd \
             @BIAS@ [bias_lines {ib_reg ib_vtoi ib_ptat ib_rbuf}] @VCTRL@ $v @BANDS@ [band_lines $band] \
-            @TSTOP@ [ns [expr {$tstart + 10e-9}]] @MAXSTEP@ [ns $maxstep] \
-            @FROM@ [ns [expr {$tstart + 4e-9}]] @TO@ [ns [expr {$tstart + 10e-9}]]]
+            @TSTOP@ [deck_time [expr {$tstart + 10e-9}]] @MAXSTEP@ [deck_time $maxstep] \
+            @FROM@ [deck_time [expr {$tstart + 4e-9}]] @TO@ [deck_time [expr {$tstart + 10e-9}]]]
         lappend names $name
     }
     run_decks $names $::jobs
@@ -281,7 +282,7 @@ proc settle_run {name f0 v0 kv amp vcm vstart gain accinit gmen tstop {extra ""}
         @PLL@ [pll_part yardsynth_settle [ref_source $tstop 0 0] [static_controls $band $gmen]] \
         @TOPFILE@ [settle_top $f0 $v0 $kv $amp $vcm] @OSCILLATOR@ [file join $root benches behavioural osc_behav.spice] \
         @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @VSTART@ $vstart @OPTIONS@ [settle_options $extra] \
-        @TSTOP@ [ns $tstop] @MAXSTEP@ [ns $maxstep]]
+        @TSTOP@ [deck_time $tstop] @MAXSTEP@ [deck_time $maxstep]]
     return [start_run $name $nice]
 }
 
@@ -323,15 +324,15 @@ proc whole_deck {name vstart gain accinit gmen tstop tstep top seeds options mea
     if {$tstop < 1e-9} {
         set control [template_part [file join $templates whole_op.part] {}]
     } elseif {$measures ne ""} {
-        set control [template_part [file join $templates whole_ring.part] [list @TSTOP@ [ns $tstop] \
-            @MAXSTEP@ [ns $maxstep] @FROM@ [ns $measures]]]
+        set control [template_part [file join $templates whole_ring.part] [list @TSTOP@ [deck_time $tstop] \
+            @MAXSTEP@ [deck_time $maxstep] @FROM@ [deck_time $measures]]]
     } else {
-        set control [template_part [file join $templates whole_run.part] [list @NAME@ $name @TSTOP@ [ns $tstop] \
-            @MAXSTEP@ [ns $maxstep]]]
+        set control [template_part [file join $templates whole_run.part] [list @NAME@ $name @TSTOP@ [deck_time $tstop] \
+            @MAXSTEP@ [deck_time $maxstep]]]
     }
     template_deck $name [file join $templates whole.sp] [list @NAME@ $name \
         @PLL@ [pll_part $top [ref_source [expr {max($tstop, 1e-9)}] $tstep $stepps] [static_controls $band $gmen]] \
-        @TOPFILE@ $topfile @VDDD@ $vddd @DIVRSTLOW@ [ns [expr {$tfirst - 3e-9}]] @DIVRSTHIGH@ [ns [expr {$tfirst - 2.95e-9}]] \
+        @TOPFILE@ $topfile @VDDD@ $vddd @DIVRSTLOW@ [deck_time [expr {$tfirst - 3e-9}]] @DIVRSTHIGH@ [deck_time [expr {$tfirst - 2.95e-9}]] \
         @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @NODESETS@ [nodesets $seeds] @START@ [start_voltage $vstart] \
         @DEVICELIMITS@ $limits @OPTIONS@ $options @CONTROL@ $control]
 }
@@ -624,7 +625,7 @@ if {$mode eq "behavioural"} {
     template_deck behavioural [file join $templates behavioural.sp] [list @NAME@ behavioural \
         @PLL@ [pll_part yardsynth_behav [ref_source $tstop $tstep $stepps] [static_controls 16 1]] \
         @INCLUDES@ [join $includes \n] @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @VSTART@ $vctrl \
-        @TSTOP@ [ns $tstop] @MAXSTEP@ [ns $maxstep]]
+        @TSTOP@ [deck_time $tstop] @MAXSTEP@ [deck_time $maxstep]]
     lassign [run_now behavioural] text seconds
     puts [measure [file join $rundir behavioural.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
         --settle-ns [expr {($tfirst + $settle * 1e-9) * 1e9}] --cycles $cycles \
