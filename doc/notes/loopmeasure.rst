@@ -102,11 +102,29 @@ last edges, less the locked plant's own errors on the same edges, because the
 residue's pattern moves the sampling edges and not the ring. The command
 prints ``settle_ns``, that time with 50% margin and at least 400 ns.
 
-The sign of the start matters. On the committed typical case file
-(``tests/cases/model/typical.json``, model), +0.2 periods with +300 ppm meets
-the lock test after 360 ns, +0.2 with -300 ppm and -0.2 with +300 ppm after
-600 ns, and +0.2 periods alone after 504 ns. The bench gives the model the
-start that it applies.
+The sign of the start matters, so the bench gives the model the start that it
+applies. The table gives the plant's time to meet the lock test (model) from
+the loop part's block runs (schematic) made by the loop bench at typical and
+by ``scripts/model.tcl -part loop`` alone at fast, on this branch's circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Typical
+     - Fast
+   * - +0.2 periods, +300 ppm (the bench's start)
+     - 208 ns
+     - 296 ns
+   * - -0.2 periods, +300 ppm, or +0.2 periods, -300 ppm
+     - 376 ns
+     - 448 ns
+   * - +0.2 periods alone
+     - 152 ns
+     -
+
+With the margin, the settling run settles for 400 ns at typical and 444 ns at
+fast.
 
 Device limits
 -------------
