@@ -121,7 +121,7 @@ by ``scripts/model.tcl -part loop`` alone at fast, on this branch's circuits.
      - 448 ns
    * - +0.2 periods alone
      - 152 ns
-     -
+     - 384 ns
 
 With the margin, the settling run settles for 400 ns at typical and 444 ns at
 fast.
