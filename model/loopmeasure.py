@@ -362,23 +362,25 @@ def drift_ok(drift):
     return int(abs(drift) <= DRIFT_LIMIT_S)
 
 
-def start_errors(t, sclk, vring, vdd_digital, t_start, f_target):
-    """Return the first sampling instant after t_start, its phase error (s) and the ring's offset in ppm.
+def start_errors(t, sclk, vring, vdd_digital, t_start, f_target, edge_time):
+    """Return the phase error (s) of the sampling instant nearest edge_time and the ring's offset in ppm.
 
-    The ring's frequency comes from its whole periods between t_start and that instant, before
-    the sampler has acted on the loop.
+    The ring's frequency comes from its whole periods between t_start and the first sampling
+    instant after it, before the sampler has acted on the loop.
     """
     if not f_target > 0:
         raise ValueError("target frequency must be positive")
-    instants, errors = phase_errors(t, sclk, vring, vdd_digital)
-    later = np.flatnonzero(instants > t_start)
+    if not edge_time > t_start:
+        raise ValueError("the start edge must come after the start of the free run")
+    instants, _ = phase_errors(t, sclk, vring, vdd_digital)
+    later = instants[instants > t_start]
     if later.size == 0:
         raise ValueError(f"no sampling instant after {t_start:g} s")
-    first = int(later[0])
-    if instants[first] - t_start > 1.0 / F_REF:
+    if later[0] - t_start > 1.0 / F_REF:
         raise ValueError(f"the first sampling instant after {t_start:g} s comes over a reference period later")
-    f_ring = mean_frequency(t, vring, t_start, instants[first])
-    return float(instants[first]), float(errors[first]), float((f_ring / f_target - 1.0) * 1e6)
+    f_ring = mean_frequency(t, vring, t_start, later[0])
+    error = phase_error_at(t, sclk, vring, vdd_digital, edge_time)
+    return error, float((f_ring / f_target - 1.0) * 1e6)
 
 
 def start_meets_lock(error_s, ppm):
@@ -443,9 +445,9 @@ def _measure(args):
 
     # Give the start's errors from the lock point that the window reaches
     if args.start_ns is not None:
-        _, first, ppm = start_errors(t, waves["sclk"], waves["vring"], args.vddd, args.start_ns * 1e-9,
-                                     args.ratio * F_REF)
-        from_lock = first - static_error(window)
+        start, ppm = start_errors(t, waves["sclk"], waves["vring"], args.vddd, args.start_ns * 1e-9,
+                                  args.ratio * F_REF, args.start_edge_ns * 1e-9)
+        from_lock = start - static_error(window)
         figures += [
             ("start_error_ps", from_lock * 1e12, "{:.3f}"),
             ("start_ppm", ppm, "{:.1f}"),
@@ -503,6 +505,7 @@ def main(argv=None):
     parser.add_argument("--static-ns", type=float, help="start of the static-error window (ns)")
     parser.add_argument("--static-cycles", type=int, default=8, help="reference cycles in the static-error window")
     parser.add_argument("--start-ns", type=float, help="start of the ring's free run before the first sampling edge (ns)")
+    parser.add_argument("--start-edge-ns", type=float, help="time of the sampling edge that gives the start error (ns)")
     args = parser.parse_args(argv)
     if args.with_div and args.nint is None:
         parser.error("--with-div needs --nint")
@@ -512,6 +515,8 @@ def main(argv=None):
         parser.error("--step-ns needs --step-out")
     if args.cycles < 1 or args.step_cycles < 1:
         parser.error("--cycles and --step-cycles must be positive")
+    if (args.start_ns is None) != (args.start_edge_ns is None):
+        parser.error("--start-ns and --start-edge-ns go together")
     if args.static_cycles < 2 or args.static_cycles % 2:
         parser.error("--static-cycles must be even and at least 2")
 

@@ -770,11 +770,13 @@ if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle
 }
 
 # measure the settling run
-# Its start errors come from the ring's free run over the 6 ns before the first sampling edge,
-# and are given from the lock point that the window reaches.
+# The start's phase error is that of cycle 3, the aligned edge, because the first edges still
+# carry the accumulator's reset code. It is given from the lock point that the window reaches.
+# The frequency offset comes from the ring's free run over the 6 ns before the first edge.
 set settle_t0 [expr {($tfirst + $settle * 1e-9) * 1e9}]
 set settled [figures [measure [file join $rundir settle.dat] --vdda $vdd --vddd $vddd --ratio $ratio \
-    --settle-ns $settle_t0 --cycles $cycles --start-ns [expr {($tfirst - 6e-9) * 1e9}]]]
+    --settle-ns $settle_t0 --cycles $cycles --start-ns [expr {($tfirst - 6e-9) * 1e9}] \
+    --start-edge-ns [expr {($tfirst + 3 * $period) * 1e9}]]]
 need $settled {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps vctrl_v start_error_ps start_ppm start_locked} "the settling run"
 foreach key {locked static_error_ps ref_spur_dbc power_mw out_swing_mvppd phase_offset_ps vctrl_v start_error_ps start_ppm} {
     puts "settle_$key = [dict get $settled $key]"

@@ -688,23 +688,26 @@ def test_cli_static_window_needs_its_cycles(tmp_path, capsys):
 # start of the settling run
 
 def test_start_errors_of_a_fast_ring():
-    t = uneven_grid(30e-9, F_RING, 15)
+    # The start edge is the fourth, and the first three carry other errors
+    t = uneven_grid(50e-9, F_RING, 15)
     for ppm in (300.0, -300.0):
-        sclk, vring, instants = locked_waves(t, [20 * PS, 20 * PS], offset=10.3e-9, f_ring=F_RING * (1 + ppm * 1e-6))
-        instant, error, measured = lm.start_errors(t, sclk, vring, 1.2, 4.3e-9, F_RING)
+        errors = np.array([-2.0, 100.0, 40.0, 20.0, 18.0]) * PS
+        sclk, vring, instants = locked_waves(t, errors, offset=10.3e-9, f_ring=F_RING * (1 + ppm * 1e-6))
+        error, measured = lm.start_errors(t, sclk, vring, 1.2, 4.3e-9, F_RING, instants[3] + 0.5e-9)
         print(f"start {ppm:+.0f} ppm measured {measured:+.2f} ppm, error {error / PS:.3f} ps")
-        assert instant == pytest.approx(instants[0], abs=0.1 * PS)
         assert error == pytest.approx(20 * PS, abs=0.1 * PS)
         assert measured == pytest.approx(ppm, abs=3.0)
 
 
 def test_start_errors_need_a_near_first_edge():
-    t = uneven_grid(30e-9, F_RING, 16)
-    sclk, vring, _ = locked_waves(t, [20 * PS, 20 * PS], offset=10.3e-9)
+    t = uneven_grid(50e-9, F_RING, 16)
+    sclk, vring, instants = locked_waves(t, np.full(4, 20 * PS), offset=10.3e-9)
     with pytest.raises(ValueError):
-        lm.start_errors(t, sclk, vring, 1.2, 1.0e-9, F_RING)
+        lm.start_errors(t, sclk, vring, 1.2, 1.0e-9, F_RING, instants[3])
     with pytest.raises(ValueError):
-        lm.start_errors(t, sclk, vring, 1.2, 28e-9, F_RING)
+        lm.start_errors(t, sclk, vring, 1.2, 48e-9, F_RING, 49e-9)
+    with pytest.raises(ValueError):
+        lm.start_errors(t, sclk, vring, 1.2, 4.3e-9, F_RING, 4.0e-9)
 
 
 @pytest.mark.parametrize("error_ps, ppm, meets", [
@@ -721,17 +724,19 @@ def test_start_meets_lock_refuses_nan():
 
 @pytest.mark.parametrize("start_ps, start_locked", [(66.0, 0), (-3.0, 1)])
 def test_cli_start_errors_from_the_lock_point(tmp_path, capsys, start_ps, start_locked):
-    # Edge 0 starts off, and the loop holds -7 ps from edge 1 on
+    # Edges 0 to 2 carry the reset code, edge 3 starts off, and the loop holds -7 ps from edge 4 on
     t = uneven_grid(200e-9, F_RING, 17)
-    errors = np.concatenate([[start_ps], np.full(22, -7.0)]) * PS
+    errors = np.concatenate([[-2.0, 100.0, 40.0, start_ps], np.full(19, -7.0)]) * PS
     sclk, vring, _ = locked_waves(t, errors, offset=10.3e-9)
     path = tmp_path / "settle.txt"
     write_wrdata(path, t, [sclk, vring, 0.24 * np.sin(2 * np.pi * F_RING * t), np.full_like(t, 0.9),
                            np.full_like(t, 16e-3), np.full_like(t, 3e-3)])
     args = [str(path), "--vdda", "2.5", "--vddd", "1.2", "--ratio", str(RATIO), "--settle-ns", "90",
-            "--cycles", "10", "--start-ns", "4.3"]
+            "--cycles", "10", "--start-ns", "4.3", "--start-edge-ns", str(10.3 + 3 * 8 + 0.5)]
     figures = run_figures(args, capsys)
     print(figures)
     assert figures["start_error_ps"] == pytest.approx(start_ps + 7.0, abs=0.1)
     assert figures["start_ppm"] == pytest.approx(0.0, abs=3.0)
     assert figures["start_locked"] == start_locked
+    with pytest.raises(SystemExit):
+        lm.main(args[:-2])

@@ -184,10 +184,11 @@ transistor run's cycles are counted from its first sampling edge (cycle 0).
        count and correction sign are right
    * - ``settle_start_error_ps``, ``settle_start_ppm``
      - settling
-     - Phase error of the first sampling edge from the lock point that the
-       run reaches, and the ring's frequency offset over the 6 ns before that
-       edge. The bench fails when both already lie inside the lock test
-       (within 10 ps and 50 ppm)
+     - Phase error of cycle 3, the aligned edge, from the lock point that the
+       run reaches, and the ring's frequency offset over the 6 ns before the
+       first edge. The bench fails when both already lie inside the lock test
+       (within 10 ps and 50 ppm). Cycles 0 to 2 are not used, because they
+       still carry the accumulator's reset code
    * - ``settle_ns``
      - model
      - Settling time, the model's time to meet the lock test from the start
@@ -327,9 +328,9 @@ channel's divide ratio::
      - Start (ns) and length of a window of its own for the static error and
        its drift. The length must be even
      - none, 8
-   * - ``--start-ns``
-     - Start of the ring's free run before the first sampling edge (ns), for
-       the start errors
+   * - ``--start-ns``, ``--start-edge-ns``
+     - Start of the ring's free run before the first sampling edge, and the
+       time of the edge that gives the start's phase error (ns)
      - none
 
 Every figure comes from the ``--cycles`` reference cycles that follow
@@ -358,12 +359,13 @@ its second half minus that of its first half. ``static_drift_ok`` is 1 when
 the drift is within 2 ps either way. ``vctrl_v`` is the time average of the
 filter voltage over the window.
 
-**Start errors.** With ``--start-ns``, the first sampling instant after that
-time must come within one reference period of it. ``start_error_ps`` is its
-phase error minus the window's mean, the error from the lock point that the
-run reaches. ``start_ppm`` is the ring's mean frequency from ``--start-ns`` to
-that instant against N times 125 MHz, before the sampler has acted on the
-filter. ``start_locked`` is 1 when the start error is within 10 ps and the
+**Start errors.** With ``--start-ns`` and ``--start-edge-ns``, the first
+sampling instant after ``--start-ns`` must come within one reference period
+of it. ``start_error_ps`` is the phase error of the instant nearest
+``--start-edge-ns`` minus the window's mean, the error from the lock point
+that the run reaches. ``start_ppm`` is the ring's mean frequency from
+``--start-ns`` to the first instant against N times 125 MHz, before the
+sampler has acted on the filter. ``start_locked`` is 1 when the start error is within 10 ps and the
 offset within 50 ppm, that is, when the start already meets the lock test.
 
 **Lock.** ``locked`` is 1 when the phase errors of the window lie within a
@@ -466,11 +468,13 @@ files are in ``tests/cases/loopmeasure/``.
        or of odd length fails.
    * - Start errors
      - A ring 300 ppm fast or slow reads within 3 ppm with the right sign,
-       and the first edge's 20 ps error within 0.1 ps. A first edge more than
-       a reference period after the start, or none, raises. The lock test of
+       and the fourth edge's 20 ps error within 0.1 ps while the first three
+       carry others. A first edge more than a reference period after the
+       start, none, or a start edge before the free run raises. The lock test of
        the start reads 1 for 5 ps and 30 ppm in both signs and 0 for 66 ps or
-       300 ppm in either sign. On the command line, a first edge 66 ps off a
-       -7 ps lock point reads 73 ps and 0, and one at -3 ps reads 4 ps and 1.
+       300 ppm in either sign. On the command line, a fourth edge 66 ps off a
+       -7 ps lock point reads 73 ps and 0, and one at -3 ps reads 4 ps and 1,
+       and ``--start-ns`` without ``--start-edge-ns`` is refused.
    * - Filter voltage
      - The mean of a ramp is exact over two windows and doubles with the
        signal. A window past the record raises.
