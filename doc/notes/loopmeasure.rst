@@ -495,15 +495,67 @@ sidebands within 0.01 dB.
 CPU time
 --------
 
-The figures below are CPU time of each ngspice run itself, from the shell's
-``times``, in the CI run that the README names, with the blocks as schematic
-transistors. CI runs the three corners side by side with the other benches, so
-early runs share the cores.
+The two runs must stay within 50 CPU minutes a corner together. The bench
+prints each run's CPU time (``settle_cpu_min``, ``transistor_cpu_min``), taken
+from the shell's ``times`` for the ngspice run itself.
+
+At the CI run's rates (1.3 CPU s a simulated ns for the settling run and 2.7
+for the transistor run at typical, 1.5 and 3.4 at fast), the new timing costs
+about 10.8 + 20.8 = 32 CPU minutes at typical and 13.6 + 25.9 = 40 at fast:
+the settling run simulates 498 ns at typical and slow and 542 ns at fast
+(400 and 444 ns of settling, ten cycles and the 10 ns lead), and the
+transistor run 462 ns (the lead, 26.5 cycles and 30 cycles after the step).
+
+One loop bench at typical was run with ``signoff sim`` on this branch while
+the machine carried about 13 runs on 8 cores. Its ngspice runs took 2.4 to 3
+times their CPU time in the CI run, so the figures below show the shares of
+the runs, not the CI budget.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run (loop bench, CI run)
+   * - Run (loop bench, typical, loaded machine)
+     - Simulated
+     - CPU
+   * - DTC at codes 0 and 255, two runs
+     - 30 ns each
+     - 20 s and 19 s
+   * - Ring fit, three runs
+     - 18 ns each
+     - 22 to 24 s each
+   * - Seed decks
+     -
+     - 22 s
+   * - Whole deck's operating point
+     -
+     - 239 s
+   * - Open-loop alignment of the settling run (niceness 10)
+     - 42 ns
+     - 204 s
+   * - Whole-deck ring fit, two runs
+     - 24 ns each
+     - 268 s and 265 s
+   * - Model's loop part (bands, dtc, pump, sampler, tune)
+     -
+     - 702 s, 1263 s of wall time, of which the settling run waited 239 s
+   * - Settling run
+     - 498 ns
+     - 29.1 min
+   * - Open-loop alignment of the transistor run (niceness 10)
+     - 42 ns
+     - 404 s
+
+The settling run waits for the model's loop part, which runs its five decks
+one at a time. In that run the wait was 239 s of wall time, part of it at
+niceness 10, so the model's loop part now keeps the chain's priority.
+
+The CI run's figures, made with the 0.02-period start and the transistor run
+of 350 ns, are kept below for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (loop bench, CI run, earlier timing)
      - Simulated
      - Typical
      - Slow
@@ -554,8 +606,5 @@ transistor run about 2.7. Both were about twice as costly while REF came from a
 PWL source, whose corners set a breakpoint four times a reference period, each
 followed by a restart with a short step.
 
-The whole deck's operating point converges by plain Newton from the seeds at
-typical (7.7 CPU s) and fast (7.3 CPU s). At slow it does not converge: plain
-Newton, gmin stepping, source stepping and the transient operating point all
-fail in 236 CPU s, and in 173 CPU s with gmin stepping off, with the VBIC NaN
-reported in the bandgap.
+In the CI run the whole deck's operating point converged from the seeds at
+every corner, in the times of the table.
