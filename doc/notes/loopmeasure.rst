@@ -105,26 +105,31 @@ prints ``settle_ns``, that time with 50% margin and at least 400 ns.
 The sign of the start matters, so the bench gives the model the start that it
 applies. The table gives the plant's time to meet the lock test (model) from
 the loop part's block runs (schematic) made by the loop bench at typical and
-by ``scripts/model.tcl -part loop`` alone at fast, on this branch's circuits.
+by ``scripts/model.tcl -part loop`` alone at slow and fast, on this branch's
+circuits.
 
 .. list-table::
    :header-rows: 1
 
    * - Start
      - Typical
+     - Slow
      - Fast
    * - +0.2 periods, +300 ppm (the bench's start)
      - 208 ns
+     - 208 ns
      - 296 ns
-   * - -0.2 periods, +300 ppm, or +0.2 periods, -300 ppm
+   * - -0.2 periods, +300 ppm
      - 376 ns
+     - 440 ns
      - 448 ns
    * - +0.2 periods alone
      - 152 ns
+     - 432 ns
      - 384 ns
 
-With the margin, the settling run settles for 400 ns at typical and 444 ns at
-fast.
+With the margin, the settling run settles for 400 ns at typical and slow and
+444 ns at fast.
 
 Device limits
 -------------
