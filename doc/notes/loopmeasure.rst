@@ -549,6 +549,20 @@ the runs, not the CI budget.
    * - Open-loop alignment of the transistor run (niceness 10)
      - 42 ns
      - 404 s
+   * - Transistor run
+     - 462 ns
+     - not finished when these figures were taken (133 ns after 25 minutes
+       of wall time, about 8 CPU s a simulated ns)
+
+The settling run of that bench (typical, schematic blocks with the stand-in
+ring) locked: ``settle_locked`` 1, ``settle_phase_offset_ps`` 5.79,
+``settle_vctrl_v`` 0.83571, against a channel voltage of 0.83565 V from the
+whole deck's fit. Its start read 67.6 ps from the lock point at cycle 3 and
+374 ppm (``settle_start_error_ps``, ``settle_start_ppm``), so ``start_locked``
+was 0. The phase error fell from 73 ps at cycle 3 to within 3 ps of the lock
+point by cycle 25 (200 ns). The run itself printed -8.2 ps as its start
+error, because it still read cycle 0, which carries the reset code; the 67.6
+ps comes from measuring its ``settle.dat`` again with the aligned edge.
 
 The settling run waits for the model's loop part, which runs its five decks
 one at a time. In that run the wait was 239 s of wall time, part of it at
