@@ -561,7 +561,7 @@ whole deck's fit. Its start read 67.6 ps from the lock point at cycle 3 and
 374 ppm (``settle_start_error_ps``, ``settle_start_ppm``), so ``start_locked``
 was 0. The phase error fell from 73 ps at cycle 3 and stayed within 4 ps of the
 lock point from cycle 23 on, and the lock test, applied to every ten-edge
-window from cycle 3 as the model applies it, was met from 176 ns after
+window from cycle 3 with the frequency taken from the errors' drift, was met from 176 ns after
 cycle 3 (the model predicted 208 ns). The run itself printed -8.2 ps as its start
 error, because it still read cycle 0, which carries the reset code; the 67.6
 ps comes from measuring its ``settle.dat`` again with the aligned edge.
