@@ -20,18 +20,21 @@ and writes FILE, an ngspice file whose control block prints one line for each no
 transient plot. Run it as the last command of the deck's control block, after every transient:
 
     set devicelimits_plots = ( tran1 tran2 )
-    source FILE
+    source FILE > LOG
 
-The plots named there must hold every terminal node. A deck that saves everything needs
-nothing more. A deck with its own save list must also take the lines of SAVEFILE (save commands
-for every terminal node) beside its own save command, before the transient. Note that source
-loads FILE as a circuit of its own, so no analysis may follow it in the same control block.
+The plots named there must hold every terminal node, and `$curplot` just after a transient
+names its plot. Without `> LOG` the lines go into the ngspice log itself. A deck that saves
+everything needs nothing more. A deck with its own save list must also take the lines of
+SAVEFILE (save commands for every terminal node) beside its own save command, before the
+transient. Note that source loads FILE as a circuit of its own, so no analysis may follow it in
+the same control block. A deck that cannot run Python itself gets FILE from its driver, which
+writes the deck, runs script on it and then runs ngspice.
 
 Second, once ngspice has finished:
 
     python -m model.devicelimits read LOG [--deck DECK] [--runs N]
 
-reads the lines that FILE printed into the ngspice log and prints vce_max_v, vcev_max_v,
+reads the lines that FILE printed and prints vce_max_v, vcev_max_v,
 lv_max_v and vbe_reverse_max_v, the largest over every plot, with the worst devices named.
 With --deck the device list is taken from the deck again and must agree with the log's, and
 --runs N requires exactly N plots. A class with no device in the netlist prints no figure, so a
