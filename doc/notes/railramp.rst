@@ -126,6 +126,18 @@ railramp --corner C`` with each corner in its own output folder.
      - typical
      - slow
      - fast
+   * - ``vce_max_v``
+     - 2.53
+     - not run to its end
+     - 2.66
+   * - ``lv_max_v``
+     - 2.51
+     - not run to its end
+     - 2.63
+   * - ``vbe_reverse_max_v``
+     - 0.40
+     - not run to its end
+     - 0.64
    * - ``start_1ns_ns``
      - 67.4
      - 109.8
@@ -155,14 +167,27 @@ railramp --corner C`` with each corner in its own output folder.
      - 1.41
      - 1.42
 
-@DEVICES@
+The netlist has no npn13G2v, so ``vcev_max_v`` is not printed and its row
+fails as unmeasured. At typical 30 of the 168 npn13G2 and 74 of the 271
+thin-oxide MOS exceed 1.6 V at some moment of the three ramps. The largest
+are the prescaler's reset device ``XQrs`` (2.53 V, collector ``q1n`` to
+emitter once the reset is released, and 16 of its latch devices), the ring
+buffer's ``XQD`` and follower ``XMH`` (2.51 V, with ``ib_rbuf`` at VDDA
+while VREG is low), the ring's ``XQPD``, ``XQD``, ``XMHP`` and ``XMH``
+(2.51 V, the same case on ``ib_ptat`` and ``itune``), the output buffer's
+pair (2.50 V while its tail is off), the reference buffer's pair (2.50 V),
+the prescaler's sink ``XMr`` (2.50 V), the DTC's limiter, followers and
+delay pair (``XQ61``, ``XQ51``, ``XQ41`` and their partners, up to 2.36 V)
+and its refresh and bit switches (``XMR3N`` and others, up to 2.29 V), and
+the bias block's ``XQ4`` (2.35 V). At fast ``XQrs`` reaches 2.66 V, and 34
+npn13G2 and 75 thin-oxide MOS exceed 1.6 V.
 
 At the slow corner the 100 ns ramp ended on the kit's VBIC NaN at 0.90 µs,
 with the ring buffer's ``XQAp`` named, so that corner gives no 100 ns figures
 and no device figures. The 10 µs and 1 ns ramps ran there to their ends.
 
-The bench costs about 17 CPU minutes a corner, against about 6 before the
-reference buffer, DTC, prescaler and output buffer were added. Most of it is
-the two 20 ns ring windows at a 7 ps step, where the idle setup's copies of
-those blocks are evaluated too. On a loaded machine a run took over 20
-minutes, so the bench allows 40.
+The bench took 19.9 CPU minutes at typical and 21.6 at fast, against 5.7 at
+typical before the reference buffer, DTC, prescaler and output buffer were
+added. Most of it is the two 20 ns ring windows at a 7 ps step, where the
+idle setup's copies of those blocks are evaluated too. On a loaded machine
+the runs took 37 and 38 minutes, so the bench allows 60.
