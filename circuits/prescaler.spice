@@ -14,7 +14,7 @@ XQ1e m1p m1n h1m VSS npn13G2 Nx=1
 XQ1f t1m an c1m VSS npn13G2 Nx=1 $ six clock pairs keep the input under 40 fF a side
 XQ1g h1m ap c1m VSS npn13G2 Nx=1
 XM1m c1m ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 140 uA tail
-XR1a VDDA m1p VSS rppd w=1u l=6.2u $ 0.3 V swing at 140 uA
+XR1a VDDA m1p VSS rppd w=1u l=6.2u $ 1.66 kOhm, 0.23 V swing at 140 uA
 XR1b VDDA m1n VSS rppd w=1u l=6.2u
 
 * first stage slave
@@ -30,9 +30,9 @@ XR2b VDDA q1n VSS rppd w=1u l=6.2u
 
 * reset, pulls q1n well below the latch swing
 * A static clock leaves the divider loop with no state of its own, so this sets slave 1 while rst_n is low.
+* The switch is hv because its drain sits near VDDA whenever rst_n is high.
 Xri rst rst_n VDDD VSS sg13g2_inv_1
-XQrs q1n rst ers VSS npn13G2 Nx=1 $ about 0.3 mA, twice the tail, at every corner
-XRrs ers VSS VSS rppd w=1u l=3.5u
+XMrs q1n rst VSS VSS sg13_hv_nmos w=5u l=0.45u as=2.4p ad=2.4p ps=10.96u pd=10.96u $ 0.14 mA at slow, 0.46 mA at fast
 
 * second stage master
 XQ3a m2n q1p t2m VSS npn13G2 Nx=1
@@ -79,10 +79,40 @@ XM6m c3s ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=7 as=0.24p ad=0.24p ps=1.96u 
 XR6a VDDA q3 VSS rppd w=1u l=6.2u
 XR6b VDDA q3n VSS rppd w=1u l=6.2u
 
+* tail hold-up
+* While the bias is off, the clock inputs sit at 0 V and the emitters above them near VDDA. Each divider holds
+* its tail near 0.4 VDDA, so the clock pairs stay within 1.6 V, also through a 1 ns ramp of VDDA. The 20 kOhm
+* in series with each ramp capacitor keeps the tail's switching current out of it at the clock frequency.
+XRu1 VDDA c1m VSS rhigh w=0.5u l=165u $ 535 kOhm over 357 kOhm, 2.8 uA
+XRd1 c1m VSS VSS rhigh w=0.5u l=110u
+XCu1 VDDA u1 cap_cmim w=3u l=3u $ 14 fF, about two thirds of the tail node
+XRs1 u1 c1m VSS rhigh w=0.5u l=6u $ 20 kOhm, 0.3 ns with the capacitor
+XRu2 VDDA c1s VSS rhigh w=0.5u l=165u
+XRd2 c1s VSS VSS rhigh w=0.5u l=110u
+XCu2 VDDA u2 cap_cmim w=3u l=3u
+XRs2 u2 c1s VSS rhigh w=0.5u l=6u
+XRu3 VDDA c2m VSS rhigh w=0.5u l=165u
+XRd3 c2m VSS VSS rhigh w=0.5u l=110u
+XCu3 VDDA u3 cap_cmim w=3u l=3u
+XRs3 u3 c2m VSS rhigh w=0.5u l=6u
+XRu4 VDDA c2s VSS rhigh w=0.5u l=165u
+XRd4 c2s VSS VSS rhigh w=0.5u l=110u
+XCu4 VDDA u4 cap_cmim w=3u l=3u
+XRs4 u4 c2s VSS rhigh w=0.5u l=6u
+XRu5 VDDA c3m VSS rhigh w=0.5u l=165u
+XRd5 c3m VSS VSS rhigh w=0.5u l=110u
+XCu5 VDDA u5 cap_cmim w=3u l=3u
+XRs5 u5 c3m VSS rhigh w=0.5u l=6u
+XRu6 VDDA c3s VSS rhigh w=0.5u l=165u
+XRd6 c3s VSS VSS rhigh w=0.5u l=110u
+XCu6 VDDA u6 cap_cmim w=3u l=3u
+XRs6 u6 c3s VSS rhigh w=0.5u l=6u
+
 * reference at mid swing
 XRr VDDA vref VSS rppd w=1u l=10.9u $ 1.75 times the load at 40 uA gives half the swing
-XRrd vref vrd VSS rhigh w=0.5u l=11u $ drops about 1 V, so the lv sink stays below 1.6 V
-XMr vrd ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=2 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XRrd vref vrd VSS rhigh w=0.5u l=11u $ drops about 1 V while the sink runs
+XMrc vrd VDDD vrs VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ holds the lv sink near 0.5 V, also with ib_pre off
+XMr vrs ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=2 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * modulus control into the CML domain
 Xmci mcb mc VDDD VSS sg13g2_inv_1 $ keeps the counters' flip-flop lightly loaded
@@ -90,7 +120,7 @@ Xmcd mcd mcb VDDD VSS sg13g2_inv_1
 XMm1 mcn mcd cmc VSS sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ hv for the drain near VDDA, wide for the tail's headroom at 1.14 V
 XMm2 VDDA mcb cmc VSS sg13_hv_nmos w=4u l=0.45u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XMmt cmc ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=3 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 60 uA
-XRm VDDA mcn VSS rppd w=1u l=14.5u $ 0.3 V swing at 60 uA
+XRm VDDA mcn VSS rppd w=1u l=14.5u $ about 0.23 V swing at 60 uA
 
 * CML to CMOS, AC coupled into an inverter whose two gates are biased apart
 * Each gate sits at its own device's VGS at 20 uA. At cold ss MOS the two VGS add up to about 1.6 V, above VDDD, so an inverter biased at its trip point would sit in weak inversion.
@@ -99,6 +129,15 @@ XCn m2n gn cap_cmim w=6u l=6u $ 54 fF, about twenty times the nmos gate
 XCp m2n gp cap_cmim w=6u l=6u $ 54 fF, about ten times the pmos gate
 XRn vbn gn VSS rhigh w=0.5u l=11u $ 30 kOhm, 1.6 ns, long against the 4 and 5 cycle duty change
 XRp vbp gp VSS rhigh w=0.5u l=11u
+
+* gate clamp while the bias is off
+* A fast VDDA ramp lifts m2n with the rail and couples about 2.4 V into both gates. boff is high while ib_pre
+* is dead and rises with VDDD through XCbo, so the clamps hold both gates at VSS before and during the ramp.
+XCbo VDDD boff cap_cmim w=6u l=6u $ 54 fF, boff follows a VDDD ramp
+XMbu boff VSS VDDD VDDD sg13_lv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u $ about 1 uA
+XMbs boff ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ pulls boff low once ib_pre runs
+XMcp gp boff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcn gn boff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * gate bias, 20 uA a branch at every corner
 XMbo vbp ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ copies ib_pre
