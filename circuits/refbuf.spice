@@ -8,7 +8,7 @@ XCB ib_ref VSS cap_cmim w=26u l=26u $ 1 pF, holds the mirror gate against tail k
 XMT tail ib_ref VSS VSS sg13_lv_nmos w=1u l=2u m=10 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.2 mA pair tail
 
 * input common mode, two VBE
-XRCM VDDA vcm VSS rhigh w=0.5u l=13u $ about 45 kOhm, 20 uA into the diode stack
+XRCM VDDA vcm VSS rhigh w=0.5u l=13u $ 42 kOhm at typical, about 20 uA into the diode stack
 XQD1 vcm vcm vmid VSS npn13G2 Nx=1 $ two VBE, about 1.5 V, keep the tail below 1.3 V and the pair out of saturation
 XQD2 vmid vmid VSS VSS npn13G2 Nx=1
 XCCM vcm VSS cap_cmim w=20u l=20u $ 0.6 pF decoupling
@@ -21,8 +21,16 @@ XRB2 vcm rb VSS rhigh w=0.5u l=4.5u $ matches the base current drop of XRB1
 XCRB rb VSS cap_cmim w=16u l=16u
 
 * CML pair
-XQ1 rn ra tail VSS npn13G2 Nx=1 $ 0.2 mA, far below its peak-fT current
-XQ2 rp rb tail VSS npn13G2 Nx=1
+* npn13G2v, because the off side sees up to 2.1 V at 2.625 V and 125 C
+XQ1 rn ra tail VSS npn13G2v Nx=1 le=1.0u $ kit cell length, ample fT at 125 MHz
+XQ2 rp rb tail VSS npn13G2v Nx=1 le=1.0u
+* tail hold-up
+* vcm lags a VDDA ramp by about 25 ns and the tail is off until the bias fires. The divider holds the tail near
+* 0.4 VDDA meanwhile, so the pair's VCE stays within 2.2 V.
+XRHU VDDA tail VSS rhigh w=0.5u l=165u $ 535 kOhm over 357 kOhm, 2.8 uA
+XRHD tail VSS VSS rhigh w=0.5u l=110u
+XCHU VDDA tail cap_cmim w=3.4u l=3.4u $ 17 fF, about two thirds of the tail node
+
 XRL1 VDDA rn VSS rppd w=1u l=7.5u $ 2 kOhm, 0.4 V swing at 0.2 mA
 XRL2 VDDA rp VSS rppd w=1u l=7.5u
 Cw1 rp VSS 10f

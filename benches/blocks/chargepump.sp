@@ -1,12 +1,14 @@
 * chargepump block bench
 
 * supplies
-Vdda vdda 0 {vdd}
+* With ramp = 1 VDDA rises in 1 ns while the bias is off.
+.param ramp = 0
+Vdda vdda 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
 Vddd vddd 0 {vddd}
 Vddl vddl 0 {vddd}
 
 * bias current through a PMOS mirror like the bias block
-Ibr pg 0 20u
+Ibr pg 0 {ramp > 0.5 ? 0 : 20u}
 XPb0 pg pg vdda vdda sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XPb1 ib pg vdda vdda sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 XPb2 ib2 pg vdda vdda sg13_hv_pmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
@@ -50,6 +52,26 @@ Xf vddd 0 vf vpre preset loopfilter
 
 .control
 set num_threads=1
+
+* devices of both pumps, name and pins: npn13G2 and npn13G2v C B E, thin-oxide MOS D G S B
+set npn = ( )
+set npnv = ( )
+set lvmos = ( xms0_1 v(x1.sum) v(k0) v(x1.s0) 0 xms1_1 v(x1.sum) v(k1) v(x1.s1) 0
++ xms2_1 v(x1.sum) v(k2) v(x1.s2) 0 xms3_1 v(x1.sum) v(k3) v(x1.s3) 0 xms4_1 v(x1.sum) v(k4) v(x1.s4) 0
++ xn1_1 v(x1.nd) v(x1.nd) 0 0 xn2_1 v(x1.sd) v(x1.nd) 0 0 xgu1_1 v(x1.upb) v(up) v(x1.gx) 0
++ xgu2_1 v(x1.gx) v(en) 0 0 xgu3_1 v(x1.upb) v(up) v(vddd) v(vddd) xgu4_1 v(x1.upb) v(en) v(vddd) v(vddd)
++ xgu5_1 v(x1.upi) v(x1.upb) 0 0 xgu6_1 v(x1.upi) v(x1.upb) v(vddd) v(vddd) xgd1_1 v(x1.dnb) v(dn) v(x1.gy) 0
++ xgd2_1 v(x1.gy) v(en) 0 0 xgd3_1 v(x1.dnb) v(dn) v(vddd) v(vddd) xgd4_1 v(x1.dnb) v(en) v(vddd) v(vddd)
++ xgd5_1 v(x1.dni) v(x1.dnb) 0 0 xgd6_1 v(x1.dni) v(x1.dnb) v(vddd) v(vddd) xms0_2 v(x2.sum) v(k0) v(x2.s0) 0
++ xms1_2 v(x2.sum) v(k1) v(x2.s1) 0 xms2_2 v(x2.sum) v(k2) v(x2.s2) 0 xms3_2 v(x2.sum) v(k3) v(x2.s3) 0
++ xms4_2 v(x2.sum) v(k4) v(x2.s4) 0 xn1_2 v(x2.nd) v(x2.nd) 0 0 xn2_2 v(x2.sd) v(x2.nd) 0 0
++ xgu1_2 v(x2.upb) v(up2) v(x2.gx) 0 xgu2_2 v(x2.gx) v(en2) 0 0 xgu3_2 v(x2.upb) v(up2) v(vddd) v(vddd)
++ xgu4_2 v(x2.upb) v(en2) v(vddd) v(vddd) xgu5_2 v(x2.upi) v(x2.upb) 0 0
++ xgu6_2 v(x2.upi) v(x2.upb) v(vddd) v(vddd) xgd1_2 v(x2.dnb) v(dn2) v(x2.gy) 0 xgd2_2 v(x2.gy) v(en2) 0 0
++ xgd3_2 v(x2.dnb) v(dn2) v(vddd) v(vddd) xgd4_2 v(x2.dnb) v(en2) v(vddd) v(vddd)
++ xgd5_2 v(x2.dni) v(x2.dnb) 0 0 xgd6_2 v(x2.dni) v(x2.dnb) v(vddd) v(vddd) )
+set rating_plots = ( )
+
 echo "chargepump: operating point, filter preset high"
 op
 let vop = v(vf)
@@ -58,9 +80,11 @@ if length(v(vdda)) > 0
   let opok = 1
 end
 echo "op_converged = $&opok"
+set rating_plots = ( $rating_plots $curplot )
 echo "vctrl_off_op_v = $&vop"
 echo "chargepump: transient, pump currents at k = 20 and 28, then 1 us with en = 0"
 tran 50p 1020n
+set rating_plots = ( $rating_plots $curplot )
 
 * mean output current over the last 10 ns of each state
 meas tran m0 avg i(vam) from=30n to=40n
@@ -148,18 +172,109 @@ meas tran ia avg i(vdda) from=30n to=40n
 let ia_ua = -ia*1e6
 echo "i_vdda_k20_up_ua = $&ia_ua"
 
-* largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
-let top = 0
-let bottom = 0
-foreach node x1.s0 x1.s1 x1.s2 x1.s3 x1.s4 x1.sum x1.nd x1.sd x1.upb x1.upi x1.dnb x1.dni x1.gx x1.gy x2.s4 x2.sum x2.nd x2.sd k4 vddd
-  if vecmax(v($node)) > top
-    let top = vecmax(v($node))
+* VDDA ramp in 1 ns with the bias off
+echo "chargepump: 1 ns VDDA ramp with the bias off"
+alterparam ramp = 1
+reset
+tran 20p 40n
+set rating_plots = ( $rating_plots $curplot )
+
+* take the device ratings over every analysis of the run
+set vce_max = 0
+set vce_at = none
+set vcev_max = 0
+set vcev_at = none
+set vbr_max = 0
+set vbr_at = none
+set lv_max = 0
+set lv_at = none
+foreach run $rating_plots
+  setplot $run
+  let k = 1
+  while k < $#npn
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npn[$&kc] - $npn[$&ke])
+    if rating > $vce_max
+      set vce_max = "$&rating"
+      set vce_at = $npn[$&k]
+    end
+    if rating > 1.6
+      echo "chargepump: $npn[$&k] VCE $&rating V over 1.6 V in $run"
+    end
+    let rating = vecmax($npn[$&ke] - $npn[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npn[$&k]
+    end
+    let k = k + 4
   end
-  if vecmin(v($node)) < bottom
-    let bottom = vecmin(v($node))
+  let k = 1
+  while k < $#npnv
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npnv[$&kc] - $npnv[$&ke])
+    if rating > $vcev_max
+      set vcev_max = "$&rating"
+      set vcev_at = $npnv[$&k]
+    end
+    if rating > 2.2
+      echo "chargepump: $npnv[$&k] VCE $&rating V over 2.2 V in $run"
+    end
+    let rating = vecmax($npnv[$&ke] - $npnv[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npnv[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#lvmos
+    let kd = k + 1
+    let kg = k + 2
+    let ks = k + 3
+    let kb = k + 4
+    let rating = vecmax(abs($lvmos[$&kd] - $lvmos[$&kg]))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&ks] - $lvmos[$&kb])))
+    if rating > $lv_max
+      set lv_max = "$&rating"
+      set lv_at = $lvmos[$&k]
+    end
+    if rating > 1.6
+      echo "chargepump: $lvmos[$&k] $&rating V over 1.6 V in $run"
+    end
+    let k = k + 5
   end
 end
-let max_lv = top - bottom
-echo "max_lv_v = $&max_lv"
+
+* print the largest of each kind
+if $#npn > 0
+  echo vce_max_v = $vce_max
+  echo "chargepump: largest npn13G2 VCE at $vce_at"
+else
+  echo "chargepump: no npn13G2 devices"
+end
+if $#npnv > 0
+  echo vcev_max_v = $vcev_max
+  echo "chargepump: largest npn13G2v VCE at $vcev_at"
+else
+  echo "chargepump: no npn13G2v devices"
+end
+if $#npn + $#npnv > 0
+  echo vbe_rev_max_v = $vbr_max
+  echo "chargepump: largest reverse VBE at $vbr_at"
+end
+if $#lvmos > 0
+  echo lv_max_v = $lv_max
+  echo "chargepump: largest thin-oxide pair at $lv_at"
+else
+  echo "chargepump: no thin-oxide MOS"
+end
 .endc
 .end

@@ -259,6 +259,7 @@ foreach e $lvnets
   end
 end
 let max_lv_v = maxlv
-echo max_lv_v = $&max_lv_v
+echo lv_max_v = $&max_lv_v
+echo "counters: no npn13G2 or npn13G2v devices, every device is on VDDD"
 .endc
 .end

@@ -83,6 +83,7 @@ let max_lv = top - vecmin(v(xlf.presetb))
 if vecmax(v(preset)) > top
   let max_lv = vecmax(v(preset)) - vecmin(v(xlf.presetb))
 end
-echo "max_lv_v = $&max_lv"
+echo "lv_max_v = $&max_lv"
+echo "loopfilter: no npn13G2 or npn13G2v devices, every thin-oxide device is on VDDD"
 .endc
 .end

@@ -103,6 +103,7 @@ foreach node x1.qu x1.qd x1.rsta x1.rstb x1.rstd x1.ub x1.ue x1.db x1.de x1.ub2 
   end
 end
 let max_lv = top - bottom
-echo "max_lv_v = $&max_lv"
+echo "lv_max_v = $&max_lv"
+echo "pfd: no npn13G2 or npn13G2v devices, every thin-oxide device is on VDDD"
 .endc
 .end

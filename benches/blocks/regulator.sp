@@ -35,6 +35,13 @@ XNload2 vreg2 nref2 0 0 sg13_hv_nmos w=10u l=1u m=100 as=4.8p ad=4.8p ps=20.96u 
 .control
 set num_threads=1
 
+* devices of the regulator, name and pins: npn13G2 and npn13G2v C B E, thin-oxide MOS D G S B
+* Every device of the regulator is sg13_hv, so the lists stay empty and only the report runs.
+set npn = ( )
+set npnv = ( )
+set lvmos = ( )
+set rating_plots = ( )
+
 * Measure the operating point near 7 mA
 echo "regulator: operating point"
 op
@@ -43,10 +50,7 @@ let iload_ma = i(vmload)*1e3
 let own_ma = -i(vreg_in)*1e3 - iload_ma
 print vreg_v iload_ma own_ma
 
-* Report the thin-oxide check
-* Every device on this bench is sg13_hv or a bipolar, so nothing thin-oxide is stressed.
-let max_lv_v = 0
-print max_lv_v
+set rating_plots = ( $rating_plots $curplot )
 
 * Sweep the supply rejection
 echo "regulator: supply rejection"
@@ -144,5 +148,103 @@ meas dc vdda_drop when v(vreg2)=vlow cross=last
 let dropout_v = vdda_drop - vlow
 let headroom_v = vddc - vreg_hi_v - dropout_v
 print dropout_v headroom_v
+
+* take the device ratings over every analysis of the run
+set vce_max = 0
+set vce_at = none
+set vcev_max = 0
+set vcev_at = none
+set vbr_max = 0
+set vbr_at = none
+set lv_max = 0
+set lv_at = none
+foreach run $rating_plots
+  setplot $run
+  let k = 1
+  while k < $#npn
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npn[$&kc] - $npn[$&ke])
+    if rating > $vce_max
+      set vce_max = "$&rating"
+      set vce_at = $npn[$&k]
+    end
+    if rating > 1.6
+      echo "regulator: $npn[$&k] VCE $&rating V over 1.6 V in $run"
+    end
+    let rating = vecmax($npn[$&ke] - $npn[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npn[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#npnv
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npnv[$&kc] - $npnv[$&ke])
+    if rating > $vcev_max
+      set vcev_max = "$&rating"
+      set vcev_at = $npnv[$&k]
+    end
+    if rating > 2.2
+      echo "regulator: $npnv[$&k] VCE $&rating V over 2.2 V in $run"
+    end
+    let rating = vecmax($npnv[$&ke] - $npnv[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npnv[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#lvmos
+    let kd = k + 1
+    let kg = k + 2
+    let ks = k + 3
+    let kb = k + 4
+    let rating = vecmax(abs($lvmos[$&kd] - $lvmos[$&kg]))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&ks] - $lvmos[$&kb])))
+    if rating > $lv_max
+      set lv_max = "$&rating"
+      set lv_at = $lvmos[$&k]
+    end
+    if rating > 1.6
+      echo "regulator: $lvmos[$&k] $&rating V over 1.6 V in $run"
+    end
+    let k = k + 5
+  end
+end
+
+* print the largest of each kind
+if $#npn > 0
+  echo vce_max_v = $vce_max
+  echo "regulator: largest npn13G2 VCE at $vce_at"
+else
+  echo "regulator: no npn13G2 devices"
+end
+if $#npnv > 0
+  echo vcev_max_v = $vcev_max
+  echo "regulator: largest npn13G2v VCE at $vcev_at"
+else
+  echo "regulator: no npn13G2v devices"
+end
+if $#npn + $#npnv > 0
+  echo vbe_rev_max_v = $vbr_max
+  echo "regulator: largest reverse VBE at $vbr_at"
+end
+if $#lvmos > 0
+  echo lv_max_v = $lv_max
+  echo "regulator: largest thin-oxide pair at $lv_at"
+else
+  echo "regulator: no thin-oxide MOS"
+end
 .endc
 .end
