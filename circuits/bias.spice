@@ -61,7 +61,14 @@ XSF4 ptm1 sn ptgf VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.9
 XSF5 pc sn pcf VSS sg13_hv_nmos w=4u l=0.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * PTAT copy of Q2
-XQ4 ptg nb2 VSS VSS npn13G2 Nx=10 $ 1.25 times the Q2 current
+* ptg sits one VSG below VDDA, 1.75 V at the fast corner and VDDA itself on a fast ramp, so an hv cascode
+* takes it. Its gate follows 0.68 VDDA through a divider and, on a ramp, through the capacitors beside it.
+XQ4 q4c nb2 VSS VSS npn13G2 Nx=10 $ 1.25 times the Q2 current
+XMC4 ptg vc4 q4c VSS sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ collector near 1 V in operation
+XRC4U VDDA vc4 VSS rhigh w=0.5u l=100u $ 324 kOhm over 690 kOhm, 2.6 uA
+XRC4D vc4 VSS VSS rhigh w=0.5u l=213u
+XCC4U VDDA vc4 cap_cmim w=5.2u l=5.2u $ 40 fF
+XCC4D vc4 VSS cap_cmim w=2.3u l=2.3u $ 8 fF, with the cascode's gate the same ratio as the divider
 XMPTM ptm ptg VDDA VDDA sg13_hv_pmos w=8u l=2u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMPTMC ptg pc ptm VDDA sg13_hv_pmos w=8u l=1u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
 XMPTO pto ptgf VDDA VDDA sg13_hv_pmos w=8u l=2u m=5 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ 5:2 for 20 uA at 27 C

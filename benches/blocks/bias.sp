@@ -1,8 +1,9 @@
 * Bias start-up and output currents
 
-* Ramp the supplies
+* Ramp the supplies, in 10 us and then in 1 ns
 .csparam vddc={vdd}
-Vdda vdda 0 dc 0 ac 1 pwl(0 0 10u {vdd})
+.param tramp = 10u
+Vdda vdda 0 dc 0 ac 1 pwl(0 0 {tramp} {vdd})
 Vddd vddd 0 {vddd}
 
 * Place the bias block
@@ -47,8 +48,16 @@ XC2 vctrl 0 cap_cmim w=40.8u l=40.8u
 
 .control
 set num_threads=1
+
+* devices of the bias, name and pins: npn13G2 and npn13G2v C B E, thin-oxide MOS D G S B
+set npn = ( xq1 v(xbias.na) v(xbias.na) 0 xq2 v(xbias.nb2) v(xbias.nb2) 0 xq4 v(xbias.q4c) v(xbias.nb2) 0 )
+set npnv = ( )
+set lvmos = ( )
+set rating_plots = ( )
+
 echo "bias: transient with a 10 us supply ramp"
 tran 10n 30u 0 20n
+set rating_plots = ( $rating_plots $curplot )
 
 * Read the final values
 echo "bias: ramp done, measuring"
@@ -99,58 +108,6 @@ let ib_cp_ua = i_cp_a*1e6
 let ib_out_ua = i_out_a*1e6
 print ib_reg_ua ib_vtoi_ua ib_ptat_ua ib_rbuf_ua ib_ref_ua ib_dtc_ua ib_gm_ua ib_pre_ua ib_cp_ua ib_out_ua
 
-* Take the largest voltage across the preset switch, the only thin-oxide devices here
-let max_lv_v = 0
-let lvpair = vecmax(abs(v(vpre)-v(vddd)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vpre)-v(vctrl)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vpre)-0))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vddd)-v(vctrl)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vddd)-0))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vctrl)-0))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vpre)-0))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vpre)-v(vctrl)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vpre)-v(vddd)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(0-v(vctrl)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(0-v(vddd)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-let lvpair = vecmax(abs(v(vctrl)-v(vddd)))
-if lvpair > max_lv_v
-  let max_lv_v = lvpair
-end
-print max_lv_v
-
 * Measure supply rejection at the corner voltage
 echo "bias: ac from VDDA"
 alter vdda dc=$&vddc
@@ -160,5 +117,111 @@ let gout = abs(i(vm10))*1e6
 meas ac vbg_psrr_1mhz_db find gbg at=1e6
 meas ac vbg_psrr_10mhz_db find gbg at=10e6
 meas ac ib_out_ua_per_v_10mhz find gout at=10e6
+
+* Start again on a 1 ns ramp, which only the device ratings use
+echo "bias: transient with a 1 ns supply ramp"
+alterparam tramp = 1n
+reset
+tran 1n 5u 0 5n
+meas tran vbg_fast_v find v(vbg) at=4.9u
+set rating_plots = ( $rating_plots $curplot )
+
+* take the device ratings over every analysis of the run
+set vce_max = 0
+set vce_at = none
+set vcev_max = 0
+set vcev_at = none
+set vbr_max = 0
+set vbr_at = none
+set lv_max = 0
+set lv_at = none
+foreach run $rating_plots
+  setplot $run
+  let k = 1
+  while k < $#npn
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npn[$&kc] - $npn[$&ke])
+    if rating > $vce_max
+      set vce_max = "$&rating"
+      set vce_at = $npn[$&k]
+    end
+    if rating > 1.6
+      echo "bias: $npn[$&k] VCE $&rating V over 1.6 V in $run"
+    end
+    let rating = vecmax($npn[$&ke] - $npn[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npn[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#npnv
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npnv[$&kc] - $npnv[$&ke])
+    if rating > $vcev_max
+      set vcev_max = "$&rating"
+      set vcev_at = $npnv[$&k]
+    end
+    if rating > 2.2
+      echo "bias: $npnv[$&k] VCE $&rating V over 2.2 V in $run"
+    end
+    let rating = vecmax($npnv[$&ke] - $npnv[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npnv[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#lvmos
+    let kd = k + 1
+    let kg = k + 2
+    let ks = k + 3
+    let kb = k + 4
+    let rating = vecmax(abs($lvmos[$&kd] - $lvmos[$&kg]))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&ks] - $lvmos[$&kb])))
+    if rating > $lv_max
+      set lv_max = "$&rating"
+      set lv_at = $lvmos[$&k]
+    end
+    if rating > 1.6
+      echo "bias: $lvmos[$&k] $&rating V over 1.6 V in $run"
+    end
+    let k = k + 5
+  end
+end
+
+* print the largest of each kind
+if $#npn > 0
+  echo vce_max_v = $vce_max
+  echo "bias: largest npn13G2 VCE at $vce_at"
+else
+  echo "bias: no npn13G2 devices"
+end
+if $#npnv > 0
+  echo vcev_max_v = $vcev_max
+  echo "bias: largest npn13G2v VCE at $vcev_at"
+else
+  echo "bias: no npn13G2v devices"
+end
+if $#npn + $#npnv > 0
+  echo vbe_rev_max_v = $vbr_max
+  echo "bias: largest reverse VBE at $vbr_at"
+end
+if $#lvmos > 0
+  echo lv_max_v = $lv_max
+  echo "bias: largest thin-oxide pair at $lv_at"
+else
+  echo "bias: no thin-oxide MOS"
+end
 .endc
 .end
