@@ -71,15 +71,16 @@ set npn = ( xq1a v(xp.m1p) v(xp.q2) v(xp.t1m) xq1b v(xp.m1p) v(xp.q3) v(xp.t1m)
 + xq1c v(xp.m1n) v(xp.vref) v(xp.t1m) xq1d v(xp.m1n) v(xp.m1p) v(xp.h1m) xq1e v(xp.m1p) v(xp.m1n) v(xp.h1m)
 + xq1f v(xp.t1m) v(an) v(xp.c1m) xq1g v(xp.h1m) v(ap) v(xp.c1m) xq2a v(xp.q1n) v(xp.m1p) v(xp.t1s)
 + xq2b v(xp.q1p) v(xp.m1n) v(xp.t1s) xq2c v(xp.q1n) v(xp.q1p) v(xp.h1s) xq2d v(xp.q1p) v(xp.q1n) v(xp.h1s)
-+ xq2e v(xp.t1s) v(ap) v(xp.c1s) xq2f v(xp.h1s) v(an) v(xp.c1s) xq3a v(xp.m2n) v(xp.q1p) v(xp.t2m)
-+ xq3b v(xp.m2p) v(xp.q1n) v(xp.t2m) xq3c v(xp.m2n) v(xp.m2p) v(xp.h2m) xq3d v(xp.m2p) v(xp.m2n) v(xp.h2m)
-+ xq3e v(xp.t2m) v(an) v(xp.c2m) xq3f v(xp.h2m) v(ap) v(xp.c2m) xq4a v(xp.q2n) v(xp.m2p) v(xp.t2s)
-+ xq4b v(xp.q2) v(xp.m2n) v(xp.t2s) xq4c v(xp.q2n) v(xp.q2) v(xp.h2s) xq4d v(xp.q2) v(xp.q2n) v(xp.h2s)
-+ xq4e v(xp.t2s) v(ap) v(xp.c2s) xq4f v(xp.h2s) v(an) v(xp.c2s) xq5a v(xp.m3p) v(xp.q2n) v(xp.t3m)
-+ xq5b v(xp.m3p) v(xp.mcn) v(xp.t3m) xq5c v(xp.m3n) v(xp.vref) v(xp.t3m) xq5d v(xp.m3n) v(xp.m3p) v(xp.h3m)
-+ xq5e v(xp.m3p) v(xp.m3n) v(xp.h3m) xq5f v(xp.t3m) v(an) v(xp.c3m) xq5g v(xp.h3m) v(ap) v(xp.c3m)
-+ xq6a v(xp.q3n) v(xp.m3p) v(xp.t3s) xq6b v(xp.q3) v(xp.m3n) v(xp.t3s) xq6c v(xp.q3n) v(xp.q3) v(xp.h3s)
-+ xq6d v(xp.q3) v(xp.q3n) v(xp.h3s) xq6e v(xp.t3s) v(ap) v(xp.c3s) xq6f v(xp.h3s) v(an) v(xp.c3s) )
++ xq2e v(xp.t1s) v(ap) v(xp.c1s) xq2f v(xp.h1s) v(an) v(xp.c1s) xqrs v(xp.q1n) v(xp.rst) v(xp.ers)
++ xq3a v(xp.m2n) v(xp.q1p) v(xp.t2m) xq3b v(xp.m2p) v(xp.q1n) v(xp.t2m) xq3c v(xp.m2n) v(xp.m2p) v(xp.h2m)
++ xq3d v(xp.m2p) v(xp.m2n) v(xp.h2m) xq3e v(xp.t2m) v(an) v(xp.c2m) xq3f v(xp.h2m) v(ap) v(xp.c2m)
++ xq4a v(xp.q2n) v(xp.m2p) v(xp.t2s) xq4b v(xp.q2) v(xp.m2n) v(xp.t2s) xq4c v(xp.q2n) v(xp.q2) v(xp.h2s)
++ xq4d v(xp.q2) v(xp.q2n) v(xp.h2s) xq4e v(xp.t2s) v(ap) v(xp.c2s) xq4f v(xp.h2s) v(an) v(xp.c2s)
++ xq5a v(xp.m3p) v(xp.q2n) v(xp.t3m) xq5b v(xp.m3p) v(xp.mcn) v(xp.t3m) xq5c v(xp.m3n) v(xp.vref) v(xp.t3m)
++ xq5d v(xp.m3n) v(xp.m3p) v(xp.h3m) xq5e v(xp.m3p) v(xp.m3n) v(xp.h3m) xq5f v(xp.t3m) v(an) v(xp.c3m)
++ xq5g v(xp.h3m) v(ap) v(xp.c3m) xq6a v(xp.q3n) v(xp.m3p) v(xp.t3s) xq6b v(xp.q3) v(xp.m3n) v(xp.t3s)
++ xq6c v(xp.q3n) v(xp.q3) v(xp.h3s) xq6d v(xp.q3) v(xp.q3n) v(xp.h3s) xq6e v(xp.t3s) v(ap) v(xp.c3s)
++ xq6f v(xp.h3s) v(an) v(xp.c3s) )
 set npnv = ( )
 set lvmos = ( xri_n v(xp.rst) v(rst_n) 0 0 xri_p v(xp.rst) v(rst_n) v(vdddp) v(vdddp)
 + xmci_n v(xp.mcb) v(mc) 0 0 xmci_p v(xp.mcb) v(mc) v(vdddp) v(vdddp) xmcd_n v(xp.mcd) v(xp.mcb) 0 0

@@ -8,9 +8,9 @@ How it works
 
 Three master-slave flip-flops form the usual synchronous 4/5 state machine. Flip-flop 2 copies flip-flop 1 (D2 = Q1). Flip-flop 1 takes the NOR of Q2 and Q3, and flip-flop 3 takes Q2 AND ``mc``. Without flip-flop 3 the first two run as a divide-by-4 Johnson counter. When ``mc`` is 1, Q3 holds flip-flop 1 off for one more input cycle, which makes the cycle five input periods long.
 
-Each latch is a clock pair over an NMOS tail of 140 µA, a tracking pair and a cross-coupled hold pair, with rppd collector loads of about 2.1 kΩ for a 0.3 V swing. The masters track while ``an`` is high and the slaves while ``ap`` is high, so every state change follows a rising edge of ``ap``. The latch outputs drive the next stage directly, without emitter followers. This is possible because the clock pairs sit at the ring buffer's 1.5 V common mode, which leaves about 0.6 V across each tail.
+Each latch is a clock pair over an NMOS tail of 140 µA, a tracking pair and a cross-coupled hold pair, with rppd collector loads of 1.66 kΩ for a 0.23 V swing. The masters track while ``an`` is high and the slaves while ``ap`` is high, so every state change follows a rising edge of ``ap``. The latch outputs drive the next stage directly, without emitter followers. This is possible because the clock pairs sit at the ring buffer's 1.5 V common mode, which leaves about 0.6 V across each tail.
 
-The two gates are folded into the master latches of flip-flops 1 and 3 to avoid a third level of series gating. In each, two tracking transistors in parallel (Q2 and Q3, or Q2 inverted and ``mc`` inverted) face one transistor on ``vref``, a replica of the mid-swing level made by 40 µA in a 1.75 times longer rppd. The single-ended decision has ±150 mV of margin. The 40 µA sink hangs below 30 kΩ of rhigh, which drops about 1 V, so the lv sink never sees more than 1.6 V.
+The two gates are folded into the master latches of flip-flops 1 and 3 to avoid a third level of series gating. In each, two tracking transistors in parallel (Q2 and Q3, or Q2 inverted and ``mc`` inverted) face one transistor on ``vref``, a replica of the mid-swing level made by 40 µA in a 1.75 times longer rppd. The single-ended decision has ±115 mV of margin. The 40 µA sink hangs below 30 kΩ of rhigh and an sg13_hv_nmos cascode whose gate is VDDD, so the lv sink's drain stays near 0.5 V, also while ``ib_pre`` is off and VDDA is up.
 
 ``mc`` is a 1.2 V CMOS signal. It is buffered by two sg13g2_inv_1, so the counters' flip-flop drives one small gate, and the two phases drive an sg13_hv_nmos pair that steers 60 µA into an rppd load on VDDA. That load gives ``mc`` inverted at CML levels.
 
@@ -19,7 +19,17 @@ The two gates are folded into the master latches of flip-flops 1 and 3 to avoid 
 Reset
 -----
 
-With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 driven from an sg13g2_inv_1 pulls about 0.3 mA from ``q1n``, twice the tail current, so slave 1 is held with Q1 high. Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use. The switch draws no current once ``rst_n`` is high.
+With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 driven from an sg13g2_inv_1 pulls current from ``q1n`` through 590 Ω into ``rst_n`` itself, so slave 1 is held with Q1 high. Out of reset the emitter resistor holds the emitter at VDDD, so the device keeps about VDDA less VDDD from collector to emitter (1.37 V at fast) where an emitter at VSS left it 2.27 V to 2.63 V all the time. The reset current flows into the driver of ``rst_n``, which the counters share. Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use. The switch draws no current once ``rst_n`` is high.
+
+Device ratings at power-up
+--------------------------
+
+Every device stays within the kit's ratings in operation and while the bias is off. Two cases need parts of their own, because a block whose bias is off passes no current and so drops nothing across its loads.
+
+- While the bias and VREG are off, ``ap`` and ``an`` sit at 0 V, the latch outputs at VDDA and the emitters of the tracking pairs near VDDA less a small VBE. Each tail node is therefore held near 0.4 VDDA by a divider of rhigh (535 kΩ over 357 kΩ, 2.8 µA). This keeps every clock pair below 1.6 V from collector to emitter and its reverse VBE near 1 V. A 14 fF cap_cmim from VDDA in series with 20 kΩ makes each tail follow a 1 ns ramp. The resistor keeps the tail's switching current out of the capacitor at the clock frequency.
+- A fast VDDA ramp lifts ``m2n`` with the rail and couples about 2.4 V into both gates of the first inverter. Two lv NMOS clamps hold the gates at VSS while ``boff`` is high. ``boff`` is pulled up by a 1 µA PMOS and pulled down by an NMOS on ``ib_pre``, so it is high whenever the bias is off, and a 54 fF cap_cmim from VDDD makes it follow a VDDD ramp. The clamps release as soon as ``ib_pre`` runs, and the gates recover through their 30 kΩ in about 1.6 ns.
+
+The hold-up dividers add about 17 µA to the VDDA current and the ``boff`` pull-up about 1 µA to VDDD.
 
 Timing of the modulus control
 -----------------------------
@@ -104,7 +114,10 @@ Design failures
 - The first reset switch was an sg13_hv_nmos of 1 µm. At the slow corner its threshold is near 0.9 V, it conducted about 30 µA from the 1.14 V gate, and the latches stayed within a few millivolts of balance. An npn13G2 with an emitter rppd now sets the current.
 - The reset on master 1 (``m1n``) converged with ideal clock sources but not with the ring buffer and output buffer in place at the slow corner. On slave 1 it converges in both block benches at every corner. An npn13G2 switch in place of the hv pair of the level shift also stopped the operating point from converging, with any reset, so the hv pair stays.
 - With a 2 µm hv pair, the level-shift tail had 0.16 V at the slow corner, ``mcn`` fell only to 10 mV above ``vref`` with ``mc`` at 1, and the divider ignored ``mc``. The pair is 4 µm wide again and driven from local inverters, so the counters' flip-flop no longer drives 18 fF of hv gate.
-- The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series now takes about 1 V.
+- The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series took about 1 V, but only while the sink conducted, so VDDA reached the lv drain before the bias fired. An sg13_hv_nmos cascode with its gate on VDDD now holds the drain near 0.5 V in every state.
+- The reset device sat with its emitter at VSS and its collector near VDDA, 2.27 V to 2.63 V from collector to emitter all the time. An sg13_hv_nmos switch on ``q1n`` in its place (5, 10, 14 and 20 µm), and an hv cascode over the npn13G2 with its gate at 0.65 VDDA, each stopped the bench's operating point from converging at the slow corner. Gmin and source stepping failed after the VBIC model's NaN, and the transient operating point stopped with a time step too small, also with nodesets on the twelve latch outputs. The npn13G2 stays, and its emitter resistor now returns to ``rst_n``.
+- The first tail hold-up capacitors sat directly on the tails. Each took a share of the tail current at every clock edge, and the latch swing over the first run window grew from 0.28 V to 0.40 V at fast. A 20 kΩ resistor in series with each keeps them out of the switching.
+- The first gate clamp was an sg13_hv_nmos pair gated by an RC pulse from VDDA. It turns on only once VDDA passes its threshold, and with VDDD already up the gates started near 0.6 V and reached 1.96 V. The ``boff`` clamp, which is on before VDDA rises, replaced it.
 - The output stage ended in an sg13g2_buf_2. The second inverter now drives the four flip-flop clocks itself, which cuts two gate delays from the modulus path.
 - The first output stage biased the single input of its inverter at the trip point, from a diode-connected replica. At slow_cold both devices then sat in weak inversion, because their gate voltages at 20 µA add up to about 1.6 V against 1.14 V of VDDD. The coupled input swung 0.35 V around 0.59 V, the first inverter reached only 0.79 V, and ``pclk`` moved between 0.45 V and 1.15 V, so it crossed the flip-flops' 0.6 V threshold on some cycles only. The prescaler bench read ratios of 5.24 for both moduli at 4.37 GHz (4.70 and 5.14 at 3.0 GHz), and the counters counted none of the nine ratios. At ss_bcs the same stage miscounted from about 5 GHz (4.10 and 5.14 at 5.02 GHz, 9.91 and 5.15 at 6.46 GHz). The two gates are now coupled separately and biased from diodes at a fixed current, so both devices have the same overdrive at every corner.
 - Taken from Q2, ``pclk`` left ``mc`` only 93 ps before the next decision at 4.06 GHz and the slow corner, and the counters lost swallows (see the counters note). The output stage now takes master 2.
