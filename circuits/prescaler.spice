@@ -30,12 +30,9 @@ XR2b VDDA q1n VSS rppd w=1u l=6.2u
 
 * reset, pulls q1n well below the latch swing
 * A static clock leaves the divider loop with no state of its own, so this sets slave 1 while rst_n is low.
-* The emitter resistor returns to rst_n, so the emitter sits at VDDD out of reset and the device keeps about
-* VDDA - VDDD from collector to emitter. The reset current, about 0.2 mA, flows into the driver of rst_n.
-* An hv switch on q1n stopped the operating point from converging.
 Xri rst rst_n VDDD VSS sg13g2_inv_1
-XQrs q1n rst ers VSS npn13G2 Nx=1
-XRrs ers rst_n VSS rppd w=1u l=2u $ 590 Ohm
+XQrs q1n rst ers VSS npn13G2 Nx=1 $ about 0.3 mA, twice the tail, at every corner
+XRrs ers VSS VSS rppd w=1u l=3.5u
 
 * second stage master
 XQ3a m2n q1p t2m VSS npn13G2 Nx=1

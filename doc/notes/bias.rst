@@ -12,6 +12,8 @@ Two diode-connected npn13G2 devices (Q1 at Nx=1, Q2 at Nx=8 behind R1) each sit 
 
 Every output is a cascoded PMOS copy (sg13_hv_pmos). ``ib_ptat`` is mirrored from a copy of Q2 (Nx=10) at a ratio of 5:2, so it is 20 µA at 27 °C and proportional to absolute temperature. ``ib_gm`` is a second copy of the same PTAT line at the same ratio. The sampler's Gm pair loses transconductance when hot, and a PTAT tail keeps its gain within about 30 % across the corners where a constant tail left it 40 % low at 125 °C.
 
+The copy of Q2 has its collector on ``ptg``, one VSG below VDDA, which put 1.75 V across it at the fast corner and VDDA itself early in a 1 ns ramp. An sg13_hv_nmos cascode now takes that voltage. Its gate ``vc4`` is 0.68 VDDA from a divider of rhigh (2.6 µA) with cap_cmim in the same ratio, so the collector of Q4 sits near 1 V in operation and below 1.6 V on a ramp. The cascode also brings the collector voltage of Q4 closer to that of the diode Q2.
+
 Supply rejection
 ----------------
 

@@ -6,11 +6,18 @@ The output buffer is a single CML stage on npn13G2 that drives the ADC clock inp
 How it works
 ------------
 
-An npn13G2 pair (Nx=4 each) takes ``ap`` and ``an`` directly and switches the tail current into two 200 Ω rppd loads to VDDA. The tail is an NMOS mirror of ``ib_out`` at 318:1. Because ``ib_out`` is the bandgap voltage over an rppd in the bias block, the tail scales inversely with rppd and the drop across the collector loads stays constant over process, so the output common mode moves only with VDDA. The external 100 Ω does not track rppd, so the differential swing still falls by about 8% at the slow corner.
+An npn13G2 pair (Nx=4 each) takes ``ap`` and ``an`` directly and switches the tail current into two 200 Ω rppd loads, which hang from VDDA through a common 20 Ω. The tail is an NMOS mirror of ``ib_out`` at 318:1. Because ``ib_out`` is the bandgap voltage over an rppd in the bias block, the tail scales inversely with rppd and the drop across the collector loads stays constant over process, so the output common mode moves only with VDDA. The external 100 Ω does not track rppd, so the differential swing still falls by about 8% at the slow corner.
 
 With 6.5 mA fully switched, the DC differential swing into the load is about 520 mVppd. At typical and fast the bench shows more than that at 3.5 GHz, most likely because the emitter node of the pair moves at twice the clock frequency and its capacitance adds to the tail current near each peak.
 
 The input of one side loads ``ap`` or ``an`` with about 39 fF (small-signal at balance, wire included), below the 60 fF a side allowed for the ring buffer, so no pre-driver is used. With branch A at 1.48 V to 1.53 V the pair emitters sit at 0.58 V (fast) to 0.74 V (slow) at the operating point, which keeps the tail NMOS in saturation.
+
+Device ratings
+--------------
+
+The off side of the pair has its collector at the high output level and its emitter at the tail, about 0.58 V at fast. Its collector peaked 1.64 V above the tail at the fast corner with the loads tied straight to VDDA, over the npn13G2's 1.6 V. The common 20 Ω lowers both outputs by about 0.14 V and leaves the swing alone, because the total current through it does not change. An npn13G2v pair (Nx=4, le = 1.0 µm) was tried instead and loaded branch A so heavily that its swing fell from 554 mVpp to 93 mVpp a side at fast.
+
+A series drop protects the pair only while the tail runs. Before the bias fires, VREG and the ring buffer are off, ``ap`` and ``an`` sit at 0 V and both outputs at VDDA. A divider of two 357 kΩ rhigh resistors then holds the tail at half of VDDA, and a 0.45 pF cap_cmim in series with 500 Ω makes it follow a 1 ns ramp of VDDA. The tail mirror is lv, and the divider keeps its drain within 1.6 V in the same state. In operation the divider adds about 4 µA to the tail.
 
 Ports
 -----

@@ -19,7 +19,7 @@ The two gates are folded into the master latches of flip-flops 1 and 3 to avoid 
 Reset
 -----
 
-With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 driven from an sg13g2_inv_1 pulls current from ``q1n`` through 590 Ω into ``rst_n`` itself, so slave 1 is held with Q1 high. Out of reset the emitter resistor holds the emitter at VDDD, so the device keeps about VDDA less VDDD from collector to emitter (1.37 V at fast) where an emitter at VSS left it 2.27 V to 2.63 V all the time. The reset current flows into the driver of ``rst_n``, which the counters share. Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use. The switch draws no current once ``rst_n`` is high.
+With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 driven from an sg13g2_inv_1 pulls about 0.3 mA from ``q1n``, twice the tail current, so slave 1 is held with Q1 high. Note that this device has its collector near VDDA and its emitter at VSS, 2.27 V to 2.63 V from collector to emitter all the time, over the npn13G2's 1.6 V (see Design failures). Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use. The switch draws no current once ``rst_n`` is high.
 
 Device ratings at power-up
 --------------------------
@@ -115,7 +115,7 @@ Design failures
 - The reset on master 1 (``m1n``) converged with ideal clock sources but not with the ring buffer and output buffer in place at the slow corner. On slave 1 it converges in both block benches at every corner. An npn13G2 switch in place of the hv pair of the level shift also stopped the operating point from converging, with any reset, so the hv pair stays.
 - With a 2 µm hv pair, the level-shift tail had 0.16 V at the slow corner, ``mcn`` fell only to 10 mV above ``vref`` with ``mc`` at 1, and the divider ignored ``mc``. The pair is 4 µm wide again and driven from local inverters, so the counters' flip-flop no longer drives 18 fF of hv gate.
 - The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series took about 1 V, but only while the sink conducted, so VDDA reached the lv drain before the bias fired. An sg13_hv_nmos cascode with its gate on VDDD now holds the drain near 0.5 V in every state.
-- The reset device sat with its emitter at VSS and its collector near VDDA, 2.27 V to 2.63 V from collector to emitter all the time. An sg13_hv_nmos switch on ``q1n`` in its place (5, 10, 14 and 20 µm), and an hv cascode over the npn13G2 with its gate at 0.65 VDDA, each stopped the bench's operating point from converging at the slow corner. Gmin and source stepping failed after the VBIC model's NaN, and the transient operating point stopped with a time step too small, also with nodesets on the twelve latch outputs. The npn13G2 stays, and its emitter resistor now returns to ``rst_n``.
+- The reset device sat with its emitter at VSS and its collector near VDDA, 2.27 V to 2.63 V from collector to emitter all the time. An sg13_hv_nmos switch on ``q1n`` in its place (5, 10, 14 and 20 µm), and an hv cascode over the npn13G2 with its gate at 0.65 VDDA, each stopped the bench's operating point from converging at the slow corner. Gmin and source stepping failed after the VBIC model's NaN, and the transient operating point stopped with a time step too small, also with nodesets on the twelve latch outputs. An emitter resistor returned to ``rst_n`` held the emitter at VDDD out of reset (1.24 V from collector to emitter at slow), but in reset the device still saw 1.74 V at slow and 1.76 V to 1.92 V at fast, and with three prescalers on one ``rst_n`` buffer the output buffer's bench lost its operating point at slow. The first reset is back in place, and the device stays over its rating.
 - The first tail hold-up capacitors sat directly on the tails. Each took a share of the tail current at every clock edge, and the latch swing over the first run window grew from 0.28 V to 0.40 V at fast. A 20 kΩ resistor in series with each keeps them out of the switching.
 - The first gate clamp was an sg13_hv_nmos pair gated by an RC pulse from VDDA. It turns on only once VDDA passes its threshold, and with VDDD already up the gates started near 0.6 V and reached 1.96 V. The ``boff`` clamp, which is on before VDDA rises, replaced it.
 - The output stage ended in an sg13g2_buf_2. The second inverter now drives the four flip-flop clocks itself, which cuts two gate delays from the modulus path.

@@ -17,8 +17,17 @@ peak to peak, which switches the pair fully and keeps its tail node below
 1.3 V at the fast corner. ``ra`` is biased at two VBE (about 1.5 V) through
 a 15 kOhm rhigh resistor. The other base (``rb``) takes the same bias
 through an equal resistor and is decoupled to VSS, so that the base-current
-drops cancel. An npn13G2 pair with a 0.2 mA tail and 2 kOhm rppd loads makes
-rp and rn.
+drops cancel. An npn13G2v pair (le = 1.0 um, the kit cell's length) with a
+0.2 mA tail and 2 kOhm rppd loads makes rp and rn. The pair is npn13G2v
+because its off side sees up to 1.9 V from collector to emitter, more than an
+npn13G2's 1.6 V. At 125 MHz the slower device costs nothing.
+
+The input bias ``vcm`` comes from 42 kOhm of rhigh (at typical) into two
+diodes and is decoupled by 0.6 pF, so it lags a fast VDDA ramp by about
+25 ns, and the tail mirror is off until the bias block fires. A divider of
+rhigh (535 kOhm over 357 kOhm, 2.8 uA) and a 17 fF cap_cmim from VDDA hold the
+tail near 0.4 VDDA meanwhile, which keeps the pair within 2.2 V and its
+reverse VBE and the lv tail within 1.6 V.
 
 The clk path uses a separate 0.2 pF coupling capacitor into an inverter. Its
 input ``ca`` is biased at about 0.46 V by a divider of two rhigh resistors
