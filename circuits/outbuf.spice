@@ -9,9 +9,21 @@ XMT tail ib_out VSS VSS sg13_lv_nmos w=1u l=2u m=318 as=0.48p ad=0.48p ps=2.96u 
 XQ1 OUTN ap tail VSS npn13G2 Nx=4 $ about 1.6 mA per Nx at full switch
 XQ2 OUTP an tail VSS npn13G2 Nx=4
 
+* Tail hold-up
+* While the ring buffer is off, ap and an sit at 0 V and the outputs at VDDA. The divider holds the tail at
+* half of VDDA, so the pair stays within 1.6 V, and the capacitor makes it follow a 1 ns ramp of VDDA. The
+* 250 Ohm keeps the tail's switching current out of the capacitor.
+XRU VDDA tail VSS rhigh w=0.5u l=110u $ 357 kOhm each, 3.7 uA
+XRD tail VSS VSS rhigh w=0.5u l=110u
+XCU VDDA hu cap_cmim w=24.6u l=24.6u $ 0.9 pF, about the tail node's own with the pair's input
+XRS hu tail VSS rppd w=2u l=1.7u $ 250 Ohm, 0.23 ns with the capacitor
+
 * Collector loads
-XRL1 VDDA OUTN VSS rppd w=4u l=2.8u $ 200 Ohm
-XRL2 VDDA OUTP VSS rppd w=4u l=2.8u
+* The common 20 Ohm lowers both outputs by about 0.14 V, which keeps the off side within 1.6 V of the tail
+* at the fast corner (1.64 V without it).
+XRCM VDDA vt VSS rppd w=20u l=1.3u $ 20 Ohm, 6.5 mA
+XRL1 vt OUTN VSS rppd w=4u l=2.8u $ 200 Ohm
+XRL2 vt OUTP VSS rppd w=4u l=2.8u
 
 * Wire loads
 Cw1 OUTP VSS 30f

@@ -7,15 +7,17 @@
 .param rring = 333
 
 * Supply each channel's ring buffer from its own VREG source to read its current
-Vdda vdda 0 {vdd}
+* With ramp = 1 the output buffers' VDDA rises in 1 ns while the bias, the ring buffers and VREG are off.
+.param ramp = 0
+Vdda vdda 0 {ramp > 0.5 ? 0 : vdd}
 Vddd vddd 0 {vddd}
 Vddl vddl 0 {vddd}
-Vreg1 vreg1 0 1.8
-Vreg2 vreg2 0 1.8
-Vreg3 vreg3 0 1.8
-Vout1 vdd1 0 {vdd}
-Vout2 vdd2 0 {vdd}
-Vout3 vdd3 0 {vdd}
+Vreg1 vreg1 0 {ramp > 0.5 ? 0 : 1.8}
+Vreg2 vreg2 0 {ramp > 0.5 ? 0 : 1.8}
+Vreg3 vreg3 0 {ramp > 0.5 ? 0 : 1.8}
+Vout1 vdd1 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
+Vout2 vdd2 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
+Vout3 vdd3 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
 
 * Drive the prescaler's controls through kit buffers, reset released at 1 ns, modulus control low
 Vrst rsts 0 pwl(0 0 1n 0 1.05n {vddd})
@@ -26,8 +28,8 @@ Xmb mc mcs vddl 0 sg13g2_buf_1
 * Channel 1, 3.5 GHz at the bottom of the span
 Xbias1 vdda 0 vbg1 vpre1 sp1a sp1a sp1a ibr1 sp1a sp1a sp1a ibp1 sp1a ibo1 bias
 XDs1 sp1a sp1a 0 0 npn13G2 Nx=10
-Vrp1 rps1 0 sin({cmring} {aring_lo} 3.5g 0 0 0)
-Vrn1 rns1 0 sin({cmring} {-aring_lo} 3.5g 0 0 0)
+Vrp1 rps1 0 sin({ramp > 0.5 ? 0 : cmring} {ramp > 0.5 ? 0 : aring_lo} 3.5g 0 0 0)
+Vrn1 rns1 0 sin({ramp > 0.5 ? 0 : cmring} {ramp > 0.5 ? 0 : 0 - aring_lo} 3.5g 0 0 0)
 Rrp1 rps1 ip1 {rring}
 Rrn1 rns1 in1 {rring}
 Xb1 vreg1 0 ip1 in1 ibr1 ap1 an1 sp1 sn1 ringbuf
@@ -46,8 +48,8 @@ Cn1 outn1 0 150f
 * Channel 2, 3.0375 GHz at the bottom of the span
 Xbias2 vdda 0 vbg2 vpre2 sp2a sp2a sp2a ibr2 sp2a sp2a sp2a ibp2 sp2a ibo2 bias
 XDs2 sp2a sp2a 0 0 npn13G2 Nx=10
-Vrp2 rps2 0 sin({cmring} {aring_lo} 3.0375g 0 0 0)
-Vrn2 rns2 0 sin({cmring} {-aring_lo} 3.0375g 0 0 0)
+Vrp2 rps2 0 sin({ramp > 0.5 ? 0 : cmring} {ramp > 0.5 ? 0 : aring_lo} 3.0375g 0 0 0)
+Vrn2 rns2 0 sin({ramp > 0.5 ? 0 : cmring} {ramp > 0.5 ? 0 : 0 - aring_lo} 3.0375g 0 0 0)
 Rrp2 rps2 ip2 {rring}
 Rrn2 rns2 in2 {rring}
 Xb2 vreg2 0 ip2 in2 ibr2 ap2 an2 sp2 sn2 ringbuf
@@ -66,8 +68,8 @@ Cn2 outn2 0 150f
 * Channel 3, 3.5 GHz at the top of the span
 Xbias3 vdda 0 vbg3 vpre3 sp3a sp3a sp3a ibr3 sp3a sp3a sp3a ibp3 sp3a ibo3 bias
 XDs3 sp3a sp3a 0 0 npn13G2 Nx=10
-Vrp3 rps3 0 sin({cmring} {aring_hi} 3.5g 0 0 0)
-Vrn3 rns3 0 sin({cmring} {-aring_hi} 3.5g 0 0 0)
+Vrp3 rps3 0 sin({ramp > 0.5 ? 0 : cmring} {ramp > 0.5 ? 0 : aring_hi} 3.5g 0 0 0)
+Vrn3 rns3 0 sin({ramp > 0.5 ? 0 : cmring} {ramp > 0.5 ? 0 : 0 - aring_hi} 3.5g 0 0 0)
 Rrp3 rps3 ip3 {rring}
 Rrn3 rns3 in3 {rring}
 Xb3 vreg3 0 ip3 in3 ibr3 ap3 an3 sp3 sn3 ringbuf
@@ -85,6 +87,14 @@ Cn3 outn3 0 150f
 
 .control
 set num_threads=1
+
+* devices of the three output buffers, name and pins: npn13G2 and npn13G2v C B E, thin-oxide MOS D G S B
+set npn = ( xq1_1 v(outn1) v(ap1) v(x1.tail) xq2_1 v(outp1) v(an1) v(x1.tail) xq1_2 v(outn2) v(ap2) v(x2.tail)
++ xq2_2 v(outp2) v(an2) v(x2.tail) xq1_3 v(outn3) v(ap3) v(x3.tail) xq2_3 v(outp3) v(an3) v(x3.tail) )
+set npnv = ( )
+set lvmos = ( xmb_1 v(ibo1) v(ibo1) 0 0 xmt_1 v(x1.tail) v(ibo1) 0 0 xmb_2 v(ibo2) v(ibo2) 0 0
++ xmt_2 v(x2.tail) v(ibo2) 0 0 xmb_3 v(ibo3) v(ibo3) 0 0 xmt_3 v(x3.tail) v(ibo3) 0 0 )
+set rating_plots = ( )
 echo "outbuf: operating point"
 op
 * Test with if, because a comparison in let redirects the output to a file
@@ -93,6 +103,7 @@ if length(v(vdda)) > 0
   let opok = 1
 end
 echo "op_converged = $&opok"
+set rating_plots = ( $rating_plots $curplot )
 let tail_op = v(x1.tail)
 echo "tail_op_v = $&tail_op"
 let ap_op = v(ap1)
@@ -100,6 +111,7 @@ echo "branch_a_cm_op_v = $&ap_op"
 
 echo "outbuf: transient, 3.5 GHz and 3.0375 GHz from the ring buffer"
 tran 2p 12n 0 4p
+set rating_plots = ( $rating_plots $curplot )
 
 * Take swings and currents over the last 4 ns
 let swing = vector(3)
@@ -149,19 +161,111 @@ if s3 < worst
 end
 echo "out_swing_mvppd = $&worst"
 
-* Find the largest voltage on the thin-oxide devices, the output buffer's tail mirror and the ring buffer's follower, all with sources at VSS
-let top = 0
-foreach node x1.tail x2.tail x3.tail ibo1 ibo2 ibo3 xb1.dh xb2.dh xb3.dh xb1.hb xb2.hb xb3.hb ibr1 ibr2 ibr3
-  if vecmax(v($node)) > top
-    let top = vecmax(v($node))
+* VDDA ramp in 1 ns with the bias and the ring buffers off
+echo "outbuf: 1 ns VDDA ramp with the bias off"
+alterparam ramp = 1
+reset
+tran 20p 40n
+meas tran tail_ramp max v(x1.tail)
+echo "tail_ramp_max_v = $&tail_ramp"
+set rating_plots = ( $rating_plots $curplot )
+
+* take the device ratings over every analysis of the run
+set vce_max = 0
+set vce_at = none
+set vcev_max = 0
+set vcev_at = none
+set vbr_max = 0
+set vbr_at = none
+set lv_max = 0
+set lv_at = none
+foreach run $rating_plots
+  setplot $run
+  let k = 1
+  while k < $#npn
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npn[$&kc] - $npn[$&ke])
+    if rating > $vce_max
+      set vce_max = "$&rating"
+      set vce_at = $npn[$&k]
+    end
+    if rating > 1.6
+      echo "outbuf: $npn[$&k] VCE $&rating V over 1.6 V in $run"
+    end
+    let rating = vecmax($npn[$&ke] - $npn[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npn[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#npnv
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    let rating = vecmax($npnv[$&kc] - $npnv[$&ke])
+    if rating > $vcev_max
+      set vcev_max = "$&rating"
+      set vcev_at = $npnv[$&k]
+    end
+    if rating > 2.2
+      echo "outbuf: $npnv[$&k] VCE $&rating V over 2.2 V in $run"
+    end
+    let rating = vecmax($npnv[$&ke] - $npnv[$&kb])
+    if rating > $vbr_max
+      set vbr_max = "$&rating"
+      set vbr_at = $npnv[$&k]
+    end
+    let k = k + 4
+  end
+  let k = 1
+  while k < $#lvmos
+    let kd = k + 1
+    let kg = k + 2
+    let ks = k + 3
+    let kb = k + 4
+    let rating = vecmax(abs($lvmos[$&kd] - $lvmos[$&kg]))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kd] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&ks])))
+    let rating = max(rating, vecmax(abs($lvmos[$&kg] - $lvmos[$&kb])))
+    let rating = max(rating, vecmax(abs($lvmos[$&ks] - $lvmos[$&kb])))
+    if rating > $lv_max
+      set lv_max = "$&rating"
+      set lv_at = $lvmos[$&k]
+    end
+    if rating > 1.6
+      echo "outbuf: $lvmos[$&k] $&rating V over 1.6 V in $run"
+    end
+    let k = k + 5
   end
 end
-foreach i 1 2 3
-  let vdg = vecmax(abs(v(xb{$i}.dh) - v(ibr{$i})))
-  if vdg > top
-    let top = vdg
-  end
+
+* print the largest of each kind
+if $#npn > 0
+  echo vce_max_v = $vce_max
+  echo "outbuf: largest npn13G2 VCE at $vce_at"
+else
+  echo "outbuf: no npn13G2 devices"
 end
-echo "max_lv_v = $&top"
+if $#npnv > 0
+  echo vcev_max_v = $vcev_max
+  echo "outbuf: largest npn13G2v VCE at $vcev_at"
+else
+  echo "outbuf: no npn13G2v devices"
+end
+if $#npn + $#npnv > 0
+  echo vbe_rev_max_v = $vbr_max
+  echo "outbuf: largest reverse VBE at $vbr_at"
+end
+if $#lvmos > 0
+  echo lv_max_v = $lv_max
+  echo "outbuf: largest thin-oxide pair at $lv_at"
+else
+  echo "outbuf: no thin-oxide MOS"
+end
 .endc
 .end

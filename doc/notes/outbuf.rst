@@ -17,7 +17,7 @@ Device ratings
 
 The off side of the pair has its collector at the high output level and its emitter at the tail, about 0.58 V at fast. Its collector peaked 1.64 V above the tail at the fast corner with the loads tied straight to VDDA, over the npn13G2's 1.6 V. The common 20 Ω lowers both outputs by about 0.14 V and leaves the swing alone, because the total current through it does not change. An npn13G2v pair (Nx=4, le = 1.0 µm) was tried instead and loaded branch A so heavily that its swing fell from 554 mVpp to 93 mVpp a side at fast.
 
-A series drop protects the pair only while the tail runs. Before the bias fires, VREG and the ring buffer are off, ``ap`` and ``an`` sit at 0 V and both outputs at VDDA. A divider of two 357 kΩ rhigh resistors then holds the tail at half of VDDA, and a 0.45 pF cap_cmim in series with 500 Ω makes it follow a 1 ns ramp of VDDA. The tail mirror is lv, and the divider keeps its drain within 1.6 V in the same state. In operation the divider adds about 4 µA to the tail.
+A series drop protects the pair only while the tail runs. Before the bias fires, VREG and the ring buffer are off, ``ap`` and ``an`` sit at 0 V and both outputs at VDDA. A divider of two 357 kΩ rhigh resistors then holds the tail at half of VDDA, and a 0.9 pF cap_cmim in series with 250 Ω makes it follow a 1 ns ramp of VDDA. The tail mirror is lv, and the divider keeps its drain within 1.6 V in the same state. In operation the divider adds about 4 µA to the tail.
 
 Ports
 -----
@@ -102,6 +102,14 @@ In a copy of the ring buffer at slow, a larger      Raising the load resistance,
 branch A tail (Nx=8) with 364 Ω loads gave 426      what lifts branch A's swing at 3.5 GHz.
 mVppd against 433, because the degenerated mirror
 gave only 2% more current.
+The loads tied straight to VDDA put 1.64 V      A common 20 Ω lowers both outputs by about 0.14 V.
+across the off side of the pair at fast (peak over  An npn13G2v pair (Nx=4, le = 1.0 µm) took branch A
+the run).                                           from 554 mVpp to 93 mVpp a side at fast.
+A 0.29 pF tail hold-up capacitor straight on the    The capacitor now sits behind a series rppd, and it
+tail raised the swing at fast from 687 to 752 to    is 0.9 pF, because the pair's input capacitance to
+781 mVppd, and with 0.45 pF behind 500 Ω the tail   the grounded bases doubles the tail node.
+followed only a third of a 1 ns ramp (1.598 V on
+the pair at slow).
 ==================================================  ====================================================
 
 Not run

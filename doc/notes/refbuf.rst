@@ -68,30 +68,39 @@ rp and rn with the DTC at mid code, and loads clk with four sg13g2_dfrbp_1
 clock inputs. It measures the sixth reference cycle. Delays are taken from
 REF crossing 0.6 V at the pin.
 
-=================================  ========  ========  ========
-Figure                             typical   slow      fast
-=================================  ========  ========  ========
-ca at idle (V)                     0.459     0.436     0.482
-cb at idle (V)                     1.190     1.130     1.248
-clk at idle (V)                    0.000     0.000     0.000
-clk delay, rising (ps)             214       268       173
-clk delay, falling (ps)            124       182       75
-clk rise time, 20 to 80 % (ps)     56        75        40
-clk fall time, 20 to 80 % (ps)     44        63        34
-clk duty cycle                     0.489     0.489     0.488
-rp minus rn zero crossing (ps)     5         13        -7
-rp, rn common mode (V)             2.29      2.15      2.43
-rp, rn swing, single-ended (V)     0.42      0.45      0.39
-VDDA current (mA)                  0.226     0.222     0.233
-VDDD current (mA)                  0.010     0.009     0.011
-max_lv_v (V)                       1.38      1.35      1.43
-=================================  ========  ========  ========
+================================  ===========  ===========  ===========
+Figure                            typical      slow         fast
+================================  ===========  ===========  ===========
+clk delay, rising (ps)            214          268          173
+clk delay, falling (ps)           124          182          75
+clk rise time, 20 to 80 % (ps)    56           75           40
+clk fall time, 20 to 80 % (ps)    44           63           34
+clk duty cycle                    0.489        0.489        0.488
+rp minus rn zero crossing (ps)    4            11           -8
+rp, rn common mode (V)            2.26         2.12         2.40
+rp, rn swing, single-ended (V)    0.48         0.52         0.44
+VDDA current (mA)                 0.228        0.224        0.236
+VDDD current (mA)                 0.010        0.009        0.011
+``vce_max_v`` (V)                 0.76         0.66         0.83
+``vcev_max_v`` (V)                1.82         1.82         1.86
+``vbe_rev_max_v`` (V)             1.25         1.22         1.27
+``lv_max_v`` (V)                  1.37         1.33         1.42
+================================  ===========  ===========  ===========
 
-The VDDA current does not include the 20 uA of ib_ref itself. ``max_lv_v``
-is the spread between the highest and lowest voltage on the nodes of the
-thin-oxide devices (bias mirror, tail and the clk input inverter), an upper
-bound for the voltage across any one of them. The bench takes 36 to 41 s of
-CPU time a corner.
+The VDDA current does not include the 20 uA of ib_ref itself. The idle
+levels of ``ca``, ``cb`` and clk are unchanged from the first version (0.46 V,
+1.19 V and 0 V at typical). ``vce_max_v``, ``vcev_max_v`` and
+``vbe_rev_max_v`` are the largest collector-emitter voltage of the block's
+npn13G2 and npn13G2v devices and the largest reverse base-emitter voltage,
+and ``lv_max_v`` is the largest voltage between any two terminals of its
+thin-oxide MOS, where the kit inverter and buffer count as one NMOS and one
+PMOS on their pins. Each is taken at the device pins over the operating
+point, the eight reference cycles and a 150 ns run in which VDDA rises in
+1 ns with ``ib_ref`` off and REF running. The bench names the worst device
+and every device over its rating. The npn13G2v pair peaks at 1.82 V to
+1.86 V, and no device exceeds its rating. With the npn13G2v pair the
+single-ended swing is 0.04 V to 0.07 V larger than with the npn13G2 pair of
+the first version.
 
 Crossings
 ---------
@@ -151,6 +160,11 @@ A 100 kOhm input bias resistor gave the coupling network a time constant of
 With 15 kOhm the time constant is 11 ns. The edge then crosses the bias
 level slightly before the middle of the REF edge, which moves the delay by a
 few picoseconds and does not matter.
+
+With the pair on npn13G2v alone, a 1 ns VDDA ramp with ``ib_ref`` off put
+2.65 V across XQ2 at the fast corner, because ``vcm`` and the bases lag the
+ramp by about 25 ns and the tail stayed near VSS. The tail hold-up keeps it at
+1.86 V.
 
 What was not run
 ----------------
