@@ -130,15 +130,6 @@ XCp m2n gp cap_cmim w=6u l=6u $ 54 fF, about ten times the pmos gate
 XRn vbn gn VSS rhigh w=0.5u l=11u $ 30 kOhm, 1.6 ns, long against the 4 and 5 cycle duty change
 XRp vbp gp VSS rhigh w=0.5u l=11u
 
-* gate clamp while the bias is off
-* A fast VDDA ramp lifts m2n with the rail and couples about 2.4 V into both gates. boff is high while ib_pre
-* is dead and rises with VDDD through XCbo, so the clamps hold both gates at VSS before and during the ramp.
-XCbo VDDD boff cap_cmim w=6u l=6u $ 54 fF, boff follows a VDDD ramp
-XMbu boff VSS VDDD VDDD sg13_lv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u $ about 1 uA
-XMbs boff ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ pulls boff low once ib_pre runs
-XMcp gp boff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMcn gn boff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-
 * gate bias, 20 uA a branch at every corner
 XMbo vbp ib_pre VSS VSS sg13_lv_nmos w=0.5u l=1u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u $ copies ib_pre
 XMpb vbp vbp VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.288p ad=0.288p ps=2.16u pd=2.16u $ a third of Mp1, so the inverter idles at 60 uA

@@ -86,12 +86,10 @@ set lvmos = ( xri_n v(xp.rst) v(rst_n) 0 0 xri_p v(xp.rst) v(rst_n) v(vdddp) v(v
 + xmci_n v(xp.mcb) v(mc) 0 0 xmci_p v(xp.mcb) v(mc) v(vdddp) v(vdddp) xmcd_n v(xp.mcd) v(xp.mcb) 0 0
 + xmcd_p v(xp.mcd) v(xp.mcb) v(vdddp) v(vdddp) xmb v(ibp) v(ibp) 0 0 xm1m v(xp.c1m) v(ibp) 0 0
 + xm2m v(xp.c1s) v(ibp) 0 0 xm3m v(xp.c2m) v(ibp) 0 0 xm4m v(xp.c2s) v(ibp) 0 0 xm5m v(xp.c3m) v(ibp) 0 0
-+ xm6m v(xp.c3s) v(ibp) 0 0 xmr v(xp.vrs) v(ibp) 0 0 xmmt v(xp.cmc) v(ibp) 0 0
-+ xmbu v(xp.boff) 0 v(vdddp) v(vdddp) xmbs v(xp.boff) v(ibp) 0 0 xmcp v(xp.gp) v(xp.boff) 0 0
-+ xmcn v(xp.gn) v(xp.boff) 0 0 xmbo v(xp.vbp) v(ibp) 0 0 xmpb v(xp.vbp) v(xp.vbp) v(vdddp) v(vdddp)
-+ xmpm v(xp.vbn) v(xp.vbp) v(vdddp) v(vdddp) xmnb v(xp.vbn) v(xp.vbn) 0 0
-+ xmp1 v(xp.x1) v(xp.gp) v(vdddp) v(vdddp) xmn1 v(xp.x1) v(xp.gn) 0 0 xmp2 v(pclk) v(xp.x1) v(vdddp) v(vdddp)
-+ xmn2 v(pclk) v(xp.x1) 0 0 )
++ xm6m v(xp.c3s) v(ibp) 0 0 xmr v(xp.vrs) v(ibp) 0 0 xmmt v(xp.cmc) v(ibp) 0 0 xmbo v(xp.vbp) v(ibp) 0 0
++ xmpb v(xp.vbp) v(xp.vbp) v(vdddp) v(vdddp) xmpm v(xp.vbn) v(xp.vbp) v(vdddp) v(vdddp)
++ xmnb v(xp.vbn) v(xp.vbn) 0 0 xmp1 v(xp.x1) v(xp.gp) v(vdddp) v(vdddp) xmn1 v(xp.x1) v(xp.gn) 0 0
++ xmp2 v(pclk) v(xp.x1) v(vdddp) v(vdddp) xmn2 v(pclk) v(xp.x1) 0 0 )
 set rating_plots = ( )
 
 * operating point with the static, balanced clock and rst_n low

@@ -27,9 +27,9 @@ Device ratings at power-up
 Every device stays within the kit's ratings in operation and while the bias is off. Two cases need parts of their own, because a block whose bias is off passes no current and so drops nothing across its loads.
 
 - While the bias and VREG are off, ``ap`` and ``an`` sit at 0 V, the latch outputs at VDDA and the emitters of the tracking pairs near VDDA less a small VBE. Each tail node is therefore held near 0.4 VDDA by a divider of rhigh (535 kΩ over 357 kΩ, 2.8 µA). This keeps every clock pair below 1.6 V from collector to emitter and its reverse VBE near 1 V. A 14 fF cap_cmim from VDDA in series with 20 kΩ makes each tail follow a 1 ns ramp. The resistor keeps the tail's switching current out of the capacitor at the clock frequency.
-- A fast VDDA ramp lifts ``m2n`` with the rail and couples about 2.4 V into both gates of the first inverter. Two lv NMOS clamps hold the gates at VSS while ``boff`` is high. ``boff`` is pulled up by a 1 µA PMOS and pulled down by an NMOS on ``ib_pre``, so it is high whenever the bias is off, and a 54 fF cap_cmim from VDDD makes it follow a VDDD ramp. The clamps release as soon as ``ib_pre`` runs, and the gates recover through their 30 kΩ in about 1.6 ns.
+The hold-up dividers add about 17 µA to the VDDA current.
 
-The hold-up dividers add about 17 µA to the VDDA current and the ``boff`` pull-up about 1 µA to VDDD.
+A fast VDDA ramp lifts ``m2n`` with the rail and couples about 2.4 V into both gates of the first inverter through the 54 fF coupling capacitors, while their 30 kΩ bias resistors recover in about 1.6 ns. Nothing clamps the gates yet, so the first inverter goes over 1.6 V on a 1 ns ramp (see Design failures and the results below).
 
 Timing of the modulus control
 -----------------------------
@@ -55,7 +55,7 @@ pclk       out         CMOS clock on VDDD, rises once per 4 or 5 input cycles
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/prescaler.sp``. The bench drives the ring buffer from a copy of the ring's last stage (its loads, its 127 fF and an npn13G2 pair with a 1.6 mA tail, its bases driven by a sine), and loads branch A with the output buffer (into 100 Ω and 150 fF a side) and the prescaler, as in the chip. The sine runs at 110% of the ring's top frequency at each corner. ``pclk`` is loaded with four sg13g2_dfrbpq_1 clock inputs. The operating point is computed with ``rst_n`` low and the clock static, and the transient starts from it. ``rst_n`` rises at 2 ns and ``mc`` at 14 ns. Each ratio is the mean over four output cycles, with ``mc`` at 0 from 9 ns and at 1 from 17 ns. Currents are taken with ``mc`` at 0. Swings are single-ended peak to peak.
+All figures are schematic, from ``benches/blocks/prescaler.sp``. The bench drives the ring buffer from a copy of the ring's last stage (its loads, its 127 fF and an npn13G2 pair with a 1.6 mA tail, its bases driven by a sine), and loads branch A with the output buffer (into 100 Ω and 150 fF a side) and the prescaler, as in the chip. The sine runs at 110% of the ring's top frequency at each corner. ``pclk`` is loaded with four sg13g2_dfrbpq_1 clock inputs. The operating point is computed with ``rst_n`` low and the clock static, and the transient starts from it. ``rst_n`` rises at 2 ns and ``mc`` at 14 ns. Each ratio is the mean over four output cycles, with ``mc`` at 0 from 9 ns and at 1 from 17 ns. Currents are taken with ``mc`` at 0. Swings are single-ended peak to peak, the latch's from 10 ns to 14 ns. Two more runs start from unpowered rails with the bias, the ring and VREG off and ``rst_n`` low: in the first both rails rise together in 1 ns, in the second VDDD is up and VDDA alone rises in 1 ns.
 
 ===================================  ==========  ==========  ==========
 Figure                               typical     slow        fast
@@ -76,7 +76,7 @@ Latch swing (V)                      0.309       0.332       0.282
 CPU time (s)                         47          47          57
 ===================================  ==========  ==========  ==========
 
-``max_lv_v`` is the largest voltage between any two terminals of the block's lv devices, at the operating point and over the transient. It is set by VDDD and the output stage's edges. The reference sink sits at about 1 V. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget at every corner and crossing, with 1.10 mA at fast.
+``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter voltage and the largest reverse base-emitter voltage of the block's npn13G2 devices, and ``lv_max_v`` is the largest voltage between any two terminals of its thin-oxide MOS (each kit inverter counts as one NMOS and one PMOS on its pins). Each is taken at the device pins over the operating point, the transient and both ramp runs, and the bench names the worst device and every device over its rating. The reset device XQrs is the only npn13G2 over 1.6 V, at 2.42 V to 2.69 V out of reset. At fast its base ``rst`` is also lifted to 1.74 V by the VDDA ramp with VDDD up (through the device's base-collector capacitance), which puts the reset inverter over 1.6 V. No other device is named over its rating in any run. With an hv reset switch in place of XQrs (see Design failures) the same bench gave 1.34 V as the largest VCE at fast, on a clock pair in the ramp. The latch swing of the operating point (``op_latch_q2_mv``, 229 mV at typical, 252 mV at slow and 208 mV at fast) agrees with 140 µA in 1.66 kΩ. The transient swing is larger because each latch output overshoots at the clock edges. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget, with 1.12 mA at fast.
 
 The ratio with ``mc`` at 0 differs from 4 by about a hundredth because the AC coupling of the output stage is still settling after the reset, whose static output leaves the coupling at a different mean. Its time constant is 1.7 ns.
 
@@ -117,7 +117,7 @@ Design failures
 - The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series took about 1 V, but only while the sink conducted, so VDDA reached the lv drain before the bias fired. An sg13_hv_nmos cascode with its gate on VDDD now holds the drain near 0.5 V in every state.
 - The reset device sat with its emitter at VSS and its collector near VDDA, 2.27 V to 2.63 V from collector to emitter all the time. An sg13_hv_nmos switch on ``q1n`` in its place (5, 10, 14 and 20 µm), and an hv cascode over the npn13G2 with its gate at 0.65 VDDA, each stopped the bench's operating point from converging at the slow corner. Gmin and source stepping failed after the VBIC model's NaN, and the transient operating point stopped with a time step too small, also with nodesets on the twelve latch outputs. An emitter resistor returned to ``rst_n`` held the emitter at VDDD out of reset (1.24 V from collector to emitter at slow), but in reset the device still saw 1.74 V at slow and 1.76 V to 1.92 V at fast, and with three prescalers on one ``rst_n`` buffer the output buffer's bench lost its operating point at slow. The first reset is back in place, and the device stays over its rating.
 - The first tail hold-up capacitors sat directly on the tails. Each took a share of the tail current at every clock edge, and the latch swing over the first run window grew from 0.28 V to 0.40 V at fast. A 20 kΩ resistor in series with each keeps them out of the switching.
-- The first gate clamp was an sg13_hv_nmos pair gated by an RC pulse from VDDA. It turns on only once VDDA passes its threshold, and with VDDD already up the gates started near 0.6 V and reached 1.96 V. The ``boff`` clamp, which is on before VDDA rises, replaced it.
+- The first gate clamp was an sg13_hv_nmos pair gated by an RC pulse from VDDA. It turns on only once VDDA passes its threshold, and with VDDD already up the gates started near 0.6 V and reached 1.96 V at fast. A second clamp of two lv NMOS, held on by a node that was high while ``ib_pre`` was dead and rose with VDDD through a capacitor, kept the gates below 1.07 V in both ramps at fast, but it stopped the operating point from converging at ss_bcs (the bench without it converges there), so it was removed and the gates stay unclamped.
 - The output stage ended in an sg13g2_buf_2. The second inverter now drives the four flip-flop clocks itself, which cuts two gate delays from the modulus path.
 - The first output stage biased the single input of its inverter at the trip point, from a diode-connected replica. At slow_cold both devices then sat in weak inversion, because their gate voltages at 20 µA add up to about 1.6 V against 1.14 V of VDDD. The coupled input swung 0.35 V around 0.59 V, the first inverter reached only 0.79 V, and ``pclk`` moved between 0.45 V and 1.15 V, so it crossed the flip-flops' 0.6 V threshold on some cycles only. The prescaler bench read ratios of 5.24 for both moduli at 4.37 GHz (4.70 and 5.14 at 3.0 GHz), and the counters counted none of the nine ratios. At ss_bcs the same stage miscounted from about 5 GHz (4.10 and 5.14 at 5.02 GHz, 9.91 and 5.15 at 6.46 GHz). The two gates are now coupled separately and biased from diodes at a fixed current, so both devices have the same overdrive at every corner.
 - Taken from Q2, ``pclk`` left ``mc`` only 93 ps before the next decision at 4.06 GHz and the slow corner, and the counters lost swallows (see the counters note). The output stage now takes master 2.
