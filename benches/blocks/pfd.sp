@@ -104,6 +104,12 @@ foreach node x1.qu x1.qd x1.rsta x1.rstb x1.rstd x1.ub x1.ue x1.db x1.de x1.ub2 
 end
 let max_lv = top - bottom
 echo "lv_max_v = $&max_lv"
-echo "pfd: no npn13G2 or npn13G2v devices, every thin-oxide device is on VDDD"
+
+* escape sensors XQe1 and XQe2, emitters at VSS
+let vce_max = max(vecmax(v(x1.cu)), vecmax(v(x1.cd)))
+let vbe_rev_max = max(vecmax(0 - v(x1.ub2)), vecmax(0 - v(x1.db2)))
+echo "vce_max_v = $&vce_max"
+echo "vbe_rev_max_v = $&vbe_rev_max"
+echo "pfd: no npn13G2v devices, every device is on VDDD"
 .endc
 .end
