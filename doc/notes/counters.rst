@@ -63,7 +63,7 @@ Power (mW)                     0.249       0.179       0.354
 CPU time (s)                   373         380         384
 =============================  ==========  ==========  ==========
 
-The fractional part of each ratio, up to about 0.1 cycles, is the edge shift of the prescaler's AC-coupled output stage when the mix of 4 and 5 cycles changes. It is not a counting error. The power scales with the input frequency. It is 0.25 mW at typical, against 0.15 mW at 3.0375 GHz in the first version, and 0.35 mW at fast and 6.25 GHz, which is above the 0.3 mW budget. Scaled with frequency, it would be about 0.2 mW at 3.5 GHz, the top of the band (an estimate, not a run). ``max_lv_v`` is the largest voltage between any two nets of the block, including the kit cells' internal nodes, which overshoot VDDD by up to 0.16 V on fast edges.
+The fractional part of each ratio, up to about 0.1 cycles, is the edge shift of the prescaler's AC-coupled output stage when the mix of 4 and 5 cycles changes. It is not a counting error. The power scales with the input frequency. It is 0.25 mW at typical, against 0.15 mW at 3.0375 GHz in the first version, and 0.35 mW at fast and 6.25 GHz, which is above the 0.3 mW budget. Scaled with frequency, it would be about 0.2 mW at 3.5 GHz, the top of the band (an estimate, not a run). ``max_lv_v`` is the largest voltage between any two nets of the block, including the kit cells' internal nodes, which overshoot VDDD by up to 0.16 V on fast edges. The bench now prints it as ``lv_max_v``, the name that every block bench uses. The block has no HBT.
 
 Crossings
 ---------

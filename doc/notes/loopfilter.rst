@@ -45,7 +45,7 @@ release_charge_fc (fC)      0.58      0.25      0.61
 max_lv_v (V)                1.31      1.27      1.34
 ==========================  ========  ========  ========
 
-The bench takes about 1 s of CPU time a corner. ``max_lv_v`` is the largest voltage across the thin-oxide devices, which are now only the preset inverter. The zero and pole move with rppd and cap_cmim by -19% (slow) to +25% (fast) from typical, and their ratio stays at 14.8 at every corner. The release charge is a single step of under 0.7 fC when the loop starts, not a charge a cycle.
+The bench takes about 1 s of CPU time a corner. ``max_lv_v`` is the largest voltage across the thin-oxide devices, which are now only the preset inverter. The bench now prints it as ``lv_max_v``, the name that every block bench uses, and the block has no HBT. The zero and pole move with rppd and cap_cmim by -19% (slow) to +25% (fast) from typical, and their ratio stays at 14.8 at every corner. The release charge is a single step of under 0.7 fC when the loop starts, not a charge a cycle.
 
 Design notes
 ------------

@@ -57,7 +57,7 @@ VDDD current (µA)             55.3        54.5        58.7
 max_lv_v (V)                  1.41        1.34        1.48
 ============================  ==========  ==========  ==========
 
-``max_lv_v`` is the spread between the highest and the lowest voltage on the block's nodes, an upper bound for the voltage across any thin-oxide device. The bench takes about 27 s of CPU time a corner, against 37 s before with a lighter load. The block has 132 MOS devices (64 of its own and the two sg13g2_dfrbp_1) and two npn13G2, against 166 MOS in kit cells before.
+``max_lv_v`` is the spread between the highest and the lowest voltage on the block's nodes, an upper bound for the voltage across any thin-oxide device. The bench now prints it as ``lv_max_v``, the name that every block bench uses, together with ``vce_max_v`` and ``vbe_rev_max_v`` of the two escape sensors XQe1 and XQe2, whose collectors and bases stay within VDDD. The bench takes about 27 s of CPU time a corner, against 37 s before with a lighter load. The block has 132 MOS devices (64 of its own and the two sg13g2_dfrbp_1) and two npn13G2, against 166 MOS in kit cells before.
 
 Design notes
 ------------
