@@ -61,7 +61,7 @@ step8_crossings               0          0          0
 max_lv_v (V)                  0          0          0
 ============================  =========  =========  =========
 
-The dropout limit of 0.3 V at 7.5 mA with the reference 2% high holds at the slow corner (0.128 V), and the rejection at 10 MHz is above 20 dB at every corner. No step rings beyond one crossing. The bench has no thin-oxide device, so ``max_lv_v`` is 0 by construction. The bench takes about 9 s of CPU time at each corner. The bias block now has filtered gate lines, so ``vreg_settle_us`` is later than before by up to 0.4 µs.
+The dropout limit of 0.3 V at 7.5 mA with the reference 2% high holds at the slow corner (0.128 V), and the rejection at 10 MHz is above 20 dB at every corner. No step rings beyond one crossing. The regulator has no thin-oxide device and no HBT. The bench used to print ``max_lv_v`` as 0 by construction; it now prints no rating figure and states that its device lists are empty, because a figure of 0 would read as a passed check. The bench takes about 9 s of CPU time at each corner. The bias block now has filtered gate lines, so ``vreg_settle_us`` is later than before by up to 0.4 µs.
 
 The same deck was also run at two crossings of the specification ranges, with the header of the slow or fast corner edited for temperature and supply, before the bias block's gate lines were filtered. These runs were not repeated:
 
