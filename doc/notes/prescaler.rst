@@ -24,10 +24,7 @@ With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tra
 Device ratings at power-up
 --------------------------
 
-Every device stays within the kit's ratings in operation and while the bias is off. Two cases need parts of their own, because a block whose bias is off passes no current and so drops nothing across its loads.
-
-- While the bias and VREG are off, ``ap`` and ``an`` sit at 0 V, the latch outputs at VDDA and the emitters of the tracking pairs near VDDA less a small VBE. Each tail node is therefore held near 0.4 VDDA by a divider of rhigh (535 kΩ over 357 kΩ, 2.8 µA). This keeps every clock pair below 1.6 V from collector to emitter and its reverse VBE near 1 V. A 14 fF cap_cmim from VDDA in series with 20 kΩ makes each tail follow a 1 ns ramp. The resistor keeps the tail's switching current out of the capacitor at the clock frequency.
-The hold-up dividers add about 17 µA to the VDDA current.
+A block whose bias is off passes no current, so it drops nothing across its loads. While the bias and VREG are off, ``ap`` and ``an`` sit at 0 V, the latch outputs at VDDA and the emitters of the tracking pairs near VDDA less a small VBE. Each tail node is therefore held near 0.4 VDDA by a divider of rhigh (535 kΩ over 357 kΩ, 2.8 µA). This keeps every clock pair below 1.6 V from collector to emitter and its reverse VBE near 1 V. A 14 fF cap_cmim from VDDA in series with 20 kΩ makes each tail follow a 1 ns ramp. The resistor keeps the tail's switching current out of the capacitor at the clock frequency. The hold-up dividers add about 17 µA to the VDDA current.
 
 A fast VDDA ramp lifts ``m2n`` with the rail and couples about 2.4 V into both gates of the first inverter through the 54 fF coupling capacitors, while their 30 kΩ bias resistors recover in about 1.6 ns. Nothing clamps the gates yet, so the first inverter goes over 1.6 V on a 1 ns ramp (see Design failures and the results below).
 
@@ -76,7 +73,7 @@ Latch swing (V)                      0.309       0.332       0.282
 CPU time (s)                         47          47          57
 ===================================  ==========  ==========  ==========
 
-``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter voltage and the largest reverse base-emitter voltage of the block's npn13G2 devices, and ``lv_max_v`` is the largest voltage between any two terminals of its thin-oxide MOS (each kit inverter counts as one NMOS and one PMOS on its pins). Each is taken at the device pins over the operating point, the transient and both ramp runs, and the bench names the worst device and every device over its rating. The reset device XQrs is the only npn13G2 over 1.6 V, at 2.42 V to 2.69 V out of reset. At fast its base ``rst`` is also lifted to 1.74 V by the VDDA ramp with VDDD up (through the device's base-collector capacitance), which puts the reset inverter over 1.6 V. No other device is named over its rating in any run. With an hv reset switch in place of XQrs (see Design failures) the same bench gave 1.34 V as the largest VCE at fast, on a clock pair in the ramp. The latch swing of the operating point (``op_latch_q2_mv``, 229 mV at typical, 252 mV at slow and 208 mV at fast) agrees with 140 µA in 1.66 kΩ. The transient swing is larger because each latch output overshoots at the clock edges. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget, with 1.12 mA at fast.
+``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter voltage and the largest reverse base-emitter voltage of the block's npn13G2 devices, and ``lv_max_v`` is the largest voltage between any two terminals of its thin-oxide MOS (each kit inverter counts as one NMOS and one PMOS on its pins). Each is taken at the device pins over the operating point, the transient and both ramp runs, and the bench names the worst device and every device over its rating. Two groups of devices go over their ratings. The reset device XQrs is the only npn13G2 over 1.6 V, at 2.4 V to 2.7 V out of reset in every run and about 1.76 V in the ramps at fast. In the ramps the first inverter of the output stage and its bias devices go over 1.6 V, because the coupling capacitors carry the ramp of ``m2n`` into the unclamped gates: at fast XMP1 sees 2.34 V with both rails rising and 3.27 V with VDDD up first, XMN1 2.05 V and 2.13 V, XMbo about 2.2 V and XMpm 1.69 V. With VDDD up first the VDDA ramp also lifts the reset inverter's output through the base-collector capacitance of XQrs, to 1.74 V at fast. Every clock pair, the tails, the reference sink and the modulus level shift stay within their ratings in every run. The latch swing of the operating point (``op_latch_q2_mv``, 229 mV at typical, 252 mV at slow and 208 mV at fast) agrees with 140 µA in 1.66 kΩ. The transient swing is larger because each latch output overshoots at the clock edges. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget, with 1.12 mA at fast.
 
 The ratio with ``mc`` at 0 differs from 4 by about a hundredth because the AC coupling of the output stage is still settling after the reset, whose static output leaves the coupling at a different mean. Its time constant is 1.7 ns.
 
