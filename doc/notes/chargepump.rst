@@ -94,7 +94,14 @@ CPU time (s)                            61          57          62          62
 
 The pump follows the MOS corner. At slow_cold the up current is 8.2 µA a step (9% below the 9 µA of the budget) and the dn current 7.3 µA a step (19% below), so the frequency-locked helper loses that much gain. That is inside the 0.5 to 2 times of loop gain that keeps 50 degrees of phase margin, and nothing else misses.
 
+Device ratings
+--------------
+
+The bench lists the thin-oxide MOS of both pumps with their pins and prints ``lv_max_v``, the largest voltage between any two terminals over the operating point, the transient and a third run in which VDDA rises in 1 ns with the bias off, and it names the worst device and every device over 1.6 V. The block has no HBT. Every lv device sits behind an hv device whose gate is at most VDDD (the DAC legs behind XMen, the dn sink behind XNsw), or on VDDD itself, so none of them can see VDDA while the bias is off.
+
 Not run
 -------
+
+The bench with the device lists and the ramp run was not run yet, so ``lv_max_v`` above is still the node-spread bound of the first version.
 
 The pulse response (charge for a given up or dn width, and the charge-sharing step at each switch-on) was not measured. Nothing was run with mismatch or extraction.
