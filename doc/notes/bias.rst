@@ -113,6 +113,25 @@ slow models, -40 °C, VDDA 2.375 V          1.2034    1.006     18.50        14.
 fast models, 125 °C, VDDA 2.375 V          1.1912    0.996     21.72        29.42        8.07
 ========================================  ========  ========  ===========  ===========  ==============
 
+Device ratings
+--------------
+
+The bench takes ``vce_max_v`` and ``vbe_rev_max_v``, the largest collector-emitter and reverse base-emitter voltage of the block's npn13G2 devices, at their pins over the 10 µs ramp and a second run in which VDDA rises in 1 ns. The block has no thin-oxide MOS. Q4, the copy of Q2, is the worst device everywhere. Before its cascode it saw 1.75 V in operation and 2.38 V on the 1 ns ramp at fast. With the cascode the bench at fast gives 17.06 µA of ``ib_ptat`` against 17.20 µA before and 2.8 µA more supply current, and ``vbg`` within 0.4 mV. The tables above were made before the cascode.
+
+=============================  ===========  ===========  ===========
+Figure                         typical      slow         fast
+=============================  ===========  ===========  ===========
+vbg (V)                        1.2003       1.2092       1.1941
+ib_ptat (µA)                   19.71        23.79        17.06
+ib_pre (µA)                    20.11        18.05        22.43
+VDDA current (mA)              0.417        0.389        0.454
+vbg after the 1 ns ramp (V)    1.2003       1.2092       1.1941
+``vce_max_v`` (V)              1.23         1.13         1.27
+``vbe_rev_max_v`` (V)          0.005        0.002        0.004
+=============================  ===========  ===========  ===========
+
+
+
 Crossings
 ---------
 

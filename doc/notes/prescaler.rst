@@ -54,24 +54,24 @@ Results
 
 All figures are schematic, from ``benches/blocks/prescaler.sp``. The bench drives the ring buffer from a copy of the ring's last stage (its loads, its 127 fF and an npn13G2 pair with a 1.6 mA tail, its bases driven by a sine), and loads branch A with the output buffer (into 100 Ω and 150 fF a side) and the prescaler, as in the chip. The sine runs at 110% of the ring's top frequency at each corner. ``pclk`` is loaded with four sg13g2_dfrbpq_1 clock inputs. The operating point is computed with ``rst_n`` low and the clock static, and the transient starts from it. ``rst_n`` rises at 2 ns and ``mc`` at 14 ns. Each ratio is the mean over four output cycles, with ``mc`` at 0 from 9 ns and at 1 from 17 ns. Currents are taken with ``mc`` at 0. Swings are single-ended peak to peak, the latch's from 10 ns to 14 ns. Two more runs start from unpowered rails with the bias, the ring and VREG off and ``rst_n`` low: in the first both rails rise together in 1 ns, in the second VDDD is up and VDDA alone rises in 1 ns.
 
-===================================  ==========  ==========  ==========
-Figure                               typical     slow        fast
-===================================  ==========  ==========  ==========
-Input frequency (GHz)                5.02        4.06        6.25
-Operating point converged            yes         yes         yes
-Least latch output at the op (mV)    228         245         209
-Ratio, mc = 0                        4.01        4.01        4.01
-Ratio, mc = 1                        5.01        5.01        5.01
-Master 2 to ``pclk`` (ps)            192         219         176
-``mc`` to ``mcn`` (ps)               145         237         98
-VDDA current (mA)                    0.941       0.914       0.960
-VDDD current (mA)                    0.120       0.100       0.144
-Swing at ``ap`` (V)                  0.458       0.446       0.435
-Latch swing (V)                      0.309       0.332       0.282
-``ib_pre`` pin (V)                   0.75        0.89        0.65
-``max_lv_v`` (V)                     1.22        1.16        1.28
-CPU time (s)                         47          47          57
-===================================  ==========  ==========  ==========
+==============================  ===========  ===========  ===========
+Figure                          typical      slow         fast
+==============================  ===========  ===========  ===========
+Input frequency (GHz)           5.02         4.06         6.25
+Operating point converged       1            1            1
+Ratio, mc = 0                   4.01         4.01         4.01
+Ratio, mc = 1                   5.01         5.01         5.01
+Master 2 to ``pclk`` (ps)       190          218          173
+``mc`` to ``mcn`` (ps)          138          202          98
+VDDA current (mA)               0.947        0.911        0.970
+VDDD current (mA)               0.120        0.101        0.145
+Swing at ``ap`` (V)             0.461        0.443        0.438
+Latch swing, 10 to 14 ns (V)    0.382        0.392        0.356
+``ib_pre`` pin (V)              0.75         0.89         0.65
+``vce_max_v`` (V)               2.57         2.44         2.69
+``vbe_rev_max_v`` (V)           0.99         0.96         1.01
+``lv_max_v`` (V)                3.13         2.92         3.27
+==============================  ===========  ===========  ===========
 
 ``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter voltage and the largest reverse base-emitter voltage of the block's npn13G2 devices, and ``lv_max_v`` is the largest voltage between any two terminals of its thin-oxide MOS (each kit inverter counts as one NMOS and one PMOS on its pins). Each is taken at the device pins over the operating point, the transient and both ramp runs, and the bench names the worst device and every device over its rating. Two groups of devices go over their ratings. The reset device XQrs is the only npn13G2 over 1.6 V, at 2.4 V to 2.7 V out of reset in every run and about 1.76 V in the ramps at fast. In the ramps the first inverter of the output stage and its bias devices go over 1.6 V, because the coupling capacitors carry the ramp of ``m2n`` into the unclamped gates: at fast XMP1 sees 2.34 V with both rails rising and 3.27 V with VDDD up first, XMN1 2.05 V and 2.13 V, XMbo about 2.2 V and XMpm 1.69 V. With VDDD up first the VDDA ramp also lifts the reset inverter's output through the base-collector capacitance of XQrs, to 1.74 V at fast. Every clock pair, the tails, the reference sink and the modulus level shift stay within their ratings in every run. The latch swing of the operating point (``op_latch_q2_mv``, 229 mV at typical, 252 mV at slow and 208 mV at fast) agrees with 140 µA in 1.66 kΩ. The transient swing is larger because each latch output overshoots at the clock edges. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget, with 1.12 mA at fast.
 
@@ -82,23 +82,24 @@ Crossings
 
 ``benches/blocks/prescaler.sp`` was run at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. The bench picks its input frequency from the supply, which does not tell the crossings apart, so ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing (from ``benches/ring.sp`` there) into a copy of the deck. fast_hot_high (ff with bcs at 2.625 V, 1.26 V and 125 °C) takes fast_hot's top scaled by the band 12 frequency of ``benches/blocks/ring.sp`` at the two crossings (3.896 GHz against 3.912 GHz), which gives 6.30 GHz, because the band sweep was not run there. Every figure is schematic.
 
-===================================  =========  ========  ========  ========
-Figure                               slow_cold  fast_hot  ss_bcs    ff_wcs
-===================================  =========  ========  ========  ========
-Input frequency (GHz)                4.37       6.32      6.46      4.42
-Operating point converged            yes        yes       yes       yes
-Ratio, mc = 0                        4.02       4.00      4.01      4.01
-Ratio, mc = 1                        5.02       5.01      5.02      5.01
-Master 2 to ``pclk`` (ps)            204        188       217       164
-``mc`` to ``mcn`` (ps)               191        151       174       119
-VDDA current (mA)                    0.918      0.950     0.932     0.946
-VDDD current (mA)                    0.102      0.141     0.128     0.118
-Swing at ``ap`` (V)                  0.564      0.302     0.368     0.504
-Latch swing (V)                      0.343      0.267     0.273     0.342
-``ib_pre`` pin (V)                   0.78       0.76      0.82      0.69
-``max_lv_v`` (V)                     1.18       1.39      1.28      1.22
-CPU time (s)                         53         49        45        48
-===================================  =========  ========  ========  ========
+==============================  ===========  ===========  ===========  ===========  ===============
+Figure                          slow_cold    fast_hot     ss_bcs       ff_wcs       fast_hot_high
+==============================  ===========  ===========  ===========  ===========  ===============
+Input frequency (GHz)           4.37         6.32         6.46         4.42         6.30
+Operating point converged       1            1            1            1            1
+Ratio, mc = 0                   4.02         4.00         4.01         4.02         4.00
+Ratio, mc = 1                   5.02         5.01         5.02         5.01         5.01
+Master 2 to ``pclk`` (ps)       201          186          216          158          171
+``mc`` to ``mcn`` (ps)          188          121          168          113          112
+VDDA current (mA)               0.919        0.963        0.937        0.952        0.976
+VDDD current (mA)               0.102        0.141        0.128        0.118        0.157
+Swing at ``ap`` (V)             0.569        0.298        0.369        0.507        0.305
+Latch swing, 10 to 14 ns (V)    0.427        0.318        0.338        0.422        0.322
+``ib_pre`` pin (V)              0.78         0.76         0.82         0.69         0.76
+``vce_max_v`` (V)               2.46         2.42         2.56         2.58         2.67
+``vbe_rev_max_v`` (V)           0.98         0.88         0.99         1.00         0.97
+``lv_max_v`` (V)                3.03         2.81         3.03         3.20         3.08
+==============================  ===========  ===========  ===========  ===========  ===============
 
 The prescaler divides correctly at every crossing. At slow_cold the two gates swing 0.29 V (``gn`` between 0.67 V and 0.96 V, ``gp`` between 0.22 V and 0.50 V), the first inverter's output ``x1`` reaches 0.04 V and 1.10 V, and ``pclk`` swings from rail to rail. These swings come from a probe copy of the bench at slow_cold and 4.37 GHz that measures them (67 CPU s). A second probe copy at 1.6 GHz, about the ring's bottom frequency at slow_cold, with the run stretched to 42 ns so that four output cycles fit at each modulus, gives ratios of 4.00 and 5.00 with the same swings (84 CPU s). The 1.6 ns coupling therefore still holds the stage at the longest output period. At ss_bcs the deck's own 5.02 GHz, where the first output stage miscounted, gives 4.00 and 5.01 (61 CPU s).
 

@@ -112,24 +112,24 @@ with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS
 corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every
 figure is schematic.
 
-=================================  =========  ========  ========  ========
-Figure                             slow_cold  fast_hot  ss_bcs    ff_wcs
-=================================  =========  ========  ========  ========
-ca at idle (V)                     0.436      0.436     0.459     0.459
-cb at idle (V)                     1.140      1.112     1.197     1.183
-clk delay, rising (ps)             278        184       247       185
-clk delay, falling (ps)            193        93        161       92
-clk rise time, 20 to 80 % (ps)     66         53        65        46
-clk fall time, 20 to 80 % (ps)     56         47        52        38
-clk duty cycle                     0.489      0.489     0.489     0.488
-rp minus rn zero crossing (ps)     18         -19       -11       16
-rp, rn common mode (V)             2.15       2.18      2.31      2.27
-rp, rn swing, single-ended (V)     0.46       0.39      0.38      0.46
-VDDA current (mA)                  0.215      0.242     0.232     0.222
-VDDD current (mA)                  0.008      0.012     0.010     0.010
-max_lv_v (V)                       1.35       1.38      1.41      1.36
-CPU time (s)                       66         50        57        53
-=================================  =========  ========  ========  ========
+================================  ===========  ===========  ===========
+Figure                            slow_cold    fast_hot     ff_wcs
+================================  ===========  ===========  ===========
+clk delay, rising (ps)            278          184          185
+clk delay, falling (ps)           193          93           92
+clk rise time, 20 to 80 % (ps)    66           53           46
+clk fall time, 20 to 80 % (ps)    56           47           38
+clk duty cycle                    0.489        0.489        0.488
+rp minus rn zero crossing (ps)    16           -20          15
+rp, rn common mode (V)            2.11         2.16         2.24
+rp, rn swing, single-ended (V)    0.53         0.44         0.53
+VDDA current (mA)                 0.217        0.245        0.224
+VDDD current (mA)                 0.008        0.012        0.010
+``vce_max_v`` (V)                 0.83         0.66         0.77
+``vcev_max_v`` (V)                1.63         1.81         1.83
+``vbe_rev_max_v`` (V)             1.22         1.14         1.28
+``lv_max_v`` (V)                  1.31         1.37         1.36
+================================  ===========  ===========  ===========
 
 The current stays within the 0.3 mA budget at every crossing. Note that
 ``clk`` rises 278 ps after REF at slow_cold and 247 ps at ss_bcs, later
