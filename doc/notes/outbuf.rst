@@ -38,22 +38,22 @@ Results
 
 All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives each buffer from the real ring buffer, fed as the sampler bench feeds it: a sine on 1.68 V through 333 Ω (the ring's load resistance) at the amplitude that ``benches/ring.sp`` gives at ``op`` at the same corner. Three channels run side by side: 3.5 GHz and 3.0375 GHz with the ring at the bottom of the span (its weakest swing), and 3.5 GHz at the top of the span. The ring's swing is taken from the band that holds 3.0375 GHz in all three. Branch A of each ring buffer carries the real prescaler as its second load (divide by 4, its clock output into four kit flip-flops, reset released at 1 ns) and branch B a 100 fF cap_cmim a side. Each channel has its own bias block for ``ib_rbuf``, ``ib_pre`` and ``ib_out``, and the outputs are loaded with 100 Ω differential and 150 fF a side. The bench computes its operating point with the prescaler in reset. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the currents are means over the same window. A second run starts from unpowered rails with VDDD up, holds the bias, VREG and the ring buffers off, and ramps the output buffers' VDDA in 1 ns. The fast column comes from the final circuit. The slow column comes from the same bench one step earlier, with a 0.45 pF hold-up capacitor behind 500 Ω, and typical was not run again.
 
-================================  ===========  ===========
-Figure                            slow         fast
-================================  ===========  ===========
-op_converged                      1            1
-out_swing_3g5_low_mvppd           463          685
-out_swing_3g04_low_mvppd          478          682
-out_swing_3g5_high_mvppd          535          674
-out_swing_mvppd (least)           463          674
-branch_a_3g5_low_mvpp (a side)    201          543
-supply_ma (output buffer)         5.69         7.32
-tail at op (V)                    0.738        0.575
-tail in the ramp, largest (V)     1.37         -
-``vce_max_v`` (V)                 1.60         1.46
-``vbe_rev_max_v`` (V)             1.37         0.00
-``lv_max_v`` (V)                  1.37         0.84
-================================  ===========  ===========
+================================  ===========  ===========  ===========
+Figure                            typical      slow         fast
+================================  ===========  ===========  ===========
+op_converged                      -            1            1
+out_swing_3g5_low_mvppd           -            463          685
+out_swing_3g04_low_mvppd          -            478          682
+out_swing_3g5_high_mvppd          -            535          674
+out_swing_mvppd (least)           -            463          674
+branch_a_3g5_low_mvpp (a side)    -            201          543
+supply_ma (output buffer)         -            5.69         7.32
+tail at op (V)                    -            0.738        0.575
+tail in the ramp, largest (V)     -            1.37         -
+``vce_max_v`` (V)                 -            1.60         1.46
+``vbe_rev_max_v`` (V)             -            1.37         0.00
+``lv_max_v`` (V)                  -            1.37         0.84
+================================  ===========  ===========  ===========
 
 ``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter and reverse base-emitter voltage of the three buffers' npn13G2 pairs, and ``lv_max_v`` is the largest voltage between any two terminals of their tail mirrors, each at the device pins over every run of the bench. They no longer include the ring buffer's follower, which belongs to that block. At fast the pair peaks at 1.46 V in operation, against 1.64 V without the common 20 Ω. The ramp run stopped at fast, because its starting operating point (every rail at 0 V except VDDD) did not converge, so the bench fails there and the fast figures cover the operating point and the clocked run only. At slow, one step earlier, the ramp gave 1.60 V on the pair with the tail following only a third of the ramp, which the 0.9 pF capacitor is meant to correct. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
 

@@ -98,7 +98,7 @@ PMOS on their pins. Each is taken at the device pins over the operating
 point, the eight reference cycles and a 150 ns run in which VDDA rises in
 1 ns with ``ib_ref`` off and REF running. The bench names the worst device
 and every device over its rating. The npn13G2v pair peaks at 1.82 V to
-1.86 V, and no device exceeds its rating. With the npn13G2v pair the
+1.86 V, and no device exceeds its rating at any corner or crossing. With the npn13G2v pair the
 single-ended swing is 0.04 V to 0.07 V larger than with the npn13G2 pair of
 the first version.
 
@@ -109,27 +109,28 @@ Crossings
 ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs
 resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff
 with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS
-corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every
-figure is schematic.
+corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C.
+fast_hot_high is ff with bcs at 2.625 V, 1.26 V and 125 °C, where the
+npn13G2v pair peaks at 2.04 V against its 2.2 V. Every figure is schematic.
 
-================================  ===========  ===========  ===========
-Figure                            slow_cold    fast_hot     ff_wcs
-================================  ===========  ===========  ===========
-clk delay, rising (ps)            278          184          185
-clk delay, falling (ps)           193          93           92
-clk rise time, 20 to 80 % (ps)    66           53           46
-clk fall time, 20 to 80 % (ps)    56           47           38
-clk duty cycle                    0.489        0.489        0.488
-rp minus rn zero crossing (ps)    16           -20          15
-rp, rn common mode (V)            2.11         2.16         2.24
-rp, rn swing, single-ended (V)    0.53         0.44         0.53
-VDDA current (mA)                 0.217        0.245        0.224
-VDDD current (mA)                 0.008        0.012        0.010
-``vce_max_v`` (V)                 0.83         0.66         0.77
-``vcev_max_v`` (V)                1.63         1.81         1.83
-``vbe_rev_max_v`` (V)             1.22         1.14         1.28
-``lv_max_v`` (V)                  1.31         1.37         1.36
-================================  ===========  ===========  ===========
+================================  ===========  ===========  ===========  ===========  ===============
+Figure                            slow_cold    fast_hot     ss_bcs       ff_wcs       fast_hot_high
+================================  ===========  ===========  ===========  ===========  ===============
+clk delay, rising (ps)            278          184          247          185          168
+clk delay, falling (ps)           193          93           161          92           70
+clk rise time, 20 to 80 % (ps)    66           53           65           46           47
+clk fall time, 20 to 80 % (ps)    56           47           52           38           42
+clk duty cycle                    0.489        0.489        0.489        0.488        0.488
+rp minus rn zero crossing (ps)    16           -20          -12          15           -20
+rp, rn common mode (V)            2.11         2.16         2.28         2.24         2.41
+rp, rn swing, single-ended (V)    0.53         0.44         0.44         0.53         0.44
+VDDA current (mA)                 0.217        0.245        0.236        0.224        0.255
+VDDD current (mA)                 0.008        0.012        0.010        0.010        0.014
+``vce_max_v`` (V)                 0.83         0.66         0.77         0.77         0.67
+``vcev_max_v`` (V)                1.63         1.81         1.82         1.83         2.04
+``vbe_rev_max_v`` (V)             1.22         1.14         1.21         1.28         1.22
+``lv_max_v`` (V)                  1.31         1.37         1.39         1.36         1.45
+================================  ===========  ===========  ===========  ===========  ===============
 
 The current stays within the 0.3 mA budget at every crossing. Note that
 ``clk`` rises 278 ps after REF at slow_cold and 247 ps at ss_bcs, later
