@@ -102,6 +102,6 @@ The bench lists the thin-oxide MOS of both pumps with their pins and prints ``lv
 Not run
 -------
 
-The bench with the device lists and the ramp run was not run yet, so ``lv_max_v`` above is still the node-spread bound of the first version.
+The bench with the device lists and the ramp run was run at typical only: ``lv_max_v`` is 1.36 V (XGd2 of the enabled pump, schematic), and no device goes over 1.6 V, the ramp included. The tables above keep the node-spread bound of the first version, and the other corners and the crossings were not run with this bench.
 
 The pulse response (charge for a given up or dn width, and the charge-sharing step at each switch-on) was not measured. Nothing was run with mismatch or extraction.
