@@ -12,6 +12,8 @@ Two diode-connected npn13G2 devices (Q1 at Nx=1, Q2 at Nx=8 behind R1) each sit 
 
 Every output is a cascoded PMOS copy (sg13_hv_pmos). ``ib_ptat`` is mirrored from a copy of Q2 (Nx=10) at a ratio of 5:2, so it is 20 µA at 27 °C and proportional to absolute temperature. ``ib_gm`` is a second copy of the same PTAT line at the same ratio. The sampler's Gm pair loses transconductance when hot, and a PTAT tail keeps its gain within about 30 % across the corners where a constant tail left it 40 % low at 125 °C.
 
+The copy of Q2 has its collector on ``ptg``, one VSG below VDDA, which put 1.75 V across it at the fast corner and VDDA itself early in a 1 ns ramp. An sg13_hv_nmos cascode now takes that voltage. Its gate ``vc4`` is 0.68 VDDA from a divider of rhigh (2.6 µA) with cap_cmim in the same ratio, so the collector of Q4 sits near 1 V in operation and below 1.6 V on a ramp. The cascode also brings the collector voltage of Q4 closer to that of the diode Q2.
+
 Supply rejection
 ----------------
 
@@ -110,6 +112,25 @@ Crossing                                  vbg_v     vpre_v    ib_reg_ua    ib_pt
 slow models, -40 °C, VDDA 2.375 V          1.2034    1.006     18.50        14.04        7.05
 fast models, 125 °C, VDDA 2.375 V          1.1912    0.996     21.72        29.42        8.07
 ========================================  ========  ========  ===========  ===========  ==============
+
+Device ratings
+--------------
+
+The bench takes ``vce_max_v`` and ``vbe_rev_max_v``, the largest collector-emitter and reverse base-emitter voltage of the block's npn13G2 devices, at their pins over the 10 µs ramp and a second run in which VDDA rises in 1 ns. The block has no thin-oxide MOS. Q4, the copy of Q2, is the worst device everywhere. Before its cascode it saw 1.75 V in operation and 2.38 V on the 1 ns ramp at fast. With the cascode the bench at fast gives 17.06 µA of ``ib_ptat`` against 17.20 µA before and 2.8 µA more supply current, and ``vbg`` within 0.4 mV. The tables above were made before the cascode.
+
+=============================  ===========  ===========  ===========
+Figure                         typical      slow         fast
+=============================  ===========  ===========  ===========
+vbg (V)                        1.2003       1.2092       1.1941
+ib_ptat (µA)                   19.71        23.79        17.06
+ib_pre (µA)                    20.11        18.05        22.43
+VDDA current (mA)              0.417        0.389        0.454
+vbg after the 1 ns ramp (V)    1.2003       1.2092       1.1941
+``vce_max_v`` (V)              1.23         1.13         1.27
+``vbe_rev_max_v`` (V)          0.005        0.002        0.004
+=============================  ===========  ===========  ===========
+
+
 
 Crossings
 ---------

@@ -6,11 +6,18 @@ The output buffer is a single CML stage on npn13G2 that drives the ADC clock inp
 How it works
 ------------
 
-An npn13G2 pair (Nx=4 each) takes ``ap`` and ``an`` directly and switches the tail current into two 200 Ω rppd loads to VDDA. The tail is an NMOS mirror of ``ib_out`` at 318:1. Because ``ib_out`` is the bandgap voltage over an rppd in the bias block, the tail scales inversely with rppd and the drop across the collector loads stays constant over process, so the output common mode moves only with VDDA. The external 100 Ω does not track rppd, so the differential swing still falls by about 8% at the slow corner.
+An npn13G2 pair (Nx=4 each) takes ``ap`` and ``an`` directly and switches the tail current into two 200 Ω rppd loads, which hang from VDDA through a common 20 Ω. The tail is an NMOS mirror of ``ib_out`` at 318:1. Because ``ib_out`` is the bandgap voltage over an rppd in the bias block, the tail scales inversely with rppd and the drop across the collector loads stays constant over process, so the output common mode moves only with VDDA. The external 100 Ω does not track rppd, so the differential swing still falls by about 8% at the slow corner.
 
 With 6.5 mA fully switched, the DC differential swing into the load is about 520 mVppd. At typical and fast the bench shows more than that at 3.5 GHz, most likely because the emitter node of the pair moves at twice the clock frequency and its capacitance adds to the tail current near each peak.
 
 The input of one side loads ``ap`` or ``an`` with about 39 fF (small-signal at balance, wire included), below the 60 fF a side allowed for the ring buffer, so no pre-driver is used. With branch A at 1.48 V to 1.53 V the pair emitters sit at 0.58 V (fast) to 0.74 V (slow) at the operating point, which keeps the tail NMOS in saturation.
+
+Device ratings
+--------------
+
+The off side of the pair has its collector at the high output level and its emitter at the tail, about 0.58 V at fast. Its collector peaked 1.64 V above the tail at the fast corner with the loads tied straight to VDDA, over the npn13G2's 1.6 V. The common 20 Ω lowers both outputs by about 0.14 V and leaves the swing alone, because the total current through it does not change. An npn13G2v pair (Nx=4, le = 1.0 µm) was tried instead and loaded branch A so heavily that its swing fell from 554 mVpp to 93 mVpp a side at fast.
+
+A series drop protects the pair only while the tail runs. Before the bias fires, VREG and the ring buffer are off, ``ap`` and ``an`` sit at 0 V and both outputs at VDDA. A divider of two 357 kΩ rhigh resistors then holds the tail at half of VDDA, and a 0.9 pF cap_cmim in series with 250 Ω makes it follow a 1 ns ramp of VDDA. The tail mirror is lv, and the divider keeps its drain within 1.6 V in the same state. In operation the divider adds about 4 µA to the tail.
 
 Ports
 -----
@@ -29,27 +36,26 @@ OUTN     out          CML clock, in phase with ``an``
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives each buffer from the real ring buffer, fed as the sampler bench feeds it: a sine on 1.68 V through 333 Ω (the ring's load resistance) at the amplitude that ``benches/ring.sp`` gives at ``op`` at the same corner. Three channels run side by side: 3.5 GHz and 3.0375 GHz with the ring at the bottom of the span (its weakest swing), and 3.5 GHz at the top of the span. The ring's swing is taken from the band that holds 3.0375 GHz in all three. Branch A of each ring buffer carries the real prescaler as its second load (divide by 4, its clock output into four kit flip-flops, reset released at 1 ns) and branch B a 100 fF cap_cmim a side. Each channel has its own bias block for ``ib_rbuf``, ``ib_pre`` and ``ib_out``, and the outputs are loaded with 100 Ω differential and 150 fF a side. The bench computes its operating point with the prescaler in reset. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the currents are means over the same window.
+All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives each buffer from the real ring buffer, fed as the sampler bench feeds it: a sine on 1.68 V through 333 Ω (the ring's load resistance) at the amplitude that ``benches/ring.sp`` gives at ``op`` at the same corner. Three channels run side by side: 3.5 GHz and 3.0375 GHz with the ring at the bottom of the span (its weakest swing), and 3.5 GHz at the top of the span. The ring's swing is taken from the band that holds 3.0375 GHz in all three. Branch A of each ring buffer carries the real prescaler as its second load (divide by 4, its clock output into four kit flip-flops, reset released at 1 ns) and branch B a 100 fF cap_cmim a side. Each channel has its own bias block for ``ib_rbuf``, ``ib_pre`` and ``ib_out``, and the outputs are loaded with 100 Ω differential and 150 fF a side. The bench computes its operating point with the prescaler in reset. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the currents are means over the same window. A second run starts from unpowered rails with VDDD up, holds the bias, VREG and the ring buffers off, and ramps the output buffers' VDDA in 1 ns. The fast column comes from the final circuit. The slow column comes from the same bench one step earlier, with a 0.45 pF hold-up capacitor behind 500 Ω, and typical was not run again.
 
-==================================  =========  =========  =========
-Figure                              typical    slow       fast
-==================================  =========  =========  =========
-op_converged                        1          1          1
-out_swing_3g5_low_mvppd             603        459        687
-out_swing_3g04_low_mvppd            604        473        685
-out_swing_3g5_high_mvppd            619        537        689
-out_swing_mvppd (least)             603        459        685
-branch_a_3g5_low_mvpp (a side)      405        199        543
-branch_a_3g04_low_mvpp (a side)     437        222        571
-branch_a_3g5_high_mvpp (a side)     530        385        635
-branch A common mode at op (V)      1.502      1.530      1.480
-supply_ma (output buffer)           6.44       5.68       7.31
-ringbuf_vreg_ma                     2.06       1.66       2.46
-max_lv_v (V)                        1.524      1.527      1.517
-CPU time (s)                        70         59         76
-==================================  =========  =========  =========
+================================  ===========  ===========  ===========
+Figure                            typical      slow         fast
+================================  ===========  ===========  ===========
+op_converged                      -            1            1
+out_swing_3g5_low_mvppd           -            463          685
+out_swing_3g04_low_mvppd          -            478          682
+out_swing_3g5_high_mvppd          -            535          674
+out_swing_mvppd (least)           -            463          674
+branch_a_3g5_low_mvpp (a side)    -            201          543
+supply_ma (output buffer)         -            5.69         7.32
+tail at op (V)                    -            0.738        0.575
+tail in the ramp, largest (V)     -            1.37         -
+``vce_max_v`` (V)                 -            1.60         1.46
+``vbe_rev_max_v`` (V)             -            1.37         0.00
+``lv_max_v`` (V)                  -            1.37         0.84
+================================  ===========  ===========  ===========
 
-``max_lv_v`` is the highest voltage on any node of the thin-oxide devices of the output buffer (the tail mirror) and the ring buffer (the follower), whose sources and bulks are at VSS, and the follower's drain to gate. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
+``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter and reverse base-emitter voltage of the three buffers' npn13G2 pairs, and ``lv_max_v`` is the largest voltage between any two terminals of their tail mirrors, each at the device pins over every run of the bench. They no longer include the ring buffer's follower, which belongs to that block. At fast the pair peaks at 1.46 V in operation, against 1.64 V without the common 20 Ω. The ramp run stopped at fast, because its starting operating point (every rail at 0 V except VDDD) did not converge, so the bench fails there and the fast figures cover the operating point and the clocked run only. At slow, one step earlier, the ramp gave 1.60 V on the pair with the tail following only a third of the ramp, which the 0.9 pF capacitor is meant to correct. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
 
 Crossings
 ---------
@@ -95,6 +101,14 @@ In a copy of the ring buffer at slow, a larger      Raising the load resistance,
 branch A tail (Nx=8) with 364 Ω loads gave 426      what lifts branch A's swing at 3.5 GHz.
 mVppd against 433, because the degenerated mirror
 gave only 2% more current.
+The loads tied straight to VDDA put 1.64 V      A common 20 Ω lowers both outputs by about 0.14 V.
+across the off side of the pair at fast (peak over  An npn13G2v pair (Nx=4, le = 1.0 µm) took branch A
+the run).                                           from 554 mVpp to 93 mVpp a side at fast.
+A 0.29 pF tail hold-up capacitor straight on the    The capacitor now sits behind a series rppd, and it
+tail raised the swing at fast from 687 to 752 to    is 0.9 pF, because the pair's input capacitance to
+781 mVppd, and with 0.45 pF behind 500 Ω the tail   the grounded bases doubles the tail node.
+followed only a third of a 1 ns ramp (1.598 V on
+the pair at slow).
 ==================================================  ====================================================
 
 Not run

@@ -17,8 +17,17 @@ peak to peak, which switches the pair fully and keeps its tail node below
 1.3 V at the fast corner. ``ra`` is biased at two VBE (about 1.5 V) through
 a 15 kOhm rhigh resistor. The other base (``rb``) takes the same bias
 through an equal resistor and is decoupled to VSS, so that the base-current
-drops cancel. An npn13G2 pair with a 0.2 mA tail and 2 kOhm rppd loads makes
-rp and rn.
+drops cancel. An npn13G2v pair (le = 1.0 um, the kit cell's length) with a
+0.2 mA tail and 2 kOhm rppd loads makes rp and rn. The pair is npn13G2v
+because its off side sees up to 1.9 V from collector to emitter, more than an
+npn13G2's 1.6 V. At 125 MHz the slower device costs nothing.
+
+The input bias ``vcm`` comes from 42 kOhm of rhigh (at typical) into two
+diodes and is decoupled by 0.6 pF, so it lags a fast VDDA ramp by about
+25 ns, and the tail mirror is off until the bias block fires. A divider of
+rhigh (535 kOhm over 357 kOhm, 2.8 uA) and a 17 fF cap_cmim from VDDA hold the
+tail near 0.4 VDDA meanwhile, which keeps the pair within 2.2 V and its
+reverse VBE and the lv tail within 1.6 V.
 
 The clk path uses a separate 0.2 pF coupling capacitor into an inverter. Its
 input ``ca`` is biased at about 0.46 V by a divider of two rhigh resistors
@@ -59,30 +68,39 @@ rp and rn with the DTC at mid code, and loads clk with four sg13g2_dfrbp_1
 clock inputs. It measures the sixth reference cycle. Delays are taken from
 REF crossing 0.6 V at the pin.
 
-=================================  ========  ========  ========
-Figure                             typical   slow      fast
-=================================  ========  ========  ========
-ca at idle (V)                     0.459     0.436     0.482
-cb at idle (V)                     1.190     1.130     1.248
-clk at idle (V)                    0.000     0.000     0.000
-clk delay, rising (ps)             214       268       173
-clk delay, falling (ps)            124       182       75
-clk rise time, 20 to 80 % (ps)     56        75        40
-clk fall time, 20 to 80 % (ps)     44        63        34
-clk duty cycle                     0.489     0.489     0.488
-rp minus rn zero crossing (ps)     5         13        -7
-rp, rn common mode (V)             2.29      2.15      2.43
-rp, rn swing, single-ended (V)     0.42      0.45      0.39
-VDDA current (mA)                  0.226     0.222     0.233
-VDDD current (mA)                  0.010     0.009     0.011
-max_lv_v (V)                       1.38      1.35      1.43
-=================================  ========  ========  ========
+================================  ===========  ===========  ===========
+Figure                            typical      slow         fast
+================================  ===========  ===========  ===========
+clk delay, rising (ps)            214          268          173
+clk delay, falling (ps)           124          182          75
+clk rise time, 20 to 80 % (ps)    56           75           40
+clk fall time, 20 to 80 % (ps)    44           63           34
+clk duty cycle                    0.489        0.489        0.488
+rp minus rn zero crossing (ps)    4            11           -8
+rp, rn common mode (V)            2.26         2.12         2.40
+rp, rn swing, single-ended (V)    0.48         0.52         0.44
+VDDA current (mA)                 0.228        0.224        0.236
+VDDD current (mA)                 0.010        0.009        0.011
+``vce_max_v`` (V)                 0.76         0.66         0.83
+``vcev_max_v`` (V)                1.82         1.82         1.86
+``vbe_rev_max_v`` (V)             1.25         1.22         1.27
+``lv_max_v`` (V)                  1.37         1.33         1.42
+================================  ===========  ===========  ===========
 
-The VDDA current does not include the 20 uA of ib_ref itself. ``max_lv_v``
-is the spread between the highest and lowest voltage on the nodes of the
-thin-oxide devices (bias mirror, tail and the clk input inverter), an upper
-bound for the voltage across any one of them. The bench takes 36 to 41 s of
-CPU time a corner.
+The VDDA current does not include the 20 uA of ib_ref itself. The idle
+levels of ``ca``, ``cb`` and clk are unchanged from the first version (0.46 V,
+1.19 V and 0 V at typical). ``vce_max_v``, ``vcev_max_v`` and
+``vbe_rev_max_v`` are the largest collector-emitter voltage of the block's
+npn13G2 and npn13G2v devices and the largest reverse base-emitter voltage,
+and ``lv_max_v`` is the largest voltage between any two terminals of its
+thin-oxide MOS, where the kit inverter and buffer count as one NMOS and one
+PMOS on their pins. Each is taken at the device pins over the operating
+point, the eight reference cycles and a 150 ns run in which VDDA rises in
+1 ns with ``ib_ref`` off and REF running. The bench names the worst device
+and every device over its rating. The npn13G2v pair peaks at 1.82 V to
+1.86 V, and no device exceeds its rating at any corner or crossing. With the npn13G2v pair the
+single-ended swing is 0.04 V to 0.07 V larger than with the npn13G2 pair of
+the first version.
 
 Crossings
 ---------
@@ -91,27 +109,28 @@ Crossings
 ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs
 resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff
 with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS
-corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every
-figure is schematic.
+corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C.
+fast_hot_high is ff with bcs at 2.625 V, 1.26 V and 125 °C, where the
+npn13G2v pair peaks at 2.04 V against its 2.2 V. Every figure is schematic.
 
-=================================  =========  ========  ========  ========
-Figure                             slow_cold  fast_hot  ss_bcs    ff_wcs
-=================================  =========  ========  ========  ========
-ca at idle (V)                     0.436      0.436     0.459     0.459
-cb at idle (V)                     1.140      1.112     1.197     1.183
-clk delay, rising (ps)             278        184       247       185
-clk delay, falling (ps)            193        93        161       92
-clk rise time, 20 to 80 % (ps)     66         53        65        46
-clk fall time, 20 to 80 % (ps)     56         47        52        38
-clk duty cycle                     0.489      0.489     0.489     0.488
-rp minus rn zero crossing (ps)     18         -19       -11       16
-rp, rn common mode (V)             2.15       2.18      2.31      2.27
-rp, rn swing, single-ended (V)     0.46       0.39      0.38      0.46
-VDDA current (mA)                  0.215      0.242     0.232     0.222
-VDDD current (mA)                  0.008      0.012     0.010     0.010
-max_lv_v (V)                       1.35       1.38      1.41      1.36
-CPU time (s)                       66         50        57        53
-=================================  =========  ========  ========  ========
+================================  ===========  ===========  ===========  ===========  ===============
+Figure                            slow_cold    fast_hot     ss_bcs       ff_wcs       fast_hot_high
+================================  ===========  ===========  ===========  ===========  ===============
+clk delay, rising (ps)            278          184          247          185          168
+clk delay, falling (ps)           193          93           161          92           70
+clk rise time, 20 to 80 % (ps)    66           53           65           46           47
+clk fall time, 20 to 80 % (ps)    56           47           52           38           42
+clk duty cycle                    0.489        0.489        0.489        0.488        0.488
+rp minus rn zero crossing (ps)    16           -20          -12          15           -20
+rp, rn common mode (V)            2.11         2.16         2.28         2.24         2.41
+rp, rn swing, single-ended (V)    0.53         0.44         0.44         0.53         0.44
+VDDA current (mA)                 0.217        0.245        0.236        0.224        0.255
+VDDD current (mA)                 0.008        0.012        0.010        0.010        0.014
+``vce_max_v`` (V)                 0.83         0.66         0.77         0.77         0.67
+``vcev_max_v`` (V)                1.63         1.81         1.82         1.83         2.04
+``vbe_rev_max_v`` (V)             1.22         1.14         1.21         1.28         1.22
+``lv_max_v`` (V)                  1.31         1.37         1.39         1.36         1.45
+================================  ===========  ===========  ===========  ===========  ===============
 
 The current stays within the 0.3 mA budget at every crossing. Note that
 ``clk`` rises 278 ps after REF at slow_cold and 247 ps at ss_bcs, later
@@ -142,6 +161,11 @@ A 100 kOhm input bias resistor gave the coupling network a time constant of
 With 15 kOhm the time constant is 11 ns. The edge then crosses the bias
 level slightly before the middle of the REF edge, which moves the delay by a
 few picoseconds and does not matter.
+
+With the pair on npn13G2v alone, a 1 ns VDDA ramp with ``ib_ref`` off put
+2.65 V across XQ2 at the fast corner, because ``vcm`` and the bases lag the
+ramp by about 25 ns and the tail stayed near VSS. The tail hold-up keeps it at
+1.86 V.
 
 What was not run
 ----------------
