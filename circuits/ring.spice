@@ -4,14 +4,20 @@
 
 * Tune and PTAT mirror inputs
 XQD itune hb ed VSS npn13G2 Nx=1
-XMH dh itune hb VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ feeds the tail bases, whose current would take half of itune at the slow corner
+XMH dh itune hb VSS sg13_lv_nmos w=32u l=0.26u ng=8 as=15.4p ad=15.4p ps=65u pd=65u $ feeds the tail bases, wide so the itune pin stays under 1.6 V at slow_cold
 XRDH VREG dh VSS rppd w=0.5u l=7u $ keeps the follower drains below 1.6 V
 XRH hb VSS VSS rppd w=0.5u l=40u
 XRD ed VSS VSS rppd w=0.5u l=4u $ 2.1 kOhm, low drop keeps the itune pin under 1.6 V
 XQPD ib_ptat hp epd VSS npn13G2 Nx=1
-XMHP dh ib_ptat hp VSS sg13_lv_nmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMHP dh ib_ptat hp VSS sg13_lv_nmos w=16u l=0.26u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
 XRHP hp VSS VSS rppd w=0.5u l=40u
 XRPD epd VSS VSS rppd w=0.5u l=15u $ 7.8 kOhm, about 0.4 mA a tail at 27 C
+
+* Pin clamps
+* Sink itune and ib_ptat while VREG is still low, because their sources on VDDA can be up first and would
+* lift both pins to VDDA. Each gate follows the follower drain, so the clamps are off in operation.
+XMK itune dh VSS itune sg13_lv_pmos w=8u l=0.26u ng=2 as=3.84p ad=3.84p ps=17u pd=17u $ up to 90 uA
+XMKP ib_ptat dh VSS ib_ptat sg13_lv_pmos w=4u l=0.26u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * Stage 1
 XRH1p VREG h1p VSS rhigh w=10u l=0.47u $ negative TC share of the load holds the drift down
@@ -23,7 +29,7 @@ XQ1n o1n on t1 VSS npn13G2 Nx=1
 XQT1 t1 hb et1 VSS npn13G2 Nx=6 $ tune share of the tail, area above the ratio lifts the bottom of the span
 XRT1 et1 VSS VSS rppd w=4u l=0.9u
 XQP1 t1 hp ep1 VSS npn13G2 Nx=4 $ PTAT share of the tail
-XRP1 ep1 VSS VSS rppd w=2.8u l=3.4u
+XRP1 ep1 VSS VSS rppd w=2.8u l=2.4u
 Cw1t t1 VSS 3f
 
 * Stage 2
@@ -36,7 +42,7 @@ XQ2n o2n o1n t2 VSS npn13G2 Nx=1
 XQT2 t2 hb et2 VSS npn13G2 Nx=6
 XRT2 et2 VSS VSS rppd w=4u l=0.9u
 XQP2 t2 hp ep2 VSS npn13G2 Nx=4
-XRP2 ep2 VSS VSS rppd w=2.8u l=3.4u
+XRP2 ep2 VSS VSS rppd w=2.8u l=2.4u
 Cw2t t2 VSS 3f
 
 * Stage 3
@@ -49,7 +55,7 @@ XQ3n on o2n t3 VSS npn13G2 Nx=1
 XQT3 t3 hb et3 VSS npn13G2 Nx=6
 XRT3 et3 VSS VSS rppd w=4u l=0.9u
 XQP3 t3 hp ep3 VSS npn13G2 Nx=4
-XRP3 ep3 VSS VSS rppd w=2.8u l=3.4u
+XRP3 ep3 VSS VSS rppd w=2.8u l=2.4u
 Cw3t t3 VSS 3f
 
 * Fixed load and wires
