@@ -52,6 +52,58 @@ Ikick op 0 pulse(0 300u 20p 10p 10p 60p)
 set num_threads=1
 let ft = 3.0375
 
+* Terminals of the npn13G2 and thin-oxide devices of ring and ring buffer
+set npn_name = ( xring.xqd xring.xqpd xring.xq1p xring.xq1n xring.xqt1 xring.xqp1 xring.xq2p xring.xq2n
++ xring.xqt2 xring.xqp2 xring.xq3p xring.xq3n xring.xqt3 xring.xqp3 xring.xqy1ap xring.xqy1an xring.xqyt1a
++ xring.xqy1bp xring.xqy1bn xring.xqyt1b xring.xqy2ap xring.xqy2an xring.xqyt2a xring.xqy2bp xring.xqy2bn
++ xring.xqyt2b xbuf.xqd xbuf.xqap xbuf.xqan xbuf.xqta xbuf.xqbp xbuf.xqbn xbuf.xqtb )
+set npn_c = ( itune ib_ptat xring.o1p xring.o1n xring.t1 xring.t1 xring.o2p xring.o2n xring.t2 xring.t2 op on
++ xring.t3 xring.t3 vreg vreg xring.y1a vreg vreg xring.y1b vreg vreg xring.y2a vreg vreg xring.y2b ib_rbuf an
++ ap xbuf.ta sn sp xbuf.tb )
+set npn_b = ( xring.hb xring.hp op on xring.hb xring.hp xring.o1p xring.o1n xring.hb xring.hp xring.o2p
++ xring.o2n xring.hb xring.hp xring.o1p xring.o1n xring.hp xring.o1p xring.o1n xring.hp xring.o2p xring.o2n
++ xring.hp xring.o2p xring.o2n xring.hp xbuf.hb op on xbuf.hb op on xbuf.hb )
+set npn_e = ( xring.ed xring.epd xring.t1 xring.t1 xring.et1 xring.ep1 xring.t2 xring.t2 xring.et2 xring.ep2
++ xring.t3 xring.t3 xring.et3 xring.ep3 xring.y1a xring.y1a xring.ey1a xring.y1b xring.y1b xring.ey1b
++ xring.y2a xring.y2a xring.ey2a xring.y2b xring.y2b xring.ey2b xbuf.ed xbuf.ta xbuf.ta xbuf.eta xbuf.tb
++ xbuf.tb xbuf.etb )
+set lv_name = ( xring.xmh xring.xmh xring.xmh xring.xmh xring.xmh xring.xmh xring.xmhp xring.xmhp xring.xmhp
++ xring.xmhp xring.xmhp xring.xmhp xring.xmbo1p0 xring.xmbo1p0 xring.xmbo1p0 xring.xmbo1p1 xring.xmbo1p1
++ xring.xmbo1p1 xring.xmbo1p2 xring.xmbo1p2 xring.xmbo1p2 xring.xmbo1p3 xring.xmbo1p3 xring.xmbo1p3
++ xring.xmbo1p4 xring.xmbo1p4 xring.xmbo1p4 xring.xmbo1n0 xring.xmbo1n0 xring.xmbo1n0 xring.xmbo1n1
++ xring.xmbo1n1 xring.xmbo1n1 xring.xmbo1n2 xring.xmbo1n2 xring.xmbo1n2 xring.xmbo1n3 xring.xmbo1n3
++ xring.xmbo1n3 xring.xmbo1n4 xring.xmbo1n4 xring.xmbo1n4 xring.xmbo2p0 xring.xmbo2p0 xring.xmbo2p0
++ xring.xmbo2p1 xring.xmbo2p1 xring.xmbo2p1 xring.xmbo2p2 xring.xmbo2p2 xring.xmbo2p2 xring.xmbo2p3
++ xring.xmbo2p3 xring.xmbo2p3 xring.xmbo2p4 xring.xmbo2p4 xring.xmbo2p4 xring.xmbo2n0 xring.xmbo2n0
++ xring.xmbo2n0 xring.xmbo2n1 xring.xmbo2n1 xring.xmbo2n1 xring.xmbo2n2 xring.xmbo2n2 xring.xmbo2n2
++ xring.xmbo2n3 xring.xmbo2n3 xring.xmbo2n3 xring.xmbo2n4 xring.xmbo2n4 xring.xmbo2n4 xring.xmbop0
++ xring.xmbop0 xring.xmbop0 xring.xmbop1 xring.xmbop1 xring.xmbop1 xring.xmbop2 xring.xmbop2 xring.xmbop2
++ xring.xmbop3 xring.xmbop3 xring.xmbop3 xring.xmbop4 xring.xmbop4 xring.xmbop4 xring.xmbon0 xring.xmbon0
++ xring.xmbon0 xring.xmbon1 xring.xmbon1 xring.xmbon1 xring.xmbon2 xring.xmbon2 xring.xmbon2 xring.xmbon3
++ xring.xmbon3 xring.xmbon3 xring.xmbon4 xring.xmbon4 xring.xmbon4 xbuf.xmh xbuf.xmh xbuf.xmh xbuf.xmh
++ xbuf.xmh xbuf.xmh )
+set lv_a = ( xring.dh xring.dh xring.dh itune itune xring.hb xring.dh xring.dh xring.dh ib_ptat ib_ptat
++ xring.hp xring.xo1p0 xring.xo1p0 b0 xring.xo1p1 xring.xo1p1 b1 xring.xo1p2 xring.xo1p2 b2 xring.xo1p3
++ xring.xo1p3 b3 xring.xo1p4 xring.xo1p4 b4 xring.xo1n0 xring.xo1n0 b0 xring.xo1n1 xring.xo1n1 b1 xring.xo1n2
++ xring.xo1n2 b2 xring.xo1n3 xring.xo1n3 b3 xring.xo1n4 xring.xo1n4 b4 xring.xo2p0 xring.xo2p0 b0 xring.xo2p1
++ xring.xo2p1 b1 xring.xo2p2 xring.xo2p2 b2 xring.xo2p3 xring.xo2p3 b3 xring.xo2p4 xring.xo2p4 b4 xring.xo2n0
++ xring.xo2n0 b0 xring.xo2n1 xring.xo2n1 b1 xring.xo2n2 xring.xo2n2 b2 xring.xo2n3 xring.xo2n3 b3 xring.xo2n4
++ xring.xo2n4 b4 xring.xop0 xring.xop0 b0 xring.xop1 xring.xop1 b1 xring.xop2 xring.xop2 b2 xring.xop3
++ xring.xop3 b3 xring.xop4 xring.xop4 b4 xring.xon0 xring.xon0 b0 xring.xon1 xring.xon1 b1 xring.xon2
++ xring.xon2 b2 xring.xon3 xring.xon3 b3 xring.xon4 xring.xon4 b4 xbuf.dh xbuf.dh xbuf.dh ib_rbuf ib_rbuf
++ xbuf.hb )
+set lv_b = ( itune xring.hb vss0 xring.hb vss0 vss0 ib_ptat xring.hp vss0 xring.hp vss0 vss0 b0 vss0 vss0 b1
++ vss0 vss0 b2 vss0 vss0 b3 vss0 vss0 b4 vss0 vss0 b0 vss0 vss0 b1 vss0 vss0 b2 vss0 vss0 b3 vss0 vss0 b4 vss0
++ vss0 b0 vss0 vss0 b1 vss0 vss0 b2 vss0 vss0 b3 vss0 vss0 b4 vss0 vss0 b0 vss0 vss0 b1 vss0 vss0 b2 vss0 vss0
++ b3 vss0 vss0 b4 vss0 vss0 b0 vss0 vss0 b1 vss0 vss0 b2 vss0 vss0 b3 vss0 vss0 b4 vss0 vss0 b0 vss0 vss0 b1
++ vss0 vss0 b2 vss0 vss0 b3 vss0 vss0 b4 vss0 vss0 ib_rbuf xbuf.hb vss0 xbuf.hb vss0 vss0 )
+set vce_max = -1e9
+set vce_dev = none
+set vbr_max = -1e9
+set vbr_dev = none
+set lv_max = -1e9
+set lv_dev = none
+
 * Take the logic level of the band code
 op
 let vdig = v(vddd)
@@ -94,6 +146,45 @@ foreach tpick -40 125
     tran 7p 4.5n
     let vd = v(op) - v(on)
     meas tran tper trig vd val=0 rise=1 td=2n targ vd val=0 rise=5 td=2n
+
+    * Largest VCE and reverse VBE of every npn13G2
+    let m = 0
+    while m < $#npn_name
+      let m = m + 1
+      set mx = "$&m"
+      set nc = $npn_c[$mx]
+      set nb = $npn_b[$mx]
+      set ne = $npn_e[$mx]
+      let vce = 1e9
+      let vce = vecmax(v($nc) - v($ne))
+      if vce > $vce_max
+        set vce_max = "$&vce"
+        set vce_dev = $npn_name[$mx]
+      end
+      let vbr = 1e9
+      let vbr = vecmax(v($ne) - v($nb))
+      if vbr > $vbr_max
+        set vbr_max = "$&vbr"
+        set vbr_dev = $npn_name[$mx]
+      end
+    end
+
+    * Largest voltage across any terminal pair of every thin-oxide MOS
+    let vss0 = 0*vd
+    let m = 0
+    while m < $#lv_name
+      let m = m + 1
+      set mx = "$&m"
+      set na = $lv_a[$mx]
+      set nb = $lv_b[$mx]
+      let vlv = 1e9
+      let vlv = vecmax(abs(v($na) - v($nb)))
+      if vlv > $lv_max
+        set lv_max = "$&vlv"
+        set lv_dev = "$lv_name[$mx] $na $nb"
+      end
+    end
+
     let fnow = 0
     if tper > 0
       let fnow = 4e-9/tper
@@ -146,6 +237,45 @@ foreach tpick -40 125
       tran 7p 4.5n
       let vd = v(op) - v(on)
       meas tran tper trig vd val=0 rise=1 td=2n targ vd val=0 rise=5 td=2n
+
+      * Largest VCE and reverse VBE of every npn13G2
+      let m = 0
+      while m < $#npn_name
+        let m = m + 1
+        set mx = "$&m"
+        set nc = $npn_c[$mx]
+        set nb = $npn_b[$mx]
+        set ne = $npn_e[$mx]
+        let vce = 1e9
+        let vce = vecmax(v($nc) - v($ne))
+        if vce > $vce_max
+          set vce_max = "$&vce"
+          set vce_dev = $npn_name[$mx]
+        end
+        let vbr = 1e9
+        let vbr = vecmax(v($ne) - v($nb))
+        if vbr > $vbr_max
+          set vbr_max = "$&vbr"
+          set vbr_dev = $npn_name[$mx]
+        end
+      end
+
+      * Largest voltage across any terminal pair of every thin-oxide MOS
+      let vss0 = 0*vd
+      let m = 0
+      while m < $#lv_name
+        let m = m + 1
+        set mx = "$&m"
+        set na = $lv_a[$mx]
+        set nb = $lv_b[$mx]
+        let vlv = 1e9
+        let vlv = vecmax(abs(v($na) - v($nb)))
+        if vlv > $lv_max
+          set lv_max = "$&vlv"
+          set lv_dev = "$lv_name[$mx] $na $nb"
+        end
+      end
+
       let fnow = 0
       if tper > 0
         let fnow = 4e-9/tper
@@ -181,5 +311,14 @@ foreach tpick -40 125
   echo {$direction}_search_steps = $&steps
   option temp = 25
 end
+
+* Device maxima over every transient
+echo vce_max_v = $vce_max
+echo vce_max_device: $vce_dev
+echo vbe_rev_max_v = $vbr_max
+echo vbe_rev_max_device: $vbr_dev
+echo vcev_max: no npn13G2v in ring, vtoi or ring buffer
+echo lv_max_v = $lv_max
+echo lv_max_device: $lv_dev
 .endc
 .end
