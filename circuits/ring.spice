@@ -11,7 +11,7 @@ XRD ed VSS VSS rppd w=0.5u l=4u $ 2.1 kOhm, low drop keeps the itune pin under 1
 XQPD ib_ptat hp epd VSS npn13G2 Nx=1
 XMHP dh ib_ptat hp VSS sg13_lv_nmos w=16u l=0.26u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
 XRHP hp VSS VSS rppd w=0.5u l=40u
-XRPD epd VSS VSS rppd w=0.5u l=15u $ 7.8 kOhm, about 0.4 mA a tail at 27 C
+XRPD epd VSS VSS rppd w=0.5u l=15u $ 7.8 kOhm
 
 * Pin clamps
 * Sink itune and ib_ptat while VREG is still low, because their sources on VDDA can be up first and would
@@ -29,7 +29,7 @@ XQ1n o1n on t1 VSS npn13G2 Nx=1
 XQT1 t1 hb et1 VSS npn13G2 Nx=6 $ tune share of the tail, area above the ratio lifts the bottom of the span
 XRT1 et1 VSS VSS rppd w=4u l=0.9u
 XQP1 t1 hp ep1 VSS npn13G2 Nx=4 $ PTAT share of the tail
-XRP1 ep1 VSS VSS rppd w=2.8u l=2.4u
+XRP1 ep1 VSS VSS rppd w=2.8u l=2.4u $ 0.43 mA at typical holds 0.2 V of swing at 0.4 V when hot
 Cw1t t1 VSS 3f
 
 * Stage 2

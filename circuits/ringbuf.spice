@@ -20,7 +20,7 @@ XRAp VREG an VSS rppd w=2u l=4.3u $ about 600 Ohm, the drop sets the common mode
 XRAn VREG ap VSS rppd w=2u l=4.3u
 XQAp an ip ta VSS npn13G2 Nx=1
 XQAn ap in ta VSS npn13G2 Nx=1
-XQTA ta hb eta VSS npn13G2 Nx=7 $ 1.05 mA, area makes up for the halved degeneration
+XQTA ta hb eta VSS npn13G2 Nx=7 $ 1.0 mA, area makes up for the halved degeneration
 XRTA eta VSS VSS rppd w=4u l=1.2u
 
 * Branch B, sampler
@@ -28,7 +28,7 @@ XRBp VREG sn VSS rppd w=2u l=3.6u $ about 500 Ohm, no level shift because the sa
 XRBn VREG sp VSS rppd w=2u l=3.6u
 XQBp sn ip tb VSS npn13G2 Nx=1
 XQBn sp in tb VSS npn13G2 Nx=1
-XQTB tb hb etb VSS npn13G2 Nx=7 $ 1.05 mA
+XQTB tb hb etb VSS npn13G2 Nx=7 $ 1.0 mA
 XRTB etb VSS VSS rppd w=4u l=1.2u
 
 * Wire loads
