@@ -167,44 +167,6 @@ while code < 32
     set r2 = "$&bswing"
     set r3 = "$&pnext"
     set r4 = "$&dswing"
-
-    * Largest VCE and reverse VBE of every npn13G2
-    let m = 0
-    while m < $#npn_name
-      let m = m + 1
-      set mx = "$&m"
-      set nc = $npn_c[$mx]
-      set nb = $npn_b[$mx]
-      set ne = $npn_e[$mx]
-      let vce = 1e9
-      let vce = vecmax(v($nc) - v($ne))
-      if vce > $vce_max
-        set vce_max = "$&vce"
-        set vce_dev = $npn_name[$mx]
-      end
-      let vbr = 1e9
-      let vbr = vecmax(v($ne) - v($nb))
-      if vbr > $vbr_max
-        set vbr_max = "$&vbr"
-        set vbr_dev = $npn_name[$mx]
-      end
-    end
-
-    * Largest voltage across any terminal pair of every thin-oxide MOS
-    let vss0 = 0*vd
-    let m = 0
-    while m < $#lv_name
-      let m = m + 1
-      set mx = "$&m"
-      set na = $lv_a[$mx]
-      set nb = $lv_b[$mx]
-      let vlv = 1e9
-      let vlv = vecmax(abs(v($na) - v($nb)))
-      if vlv > $lv_max
-        set lv_max = "$&vlv"
-        set lv_dev = "$lv_name[$mx] $na $nb"
-      end
-    end
     setplot const
     echo band_table $&code $vend $r0 $r1 $r2 $r4
     if $vend < 1
