@@ -4,7 +4,7 @@
 
 * Bias from ib_vtoi
 XMN0 ib_vtoi ib_vtoi VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XMN1 nf ib_vtoi VSS VSS sg13_hv_nmos w=1u l=1.2u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ about 8 uA for the follower
+XMN1 nf ib_vtoi VSS VSS sg13_hv_nmos w=1u l=1.2u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ about 11 uA for the follower at typical
 XMP0 nf nf VDDA VDDA sg13_hv_pmos w=80u l=4u ng=16 as=38.4p ad=38.4p ps=161u pd=161u
 XMP1 s nf VDDA VDDA sg13_hv_pmos w=80u l=4u ng=16 as=38.4p ad=38.4p ps=161u pd=161u $ weak inversion, saturated with 0.1 V across it
 
