@@ -99,7 +99,7 @@ XCBo1p2 o1p xo1p2 cap_cmim w=5.14u l=5.14u
 XMBo1p2 xo1p2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u pd=17u
 XCBo1p3 o1p xo1p3 cap_cmim w=5.14u l=10.28u
 XMBo1p3 xo1p3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
-XCBo1p4 o1p xo1p4 cap_cmim w=10.6u l=10.6u $ 6% over 16 units, so band 31 stays under 2.5 GHz at fast_hot
+XCBo1p4 o1p xo1p4 cap_cmim w=10.28u l=10.28u
 XMBo1p4 xo1p4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u $ switch width follows the capacitor
 XCBo1n0 o1n xo1n0 cap_cmim w=2.57u l=2.57u
 XMBo1n0 xo1n0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -109,7 +109,7 @@ XCBo1n2 o1n xo1n2 cap_cmim w=5.14u l=5.14u
 XMBo1n2 xo1n2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u pd=17u
 XCBo1n3 o1n xo1n3 cap_cmim w=5.14u l=10.28u
 XMBo1n3 xo1n3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
-XCBo1n4 o1n xo1n4 cap_cmim w=10.6u l=10.6u
+XCBo1n4 o1n xo1n4 cap_cmim w=10.28u l=10.28u
 XMBo1n4 xo1n4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u
 XCBo2p0 o2p xo2p0 cap_cmim w=2.57u l=2.57u
 XMBo2p0 xo2p0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -119,7 +119,7 @@ XCBo2p2 o2p xo2p2 cap_cmim w=5.14u l=5.14u
 XMBo2p2 xo2p2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u pd=17u
 XCBo2p3 o2p xo2p3 cap_cmim w=5.14u l=10.28u
 XMBo2p3 xo2p3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
-XCBo2p4 o2p xo2p4 cap_cmim w=10.6u l=10.6u
+XCBo2p4 o2p xo2p4 cap_cmim w=10.28u l=10.28u
 XMBo2p4 xo2p4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u
 XCBo2n0 o2n xo2n0 cap_cmim w=2.57u l=2.57u
 XMBo2n0 xo2n0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -129,7 +129,7 @@ XCBo2n2 o2n xo2n2 cap_cmim w=5.14u l=5.14u
 XMBo2n2 xo2n2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u pd=17u
 XCBo2n3 o2n xo2n3 cap_cmim w=5.14u l=10.28u
 XMBo2n3 xo2n3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
-XCBo2n4 o2n xo2n4 cap_cmim w=10.6u l=10.6u
+XCBo2n4 o2n xo2n4 cap_cmim w=10.28u l=10.28u
 XMBo2n4 xo2n4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u
 XCBop0 op xop0 cap_cmim w=2.57u l=2.57u
 XMBop0 xop0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -139,7 +139,7 @@ XCBop2 op xop2 cap_cmim w=5.14u l=5.14u
 XMBop2 xop2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u pd=17u
 XCBop3 op xop3 cap_cmim w=5.14u l=10.28u
 XMBop3 xop3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
-XCBop4 op xop4 cap_cmim w=10.6u l=10.6u
+XCBop4 op xop4 cap_cmim w=10.28u l=10.28u
 XMBop4 xop4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u
 XCBon0 on xon0 cap_cmim w=2.57u l=2.57u
 XMBon0 xon0 b0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -149,7 +149,7 @@ XCBon2 on xon2 cap_cmim w=5.14u l=5.14u
 XMBon2 xon2 b2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=3.84p ad=3.84p ps=17u pd=17u
 XCBon3 on xon3 cap_cmim w=5.14u l=10.28u
 XMBon3 xon3 b3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=7.68p ad=7.68p ps=33u pd=33u
-XCBon4 on xon4 cap_cmim w=10.6u l=10.6u
+XCBon4 on xon4 cap_cmim w=10.28u l=10.28u
 XMBon4 xon4 b4 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=15.4p ad=15.4p ps=65u pd=65u
 
 * Band plate resistors
