@@ -8,7 +8,9 @@ How it works
 
 The input pair is driven directly from the ring output, whose common mode is near 1.68 V. On branch A the loads (about 600 Ω) hang straight from VREG, and their own drop sets the output common mode at 1.48 V to 1.53 V for the DC-coupled prescaler and output buffer. Their value is set by the swing at 3.5 GHz at the slow corner with the ring at the bottom of the span, which is where the output buffer has the least drive. Branch B has 500 Ω loads, also straight from VREG, and its common mode does not matter because the sampler is AC-coupled. The larger branch A loads raise the Miller capacitance that the branch's pair puts on the ring, but ``benches/blocks/sampler.sp`` at the slow corner gave the same Kd with the earlier loads to within 0.4% (1.097 µA/rad against 1.093 µA/rad at the bottom of the span).
 
-The tails mirror ``ib_rbuf`` (20 µA) at a ratio of about 52. The mirror input is an npn13G2 diode with a 7.5 kΩ emitter resistor, and the tails are Nx=7 so that the area ratio makes up for the low degeneration. An sg13_lv_nmos follower supplies the base current of the two tails, because at the slow corner that base current would otherwise take a large part of the 20 µA reference. The follower's drain is fed from VREG through about 6 kΩ of rppd, so that it stays below 1.6 V (1.45 V to 1.53 V), and the low emitter drop keeps the ``ib_rbuf`` pin at 1.32 V to 1.51 V. Both limits are for the thin-oxide follower. A 100 fF cap_cmim holds the drain at its DC level, because the pairs' common emitters move at twice the ring frequency and, with the ring at the top of the span, kicked the drain up to 1.59 V at the fast corner.
+The tails mirror ``ib_rbuf`` (20 µA) at a ratio of about 50. The mirror input is an npn13G2 diode with a 7.5 kΩ emitter resistor, and the tails are Nx=7 so that the area ratio makes up for the low degeneration. A 16 µm sg13_lv_nmos follower supplies the base current of the two tails, because at the slow corner that base current would otherwise take a large part of the 20 µA reference. The follower's drain ``dh`` is fed from VREG through about 7.3 kΩ of rppd, so that it stays below 1.6 V, and the low emitter drop and the wide follower keep the ``ib_rbuf`` pin below 1.53 V. Both limits are for the thin-oxide follower. A 100 fF cap_cmim holds ``dh`` near its DC level, because the pairs' common emitters move at twice the ring frequency and kick it up by about 55 mV at fast_hot.
+
+The bias can deliver ``ib_rbuf`` before the regulator has brought VREG up. The follower then has no drain supply, and the pin would rise to VDDA (2.51 V at typical), above the limits of the follower's gate and of the diode's VCE. An sg13_lv_pmos clamp from the pin to VSS, with its gate on ``dh`` and its n-well on the pin, sinks the pin current while ``dh`` is low, so the pin stays near one threshold above ``dh``. Once VREG is up, ``dh`` sits above the pin and the clamp carries less than 1 pA (operating points at slow_cold and fast_hot).
 
 The other two ring stages carry a dummy copy of the buffer's input devices inside the ring, so all three stages see the same load.
 
@@ -29,18 +31,29 @@ sp, sn     out         branch B, to the sampler only
 Results
 -------
 
-The figures are schematic and come from ``benches/ring.sp`` (ring, bias, regulator, ``vtoi`` and ring buffer, each branch loaded with a 100 fF cap_cmim a side). Swing is single-ended peak to peak.
+The figures are schematic. The first table comes from ``benches/ring.sp`` (ring, bias, regulator, ``vtoi`` and ring buffer, each branch loaded with a 100 fF cap_cmim a side), run with ``scripts/blocksim.tcl`` at each corner. Swing is single-ended peak to peak.
 
-==========================================================  =======  ======  ======
-Figure (``benches/ring.sp``)                                typical  slow    fast
-==========================================================  =======  ======  ======
-Branch B swing, band holding 3.0375 GHz, at 0.4 V (mV)      370      214     474
-Branch B swing, band holding 3.0375 GHz, at 1.6 V (mV)      439      334     533
-Least branch B swing, bands in 2.5 to 3.5 GHz (mV)          335      206     441
-Least branch A swing, 420 Ω loads, 2.5 to 3.5 GHz (mV)      310      194     400
-==========================================================  =======  ======  ======
+===================================================  =======  ====  ====
+Figure (``benches/ring.sp``)                         typical  slow  fast
+===================================================  =======  ====  ====
+Least branch A swing, 2.5 to 3.5 GHz (mV)            376      253   485
+Least branch B swing, 2.5 to 3.5 GHz (mV)            353      241   446
+Branch B swing, band holding 3.0375 GHz, 0.4 V (mV)  388      262   479
+Branch B swing, band holding 3.0375 GHz, 1.6 V (mV)  438      338   523
+===================================================  =======  ====  ====
 
-The branch A row was taken with the earlier 420 Ω loads and has not been run again. ``benches/blocks/outbuf.sp`` runs the ring buffer fed from a sine through 333 Ω at the ring's swing at ``op``, with the real prescaler and output buffer on branch A and 100 fF a side on branch B:
+The second comes from ``benches/blocks/ring.sp`` (ideal 1.8 V VREG, band 12) at the corners and the crossings of ``scripts/corners.tcl``. Its device maxima, which include the ring buffer's follower, clamp and npn13G2 devices, are in the ring's note.
+
+=======================================  =======  =====  =====  =========  ========  ======  ======  =============
+Figure (``benches/blocks/ring.sp``)      typical  slow   fast   slow_cold  fast_hot  ss_bcs  ff_wcs  fast_hot_high
+=======================================  =======  =====  =====  =========  ========  ======  ======  =============
+Branch A swing, band 12 at 1.0 V (mV)    446      369    484    508        352       434     456     354
+Branch B swing, band 12 at 1.0 V (mV)    414      342    450    469        328       404     422     330
+Branch A common mode (V)                 1.505    1.537  1.483  1.486      1.546     1.507   1.508   1.546
+VREG current, ring and ring buffer (mA)  6.45     5.55   7.40   6.20       6.62      7.08    5.94    6.67
+=======================================  =======  =====  =====  =========  ========  ======  ======  =============
+
+``benches/blocks/outbuf.sp`` runs the ring buffer fed from a sine through 333 Ω at the ring's swing at ``op``, with the real prescaler and output buffer on branch A and 100 fF a side on branch B. Its figures below were taken before the follower was widened and the clamp added, and were not run again. The tail currents did not change (1.0 mA each at typical).
 
 ==========================================================  =======  ======  ======
 Figure (``benches/blocks/outbuf.sp``)                       typical  slow    fast
@@ -61,21 +74,15 @@ The swing is lowest at the slow corner with ``vctrl`` at 0.4 V. The ring's own s
 Crossings
 ---------
 
-The ring buffer was run at the crossings of ``scripts/corners.tcl`` inside ``benches/ring.sp`` (100 fF a side on each branch) and ``benches/blocks/outbuf.sp`` (real prescaler and output buffer on branch A). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V and -40 °C, fast_hot is ff with bcs at 2.375 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V and 25 °C. Every figure is schematic. The CPU times are in the ring's and the output buffer's notes.
+The block bench at the crossings is in the second table of the results. The rows below come from ``benches/blocks/outbuf.sp`` (real prescaler and output buffer on branch A) and were taken before the follower was widened and the clamp added. They were not run again.
 
 ==========================================================  =========  ========  ========  ========
-Figure                                                      slow_cold  fast_hot  ss_bcs    ff_wcs
+Figure (``benches/blocks/outbuf.sp``)                       slow_cold  fast_hot  ss_bcs    ff_wcs
 ==========================================================  =========  ========  ========  ========
-Branch B swing, band holding 3.0375 GHz, at 0.4 V (mV)      398        251       399       336
-Branch B swing, band holding 3.0375 GHz, at 1.6 V (mV)      449        393       473       403
-Least branch B swing, bands in 2.5 to 3.5 GHz (mV)          362        235       367       307
-Branch A swing, 3.5 GHz, ring at 0.4 V (mV, outbuf)         338        270       453       357
-Branch A swing, 3.0375 GHz, ring at 0.4 V (mV, outbuf)      372        293       481       392
-VREG current of the ring buffer (mA, outbuf)                2.07       1.94      2.25      1.91
-Largest thin-oxide voltage (V, ``ib_rbuf``)                 **1.616**  1.562     1.533     1.509
+Branch A swing, 3.5 GHz, ring at 0.4 V (mV)                 338        270       453       357
+Branch A swing, 3.0375 GHz, ring at 0.4 V (mV)              372        293       481       392
+VREG current of the ring buffer (mA)                        2.07       1.94      2.25      1.91
 ==========================================================  =========  ========  ========  ========
-
-The follower's gate (the ``ib_rbuf`` pin) misses the 1.6 V limit at slow_cold: 1.615 V in ``benches/blocks/ring.sp``, 1.616 V in ``benches/blocks/outbuf.sp``, and the band sweep reaches 1.671 V on a thin-oxide pin of the ring or the ring buffer. The cold ss VTH of the follower and the cold VBE of the mirror add on that pin. The pin needs about 20 mV less at that crossing, for example from a wider follower with a lower VGS. This was not tried. Branch B is weakest at fast_hot, where the ring's own swing at the bottom of the span is 90 mV.
 
 Design failures
 ---------------
@@ -85,10 +92,12 @@ Design failures
 
 - With a plain npn diode at the mirror input, the base current of the two 1 mA tails took a large part of the 20 µA reference at the slow corner. An NMOS follower now supplies it.
 - Branch A gave 174 mVpp a side at 3.5 GHz at the slow corner with the ring at the bottom of the span, and the output buffer then gave 433 mVppd against the 440 mVppd aimed for. Trials on a copy at slow showed that more tail current with lower loads (Nx=8, 364 Ω) lost swing (168 mVpp), while 500 Ω gave 187 mVpp and 600 Ω 200 mVpp at the same current. The loads are now about 600 Ω straight from VREG, and the level-shift rppd is gone.
-- With the ring at the top of the span at the fast corner, the follower's drain rose to 1.593 V in the transient against 1.50 V at DC. A 100 fF cap_cmim on the drain holds it at 1.52 V.
+- With the ring at the top of the span at the fast corner, the follower's drain rose to 1.593 V in the transient against 1.50 V at DC. A 100 fF cap_cmim on the drain holds it at 1.52 V. At fast_hot the drain still reached 1.607 V in the block bench, so the drain resistor was lengthened from 6.2 kΩ to 7.3 kΩ.
+- The 4 µm follower put the ``ib_rbuf`` pin at 1.613 V at slow_cold. The follower is now 16 µm wide, and the pin sits at 1.526 V there.
+- On a 1 ns rail ramp the bias delivered ``ib_rbuf`` before VREG was up, and the pin rose to VDDA (2.51 V at typical), across the follower's gate and the mirror diode's collector. An sg13_hv_nmos follower would not help, because the pin then sits about 0.35 V higher in operation, beyond the bias output's compliance at slow_cold (its cascode source is at 2.04 V there), and the diode's VCE would still see VDDA during the ramp. The sg13_lv_pmos clamp on ``dh`` now holds the pin (see How it works).
 - The first tails gave 1.86 mA in all at typical instead of 2.1 mA, because the ΔVBE between the diode and the tails is larger than the emitter resistor ratio allows for. The emitter resistors were shortened, and the common-mode resistor with them, to keep the output at about 1.47 V.
 
 Not run
 -------
 
-``benches/ring.sp`` has not been run with the 600 Ω loads. With the ring at the top of the span the branch A pair's base is estimated to rise about 0.5 V above its collector at the slow corner, which was not examined further. No noise, mismatch or extracted run was made.
+``benches/blocks/outbuf.sp`` was not run again after the follower was widened and the clamp added. The 1 ns ramp case was run at typical only, in run-folder decks (bias, regulator, ``vtoi``, ring and ring buffer with the ring unkicked, once with the real regulator and once with VREG held at 0 V for 2 µs and raised over 200 ns), and gave at most 1.50 V on a thin-oxide pair and 1.29 V of VCE. The rail-ramp bench of the sign-off was not run. With the ring at the top of the span the branch A pair's base is estimated to rise about 0.5 V above its collector at the slow corner, which was not examined further. No noise, mismatch or extracted run was made.
