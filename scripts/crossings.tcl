@@ -13,14 +13,12 @@ set rundir [file join $root build crossings]
 
 # test frequency of the dividers, 110% of the ring's top at each crossing (benches/ring.sp there)
 # The decks pick it from the supply, which does not tell these crossings apart, so a copy of each deck gets it written in.
-# fast_hot_high takes fast_hot's top scaled by the block bench's band 12 frequency at the two (3.896 and 3.912 GHz),
-# because the band sweep was not run there.
 array set topfreq {
     slow_cold 4.37e9
     fast_hot 6.32e9
     ss_bcs 6.46e9
     ff_wcs 4.42e9
-    fast_hot_high 6.30e9
+    fast_hot_high 6.39e9
 }
 set retuned {prescaler counters}
 
