@@ -26,8 +26,8 @@ XMo6 rst fire VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.92p ad=1.92p ps=8.96u pd=
 
 * PMOS input latch, reset while rst is high
 XMt t rst VDDD VDDD sg13_lv_pmos w=32u l=0.13u as=15.36p ad=15.36p ps=64.96u pd=64.96u
-XM1 a1 hp t VDDD sg13_lv_pmos w=48u l=0.25u as=23.04p ad=23.04p ps=96.96u pd=96.96u $ 12 um2 for 0.64 mV sigma a device, short for gain over the latch
-XM2 a2 hn t VDDD sg13_lv_pmos w=48u l=0.25u as=23.04p ad=23.04p ps=96.96u pd=96.96u
+XM1 a1 hp t VDDD sg13_lv_pmos w=24u l=0.25u as=11.52p ad=11.52p ps=48.96u pd=48.96u $ 6 um2, about 70 fF of gate in evaluation, which the sampler's hold capacitor must exceed
+XM2 a2 hn t VDDD sg13_lv_pmos w=24u l=0.25u as=11.52p ad=11.52p ps=48.96u pd=48.96u
 XM3 o1 o2 a1 VDDD sg13_lv_pmos w=12u l=0.13u as=5.76p ad=5.76p ps=24.96u pd=24.96u
 XM4 o2 o1 a2 VDDD sg13_lv_pmos w=12u l=0.13u as=5.76p ad=5.76p ps=24.96u pd=24.96u
 XM5 o1 o2 VSS VSS sg13_lv_nmos w=8u l=0.13u as=3.84p ad=3.84p ps=16.96u pd=16.96u

@@ -7,7 +7,7 @@ Vdddb vdddb 0 {vddd}
 * sampling clock from a CMOS driver, hold edge at 2 ns in every 8 ns cycle
 Vclk clksrc 0 PULSE(0 {vddd} 1.97n 60p 60p 3.94n 8n)
 Rclk clksrc clkin 50
-Xdrv sclk clkin vdddb 0 sg13g2_inv_8
+Xdrv sclk clkin vdddb 0 sg13g2_inv_16
 
 * input hp - hn, changed while tracking: -2 mV, +2 mV, -2 mV, +2 mV for the decision time, then a staircase from -8 mV to +8 mV in 0.25 mV steps for the offset, then -0.25 mV and +0.25 mV
 Vcm cm 0 0.1
@@ -28,11 +28,20 @@ Edn cm dn dp cm 1
 Rsp dp sp 300
 Rsn dn sn 300
 
-* track-and-hold source with switches of the sampler size
-XMsp sp sclk hp 0 sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
-XMsn sn sclk hn 0 sg13_lv_nmos w=16u l=0.13u as=7.68p ad=7.68p ps=32.96u pd=32.96u
-XChp hp 0 cap_cmim w=4u l=4u
-XChn hn 0 cap_cmim w=4u l=4u
+* track-and-hold source with the sampler's switches, cancelling devices and hold capacitors
+XMsp sp sclk hp 0 sg13_lv_nmos w=50u l=0.13u as=24p ad=24p ps=100.96u pd=100.96u
+XMsn sn sclk hn 0 sg13_lv_nmos w=50u l=0.13u as=24p ad=24p ps=100.96u pd=100.96u
+Xinv sclkb sclk vdddb 0 sg13g2_inv_4
+XMkp hp sclkb hp 0 sg13_lv_nmos w=25u l=0.13u as=12p ad=12p ps=50.96u pd=50.96u
+XMkn hn sclkb hn 0 sg13_lv_nmos w=25u l=0.13u as=12p ad=12p ps=50.96u pd=50.96u
+XChp hp 0 cap_cmim w=7.6u l=7.6u
+XChn hn 0 cap_cmim w=7.6u l=7.6u
+
+* Gm input gates at the sampler's tail and mirror voltages
+Vgt gt 0 0.75
+Vgd gd 0 0.4
+XMgp gd hp gt vddd sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMgn gd hn gt vddd sg13_lv_pmos w=5u l=0.2u as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * comparator under test and its load
 Xc vddd 0 hp hn sclk sign comparator
@@ -118,19 +127,218 @@ meas tran ic avg i(vddd) from=10n to=34n
 let current_ua = -ic * 1e6
 echo "current_ua = $&current_ua"
 
-* largest voltage across the thin-oxide devices, bounded by the spread of their node voltages
-let top = 0
-let bottom = 0
-foreach node xc.sa xc.sb xc.late xc.ea xc.eb xc.fire xc.rst xc.om xc.t xc.a1 xc.a2 xc.o1 xc.o2 xc.o1b xc.o2b xc.sx xc.sy xc.qx xc.qb xc.alive xc.kx sign hp hn sclk vddd
-  if vecmax(v($node)) > top
-    let top = vecmax(v($node))
-  end
-  if vecmin(v($node)) < bottom
-    let bottom = vecmin(v($node))
-  end
+* largest voltage across any two terminals of every thin-oxide device of the comparator
+define mx(a, b) (a + b + abs(a - b)) / 2
+define mn(a, b) (a + b - abs(a - b)) / 2
+let lvmax = 0
+set lvworst = none
+let w = vecmax(mx(mx(v(xc.sa),v(sclk)),0) - mn(mn(v(xc.sa),v(sclk)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xma1"
 end
-let max_lv = top - bottom
-echo "max_lv_v = $&max_lv"
+let w = vecmax(mx(mx(v(xc.sa),v(sclk)),v(vddd)) - mn(mn(v(xc.sa),v(sclk)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xma2"
+end
+let w = vecmax(mx(mx(v(xc.late),v(xc.sb)),0) - mn(mn(v(xc.late),v(xc.sb)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmb1"
+end
+let w = vecmax(mx(mx(v(xc.late),v(xc.sb)),v(vddd)) - mn(mn(v(xc.late),v(xc.sb)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmb2"
+end
+let w = vecmax(mx(mx(v(xc.ea),v(xc.late)),0) - mn(mn(v(xc.ea),v(xc.late)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmc1"
+end
+let w = vecmax(mx(mx(v(xc.ea),v(xc.late)),v(vddd)) - mn(mn(v(xc.ea),v(xc.late)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmc2"
+end
+let w = vecmax(mx(mx(v(xc.fire),v(xc.late)),0) - mn(mn(v(xc.fire),v(xc.late)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmo1"
+end
+let w = vecmax(mx(mx(v(xc.fire),v(xc.eb)),0) - mn(mn(v(xc.fire),v(xc.eb)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmo2"
+end
+let w = vecmax(mx(mx(mx(v(xc.fire),v(xc.late)),v(xc.om)),v(vddd)) - mn(mn(mn(v(xc.fire),v(xc.late)),v(xc.om)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmo3"
+end
+let w = vecmax(mx(mx(v(xc.om),v(xc.eb)),v(vddd)) - mn(mn(v(xc.om),v(xc.eb)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmo4"
+end
+let w = vecmax(mx(mx(v(xc.rst),v(xc.fire)),0) - mn(mn(v(xc.rst),v(xc.fire)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmo5"
+end
+let w = vecmax(mx(mx(v(xc.rst),v(xc.fire)),v(vddd)) - mn(mn(v(xc.rst),v(xc.fire)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmo6"
+end
+let w = vecmax(mx(mx(v(xc.t),v(xc.rst)),v(vddd)) - mn(mn(v(xc.t),v(xc.rst)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmt"
+end
+let w = vecmax(mx(mx(mx(v(xc.a1),v(hp)),v(xc.t)),v(vddd)) - mn(mn(mn(v(xc.a1),v(hp)),v(xc.t)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xm1"
+end
+let w = vecmax(mx(mx(mx(v(xc.a2),v(hn)),v(xc.t)),v(vddd)) - mn(mn(mn(v(xc.a2),v(hn)),v(xc.t)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xm2"
+end
+let w = vecmax(mx(mx(mx(v(xc.o1),v(xc.o2)),v(xc.a1)),v(vddd)) - mn(mn(mn(v(xc.o1),v(xc.o2)),v(xc.a1)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xm3"
+end
+let w = vecmax(mx(mx(mx(v(xc.o2),v(xc.o1)),v(xc.a2)),v(vddd)) - mn(mn(mn(v(xc.o2),v(xc.o1)),v(xc.a2)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xm4"
+end
+let w = vecmax(mx(mx(v(xc.o1),v(xc.o2)),0) - mn(mn(v(xc.o1),v(xc.o2)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xm5"
+end
+let w = vecmax(mx(mx(v(xc.o2),v(xc.o1)),0) - mn(mn(v(xc.o2),v(xc.o1)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xm6"
+end
+let w = vecmax(mx(mx(v(xc.o1),v(xc.rst)),0) - mn(mn(v(xc.o1),v(xc.rst)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xr1"
+end
+let w = vecmax(mx(mx(v(xc.o2),v(xc.rst)),0) - mn(mn(v(xc.o2),v(xc.rst)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xr2"
+end
+let w = vecmax(mx(mx(v(xc.a1),v(xc.rst)),0) - mn(mn(v(xc.a1),v(xc.rst)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xr3"
+end
+let w = vecmax(mx(mx(v(xc.a2),v(xc.rst)),0) - mn(mn(v(xc.a2),v(xc.rst)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xr4"
+end
+let w = vecmax(mx(mx(v(xc.t),v(xc.rst)),0) - mn(mn(v(xc.t),v(xc.rst)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xr5"
+end
+let w = vecmax(mx(mx(v(xc.o1b),v(xc.o1)),0) - mn(mn(v(xc.o1b),v(xc.o1)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmi1"
+end
+let w = vecmax(mx(mx(v(xc.o1b),v(xc.o1)),v(vddd)) - mn(mn(v(xc.o1b),v(xc.o1)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmi2"
+end
+let w = vecmax(mx(mx(v(xc.o2b),v(xc.o2)),0) - mn(mn(v(xc.o2b),v(xc.o2)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmi3"
+end
+let w = vecmax(mx(mx(v(xc.o2b),v(xc.o2)),v(vddd)) - mn(mn(v(xc.o2b),v(xc.o2)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmi4"
+end
+let w = vecmax(mx(mx(v(xc.alive),v(xc.rst)),v(vddd)) - mn(mn(v(xc.alive),v(xc.rst)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmk1"
+end
+let w = vecmax(mx(mx(mx(v(xc.alive),v(vddd)),v(xc.kx)),0) - mn(mn(mn(v(xc.alive),v(vddd)),v(xc.kx)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmk2"
+end
+let w = vecmax(mx(mx(v(xc.kx),v(vddd)),0) - mn(mn(v(xc.kx),v(vddd)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmk3"
+end
+let w = vecmax(mx(mx(mx(v(sign),v(xc.o2b)),v(xc.sx)),0) - mn(mn(mn(v(sign),v(xc.o2b)),v(xc.sx)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xms1"
+end
+let w = vecmax(mx(mx(mx(v(xc.sx),v(xc.qb)),v(xc.sy)),0) - mn(mn(mn(v(xc.sx),v(xc.qb)),v(xc.sy)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xms2"
+end
+let w = vecmax(mx(mx(v(xc.sy),v(xc.alive)),0) - mn(mn(v(xc.sy),v(xc.alive)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xms5"
+end
+let w = vecmax(mx(mx(v(sign),v(xc.o2b)),v(vddd)) - mn(mn(v(sign),v(xc.o2b)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xms3"
+end
+let w = vecmax(mx(mx(v(sign),v(xc.qb)),v(vddd)) - mn(mn(v(sign),v(xc.qb)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xms4"
+end
+let w = vecmax(mx(mx(v(sign),v(xc.alive)),v(vddd)) - mn(mn(v(sign),v(xc.alive)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xms6"
+end
+let w = vecmax(mx(mx(mx(v(xc.qb),v(xc.o1b)),v(xc.qx)),0) - mn(mn(mn(v(xc.qb),v(xc.o1b)),v(xc.qx)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmq1"
+end
+let w = vecmax(mx(mx(v(xc.qx),v(sign)),0) - mn(mn(v(xc.qx),v(sign)),0))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmq2"
+end
+let w = vecmax(mx(mx(v(xc.qb),v(xc.o1b)),v(vddd)) - mn(mn(v(xc.qb),v(xc.o1b)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmq3"
+end
+let w = vecmax(mx(mx(v(xc.qb),v(sign)),v(vddd)) - mn(mn(v(xc.qb),v(sign)),v(vddd)))
+if w > lvmax
+  let lvmax = w
+  set lvworst = "xc.xmq4"
+end
+echo "lv_max_v = $&lvmax"
+echo "lv worst device: $lvworst"
 
 * random offset from the kit's threshold mismatch: the input pair counts one for one, the latch pairs by the shift that a 10 mV threshold step gives
 alter @n.xc.xm3.nsg13_lv_pmos[delvto] = 0.01
@@ -145,7 +353,7 @@ meas tran tflip5 when v(sign)=0.6 rise=1 td=36n
 let sens5 = ((-8 + 0.25 * floor((tflip5 - 34e-9) / 8e-9) - 0.125) - $offset_sys) / 10
 set sens5 = "$&sens5"
 alter @n.xc.xm5.nsg13_lv_nmos[delvto] = 0
-let sigma1 = 2.2 / sqrt(48 * 0.25)
+let sigma1 = 2.2 / sqrt(24 * 0.25)
 let sigma3 = 2.2 / sqrt(12 * 0.13) * $sens3
 let sigma5 = 3.9 / sqrt(8 * 0.13) * $sens5
 let offset_sigma_mv = sqrt(2 * (sigma1^2 + sigma3^2 + sigma5^2))
