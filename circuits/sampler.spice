@@ -8,8 +8,8 @@ XCcn xn sn cap_cmim w=45u l=45u
 XRt VDDD vb VSS rppd w=0.5u l=110u $ 62 kOhm divider, 19 uA
 XRb vb VSS VSS rppd w=0.5u l=10u $ vb at 0.1 V so that the switch opens near the 50% point of sclk
 XCb vb VSS cap_cmim w=10u l=10u
-XRp vb xp VSS rppd w=1u l=7.5u $ about 2 kOhm, a 6 ns time constant with the coupling capacitor, so the bias settles within a few reference cycles
-XRn vb xn VSS rppd w=1u l=7.5u
+XRp vb xp VSS rppd w=1u l=3.6u $ about 1 kOhm, a 3.5 ns time constant with the coupling capacitor, so the bias settles within one reference cycle
+XRn vb xn VSS rppd w=1u l=3.6u
 
 * Track and hold switches
 XMsp xp sclk hp VSS sg13_lv_nmos w=50u l=0.13u as=24p ad=24p ps=100.96u pd=100.96u $ Ron times the hold node below 5 ps at the slow corner

@@ -45,7 +45,8 @@ Iibb1 vdda ibb1 20u
 Xb1 vreg 0 ip1 in1 ibb1 ap1 an1 sp1 sn1 ringbuf
 XCap1 ap1 0 cap_cmim w=8.16u l=8.16u
 XCan1 an1 0 cap_cmim w=8.16u l=8.16u
-Xdrv1 sclk1 clkin vdddb 0 sg13g2_inv_16
+Xdrv1 sclk1d clkin vdddb 0 sg13g2_inv_16
+Vsc1 sclk1d sclk1 0
 Xs1 vdda vddd 0 sp1 sn1 sclk1 gmen ib1 vs1 hp1 hn1 sampler
 Xc1 vdddc 0 hp1 hn1 sclk1 sign1 comparator
 Xr1 code1 sclk1 vdddb 0 sg13g2_buf_1
@@ -342,6 +343,9 @@ let fire = (tfire - ts0) * 1e9
 let fire_margin = fire - steer_off
 echo "comparator_fire_ns = $&fire"
 echo "fire_margin_ns = $&fire_margin"
+meas tran qsclk integ i(vsc1) from=29.8n to=31.2n
+let sclk_load = qsclk / rail * 1e15
+echo "sclk_load_ff = $&sclk_load"
 meas tran tf1 when v(sclk1)=$&top fall=4
 meas tran tf2 when v(sclk1)=$&bottom fall=4
 let fall = (tf2 - tf1) * 1e12
