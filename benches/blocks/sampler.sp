@@ -112,9 +112,9 @@ set num_threads=1
 define mx(a, b) (a + b + abs(a - b)) / 2
 define mn(a, b) (a + b - abs(a - b)) / 2
 
-* Find the held zero at the second sampling edge
-echo "sampler: first pass, operating point with vctrl held by .ic and one sampling edge"
-tran 2p 11n 0 4p
+* Find the ring crossing at the third sampling edge
+echo "sampler: first pass, operating point with vctrl held by .ic and three sampling edges"
+tran 2p 18.6n 0 4p
 * Test with if, because a comparison in let redirects the output to a file
 let opok = 0
 if length(v(vddd)) > 0
@@ -124,42 +124,22 @@ echo "op_converged = $&opok"
 meas tran rail find v(vddd) at=1n
 let half = rail / 2
 let early = vector(4)
-let held = vector(4)
-* Take the crossing at the ring buffer's output, because far from the held zero the switch's kick adds crossings at its input
+
+* Take the crossing one ring period before the edge, because the switch's kick adds crossings near the edge when the ring is far from it
 foreach i 1 2 3 4
-  let bd = v(sp$i) - v(sn$i)
-  let hd = v(hp$i) - v(hn$i)
-  meas tran te when v(sclk$i)=$&half fall=2
-  let tfrom = te - 0.165e-9
-  meas tran tc when bd=0 rise=1 td=$&tfrom
-  let tat = te + 0.5e-9
-  meas tran hv find hd at=$&tat
-  let early[$i - 1] = (te - tc) * 1e12
-  let held[$i - 1] = hv * 1e3
+  let xd = v(xs{$i}.xp) - v(xs{$i}.xn)
+  meas tran te when v(sclk$i)=$&half fall=3
+  let tfrom = te - 0.5e-9
+  meas tran tc when xd=0 rise=1 td=$&tfrom
+  let early[$i - 1] = (te - tc) * 1e12 - 1e12 / 3.0375e9
   let e_now = early[$i - 1]
-  let h_now = held[$i - 1]
-  echo "channel $i first pass: $&e_now ps from the ring buffer's crossing, $&h_now mV held"
+  echo "channel $i first pass: $&e_now ps early"
 end
 
-* Move each pair to 3 ps either side of the held zero
-* A zero that the two samples cannot place falls back to the crossing at the ring buffer.
+* Move each pair to 3 ps either side of the crossing
 let turn = vector(2)
 foreach pair 0 1
-  let ea = early[2 * $pair]
-  let eb = early[2 * $pair + 1]
-  let ha = held[2 * $pair]
-  let hb = held[2 * $pair + 1]
-  let slope = (hb - ha) / (eb - ea)
-  let zero = 0
-  if abs(ea) < 30
-    if slope > 0.3
-      let zero = ea - ha / slope
-    end
-  end
-  if abs(zero) > 30
-    let zero = 0
-  end
-  let shift = zero - 3 - ea
+  let shift = -3 - early[2 * $pair]
   let turn[$pair] = shift * 1e-12 * 3.0375e9 * 360
   echo "channels of pair $pair moved by $&shift ps"
 end
