@@ -125,13 +125,18 @@ meas tran rail find v(vddd) at=1n
 let half = rail / 2
 let early = vector(4)
 
-* Take the crossing one ring period before the edge, because the switch's kick adds crossings near the edge when the ring is far from it
+* Take the crossing at the edge when it lies within 30 ps, and otherwise the one a ring period before it, because far from the edge the switch's kick adds crossings near the edge
 foreach i 1 2 3 4
   let xd = v(xs{$i}.xp) - v(xs{$i}.xn)
   meas tran te when v(sclk$i)=$&half fall=3
-  let tfrom = te - 0.5e-9
+  let tfrom = te - 0.2e-9
   meas tran tc when xd=0 rise=1 td=$&tfrom
-  let early[$i - 1] = (te - tc) * 1e12 - 1e12 / 3.0375e9
+  let early[$i - 1] = (te - tc) * 1e12
+  if abs(early[$i - 1]) > 30
+    let tfrom = te - 0.5e-9
+    meas tran tc when xd=0 rise=1 td=$&tfrom
+    let early[$i - 1] = (te - tc) * 1e12 - 1e12 / 3.0375e9
+  end
   let e_now = early[$i - 1]
   echo "channel $i first pass: $&e_now ps early"
 end
