@@ -6,7 +6,7 @@ The comparator gives the sign of the held phase error (``hp - hn``) once a refer
 How it works
 ------------
 
-The latch is a StrongARM with a PMOS input pair (48 µm by 0.25 µm each), a 32 µm PMOS tail and cross-coupled PMOS (12 µm) and NMOS (8 µm) pairs at minimum length. Its timing is drawn from its own transistors, with no kit cells. An inverter drives about 11 kΩ of rppd into about 190 fF of cap_cmim, and a second inverter turns the slow node into ``late``, which falls about 1.8 ns after the falling edge of ``sclk`` at typical. That is at least 0.25 ns after the sampler has steered its Gm off ``vctrl`` at every corner, so the kickback of the latch onto ``hp`` and ``hn`` cannot reach the filter. A second stage of the same kind ends the evaluation about 1.5 ns later. A NOR of ``late`` and the end of that second stage gives ``fire``, and ``rst`` is its inverse. The latch therefore evaluates only inside a pulse after each hold edge and is reset at every other time, including any static state of ``sclk``. In reset every internal node, the tail node included, is pulled to VSS, which keeps the channels of the input pair off and their gate charge small.
+The latch is a StrongARM with a PMOS input pair (24 µm by 0.25 µm each), a 32 µm PMOS tail and cross-coupled PMOS (12 µm) and NMOS (8 µm) pairs at minimum length. Its timing is drawn from its own transistors, with no kit cells. An inverter drives about 11 kΩ of rppd into about 190 fF of cap_cmim, and a second inverter turns the slow node into ``late``, which falls about 1.8 ns after the falling edge of ``sclk`` at typical. That is at least 0.25 ns after the sampler has steered its Gm off ``vctrl`` at every corner, so the kickback of the latch onto ``hp`` and ``hn`` cannot reach the filter. A second stage of the same kind ends the evaluation about 1.5 ns later. A NOR of ``late`` and the end of that second stage gives ``fire``, and ``rst`` is its inverse. The latch therefore evaluates only inside a pulse after each hold edge and is reset at every other time, including any static state of ``sclk``. In reset every internal node, the tail node included, is pulled to VSS, which keeps the channels of the input pair off and their gate charge small.
 
 Each latch output drives an inverter with a low threshold (NMOS twice the PMOS), so both sides see the same load and the decision is passed on early in the regeneration. The inverters set and reset a NAND latch, which holds ``sign`` until the next decision and drives the output directly.
 
@@ -22,7 +22,7 @@ Port     Direction  Description
 =======  =========  =================================================================
 VDDD     supply     1.2 V
 VSS      supply     ground
-hp, hn   in         held voltages from the sampler, common mode 0.1 V to 0.55 V
+hp, hn   in         held voltages from the sampler, common mode about 0.1 V
 sclk     in         sampling clock, the decision follows its falling edge
 sign     out        1 when ``hp - hn`` > 0, held until the next decision
 =======  =========  =================================================================
@@ -30,7 +30,7 @@ sign     out        1 when ``hp - hn`` > 0, held until the next decision
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's switch size (16 µm NMOS switches, 24 fF hold caps, 300 Ω sources at 0.1 V). ``sclk`` comes from an sg13g2_inv_8 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -8 mV to +8 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset. Two more cycles at -0.25 mV and +0.25 mV give the decision time for a small input (``decision_small_ns``).
+All figures are schematic, from ``benches/blocks/comparator.sp``. The bench drives ``hp`` and ``hn`` through a track-and-hold source with the sampler's hold node: 50 µm NMOS switches, 25 µm cancelling devices clocked by an inverted ``sclk``, 88 fF cap_cmim hold capacitors and the gates of the Gm's input pair, from 300 Ω sources at 0.1 V. ``sclk`` comes from an sg13g2_inv_16 driven through 50 Ω, and ``sign`` drives an sg13g2_buf_1. The bench first computes its operating point. The input ``hp - hn`` then alternates -2 mV, +2 mV, -2 mV, +2 mV, and the decision time runs from the 50% point of the falling ``sclk`` to the 50% point of ``sign``. A staircase from -8 mV to +8 mV in 0.25 mV steps follows, and the trip point midway between the last step that reads 0 and the first that reads 1 is the systematic offset. The random offset is computed from the kit's threshold mismatch (2.2 mV µm for sg13_lv_pmos, 3.9 mV µm for sg13_lv_nmos, one sigma a device). The input pair counts one for one, and each latch pair counts by its sensitivity, which the bench measures by shifting the threshold of one latch device by 10 mV (``alter`` on ``delvto``) and running the staircase again. The sensitivity has a resolution of 0.025, and the 3 sigma figure adds the systematic offset. Two more cycles at -0.25 mV and +0.25 mV give the decision time for a small input (``decision_small_ns``).
 
 The kickback onto ``hp`` and ``hn`` is read in the -2 mV cycle. ``kick_window_uv`` is the change of ``hp - hn`` from 0.3 ns after the hold edge to the firing of the latch, which covers the whole Gm window while the latch is in reset. ``kick_diff_mv`` is the largest excursion of ``hp - hn`` from its value at firing until 4 ns after the hold edge (the rising edge of ``sclk``), ``kick_common_mv`` the largest rise of the common mode in the same span, and ``kick_left_mv`` what is left of the differential excursion at its end.
 
@@ -75,9 +75,11 @@ fire_margin_ns (ns)                         0.46      0.30      0.47
 
 The logic captures ``sign`` on the first rising edge of ``clk`` after the decision, which is the next reference cycle's edge. ``sclk`` falls at most 1152 ps after REF and ``clk`` rises at least 139 ps after REF, so the capture comes at least 6.99 ns after the hold edge. The slowest decision (3.52 ns at the slow corner) leaves at least 3.4 ns. The next decision comes at least 2 ns after the next hold edge, so ``sign`` is stable across the capturing edge. The evaluation pulse ends about 2 ns after firing at the slow corner, shortly after ``sclk`` has risen, by which time a 2 mV decision is held in the NAND latch.
 
-The 3 sigma offset is 5.3 to 6.3 mV at the three corners and 3.8 to 9.0 mV at the crossings, against 3 mV. At typical the NMOS latch pair (``XM5``, ``XM6``) gives 0.95 mV a device after its sensitivity, which is 55% of the variance. The input pair (``XM1``, ``XM2``) gives 0.64 mV (25%) and the PMOS latch pair (``XM3``, ``XM4``) 0.57 mV (20%). A 3 mV figure allows 0.96 mV at one sigma, or 0.46 mV² a side, and the input pair alone takes 0.40 mV² of it. Its width is bounded by the overlap capacitance it puts on the hold node, where Ron times Chold is at its 5 ps limit at slow. A longer input device (48 µm by 0.5 µm) brings it to 0.20 mV², which leaves 0.26 mV² for both latch pairs against 1.24 mV² now. The latch share must therefore fall by a factor of 4.8 at typical, 6.5 at fast, 7.6 at ff_wcs and 15 at fast_hot.
+The input pair was halved to 24 µm by 0.25 µm when the sampler received its 88 fF hold capacitors, so that the pair's gate in evaluation (65 fF with overlaps at typical, from the kit's operating point) stays below the hold capacitor. The held difference now falls much less while the latch fires (``kick_common_mv`` 191 mV and ``kick_diff_mv`` 21 mV at typical, against 583 mV and 60 mV with the 48 µm pair on the former node). The halved pair also gives half the transconductance ahead of the latch, though, and the latch pairs' sensitivities doubled (-0.725 and 0.45 at typical, against -0.325 and 0.25), so the 3 sigma offset is 9.98 mV at typical against 5.57 mV before. A probe copy with the 48 µm pair on the new hold node (typical) gave sensitivities of -0.35 and 0.20 and 5.09 mV, the lowest figure seen. That pair puts 69 fF of gate on the hold node while tracking and 128 fF while firing, so it would need switches of about 62 µm and coupling capacitors of about 3.5 pF to keep Ron times C within 5 ps at slow, with a further loss of Kd, and it was not adopted in the time available.
 
-Larger latch pairs do not give this, because their sensitivity grows with their size. The sizings below were run at typical with probe copies of the bench (fire at 1.88 ns in every case):
+Before the hold capacitors, the 3 sigma offset was 5.3 to 6.3 mV at the three corners and 3.8 to 9.0 mV at the crossings. At typical the NMOS latch pair (``XM5``, ``XM6``) gave 0.95 mV a device after its sensitivity, 55% of the variance, the 48 µm input pair 0.64 mV (25%) and the PMOS latch pair (``XM3``, ``XM4``) 0.57 mV (20%). A 3 mV figure allows 0.96 mV at one sigma, or 0.46 mV² a side, and the 48 µm input pair alone takes 0.40 mV² of it.
+
+On the former hold node, larger latch pairs did not give this, because their sensitivity grows with their size. The sizings below were run at typical with probe copies of that bench (fire at 1.88 ns in every case):
 
 ====================================================  ===============  ==============  ============  ==========
 Input pair, PMOS latch, NMOS latch, tail (µm)         decision (ns)    sensitivities   3 sigma (mV)  VDDD (µA)
@@ -93,7 +95,7 @@ Input pair, PMOS latch, NMOS latch, tail (µm)         decision (ns)    sensitiv
 
 A narrower tail lowers the input pair's overdrive and raises its gain a little. At 16 µm the gain is a single resolution step of the NMOS sensitivity at typical, and the offsets at slow_cold (3.78 mV) and fast_hot (8.95 mV) equal those of the kept tail, so the kept sizes stay. A 3 mV offset needs an input-referred gain of about 2.2 (typical) to 3.9 (fast_hot) more ahead of the latch pairs, for example a second integrating stage whose input channels are empty while the sampler tracks, as the current input pair is. The decision must still fit between firing and the rising edge of ``sclk``, about 1.7 ns at the slow corner, where a 2 mV decision takes 1.2 ns.
 
-A gain stage ahead of the latch does not give this, because the held difference that reaches the input pair is attenuated during the evaluation. The hold nodes float on their 24 fF, so the channel charge of the input pair is drawn from them when the tail turns on. The held nodes follow the tail node up by 0.51 V to 0.66 V (``kick_common_mv``), and at typical the difference across the pair's gates falls from 2.07 mV to 0.90 mV within 0.3 ns of firing (a waveform probe of the bench's first cycles). Every stage behind the input pair is referred to the input through this factor of about 0.45, which is why the latch pairs weigh so much. Threshold shifts of the input pair itself still count one for one, because the same charge sharing scales them (a 5 mV step on ``XM1`` moved the trip point by 5 mV, within the 0.5 mV step of that probe deck).
+A gain stage ahead of the latch did not give this on the former hold node, because the held difference that reaches the input pair is attenuated during the evaluation. The hold nodes floated on their 24 fF, so the channel charge of the input pair is drawn from them when the tail turns on. The held nodes follow the tail node up by 0.51 V to 0.66 V (``kick_common_mv``), and at typical the difference across the pair's gates falls from 2.07 mV to 0.90 mV within 0.3 ns of firing (a waveform probe of the bench's first cycles). Every stage behind the input pair is referred to the input through this factor of about 0.45, which is why the latch pairs weigh so much. Threshold shifts of the input pair itself still count one for one, because the same charge sharing scales them (a 5 mV step on ``XM1`` moved the trip point by 5 mV, within the 0.5 mV step of that probe deck).
 
 An inverted double-tail comparator was tried at typical with probe decks. Its first stage is the present input pair on a PMOS tail, integrating onto drains reset to VSS. Its second stage is a latch with an NMOS tail on ``fire``, whose outputs are held at VDDD by two PMOS gated by the first stage's drains and fall when those drains rise. The outputs reach the hold latch through two inverters a side. With the input pair in strong inversion (about 0.3 V of overdrive) the first stage's gain was only 0.8 to 1.1 when its drains reached 0.3 V, where the second stage decided. A threshold step of 20 mV on the second stage's PMOS or NMOS pair then moved the trip point by more than 4 mV, so both weigh more than 0.2, against 0.25 for the present NMOS latch pair. Only the second stage's PMOS latch pair weighed little (0.0125 or less). A weaker tail lowers the overdrive and the pair's channel charge together, but the tail node and the drains then charge slowly. The sizings tried (input pair, first-stage tail, second-stage hold PMOS, second-stage tail and latch NMOS, in µm) were:
 
@@ -109,7 +111,7 @@ Sizes (µm)                                              decision (ns)     weigh
 24 by 1, 6, 16 by 0.5, 1, 2 by 0.26                     none in time      not measured                        139
 ======================================================  ================  ==================================  ==========
 
-The decision times run from the hold edge, with firing at 1.90 ns. The slowest sizing that decided took 1.54 ns after firing at typical, which scales to about 2.2 ns at the slow corner by the present design's ratio, beyond the 1.7 ns to the rising edge of ``sclk``. The present comparator is therefore kept. A 3 mV offset needs either a larger hold capacitance, which the sampler's Ron times Chold (5 ps at slow) does not allow, or an input stage in weak inversion with more time to integrate than the firing delay leaves.
+The decision times run from the hold edge, with firing at 1.90 ns. The slowest sizing that decided took 1.54 ns after firing at typical, which scales to about 2.2 ns at the slow corner by the present design's ratio, beyond the 1.7 ns to the rising edge of ``sclk``. The present comparator is therefore kept. A 3 mV offset needs a larger input pair on a hold node that can carry it, or an input stage in weak inversion with more time to integrate than the firing delay leaves.
 
 The comparator's offset does not enter the static phase error. The lock point is where the Gm's net charge is zero, which the Gm's own offset sets (about 3.1 mV at one sigma). The comparator's sign serves the DTC gain calibration and the lock detector only. At the held slopes of the sampler bench (2.5 mV/ps to 5.5 mV/ps) a 6.3 mV offset moves the comparator's threshold by 1.1 ps to 2.5 ps of sampling phase. The calibration correlates the sign with a regressor of zero mean, so a constant threshold shift cancels to first order.
 

@@ -6,15 +6,34 @@ The sampler is the phase detector of the sub-sampling loop. It samples the ring 
 How it works
 ------------
 
-Each input is AC-coupled through a 294 fF cap_cmim and biased at 0.1 V through 10 kΩ of rppd from a divider on VDDD. The bias is kept this low on purpose. The switch opens when ``sclk`` has fallen to the input voltage plus a threshold, and at 0.1 V that is close to the 50% point of ``sclk``, which keeps the sampling skew small. Each side has an sg13_lv_nmos switch (24 µm, minimum length) that tracks while ``sclk`` is high. There is no separate hold capacitor. The hold node is the gate capacitance of the Gm and the comparator, the switch junction and a half-size switch clocked by the inverted clock, which takes back most of the channel charge. A dummy sampler of the same size, clocked in antiphase by the sampler's own inverter, keeps the load on the AC-coupled nodes the same in both halves of the reference cycle.
+Each input is AC-coupled through a 3.0 pF cap_cmim and biased at 0.1 V through about 1 kΩ of rppd from a divider on VDDD. The bias is kept this low on purpose. The switch opens when ``sclk`` has fallen to the input voltage plus a threshold, and at 0.1 V that is close to the 50% point of ``sclk``, which keeps the sampling skew small. The 1 kΩ bias resistors give the coupling a time constant of about 3.5 ns, so the inputs settle within one reference cycle of a disturbance. Each side has an sg13_lv_nmos switch (50 µm, minimum length) that tracks while ``sclk`` is high, and an 88 fF cap_cmim hold capacitor. The hold node also carries the gates of the Gm and the comparator, the switch junction and a half-size switch clocked by the inverted clock, which takes back most of the channel charge. A dummy sampler of the same size with a 180 fF cap_cmim, clocked in antiphase by the sampler's own inverter, keeps the load on the AC-coupled nodes the same in both halves of the reference cycle.
 
-The Gm is a PMOS pair (5 µm by 0.2 µm) on VDDD with a tail of 0.8 times ``ib_gm``, 16 µA at 27 °C. ``ib_gm`` is PTAT, so the tail rises to about 19 µA at 125 °C, where the pair's transconductance would otherwise fall, and drops to about 14 µA at -40 °C. Its NMOS loads are mirrored to a sink (through an hv cascode) and, through a second hv cascode and an sg13_hv_pmos mirror on VDDA, to a source. When ``hp`` is above ``hn`` the sink wins and current leaves ``vctrl``.
+The Gm is a PMOS pair (5 µm by 0.2 µm) on VDDD with a tail of 1.1 times ``ib_gm``, 22 µA at 27 °C. ``ib_gm`` is PTAT, so the tail rises to about 26 µA at 125 °C, where the pair's transconductance would otherwise fall, and drops to about 19 µA at -40 °C. Its NMOS loads are mirrored to a sink (through an hv cascode) and, through a second hv cascode and an sg13_hv_pmos mirror on VDDA, to a source. When ``hp`` is above ``hn`` the sink wins and current leaves ``vctrl``.
 
-Both output currents are steered, never switched off. While the window is closed they flow into a dummy node, which a unity-gain follower (hv PMOS pair, 20 µA) holds at ``vctrl`` and a 0.5 pF cap_cmim keeps quiet. The window opens when ``sclk`` falls and closes when a copy of ``sclk`` delayed by a 20 kΩ rppd and a 30 fF cap_cmim has fallen through a NAND threshold (``gmen`` low holds that NAND high and the window closed). The window is shifted to VDDA by a cross-coupled level shifter and buffered into one complementary pair of gate signals. The NMOS and the PMOS steering pairs share those two gate signals, so the sink and the source are switched for the same time and their standing currents cancel on ``vctrl``.
+Both output currents are steered, never switched off. While the window is closed they flow into a dummy node, which a unity-gain follower (hv PMOS pair, 20 µA) holds at ``vctrl`` and a 0.5 pF cap_cmim keeps quiet. The window opens when ``sclk`` falls and closes when a copy of ``sclk`` delayed by a 20 kΩ rppd and a 30 fF cap_cmim has fallen through a NAND threshold (``gmen`` low holds that NAND high and the window closed). The window is shifted to VDDA by a cross-coupled level shifter and buffered into a chain of three inverters (``gate_n``, ``gate_p``, ``gate_q``). The sink's pair takes ``gate_n`` and ``gate_p``, and the source's pair ``gate_p`` and ``gate_q``. Each pair thus switches one inverter after the previous one, holds ``vctrl`` for the same time, and floats only while it hands over to the dummy node, so the charge its output gathers while floating goes to the dummy node rather than to the filter.
 
-The window's delay is a passive RC, so its length follows rppd and cap_cmim rather than the gate speed of the corner. The sampler contains no kit cell, and its 51 MOS devices replace the 39 MOS and eight kit cells (40 MOS) of the first version, which dominated its simulation cost.
+The window's delay is a passive RC, so its length follows rppd and cap_cmim rather than the gate speed of the corner. The sampler contains no kit cell.
 
-The steering times below come from ``benches/blocks/sampler.sp`` (``steer_on_ns`` and ``steer_off_ns``, at the half swing of the NMOS steering gate, after the 50% point of the falling edge of ``sclk``). The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends at 1.94 ns, so a comparator that fires at 1.5 ns there would see the Gm still driving ``vctrl``. The bench loads each ``sclk`` with the comparator and prints when it fires (``comparator_fire_ns``) and its margin over the end of the steering (``fire_margin_ns``).
+The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends about 1.9 ns after the falling edge of ``sclk``. The sampler bench loads each ``sclk`` with the comparator and prints when it fires and its margin over the end of the steering.
+
+Hold node
+---------
+
+The hold capacitor must exceed the gate capacitance that it holds, so that a linear kit capacitor, not the comparator's input channel, sets the held charge. The operating-point capacitances of the kit's PSP model at typical (gate to all other terminals, overlaps included) are these:
+
+=====================================================  ===========  ============
+Device                                                 tracking     evaluation
+=====================================================  ===========  ============
+Comparator input, 24 µm by 0.25 µm, in reset           32 fF
+Comparator input, 24 µm by 0.25 µm, latch firing                    65 fF
+Gm input, 5 µm by 0.2 µm, in saturation                10 fF        10 fF
+Sum (78 fF at ff)                                      42 fF        75 fF
+Hold capacitor, 7.6 µm square (79 fF at bcs)           88 fF        88 fF
+=====================================================  ===========  ============
+
+A charge measurement on the hold node (a ramp of 20 mV on ``hp`` with ``sclk`` low, slow corner) gives 143 fF for the earlier node with no hold capacitor and a 24 µm switch. Ron of that switch is 38 Ω at slow (an operating point at 1.14 V of gate drive), so Ron times the node was already 5 ps, and the divider onto the switch inputs (the step on ``xp`` for a 10 mV step on ``sp``, ``sclk`` high) was 0.585. The hold node grows with the switch by about 2.7 fF per µm of switch width (junctions, overlaps and the cancelling device), so Ron times C approaches about 2.3 ps however wide the switch is. With the 88 fF capacitor the switch must be about 50 µm for 4.85 ps at slow. The divider onto the switch inputs is 0.853 in tracking and 0.857 in hold at the fast corner (cap_cmim at bcs) and 0.851 at slow with the 3.0 pF coupling capacitor.
+
+The price is the load on branch B of the ring buffer. The coupling capacitor in series with the switch inputs presents about 0.4 pF to the 500 Ω branch, so its swing at the sampler falls, and Kd falls with it. The Gm tail was raised from 16 µA to 22 µA to recover part of it, and the bias branch of the tail mirror was halved to 10 µA to pay for it.
 
 Ports
 -----
@@ -36,15 +55,21 @@ hp, hn   out        held voltages, about 0.1 V common mode, to the comparator
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/sampler.sp`` with ``ib_gm`` set to the PTAT output that ``benches/blocks/bias.sp`` gives at each corner (19.85 µA at typical, 23.98 µA at slow, and at fast the 17.20 µA of the run without the ``ptg`` bypass). The bench drives each sampler from its own ring buffer, so that the sampler sees branch B's real swing, edges and output impedance, with the comparator and the dummy sampler as branch B's load and 100 fF a side on branch A. The ring buffer is fed by sines at 3.0375 GHz (N = 24.3) on 1.68 V through 333 Ω, the ring's load resistance. Their amplitude is the swing at ``op`` that ``benches/ring.sp`` gives in the band holding 3.0375 GHz at the same corner, at each end of the span. The sampling edges come from a PWL source through 50 Ω and an sg13g2_inv_8, and each edge is moved by the fractional residue as the DTC would move it, so that every sample lands at the same ring phase. Each ``sclk`` is loaded by the comparator and one sg13g2_buf_1, and each ``vctrl`` by the loop filter, held by its initial condition at 0.4 V or 1.6 V. Four copies run side by side, two at each end of the span, with the ring advanced by 6 ps more in the second copy of each pair. The advance of the first copy is set for each corner so that the pair brackets the lock point. For each copy the bench measures, over four reference cycles, the time from the zero crossing at the switch inputs to the 50% point of ``sclk`` at the switch gates (positive when the ring is early), the held difference, and the charge into ``vctrl``. It then interpolates both to the offset where the held difference is zero:
+All figures are schematic, from ``benches/blocks/sampler.sp``. ``ib_gm`` follows the PTAT output of ``benches/blocks/bias.sp`` through a linear fit in temperature (19.85 µA at 25 °C, 23.98 µA at 125 °C and 17.20 µA at -40 °C). The bench drives each sampler from its own ring buffer, so that the sampler sees branch B's real swing, edges and output impedance, with the comparator and the dummy sampler as branch B's load and 100 fF a side on branch A. The ring buffer is fed by sines at 3.0375 GHz (N = 24.3) on 1.68 V through 333 Ω, the ring's load resistance. Their amplitude is the swing at ``op`` that ``benches/ring.sp`` gives in the band holding 3.0375 GHz at the same corner, at each end of the span. The sampling edges come from a PWL source through 50 Ω and an sg13g2_inv_16, which stands in for the DTC's ``sclk`` driver sized for the new load, and each edge is moved by the fractional residue as the DTC would move it, so that every sample lands at the same ring phase. Each ``sclk`` is loaded by the comparator and one sg13g2_buf_1, and each ``vctrl`` by the loop filter, held by its initial condition at 0.4 V or 1.6 V.
+
+Four copies run side by side, two at each end of the span, with the ring advanced by 6 ps more in the second copy of each pair. A first pass runs to the third sampling edge and reads where the ring crosses zero at the switch inputs. Each pair is then moved with ``alter`` to straddle that crossing, and the measured pass runs from the operating point again. For each copy the bench measures, over four reference cycles, the time from the zero crossing at the switch inputs to the 50% point of ``sclk`` at the switch gates (positive when the ring is early), the held difference, and the charge into ``vctrl``. It then interpolates both to the offset where the held difference is zero:
 
 - ``sampling_skew_ps`` is that offset, the aperture and track lag of the switch.
 - ``net_charge_fc`` is the charge a cycle at that offset.
 - ``kd_ua_per_rad`` is the slope of the charge against the phase offset, divided by 8 ns.
 - ``static_offset_ps`` is the further shift of the lock point that the net charge gives, so the sampler locks at the sum of the skew and this offset.
+- ``crossover_mhz`` and ``phase_margin_deg`` follow from Kd as in Loop crossover.
+- ``swing_mv`` is the amplitude at ``sp``, half its peak-to-peak value.
 - ``ron_chold_ps`` is the lag of ``hp - hn`` behind the switch inputs late in the track phase, at the top of the span.
 - ``fire_margin_ns`` is the time from the end of the steering to the comparator's firing, both after the 50% point of the falling ``sclk``.
-- ``max_lv_v`` is the largest voltage across any two terminals of the thin-oxide devices of one sampler and its ring buffer.
+- ``sclk_load_ff`` is the charge into one ``sclk`` net over its rising edge, divided by VDDD.
+- ``sclk_fall_ps`` is the 90% to 10% fall time of ``sclk`` at the switch gates.
+- ``lv_max_v`` is the largest voltage across any two terminals of any thin-oxide device of the four samplers and their ring buffers over the whole measured pass, and the bench names the device.
 
 The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V), and the plain names give the worse end.
 
@@ -83,40 +108,13 @@ The supply current is that of one sampler, without the comparator, the bias curr
 Loop crossover
 --------------
 
-The loop figures come from the loop part of the model bench (``tclsh scripts/model.tcl -part loop``, schematic, one run at each corner), which drives the sampler from the ring and the ring buffer at ``vctrl`` of 1.0 V and takes ``ib_gm`` from the bias block. The parameter file carries Kd and the largest charge q_max of the Gm law, -q_max tanh(Kd Tref sin(2 pi (e - e0) / T) / q_max) + net, fitted to 12 sampling edges spread over the ring period. ``model.report`` gives the crossover and the phase margin at the channel's lock point (N = 24.3), and the same linear loop with Kd and Kv at 0.4 V and 1.6 V in the channel's band gives the ends of the span. ``settle_ns`` is that of ``model.report``, and ``python -m model.step settle`` gives it within 10 % (876 ns, 1056 ns and 828 ns).
+Near crossover the filter looks like R1 and there is no 1/N in the sub-sampling loop, so the crossover follows from Kd, the ring's Kv and the filter alone. The bench solves the open-loop gain
 
-=================================  ========  ========  ========
-Figure (model bench, schematic)    typical   slow      fast
-=================================  ========  ========  ========
-channel band, lock ``vctrl`` (V)   14, 1.08  5, 0.91   24, 1.00
-Kd, Gm law (µA/rad)                2.03      1.49      1.95
-Kd, sine over the period (µA/rad)  1.31      1.42      0.97
-q_max (fC)                         9.9       26.4      6.6
-net charge (fC a cycle)            0.54      1.49      -0.08
-Kd at lock (µA/rad)                2.05      1.45      1.95
-Kv at lock (MHz/V)                 287       282       261
-crossover at lock (MHz)            3.21      2.52      2.62
-phase margin at lock (degrees)     59.7      59.6      58.8
-crossover at 0.4 V (MHz)           3.85      1.83      3.67
-crossover at 1.6 V (MHz)           2.38      2.83      1.33
-settle_ns                          840       1044      756
-CPU time of the loop part (s)      449       441       492
-=================================  ========  ========  ========
+   L(s) = 2π Kv Kd (1 + s R1 C1) / (s² (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
 
-The crossover at the channel is 2.5 MHz to 3.3 MHz at every corner, against 1.7 MHz to 2.7 MHz with the 12 µA constant tail. Across the span it is not held. Kv changes by a factor of 2 at typical and almost 4 at fast between 0.4 V and 1.6 V, while Kd follows only the ring buffer's swing (a factor of 1.2 to 1.6), so the ends of the span sit between 1.3 MHz and 3.9 MHz. Holding them within 2.5 MHz to 3.5 MHz needs a flatter tuning curve in the ring, not more Gm.
+for \|L\| = 1 by bisection at each end of the span and prints the crossover and the phase margin there. It takes R1, C1 and C2 at their design values (6 kΩ, 35 pF, 2.5 pF) and Kv from ``benches/ring.sp`` at the same end of the span in the band that holds 3.0375 GHz (383 and 216 MHz/V at typical, 204 and 260 MHz/V at slow, 407 and 154 MHz/V at fast, at 0.4 V and 1.6 V). Kv is picked by the logic supply, so a crossing takes the Kv of the corner with its supply. With f_c of about Kd R1 Kv, a Kd of 1.5 µA/rad and a Kv of 300 MHz/V give 2.7 MHz.
 
-The sampler bench's own Kd, taken with sines into the ring buffer and 6 ps on either side of the held zero, reads higher at typical and fast. Near crossover the filter looks like R1 (6 kΩ) and there is no 1/N, so f_c is about Kd R1 Kv. With Kv from ``benches/ring.sp`` at the same corner and end of the span, the bench's Kd gives these estimates:
-
-=======  =====  ===========  ==========  ==========
-Corner   vctrl  Kd (µA/rad)  Kv (MHz/V)  f_c (MHz)
-=======  =====  ===========  ==========  ==========
-typical  0.4    2.17         383         4.99
-typical  1.6    2.56         216         3.32
-slow     0.4    1.47         204         1.80
-slow     1.6    2.55         260         3.98
-fast     0.4    2.16         407         5.27
-fast     1.6    2.24         154         2.07
-=======  =====  ===========  ==========  ==========
+The model bench (``tclsh scripts/model.tcl -part loop``) measures Kd from its own sampler deck at the lock point, near 1.0 V, and it was not rerun with the hold capacitors. Its Kd at N = 24.3 should fall between the bench's two ends at each corner, because the ring's swing at 1.0 V lies between those at 0.4 V and 1.6 V.
 
 Budget check
 ------------
@@ -125,6 +123,12 @@ The sampler's part of the static phase error is the skew plus the static offset.
 
 Design failures
 ---------------
+
+The hold capacitors were first sized from an estimate of a 49 fF hold node and a coupling divider of 0.86. The charge and step measurements in Hold node give 143 fF and 0.585 for that circuit at slow, so an 88 fF capacitor needs a switch twice as wide and a coupling capacitor ten times as large, rather than the 2.5 times and the 0.70 divider that the estimate gave. A first sizing with a 44 µm switch, a 77 fF capacitor and a 2.0 pF coupling capacitor gave Ron times C of 5.01 ps and an ``sclk`` load of 219 fF at slow, so the switch was widened to 50 µm and the capacitor raised to 88 fF, which the comparator's gate in evaluation at ff needs with cap_cmim at bcs.
+
+With the larger coupling capacitor the bench's fixed advance of the ring no longer bracketed the held zero. The ring buffer's delay grew with its load, the samples fell 50 ps to 230 ps from the zero, and Kd read negative. The bench now runs a first pass to the third sampling edge, reads where the ring crosses zero at the switch inputs, and moves each pair of channels there with ``alter`` before the measured run. Its first version placed the pair from the held difference at the second edge. That difference was still 60 mV to 120 mV off, because the 10 kΩ bias resistors and the 3 pF coupling capacitor settle in 23 ns, so the bias resistors are now about 1 kΩ (3.5 ns). A crossing far from the edge is taken a ring period earlier, because the switch's kick adds crossings just after the edge.
+
+The Gm's source pair first shared ``gate_n`` and ``gate_p`` with the sink pair, so its output ``y`` floated for one inverter delay at the start of every window and then dumped the source current it had gathered into ``vctrl``. With both inputs tied and ``vctrl`` held at 0.4 V or 1.6 V (typical, a test deck of about 30 CPU s, 22 µA tail), the net charge was 1.00 fC and 1.02 fC a cycle. The source pair now takes ``gate_p`` and its inverse ``gate_q``, which gave -0.60 fC and 0.93 fC. The part left at the top of the span is not explained yet.
 
 The model bench first read Kd of 0.88 µA/rad to 0.99 µA/rad and a crossover of 1.4 MHz to 1.7 MHz, because ``model/params.py`` fitted one sine over the ring period to the Gm's charge. The charge is flat beyond about 30 ps from lock, where the pair is fully steered, so the sine took the fundamental of a flattened curve and read Kd up to 40 % below the slope at lock. The same runs fitted with the plant's own tanh law gave 1.65 µA/rad, 0.96 µA/rad and 1.92 µA/rad at typical, slow and fast, and a crossover of 2.66 MHz, 1.71 MHz and 2.59 MHz. ``model/params.py`` now fits the tanh law and writes q_max from the same fit instead of carrying 7.4 fC from the typical file.
 
