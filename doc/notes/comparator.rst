@@ -68,14 +68,14 @@ The latch must fire only after the sampler's Gm steering has ended, so that its 
 ==========================================  ========  ========  ========
 Figure (``benches/blocks/sampler.sp``)      typical   slow      fast
 ==========================================  ========  ========  ========
-steer_off_ns (ns)                           1.40      1.94      1.04
-comparator_fire_ns (ns)                     1.86      2.24      1.51
-fire_margin_ns (ns)                         0.46      0.30      0.47
+steer_off_ns (ns)                           1.40      1.93      1.04
+comparator_fire_ns (ns)                     1.86      2.23      1.51
+fire_margin_ns (ns)                         0.47      0.31      0.48
 ==========================================  ========  ========  ========
 
-The logic captures ``sign`` on the first rising edge of ``clk`` after the decision, which is the next reference cycle's edge. ``sclk`` falls at most 1152 ps after REF and ``clk`` rises at least 139 ps after REF, so the capture comes at least 6.99 ns after the hold edge. The slowest decision (3.52 ns at the slow corner) leaves at least 3.4 ns. The next decision comes at least 2 ns after the next hold edge, so ``sign`` is stable across the capturing edge. The evaluation pulse ends about 2 ns after firing at the slow corner, shortly after ``sclk`` has risen, by which time a 2 mV decision is held in the NAND latch.
+The logic captures ``sign`` on the first rising edge of ``clk`` after the decision, which is the next reference cycle's edge. ``sclk`` falls at most 1152 ps after REF and ``clk`` rises at least 139 ps after REF, so the capture comes at least 6.99 ns after the hold edge. The slowest decision at the three corners (3.12 ns at slow) leaves at least 3.8 ns. The next decision comes at least 2 ns after the next hold edge, so ``sign`` is stable across the capturing edge. The evaluation pulse ends about 2 ns after firing at the slow corner, shortly after ``sclk`` has risen, by which time a 2 mV decision is held in the NAND latch.
 
-The input pair was halved to 24 µm by 0.25 µm when the sampler received its 88 fF hold capacitors, so that the pair's gate in evaluation (65 fF with overlaps at typical, from the kit's operating point) stays below the hold capacitor. The held difference now falls much less while the latch fires (``kick_common_mv`` 191 mV and ``kick_diff_mv`` 21 mV at typical, against 583 mV and 60 mV with the 48 µm pair on the former node). The halved pair also gives half the transconductance ahead of the latch, though, and the latch pairs' sensitivities doubled (-0.725 and 0.45 at typical, against -0.325 and 0.25), so the 3 sigma offset is 9.98 mV at typical against 5.57 mV before. A probe copy with the 48 µm pair on the new hold node (typical) gave sensitivities of -0.35 and 0.20 and 5.09 mV, the lowest figure seen. That pair puts 69 fF of gate on the hold node while tracking and 128 fF while firing, so it would need switches of about 62 µm and coupling capacitors of about 3.5 pF to keep Ron times C within 5 ps at slow, with a further loss of Kd, and it was not adopted in the time available.
+The input pair was halved to 24 µm by 0.25 µm when the sampler received its 88 fF hold capacitors, so that the pair's gate in evaluation (65 fF with overlaps at typical, from the kit's operating point) stays below the hold capacitor. The held difference now falls much less while the latch fires (``kick_common_mv`` 191 mV and ``kick_diff_mv`` 21 mV at typical, against 583 mV and 60 mV with the 48 µm pair on the former node). The halved pair also gives half the transconductance ahead of the latch, though, and the latch pairs' sensitivities doubled (-0.725 and 0.45 at typical, against -0.325 and 0.25), so the 3 sigma offset is 9.98 mV at typical and 9.29 mV at slow, against 5.57 mV and 5.27 mV before. At fast a 10 mV step on the PMOS latch pair moves the trip point beyond the staircase's 8 mV, so that sensitivity is above 0.8, the offset measures fail and the run reports an error. A probe copy with the 48 µm pair on the new hold node (typical) gave sensitivities of -0.35 and 0.20 and 5.09 mV, the lowest figure seen. That pair puts 69 fF of gate on the hold node while tracking and 128 fF while firing, so it would need switches of about 62 µm and coupling capacitors of about 3.5 pF to keep Ron times C within 5 ps at slow, with a further loss of Kd, and it was not adopted in the time available.
 
 Before the hold capacitors, the 3 sigma offset was 5.3 to 6.3 mV at the three corners and 3.8 to 9.0 mV at the crossings. At typical the NMOS latch pair (``XM5``, ``XM6``) gave 0.95 mV a device after its sensitivity, 55% of the variance, the 48 µm input pair 0.64 mV (25%) and the PMOS latch pair (``XM3``, ``XM4``) 0.57 mV (20%). A 3 mV figure allows 0.96 mV at one sigma, or 0.46 mV² a side, and the 48 µm input pair alone takes 0.40 mV² of it.
 
@@ -148,6 +148,8 @@ The 3 sigma offset misses 3 mV at every crossing, as at the three corners, and i
 
 Design failures
 ---------------
+
+Halving the input pair to 24 µm, so that the sampler's 88 fF hold capacitor exceeds its gate in evaluation, doubled the offset (9.98 mV 3 sigma at typical). The pair's charge no longer halves the held difference, but its halved transconductance lets both latch pairs weigh twice as much. The 48 µm pair on the same hold node gave 5.09 mV at typical in a probe copy, which needs a wider sampling switch than the sampler now has.
 
 An inverted double-tail comparator with the present input pair as its first stage (see Design notes) did not lower the offset. Its first stage reached a gain of only about 1 before the second stage decided, because the pair's channel charge is taken from the floating hold nodes and the held difference is attenuated to about 0.45 during the evaluation. Sizings slow enough to raise the gain missed the decision window. The StrongARM comparator was kept unchanged.
 

@@ -119,7 +119,9 @@ The model bench (``tclsh scripts/model.tcl -part loop``) measures Kd from its ow
 Budget check
 ------------
 
-The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The sum stays within 8.3 ps at every corner and end of the span, but the static offset alone is 8.0 ps at the bottom of the span at slow and 2.5 ps at typical, over the 2 ps for the Gm offset. The net charge misses its 0.5 fC a cycle everywhere (0.53 fC to 0.55 fC at fast, 0.82 fC to 0.98 fC at typical and 1.7 fC to 1.8 fC at slow). It grew with the tail current, see Design failures. Ron times Chold is 5.00 ps at the slow corner, on the 5 ps of the budget. The comparator still fires 0.30 ns after the end of the steering at slow, and no thin-oxide device sees more than 1.513 V.
+The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The skew stays within 3.6 ps at typical, slow and fast. The static offset at the top of the span is 4.4 ps at typical, 6.7 ps at slow and 3.9 ps at fast, over the 2 ps for the Gm offset, because the net charge there is 1.3 fC to 2.1 fC a cycle against 0.5 fC. At the bottom of the span the net charge is below 0.3 fC at every corner. Ron times C is 4.84 ps at slow, within the 5 ps of the budget. The comparator fires 0.31 ns after the end of the steering at slow.
+
+Kd at the bottom of the span falls from 1.47 µA/rad to 1.02 µA/rad at slow, and the crossover there from 1.8 MHz to 1.33 MHz, because the coupling capacitor that the 0.85 divider needs loads branch B (124.6 mV at ``sp`` against 170 mV before). At the top of the span, and at typical and fast, the crossover stays between 2.0 MHz and 4.0 MHz. One sampler draws 219 µA to 226 µA (120 µA from VDDA and 100 µA from VDDD at typical), above the 0.2 mA of the budget. The larger part of the rise comes from the antiphase inverter, which now charges about 0.4 pF of dummy and cancelling gates every cycle. In power it is 0.42 mW, and 0.54 mW with the comparator, within the 0.7 mW for both.
 
 Design failures
 ---------------
