@@ -184,4 +184,4 @@ The first bench read the sign 2.5 ns after the hold edge, before a 2 mV decision
 Not run
 -------
 
-No Monte Carlo run was made, so the random offset comes from the sensitivities above. The whole deck's operating point was not run again with the ``alive`` node. The metastable case (inputs below 0.1 mV) was not measured. The drift in the Gm window (``kick_window_uv``) includes the leakage of the bench's own switches, which was not separated from the comparator's.
+No Monte Carlo run was made, so the random offset comes from the sensitivities above. The whole deck's operating point was not run again with the ``alive`` node. The metastable case (inputs below 0.1 mV) was not measured. The drift in the Gm window (``kick_window_uv``) includes the leakage of the bench's own switches, which was not separated from the comparator's. The 48 µm input pair on the new hold node was run at typical only, in a probe copy.

@@ -167,4 +167,4 @@ With a 16 µA tail the steering edges left about 0.6 fC a cycle on ``vctrl`` eve
 Not run
 -------
 
-No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or 0.5 ps at the bench's held slope. The earlier DC check of the Gm with the window held open (a test copy with ``en`` brought out, 8 µA tail) was not repeated for the 16 µA Gm. ``benches/blocks/sampler.sp`` itself, with its constant 20 µA into ``ib_gm``, was not run on the present design. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
+No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or about 1 ps at the bench's held slope at the bottom of the span at slow. The model bench and the loop bench were not rerun with the hold capacitors, so the crossover at the lock point and the loop's settling are not measured for this circuit. The divider onto the switch inputs was measured at slow and fast only, and the tied-input charge test at typical only. The bench's first pass is not included in ``lv_max_v``. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
