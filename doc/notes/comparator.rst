@@ -34,31 +34,31 @@ All figures are schematic, from ``benches/blocks/comparator.sp``. The bench driv
 
 The kickback onto ``hp`` and ``hn`` is read in the -2 mV cycle. ``kick_window_uv`` is the change of ``hp - hn`` from 0.3 ns after the hold edge to the firing of the latch, which covers the whole Gm window while the latch is in reset. ``kick_diff_mv`` is the largest excursion of ``hp - hn`` from its value at firing until 4 ns after the hold edge (the rising edge of ``sclk``), ``kick_common_mv`` the largest rise of the common mode in the same span, and ``kick_left_mv`` what is left of the differential excursion at its end.
 
-==========================  ========  ========  ========
-Figure (schematic)          typical   slow      fast
-==========================  ========  ========  ========
-op_converged                1         1         1
-sign at the operating       1         1         1
-point
-fire_ns (ns)                1.88      2.27      1.52
-decision_rise_ns (ns)       2.73      3.50      2.07
-decision_fall_ns (ns)       2.77      3.52      2.12
-decision_small_ns (ns)      2.82      3.59      2.14
-offset_sys_mv (mV)          -0.12     -0.12     -0.12
-latch PMOS sensitivity      -0.325    -0.325    -0.350
-latch NMOS sensitivity      0.250     0.225     0.300
-offset_sigma_mv (mV)        1.81      1.72      2.05
-offset_3sigma_mv (mV)       5.57      5.27      6.27
-current_ua (µA)             100.8     106.2     109.5
-max_lv_v (V)                1.48      1.39      1.56
-kick_window_uv (µV)         2.0       6.6       1.3
-kick_diff_mv (mV)           60.0      55.1      63.6
-kick_common_mv (mV)         583       540       657
-kick_left_mv (mV)           7.4       -14.6     0.5
-CPU time (s)                151       153       157
-==========================  ========  ========  ========
+===========================  =============  =============  =============  =============  =============  =============  =============  =============
+Figure (schematic)           typical        slow           fast           slow_cold      fast_hot       ss_bcs         ff_wcs         fast_hot_high
+===========================  =============  =============  =============  =============  =============  =============  =============  =============
+op_converged                 1              1              1              1              1              1              1              1
+sign at the operating point  1              1              1              1              1              1              1              1
+sign at +2 mV                1              1              1              1              1              1              1              1
+sign at -2 mV                0              0              0              0              0              0              0              0
+fire_ns (ns)                 1.88           2.28           1.52           2.54           1.61           1.91           1.86           1.52
+decision_rise_ns (ns)        2.43           3.09           1.90           3.46           2.08           2.61           2.33           1.91
+decision_fall_ns (ns)        2.49           3.12           1.95           3.50           2.14           2.68           2.35           1.97
+decision_small_ns (ns)       2.48           3.12           1.93           3.55           2.12           2.69           2.33           1.94
+offset_sys_mv (mV)           -0.125         -0.125         -0.125         -0.125         -0.125         -0.125         -0.125         -0.375
+latch PMOS sensitivity       -0.725         -0.700         failed         -0.725         -0.750         -0.725         -0.775         failed
+latch NMOS sensitivity       0.450          0.400          0.550          0.225          0.675          0.325          0.575          0.800
+offset_3sigma_mv (mV)        9.98           9.29           failed         7.69           13.00          8.59           11.75          failed
+current_ua (µA)              98.3           92.8           108.0          88.2           104.1          92.8           106.7          121.2
+lv_max_v (V)                 1.396          1.309          1.474          1.350          1.290          1.400          1.391          1.418
+lv worst device              xc.xms1        xc.xms1        xc.xms1        xc.xms1        xc.xms1        xc.xms1        xc.xms1        xc.xms1
+kick_window_uv (µV)          -0.07          -0.34          0.13           -0.71          5.86           -0.48          0.48           7.61
+kick_diff_mv (mV)            21.2           17.9           24.4           16.6           21.2           20.0           21.9           23.4
+kick_common_mv (mV)          191            226            224            226            194            185            197            222
+kick_left_mv (mV)            1.64           -0.90          0.26           -1.02          0.26           -0.83          2.06           0.26
+===========================  =============  =============  =============  =============  =============  =============  =============  =============
 
-``max_lv_v`` is the spread between the highest and the lowest voltage that any node of a thin-oxide device reaches, an upper bound for the voltage across any one device. The droop of ``alive`` and the time to ``sign`` = 1 after a stopped clock were read from probe copies of the bench. The block has 41 MOS devices, against 82 (70 of them in kit cells) before its timing was drawn from its own transistors.
+Each column is one run of ``tclsh scripts/blocksim.tcl benches/blocks/comparator.sp CORNER``. ``lv_max_v`` is the largest voltage across any two terminals of any thin-oxide device of the comparator over the main transient, and the bench names the device. The droop of ``alive`` and the time to ``sign`` = 1 after a stopped clock were read from probe copies of the bench. The block has 41 MOS devices, against 82 (70 of them in kit cells) before its timing was drawn from its own transistors.
 
 Design notes
 ------------
@@ -118,33 +118,9 @@ The comparator's offset does not enter the static phase error. The lock point is
 Crossings
 ---------
 
-``benches/blocks/comparator.sp`` was run once at each crossing of ``scripts/corners.tcl`` with ``scripts/blocksim.tcl``. slow_cold is ss MOS with wcs resistors, capacitors and HBT at 1.14 V and -40 °C, fast_hot is ff with bcs at 1.14 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 1.2 V and 25 °C. Every figure is schematic.
+The Results table carries the crossings of ``scripts/corners.tcl`` beside the three corners. slow_cold is ss MOS with wcs resistors, capacitors and HBT at 1.14 V and -40 °C, fast_hot is ff with bcs at 1.14 V and 125 °C, fast_hot_high the same at 1.26 V, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 1.2 V and 25 °C. Before the hold capacitors the 3 sigma offset at the crossings was 3.78 mV (slow_cold), 8.95 mV (fast_hot), 4.39 mV (ss_bcs) and 6.68 mV (ff_wcs).
 
-==========================  ==========  ==========  ==========  ==========
-Figure (schematic)          slow_cold   fast_hot    ss_bcs      ff_wcs
-==========================  ==========  ==========  ==========  ==========
-op_converged                1           1           1           1
-sign at the operating       1           1           1           1
-point
-sign at +2 mV and -2 mV     1 and 0     1 and 0     1 and 0     1 and 0
-fire_ns (ns)                2.53        1.61        1.90        1.86
-decision_rise_ns (ns)       4.41        2.27        3.14        2.51
-decision_fall_ns (ns)       4.47        2.33        3.20        2.52
-decision_small_ns (ns)      4.54        2.35        3.29        2.54
-offset_sys_mv (mV)          -0.12       -0.12       -0.12       -0.12
-latch PMOS sensitivity      -0.250      -0.450      -0.300      -0.375
-latch NMOS sensitivity      0.100       0.475       0.150       0.325
-offset_3sigma_mv (mV)       **3.78**    **8.95**    **4.39**    **6.68**
-current_ua (µA)             101.0       106.4       94.6        108.7
-max_lv_v (V)                1.46        1.35        1.49        1.46
-kick_window_uv (µV)         0.9         122         0.8         10.6
-kick_diff_mv (mV)           4.5         52.0        62.2        58.2
-kick_common_mv (mV)         508         585         552         599
-kick_left_mv (mV)           -4.6        0.7         -7.0        8.6
-CPU time (s)                163         156         166         155
-==========================  ==========  ==========  ==========  ==========
-
-The 3 sigma offset misses 3 mV at every crossing, as at the three corners, and is largest at fast_hot, where both latch pairs count nearly half their threshold shift. The 2 mV decisions come out right everywhere, 1.88 ns after firing at slow_cold against 1.23 ns at the slow corner. ``alive`` droops to 1.07 V at slow_cold and to 1.03 V at fast_hot between pulses. At slow_cold the decision ends after the rising edge of ``sclk``, so ``kick_diff_mv`` there reads only the start of the excursion. The drift in the Gm window is largest at fast_hot (122 µV in about 1.3 ns), where the bench's own switches leak most.
+The 2 mV decisions come out right at every corner and crossing, the slowest 3.46 ns after the hold edge at slow_cold. The 3 sigma offset is 7.69 mV at slow_cold, 8.59 mV at ss_bcs, 11.75 mV at ff_wcs and 13.00 mV at fast_hot, so it misses 3 mV everywhere. At fast and fast_hot_high a 10 mV step on the PMOS latch pair moves the trip point beyond the staircase, so the bench cannot give the offset there and reports an error. No thin-oxide device sees more than 1.47 V.
 
 Design failures
 ---------------

@@ -71,37 +71,41 @@ Four copies run side by side, two at each end of the span, with the ring advance
 - ``sclk_fall_ps`` is the 90% to 10% fall time of ``sclk`` at the switch gates.
 - ``lv_max_v`` is the largest voltage across any two terminals of any thin-oxide device of the four samplers and their ring buffers over the whole measured pass, and the bench names the device.
 
-The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V), and the plain names give the worse end.
+The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V). Each column is one run of ``tclsh scripts/blocksim.tcl benches/blocks/sampler.sp CORNER``. The ring's amplitude and Kv are picked by the analog supply, so a crossing takes those of the corner with its supply.
 
-============================================  ========  ========  ========
-Figure (schematic)                            typical   slow      fast
-============================================  ========  ========  ========
-op_converged                                  1         1         1
-kd_low_ua_per_rad (µA/rad), 0.4 V             2.17      1.47      2.16
-kd_high_ua_per_rad (µA/rad), 1.6 V            2.56      2.55      2.24
-net_charge_low_fc (fC a cycle)                0.82      1.79      0.53
-net_charge_high_fc (fC a cycle)               0.98      1.72      0.55
-sampling_skew_low_ps (ps)                     1.68      0.30      -0.38
-sampling_skew_high_ps (ps)                    1.80      0.33      -0.22
-static_offset_low_ps (ps)                     2.46      7.98      1.61
-static_offset_high_ps (ps)                    2.52      4.41      1.60
-held_slope_low_mv_per_ps (mV/ps)              4.13      2.48      4.90
-held_slope_high_mv_per_ps (mV/ps)             5.24      4.60      5.56
-swing at ``sp``, 0.4 V (mV amplitude)         226       170       222
-swing at ``sp``, 1.6 V (mV amplitude)         263       244       255
-ron_chold_ps (ps)                             3.74      5.00      3.19
-window_ns (``en``, ns)                        0.80      0.99      0.63
-steer_on_ns (ns)                              0.44      0.72      0.28
-steer_off_ns (ns)                             1.40      1.94      1.04
-comparator_fire_ns (ns)                       1.86      2.24      1.51
-fire_margin_ns (ns)                           0.46      0.30      0.47
-sclk_fall_ps (10% to 90%, ps)                 66.1      93.3      53.9
-max_lv_v (V)                                  1.513     1.506     1.509
-idda_ua (µA)                                  107.6     117.2     104.0
-iddd_ua (µA)                                  83.8      84.1      88.0
-supply_ua (µA)                                191.4     201.3     192.0
-CPU time (s)                                  162       167       221
-============================================  ========  ========  ========
+==================================  =============  =============  =============  =============  =============  =============  =============  =============
+Figure (schematic)                  typical        slow           fast           slow_cold      fast_hot       ss_bcs         ff_wcs         fast_hot_high
+==================================  =============  =============  =============  =============  =============  =============  =============  =============
+op_converged                        1              1              1              1              1              1              1              1
+kd_low_ua_per_rad (µA/rad), 0.4 V   1.73           1.02           1.82           2.21           0.67           1.58           1.84           0.84
+kd_high_ua_per_rad (µA/rad), 1.6 V  2.41           2.00           2.18           4.03           1.17           2.23           2.61           1.12
+crossover_low_mhz (MHz)             3.61           1.33           3.98           2.57           0.96           3.33           3.82           2.02
+crossover_high_mhz (MHz)            2.92           2.92           1.98           5.36           1.83           2.73           3.13           1.15
+phase_margin_low_deg (degrees)      60.5           53.6           59.9           60.8           47.0           60.8           60.2           59.3
+phase_margin_high_deg (degrees)     61.0           61.0           59.2           56.7           58.3           61.0           61.0           50.9
+net_charge_low_fc (fC a cycle)      -0.30          -0.19          -0.03          -0.64          -0.13          -0.58          0.14           0.23
+net_charge_high_fc (fC a cycle)     1.63           2.05           1.30           2.72           1.88           1.30           2.01           1.50
+sampling_skew_low_ps (ps)           -0.88          1.06           -3.57          6.81           -9.27          2.56           -4.10          -10.55
+sampling_skew_high_ps (ps)          -0.75          1.29           -3.44          6.94           -9.25          2.70           -4.02          -10.60
+static_offset_low_ps (ps)           -1.13          -1.25          -0.12          -1.89          -1.23          -2.41          0.50           1.76
+static_offset_high_ps (ps)          4.43           6.71           3.92           4.43           10.49          3.82           5.06           8.73
+held_slope_low_mv_per_ps (mV/ps)    2.89           1.60           3.48           2.81           1.43           2.82           2.83           1.82
+held_slope_high_mv_per_ps (mV/ps)   3.71           2.83           4.14           4.55           2.28           3.60           3.71           2.34
+swing_low_mv (mV), 0.4 V            141.6          124.6          160.9          133.7          126.0          135.1          149.2          145.3
+swing_high_mv (mV), 1.6 V           146.6          135.4          160.7          150.9          131.5          140.4          152.4          147.2
+ron_chold_ps (ps)                   3.34           4.84           2.69           3.56           4.19           3.38           3.42           3.78
+window_ns (ns)                      0.80           0.99           0.63           1.08           0.65           0.76           0.85           0.63
+steer_off_ns (ns)                   1.40           1.93           1.04           1.91           1.27           1.50           1.34           1.15
+comparator_fire_ns (ns)             1.86           2.23           1.51           2.50           1.59           1.90           1.84           1.51
+fire_margin_ns (ns)                 0.47           0.31           0.48           0.58           0.32           0.40           0.50           0.36
+sclk_load_ff (fF)                   248            241            252            240            248            240            257            251
+sclk_fall_ps (ps)                   62.4           85.7           51.5           76.6           69.5           71.2           57.2           62.7
+lv_max_v (V)                        1.515          1.509          1.516          1.649          1.561          1.534          1.490          1.561
+lv worst device                     xb3.xmh        xb3.xmh        xb4.xmh        xb4.xmh        xb3.xmh        xb3.xmh        xb3.xmh        xb3.xmh
+idda_ua (µA)                        119.8          124.2          119.5          112.6          128.4          117.7          122.1          136.9
+iddd_ua (µA)                        99.6           96.5           106.2          87.5           107.6          98.5           101.6          117.3
+supply_ua (µA)                      219.4          220.7          225.7          200.1          236.1          216.2          223.6          254.2
+==================================  =============  =============  =============  =============  =============  =============  =============  =============
 
 The supply current is that of one sampler, without the comparator, the bias current into ``ib_gm`` and the bench's drivers.
 
@@ -122,6 +126,8 @@ Budget check
 The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The skew stays within 3.6 ps at typical, slow and fast. The static offset at the top of the span is 4.4 ps at typical, 6.7 ps at slow and 3.9 ps at fast, over the 2 ps for the Gm offset, because the net charge there is 1.3 fC to 2.1 fC a cycle against 0.5 fC. At the bottom of the span the net charge is below 0.3 fC at every corner. Ron times C is 4.84 ps at slow, within the 5 ps of the budget. The comparator fires 0.31 ns after the end of the steering at slow.
 
 Kd at the bottom of the span falls from 1.47 µA/rad to 1.02 µA/rad at slow, and the crossover there from 1.8 MHz to 1.33 MHz, because the coupling capacitor that the 0.85 divider needs loads branch B (124.6 mV at ``sp`` against 170 mV before). At the top of the span, and at typical and fast, the crossover stays between 2.0 MHz and 4.0 MHz. One sampler draws 219 µA to 226 µA (120 µA from VDDA and 100 µA from VDDD at typical), above the 0.2 mA of the budget. The larger part of the rise comes from the antiphase inverter, which now charges about 0.4 pF of dummy and cancelling gates every cycle. In power it is 0.42 mW, and 0.54 mW with the comparator, within the 0.7 mW for both.
+
+At the crossings the hot ff cases are the weakest. fast_hot gives Kd of 0.67 µA/rad and 1.17 µA/rad, a crossover of 0.96 MHz at the bottom of the span with 47° of margin, a skew of -9.3 ps and a static offset of 10.5 ps at the top. fast_hot_high gives 0.84 µA/rad and 1.12 µA/rad and a skew of -10.6 ps. Note that these crossings take the slow or fast corner's ring swing and Kv, not their own. slow_cold now finds its operating point, but the ring buffer's thin-oxide follower ``XMH`` sees 1.649 V across two of its terminals there, above 1.6 V. The net charge at the top of the span is 1.3 fC to 2.7 fC at every corner and crossing.
 
 Design failures
 ---------------
@@ -167,4 +173,4 @@ With a 16 µA tail the steering edges left about 0.6 fC a cycle on ``vctrl`` eve
 Not run
 -------
 
-No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or about 1 ps at the bench's held slope at the bottom of the span at slow. The model bench and the loop bench were not rerun with the hold capacitors, so the crossover at the lock point and the loop's settling are not measured for this circuit. The divider onto the switch inputs was measured at slow and fast only, and the tied-input charge test at typical only. The bench's first pass is not included in ``lv_max_v``. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
+No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or about 2 ps at the held slope of 1.6 mV/ps at the bottom of the span at slow. The model bench and the loop bench were not rerun with the hold capacitors, so the crossover at the lock point and the loop's settling are not measured for this circuit. The divider onto the switch inputs was measured at slow and fast only, and the tied-input charge test at typical only. The bench's first pass is not included in ``lv_max_v``. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
