@@ -6,15 +6,34 @@ The sampler is the phase detector of the sub-sampling loop. It samples the ring 
 How it works
 ------------
 
-Each input is AC-coupled through a 294 fF cap_cmim and biased at 0.1 V through 10 kΩ of rppd from a divider on VDDD. The bias is kept this low on purpose. The switch opens when ``sclk`` has fallen to the input voltage plus a threshold, and at 0.1 V that is close to the 50% point of ``sclk``, which keeps the sampling skew small. Each side has an sg13_lv_nmos switch (24 µm, minimum length) that tracks while ``sclk`` is high. There is no separate hold capacitor. The hold node is the gate capacitance of the Gm and the comparator, the switch junction and a half-size switch clocked by the inverted clock, which takes back most of the channel charge. A dummy sampler of the same size, clocked in antiphase by the sampler's own inverter, keeps the load on the AC-coupled nodes the same in both halves of the reference cycle.
+Each input is AC-coupled through a 3.0 pF cap_cmim and biased at 0.1 V through about 1 kΩ of rppd from a divider on VDDD. The bias is kept this low on purpose. The switch opens when ``sclk`` has fallen to the input voltage plus a threshold, and at 0.1 V that is close to the 50% point of ``sclk``, which keeps the sampling skew small. The 1 kΩ bias resistors give the coupling a time constant of about 3.5 ns, so the inputs settle within one reference cycle of a disturbance. Each side has an sg13_lv_nmos switch (50 µm, minimum length) that tracks while ``sclk`` is high, and an 88 fF cap_cmim hold capacitor. The hold node also carries the gates of the Gm and the comparator, the switch junction and a half-size switch clocked by the inverted clock, which takes back most of the channel charge. A dummy sampler of the same size with a 180 fF cap_cmim, clocked in antiphase by the sampler's own inverter, keeps the load on the AC-coupled nodes the same in both halves of the reference cycle.
 
-The Gm is a PMOS pair (5 µm by 0.2 µm) on VDDD with a tail of 0.8 times ``ib_gm``, 16 µA at 27 °C. ``ib_gm`` is PTAT, so the tail rises to about 19 µA at 125 °C, where the pair's transconductance would otherwise fall, and drops to about 14 µA at -40 °C. Its NMOS loads are mirrored to a sink (through an hv cascode) and, through a second hv cascode and an sg13_hv_pmos mirror on VDDA, to a source. When ``hp`` is above ``hn`` the sink wins and current leaves ``vctrl``.
+The Gm is a PMOS pair (5 µm by 0.2 µm) on VDDD with a tail of 1.1 times ``ib_gm``, 22 µA at 27 °C. ``ib_gm`` is PTAT, so the tail rises to about 26 µA at 125 °C, where the pair's transconductance would otherwise fall, and drops to about 19 µA at -40 °C. Its NMOS loads are mirrored to a sink (through an hv cascode) and, through a second hv cascode and an sg13_hv_pmos mirror on VDDA, to a source. When ``hp`` is above ``hn`` the sink wins and current leaves ``vctrl``.
 
-Both output currents are steered, never switched off. While the window is closed they flow into a dummy node, which a unity-gain follower (hv PMOS pair, 20 µA) holds at ``vctrl`` and a 0.5 pF cap_cmim keeps quiet. The window opens when ``sclk`` falls and closes when a copy of ``sclk`` delayed by a 20 kΩ rppd and a 30 fF cap_cmim has fallen through a NAND threshold (``gmen`` low holds that NAND high and the window closed). The window is shifted to VDDA by a cross-coupled level shifter and buffered into one complementary pair of gate signals. The NMOS and the PMOS steering pairs share those two gate signals, so the sink and the source are switched for the same time and their standing currents cancel on ``vctrl``.
+Both output currents are steered, never switched off. While the window is closed they flow into a dummy node, which a unity-gain follower (hv PMOS pair, 20 µA) holds at ``vctrl`` and a 0.5 pF cap_cmim keeps quiet. The window opens when ``sclk`` falls and closes when a copy of ``sclk`` delayed by a 20 kΩ rppd and a 30 fF cap_cmim has fallen through a NAND threshold (``gmen`` low holds that NAND high and the window closed). The window is shifted to VDDA by a cross-coupled level shifter and buffered into a chain of three inverters (``gate_n``, ``gate_p``, ``gate_q``). The sink's pair takes ``gate_n`` and ``gate_p``, and the source's pair ``gate_p`` and ``gate_q``. Each pair thus switches one inverter after the previous one, holds ``vctrl`` for the same time, and floats only while it hands over to the dummy node, so the charge its output gathers while floating goes to the dummy node rather than to the filter.
 
-The window's delay is a passive RC, so its length follows rppd and cap_cmim rather than the gate speed of the corner. The sampler contains no kit cell, and its 51 MOS devices replace the 39 MOS and eight kit cells (40 MOS) of the first version, which dominated its simulation cost.
+The window's delay is a passive RC, so its length follows rppd and cap_cmim rather than the gate speed of the corner. The sampler contains no kit cell.
 
-The steering times below come from ``benches/blocks/sampler.sp`` (``steer_on_ns`` and ``steer_off_ns``, at the half swing of the NMOS steering gate, after the 50% point of the falling edge of ``sclk``). The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends at 1.94 ns, so a comparator that fires at 1.5 ns there would see the Gm still driving ``vctrl``. The bench loads each ``sclk`` with the comparator and prints when it fires (``comparator_fire_ns``) and its margin over the end of the steering (``fire_margin_ns``).
+The comparator must fire after the steering has ended. The level shifter is slowest at the slow corner, where the steering ends about 1.9 ns after the falling edge of ``sclk``. The sampler bench loads each ``sclk`` with the comparator and prints when it fires and its margin over the end of the steering.
+
+Hold node
+---------
+
+The hold capacitor must exceed the gate capacitance that it holds, so that a linear kit capacitor, not the comparator's input channel, sets the held charge. The operating-point capacitances of the kit's PSP model at typical (gate to all other terminals, overlaps included) are these:
+
+=====================================================  ===========  ============
+Device                                                 tracking     evaluation
+=====================================================  ===========  ============
+Comparator input, 24 µm by 0.25 µm, in reset           32 fF
+Comparator input, 24 µm by 0.25 µm, latch firing                    65 fF
+Gm input, 5 µm by 0.2 µm, in saturation                10 fF        10 fF
+Sum (78 fF at ff)                                      42 fF        75 fF
+Hold capacitor, 7.6 µm square (79 fF at bcs)           88 fF        88 fF
+=====================================================  ===========  ============
+
+A charge measurement on the hold node (a ramp of 20 mV on ``hp`` with ``sclk`` low, slow corner) gives 143 fF for the earlier node with no hold capacitor and a 24 µm switch. Ron of that switch is 38 Ω at slow (an operating point at 1.14 V of gate drive), so Ron times the node was already 5 ps, and the divider onto the switch inputs (the step on ``xp`` for a 10 mV step on ``sp``, ``sclk`` high) was 0.585. The hold node grows with the switch by about 2.7 fF per µm of switch width (junctions, overlaps and the cancelling device), so Ron times C approaches about 2.3 ps however wide the switch is. With the 88 fF capacitor the switch must be about 50 µm for 4.85 ps at slow. The divider onto the switch inputs is 0.853 in tracking and 0.857 in hold at the fast corner (cap_cmim at bcs) and 0.851 at slow with the 3.0 pF coupling capacitor.
+
+The price is the load on branch B of the ring buffer. The coupling capacitor in series with the switch inputs presents about 0.4 pF to the 500 Ω branch, so its swing at the sampler falls, and Kd falls with it. The Gm tail was raised from 16 µA to 22 µA to recover part of it, and the bias branch of the tail mirror was halved to 10 µA to pay for it.
 
 Ports
 -----
@@ -36,95 +55,88 @@ hp, hn   out        held voltages, about 0.1 V common mode, to the comparator
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/sampler.sp`` with ``ib_gm`` set to the PTAT output that ``benches/blocks/bias.sp`` gives at each corner (19.85 µA at typical, 23.98 µA at slow, and at fast the 17.20 µA of the run without the ``ptg`` bypass). The bench drives each sampler from its own ring buffer, so that the sampler sees branch B's real swing, edges and output impedance, with the comparator and the dummy sampler as branch B's load and 100 fF a side on branch A. The ring buffer is fed by sines at 3.0375 GHz (N = 24.3) on 1.68 V through 333 Ω, the ring's load resistance. Their amplitude is the swing at ``op`` that ``benches/ring.sp`` gives in the band holding 3.0375 GHz at the same corner, at each end of the span. The sampling edges come from a PWL source through 50 Ω and an sg13g2_inv_8, and each edge is moved by the fractional residue as the DTC would move it, so that every sample lands at the same ring phase. Each ``sclk`` is loaded by the comparator and one sg13g2_buf_1, and each ``vctrl`` by the loop filter, held by its initial condition at 0.4 V or 1.6 V. Four copies run side by side, two at each end of the span, with the ring advanced by 6 ps more in the second copy of each pair. The advance of the first copy is set for each corner so that the pair brackets the lock point. For each copy the bench measures, over four reference cycles, the time from the zero crossing at the switch inputs to the 50% point of ``sclk`` at the switch gates (positive when the ring is early), the held difference, and the charge into ``vctrl``. It then interpolates both to the offset where the held difference is zero:
+All figures are schematic, from ``benches/blocks/sampler.sp``. ``ib_gm`` follows the PTAT output of ``benches/blocks/bias.sp`` through a linear fit in temperature (19.85 µA at 25 °C, 23.98 µA at 125 °C and 17.20 µA at -40 °C). The bench drives each sampler from its own ring buffer, so that the sampler sees branch B's real swing, edges and output impedance, with the comparator and the dummy sampler as branch B's load and 100 fF a side on branch A. The ring buffer is fed by sines at 3.0375 GHz (N = 24.3) on 1.68 V through 333 Ω, the ring's load resistance. Their amplitude is the swing at ``op`` that ``benches/ring.sp`` gives in the band holding 3.0375 GHz at the same corner, at each end of the span. The sampling edges come from a PWL source through 50 Ω and an sg13g2_inv_16, which stands in for the DTC's ``sclk`` driver sized for the new load, and each edge is moved by the fractional residue as the DTC would move it, so that every sample lands at the same ring phase. Each ``sclk`` is loaded by the comparator and one sg13g2_buf_1, and each ``vctrl`` by the loop filter, held by its initial condition at 0.4 V or 1.6 V.
+
+Four copies run side by side, two at each end of the span, with the ring advanced by 6 ps more in the second copy of each pair. A first pass runs to the third sampling edge and reads where the ring crosses zero at the switch inputs. Each pair is then moved with ``alter`` to straddle that crossing, and the measured pass runs from the operating point again. For each copy the bench measures, over four reference cycles, the time from the zero crossing at the switch inputs to the 50% point of ``sclk`` at the switch gates (positive when the ring is early), the held difference, and the charge into ``vctrl``. It then interpolates both to the offset where the held difference is zero:
 
 - ``sampling_skew_ps`` is that offset, the aperture and track lag of the switch.
 - ``net_charge_fc`` is the charge a cycle at that offset.
 - ``kd_ua_per_rad`` is the slope of the charge against the phase offset, divided by 8 ns.
 - ``static_offset_ps`` is the further shift of the lock point that the net charge gives, so the sampler locks at the sum of the skew and this offset.
+- ``crossover_mhz`` and ``phase_margin_deg`` follow from Kd as in Loop crossover.
+- ``swing_mv`` is the amplitude at ``sp``, half its peak-to-peak value.
 - ``ron_chold_ps`` is the lag of ``hp - hn`` behind the switch inputs late in the track phase, at the top of the span.
 - ``fire_margin_ns`` is the time from the end of the steering to the comparator's firing, both after the 50% point of the falling ``sclk``.
-- ``max_lv_v`` is the largest voltage across any two terminals of the thin-oxide devices of one sampler and its ring buffer.
+- ``sclk_load_ff`` is the charge into one ``sclk`` net over its rising edge, divided by VDDD.
+- ``sclk_fall_ps`` is the 90% to 10% fall time of ``sclk`` at the switch gates.
+- ``lv_max_v`` is the largest voltage across any two terminals of any thin-oxide device of the four samplers and their ring buffers over the whole measured pass, and the bench names the device.
 
-The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V), and the plain names give the worse end.
+The suffixes ``_low`` and ``_high`` name the ends of the span (0.4 V and 1.6 V). Each column is one run of ``tclsh scripts/blocksim.tcl benches/blocks/sampler.sp CORNER``. The ring's amplitude and Kv are picked by the analog supply, so a crossing takes those of the corner with its supply.
 
-============================================  ========  ========  ========
-Figure (schematic)                            typical   slow      fast
-============================================  ========  ========  ========
-op_converged                                  1         1         1
-kd_low_ua_per_rad (µA/rad), 0.4 V             2.17      1.47      2.16
-kd_high_ua_per_rad (µA/rad), 1.6 V            2.56      2.55      2.24
-net_charge_low_fc (fC a cycle)                0.82      1.79      0.53
-net_charge_high_fc (fC a cycle)               0.98      1.72      0.55
-sampling_skew_low_ps (ps)                     1.68      0.30      -0.38
-sampling_skew_high_ps (ps)                    1.80      0.33      -0.22
-static_offset_low_ps (ps)                     2.46      7.98      1.61
-static_offset_high_ps (ps)                    2.52      4.41      1.60
-held_slope_low_mv_per_ps (mV/ps)              4.13      2.48      4.90
-held_slope_high_mv_per_ps (mV/ps)             5.24      4.60      5.56
-swing at ``sp``, 0.4 V (mV amplitude)         226       170       222
-swing at ``sp``, 1.6 V (mV amplitude)         263       244       255
-ron_chold_ps (ps)                             3.74      5.00      3.19
-window_ns (``en``, ns)                        0.80      0.99      0.63
-steer_on_ns (ns)                              0.44      0.72      0.28
-steer_off_ns (ns)                             1.40      1.94      1.04
-comparator_fire_ns (ns)                       1.86      2.24      1.51
-fire_margin_ns (ns)                           0.46      0.30      0.47
-sclk_fall_ps (10% to 90%, ps)                 66.1      93.3      53.9
-max_lv_v (V)                                  1.513     1.506     1.509
-idda_ua (µA)                                  107.6     117.2     104.0
-iddd_ua (µA)                                  83.8      84.1      88.0
-supply_ua (µA)                                191.4     201.3     192.0
-CPU time (s)                                  162       167       221
-============================================  ========  ========  ========
+==================================  =============  =============  =============  =============  =============  =============  =============  =============
+Figure (schematic)                  typical        slow           fast           slow_cold      fast_hot       ss_bcs         ff_wcs         fast_hot_high
+==================================  =============  =============  =============  =============  =============  =============  =============  =============
+op_converged                        1              1              1              1              1              1              1              1
+kd_low_ua_per_rad (µA/rad), 0.4 V   1.73           1.02           1.82           2.21           0.67           1.58           1.84           0.84
+kd_high_ua_per_rad (µA/rad), 1.6 V  2.41           2.00           2.18           4.03           1.17           2.23           2.61           1.12
+crossover_low_mhz (MHz)             3.61           1.33           3.98           2.57           0.96           3.33           3.82           2.02
+crossover_high_mhz (MHz)            2.92           2.92           1.98           5.36           1.83           2.73           3.13           1.15
+phase_margin_low_deg (degrees)      60.5           53.6           59.9           60.8           47.0           60.8           60.2           59.3
+phase_margin_high_deg (degrees)     61.0           61.0           59.2           56.7           58.3           61.0           61.0           50.9
+net_charge_low_fc (fC a cycle)      -0.30          -0.19          -0.03          -0.64          -0.13          -0.58          0.14           0.23
+net_charge_high_fc (fC a cycle)     1.63           2.05           1.30           2.72           1.88           1.30           2.01           1.50
+sampling_skew_low_ps (ps)           -0.88          1.06           -3.57          6.81           -9.27          2.56           -4.10          -10.55
+sampling_skew_high_ps (ps)          -0.75          1.29           -3.44          6.94           -9.25          2.70           -4.02          -10.60
+static_offset_low_ps (ps)           -1.13          -1.25          -0.12          -1.89          -1.23          -2.41          0.50           1.76
+static_offset_high_ps (ps)          4.43           6.71           3.92           4.43           10.49          3.82           5.06           8.73
+held_slope_low_mv_per_ps (mV/ps)    2.89           1.60           3.48           2.81           1.43           2.82           2.83           1.82
+held_slope_high_mv_per_ps (mV/ps)   3.71           2.83           4.14           4.55           2.28           3.60           3.71           2.34
+swing_low_mv (mV), 0.4 V            141.6          124.6          160.9          133.7          126.0          135.1          149.2          145.3
+swing_high_mv (mV), 1.6 V           146.6          135.4          160.7          150.9          131.5          140.4          152.4          147.2
+ron_chold_ps (ps)                   3.34           4.84           2.69           3.56           4.19           3.38           3.42           3.78
+window_ns (ns)                      0.80           0.99           0.63           1.08           0.65           0.76           0.85           0.63
+steer_off_ns (ns)                   1.40           1.93           1.04           1.91           1.27           1.50           1.34           1.15
+comparator_fire_ns (ns)             1.86           2.23           1.51           2.50           1.59           1.90           1.84           1.51
+fire_margin_ns (ns)                 0.47           0.31           0.48           0.58           0.32           0.40           0.50           0.36
+sclk_load_ff (fF)                   248            241            252            240            248            240            257            251
+sclk_fall_ps (ps)                   62.4           85.7           51.5           76.6           69.5           71.2           57.2           62.7
+lv_max_v (V)                        1.515          1.509          1.516          1.649          1.561          1.534          1.490          1.561
+lv worst device                     xb3.xmh        xb3.xmh        xb4.xmh        xb4.xmh        xb3.xmh        xb3.xmh        xb3.xmh        xb3.xmh
+idda_ua (µA)                        119.8          124.2          119.5          112.6          128.4          117.7          122.1          136.9
+iddd_ua (µA)                        99.6           96.5           106.2          87.5           107.6          98.5           101.6          117.3
+supply_ua (µA)                      219.4          220.7          225.7          200.1          236.1          216.2          223.6          254.2
+==================================  =============  =============  =============  =============  =============  =============  =============  =============
 
 The supply current is that of one sampler, without the comparator, the bias current into ``ib_gm`` and the bench's drivers.
 
 Loop crossover
 --------------
 
-The loop figures come from the loop part of the model bench (``tclsh scripts/model.tcl -part loop``, schematic, one run at each corner), which drives the sampler from the ring and the ring buffer at ``vctrl`` of 1.0 V and takes ``ib_gm`` from the bias block. The parameter file carries Kd and the largest charge q_max of the Gm law, -q_max tanh(Kd Tref sin(2 pi (e - e0) / T) / q_max) + net, fitted to 12 sampling edges spread over the ring period. ``model.report`` gives the crossover and the phase margin at the channel's lock point (N = 24.3), and the same linear loop with Kd and Kv at 0.4 V and 1.6 V in the channel's band gives the ends of the span. ``settle_ns`` is that of ``model.report``, and ``python -m model.step settle`` gives it within 10 % (876 ns, 1056 ns and 828 ns).
+Near crossover the filter looks like R1 and there is no 1/N in the sub-sampling loop, so the crossover follows from Kd, the ring's Kv and the filter alone. The bench solves the open-loop gain
 
-=================================  ========  ========  ========
-Figure (model bench, schematic)    typical   slow      fast
-=================================  ========  ========  ========
-channel band, lock ``vctrl`` (V)   14, 1.08  5, 0.91   24, 1.00
-Kd, Gm law (µA/rad)                2.03      1.49      1.95
-Kd, sine over the period (µA/rad)  1.31      1.42      0.97
-q_max (fC)                         9.9       26.4      6.6
-net charge (fC a cycle)            0.54      1.49      -0.08
-Kd at lock (µA/rad)                2.05      1.45      1.95
-Kv at lock (MHz/V)                 287       282       261
-crossover at lock (MHz)            3.21      2.52      2.62
-phase margin at lock (degrees)     59.7      59.6      58.8
-crossover at 0.4 V (MHz)           3.85      1.83      3.67
-crossover at 1.6 V (MHz)           2.38      2.83      1.33
-settle_ns                          840       1044      756
-CPU time of the loop part (s)      449       441       492
-=================================  ========  ========  ========
+   L(s) = 2π Kv Kd (1 + s R1 C1) / (s² (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
 
-The crossover at the channel is 2.5 MHz to 3.3 MHz at every corner, against 1.7 MHz to 2.7 MHz with the 12 µA constant tail. Across the span it is not held. Kv changes by a factor of 2 at typical and almost 4 at fast between 0.4 V and 1.6 V, while Kd follows only the ring buffer's swing (a factor of 1.2 to 1.6), so the ends of the span sit between 1.3 MHz and 3.9 MHz. Holding them within 2.5 MHz to 3.5 MHz needs a flatter tuning curve in the ring, not more Gm.
+for \|L\| = 1 by bisection at each end of the span and prints the crossover and the phase margin there. It takes R1, C1 and C2 at their design values (6 kΩ, 35 pF, 2.5 pF) and Kv from ``benches/ring.sp`` at the same end of the span in the band that holds 3.0375 GHz (383 and 216 MHz/V at typical, 204 and 260 MHz/V at slow, 407 and 154 MHz/V at fast, at 0.4 V and 1.6 V). Kv is picked by the logic supply, so a crossing takes the Kv of the corner with its supply. With f_c of about Kd R1 Kv, a Kd of 1.5 µA/rad and a Kv of 300 MHz/V give 2.7 MHz.
 
-The sampler bench's own Kd, taken with sines into the ring buffer and 6 ps on either side of the held zero, reads higher at typical and fast. Near crossover the filter looks like R1 (6 kΩ) and there is no 1/N, so f_c is about Kd R1 Kv. With Kv from ``benches/ring.sp`` at the same corner and end of the span, the bench's Kd gives these estimates:
-
-=======  =====  ===========  ==========  ==========
-Corner   vctrl  Kd (µA/rad)  Kv (MHz/V)  f_c (MHz)
-=======  =====  ===========  ==========  ==========
-typical  0.4    2.17         383         4.99
-typical  1.6    2.56         216         3.32
-slow     0.4    1.47         204         1.80
-slow     1.6    2.55         260         3.98
-fast     0.4    2.16         407         5.27
-fast     1.6    2.24         154         2.07
-=======  =====  ===========  ==========  ==========
+The model bench (``tclsh scripts/model.tcl -part loop``) measures Kd from its own sampler deck at the lock point, near 1.0 V, and it was not rerun with the hold capacitors. Its Kd at N = 24.3 should fall between the bench's two ends at each corner, because the ring's swing at 1.0 V lies between those at 0.4 V and 1.6 V.
 
 Budget check
 ------------
 
-The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The sum stays within 8.3 ps at every corner and end of the span, but the static offset alone is 8.0 ps at the bottom of the span at slow and 2.5 ps at typical, over the 2 ps for the Gm offset. The net charge misses its 0.5 fC a cycle everywhere (0.53 fC to 0.55 fC at fast, 0.82 fC to 0.98 fC at typical and 1.7 fC to 1.8 fC at slow). It grew with the tail current, see Design failures. Ron times Chold is 5.00 ps at the slow corner, on the 5 ps of the budget. The comparator still fires 0.30 ns after the end of the steering at slow, and no thin-oxide device sees more than 1.513 V.
+The sampler's part of the static phase error is the skew plus the static offset. The budget gives it 10 ps for aperture and track lag and 2 ps for the Gm offset. The skew stays within 3.6 ps at typical, slow and fast. The static offset at the top of the span is 4.4 ps at typical, 6.7 ps at slow and 3.9 ps at fast, over the 2 ps for the Gm offset, because the net charge there is 1.3 fC to 2.1 fC a cycle against 0.5 fC. At the bottom of the span the net charge is below 0.3 fC at every corner. Ron times C is 4.84 ps at slow, within the 5 ps of the budget. The comparator fires 0.31 ns after the end of the steering at slow.
+
+Kd at the bottom of the span falls from 1.47 µA/rad to 1.02 µA/rad at slow, and the crossover there from 1.8 MHz to 1.33 MHz, because the coupling capacitor that the 0.85 divider needs loads branch B (124.6 mV at ``sp`` against 170 mV before). At the top of the span, and at typical and fast, the crossover stays between 2.0 MHz and 4.0 MHz. One sampler draws 219 µA to 226 µA (120 µA from VDDA and 100 µA from VDDD at typical), above the 0.2 mA of the budget. The larger part of the rise comes from the antiphase inverter, which now charges about 0.4 pF of dummy and cancelling gates every cycle. In power it is 0.42 mW, and 0.54 mW with the comparator, within the 0.7 mW for both.
+
+At the crossings the hot ff cases are the weakest. fast_hot gives Kd of 0.67 µA/rad and 1.17 µA/rad, a crossover of 0.96 MHz at the bottom of the span with 47° of margin, a skew of -9.3 ps and a static offset of 10.5 ps at the top. fast_hot_high gives 0.84 µA/rad and 1.12 µA/rad and a skew of -10.6 ps. Note that these crossings take the slow or fast corner's ring swing and Kv, not their own. slow_cold now finds its operating point, but the ring buffer's thin-oxide follower ``XMH`` sees 1.649 V across two of its terminals there, above 1.6 V. The net charge at the top of the span is 1.3 fC to 2.7 fC at every corner and crossing.
 
 Design failures
 ---------------
+
+The hold capacitors were first sized from an estimate of a 49 fF hold node and a coupling divider of 0.86. The charge and step measurements in Hold node give 143 fF and 0.585 for that circuit at slow, so an 88 fF capacitor needs a switch twice as wide and a coupling capacitor ten times as large, rather than the 2.5 times and the 0.70 divider that the estimate gave. A first sizing with a 44 µm switch, a 77 fF capacitor and a 2.0 pF coupling capacitor gave Ron times C of 5.01 ps and an ``sclk`` load of 219 fF at slow, so the switch was widened to 50 µm and the capacitor raised to 88 fF, which the comparator's gate in evaluation at ff needs with cap_cmim at bcs.
+
+With the larger coupling capacitor the bench's fixed advance of the ring no longer bracketed the held zero. The ring buffer's delay grew with its load, the samples fell 50 ps to 230 ps from the zero, and Kd read negative. The bench now runs a first pass to the third sampling edge, reads where the ring crosses zero at the switch inputs, and moves each pair of channels there with ``alter`` before the measured run. Its first version placed the pair from the held difference at the second edge. That difference was still 60 mV to 120 mV off, because the 10 kΩ bias resistors and the 3 pF coupling capacitor settle in 23 ns, so the bias resistors are now about 1 kΩ (3.5 ns). A crossing far from the edge is taken a ring period earlier, because the switch's kick adds crossings just after the edge.
+
+The Gm's source pair first shared ``gate_n`` and ``gate_p`` with the sink pair, so its output ``y`` floated for one inverter delay at the start of every window and then dumped the source current it had gathered into ``vctrl``. With both inputs tied and ``vctrl`` held at 0.4 V or 1.6 V (typical, a test deck of about 30 CPU s, 22 µA tail), the net charge was 1.00 fC and 1.02 fC a cycle. The source pair now takes ``gate_p`` and its inverse ``gate_q``, which gave -0.60 fC and 0.93 fC. The part left at the top of the span is not explained yet.
 
 The model bench first read Kd of 0.88 µA/rad to 0.99 µA/rad and a crossover of 1.4 MHz to 1.7 MHz, because ``model/params.py`` fitted one sine over the ring period to the Gm's charge. The charge is flat beyond about 30 ps from lock, where the pair is fully steered, so the sine took the fundamental of a flattened curve and read Kd up to 40 % below the slope at lock. The same runs fitted with the plant's own tanh law gave 1.65 µA/rad, 0.96 µA/rad and 1.92 µA/rad at typical, slow and fast, and a crossover of 2.66 MHz, 1.71 MHz and 2.59 MHz. ``model/params.py`` now fits the tanh law and writes q_max from the same fit instead of carrying 7.4 fC from the typical file.
 
@@ -161,4 +173,4 @@ With a 16 µA tail the steering edges left about 0.6 fC a cycle on ``vctrl`` eve
 Not run
 -------
 
-No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or 0.5 ps at the bench's held slope. The earlier DC check of the Gm with the window held open (a test copy with ``en`` brought out, 8 µA tail) was not repeated for the 16 µA Gm. ``benches/blocks/sampler.sp`` itself, with its constant 20 µA into ``ib_gm``, was not run on the present design. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
+No mismatch run was made. The random offset of the Gm pair is estimated from the kit's mismatch coefficients at about 3.1 mV (one sigma), or about 2 ps at the held slope of 1.6 mV/ps at the bottom of the span at slow. The model bench and the loop bench were not rerun with the hold capacitors, so the crossover at the lock point and the loop's settling are not measured for this circuit. The divider onto the switch inputs was measured at slow and fast only, and the tied-input charge test at typical only. The bench's first pass is not included in ``lv_max_v``. The reference spur from the load that ``sp`` and ``sn`` see was not measured here.
