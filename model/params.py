@@ -17,7 +17,6 @@ RIPPLE_START_S = 5e-9
 RIPPLE_WINDOW_S = (8e-9, 108e-9)
 TUNE_POINTS = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 TEST_CURRENT_A = 10e-6
-TEST_VREG_V = 0.01
 RAMP_END_S = 10.01e-6
 RAMP_START_S = 10e-9
 SAMPLE_START_S = 6e-9
@@ -265,6 +264,75 @@ def cycle_delays(time, ref, sclk, vddd, cycles):
     if len(delays) != cycles:
         fail(f"{len(delays)} DTC cycles, {cycles} expected")
     return rises[:cycles], np.array(delays)
+
+
+# supply ripple
+def ripple_paths(directory, ring_labels, reference_labels, cycles, vddd):
+    """Open-loop peak-to-peak edge errors of each rippled run against the quiet one, on each side of the loop.
+
+    The oscillator side's ripple_LABEL.dat holds OUTP minus OUTN, taken at its rising crossings. The reference
+    side's ripple_ref_LABEL.dat holds REF and sclk, taken from REF's rising edge to sclk's falling edge a cycle.
+    """
+    sides = {}
+    for side, labels in (("oscillator", ring_labels), ("reference", reference_labels)):
+        rippled = [label for label in labels if label != "quiet"]
+        if "quiet" not in labels or not rippled:
+            fail(f"the {side} side's ripple runs need a quiet run and at least one rippled run")
+        sides[side] = rippled
+    ring, reference = {}, {}
+
+    # oscillator side
+    time, output = read_wrdata(os.path.join(directory, "ripple_quiet.dat"), 1)
+    quiet = crossings(time, output)
+    for label in sides["oscillator"]:
+        time, output = read_wrdata(os.path.join(directory, f"ripple_{label}.dat"), 1)
+        ring[label] = edge_deviation_pkpk(quiet, crossings(time, output))
+
+    # reference side
+    time, ref, sclk = read_wrdata(os.path.join(directory, "ripple_ref_quiet.dat"), 2)
+    edges, quiet = cycle_delays(time, ref, sclk, vddd, cycles)
+    for label in sides["reference"]:
+        time, ref, sclk = read_wrdata(os.path.join(directory, f"ripple_ref_{label}.dat"), 2)
+        _, delays = cycle_delays(time, ref, sclk, vddd, cycles)
+        reference[label] = 2.0 * tone(edges[1:], (delays - quiet)[1:], RIPPLE_HZ, RIPPLE_START_S, trend=False)
+    return ring, reference
+
+
+def supply_section(ripple_v, ring, reference):
+    """Supply section of the parameter file from the run with every block's rail rippled at once (vdda).
+
+    Runs that ripple one block's rail alone only split the figure, so they stay out of its sum.
+    """
+    if "vdda" not in ring or "vdda" not in reference:
+        fail("no ripple run of the whole analog rail (vdda)")
+    return {"ripple_v": ripple_v, "ripple_hz": RIPPLE_HZ, "ring_paths_pkpk_s": {"vdda": ring["vdda"]},
+            "reference_paths_pkpk_s": {"vdda": reference["vdda"]}}
+
+
+def ripple_notes(ring, reference):
+    """Log figures (ps) of each rippled run's open-loop edge error."""
+    notes = {f"ripple_{label}_output_open_ps": value * 1e12 for label, value in ring.items()}
+    notes.update({f"ripple_{label}_sclk_open_ps": value * 1e12 for label, value in reference.items()})
+    return notes
+
+
+def supply(args):
+    """Replace the supply section of a parameter file by the ripple runs' paths."""
+    try:
+        with open(args.params) as handle:
+            data = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        fail(f"{args.params}: cannot read ({error})")
+    if not isinstance(data, dict) or "supply" not in data:
+        fail(f"{args.params}: no supply section")
+    ring, reference = ripple_paths(args.dir, args.labels.split(","), args.reference_labels.split(","), args.ripple_cycles,
+                                   args.vddd)
+    data["supply"] = supply_section(args.ripple, ring, reference)
+    data["origin"] = str(data.get("origin", "")) + "; supply paths from the ripple runs"
+    with open(args.out, "w") as handle:
+        json.dump(data, handle, indent=1)
+    for name, value in ripple_notes(ring, reference).items():
+        print(f"block_{name} = {value:.6g}")
 
 
 # impulse sensitivity
@@ -575,36 +643,24 @@ def build(args):
         carried = json.load(handle)
     sequence = [int(value) for value in args.sequence.split(",")]
     plant, figures, runs = block_plant(directory, args.band, args.temp, args.vddd, args.sample_cycles, args.warm_cycles,
-                                       sequence, ("itune", "iptat", "vreg"))
+                                       sequence, ("itune", "iptat"))
     tune = runs["tune"]
     reference = tune["tune3"][1]
     notes = {key: figures[key] for key in ("band_law_error_pct", "kv_low_mhz_per_v", "kv_high_mhz_per_v")}
     notes.update(ring_hz_per_a_itune=(tune["itune"][1] - reference) / TEST_CURRENT_A,
-                 ring_hz_per_a_ptat=(tune["iptat"][1] - reference) / TEST_CURRENT_A,
-                 ring_vreg_hz_per_v=(tune["vreg"][1] - reference) / TEST_VREG_V, drift_ppm_per_k=figures["drift_ppm_per_k"])
+                 ring_hz_per_a_ptat=(tune["iptat"][1] - reference) / TEST_CURRENT_A, drift_ppm_per_k=figures["drift_ppm_per_k"])
     for key in ("kd_ua_per_rad", "kd_sine_ua_per_rad", "gm_charge_max_fc", "net_charge_fc", "lock_point_ps",
                 "sampler_swing_v", "held_slope_mv_per_ps", "dtc_lsb_ps", "dtc_inl_pkpk_ps"):
         notes[key] = figures[key]
     held_slope, amplitude, window = runs["held_slope"], runs["amplitude"], runs["window"]
 
-    # reference path under ripple, against the DTC's quiet run
-    edges, delays = runs["dtc_edges"], runs["dtc_delays"]
-    reference_paths = {}
-    for label in ("refbuf", "dtc"):
-        time, ref, sclk = read_wrdata(os.path.join(directory, f"dtc_{label}.dat"), 2)
-        _, rippled = cycle_delays(time, ref, sclk, args.vddd, args.ripple_cycles)
-        count = args.ripple_cycles
-        reference_paths[label] = 2.0 * tone(edges[1:count], (rippled - delays[:count])[1:], RIPPLE_HZ,
-                                            RIPPLE_START_S, trend=False)
+
     for key in ("filter_fit_error", "cp_up20_ua", "cp_dn20_ua", "cp_up28_ua", "cp_dn28_ua"):
         notes[key] = figures[key]
 
-    # ring through bias, regulator and V-to-I under ripple
-    edges = {}
-    for label in ("quiet", "bias", "reg", "vtoi"):
-        time, ring = read_wrdata(os.path.join(directory, f"ripple_{label}.dat"), 1)
-        edges[label] = crossings(time, ring)
-    ring_paths = {label: edge_deviation_pkpk(edges["quiet"], edges[label]) for label in ("bias", "reg", "vtoi")}
+    # whole analog rail under ripple
+    ring_paths, reference_paths = ripple_paths(directory, args.labels.split(","), args.reference_labels.split(","),
+                                               args.ripple_cycles, args.vddd)
 
     # impulse sensitivity and device noise of the ring
     time, _, quiet_op = read_wrdata(os.path.join(directory, "isf_quiet.dat"), 2)
@@ -687,8 +743,7 @@ def build(args):
                   + ", ".join(CARRIED_PLANT) + ", DTC jitter, hold capacitance, Gm noise and the reference profile",
         "plant": {key: list(value) if isinstance(value, tuple) else value for key, value in plant.items()},
         "noise": noise,
-        "supply": {"ripple_v": args.ripple, "ripple_hz": RIPPLE_HZ, "ring_paths_pkpk_s": ring_paths,
-                   "reference_paths_pkpk_s": reference_paths},
+        "supply": supply_section(args.ripple, ring_paths, reference_paths),
         "fractional": dict(carried["fractional"]),
         "channels": carried["channels"],
         "nominal_ratio": carried["nominal_ratio"],
@@ -701,17 +756,14 @@ def build(args):
     notes.update(rail_settle_us=rail_settle * 1e6, gamma_rms=gamma_rms, gamma_dc=gamma_dc,
                  node_capacitance_ff=capacitance * 1e15, ring_flicker_corner_khz=corner / 1e3,
                  vtoi_noise_nv=math.sqrt(vtoi_white) * 1e9, vtoi_flicker_corner_khz=vtoi_corner / 1e3)
-    for label, value in ring_paths.items():
-        notes[f"ripple_{label}_open_ps"] = value * 1e12
-    for label, value in reference_paths.items():
-        notes[f"ripple_{label}_open_ps"] = value * 1e12
+    notes.update(ripple_notes(ring_paths, reference_paths))
     for name, value in notes.items():
         print(f"block_{name} = {value:.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model parameters from the model bench's block runs.")
-    parser.add_argument("step", choices=("plan", "build"))
+    parser.add_argument("step", choices=("plan", "build", "supply"))
     parser.add_argument("--dir", required=True)
     parser.add_argument("--ratio", type=float, default=24.3)
     parser.add_argument("--corner")
@@ -723,6 +775,9 @@ def main(argv=None):
     parser.add_argument("--kick-charge", type=float)
     parser.add_argument("--ripple", type=float)
     parser.add_argument("--ripple-cycles", type=int)
+    parser.add_argument("--labels", help="ripple runs of the oscillator side, separated by commas")
+    parser.add_argument("--reference-labels", help="ripple runs of the reference side, separated by commas")
+    parser.add_argument("--params", help="parameter file whose supply section the ripple runs replace")
     parser.add_argument("--warm-cycles", type=int)
     parser.add_argument("--sample-cycles", type=int)
     parser.add_argument("--sequence")
@@ -731,10 +786,14 @@ def main(argv=None):
     try:
         if args.step == "plan":
             plan(args.dir, args.ratio)
+        elif args.step == "supply":
+            absent = [name for name in ("params", "labels", "reference_labels", "ripple", "ripple_cycles", "out") if getattr(args, name) is None]
+            if absent:
+                fail(f"supply needs --{', --'.join(name.replace('_', '-') for name in absent)}")
+            supply(args)
         else:
-            needed = ("corner", "temp", "band", "period_s", "kicks", "kick_charge", "ripple", "ripple_cycles", "warm_cycles",
-                      "sample_cycles",
-                      "sequence", "out")
+            needed = ("corner", "temp", "band", "period_s", "kicks", "kick_charge", "ripple", "ripple_cycles", "labels",
+                      "reference_labels", "warm_cycles", "sample_cycles", "sequence", "out")
             absent = [name for name in needed if getattr(args, name) is None]
             if absent:
                 fail(f"build needs --{', --'.join(name.replace('_', '-') for name in absent)}")

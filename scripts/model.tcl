@@ -6,10 +6,30 @@ source [file join [file dirname [info script]] benchlib.tcl]
 
 # read the options
 # With -part loop only the decks behind the step response run, and the bench writes params.json and stops.
-set options [read_options [dict create jobs 4 lock 1 part all] $argv]
+# With -part ripple the plant's decks and the ripple runs give the supply figures alone. A corner from
+# scripts/corners.tcl with -dir runs the bench outside signoff, and -split 1 ripples each block's rail alone too.
+set options [read_options [dict create jobs 4 lock 1 part all vctrl 1.0 split 0 corner "" dir ""] $argv]
 dict with options {}
-if {$part ni {all loop}} { fail "unknown part $part, expected all or loop" }
+if {$part ni {all loop ripple}} { fail "unknown part $part, expected all, loop or ripple" }
+if {![string is double -strict $vctrl] || $vctrl < 0.4 || $vctrl > 1.6} { fail "vctrl $vctrl lies outside the span 0.4 to 1.6 V" }
 set run_limit [expr {2 * $jobs}]
+
+# stand in for signoff with a corner of scripts/corners.tcl
+if {$corner ne ""} {
+    if {$dir eq ""} { fail "-corner needs -dir" }
+    source [file join [file dirname [info script]] corners.tcl]
+    set dir [file normalize $dir]
+    file mkdir $dir
+    if {[catch {write_header $corner [file join $dir header.spice]} message]} { fail $message }
+    lassign [lrange $::corners($corner) 5 7] corner_temp corner_vdd corner_vddd
+    set cells [open [file join $dir cells.spice] w]
+    foreach path [lsort [glob [file join [file dirname [info script]] .. circuits *.spice]]] {
+        if {[file tail $path] ne "yardsynth.spice"} { puts $cells [slurp $path] }
+    }
+    close $cells
+    array set ::env [list SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_NETLIST [file join $dir cells.spice] \
+        SIGNOFF_DIR $dir SIGNOFF_VDD $corner_vdd SIGNOFF_VDDD $corner_vddd SIGNOFF_TEMP $corner_temp SIGNOFF_CORNER $corner]
+}
 
 # yield the CPU to the loop bench
 # The whole bench runs beside the loop bench's settling and transistor runs, the longest chain of
@@ -96,6 +116,30 @@ proc code_sources {sequence} {
     return [join $lines \n]
 }
 
+# run decks side by side, at most run_limit at a time
+# Each run is collected as soon as it ends, and a hook of a finished deck may queue further decks.
+proc run_pool {names hooks} {
+    global pool_ready
+    set waiting $names
+    set running [dict create]
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $::run_limit} {
+            set run [start_run [lindex $waiting 0]]
+            set waiting [lrange $waiting 1 end]
+            fileevent [lindex $run 1] readable [list set ::pool_ready [lindex $run 0]]
+            dict set running [lindex $run 0] $run
+        }
+        vwait ::pool_ready
+        set run [dict get $running $pool_ready]
+        dict unset running $pool_ready
+        fileevent [lindex $run 1] readable {}
+        finish_run $run
+        if {[dict exists $hooks [lindex $run 0]]} {
+            lappend waiting {*}[uplevel #0 [dict get $hooks [lindex $run 0]]]
+        }
+    }
+}
+
 # stage 1: band table, DTC, rail ramp, pump and filter
 set ripple_v 0.01
 set bands {0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 31}
@@ -105,79 +149,90 @@ set sequence {0 3 0 3 0 3 0 3 0 3 0 3 0 3 255 3 32 3 64 3 96 3 127 3 128 3 160 3
 set ripple_cycles 14
 write_deck bands bands.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] @BANDS@ $bands]
 write_deck dtc dtc.sp [list @DIODES@ [diodes {ib_ref ib_dtc}] @CODES@ [code_sources $sequence] \
-    @AMPLITUDE@ $ripple_v @TSTOP@ [format %.4e [expr {8e-9 * [llength $sequence] / 2 + 1e-9}]] \
-    @RIPPLESTOP@ [format %.4e [expr {$part eq "loop" ? 1e-9 : 8e-9 * $ripple_cycles + 1e-9}]]]
+    @TSTOP@ [format %.4e [expr {8e-9 * [llength $sequence] / 2 + 1e-9}]]]
 write_deck railramp railramp.sp [list @RAMP@ "10 us" @RAMPEND@ 10.01u @TSTOP@ 16u]
 write_deck pump pump.sp [list @DIODES@ [diodes {ib_cp}] @VCTRL@ 1.0]
-# The step response needs neither the rail ramp nor the DTC's ripple runs, which -part loop cuts to 1 ns.
-run_decks [expr {$part eq "loop" ? {bands dtc pump} : {bands dtc railramp pump}}]
+set first [dict create all {bands dtc railramp pump} loop {bands dtc pump} ripple {bands dtc pump}]
 
-# pick the channel's band from the table
-set plan [figures [measure plan --ratio 24.3]]
-need $plan {band period_s ratio_offset_s} "the band table"
-set band [dict get $plan band]
-set period [dict get $plan period_s]
-set maxstep [format %.4e [expr {$period / 50.0}]]
-puts "model: channel band $band, ring period [format %.2f [expr {$period * 1e12}]] ps at 1.0 V"
+# stage 2: tuning, sampler, ripple and impulse sensitivity in the channel's band
+# The band table alone decides the band, so stage 2 starts while the DTC and the rail ramp still run.
+proc second_stage {} {
+    global part band period maxstep sample_cycles warm_cycles sequence ripple_cycles ripple_v rippled vctrl split temp vddd kicks charge
+    set plan [figures [measure plan --ratio 24.3]]
+    need $plan {band period_s ratio_offset_s} "the band table"
+    set band [dict get $plan band]
+    set period [dict get $plan period_s]
+    set maxstep [format %.4e [expr {$period / 50.0}]]
+    puts "model: channel band $band, ring period [format %.2f [expr {$period * 1e12}]] ps at 1.0 V"
 
-# stage 2: tuning, sampler, ripple and impulse sensitivity in that band
-# The loop part leaves out the supply rows and runs the temperature rows straight after 1.0 V.
-set rows [expr {$part eq "loop" ? {0 1 2 4 5 6 3 10 11} : {0 1 2 3 4 5 6 7 8 9 10 11}}]
-write_deck tune tune.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
-    {*}[band_bits $band] @PERIOD@ [format %.4e $period] @ROWS@ $rows @DITUNE@ 10u @DIPTAT@ 10u @DVREG@ 0.01 \
-    @TWARM@ [expr {$temp + 5}] @TCOOL@ [expr {$temp - 5}]]
+    # tuning rows, the temperature rows straight after 1.0 V in the loop part
+    set rows [expr {$part eq "loop" ? {0 1 2 4 5 6 3 10 11} : {0 1 2 3 4 5 6 7 8 10 11}}]
+    write_deck tune tune.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
+        {*}[band_bits $band] @PERIOD@ [format %.4e $period] @ROWS@ $rows @DITUNE@ 10u @DIPTAT@ 10u @DVREG@ 0.01 \
+        @TWARM@ [expr {$temp + 5}] @TCOOL@ [expr {$temp - 5}]]
 
-# sampling edges spread over the ring's period
-set sample_cycles 14
-set spacing [expr {8e-9 + [dict get $plan ratio_offset_s]}]
-set clock {0 0}
-for {set k 0} {$k < $sample_cycles} {incr k} {
-    set fall [expr {6e-9 + $k * $spacing}]
-    foreach {dt level} [list -4e-9 0 -3.94e-9 $vddd 0 $vddd 60e-12 0] {
-        lappend clock [format %.5e [expr {$fall + $dt}]] [expr {$level == 0 ? $vddd : 0}]
+    # sampling edges spread over the ring's period
+    set spacing [expr {8e-9 + [dict get $plan ratio_offset_s]}]
+    set clock {0 0}
+    for {set k 0} {$k < $sample_cycles} {incr k} {
+        set fall [expr {6e-9 + $k * $spacing}]
+        foreach {dt level} [list -4e-9 0 -3.94e-9 $vddd 0 $vddd 60e-12 0] {
+            lappend clock [format %.5e [expr {$fall + $dt}]] [expr {$level == 0 ? $vddd : 0}]
+        }
     }
-}
-set samplestop [format %.4e [expr {6e-9 + $sample_cycles * $spacing + 1e-9}]]
-write_deck sampler sampler.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_gm}] \
-    {*}[band_bits $band] @VCTRL@ 1.0 @CLOCK@ [join $clock { }] @TSTOP@ $samplestop @MAXSTEP@ $maxstep]
+    set samplestop [format %.4e [expr {6e-9 + $sample_cycles * $spacing + 1e-9}]]
+    write_deck sampler sampler.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_gm}] \
+        {*}[band_bits $band] @VCTRL@ 1.0 @CLOCK@ [join $clock { }] @TSTOP@ $samplestop @MAXSTEP@ $maxstep]
+    if {$part eq "loop"} { return {sampler tune} }
 
-# loop part: the plant's parameters alone
-if {$part eq "loop"} {
-    run_decks {sampler tune}
-    set params [file join $rundir params.json]
-    if {[catch {exec $python -m model.step params --dir $rundir --corner $corner --temp $temp --vddd $vddd --band $band \
-            --sample-cycles $sample_cycles --warm-cycles $warm_cycles --sequence [join $sequence ,] --out $params 2>@stderr} output]} {
-        fail "loop parameters: $output"
+    # whole analog rail rippled at once, against a quiet run, one deck for each side of the loop
+    # The oscillator side ends at OUTP and OUTN, the reference side at sclk. Its step stays at 5 ps as in the DTC deck.
+    set oscillator_rails [dict create bias vbias reg vreg vtoi vvtoi sampler vsampler pump vpump outbuf voutbuf]
+    set reference_rails [dict create bias vbias refbuf vrefbuf dtc vdtcrail sampler vsampler]
+    set ripplestop [format %.4e [expr {8e-9 * $ripple_cycles + 1e-9}]]
+    set ripples {}
+    foreach side {oscillator reference} {
+        set rails [set ${side}_rails]
+        set runs [dict create quiet {} vdda [dict values $rails]]
+        if {$split} {
+            dict for {label rail} $rails { dict set runs $label [list $rail] }
+        }
+        dict set rippled $side [dict keys $runs]
+        dict for {label railset} $runs {
+            set alters {}
+            foreach rail $railset { lappend alters "alter @$rail\[sin\] = \[ \$&vddc $ripple_v 10meg 5n \]" }
+            if {$side eq "oscillator"} {
+                write_deck ripple_$label ripple.sp [list @HOLD@ $::filter_hold @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_gm ib_cp ib_out}] \
+                    {*}[band_bits $band] @VCTRL@ $vctrl @ALTERS@ [join $alters \n] @LABEL@ $label @TSTOP@ $ripplestop @MAXSTEP@ $maxstep]
+                lappend ripples ripple_$label
+            } else {
+                write_deck ripple_ref_$label ripple_ref.sp [list @DIODES@ [diodes {ib_ref ib_dtc ib_gm}] \
+                    @CODES@ [code_sources [lrange $sequence 0 [expr {2 * $ripple_cycles - 1}]]] @VCTRL@ $vctrl \
+                    @ALTERS@ [join $alters \n] @LABEL@ $label @TSTOP@ $ripplestop]
+                lappend ripples ripple_ref_$label
+            }
+        }
     }
-    puts "model: wrote $params from [format %.0f $cpu_total] CPU s of block runs"
-    exit 0
-}
+    if {$part eq "ripple"} { return [list {*}$ripples sampler tune] }
 
-set ripples {}
-foreach {label rail amplitude} [list quiet vbias 0 bias vbias $ripple_v reg vreg $ripple_v vtoi vvtoi $ripple_v] {
-    write_deck ripple_$label ripple.sp [list @OSCILLATOR@ [oscillator] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
-        {*}[band_bits $band] @VCTRL@ 1.0 @RAIL@ $rail @AMPLITUDE@ $amplitude @LABEL@ $label @TSTOP@ 110n @MAXSTEP@ $maxstep]
-    lappend ripples ripple_$label
-}
-
-# 36 kicks of 2 fC, each about four periods after the last and a little later in the period
-set kicks 36
-set charge 2e-15
-set width 10e-12
-set points {0 0}
-for {set k 0} {$k < $kicks} {incr k} {
-    set at [expr {3e-9 + $k * (4.0 + 1.0 / $kicks) * $period}]
-    foreach {dt level} [list 0 0 2e-12 [expr {$charge / $width}] $width [expr {$charge / $width}] [expr {$width + 2e-12}] 0] {
-        lappend points [format %.5e [expr {$at + $dt}]] $level
+    # 36 kicks of 2 fC, each about four periods after the last and a little later in the period
+    set kicks 36
+    set charge 2e-15
+    set width 10e-12
+    set points {0 0}
+    for {set k 0} {$k < $kicks} {incr k} {
+        set at [expr {3e-9 + $k * (4.0 + 1.0 / $kicks) * $period}]
+        foreach {dt level} [list 0 0 2e-12 [expr {$charge / $width}] $width [expr {$charge / $width}] [expr {$width + 2e-12}] 0] {
+            lappend points [format %.5e [expr {$at + $dt}]] $level
+        }
     }
-}
-set isfstop [format %.4e [expr {3e-9 + ($kicks + 2) * 4.1 * $period}]]
-write_deck isf isf.sp [list @OSCILLATOR@ [oscillator [source_hold 0]] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
-    {*}[band_bits $band] @VCTRL@ 1.0 @KICKS@ [join $points { }] @TSTOP@ $isfstop @MAXSTEP@ [format %.4e [expr {$period / 200.0}]]]
-# device noise at a switched point of the ring's cycle, one .noise a deck
-# Only the input source of each carries an AC value, because ngspice keeps the others in the gain.
-# The ring deck then reads the gain from each tail mirror input to the test port, one source at a time.
-set tail_gains "* Gain from each tail mirror input to the test port
+    set isfstop [format %.4e [expr {3e-9 + ($kicks + 2) * 4.1 * $period}]]
+    write_deck isf isf.sp [list @OSCILLATOR@ [oscillator [source_hold 0]] @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] \
+        {*}[band_bits $band] @VCTRL@ 1.0 @KICKS@ [join $points { }] @TSTOP@ $isfstop @MAXSTEP@ [format %.4e [expr {$period / 200.0}]]]
+    # device noise at a switched point of the ring's cycle, one .noise a deck
+    # Only the input source of each carries an AC value, because ngspice keeps the others in the gain.
+    # The ring deck then reads the gain from each tail mirror input to the test port, one source at a time.
+    set tail_gains "* Gain from each tail mirror input to the test port
 alter inoise acmag = 0
 alter itune acmag = 1
 ac dec 10 1k 1g
@@ -188,17 +243,54 @@ alter iptat acmag = 1
 ac dec 10 1k 1g
 let gain = mag(v(op,on))
 wrdata gain_iptat.dat gain"
-foreach {label output source ring_ac vtoi_ac gains} [list ring v(op,on) Inoise 1 0 $tail_gains vtoi v(nsense) Vctl 0 1 ""] {
-    write_deck noise_$label noise.sp [list @OSCILLATOR@ [oscillator [source_hold $vtoi_ac]] \
-        @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] {*}[band_bits $band] @VCTRL@ 1.0 @OUTPUT@ $output \
-        @SOURCE@ $source @IAC@ $ring_ac @LABEL@ $label @GAINS@ $gains]
+    foreach {label output source ring_ac vtoi_ac gains} [list ring v(op,on) Inoise 1 0 $tail_gains vtoi v(nsense) Vctl 0 1 ""] {
+        write_deck noise_$label noise.sp [list @OSCILLATOR@ [oscillator [source_hold $vtoi_ac]] \
+            @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf}] {*}[band_bits $band] @VCTRL@ 1.0 @OUTPUT@ $output \
+            @SOURCE@ $source @IAC@ $ring_ac @LABEL@ $label @GAINS@ $gains]
+    }
+    # longest runs first
+    return [list isf {*}$ripples sampler noise_ring noise_vtoi tune]
 }
-run_decks [list {*}$ripples isf sampler tune noise_ring noise_vtoi]
+
+set sample_cycles 14
+run_pool [dict get $first $part] [dict create bands second_stage]
+
+# loop part: the plant's parameters alone
+if {$part eq "loop"} {
+    set params [file join $rundir params.json]
+    if {[catch {exec $python -m model.step params --dir $rundir --corner $corner --temp $temp --vddd $vddd --band $band \
+            --sample-cycles $sample_cycles --warm-cycles $warm_cycles --sequence [join $sequence ,] --out $params 2>@stderr} output]} {
+        fail "loop parameters: $output"
+    }
+    puts "model: wrote $params from [format %.0f $cpu_total] CPU s of block runs"
+    exit 0
+}
+
+# ripple part: the supply figures on the plant's loop
+if {$part eq "ripple"} {
+    set params [file join $rundir params.json]
+    if {[catch {exec $python -m model.step params --dir $rundir --corner $corner --temp $temp --vddd $vddd --band $band \
+            --sample-cycles $sample_cycles --warm-cycles $warm_cycles --sequence [join $sequence ,] --out $params 2>@stderr} output]} {
+        fail "loop parameters: $output"
+    }
+    puts [measure supply --params $params --labels [join [dict get $rippled oscillator] ,] \
+        --reference-labels [join [dict get $rippled reference] ,] --ripple $ripple_v \
+        --ripple-cycles $ripple_cycles --vddd $vddd --out $params]
+    set report [file join $rundir report.txt]
+    if {[catch {exec $python -m model.report $params > $report 2>@stderr} message]} { fail "model report: $message" }
+    foreach line [split [slurp $report] \n] {
+        if {[regexp {^(supply_|crossover_mhz|phase_margin_deg|kd_ua|kv_mhz)} $line]} { puts $line }
+    }
+    puts "cpu_minutes = [format %.2f [expr {$cpu_total / 60.0}]]"
+    puts "model: supply figures at vctrl $vctrl V from this corner's schematic block runs, the other figures of params.json carried"
+    exit 0
+}
 
 # parameters of this corner
 set params [file join $rundir params.json]
 puts [measure build --corner $corner --temp $temp --vddd $vddd --band $band --period-s $period --kicks $kicks --kick-charge $charge \
-    --ripple $ripple_v --ripple-cycles $ripple_cycles --warm-cycles $warm_cycles --sample-cycles $sample_cycles --sequence [join $sequence ,] --out $params]
+    --ripple $ripple_v --ripple-cycles $ripple_cycles --labels [join [dict get $rippled oscillator] ,] \
+    --reference-labels [join [dict get $rippled reference] ,] --warm-cycles $warm_cycles --sample-cycles $sample_cycles --sequence [join $sequence ,] --out $params]
 
 # model figures
 set report [file join $rundir report.txt]

@@ -364,3 +364,97 @@ def test_gm_law_is_recovered_from_its_samples():
     # an early ring that adds charge has the wrong sign
     with pytest.raises(ValueError):
         params.gm_fit(errors, -charges, period)
+
+
+def write_ripple_run(directory, label, output_shift, delay_shift, vddd=1.2):
+    """Both sides' wrdata files of one ripple run, with edge shifts given as functions of time.
+
+    OUTP minus OUTN is a 3 GHz sine. sclk falls 500 ps after each REF edge and rises again with no shift.
+    """
+    time = np.arange(0, 113e-9, 1e-12)
+    output = 0.4 * np.sin(2 * np.pi * 3e9 * (time - output_shift(time)))
+    rises = 4e-9 + 8e-9 * np.arange(15)
+    ref_t, ref_v, sclk_t, sclk_v = [0.0], [0.0], [0.0], [vddd]
+    for rise in rises:
+        ref_t += [rise - 0.15e-9, rise + 0.15e-9, rise + 3.85e-9, rise + 4.15e-9]
+        ref_v += [0.0, 1.2, 1.2, 0.0]
+        fall = rise + 500e-12 + delay_shift(rise)
+        sclk_t += [fall - 30e-12, fall + 30e-12, rise + 4.5e-9, rise + 4.56e-9]
+        sclk_v += [vddd, 0.0, 0.0, vddd]
+    ref = np.interp(time, ref_t, ref_v)
+    sclk = np.interp(time, sclk_t, sclk_v)
+    np.savetxt(directory / f"ripple_{label}.dat", np.column_stack([time, output]))
+    np.savetxt(directory / f"ripple_ref_{label}.dat", np.column_stack([time, ref, time, sclk]))
+
+
+def ripple_of(amplitude):
+    return lambda t: amplitude * np.sin(2 * np.pi * 10e6 * (np.asarray(t) - 5e-9)) * (np.asarray(t) > 5e-9)
+
+
+def test_ripple_paths_on_each_side(tmp_path):
+    write_ripple_run(tmp_path, "quiet", ripple_of(0.0), ripple_of(0.0))
+    write_ripple_run(tmp_path, "vdda", ripple_of(3e-12), ripple_of(1.5e-12))
+    write_ripple_run(tmp_path, "bias", ripple_of(0.5e-12), ripple_of(0.0))
+    labels = ["quiet", "vdda", "bias"]
+    ring, reference = params.ripple_paths(str(tmp_path), labels, labels, 14, 1.2)
+    print(f"ripple paths: output {ring['vdda'] * 1e12:.4f} ps, sclk {reference['vdda'] * 1e12:.4f} ps, "
+          f"bias alone {ring['bias'] * 1e12:.4f} ps and {reference['bias'] * 1e12:.4f} ps")
+    assert ring["vdda"] == pytest.approx(6e-12, rel=0.01)
+    assert reference["vdda"] == pytest.approx(3e-12, rel=0.01)
+    assert ring["bias"] == pytest.approx(1e-12, rel=0.01)
+    assert reference["bias"] < 0.01e-12
+
+    # each side takes its own runs
+    ring, reference = params.ripple_paths(str(tmp_path), ["quiet", "vdda"], ["quiet", "vdda", "bias"], 14, 1.2)
+    assert set(ring) == {"vdda"} and set(reference) == {"vdda", "bias"}
+
+    # only the whole rail enters the figure
+    section = params.supply_section(0.01, ring, reference)
+    assert section["ring_paths_pkpk_s"] == {"vdda": ring["vdda"]}
+    assert section["reference_paths_pkpk_s"] == {"vdda": reference["vdda"]}
+    with pytest.raises(ValueError):
+        params.supply_section(0.01, {"bias": 1e-12}, {"bias": 1e-12})
+
+
+def test_ripple_paths_refuse_bad_runs(tmp_path):
+    write_ripple_run(tmp_path, "quiet", ripple_of(0.0), ripple_of(0.0))
+    write_ripple_run(tmp_path, "vdda", ripple_of(3e-12), ripple_of(1.5e-12))
+    both = ["quiet", "vdda"]
+
+    # no quiet run, no rippled run, a missing run or a garbled one
+    with pytest.raises(ValueError):
+        params.ripple_paths(str(tmp_path), ["vdda"], both, 14, 1.2)
+    with pytest.raises(ValueError):
+        params.ripple_paths(str(tmp_path), both, ["quiet"], 14, 1.2)
+    with pytest.raises(ValueError):
+        params.ripple_paths(str(tmp_path), both + ["dtc"], both, 14, 1.2)
+    with pytest.raises(ValueError):
+        params.ripple_paths(str(tmp_path), both, both + ["dtc"], 14, 1.2)
+    (tmp_path / "ripple_ref_dtc.dat").write_text("0 1.2 0\nnot a number\n")
+    with pytest.raises(ValueError):
+        params.ripple_paths(str(tmp_path), both, ["quiet", "dtc"], 14, 1.2)
+
+    # more DTC cycles than the run holds
+    with pytest.raises(ValueError):
+        params.ripple_paths(str(tmp_path), both, both, 40, 1.2)
+
+
+def test_supply_step_replaces_the_section(tmp_path):
+    write_ripple_run(tmp_path, "quiet", ripple_of(0.0), ripple_of(0.0))
+    write_ripple_run(tmp_path, "vdda", ripple_of(2e-12), ripple_of(1e-12))
+    data = json.loads(TYPICAL.read_text())
+    source = tmp_path / "params.json"
+    source.write_text(json.dumps(data))
+    out = tmp_path / "supply.json"
+    arguments = ["supply", "--dir", str(tmp_path), "--params", str(source), "--labels", "quiet,vdda",
+                 "--reference-labels", "quiet,vdda", "--ripple", "0.01", "--ripple-cycles", "14", "--out", str(out)]
+    assert params.main(arguments) == 0
+    loaded, plant = load_params(out)
+    assert loaded["supply"]["ring_paths_pkpk_s"]["vdda"] == pytest.approx(4e-12, rel=0.01)
+    assert loaded["supply"]["reference_paths_pkpk_s"]["vdda"] == pytest.approx(2e-12, rel=0.01)
+    print(f"supply step: {loaded['supply']}")
+
+    # a missing option or parameter file fails
+    assert params.main(arguments[:4] + arguments[6:]) == 1
+    source.unlink()
+    assert params.main(arguments) == 1

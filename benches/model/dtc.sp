@@ -1,11 +1,9 @@
-* DTC delay over a code sequence, with the reference buffer and DTC on rails of their own
+* DTC delay over a code sequence
 
 * Supplies
-* The two analog rails carry 10 MHz of ripple from 5 ns only when their amplitude is altered from zero.
-.csparam vddc={vdd}
 Vbias vddb 0 {vdd}
-Vrefbuf vddf 0 dc {vdd} sin({vdd} 0 10meg 5n)
-Vdtcrail vddt 0 dc {vdd} sin({vdd} 0 10meg 5n)
+Vrefbuf vddf 0 {vdd}
+Vdtcrail vddt 0 {vdd}
 VDDD vddd 0 {vddd}
 VL vddl 0 {vddd}
 
@@ -35,27 +33,7 @@ XLR regclk sclk vddl 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(REF) v(sclk)
-* Runs 1 to 3: quiet, reference buffer rippled, DTC rippled
-foreach run 1 2 3
-  if $run = 1
-    set label = quiet
-  end
-  if $run = 2
-    set label = refbuf
-    alter @vrefbuf[sin] = [ $&vddc @AMPLITUDE@ 10meg 5n ]
-  end
-  if $run = 3
-    set label = dtc
-    alter @vrefbuf[sin] = [ $&vddc 0 10meg 5n ]
-    alter @vdtcrail[sin] = [ $&vddc @AMPLITUDE@ 10meg 5n ]
-  end
-  if $run = 1
-    tran 5p @TSTOP@ 0 5p
-  else
-    tran 5p @RIPPLESTOP@ 0 5p
-  end
-  wrdata dtc_{$label}.dat v(REF) v(sclk)
-  destroy all
-end
+tran 5p @TSTOP@ 0 5p
+wrdata dtc_quiet.dat v(REF) v(sclk)
 .endc
 .end
