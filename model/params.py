@@ -267,34 +267,26 @@ def cycle_delays(time, ref, sclk, vddd, cycles):
 
 
 # supply ripple
-def ripple_paths(directory, ring_labels, reference_labels, cycles, vddd):
+def ripple_paths(directory, labels, cycles, vddd):
     """Open-loop peak-to-peak edge errors of each rippled run against the quiet one, on each side of the loop.
 
-    The oscillator side's ripple_LABEL.dat holds OUTP minus OUTN, taken at its rising crossings. The reference
-    side's ripple_ref_LABEL.dat holds REF and sclk, taken from REF's rising edge to sclk's falling edge a cycle.
+    Each ripple_LABEL.dat holds OUTP minus OUTN, REF and sclk. The oscillator side is taken at the rising
+    crossings of OUTP minus OUTN, the reference side from REF's rising edge to sclk's falling edge a cycle.
     """
-    sides = {}
-    for side, labels in (("oscillator", ring_labels), ("reference", reference_labels)):
-        rippled = [label for label in labels if label != "quiet"]
-        if "quiet" not in labels or not rippled:
-            fail(f"the {side} side's ripple runs need a quiet run and at least one rippled run")
-        sides[side] = rippled
+    rippled = [label for label in labels if label != "quiet"]
+    if "quiet" not in labels or not rippled:
+        fail("the ripple runs need a quiet run and at least one rippled run")
+    runs = {}
+    for label in ["quiet"] + rippled:
+        time, output, ref, sclk = read_wrdata(os.path.join(directory, f"ripple_{label}.dat"), 3)
+        edges, delays = cycle_delays(time, ref, sclk, vddd, cycles)
+        runs[label] = (crossings(time, output), edges, delays)
+    quiet_output, edges, quiet_delays = runs["quiet"]
     ring, reference = {}, {}
-
-    # oscillator side
-    time, output = read_wrdata(os.path.join(directory, "ripple_quiet.dat"), 1)
-    quiet = crossings(time, output)
-    for label in sides["oscillator"]:
-        time, output = read_wrdata(os.path.join(directory, f"ripple_{label}.dat"), 1)
-        ring[label] = edge_deviation_pkpk(quiet, crossings(time, output))
-
-    # reference side
-    time, ref, sclk = read_wrdata(os.path.join(directory, "ripple_ref_quiet.dat"), 2)
-    edges, quiet = cycle_delays(time, ref, sclk, vddd, cycles)
-    for label in sides["reference"]:
-        time, ref, sclk = read_wrdata(os.path.join(directory, f"ripple_ref_{label}.dat"), 2)
-        _, delays = cycle_delays(time, ref, sclk, vddd, cycles)
-        reference[label] = 2.0 * tone(edges[1:], (delays - quiet)[1:], RIPPLE_HZ, RIPPLE_START_S, trend=False)
+    for label in rippled:
+        output, _, delays = runs[label]
+        ring[label] = edge_deviation_pkpk(quiet_output, output)
+        reference[label] = 2.0 * tone(edges[1:], (delays - quiet_delays)[1:], RIPPLE_HZ, RIPPLE_START_S, trend=False)
     return ring, reference
 
 
@@ -325,8 +317,7 @@ def supply(args):
         fail(f"{args.params}: cannot read ({error})")
     if not isinstance(data, dict) or "supply" not in data:
         fail(f"{args.params}: no supply section")
-    ring, reference = ripple_paths(args.dir, args.labels.split(","), args.reference_labels.split(","), args.ripple_cycles,
-                                   args.vddd)
+    ring, reference = ripple_paths(args.dir, args.labels.split(","), args.ripple_cycles, args.vddd)
     data["supply"] = supply_section(args.ripple, ring, reference)
     data["origin"] = str(data.get("origin", "")) + "; supply paths from the ripple runs"
     with open(args.out, "w") as handle:
@@ -659,8 +650,7 @@ def build(args):
         notes[key] = figures[key]
 
     # whole analog rail under ripple
-    ring_paths, reference_paths = ripple_paths(directory, args.labels.split(","), args.reference_labels.split(","),
-                                               args.ripple_cycles, args.vddd)
+    ring_paths, reference_paths = ripple_paths(directory, args.labels.split(","), args.ripple_cycles, args.vddd)
 
     # impulse sensitivity and device noise of the ring
     time, _, quiet_op = read_wrdata(os.path.join(directory, "isf_quiet.dat"), 2)
@@ -775,8 +765,7 @@ def main(argv=None):
     parser.add_argument("--kick-charge", type=float)
     parser.add_argument("--ripple", type=float)
     parser.add_argument("--ripple-cycles", type=int)
-    parser.add_argument("--labels", help="ripple runs of the oscillator side, separated by commas")
-    parser.add_argument("--reference-labels", help="ripple runs of the reference side, separated by commas")
+    parser.add_argument("--labels", help="ripple runs, separated by commas")
     parser.add_argument("--params", help="parameter file whose supply section the ripple runs replace")
     parser.add_argument("--warm-cycles", type=int)
     parser.add_argument("--sample-cycles", type=int)
@@ -787,13 +776,13 @@ def main(argv=None):
         if args.step == "plan":
             plan(args.dir, args.ratio)
         elif args.step == "supply":
-            absent = [name for name in ("params", "labels", "reference_labels", "ripple", "ripple_cycles", "out") if getattr(args, name) is None]
+            absent = [name for name in ("params", "labels", "ripple", "ripple_cycles", "out") if getattr(args, name) is None]
             if absent:
                 fail(f"supply needs --{', --'.join(name.replace('_', '-') for name in absent)}")
             supply(args)
         else:
             needed = ("corner", "temp", "band", "period_s", "kicks", "kick_charge", "ripple", "ripple_cycles", "labels",
-                      "reference_labels", "warm_cycles", "sample_cycles", "sequence", "out")
+                      "warm_cycles", "sample_cycles", "sequence", "out")
             absent = [name for name in needed if getattr(args, name) is None]
             if absent:
                 fail(f"build needs --{', --'.join(name.replace('_', '-') for name in absent)}")

@@ -34,7 +34,7 @@ if {$corner ne ""} {
 # yield the CPU to the loop bench
 # The whole bench runs beside the loop bench's settling and transistor runs, the longest chain of
 # the sign-off, and finishes well within it at the lower priority.
-if {$part eq "all"} { set niceness 10 }
+if {$part eq "all" && $corner eq ""} { set niceness 10 }
 
 read_environment
 puts "model: $corner corner, VDDA $vdd V, VDDD $vddd V, $temp C, runs in $rundir"
@@ -185,33 +185,25 @@ proc second_stage {} {
         {*}[band_bits $band] @VCTRL@ 1.0 @CLOCK@ [join $clock { }] @TSTOP@ $samplestop @MAXSTEP@ $maxstep]
     if {$part eq "loop"} { return {sampler tune} }
 
-    # whole analog rail rippled at once, against a quiet run, one deck for each side of the loop
-    # The oscillator side ends at OUTP and OUTN, the reference side at sclk. Its step stays at 5 ps as in the DTC deck.
-    set oscillator_rails [dict create bias vbias reg vreg vtoi vvtoi sampler vsampler pump vpump outbuf voutbuf]
-    set reference_rails [dict create bias vbias refbuf vrefbuf dtc vdtcrail sampler vsampler]
+    # whole analog rail rippled at once, against a quiet run
+    # One deck holds both sides of the loop, so that sclk from the DTC clocks the sampler on the ring buffer.
+    # The step stays at 5 ps or less for the DTC's edges, as in its own deck.
+    set rails [dict create bias vbias reg vreg vtoi vvtoi refbuf vrefbuf dtc vdtcrail sampler vsampler pump vpump outbuf voutbuf]
+    set runs [dict create quiet {} vdda [dict values $rails]]
+    if {$split} {
+        dict for {label rail} $rails { dict set runs $label [list $rail] }
+    }
+    set rippled [dict keys $runs]
+    set ripplestep [format %.4e [expr {min($period / 50.0, 5e-12)}]]
     set ripplestop [format %.4e [expr {8e-9 * $ripple_cycles + 1e-9}]]
     set ripples {}
-    foreach side {oscillator reference} {
-        set rails [set ${side}_rails]
-        set runs [dict create quiet {} vdda [dict values $rails]]
-        if {$split} {
-            dict for {label rail} $rails { dict set runs $label [list $rail] }
-        }
-        dict set rippled $side [dict keys $runs]
-        dict for {label railset} $runs {
-            set alters {}
-            foreach rail $railset { lappend alters "alter @$rail\[sin\] = \[ \$&vddc $ripple_v 10meg 5n \]" }
-            if {$side eq "oscillator"} {
-                write_deck ripple_$label ripple.sp [list @HOLD@ $::filter_hold @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_gm ib_cp ib_out}] \
-                    {*}[band_bits $band] @VCTRL@ $vctrl @ALTERS@ [join $alters \n] @LABEL@ $label @TSTOP@ $ripplestop @MAXSTEP@ $maxstep]
-                lappend ripples ripple_$label
-            } else {
-                write_deck ripple_ref_$label ripple_ref.sp [list @DIODES@ [diodes {ib_ref ib_dtc ib_gm}] \
-                    @CODES@ [code_sources [lrange $sequence 0 [expr {2 * $ripple_cycles - 1}]]] @VCTRL@ $vctrl \
-                    @ALTERS@ [join $alters \n] @LABEL@ $label @TSTOP@ $ripplestop]
-                lappend ripples ripple_ref_$label
-            }
-        }
+    dict for {label railset} $runs {
+        set alters {}
+        foreach rail $railset { lappend alters "alter @$rail\[sin\] = \[ \$&vddc $ripple_v 10meg 5n \]" }
+        write_deck ripple_$label ripple.sp [list @HOLD@ $::filter_hold @DIODES@ [diodes {ib_reg ib_vtoi ib_ptat ib_rbuf ib_ref ib_dtc ib_gm ib_cp ib_out}] \
+            @CODES@ [code_sources [lrange $sequence 0 [expr {2 * $ripple_cycles - 1}]]] {*}[band_bits $band] @VCTRL@ $vctrl \
+            @ALTERS@ [join $alters \n] @LABEL@ $label @TSTOP@ $ripplestop @MAXSTEP@ $ripplestep]
+        lappend ripples ripple_$label
     }
     if {$part eq "ripple"} { return [list {*}$ripples sampler tune] }
 
@@ -273,8 +265,7 @@ if {$part eq "ripple"} {
             --sample-cycles $sample_cycles --warm-cycles $warm_cycles --sequence [join $sequence ,] --out $params 2>@stderr} output]} {
         fail "loop parameters: $output"
     }
-    puts [measure supply --params $params --labels [join [dict get $rippled oscillator] ,] \
-        --reference-labels [join [dict get $rippled reference] ,] --ripple $ripple_v \
+    puts [measure supply --params $params --labels [join $rippled ,] --ripple $ripple_v \
         --ripple-cycles $ripple_cycles --vddd $vddd --out $params]
     set report [file join $rundir report.txt]
     if {[catch {exec $python -m model.report $params > $report 2>@stderr} message]} { fail "model report: $message" }
@@ -289,8 +280,7 @@ if {$part eq "ripple"} {
 # parameters of this corner
 set params [file join $rundir params.json]
 puts [measure build --corner $corner --temp $temp --vddd $vddd --band $band --period-s $period --kicks $kicks --kick-charge $charge \
-    --ripple $ripple_v --ripple-cycles $ripple_cycles --labels [join [dict get $rippled oscillator] ,] \
-    --reference-labels [join [dict get $rippled reference] ,] --warm-cycles $warm_cycles --sample-cycles $sample_cycles --sequence [join $sequence ,] --out $params]
+    --ripple $ripple_v --ripple-cycles $ripple_cycles --labels [join $rippled ,] --warm-cycles $warm_cycles --sample-cycles $sample_cycles --sequence [join $sequence ,] --out $params]
 
 # model figures
 set report [file join $rundir report.txt]

@@ -367,7 +367,7 @@ def test_gm_law_is_recovered_from_its_samples():
 
 
 def write_ripple_run(directory, label, output_shift, delay_shift, vddd=1.2):
-    """Both sides' wrdata files of one ripple run, with edge shifts given as functions of time.
+    """The wrdata file of one ripple run, with edge shifts given as functions of time.
 
     OUTP minus OUTN is a 3 GHz sine. sclk falls 500 ps after each REF edge and rises again with no shift.
     """
@@ -383,8 +383,7 @@ def write_ripple_run(directory, label, output_shift, delay_shift, vddd=1.2):
         sclk_v += [vddd, 0.0, 0.0, vddd]
     ref = np.interp(time, ref_t, ref_v)
     sclk = np.interp(time, sclk_t, sclk_v)
-    np.savetxt(directory / f"ripple_{label}.dat", np.column_stack([time, output]))
-    np.savetxt(directory / f"ripple_ref_{label}.dat", np.column_stack([time, ref, time, sclk]))
+    np.savetxt(directory / f"ripple_{label}.dat", np.column_stack([time, output, time, ref, time, sclk]))
 
 
 def ripple_of(amplitude):
@@ -395,18 +394,13 @@ def test_ripple_paths_on_each_side(tmp_path):
     write_ripple_run(tmp_path, "quiet", ripple_of(0.0), ripple_of(0.0))
     write_ripple_run(tmp_path, "vdda", ripple_of(3e-12), ripple_of(1.5e-12))
     write_ripple_run(tmp_path, "bias", ripple_of(0.5e-12), ripple_of(0.0))
-    labels = ["quiet", "vdda", "bias"]
-    ring, reference = params.ripple_paths(str(tmp_path), labels, labels, 14, 1.2)
+    ring, reference = params.ripple_paths(str(tmp_path), ["quiet", "vdda", "bias"], 14, 1.2)
     print(f"ripple paths: output {ring['vdda'] * 1e12:.4f} ps, sclk {reference['vdda'] * 1e12:.4f} ps, "
           f"bias alone {ring['bias'] * 1e12:.4f} ps and {reference['bias'] * 1e12:.4f} ps")
     assert ring["vdda"] == pytest.approx(6e-12, rel=0.01)
     assert reference["vdda"] == pytest.approx(3e-12, rel=0.01)
     assert ring["bias"] == pytest.approx(1e-12, rel=0.01)
     assert reference["bias"] < 0.01e-12
-
-    # each side takes its own runs
-    ring, reference = params.ripple_paths(str(tmp_path), ["quiet", "vdda"], ["quiet", "vdda", "bias"], 14, 1.2)
-    assert set(ring) == {"vdda"} and set(reference) == {"vdda", "bias"}
 
     # only the whole rail enters the figure
     section = params.supply_section(0.01, ring, reference)
@@ -419,24 +413,21 @@ def test_ripple_paths_on_each_side(tmp_path):
 def test_ripple_paths_refuse_bad_runs(tmp_path):
     write_ripple_run(tmp_path, "quiet", ripple_of(0.0), ripple_of(0.0))
     write_ripple_run(tmp_path, "vdda", ripple_of(3e-12), ripple_of(1.5e-12))
-    both = ["quiet", "vdda"]
 
     # no quiet run, no rippled run, a missing run or a garbled one
     with pytest.raises(ValueError):
-        params.ripple_paths(str(tmp_path), ["vdda"], both, 14, 1.2)
+        params.ripple_paths(str(tmp_path), ["vdda"], 14, 1.2)
     with pytest.raises(ValueError):
-        params.ripple_paths(str(tmp_path), both, ["quiet"], 14, 1.2)
+        params.ripple_paths(str(tmp_path), ["quiet"], 14, 1.2)
     with pytest.raises(ValueError):
-        params.ripple_paths(str(tmp_path), both + ["dtc"], both, 14, 1.2)
+        params.ripple_paths(str(tmp_path), ["quiet", "vdda", "dtc"], 14, 1.2)
+    (tmp_path / "ripple_dtc.dat").write_text("0 1.2 0\nnot a number\n")
     with pytest.raises(ValueError):
-        params.ripple_paths(str(tmp_path), both, both + ["dtc"], 14, 1.2)
-    (tmp_path / "ripple_ref_dtc.dat").write_text("0 1.2 0\nnot a number\n")
-    with pytest.raises(ValueError):
-        params.ripple_paths(str(tmp_path), both, ["quiet", "dtc"], 14, 1.2)
+        params.ripple_paths(str(tmp_path), ["quiet", "dtc"], 14, 1.2)
 
     # more DTC cycles than the run holds
     with pytest.raises(ValueError):
-        params.ripple_paths(str(tmp_path), both, both, 40, 1.2)
+        params.ripple_paths(str(tmp_path), ["quiet", "vdda"], 40, 1.2)
 
 
 def test_supply_step_replaces_the_section(tmp_path):
@@ -447,7 +438,7 @@ def test_supply_step_replaces_the_section(tmp_path):
     source.write_text(json.dumps(data))
     out = tmp_path / "supply.json"
     arguments = ["supply", "--dir", str(tmp_path), "--params", str(source), "--labels", "quiet,vdda",
-                 "--reference-labels", "quiet,vdda", "--ripple", "0.01", "--ripple-cycles", "14", "--out", str(out)]
+                 "--ripple", "0.01", "--ripple-cycles", "14", "--out", str(out)]
     assert params.main(arguments) == 0
     loaded, plant = load_params(out)
     assert loaded["supply"]["ring_paths_pkpk_s"]["vdda"] == pytest.approx(4e-12, rel=0.01)

@@ -1,4 +1,4 @@
-* Supply ripple on the analog rail of every block of the oscillator side, edges at OUTP minus OUTN
+* Supply ripple on the analog rail of every block, edges at OUTP minus OUTN and at sclk
 
 * Analog rail split by block
 * Each rail carries 10 MHz of ripple from 5 ns only when its amplitude is altered from zero.
@@ -6,6 +6,8 @@
 Vbias vddb 0 dc {vdd} sin({vdd} 0 10meg 5n)
 Vreg vddr 0 dc {vdd} sin({vdd} 0 10meg 5n)
 Vvtoi vddv 0 dc {vdd} sin({vdd} 0 10meg 5n)
+Vrefbuf vddf 0 dc {vdd} sin({vdd} 0 10meg 5n)
+Vdtcrail vddt 0 dc {vdd} sin({vdd} 0 10meg 5n)
 Vsampler vdds 0 dc {vdd} sin({vdd} 0 10meg 5n)
 Vpump vddp 0 dc {vdd} sin({vdd} 0 10meg 5n)
 Voutbuf vddo 0 dc {vdd} sin({vdd} 0 10meg 5n)
@@ -47,28 +49,35 @@ Cloadn OUTN 0 150f
 * Start-up kick
 Ikick op 0 pulse(0 300u 20p 10p 10p 60p)
 
-* Sampling clock at the reference rate through 50 Ohm and a kit driver
-* The reference deck measures sclk's own ripple, so here it only sets when the sampler loads branch B.
-Vclk clksrc 0 PULSE(0 {vddd} 4.44n 60p 60p 3.94n 8n)
-Rclk clksrc clkin 50
-Xdrv sclk clkin vddd 0 sg13g2_inv_8
+* REF through 50 Ohm into the reference buffer and DTC
+VREF refsrc 0 PULSE(0 1.2 4n 0.3n 0.3n 3.7n 8n)
+RREF refsrc REF 50
+Xref vddf vddd 0 REF ib_ref rp rn clk refbuf
+Xdtc vddt vddd 0 rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
+
+* Code and range bits through 1 kOhm, changed while the DTC is quiet
+@CODES@
+
+* Loads of clk and sclk besides the sampler and comparator: flip-flop clocks and a logic buffer
+XCK clk 0 cap_cmim w=4.5u l=4.5u
+XLR regclk sclk vddl 0 sg13g2_buf_1
 
 * Sampler on branch B, Gm into a held filter voltage
 * The Gm runs on its rippled rail but feeds a source, because on the filter it would close the loop around a ring that is not locked.
 Vgm gmsrc 0 {vddd}
-Xgmb gmen gmsrc vddl 0 sg13g2_buf_1
+Rgm gmsrc gmen 1k
 Xs vdds vddd 0 sp sn sclk gmen ib_gm gmout hp hn sampler
 Xc vddd 0 hp hn sclk sign comparator
 Vam gmout vheld 0
 Vheld vheld 0 @VCTRL@
 
-* Charge pump off, on the filter
+* Charge pump off, on the filter, static controls through 1 kOhm
 Vup ups 0 0
 Vdn dns 0 0
 Ven ens 0 0
-Xupb up ups vddl 0 sg13g2_buf_1
-Xdnb dn dns vddl 0 sg13g2_buf_1
-Xenb cpen ens vddl 0 sg13g2_buf_1
+Rup ups up 1k
+Rdn dns dn 1k
+Ren ens cpen 1k
 Vk0 k0 0 0
 Vk1 k1 0 0
 Vk2 k2 0 0
@@ -85,10 +94,10 @@ alter vband1 = @B1@
 alter vband2 = @B2@
 alter vband3 = @B3@
 alter vband4 = @B4@
-save v(OUTP) v(OUTN)
+save v(OUTP) v(OUTN) v(REF) v(sclk)
 @ALTERS@
 tran 5p @TSTOP@ 0 @MAXSTEP@
 let vd = v(OUTP) - v(OUTN)
-wrdata ripple_@LABEL@.dat vd
+wrdata ripple_@LABEL@.dat vd v(REF) v(sclk)
 .endc
 .end

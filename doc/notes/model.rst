@@ -170,7 +170,7 @@ Every random jitter figure is an estimate from device noise and sensitivities. N
 
 The reference profile in the typical file is an assumed low-noise 125 MHz crystal oscillator: -110, -135, -150, -157, -160, -162 and -162 dBc/Hz at 100 Hz to 100 MHz in decades. It is not a measured part.
 
-The supply figure is the peak-to-peak edge jitter for the ripple amplitude (10 mV at 10 MHz on VDDA). Each path's open-loop sensitivity is multiplied by the loop's transfer at 10 MHz and the paths add in phase. The ring through the regulator uses the regulator's rejection and the ring's VREG sensitivity, the bias and V-to-I path uses the bias block's current ripple and the ring's frequency per ampere of ``ib_ptat`` and ``itune``, and the DTC and reference buffer use a delay per volt.
+The supply figure is the peak-to-peak edge jitter for the ripple amplitude (10 mV at 10 MHz on VDDA). Each path's open-loop edge error is multiplied by the loop's transfer at 10 MHz and the paths add in phase. The model bench measures two paths, the oscillator side and the reference side (see Supply ripple). A parameter file without measured paths, such as the typical file, gives them as sensitivities instead: the ring through the regulator uses the regulator's rejection and the ring's VREG sensitivity, the bias and V-to-I path uses the bias block's current ripple and the ring's frequency per ampere of ``ib_ptat`` and ``itune``, and the DTC and reference buffer use a delay per volt.
 
 The fractional spur is the largest sideband, 20 log10(pi f_out A), from the DTC's timing error over the residue sequence (65,536 cycles, Blackman-Harris window), low-passed by the loop. Every figure is the worst over the channels of the parameter file.
 
@@ -269,16 +269,16 @@ The runs come in two stages, because the second stage works in the band that hol
      - ring frequency at 1.0 V in 17 bands, fitted to f0 (1 + s b)^-p
    * - ``tune``
      - the same, in the channel's band
-     - tuning curve and sampler-branch swing at 0.4 to 1.6 V, Kv at both ends of the span, df/dI of ``itune`` and ``ib_ptat`` (10 µA added), df/dVREG (10 mV), drift from runs 5 K above and below the corner's temperature
+     - tuning curve and sampler-branch swing at 0.4 to 1.6 V, Kv at both ends of the span, df/dI of ``itune`` and ``ib_ptat`` (10 µA added), drift from runs 5 K above and below the corner's temperature
    * - ``sampler``
      - the same, with sampler and comparator on the ring buffer's branch B
      - 14 sampling edges spread over the ring period: Kd, lock point, net charge a cycle, held slope and Gm window, from a fit of charge = -Kd Tref sin(2 pi (e - e0) / T) + net
    * - ``dtc``
      - bias, reference buffer, DTC, loads of ``clk`` and ``sclk``
-     - after six settling cycles, the delay at 10 codes of range 3 and at codes 0 and 255 of ranges 0 to 2, one code a REF cycle, fitted to the plant's offset, LSB, bow and the weights of bits 5 to 7. Two shorter runs put 10 mV of 10 MHz on the reference buffer's rail and on the DTC's rail.
-   * - ``ripple_*``
-     - bias, regulator, V-to-I, ring, ring buffer on three rails
-     - edge times with 10 mV of 10 MHz on one rail at a time (bias, regulator, V-to-I), against a quiet run edge by edge
+     - after six settling cycles, the delay at 10 codes of range 3 and at codes 0 and 255 of ranges 0 to 2, one code a REF cycle, fitted to the plant's offset, LSB, bow and the weights of bits 5 to 7
+   * - ``ripple_quiet``, ``ripple_vdda``
+     - bias, regulator, V-to-I, ring, ring buffer, output buffer into 100 Ω and 150 fF a side, reference buffer, DTC, sampler and comparator, charge pump (off), each block on a rail of its own
+     - edge times of OUTP minus OUTN and of ``sclk`` with 10 mV of 10 MHz on every rail at once, against a quiet run edge by edge (see Supply ripple)
    * - ``isf``
      - the ring chain, ``vctrl`` from a source
      - 36 kicks of 2 fC into ``op`` in one transient at T_ring/200, against a quiet run: Gamma at 36 phases, Gamma rms and dc, and the node capacitance from the kick's voltage step
@@ -331,7 +331,7 @@ own      0.9 %             1.4 %              1.0 %          1.7 %
 
 This is the second attempt at the ring's noise. The first kept the whole node noise from one held point and tried to replace it by a cyclostationary ``.noise``: the six ring nodes and VREG held by voltage sources at 16 phases of the ``isf`` quiet run, each stage's differential current weighted by its delay per charge from tail kicks (``cycle_timing_rates``). It did not finish. The operating point of ``.noise`` with the ring nodes held failed with NaN in the bias block and the HICUM self-heating at 14 of the 16 phases, whatever the order of ``op``, ``noopiter`` and ``reset``, and a failure aborts the deck's later runs. With VREG free it did not converge at all. The tail kicks gave a delay per charge of 435 s/C rms against 652 s/C for ``op`` (typical, 24 kicks each). The second attempt keeps the one held point, whose operating point always converges, and separates the sources instead. The tuning and bias noise moves all three tails together and is band-limited by the mirrors, so its effect on the edges is frequency modulation through the tails' df/dI and not noise folded from every harmonic by the impulse sensitivity. The ring's own devices stay on the impulse sensitivity.
 
-``model/params.py`` turns the runs into the parameter file. Each ring path of the supply figure is the 10 MHz edge-time deviation of its ripple run open loop, and the report applies 1 / (1 + L) at 10 MHz to the ring paths and L / (1 + L) to the reference buffer and DTC, and adds every path in phase. The ring's white current noise is written as ``load_ohm``, the resistance whose thermal noise equals it, with ``shot_noise_a2_per_hz`` at 0.
+``model/params.py`` turns the runs into the parameter file. The ring's white current noise is written as ``load_ohm``, the resistance whose thermal noise equals it, with ``shot_noise_a2_per_hz`` at 0.
 
 Some figures are not made by any run of the bench and are carried from ``tests/cases/model/typical.json`` at every corner: the ring's random walk in the plant, the sampling jitter, comparator offset and noise, the Gm's largest charge, the clock and divider delays, the PFD's dead zone and escape window, the DTC jitter and its flicker corner, the hold capacitance, the Gm noise and the reference profile (the same assumed crystal oscillator as above). The parameter file names them in its ``origin``.
 
