@@ -250,7 +250,7 @@ The ring's split is held by known answers. A device split into two halves of its
 Model bench
 -----------
 
-The signoff bench ``model`` (``scripts/model.tcl``) makes every figure of the model from block runs at the corner that signoff gives, writes a parameter file for that corner and runs the report and the lock-time cases on it. Its decks are templates in ``benches/model/``. Each deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread, trap and the operating point computed, and loads each block with its next stage. Up to four decks run side by side. You can run it alone with::
+The signoff bench ``model`` (``scripts/model.tcl``) makes every figure of the model from block runs at the corner that signoff gives, writes a parameter file for that corner and runs the report and the lock-time cases on it. Its decks are templates in ``benches/model/``. Each deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs in ``$SIGNOFF_DIR`` with one thread, trap and the operating point computed, and loads each block with its next stage. Up to twice ``-jobs`` decks run side by side (eight in the sign-off), each collected as soon as it ends, and a nice level of 10 inside the sign-off yields the CPU to the loop bench. You can run it alone with::
 
     signoff sim signoff/yardsynth.toml model --corner typical
 
@@ -335,6 +335,49 @@ This is the second attempt at the ring's noise. The first kept the whole node no
 
 Some figures are not made by any run of the bench and are carried from ``tests/cases/model/typical.json`` at every corner: the ring's random walk in the plant, the sampling jitter, comparator offset and noise, the Gm's largest charge, the clock and divider delays, the PFD's dead zone and escape window, the DTC jitter and its flicker corner, the hold capacitance, the Gm noise and the reference profile (the same assumed crystal oscillator as above). The parameter file names them in its ``origin``.
 
+Supply ripple
+~~~~~~~~~~~~~
+
+The ``ripple`` decks hold every block that sits on VDDA in the locked loop, each on a rail of its own: bias, regulator (and through VREG the ring and ring buffer), V-to-I, reference buffer, DTC, sampler and Gm, charge pump and output buffer. ``ripple_vdda`` puts 10 mV of 10 MHz on all of these rails at once from 5 ns, and ``ripple_quiet`` is the same deck with no ripple. Everything else matches: the channel's band, ``vctrl`` held on the loop filter, REF through 50 Ω with the DTC's code sequence of its own deck for 14 cycles, and a step of at most 5 ps.
+
+Two edge errors are taken against the quiet run:
+
+* Oscillator side. The rising crossings of OUTP minus OUTN, through the ring buffer and the output buffer into 100 Ω differential and 150 fF a side, paired edge by edge from 8 to 108 ns. The figure is twice the amplitude of the 10 MHz tone fitted to the difference, with an offset and a ramp removed.
+* Reference side. REF's rising 50% point to ``sclk``'s falling 50% point, through the reference buffer and the DTC, over cycles 2 to 14. The figure is twice the amplitude of the 10 MHz tone in the difference, with an offset removed.
+
+The report multiplies the oscillator side by |1 / (1 + L)| and the reference side by |L / (1 + L)| at 10 MHz and adds the two in phase, at each channel of the parameter file, and ``supply_jitter_ps`` is the worst channel. Note that the output buffer lies after the sampler's branch, so its share in fact passes the loop unchanged. At 10 MHz |1 / (1 + L)| is 1.1 to 1.25 over the channels, so the figure counts that share high, never low.
+
+The Gm drives a source held at ``vctrl`` rather than the filter, because on the filter it would close the loop around a ring that is not locked, so its own injection into the filter is not in the figure. The prescaler stays on a quiet rail, and 40 fF a side stands in for its input. The comparator is on VDDD.
+
+One deck serves both sides, so that ``sclk`` from the DTC clocks the sampler on the ring buffer's branch. Split into an oscillator deck (sampler clocked by an ideal-edged clock through a kit driver) and a reference deck (sampler inputs held at DC through 330 Ω), the same runs gave 3.309 against 3.319 ps and 4.160 against 4.163 ps at typical, and cost 1100 CPU s against 1040 CPU s for the pair (schematic, model bench outside the sign-off).
+
+You can run the ripple part alone, outside the sign-off, at any corner of ``scripts/corners.tcl``, at any ``vctrl`` of the span and with each block's rail rippled alone as well::
+
+    tclsh scripts/model.tcl -part ripple -jobs 1 -corner slow_cold -dir build/runs/ripple_slow_cold -vctrl 1.6 -split 1
+
+It runs the plant's decks and the ripple decks, prints the supply figures and each run's open-loop edge errors (``block_ripple_LABEL_output_open_ps`` and ``block_ripple_LABEL_sclk_open_ps``), and takes the other sections of ``params.json`` from the typical file. Only ``vdda`` enters ``supply_jitter_ps``. The runs that ripple one block's rail split it.
+
+These are the supply figures with every rail rippled at once (model, schematic block runs, 10 mV at 10 MHz). Typical comes from the whole model bench, slow from its ripple part, both run outside the sign-off with the corner table's header and two decks at a time. The fast corner has not been run with the whole-rail ripple.
+
+==========================================  ========  ========
+Figure (model, schematic)                   typical   slow
+==========================================  ========  ========
+supply_jitter_ps (worst channel, N = 28)    5.63      7.93
+oscillator side, open loop (ps pk-pk)       3.32      4.14
+reference side, open loop (ps pk-pk)        4.16      11.32
+oscillator side through 1 / (1 + L) (ps)    4.13      4.99
+reference side through L / (1 + L) (ps)     1.50      2.94
+crossover at N = 24.3 (MHz)                 2.98      2.60
+==========================================  ========  ========
+
+At 10 MHz |1 / (1 + L)| is 1.16 to 1.24 and |L / (1 + L)| 0.22 to 0.36 over the channels at typical, and the worst channel is the top one, where the loop's gain is highest. Slow meets the specification's 8 ps with 0.07 ps to spare. The earlier runs gave 5.62 ps at typical and 7.89 ps at slow with only the bias, regulator and V-to-I rails rippled, and the reference side's share after the loop was then 0.73 ps (typical) and 1.51 ps (slow), because the DTC deck kept the bias on a quiet rail. With the bias rippled too, the reference side is now the larger open-loop error at slow.
+
+The reference side was split at slow on a reference-side copy of the slow deck (bias, reference buffer, DTC, sampler and comparator, with the sampler's inputs held at DC through 330 Ω), rippling one rail at a time against its own quiet run (schematic, outside the sign-off). The DTC's own rail gives 11.21 ps of the 11.32 ps open-loop error, and the bias rail 0.08 ps. The reference buffer's and the sampler's rails were not run alone. The DTC's rail path therefore sets the reference side, about 2.9 ps of the 7.93 ps at slow, and it is the path to mend if the row's margin must grow. A filter on the DTC's rail is not practical, because with its 2.4 mA through 20 Ω even a pole at 10 MHz, which takes off only 3 dB, needs about 800 pF, so the DTC and the reference buffer would need a regulated rail of their own, as the ring has. No such mend has been tried.
+
+@R44@
+
+The planted fault ``bias_ptat_unfiltered`` (the gate of the bias block's PTAT output mirror on the unfiltered line) was applied to a copy of the tree and ``ripple_vdda`` rerun at slow on the copy's netlist, with the quiet run and the plant of the clean slow run, whose operating point the fault does not change. The oscillator side's open-loop error rose from 4.14 to 15.43 ps, the reference side stayed at 11.35 ps, and ``supply_jitter_ps`` read 21.5 ps against the 8 ps row, so the fault is still caught.
+
 Lock time
 ~~~~~~~~~
 
@@ -343,7 +386,7 @@ Lock time
 Model bench results
 ~~~~~~~~~~~~~~~~~~~
 
-These are model figures of the bench ``model`` from schematic block runs at each corner, before the ring's noise was split by device. The jitter figures of the split are in the next table.
+These are model figures of the bench ``model`` from schematic block runs at each corner, before the ring's noise was split by device. The jitter figures of the split are in the next table. Its supply rows come from the earlier ripple runs, which rippled only the bias, regulator and V-to-I rails with edges at the ring, and the DTC and reference buffer each on its own rail with the bias quiet. The present figures are under Supply ripple.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +520,7 @@ Not done
 * The tail paths use the ring's df/dI at DC (10 µA steps in the ``tune`` deck) at every offset. The mirrors' roll-off is kept in the noise, but any roll-off of the ring's own response to its tail current above a few MHz is not.
 * A capacitor on the ring's PTAT reference line does not cut the bias part enough to pay for its area (see the failures below), so the bias block's flicker is left as it is.
 * The DTC jitter and flicker corner, the hold capacitance, the Gm noise, the comparator's offset and noise, the sampling jitter, the ring's random walk in the plant, the divider and clock delays, the PFD's dead zone and escape window and the Gm's largest charge are carried from the typical file at every corner. The reference profile is an assumed crystal oscillator.
-* The bench costs 15.6, 18.6 and 20.5 CPU minutes at typical, slow and fast against the 10 in the plan. The DTC runs take about 230 CPU s and the kicked ring about 170 CPU s of that.
+* The whole bench cost 39.2 CPU minutes at typical (bench ``model`` outside the sign-off, two decks at a time, on a machine loaded about 1.7 times over its cores, which stretches every deck's CPU time). By deck: ``isf`` 441 s, ``ripple_quiet`` 550 s, ``ripple_vdda`` 552 s, ``sampler`` 282 s, ``dtc`` 251 s, ``bands`` 132 s, ``tune`` 87 s, ``pump`` 16 s, ``noise_ring`` and ``noise_vtoi`` 11 s, ``railramp`` 4 s, and the lock-time cases 24.5 s. The whole-rail ripple pair costs about 1100 CPU s against about 350 CPU s for the four ring ripple runs before it. The DTC deck lost its two ripple runs (226 of its 403 simulated ns), the tuning deck lost its VREG row, which no figure used, and the second stage starts as soon as the band table is in, beside the DTC deck and the rail ramp. The comparator in the ripple deck could give way to its clock and input loads (36 devices of about 360), and its step could follow T_ring/50 as the ring decks do. Neither has been tried.
 * With the state fitted before the step, ``model_error_pct`` is 14.3 % at typical and 27.5 % at slow. The transistor run's REF-to-sclk delay still rises by over 30 ps in its first cycles. A transistor run that starts its ten cycles later, or a step that comes later, would leave the fit a reference that has settled.
 * ``model/params.py`` still fits Kd as a sine over the whole period and carries q_max from the typical file, so the full model bench reads Kd about 40 % low at typical and fast. The loop part uses the Gm law.
 * The rail-ramp run covers the 10 µs ramp of bias and regulator only. The short ramps with the ring are in ``benches/blocks/railramp.sp``, not in this bench.
