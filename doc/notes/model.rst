@@ -374,7 +374,17 @@ At 10 MHz |1 / (1 + L)| is 1.16 to 1.24 and |L / (1 + L)| 0.22 to 0.36 over the 
 
 The reference side was split at slow on a reference-side copy of the slow deck (bias, reference buffer, DTC, sampler and comparator, with the sampler's inputs held at DC through 330 Ω), rippling one rail at a time against its own quiet run (schematic, outside the sign-off). The DTC's own rail gives 11.21 ps of the 11.32 ps open-loop error, and the bias rail 0.08 ps. The reference buffer's and the sampler's rails were not run alone. The DTC's rail path therefore sets the reference side, about 2.9 ps of the 7.93 ps at slow, and it is the path to mend if the row's margin must grow. A filter on the DTC's rail is not practical, because with its 2.4 mA through 20 Ω even a pole at 10 MHz, which takes off only 3 dB, needs about 800 pF, so the DTC and the reference buffer would need a regulated rail of their own, as the ring has. No such mend has been tried.
 
-@R44@
+At slow_cold (ss MOS, wcs passives and HBT, 2.375 V, -40 °C) the oscillator side was run at both ends of the fine span, in the slow run's channel band 6, on an oscillator-side copy of the deck (the sampler clocked by an ideal-edged clock through a kit driver, reference buffer and DTC left out), quiet and rippled at each end (schematic, outside the sign-off). The loop transfer is the slow corner's, because the slow_cold plant was not run.
+
+==============================================  ===========  ===========
+Figure (model, schematic, slow_cold)            vctrl 0.4 V  vctrl 1.6 V
+==============================================  ===========  ===========
+ring period (ps)                                342.15       308.05
+oscillator side, open loop (ps pk-pk)           5.60         5.02
+times slow's worst 1 / (1 + L), 1.205 (ps)      6.75         6.04
+==============================================  ===========  ===========
+
+The reference side does not depend on ``vctrl`` and was not run at slow_cold. With the slow corner's reference share (2.94 ps) in its place, the span's ends would read about 9.7 ps (0.4 V) and 9.0 ps (1.6 V), over the 8 ps row, so slow_cold must be run whole, with its own plant and reference side, before the row counts as met there. Both ends read above the 4.14 ps of slow at 1.0 V, and the bottom of the span reads higher than the top, where the V-to-I's input device sits in triode (R44). The split by rail that would name the path at slow_cold has not been run.
 
 The planted fault ``bias_ptat_unfiltered`` (the gate of the bias block's PTAT output mirror on the unfiltered line) was applied to a copy of the tree and ``ripple_vdda`` rerun at slow on the copy's netlist, with the quiet run and the plant of the clean slow run, whose operating point the fault does not change. The oscillator side's open-loop error rose from 4.14 to 15.43 ps, the reference side stayed at 11.35 ps, and ``supply_jitter_ps`` read 21.5 ps against the 8 ps row, so the fault is still caught.
 
