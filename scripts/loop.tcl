@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] benchlib.tcl]
 # and fit runs at once, beside the model's loop part, which runs one at a time.
 set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
     lockcycles 10 stepat 27 staticcycles 8 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 ppm 300 \
-    start 8 transistor 1 reuse 0 jobs 2] $argv]
+    start 8 transistor 1 reuse 0 jobs 2 limitrun 0] $argv]
 dict with options {}
 
 read_environment
@@ -328,13 +328,14 @@ proc whole_deck {name vstart gain accinit gmen tstop tstep top seeds options mea
             @MAXSTEP@ [deck_time $maxstep] @FROM@ [deck_time $measures]]]
     } else {
         set control [template_part [file join $templates whole_run.part] [list @NAME@ $name @TSTOP@ [deck_time $tstop] \
-            @MAXSTEP@ [deck_time $maxstep]]]
+            @MAXSTEP@ [deck_time $maxstep] @LIMITSAVES@ [lindex $limits 0] @LIMITS@ [lindex $limits 1]]]
     }
+    if {$limits ne "" && ($tstop < 1e-9 || $measures ne "")} { fail "$name: only a recorded run measures the device limits" }
     template_deck $name [file join $templates whole.sp] [list @NAME@ $name \
         @PLL@ [pll_part $top [ref_source [expr {max($tstop, 1e-9)}] $tstep $stepps] [static_controls $band $gmen]] \
         @TOPFILE@ $topfile @VDDD@ $vddd @DIVRSTLOW@ [deck_time [expr {$tfirst - 3e-9}]] @DIVRSTHIGH@ [deck_time [expr {$tfirst - 2.95e-9}]] \
         @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @NODESETS@ [nodesets $seeds] @START@ [start_voltage $vstart] \
-        @DEVICELIMITS@ $limits @OPTIONS@ $options @CONTROL@ $control]
+        @OPTIONS@ $options @CONTROL@ $control]
 }
 
 # transistor deck run
@@ -344,34 +345,55 @@ proc transistor_run {name vstart gain accinit gmen tstop tstep {top yardsynth} {
 }
 
 # device limits over every device of the whole deck
-# model/devicelimits.py writes the measures for a deck and reads their maxima from its log. The
-# deck is written once without them, handed to the script, and written again with its lines.
-proc device_limits_ready {} {
-    return [file exists [file join $::root model devicelimits.py]]
-}
-
+# model/devicelimits.py lists the deck's devices and writes the control lines that print the
+# extremes of each terminal pair. The deck is written once without them, handed to the script, and
+# written again with every terminal saved beside the bench's own vectors and the lines sourced
+# after wrdata, because source loads a circuit of its own and no analysis may follow it.
 proc device_limit_lines {name} {
-    global python rundir
-    if {![device_limits_ready]} { return "" }
-    set out [file join $rundir $name.limits]
-    if {[catch {exec $python -m model.devicelimits script [file join $rundir $name.sp] --out $out 2>@stderr} message]} {
-        fail "device limit measures: $message"
+    global python rundir root
+    if {![file exists [file join $root model devicelimits.py]]} {
+        fail "model/devicelimits.py is missing, so the device limits of $name cannot be measured"
     }
-    return ".include $out"
+    set script [file join $rundir $name.limits.cir]
+    set saves [file join $rundir $name.limits.save]
+    file delete $script $saves [file join $rundir $name.limits.log]
+    if {[catch {exec $python -m model.devicelimits script [file join $rundir $name.sp] --out $script --save $saves 2>@1} message]} {
+        fail "device limit measures of $name: $message"
+    }
+    puts "loop: $message"
+    set measures "set devicelimits_plots = ( \$curplot )\nsource $name.limits.cir > $name.limits.log"
+    return [list [string trimright [slurp $saves] \n] $measures]
 }
 
 proc device_limit_figures {name} {
     global python rundir
-    if {![device_limits_ready]} {
-        puts "loop: model/devicelimits.py is missing, so vce_max_v, vcev_max_v and lv_max_v are not printed"
-        return
+    if {[catch {exec $python -m model.devicelimits read [file join $rundir $name.limits.log] \
+            --deck [file join $rundir $name.sp] --runs 1 2>@1} output]} {
+        fail "device limits of $name: [string trim [regsub {child process exited abnormally} $output {}]]"
     }
-    if {[catch {exec $python -m model.devicelimits read [file join $rundir $name.log] 2>@stderr} output]} {
-        fail "device limits: $output"
+    foreach line [split $output \n] {
+        if {[string match devicelimits:* $line]} { puts "loop: $line" }
     }
+
+    # a class without a device prints no figure, which fails its row as unmeasured
     set values [figures $output]
-    need $values {vce_max_v vcev_max_v lv_max_v} "the device limits of $name"
-    foreach key {vce_max_v vcev_max_v lv_max_v} { puts "$key = [dict get $values $key]" }
+    foreach {kind key} {vce vce_max_v vcev vcev_max_v lv lv_max_v vber vbe_reverse_max_v} {
+        if {[dict exists $values $key]} {
+            puts "$key = [dict get $values $key]"
+        } elseif {![string match "*devicelimits: no $kind device in the netlist*" $output]} {
+            fail "the device limits of $name gave no $key"
+        }
+    }
+}
+
+# recorded run of the whole deck with the device limits
+proc limited_run {name vstart gain accinit tstop tstep seeds} {
+    whole_deck $name $vstart $gain $accinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" ""
+    set limits [device_limit_lines $name]
+    whole_deck $name $vstart $gain $accinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" $limits
+    lassign [finish_run [start_run $name]] text seconds
+    device_limit_figures $name
+    return [list $text $seconds]
 }
 
 # node voltages of a run's operating point
@@ -634,6 +656,26 @@ if {$mode eq "behavioural"} {
     exit 0
 }
 
+# preset band of the channel at each corner, as band search finds it on the ring bench
+array set preset_band {typical 13 slow 6 fast 23}
+if {$band < 0} {
+    if {![info exists preset_band($corner)]} { fail "no preset band for corner $corner" }
+    set band $preset_band($corner)
+}
+
+# short run of the whole deck for the device limits alone
+# -limitrun gives its length in ns. It starts at -vctrl with the preset DTC gain of a 2 ps LSB,
+# so the loop is not in lock, and it prints only the device limits.
+if {$limitrun > 0} {
+    if {$gain == 0} { set gain [expr {round($tring / 2.0e-12 * 16)}] }
+    set seeds [whole_deck_seeds $gain]
+    if {$seeds ne ""} { set seeds [whole_deck_op op $gain $seeds] }
+    if {$seeds eq ""} { fail "the whole deck has no operating point, see the seed_*.log and op.log files in $rundir" }
+    lassign [limited_run short $vctrl $gain $accinit [expr {$limitrun * 1e-9}] 0 $seeds] text seconds
+    puts "short_cpu_min = [format %.2f [expr {$seconds / 60.0}]]"
+    exit 0
+}
+
 # extract the model's loop parameters beside the bench's own runs
 # The model bench's loop part runs the block decks behind the step response in its own folder, one
 # at a time. It keeps the chain's priority, because the settling run waits for its settling time.
@@ -653,13 +695,6 @@ proc model_params {} {
     set params [file join $modeldir params.json]
     if {![file exists $params]} { fail "the model's loop part wrote no $params" }
     return $params
-}
-
-# preset band of the channel at each corner, as band search finds it on the ring bench
-array set preset_band {typical 13 slow 6 fast 23}
-if {$band < 0} {
-    if {![info exists preset_band($corner)]} { fail "no preset band for corner $corner" }
-    set band $preset_band($corner)
 }
 
 # characterise the ring and the DTC at this corner
@@ -808,10 +843,7 @@ set lockinit [expr {round(fmod($residue + ($gained - $offset) / $tring * 1677721
 puts "loop: residue preset $lockinit for the transistor run ([format %.2f [expr {$offset * 1e12}]] ps of phase offset)"
 
 # transistor run started in lock, its static window and then the phase step
-whole_deck inlock $vsettled $gain $lockinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" ""
-set limits [device_limit_lines inlock]
-if {$limits ne ""} { whole_deck inlock $vsettled $gain $lockinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" $limits }
-lassign [finish_run [start_run inlock]] text seconds_lock
+lassign [limited_run inlock $vsettled $gain $lockinit $tstop $tstep $seeds] text seconds_lock
 
 # measure the transistor run
 # Count, spur, power and swing come from cycles 2 to 11, the static error from the cycles just
@@ -830,7 +862,6 @@ foreach key {count_ok correction_sign_ok static_error_ps static_drift_ps phase_o
     puts "$key = [dict get $inlocked $key]"
 }
 puts "transistor_cpu_min = [format %.2f [expr {$seconds_lock / 60.0}]]"
-device_limit_figures inlock
 
 # model against the transistors on the phase step
 set params [model_params]

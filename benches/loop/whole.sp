@@ -23,9 +23,6 @@ Ikick xpll.rop 0 pulse(0 300u 20p 10p 10p 60p)
 @NODESETS@
 @START@
 
-* device limit measures
-@DEVICELIMITS@
-
 .option @OPTIONS@
 
 .control

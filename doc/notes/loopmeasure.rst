@@ -134,15 +134,32 @@ With the margin, the settling run settles for 400 ns at typical and slow and
 Device limits
 -------------
 
-``whole.sp`` carries a field ``@DEVICELIMITS@`` for the measures of every
-device's terminal voltages. When ``model/devicelimits.py`` is present, the
-bench writes the transistor run's deck, has ``python -m model.devicelimits
-script inlock.sp --out inlock.limits`` write the measures, writes the deck
-again with ``.include inlock.limits`` in the field, and after the run prints
-``vce_max_v``, ``vcev_max_v`` and ``lv_max_v`` from ``python -m
-model.devicelimits read inlock.log``. Without the module the field stays
-empty, the bench says so, and the three figures are not printed, which fails
-their rows.
+The transistor run measures the kit's voltage limits over every device of the
+whole deck (see the rail-ramp note for ``model/devicelimits.py``). The bench
+writes ``inlock.sp``, runs ``python -m model.devicelimits script inlock.sp
+--out inlock.limits.cir --save inlock.limits.save`` on it, and writes it again
+with the terminal nodes of ``inlock.limits.save`` saved beside the vectors of
+``whole_run.part`` (fields ``@LIMITSAVES@`` and ``@LIMITS@``). After
+``wrdata`` the deck sets ``devicelimits_plots`` to its transient plot and
+sources ``inlock.limits.cir`` into ``inlock.limits.log``. Once the run is
+finished the bench prints ``vce_max_v``, ``vcev_max_v``, ``lv_max_v`` and
+``vbe_reverse_max_v`` from ``python -m model.devicelimits read
+inlock.limits.log --deck inlock.sp --runs 1``, with the worst device of each
+class and every device over its limit. It does so before the loop figures are
+measured, so they are printed even when a later step fails. A missing module,
+a log without the lines or a device list that differs from the deck's stops
+the bench, which fails the three rows. The settling run has the stand-in ring
+and carries no measures.
+
+To check the limits without the settling run, give ``-limitrun`` a length in
+ns::
+
+    tclsh scripts/looprun.tcl build/limits-typical typical -limitrun 20
+
+The bench then seeds the whole deck, solves its operating point and runs the
+deck (run ``short``) from ``-vctrl`` with the Gm on and the DTC gain of a
+2 ps LSB, so the loop is not in lock. It prints only the device figures and
+``short_cpu_min``.
 
 Operating point of the whole deck
 ---------------------------------
