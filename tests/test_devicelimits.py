@@ -223,3 +223,65 @@ def test_garbled_log(tmp_path, capsys):
     assert dl.main(["read", str(log), "--runs", "3"]) == 1
     err = capsys.readouterr().err
     assert "not a number" in err and "script did not run" in err and "cannot read" in err and "expected 3" in err
+
+
+# loop bench's reading of the figures
+ROOT = Path(__file__).resolve().parent.parent
+LOOP_HARNESS = """
+set bench loop
+source [file join $root scripts benchlib.tcl]
+set python [file join $root build venv bin python]
+regexp {\\nproc device_limit_figures .*?\\n\\}\\n} [slurp [file join $root scripts loop.tcl]] body
+eval $body
+device_limit_figures run
+"""
+
+
+def loop_figures(folder, deck_text, values=None):
+    # write the deck and a log of its devices, then let the loop bench read them
+    (folder / "run.sp").write_text(deck_text)
+    shutil.copy(CASES / "models.lib", folder / "models.lib")
+    shutil.copy(CASES / "cell.spice", folder / "cell.spice")
+    if values is not None:
+        devices = dl.devices(folder / "run.sp")
+        pairs = {pair: values.get(pair, (0.5, 0.2)) for pair in dl.node_pairs(devices)}
+        (folder / "run.limits.log").write_text(synthetic_log(devices, pairs))
+    harness = folder / "harness.tcl"
+    harness.write_text(f"set root {{{ROOT}}}\nset rundir {{{folder}}}\n" + LOOP_HARNESS)
+    return subprocess.run(["tclsh", str(harness)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_prints_the_figures(tmp_path, order):
+    print(f"devicelimits: loop bench figures, order {order}")
+    text = (CASES / "small.sp").read_text()
+    values = {("ca", "ea"): (1.3, -0.1), ("cb", "eb"): (1.7, -2.0), ("0", "cv"): (-0.2, 2.4)}
+    if order < 0:
+        values = {("ca", "ea"): (1.7, -0.1), ("cb", "eb"): (1.3, -2.0), ("0", "cv"): (-0.2, 2.4)}
+    done = loop_figures(tmp_path, text, values)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = figures("\n".join(line for line in done.stdout.splitlines() if not line.startswith("loop:")))
+    assert found["vce_max_v"] == pytest.approx(1.7)
+    assert found["vcev_max_v"] == pytest.approx(2.4)
+    assert found["lv_max_v"] == pytest.approx(0.5)
+    assert f"vce worst {'xqb' if order > 0 else 'xqa'} " in done.stdout
+
+
+def test_loop_without_hbt_v(tmp_path):
+    # a deck without npn13G2v prints no vcev_max_v, so its row fails as unmeasured
+    print("devicelimits: loop bench on a deck without npn13G2v")
+    text = (CASES / "small.sp").read_text().replace("XQv cv ba 0 0 npn13G2v Nx=1\n", "")
+    done = loop_figures(tmp_path, text, {("ca", "ea"): (1.3, -0.1)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "vcev_max_v" not in figures("\n".join(l for l in done.stdout.splitlines() if " = " in l and not l.startswith("loop:")))
+    assert "vce_max_v = 1.3" in done.stdout
+
+
+def test_loop_fails_without_a_log(tmp_path):
+    print("devicelimits: loop bench with no log, then a log for another deck")
+    text = (CASES / "small.sp").read_text()
+    done = loop_figures(tmp_path, text)
+    assert done.returncode == 1 and "cannot read" in done.stderr
+    loop_figures(tmp_path, text, {})
+    done = loop_figures(tmp_path, text.replace("XQv cv ba 0 0 npn13G2v Nx=1\n", ""))
+    assert done.returncode == 1 and "differs" in done.stderr
