@@ -161,6 +161,41 @@ deck (run ``short``) from ``-vctrl`` with the Gm on and the DTC gain of a
 2 ps LSB, so the loop is not in lock. It prints only the device figures and
 ``short_cpu_min``.
 
+A 20 ns short run at typical (``-limitrun 20``, schematic blocks) covers the
+start-up, the first two REF edges and the first sampling edges. It lists 99
+npn13G2, no npn13G2v and 695 thin-oxide MOS (1630 node pairs), and gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value (V)
+     - Worst device
+   * - ``vce_max_v``
+     - 2.53
+     - prescaler ``XQrs``, ``q1n`` to ``ers``
+   * - ``vcev_max_v``
+     - not printed
+     - no npn13G2v in the deck
+   * - ``lv_max_v``
+     - 1.52
+     - ring buffer ``XMH``, ``dh`` to ground
+   * - ``vbe_reverse_max_v``
+     - 0.03
+     - prescaler ``XQ3b``
+
+Seven npn13G2 exceed 1.6 V in that run: ``XQrs`` (2.53 V), the DTC's
+limiter pair ``XQ61`` and ``XQ62`` (1.89 V) and delay pair ``XQ41`` and
+``XQ42`` (1.74 V), and the reference buffer's pair ``XQ1`` and ``XQ2`` (1.83
+and 1.73 V). Until a block takes an npn13G2v, ``loop_vcev_max`` fails as
+unmeasured. The full transistor run has not been made with the measures.
+
+The saved terminals cost little CPU time. The short run took 248 CPU s with
+the measures and 225 s without them (the same deck, run beside it), most of
+it the operating point, and its peak memory rose from 90 to 106 MB. The
+difference, 15 MB for 20 ns and 3085 time points, is the 536 saved terminal
+nodes, so the 462 ns transistor run needs about 0.3 GB more.
+
 Operating point of the whole deck
 ---------------------------------
 

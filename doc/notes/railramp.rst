@@ -111,7 +111,8 @@ control block with::
     source limits.cir > limits.log
 
 After the run, ``python -m model.devicelimits read limits.log --deck DECK
---runs 1`` prints the figures.
+--runs 1`` prints the figures. The loop bench measures its transistor run
+this way (see the loop note).
 
 Results
 -------
