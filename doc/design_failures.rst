@@ -120,3 +120,39 @@ Sampling edges drifting at the start of the transistor run
 ----------------------------------------------------------
 
 The transistor run's static error read 14.2 ps at typical and 26.4 ps at slow over its ten cycles before the step, while the same runs settled to about 5 ps at both corners by the end of the step record (loop bench outside the sign-off, plain trap, schematic). The phase error climbed from about 1 ps at the third sampling edge to 34 ps at slow within five cycles and then decayed with the filter's zero. Its step response therefore sat 11 ps (typical) and 23 ps (slow) below the level before the step, which the model read as a 39.6 % and 108.3 % disagreement. The cause is the reference buffer's AC-coupled input (0.38 pF into 15 kOhm, about 11 ns) and clock path (0.2 pF, about 23 ns). The loop bench's REF source rested at 0 V through the operating point, so the coupling capacitors charged towards REF's mean once it switched, and the delay from REF to the falling sclk rose from 384 ps at the third edge to 415 ps after ten (refbuf and DTC at code 0, typical, 17 edges). The DTC bench and the model bench already started REF at its mean level or waited six cycles, but the loop bench's REF source and its DTC decks did not. REF now rests at 0.6 V and falls half a period before its first edge, and the same deck then moves by 4.4 ps from the third edge to the seventeenth instead of 31 ps.
+
+Device ratings
+--------------
+
+The repair of the HBT and thin-oxide ratings met these failures. Each block note gives its own figures.
+
+- DTC tails on hv devices. Full-size sg13_hv_nmos tails placed straight on the emitter nodes raised the INL at typical from 0.72 to 9.7 ps, because their drain capacitance made the tail current overshoot as the pair switched (an ideal tail in place of XMT5 gave 4.3 ps). Series rppd drops under the tails, with small hv units for XMT5 and XMT8, brought it back to 1.19 ps. The small units then failed to track their 10u/2u mirror diode at ff and -40 C, so the tails carried far more current and the range fell to 159 ps at fast. The fix gives those tails a diode of their own geometry (DTC note).
+- DTC tail replicas. A DC sweep of a tail replica inside the DTC testbench found no solution through gmin or source stepping. The replicas now sit at fixed drain voltages and are read from the transient.
+- Prescaler reset. An sg13_hv_nmos reset switch on q1n, and an hv MOS cascode over the npn13G2 reset device, both left the latches without a DC state at slow (VBIC NaN). An emitter return to rst_n lost the output buffer bench's operating point with three prescalers on one rst_n buffer. The npn13G2 reset was kept, and its VCE stays open (prescaler note).
+- Prescaler gate clamps. An hv clamp driven by an RC pulse from VDDA turned on too late (1.96 V on the gate), and an lv clamp enabled while ib_pre is dead broke the operating point at ss_bcs, so neither was kept.
+- Output buffer pair. An npn13G2v pair loaded the ring buffer's branch A from 554 to 93 mVpp a side. A common 20 Ohm drop in the loads holds the npn13G2 pair at 1.46 V VCE at fast instead.
+- Hold-up capacitors on CML tails. Capacitors placed straight on the tails took switching current at each clock edge and the swings grew. A series resistor fixed it.
+- Reference buffer on a ramp. The npn13G2v pair alone still saw 2.65 V on a 1 ns ramp, because the common-mode level lags about 25 ns. A tail hold-up fixed it.
+- Bias pins on a ramp. The ring's and ring buffer's bias pins rose to VDDA while VREG lagged, because their followers had no drain supply yet. lv PMOS clamps gated by the followers' drain node hold them at 1.50 V at most.
+- Ring near threshold when hot. The ring's swing fell to 0.171 V at fast_hot with -227 ppm/K of drift. A larger PTAT share of the tail fixed both, and moved the slowest band at fast_hot to 2.506 GHz, just above 2.5 GHz (ring note).
+- V-to-I follower. XMP1 sat in triode at slow_cold because the follower's VSG set its drain. A lower follower current alone dropped the V-to-I's pole to 22 MHz once the follower's n-well was counted, so the follower became a wide short device at a higher current.
+
+Rail-ramp bench with the whole VDDA load
+----------------------------------------
+
+The first rail-ramp runs with the reference buffer, DTC, prescaler and output buffer ended on the VBIC NaN in three ways. The prescaler's latches sat balanced while branch A of the ring buffer had no difference, the AC-coupled reference pair balanced while REF was held still, and the idle ring buffer of the 10 us setup was unpowered through the short ramps. The bench now pulls about 1 mA on one output of branch A until 8 ns after the ring's kick and 0.1 mA on the reference buffer's rp until REF's first edge, and the 10 us setup loads VREG with rppd dividers in place of branch A. At slow the 100 ns ramp still ends on NaN at 0.90 us in the ring buffer.
+
+Sampler with hold capacitors
+----------------------------
+
+The larger hold node delayed the ring buffer, so the sampler testbench's fixed advance no longer bracketed the held zero and Kd read negative. A first pass now places each pair of channels on the ring's crossing with ``alter``, and the coupling's bias resistor went from 10 to 1 kOhm, because the 10 kOhm coupling settled too slowly for that pass. The Gm's source node floated at the window's opening and dumped charge into vctrl, and a gate of its own (``gate_q``) fixed that at the bottom of the span. Halving the comparator's input pair, so that the hold capacitor exceeds its gate, halved the transconductance ahead of the latch and raised the offset from 5.57 to 9.98 mV at typical (comparator note).
+
+Loop bench start
+----------------
+
+The settling run's start error first read -8.2 ps, because the bench took it at cycle 0, whose sampling edge still carries the accumulator's reset code. It is now taken at cycle 3, the aligned edge (67.6 ps and 374 ppm at typical). The model's settling time first counted the residue pattern of N = 24.3 as a frequency error (up to 2.7 ps a ten-edge window, about 37 ppm) and read 648 ns in place of 360 ns on the test case. The locked plant's own errors are now subtracted. The model's loop part ran at a lower priority and held the settling run back by 239 s, so it now runs at the chain's priority.
+
+Whole-rail ripple deck
+----------------------
+
+The first deck with every block on the rippled rail failed at parse time, because its band-code sources had the same names as the DTC's code sources. They were renamed. The whole-rail deck costs about 520 CPU s a run against 87 s for the old runs of the ring's rails, most of it in the sampler, comparator, DTC and charge pump, and two decks for the two sides cost more than one, so one deck serves both sides.
