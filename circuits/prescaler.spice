@@ -30,9 +30,13 @@ XR2b VDDA q1n VSS rppd w=1u l=6.2u
 
 * reset, pulls q1n well below the latch swing
 * A static clock leaves the divider loop with no state of its own, so this sets slave 1 while rst_n is low.
-Xri rst rst_n VDDD VSS sg13g2_inv_1
-XQrs q1n rst ers VSS npn13G2 Nx=1 $ about 0.3 mA, twice the tail, at every corner
-XRrs ers VSS VSS rppd w=1u l=3.5u
+* The emitter returns to a local copy of rst_n, so out of reset it sits at VDDD and the collector stays within 1.6 V.
+* The base is gated by that copy, so the emitter is high before the device turns off and until it turns on.
+Xrl rsl rst_n VDDD VSS sg13g2_buf_2 $ sinks the reset current off the shared rst_n line
+Xri rst rst_n rsl VDDD VSS sg13g2_nand2_1
+XRrc q1n crs VSS rppd w=1u l=5.6u $ 1.5 kOhm, drops 0.45 V in reset
+XQrs crs rst ers VSS npn13G2 Nx=1 $ about 0.3 mA, twice the tail, at every corner
+XRrs ers rsl VSS rppd w=1u l=3.5u
 
 * second stage master
 XQ3a m2n q1p t2m VSS npn13G2 Nx=1

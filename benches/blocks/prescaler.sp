@@ -66,12 +66,12 @@ Xl4 l4 pclk l4 rst_n vddl 0 sg13g2_dfrbpq_1
 set num_threads=1
 
 * devices of the prescaler, name and pins: npn13G2 and npn13G2v C B E, thin-oxide MOS D G S B
-* The kit inverters count as one NMOS and one PMOS on their pins.
+* Each kit cell counts as one NMOS and one PMOS from each input to its output, with both at the cell's pins.
 set npn = ( xq1a v(xp.m1p) v(xp.q2) v(xp.t1m) xq1b v(xp.m1p) v(xp.q3) v(xp.t1m)
 + xq1c v(xp.m1n) v(xp.vref) v(xp.t1m) xq1d v(xp.m1n) v(xp.m1p) v(xp.h1m) xq1e v(xp.m1p) v(xp.m1n) v(xp.h1m)
 + xq1f v(xp.t1m) v(an) v(xp.c1m) xq1g v(xp.h1m) v(ap) v(xp.c1m) xq2a v(xp.q1n) v(xp.m1p) v(xp.t1s)
 + xq2b v(xp.q1p) v(xp.m1n) v(xp.t1s) xq2c v(xp.q1n) v(xp.q1p) v(xp.h1s) xq2d v(xp.q1p) v(xp.q1n) v(xp.h1s)
-+ xq2e v(xp.t1s) v(ap) v(xp.c1s) xq2f v(xp.h1s) v(an) v(xp.c1s) xqrs v(xp.q1n) v(xp.rst) v(xp.ers)
++ xq2e v(xp.t1s) v(ap) v(xp.c1s) xq2f v(xp.h1s) v(an) v(xp.c1s) xqrs v(xp.crs) v(xp.rst) v(xp.ers)
 + xq3a v(xp.m2n) v(xp.q1p) v(xp.t2m) xq3b v(xp.m2p) v(xp.q1n) v(xp.t2m) xq3c v(xp.m2n) v(xp.m2p) v(xp.h2m)
 + xq3d v(xp.m2p) v(xp.m2n) v(xp.h2m) xq3e v(xp.t2m) v(an) v(xp.c2m) xq3f v(xp.h2m) v(ap) v(xp.c2m)
 + xq4a v(xp.q2n) v(xp.m2p) v(xp.t2s) xq4b v(xp.q2) v(xp.m2n) v(xp.t2s) xq4c v(xp.q2n) v(xp.q2) v(xp.h2s)
@@ -82,7 +82,9 @@ set npn = ( xq1a v(xp.m1p) v(xp.q2) v(xp.t1m) xq1b v(xp.m1p) v(xp.q3) v(xp.t1m)
 + xq6c v(xp.q3n) v(xp.q3) v(xp.h3s) xq6d v(xp.q3) v(xp.q3n) v(xp.h3s) xq6e v(xp.t3s) v(ap) v(xp.c3s)
 + xq6f v(xp.h3s) v(an) v(xp.c3s) )
 set npnv = ( )
-set lvmos = ( xri_n v(xp.rst) v(rst_n) 0 0 xri_p v(xp.rst) v(rst_n) v(vdddp) v(vdddp)
+set lvmos = ( xri_na v(xp.rst) v(rst_n) 0 0 xri_nb v(xp.rst) v(xp.rsl) 0 0
++ xri_pa v(xp.rst) v(rst_n) v(vdddp) v(vdddp) xri_pb v(xp.rst) v(xp.rsl) v(vdddp) v(vdddp)
++ xrl_n v(xp.rsl) v(rst_n) 0 0 xrl_p v(xp.rsl) v(rst_n) v(vdddp) v(vdddp)
 + xmci_n v(xp.mcb) v(mc) 0 0 xmci_p v(xp.mcb) v(mc) v(vdddp) v(vdddp) xmcd_n v(xp.mcd) v(xp.mcb) 0 0
 + xmcd_p v(xp.mcd) v(xp.mcb) v(vdddp) v(vdddp) xmb v(ibp) v(ibp) 0 0 xm1m v(xp.c1m) v(ibp) 0 0
 + xm2m v(xp.c1s) v(ibp) 0 0 xm3m v(xp.c2m) v(ibp) 0 0 xm4m v(xp.c2s) v(ibp) 0 0 xm5m v(xp.c3m) v(ibp) 0 0
