@@ -34,7 +34,7 @@ XR2b VDDA q1n VSS rppd w=1u l=6.2u
 * The base is gated by that copy, so the emitter is high before the device turns off and until it turns on.
 Xrl rsl rst_n VDDD VSS sg13g2_buf_2 $ sinks the reset current off the shared rst_n line
 Xri rst rst_n rsl VDDD VSS sg13g2_nand2_1
-XRrc q1n crs VSS rppd w=1u l=5.6u $ 1.5 kOhm, drops 0.45 V in reset
+XRrc q1n crs VSS rppd w=1u l=9.3u $ 2.5 kOhm, drops 0.75 V in reset
 XQrs crs rst ers VSS npn13G2 Nx=1 $ about 0.3 mA, twice the tail, at every corner
 XRrs ers rsl VSS rppd w=1u l=3.5u
 
