@@ -7,17 +7,18 @@
 .param rring = 333
 
 * Supply each channel's ring buffer from its own VREG source to read its current
-* With ramp = 1 the output buffers' VDDA rises in 1 ns while the bias, the ring buffers and VREG are off.
+* With ramp = 1 the output buffers' VDDA rises in 1 ns at 5 ns while the bias, the ring buffers and VREG are off.
+* VDDD rises first, in 1 ns from 0 V, because the operating point with VDDD alone up did not converge at fast.
 .param ramp = 0
 Vdda vdda 0 {ramp > 0.5 ? 0 : vdd}
-Vddd vddd 0 {vddd}
-Vddl vddl 0 {vddd}
+Vddd vddd 0 pwl(0 {ramp > 0.5 ? 0 : vddd} 1n {vddd})
+Vddl vddl 0 pwl(0 {ramp > 0.5 ? 0 : vddd} 1n {vddd})
 Vreg1 vreg1 0 {ramp > 0.5 ? 0 : 1.8}
 Vreg2 vreg2 0 {ramp > 0.5 ? 0 : 1.8}
 Vreg3 vreg3 0 {ramp > 0.5 ? 0 : 1.8}
-Vout1 vdd1 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
-Vout2 vdd2 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
-Vout3 vdd3 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 1n {vdd})
+Vout1 vdd1 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 5n {ramp > 0.5 ? 0 : vdd} 6n {vdd})
+Vout2 vdd2 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 5n {ramp > 0.5 ? 0 : vdd} 6n {vdd})
+Vout3 vdd3 0 pwl(0 {ramp > 0.5 ? 0 : vdd} 5n {ramp > 0.5 ? 0 : vdd} 6n {vdd})
 
 * Drive the prescaler's controls through kit buffers, reset released at 1 ns, modulus control low
 Vrst rsts 0 pwl(0 0 1n 0 1.05n {vddd})
