@@ -19,7 +19,9 @@ The two gates are folded into the master latches of flip-flops 1 and 3 to avoid 
 Reset
 -----
 
-With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 driven from an sg13g2_inv_1 pulls about 0.3 mA from ``q1n``, twice the tail current, so slave 1 is held with Q1 high. Note that this device has its collector near VDDA and its emitter at VSS, 2.27 V to 2.63 V from collector to emitter all the time, over the npn13G2's 1.6 V (see Design failures). Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use. The switch draws no current once ``rst_n`` is high.
+With the ring at its DC point, ``ap`` and ``an`` are equal. Every latch then tracks and holds with equal weight, and the inverting loop of the Johnson counter has no latched state at all, only the point where every latch is balanced. The kit's VBIC fails there in a large deck. While ``rst_n`` is low, an npn13G2 pulls about 0.3 mA from ``q1n`` through a 2.5 kΩ rppd, twice the tail current, so slave 1 is held with Q1 high. Every other latch follows from it (Q2 high, Q3 low with ``mc`` at 0), and ``pclk`` is static. The loop holds ``rst_n`` low at the operating point and releases it before the first REF edge, which is the same reset that the counters use.
+
+The device's emitter resistor returns to ``rsl``, a local copy of ``rst_n`` from an sg13g2_buf_2, which sinks the reset current so that it stays off the shared ``rst_n`` line. Out of reset ``rsl`` is at VDDD, the device is off and carries no current, and its collector sits about VDDA less VDDD above the emitter (1.37 V at most at fast_hot_high) with 1.2 V of reverse VBE. In reset the collector resistor and the load of ``q1n`` together drop about 1 V. The base is driven by an sg13g2_nand2_1 of ``rst_n`` and ``rsl``. It rises with ``rst_n``'s falling edge ahead of ``rsl``, and it falls only after ``rsl`` has risen, so the emitter is high whenever the device switches and the collector never meets a low emitter with no current flowing.
 
 Device ratings at power-up
 --------------------------
@@ -68,19 +70,19 @@ VDDD current (mA)               0.120        0.101        0.145
 Swing at ``ap`` (V)             0.461        0.443        0.438
 Latch swing, 10 to 14 ns (V)    0.382        0.392        0.356
 ``ib_pre`` pin (V)              0.75         0.89         0.65
-``vce_max_v`` (V)               2.57         2.44         2.69
-``vbe_rev_max_v`` (V)           0.99         0.96         1.01
+``vce_max_v`` (V)               1.74         1.63         1.75
+``vbe_rev_max_v`` (V)           1.22         1.16         1.28
 ``lv_max_v`` (V)                3.13         2.92         3.27
 ==============================  ===========  ===========  ===========
 
-``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter voltage and the largest reverse base-emitter voltage of the block's npn13G2 devices, and ``lv_max_v`` is the largest voltage between any two terminals of its thin-oxide MOS (each kit inverter counts as one NMOS and one PMOS on its pins). Each is taken at the device pins over the operating point, the transient and both ramp runs, and the bench names the worst device and every device over its rating. Two groups of devices go over their ratings. The reset device XQrs is the only npn13G2 over 1.6 V, at 2.4 V to 2.7 V out of reset in every run and about 1.76 V in the ramps at fast. In the ramps the first inverter of the output stage and its bias devices go over 1.6 V, because the coupling capacitors carry the ramp of ``m2n`` into the unclamped gates: at fast XMP1 sees 2.34 V with both rails rising and 3.27 V with VDDD up first, XMN1 2.05 V and 2.13 V, XMbo about 2.2 V and XMpm 1.69 V. With VDDD up first the VDDA ramp also lifts the reset inverter's output through the base-collector capacitance of XQrs, to 1.74 V at fast. Every clock pair, the tails, the reference sink and the modulus level shift stay within their ratings in every run. The latch swing of the operating point (``op_latch_q2_mv``, 229 mV at typical, 252 mV at slow and 208 mV at fast) agrees with 140 µA in 1.66 kΩ. The transient swing is larger because each latch output overshoots at the clock edges. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget, with 1.12 mA at fast.
+``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter voltage and the largest reverse base-emitter voltage of the block's npn13G2 devices, and ``lv_max_v`` is the largest voltage between any two terminals of its thin-oxide MOS (each kit inverter counts as one NMOS and one PMOS on its pins). Each is taken at the device pins over the operating point, the transient and both ramp runs, and the bench names the worst device and every device over its rating. Two groups of devices go over their ratings, both only in the ramp runs. The reset device XQrs reaches 1.74 V at typical, 1.63 V at slow and 1.75 V at fast while both rails rise together, because VDDA is already high before VDDD turns it on and its current pulls ``q1n`` down. In the clocked run it stays within 1.6 V (about VDDA less VDDD out of reset), and its reverse VBE of 1.22 V to 1.28 V is the largest of the block. In the ramps the first inverter of the output stage and its bias devices go over 1.6 V, because the coupling capacitors carry the ramp of ``m2n`` into the unclamped gates: at fast XMP1 sees 2.34 V with both rails rising and 3.27 V with VDDD up first, XMN1 2.05 V and 2.13 V, XMbo 2.16 V and 2.20 V and XMpm 1.69 V. Every clock pair, the tails, the reference sink and the modulus level shift stay within their ratings in every run. The latch swing of the operating point (``op_latch_q2_mv``, 229 mV at typical, 252 mV at slow and 208 mV at fast) agrees with 140 µA in 1.66 kΩ. The transient swing is larger because each latch output overshoots at the clock edges. Most of the VDDD current is the output stage's bias (two branches of 20 µA and the first inverter's idle current of nominally 60 µA), so it changes little with the MOS corner. The total of both rails stays within the 1.2 mA budget, with 1.12 mA at fast.
 
 The ratio with ``mc`` at 0 differs from 4 by about a hundredth because the AC coupling of the output stage is still settling after the reset, whose static output leaves the coupling at a different mean. Its time constant is 1.7 ns.
 
 Crossings
 ---------
 
-``benches/blocks/prescaler.sp`` was run at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. The bench picks its input frequency from the supply, which does not tell the crossings apart, so ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing (from ``benches/ring.sp`` there) into a copy of the deck. fast_hot_high (ff with bcs at 2.625 V, 1.26 V and 125 °C) takes fast_hot's top scaled by the band 12 frequency of ``benches/blocks/ring.sp`` at the two crossings (3.896 GHz against 3.912 GHz), which gives 6.30 GHz, because the band sweep was not run there. Every figure is schematic.
+``benches/blocks/prescaler.sp`` was run at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. The bench picks its input frequency from the supply, which does not tell the crossings apart, so ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing (from ``benches/ring.sp`` there) into a copy of the deck. fast_hot_high (ff with bcs at 2.625 V, 1.26 V and 125 °C) takes fast_hot's top scaled by the band 12 frequency of ``benches/blocks/ring.sp`` at the two crossings (3.896 GHz against 3.912 GHz), which gives 6.30 GHz, because the band sweep was not run there. Every figure is schematic. The crossings were run before the reset's emitter was moved to ``rsl``, so their three rating rows belong to the first reset (XQrs from VSS), and the divider figures were not run again.
 
 ==============================  ===========  ===========  ===========  ===========  ===============
 Figure                          slow_cold    fast_hot     ss_bcs       ff_wcs       fast_hot_high
@@ -113,7 +115,7 @@ Design failures
 - The reset on master 1 (``m1n``) converged with ideal clock sources but not with the ring buffer and output buffer in place at the slow corner. On slave 1 it converges in both block benches at every corner. An npn13G2 switch in place of the hv pair of the level shift also stopped the operating point from converging, with any reset, so the hv pair stays.
 - With a 2 µm hv pair, the level-shift tail had 0.16 V at the slow corner, ``mcn`` fell only to 10 mV above ``vref`` with ``mc`` at 1, and the divider ignored ``mc``. The pair is 4 µm wide again and driven from local inverters, so the counters' flip-flop no longer drives 18 fF of hv gate.
 - The reference sink ``XMr`` had 2.50 V from drain to source at the fast corner. A 30 kΩ rhigh in series took about 1 V, but only while the sink conducted, so VDDA reached the lv drain before the bias fired. An sg13_hv_nmos cascode with its gate on VDDD now holds the drain near 0.5 V in every state.
-- The reset device sat with its emitter at VSS and its collector near VDDA, 2.27 V to 2.63 V from collector to emitter all the time. An sg13_hv_nmos switch on ``q1n`` in its place (5, 10, 14 and 20 µm), and an hv cascode over the npn13G2 with its gate at 0.65 VDDA, each stopped the bench's operating point from converging at the slow corner. Gmin and source stepping failed after the VBIC model's NaN, and the transient operating point stopped with a time step too small, also with nodesets on the twelve latch outputs. An emitter resistor returned to ``rst_n`` held the emitter at VDDD out of reset (1.24 V from collector to emitter at slow), but in reset the device still saw 1.74 V at slow and 1.76 V to 1.92 V at fast, and with three prescalers on one ``rst_n`` buffer the output buffer's bench lost its operating point at slow. The first reset is back in place, and the device stays over its rating.
+- The reset device sat with its emitter at VSS and its collector near VDDA, 2.27 V to 2.63 V from collector to emitter all the time. An sg13_hv_nmos switch on ``q1n`` in its place (5, 10, 14 and 20 µm), an hv cascode over the npn13G2 with its gate at 0.65 VDDA, and an npn13G2v cascode with its base on a divider at 0.62 VDDA each stopped the bench's operating point from converging (the hv variants at slow, the npn13G2v cascode at typical and slow). Gmin and source stepping failed after the VBIC model's NaN, and the transient operating point stopped with a time step too small, also with nodesets on the twelve latch outputs. An emitter resistor returned to ``rst_n`` held the emitter at VDDD out of reset, but in reset the device still saw 1.74 V at slow and 1.76 V to 1.92 V at fast, and with three prescalers on one ``rst_n`` buffer the output buffer's bench lost its operating point at slow. A local copy of ``rst_n`` that sinks 0.4 mA (0.7 kΩ of emitter rppd) also lost the operating point at typical, most likely because ``q1n`` fell far enough to saturate the slave's tracking transistor. The emitter now returns to a local sg13g2_buf_2 at the first reset's 0.3 mA, and a collector rppd takes the extra drop. With a plain inverter for the base, the device still saw 2.09 V at typical for a moment after the release, while its collector had risen and its emitter had not, which the NAND gate on the base removes.
 - The first tail hold-up capacitors sat directly on the tails. Each took a share of the tail current at every clock edge, and the latch swing over the first run window grew from 0.28 V to 0.40 V at fast. A 20 kΩ resistor in series with each keeps them out of the switching.
 - The first gate clamp was an sg13_hv_nmos pair gated by an RC pulse from VDDA. It turns on only once VDDA passes its threshold, and with VDDD already up the gates started near 0.6 V and reached 1.96 V at fast. A second clamp of two lv NMOS, held on by a node that was high while ``ib_pre`` was dead and rose with VDDD through a capacitor, kept the gates below 1.07 V in both ramps at fast, but it stopped the operating point from converging at ss_bcs (the bench without it converges there), so it was removed and the gates stay unclamped.
 - The output stage ended in an sg13g2_buf_2. The second inverter now drives the four flip-flop clocks itself, which cuts two gate delays from the modulus path.
