@@ -15,8 +15,8 @@ XQ2 OUTP an tail VSS npn13G2 Nx=4
 * 250 Ohm keeps the tail's switching current out of the capacitor.
 XRU VDDA tail VSS rhigh w=0.5u l=110u $ 357 kOhm each, 3.7 uA
 XRD tail VSS VSS rhigh w=0.5u l=110u
-XCU VDDA hu cap_cmim w=24.6u l=24.6u $ 0.9 pF, about the tail node's own with the pair's input
-XRS hu tail VSS rppd w=2u l=1.7u $ 250 Ohm, 0.23 ns with the capacitor
+XCU VDDA hu cap_cmim w=17.4u l=17.4u $ 0.45 pF, 0.9 pF lifted the tail over 1.6 V and 0.3 pF left the pair over 1.6 V
+XRS hu tail VSS rppd w=2u l=1.7u $ 250 Ohm, 0.11 ns with the capacitor
 
 * Collector loads
 * The common 20 Ohm lowers both outputs by about 0.14 V, which keeps the off side within 1.6 V of the tail

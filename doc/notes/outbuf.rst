@@ -17,7 +17,7 @@ Device ratings
 
 The off side of the pair has its collector at the high output level and its emitter at the tail, about 0.58 V at fast. Its collector peaked 1.64 V above the tail at the fast corner with the loads tied straight to VDDA, over the npn13G2's 1.6 V. The common 20 Ω lowers both outputs by about 0.14 V and leaves the swing alone, because the total current through it does not change. An npn13G2v pair (Nx=4, le = 1.0 µm) was tried instead and loaded branch A so heavily that its swing fell from 554 mVpp to 93 mVpp a side at fast.
 
-A series drop protects the pair only while the tail runs. Before the bias fires, VREG and the ring buffer are off, ``ap`` and ``an`` sit at 0 V and both outputs at VDDA. A divider of two 357 kΩ rhigh resistors then holds the tail at half of VDDA, and a 0.9 pF cap_cmim in series with 250 Ω makes it follow a 1 ns ramp of VDDA. The tail mirror is lv, and the divider keeps its drain within 1.6 V in the same state. In operation the divider adds about 4 µA to the tail.
+A series drop protects the pair only while the tail runs. Before the bias fires, VREG and the ring buffer are off, ``ap`` and ``an`` sit at 0 V and both outputs at VDDA. A divider of two 357 kΩ rhigh resistors then holds the tail at half of VDDA, and a 0.45 pF cap_cmim in series with 250 Ω makes it follow a 1 ns ramp of VDDA. The capacitor lifts the tail to about 0.55 of the ramp at slow and more at fast, which keeps both the pair's collector-emitter voltage and the tail itself (the mirror's drain and the pair's reverse VBE) within 1.6 V. The tail mirror is lv, and the divider keeps its drain within 1.6 V in the same state. In operation the divider adds about 4 µA to the tail.
 
 Ports
 -----
@@ -36,26 +36,26 @@ OUTN     out          CML clock, in phase with ``an``
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives each buffer from the real ring buffer, fed as the sampler bench feeds it: a sine on 1.68 V through 333 Ω (the ring's load resistance) at the amplitude that ``benches/ring.sp`` gives at ``op`` at the same corner. Three channels run side by side: 3.5 GHz and 3.0375 GHz with the ring at the bottom of the span (its weakest swing), and 3.5 GHz at the top of the span. The ring's swing is taken from the band that holds 3.0375 GHz in all three. Branch A of each ring buffer carries the real prescaler as its second load (divide by 4, its clock output into four kit flip-flops, reset released at 1 ns) and branch B a 100 fF cap_cmim a side. Each channel has its own bias block for ``ib_rbuf``, ``ib_pre`` and ``ib_out``, and the outputs are loaded with 100 Ω differential and 150 fF a side. The bench computes its operating point with the prescaler in reset. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the currents are means over the same window. A second run starts from unpowered rails with VDDD up, holds the bias, VREG and the ring buffers off, and ramps the output buffers' VDDA in 1 ns. The fast column comes from the final circuit. The slow column comes from the same bench one step earlier, with a 0.45 pF hold-up capacitor behind 500 Ω, and typical was not run again.
+All figures are schematic, from ``benches/blocks/outbuf.sp``. The bench drives each buffer from the real ring buffer, fed as the sampler bench feeds it: a sine on 1.68 V through 333 Ω (the ring's load resistance) at the amplitude that ``benches/ring.sp`` gives at ``op`` at the same corner. Three channels run side by side: 3.5 GHz and 3.0375 GHz with the ring at the bottom of the span (its weakest swing), and 3.5 GHz at the top of the span. The ring's swing is taken from the band that holds 3.0375 GHz in all three. Branch A of each ring buffer carries the real prescaler as its second load (divide by 4, its clock output into four kit flip-flops, reset released at 1 ns) and branch B a 100 fF cap_cmim a side. Each channel has its own bias block for ``ib_rbuf``, ``ib_pre`` and ``ib_out``, and the outputs are loaded with 100 Ω differential and 150 fF a side. The bench computes its operating point with the prescaler in reset. The swing is the peak-to-peak differential voltage at the load over the last 4 ns of a 12 ns run, and the currents are means over the same window. A second run starts from unpowered rails, raises VDDD in 1 ns, holds the bias, VREG and the ring buffers off, and ramps the output buffers' VDDA in 1 ns at 5 ns. Every column comes from the final circuit.
 
 ================================  ===========  ===========  ===========
 Figure                            typical      slow         fast
 ================================  ===========  ===========  ===========
-op_converged                      -            1            1
-out_swing_3g5_low_mvppd           -            463          685
-out_swing_3g04_low_mvppd          -            478          682
-out_swing_3g5_high_mvppd          -            535          674
-out_swing_mvppd (least)           -            463          674
-branch_a_3g5_low_mvpp (a side)    -            201          543
-supply_ma (output buffer)         -            5.69         7.32
-tail at op (V)                    -            0.738        0.575
-tail in the ramp, largest (V)     -            1.37         -
-``vce_max_v`` (V)                 -            1.60         1.46
-``vbe_rev_max_v`` (V)             -            1.37         0.00
-``lv_max_v`` (V)                  -            1.37         0.84
+op_converged                      1            1            1
+out_swing_3g5_low_mvppd           609          465          689
+out_swing_3g04_low_mvppd          609          480          687
+out_swing_3g5_high_mvppd          613          537          678
+out_swing_mvppd (least)           609          465          678
+branch_a_3g5_low_mvpp (a side)    406          201          544
+supply_ma (output buffer)         6.45         5.69         7.32
+tail at op (V)                    0.637        0.738        0.575
+tail in the ramp, largest (V)     1.43         1.37         1.46
+``vce_max_v`` (V)                 1.44         1.57         1.49
+``vbe_rev_max_v`` (V)             1.43         1.37         1.46
+``lv_max_v`` (V)                  1.43         1.37         1.46
 ================================  ===========  ===========  ===========
 
-``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter and reverse base-emitter voltage of the three buffers' npn13G2 pairs, and ``lv_max_v`` is the largest voltage between any two terminals of their tail mirrors, each at the device pins over every run of the bench. They no longer include the ring buffer's follower, which belongs to that block. At fast the pair peaks at 1.46 V in operation, against 1.64 V without the common 20 Ω. The ramp run stopped at fast, because its starting operating point (every rail at 0 V except VDDD) did not converge, so the bench fails there and the fast figures cover the operating point and the clocked run only. At slow, one step earlier, the ramp gave 1.60 V on the pair with the tail following only a third of the ramp, which the 0.9 pF capacitor is meant to correct. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
+``vce_max_v`` and ``vbe_rev_max_v`` are the largest collector-emitter and reverse base-emitter voltage of the three buffers' npn13G2 pairs, and ``lv_max_v`` is the largest voltage between any two terminals of their tail mirrors, each at the device pins over every run of the bench. They no longer include the ring buffer's follower, which belongs to that block. At fast the pair peaks at 1.46 V in operation, against 1.64 V without the common 20 Ω. The pair's largest figure at slow, 1.57 V, comes from the ramp, where the outputs follow VDDA and the tail follows only part of it. The tail's own peak in the ramp sets both ``vbe_rev_max_v`` and ``lv_max_v``. The least swing is at the slow corner at 3.5 GHz with the ring at the bottom of the span. The output buffer draws 6.44 mA at typical, inside its 6.5 mA, and its tail falls with rppd to 5.68 mA at slow. That fall and the fixed external 100 Ω limit the swing at slow to about 464 mVppd by calculation, even with the pair fully switched.
 
 Crossings
 ---------
@@ -109,6 +109,11 @@ tail raised the swing at fast from 687 to 752 to    is 0.9 pF, because the pair'
 781 mVppd, and with 0.45 pF behind 500 Ω the tail   the grounded bases doubles the tail node.
 followed only a third of a 1 ns ramp (1.598 V on
 the pair at slow).
+With 0.9 pF the tail rose to 1.87 V in the ramp at  The capacitor is 0.45 pF, which leaves 1.37 V on
+fast (1.81 V at typical), over 1.6 V on the tail    the tail and 1.57 V on the pair at slow. 0.3 pF
+mirror and as reverse VBE on the pair.              left the pair at 1.66 V at slow.
+With VDDD alone up, the ramp run's starting         The ramp run now starts with every rail at 0 V and
+operating point did not converge at fast.           raises VDDD first.
 ==================================================  ====================================================
 
 Not run
