@@ -60,7 +60,7 @@ tail in the ramp, largest (V)     1.43         1.37         1.46
 Crossings
 ---------
 
-``benches/blocks/outbuf.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every figure is schematic. The bench picks the ring's amplitude from the supply, so slow_cold and fast_hot ran with the slow corner's amplitude and the other two with the typical one. ``benches/ring.sp`` at the crossings gives 75 mV and 180 mV at slow_cold (the bench's drive is smaller, so the swing below is pessimistic there), 45 mV and 138 mV at fast_hot (6% below the drive), and within 5% of the drive at ss_bcs and ff_wcs.
+``benches/blocks/outbuf.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every figure is schematic. These runs were made with the earlier 0.9 pF hold-up capacitor and before the ramp run had its own supply sequence, and they were not run again. The bench picks the ring's amplitude from the supply, so slow_cold and fast_hot ran with the slow corner's amplitude and the other two with the typical one. ``benches/ring.sp`` at the crossings gives 75 mV and 180 mV at slow_cold (the bench's drive is smaller, so the swing below is pessimistic there), 45 mV and 138 mV at fast_hot (6% below the drive), and within 5% of the drive at ss_bcs and ff_wcs.
 
 ==================================  =========  ========  ========  ========
 Figure                              slow_cold  fast_hot  ss_bcs    ff_wcs
