@@ -82,7 +82,7 @@ The ratio with ``mc`` at 0 differs from 4 by about a hundredth because the AC co
 Crossings
 ---------
 
-``benches/blocks/prescaler.sp`` was run at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. The bench picks its input frequency from the supply, which does not tell the crossings apart, so ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing (from ``benches/ring.sp`` there) into a copy of the deck. fast_hot_high (ff with bcs at 2.625 V, 1.26 V and 125 °C) takes fast_hot's top scaled by the band 12 frequency of ``benches/blocks/ring.sp`` at the two crossings (3.896 GHz against 3.912 GHz), which gives 6.30 GHz, because the band sweep was not run there. Every figure is schematic. The crossings were run before the reset's emitter was moved to ``rsl``, so their three rating rows belong to the first reset (XQrs from VSS), and the divider figures were not run again.
+``benches/blocks/prescaler.sp`` was run at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. The bench picks its input frequency from the supply, which does not tell the crossings apart, so ``scripts/crossings.tcl`` writes 110% of the ring's top at each crossing (from ``benches/ring.sp`` there) into a copy of the deck. fast_hot_high (ff with bcs at 2.625 V, 1.26 V and 125 °C) takes fast_hot's top scaled by the band 12 frequency of ``benches/blocks/ring.sp`` at the two crossings (3.896 GHz against 3.912 GHz), which gives 6.30 GHz, because the band sweep was not run there. Every figure is schematic. The crossings were run before the reset's emitter was moved to ``rsl``, so their three rating rows belong to the first reset (XQrs from VSS), and the divider figures were not run again. With the new reset, the bench's own deck at slow_cold (its 4.06 GHz, not the 4.37 GHz of the crossing copy) gives ratios of 4.02 and 5.01, and XQrs reaches 1.79 V in the ramp of both rails.
 
 ==============================  ===========  ===========  ===========  ===========  ===============
 Figure                          slow_cold    fast_hot     ss_bcs       ff_wcs       fast_hot_high
