@@ -3,25 +3,30 @@
 .subckt dtc VDDA VDDD VSS rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk
 
 * bias mirror, 20 uA a unit
-XMB ib_dtc ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ long and narrow, pin near 0.72 V
+* Every tail is an hv device, because each one is off while VDDA is up until the bias fires, and its
+* drain then floats to within a VBE of its base.
+XMB ib_dtc ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ wide, about 0.2 V of VDS keeps a unit in saturation, pin near 0.9 V
 XCB ib_dtc VSS cap_cmim w=26u l=26u $ 1 pF, holds the mirror gate against tail kicks
-XMT1 t1m ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=12 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.24 mA
-XMT2 t2m ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=16 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.32 mA
-XMT3 e2pm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.12 mA
-XMT4 e2nm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=6 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMT5 t4 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=30 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.6 mA, 0.6 V swing at the widest load
-XMT6 fpm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.1 mA
-XMT7 fnm ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=5 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMT8 t6 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
-XMT9 t7m ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=15 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 0.3 mA
+XMT1 t1m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=12 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.24 mA
+XMT2 t2m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=16 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.32 mA
+XMT3 e2pm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=6 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.12 mA
+XMT4 e2nm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=6 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMT5 t4 ib_dtc VSS VSS sg13_hv_nmos w=5u l=1u m=30 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ 0.6 mA, half-size units, because the drain capacitance on t4 bends the code curve
+XMT6 fpm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.1 mA
+XMT7 fnm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMT8 t6 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=15 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.3 mA
+XMT9 t7m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=15 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.3 mA
+Cw01 ib_dtc VSS 30f
 
-* series drops, keep the lv tails below 1.6 V at the fast corner
+* series resistors
+* They hide the large hv drains from the emitter nodes, whose capacitance otherwise puts a slow
+* tail transient on the edge and bends the delay at the low codes. t4 and t6 have no headroom for one.
 XRT1 t1 t1m VSS rppd w=1u l=9.6u $ 2.5 kOhm, 0.6 V at 0.24 mA
 XRT2 t2 t2m VSS rppd w=1u l=7.2u $ 1.9 kOhm, 0.6 V at 0.32 mA
 XRT3 e2p e2pm VSS rppd w=1u l=19.6u $ 5 kOhm, 0.6 V at 0.12 mA
 XRT4 e2n e2nm VSS rppd w=1u l=19.6u
-XRT6 fp fpm VSS rppd w=1u l=17.6u $ 4.5 kOhm, only 0.45 V because fp falls to 1.0 V at the slow corner
-XRT7 fn fnm VSS rppd w=1u l=17.6u
+XRT6 fp fpm VSS rppd w=1u l=7.6u $ 2 kOhm, only 0.2 V because fp falls to about 0.6 V at slow_cold
+XRT7 fn fnm VSS rppd w=1u l=7.6u
 XRT9 t7 t7m VSS rppd w=1u l=7.6u $ 2 kOhm, 0.6 V at 0.3 mA
 
 * first CML buffer
@@ -45,8 +50,8 @@ XQ31 VDDA a2p e2p VSS npn13G2 Nx=1 $ keeps the delay pair out of saturation at t
 XQ32 VDDA a2n e2n VSS npn13G2 Nx=1
 
 * delay pair
-XQ41 dn e2p t4 VSS npn13G2 Nx=1 $ Nx=1 keeps the collector capacitance small against the array
-XQ42 dp e2n t4 VSS npn13G2 Nx=1
+XQ41 dn e2p t4 VSS npn13G2v Nx=1 le=1.0u $ 2 VBE across it when off, so the 2.2 V device; the array RC sets the speed
+XQ42 dp e2n t4 VSS npn13G2v Nx=1 le=1.0u
 
 * load resistors, coarse range segments
 XR40P mp1 dp VSS rppd w=1u l=1.32u $ 400 Ohm, always in
@@ -86,10 +91,21 @@ XRR2 rb1 rb2 VSS rppd w=0.5u l=47.6u $ 24 kOhm
 XCR2 rb2 VSS cap_cmim w=6.1u l=6.1u $ sets the width, about 1.2 ns
 XMRC1 rc1 rb2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMRC2 rc1 rb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMRN1 rn1 rb1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ NOR, high while rb1 has fallen and rc1 has not yet risen
+XMRN1 rn1 rb1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ high while rb1 has fallen and rc1 has not yet risen, or while idle
 XMRN2 refresh rc1 rn1 VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMRN3 refresh rb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMRN4 refresh rc1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMRN3 refresh rb1 rn2 VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMRN4 refresh rc1 rn2 VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMRN5 rn2 run VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMRN6 refresh run VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* idle detector
+* Hold the refresh switches on while ib_dtc is off. The open bottom plates otherwise follow dp up
+* with VDDA and put about 2 V across their lv switches until the first refresh pulse.
+XMI1 idle ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 20 uA against the pull-up
+XMI2 idle VSS VDDD VDDD sg13_lv_pmos w=0.15u l=1u as=0.072p ad=0.072p ps=1.26u pd=1.26u $ weak, a few uA
+XCI idle VDDD cap_cmim w=2.6u l=2.6u $ 10 fF, lifts idle with VDDD on a fast ramp
+XMI3 run idle VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMI4 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 Cw31 ra1 VSS 2f
 Cw32 rb1 VSS 2f
 Cw33 rc1 VSS 2f
@@ -156,10 +172,10 @@ Cw41 dp VSS 15f
 Cw42 dn VSS 15f
 
 * recovery limiter
-XQ51 VDDA dp fp VSS npn13G2 Nx=1 $ small base load on the array node
-XQ52 VDDA dn fn VSS npn13G2 Nx=1
-XQ61 l1n fp t6 VSS npn13G2 Nx=1 $ gain of about 5 a stage at 0.3 mA and 1 kOhm
-XQ62 l1p fn t6 VSS npn13G2 Nx=1
+XQ51 VDDA dp fp VSS npn13G2v Nx=1 le=1.0u $ a VBE plus the 0.7 V swing of dp at slow_cold
+XQ52 VDDA dn fn VSS npn13G2v Nx=1 le=1.0u
+XQ61 l1n fp t6 VSS npn13G2v Nx=1 le=1.0u $ 2 VBE when off, gain of about 5 at 0.3 mA and 1 kOhm
+XQ62 l1p fn t6 VSS npn13G2v Nx=1 le=1.0u
 XR61 VDDA l1n VSS rppd w=1u l=3.6u $ 1 kOhm
 XR62 VDDA l1p VSS rppd w=1u l=3.6u
 XQ71 l2n l1p t7 VSS npn13G2 Nx=1
@@ -176,15 +192,25 @@ Cw72 l2n VSS 5f
 * duty cycle, which gave over 1 ps of code-history error.
 XQ81 VDDA l2n k1 VSS npn13G2 Nx=1
 XQ82 VDDA l2p k2 VSS npn13G2 Nx=1
-XR81 k1 m1 VSS rppd w=0.5u l=28.6u $ 15 kOhm, 0.6 V drop at 40 uA
+XR81 k1 m1 VSS rppd w=0.5u l=28.6u $ 15 kOhm
 XR82 k2 m2 VSS rppd w=0.5u l=28.6u
 XC81 k1 m1 cap_cmim w=8.2u l=8.2u $ 0.1 pF speed-up
 XC82 k2 m2 cap_cmim w=8.2u l=8.2u
-XMT10 m1 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 40 uA
-XMT11 m2 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* level shift sinks, fed from VDDA
+* The sink current is (VDDA - VBE - VGS) / 30 kOhm times 2, so the drop across the 15 kOhm follows
+* VDDA one to one and the receiver's input common mode stays near VGS - 0.15 V whatever VDDA does.
+* The chain also holds m1 and m2 down while ib_dtc is off.
+XRS1 VDDA sd1 VSS rppd w=0.5u l=28.6u $ twice XR81, in two equal halves for matching
+XRS2 sd1 sd2 VSS rppd w=0.5u l=28.6u
+XQS sd2 sd2 sd3 VSS npn13G2 Nx=1 $ matches the follower's VBE
+XMS sd3 sd3 VSS VSS sg13_hv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ about 20 uA
+XMT10 m1 sd3 VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 40 uA
+XMT11 m2 sd3 VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XCS1 sd3 VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF against the drain kicks, pole far above 10 MHz
 
 * CMOS receiver on VDDD
-XMT12 t8 ib_dtc VSS VSS sg13_lv_nmos w=1u l=2u m=7 as=0.48p ad=0.48p ps=2.96u pd=2.96u $ 140 uA
+XMT12 t8 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=7 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 140 uA
 XMN1 y2 m2 t8 VSS sg13_lv_nmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ wide, keeps the tail out of triode at -40 C
 XMN2 y1 m1 t8 VSS sg13_lv_nmos w=2u l=0.13u m=2 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMP1 y2 y2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ short, mirror pole near 8 GHz
@@ -194,11 +220,11 @@ Cw82 m2 VSS 2f
 
 * sclk driver
 XMP5 z0 y1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ small, light load on the receiver
-XMN5 z0 y1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=3 as=1.44p ad=1.44p ps=6.96u pd=6.96u $ its rising edge makes the sampling edge
-XMN3 z1 z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=2 as=0.72p ad=0.72p ps=3.96u pd=3.96u
-XMP4 sclk z1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u m=3 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=6 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 12 um for a 40 ps fall into 60 fF at the slow corner
+XMN5 z0 y1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=5 as=1.44p ad=1.44p ps=6.96u pd=6.96u $ its rising edge makes the sampling edge
+XMN3 z1 z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=3 as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMP4 sclk z1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u m=6 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=12 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 24 um for a 40 ps fall into 110 fF at the slow corner
 Cw91 sclk VSS 20f
 
 .ends dtc
