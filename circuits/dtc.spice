@@ -11,16 +11,17 @@ XMT1 t1m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=12 as=4.8p ad=4.8p ps=20.96u p
 XMT2 t2m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=16 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.32 mA
 XMT3 e2pm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=6 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.12 mA
 XMT4 e2nm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=6 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMT5 t4 ib_dtc VSS VSS sg13_hv_nmos w=5u l=1u m=30 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ 0.6 mA, half-size units, because the drain capacitance on t4 bends the code curve
+XMT5 t4 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u m=30 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 0.6 mA in small units, because drain capacitance on t4 bends the code curve at low codes
 XMT6 fpm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.1 mA
 XMT7 fnm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMT8 t6 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=15 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.3 mA
+XMT8 t6 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u m=15 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 0.3 mA, small units like XMT5
 XMT9 t7m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=15 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.3 mA
 Cw01 ib_dtc VSS 30f
 
 * series resistors
-* They hide the large hv drains from the emitter nodes, whose capacitance otherwise puts a slow
-* tail transient on the edge and bends the delay at the low codes. t4 and t6 have no headroom for one.
+* They hide the large hv drains from the emitter nodes. t4 and t6 have no headroom for one, so their
+* tails use small units instead. A large drain on t4 makes the tail current overshoot as the pair
+* switches, which gave 10 ps of INL at the low codes.
 XRT1 t1 t1m VSS rppd w=1u l=9.6u $ 2.5 kOhm, 0.6 V at 0.24 mA
 XRT2 t2 t2m VSS rppd w=1u l=7.2u $ 1.9 kOhm, 0.6 V at 0.32 mA
 XRT3 e2p e2pm VSS rppd w=1u l=19.6u $ 5 kOhm, 0.6 V at 0.12 mA

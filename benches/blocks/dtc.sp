@@ -51,30 +51,45 @@ XCS sclk VSS cap_cmim w=7.6u l=7.6u
 XLC cmpclk sclk vl VSS sg13g2_inv_2
 XLR regclk sclk vl VSS sg13g2_buf_1
 
-* replicas of one tail unit at fixed drain voltages, for its saturation voltage
-* They copy ib_dtc from the DTC's own mirror pin.
-XREP1 drep1 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP1 drep1 VSS 0.05
-XREP2 drep2 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP2 drep2 VSS 0.10
-XREP3 drep3 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP3 drep3 VSS 0.15
-XREP4 drep4 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP4 drep4 VSS 0.20
-XREP5 drep5 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP5 drep5 VSS 0.25
-XREP6 drep6 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP6 drep6 VSS 0.30
-XREP7 drep7 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP7 drep7 VSS 0.35
-XREP8 drep8 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP8 drep8 VSS 0.40
-XREP9 drep9 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP9 drep9 VSS 0.45
-XREP10 drep10 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP10 drep10 VSS 0.50
-XREP20 drep20 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-VREP20 drep20 VSS 1.0
+* replicas of the tail units at fixed drain voltages, for their saturation voltage
+* They copy ib_dtc from the DTC's own mirror pin. Set 1 is the large unit (XMT6 behind fpm), set 2
+* the small unit of XMT5 and XMT8.
+XREP1s2 drep1s2 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s2 drep1s2 VSS 0.10
+XREP1s3 drep1s3 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s3 drep1s3 VSS 0.15
+XREP1s4 drep1s4 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s4 drep1s4 VSS 0.20
+XREP1s5 drep1s5 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s5 drep1s5 VSS 0.25
+XREP1s6 drep1s6 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s6 drep1s6 VSS 0.30
+XREP1s7 drep1s7 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s7 drep1s7 VSS 0.35
+XREP1s8 drep1s8 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s8 drep1s8 VSS 0.40
+XREP1s9 drep1s9 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s9 drep1s9 VSS 0.45
+XREP1s20 drep1s20 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+VREP1s20 drep1s20 VSS 1.00
+XREP2s2 drep2s2 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s2 drep2s2 VSS 0.10
+XREP2s3 drep2s3 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s3 drep2s3 VSS 0.15
+XREP2s4 drep2s4 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s4 drep2s4 VSS 0.20
+XREP2s5 drep2s5 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s5 drep2s5 VSS 0.25
+XREP2s6 drep2s6 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s6 drep2s6 VSS 0.30
+XREP2s7 drep2s7 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s7 drep2s7 VSS 0.35
+XREP2s8 drep2s8 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s8 drep2s8 VSS 0.40
+XREP2s9 drep2s9 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s9 drep2s9 VSS 0.45
+XREP2s20 drep2s20 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+VREP2s20 drep2s20 VSS 1.00
 
 * code and range through 2 kOhm, changed 2.2 ns after each REF rising edge
 * hold at 1 V freezes the code at top (c7 only) and the range at 11, for the ramp and ripple cases.
@@ -117,9 +132,9 @@ VS1 e1r VSS PWL(0n {vddd} 250.7n {vddd} 250.75n 0 298.7n 0 298.75n {vddd})
 
 .control
 set num_threads=1
-save REF sclk vd2 va2 VA2#branch VD2#branch ib_dtc c0 c7 xdtc.refresh xdtc.y1 xdtc.y2 xdtc.t8 xdtc.run
-save VREP1#branch VREP2#branch VREP3#branch VREP4#branch VREP5#branch VREP6#branch VREP7#branch
-save VREP8#branch VREP9#branch VREP10#branch VREP20#branch
+save REF sclk vd2 va2 VA2#branch VD2#branch ib_dtc c0 c7 xdtc.refresh xdtc.y1 xdtc.y2 xdtc.t8 xdtc.run xdtc.fpm
+save VREP1s2#branch VREP1s3#branch VREP1s4#branch VREP1s5#branch VREP1s6#branch VREP1s7#branch VREP1s8#branch VREP1s9#branch VREP1s20#branch
+save VREP2s2#branch VREP2s3#branch VREP2s4#branch VREP2s5#branch VREP2s6#branch VREP2s7#branch VREP2s8#branch VREP2s9#branch VREP2s20#branch
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(rn) v(rp)
 save v(s0) v(s1) v(sclk) v(va2) v(vd2) v(xdtc.a1n) v(xdtc.a1p) v(xdtc.a2n) v(xdtc.a2p) v(xdtc.b0n)
 save v(xdtc.b0p) v(xdtc.b1n) v(xdtc.b1p) v(xdtc.b2n) v(xdtc.b2p) v(xdtc.b3n) v(xdtc.b3p) v(xdtc.b4n) v(xdtc.b4p) v(xdtc.b5n)
@@ -777,31 +792,39 @@ foreach case 1 2 3 4
   echo idda_ma = $&idda_ma
   echo iddd_ma = $&iddd_ma
   * tail headroom: least VDS over the stepped codes at s1 s0 = 11, against the saturation
-  * voltage of one unit, the lowest drain voltage of the replicas (0.05 V steps) whose
+  * voltage of its unit, the lowest replica drain voltage (0.05 V steps) at which the
   * current is within 10 % of its value at 1 V
   meas tran t4_min min v(xdtc.t4) from=50n to=250n
   meas tran t6_min min v(xdtc.t6) from=50n to=250n
-  meas tran fp_min min v(xdtc.fp) from=50n to=250n
+  meas tran fpm_min min v(xdtc.fpm) from=50n to=250n
   let ib_pin_v = v(ib_dtc)[length(ib_dtc) - 1]
   echo ib_pin_v = $&ib_pin_v
-  let itop = -i(VREP20)[length(ib_dtc) - 1]
-  let vdsat_v = 1
-  foreach step 10 9 8 7 6 5 4 3 2 1
-    let irep = -i(VREP$step)[length(ib_dtc) - 1]
-    if irep >= 0.9 * itop
-      let vdsat_v = $step * 0.05
+  foreach set 1 2
+    let itop = -i(VREP{$set}s20)[length(ib_dtc) - 1]
+    let vdsat = 1
+    foreach step 9 8 7 6 5 4 3 2
+      let irep = -i(VREP{$set}s{$step})[length(ib_dtc) - 1]
+      if irep >= 0.9 * itop
+        let vdsat = $step * 0.05
+      end
+    end
+    if $set = 1
+      let vdsat_large_v = vdsat
+    else
+      let vdsat_small_v = vdsat
     end
   end
-  echo vdsat_v = $&vdsat_v
-  let headroom_t4_v = t4_min - vdsat_v
-  let headroom_t6_v = t6_min - vdsat_v
-  let headroom_fp_v = fp_min - vdsat_v
+  echo vdsat_large_v = $&vdsat_large_v
+  echo vdsat_small_v = $&vdsat_small_v
+  let headroom_t4_v = t4_min - vdsat_small_v
+  let headroom_t6_v = t6_min - vdsat_small_v
+  let headroom_fpm_v = fpm_min - vdsat_large_v
   echo t4_min_v = $&t4_min
   echo t6_min_v = $&t6_min
-  echo fp_min_v = $&fp_min
+  echo fpm_min_v = $&fpm_min
   echo headroom_t4_v = $&headroom_t4_v
   echo headroom_t6_v = $&headroom_t6_v
-  echo headroom_fp_v = $&headroom_fp_v
+  echo headroom_fpm_v = $&headroom_fpm_v
   end
 
   * ramp case: the DTC must run once the bias is up
