@@ -174,7 +174,7 @@ foreach case 1 2 3 4
     alter @VFR[pwl] = [ 0 -$&vddc 2n -$&vddc 3n 0 ]
     alter @VDR[pwl] = [ 0 -$&vdddc 2n -$&vdddc 3n 0 ]
     alter @VBR[pwl] = [ 0 -$&vddc 100n -$&vddc 101n 0 ]
-    tran 20p 200n
+    tran 20p 260n
   end
   if $case = 3
     set label = quiet
@@ -793,17 +793,18 @@ foreach case 1 2 3 4
   echo iddd_ma = $&iddd_ma
   * tail headroom: least VDS over the stepped codes at s1 s0 = 11, against the saturation
   * voltage of its unit, the lowest replica drain voltage (0.05 V steps) at which the
-  * current is within 10 % of its value at 1 V
+  * current is within 10 % of its value at 0.45 V
   meas tran t4_min min v(xdtc.t4) from=50n to=250n
   meas tran t6_min min v(xdtc.t6) from=50n to=250n
   meas tran fpm_min min v(xdtc.fpm) from=50n to=250n
   let ib_pin_v = v(ib_dtc)[length(ib_dtc) - 1]
   echo ib_pin_v = $&ib_pin_v
   foreach set 1 2
-    let itop = -i(VREP{$set}s20)[length(ib_dtc) - 1]
+    let last = length(ib_dtc) - 1
+    let itop = -i(VREP{$set}s9)[last]
     let vdsat = 1
-    foreach step 9 8 7 6 5 4 3 2
-      let irep = -i(VREP{$set}s{$step})[length(ib_dtc) - 1]
+    foreach step 8 7 6 5 4 3 2
+      let irep = -i(VREP{$set}s{$step})[last]
       if irep >= 0.9 * itop
         let vdsat = $step * 0.05
       end
@@ -832,9 +833,7 @@ foreach case 1 2 3 4
     meas tran ib_up when v(ib_dtc)=0.5 rise=1
     let ramp_bias_ns = ib_up * 1e9
     echo ramp_bias_ns = $&ramp_bias_ns
-    let ramp_edges = 0
-    let tk = 150e-9
-    meas tran tfirst when v(sclk)=$&vh fall=1 td=$&tk
+    meas tran tfirst when v(sclk)=$&vh fall=1 td=$&ib_up
     let ramp_first_edge_ns = tfirst * 1e9
     echo ramp_first_edge_ns = $&ramp_first_edge_ns
   end
