@@ -100,8 +100,8 @@ XMRN5 rn2 run VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.
 XMRN6 refresh run VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * idle detector
-* Hold the refresh switches on while ib_dtc is off. The open bottom plates otherwise follow dp up
-* with VDDA and put about 2 V across their lv switches until the first refresh pulse.
+* Hold the refresh switches on while ib_dtc is off, so that the open bottom plates sit at vbp
+* rather than wherever a rail ramp left them. It acts only once VDDD is up.
 XMI1 idle ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 20 uA against the pull-up
 XMI2 idle VSS VDDD VDDD sg13_lv_pmos w=0.15u l=1u as=0.072p ad=0.072p ps=1.26u pd=1.26u $ weak, a few uA
 XCI idle VDDD cap_cmim w=2.6u l=2.6u $ 10 fF, lifts idle with VDDD on a fast ramp

@@ -2,7 +2,8 @@ Digital-to-time converter (dtc)
 ===============================
 
 The DTC delays the reference edge by a digital code and turns it into the
-sampling clock sclk. It is built in ECL on npn13G2. Two CML buffers sharpen
+sampling clock sclk. It is built in ECL on npn13G2, with npn13G2v wherever an
+off device would see two VBE. Two CML buffers sharpen
 the reference from refbuf and drive, through emitter followers, a
 differential pair whose collector loads are rppd resistors and switched
 cap_cmim arrays. The pair switches its full tail current, so each collector
@@ -29,27 +30,54 @@ Emitter followers       2 x 0.12 mA   one VBE down, into the delay pair
 Delay pair              0.6 mA        400 to 1000 Ohm plus capacitor array
 Emitter followers       2 x 0.1 mA    one VBE down, into the limiter
 Two CML limiters        2 x 0.3 mA    1 kOhm, 0.3 V swing
-Level shifter           2 x 40 uA     one VBE and 15 kOhm with 0.1 pF speed-up
+Level shifter           2 x 40 uA     one VBE and 15 kOhm, sinks fed from VDDA
 CMOS receiver (VDDD)    140 uA        NMOS pair with PMOS mirror
-sclk driver (VDDD)                    three inverters, last one 12 um NMOS
+sclk driver (VDDD)                    three inverters, last one 24 um NMOS
 ======================  ============  ==========================================
 
-All tails are lv NMOS mirrors of the 20 uA at ib_dtc, which sinks into a
-1 um by 2 um NMOS diode at about 0.72 V. The pin carries 1 pF to VSS, because
-the tail nodes move by up to 0.5 V at each edge and would otherwise kick the
-mirror gate.
+All tails are sg13_hv_nmos mirrors of the 20 uA at ib_dtc, which sinks into
+a 10 um by 2 um hv diode at about 0.89 V (typical). Every tail is off while
+VDDA is up and the bias has not yet fired, and its drain then floats to
+within a VBE of its base, so no tail may be a thin-oxide device. The pin
+carries 1 pF to VSS, because the tail nodes move at each edge and would
+otherwise kick the mirror gate.
 
-The tails of both CML buffers, of both follower pairs and of the second
-limiter sit one VBE below a node near VDDA, which is about 1.6 V at the fast
-corner. Each of these mirrors therefore hangs below an rppd series resistor
-that drops 0.6 V (0.45 V under the limiter's followers, whose emitters fall to
-about 1.0 V at the slow corner). The current is set by the mirror, so the
-resistors change no current, and no lv device sees more than 1.6 V.
+The hv units are large (10 um by 2 um, about 0.25 V of saturation voltage),
+and their drain capacitance must be kept off the emitter nodes. Under the
+CML buffers, the followers and the second limiter an rppd series resistor
+hides it, dropping 0.6 V (0.2 V under the limiter's followers). The delay
+pair's tail (t4) and the first limiter's tail (t6) sit two VBE below VDDA and
+have no room for a resistor, so XMT5 and XMT8 are built from small units
+(2 um by 0.45 um). With full-size units on t4 the tail current overshot as
+the pair switched, and the INL at typical rose to 10 ps at the low codes.
+
+Device limits
+~~~~~~~~~~~~~
+
+The delay pair (XQ41, XQ42), the followers into the limiter (XQ51, XQ52) and
+the first limiter (XQ61, XQ62) are npn13G2v with an emitter length of 1 um
+(le=1.0u, as the PDK's drawn cell). The off device of the delay pair and of
+the limiter sees two VBE, about 1.9 V, and the followers see a VBE plus the
+swing of dp, up to 1.7 V at slow_cold. Their speed is set by the array's RC,
+not by fT. Every other HBT stays npn13G2 and sees at most a VBE plus one
+swing. The limits are 1.6 V for npn13G2, 2.2 V for npn13G2v, 1.6 V of reverse
+VBE and 1.6 V across any two terminals of a thin-oxide MOS.
 
 The receiver is DC-coupled on purpose. The DTC moves the edges of its own
 output from cycle to cycle, so the duty cycle of every node after the delay
 pair changes with the code. An AC-coupled receiver would turn this into
 baseline wander and make the delay depend on earlier codes.
+
+The level shifter's sinks (XMT10, XMT11) are fed from VDDA rather than from
+ib_dtc. A chain of 30 kOhm, an npn13G2 diode and an hv NMOS diode (XRS1,
+XRS2, XQS, XMS) carries about 20 uA, and each sink copies twice that. The
+sink current then rises with VDDA by exactly 1/(15 kOhm) a volt, so the drop
+across the 15 kOhm level-shift resistor grows with VDDA one to one and the
+receiver's input common mode sits near the hv diode's VGS less 0.15 V
+whatever VDDA does. This removes the path by which VDDA ripple reached the
+receiver, and it also holds m1 and m2 well below 1.6 V while ib_dtc is off,
+where hv sinks alone would let them float up to about 2 V on the thin-oxide
+gates of XMN1 and XMN2.
 
 Capacitor array
 ~~~~~~~~~~~~~~~
@@ -76,6 +104,14 @@ REF's falling edge, which takes one side 0.6 V down. Refreshed to VSS, the
 plates of that side fell to about -0.4 V, where the open switch turns on and
 clamps them by an amount that varies with its threshold. From 0.45 V they
 swing between -0.15 V and 1.05 V.
+
+While ib_dtc is off, an idle detector (XMI1 to XMI4) holds the refresh
+switches on, so that the open bottom plates sit at vbp and not wherever the
+last rail movement left them. It acts only once VDDD is up. On a 1 ns ramp
+of VDDA and VDDD together the open plates still follow dp up before the
+switches conduct, and the block bench reads up to 2.0 V across a thin-oxide
+switch (see the results). The plates stay within limits only if VDDD is up
+before VDDA ramps, which was not run.
 
 The code bits drive the switch gates directly, so c7 carries the gates of
 256 fingers (about 0.1 pF) and must come from a buffer of the logic.
