@@ -174,7 +174,7 @@ foreach case 1 2 3 4
     alter @VFR[pwl] = [ 0 -$&vddc 2n -$&vddc 3n 0 ]
     alter @VDR[pwl] = [ 0 -$&vdddc 2n -$&vdddc 3n 0 ]
     alter @VBR[pwl] = [ 0 -$&vddc 100n -$&vddc 101n 0 ]
-    tran 20p 260n
+    tran 20p 320n
   end
   if $case = 3
     set label = quiet

@@ -50,6 +50,9 @@ pair's tail (t4) and the first limiter's tail (t6) sit two VBE below VDDA and
 have no room for a resistor, so XMT5 and XMT8 are built from small units
 (2 um by 0.45 um). With full-size units on t4 the tail current overshot as
 the pair switched, and the INL at typical rose to 10 ps at the low codes.
+The small units do not track the mirror diode at the fast corner, where the
+block fails (see the results), so these two tails still need a reference of
+their own unit.
 
 Device limits
 ~~~~~~~~~~~~~
@@ -164,54 +167,86 @@ Results
 Block bench
 ~~~~~~~~~~~
 
-Every figure below is schematic and comes from ``benches/blocks/dtc.sp``.
-The bench drives REF from a 0 to 1.2 V source with 0.3 ns edges through
-50 Ohm into refbuf, and refbuf into the DTC. sclk is loaded with 30 fF for
-the sampler switches, an sg13g2_inv_2 and an sg13g2_buf_1. The codes reach
-c0 to c7 through 2 kOhm with 50 ps edges and change 2.2 ns after each rising
-edge of REF, which is 1.0 to 1.9 ns after sclk falls over all codes and
-corners. After six settling cycles the bench steps 25 codes (every 16th
-code, 62 to 65, 124 to 131, 184, 192 and 255) in the order of a first-order
-accumulator with fraction 8/25, so that every code follows a different one.
-It then measures codes 0 and 255 at the three narrower range settings, each
-after one cycle for the range switches to settle. Delays are taken
-from REF crossing 0.6 V at the pin to sclk crossing VDDD/2. The bench has no
-mismatch.
+Every figure below is schematic and comes from ``benches/blocks/dtc.sp``,
+run once a corner with ``scripts/blocksim.tcl``. The bench drives REF from a
+0 to 1.2 V source with 0.3 ns edges through 50 Ohm into refbuf, and refbuf
+into the DTC. The bias block itself supplies ib_dtc and ib_ref, from its own
+rail. sclk is loaded with 88 fF of cap_cmim for the sampler's switch gates
+(2.5 times the first estimate, for the sampler's hold capacitors and wider
+switches), an sg13g2_inv_2 and an sg13g2_buf_1, about 95 fF in all. The
+codes reach c0 to c7 through 2 kOhm with 50 ps edges and change 2.2 ns after
+each rising edge of REF. The bench has no mismatch and runs four cases:
 
-INL is the largest deviation from a least-squares line through the stepped
-codes whose delay lies within 400 ps (or 286 ps) of code 0. Range is the
-delay at code 255 minus the delay at code 0. The largest lv voltage is taken
-over the whole transient, across the terminals of the tails, the array
-switches and the receiver.
+- Stepped codes. After six settling cycles the bench steps 25 codes (every
+  16th code, 62 to 65, 124 to 131, 184, 192 and 255) in the order of a
+  first-order accumulator with fraction 8/25, so that every code follows a
+  different one. It then measures codes 0 and 255 at the three narrower
+  range settings. Delays are taken from REF crossing 0.6 V at the pin to sclk
+  crossing VDDD/2. INL is the largest deviation from a least-squares line
+  through the stepped codes whose delay lies within 400 ps (or 286 ps) of
+  code 0, and range is the delay at code 255 minus the delay at code 0.
+- Rail ramp. VDDA and VDDD rise together in 1 ns with code 0, and the bias
+  block's rail follows 100 ns later, so ib_dtc stays at zero for more than
+  150 ns with VDDA up (``ramp_bias_ns`` is the time at which the pin reaches
+  0.5 V). The case runs to 320 ns, so that the first sclk edge after the bias
+  is up can be timed. The runs below ran it to 200 ns (typical, slow_cold)
+  or 260 ns (slow, fast), and at slow the bias came up too late for that edge,
+  so the first-edge figure is missing and the log reports the failed measure.
+- Quiet and rippled runs at code 128. The second run puts 10 mV of 10 MHz on
+  the rails of the DTC, refbuf and bias block together. ``ripple_pp_ps`` is
+  the peak-to-peak difference of the sclk falling edge between the two runs
+  over REF edges 3 to 15, which sample the ripple at 13 phases 29 degrees
+  apart.
 
-=========================================  ==========  ==========  ==========
-Figure (s1 s0 = 11)                        typical     slow        fast
-=========================================  ==========  ==========  ==========
-Range, code 0 to 255 (ps)                  538         634         449
-Mean LSB (ps)                              2.11        2.49        1.76
-INL, codes within 400 ps of code 0 (ps)    0.79        0.79        0.81
-INL, codes within 286 ps of code 0 (ps)    0.79        0.80        0.87
-Delay at code 64 (ps)                      553         684         452
-Delay at code 128 (ps)                     688         846         565
-Delay at code 192 (ps)                     824         1006        678
-Delay at code 255 (ps)                     955         1157        788
-sclk fall time, 20 to 80 % (ps)            25          36          19
-Refresh pulse after sclk falls (ns)        1.08-2.31   1.44-2.91   0.79-1.81
-Largest lv terminal voltage (V)            1.27        1.24        1.39
-ib_dtc pin voltage (V)                     0.72        0.86        0.63
-VDDA current (mA)                          2.33        2.29        2.39
-VDDD current (mA)                          0.19        0.15        0.21
-Bench CPU time (s)                         96          67          73
-=========================================  ==========  ==========  ==========
+Over all four cases the bench takes the largest collector-to-emitter voltage
+of every npn13G2 and npn13G2v, the largest reverse VBE, and the largest
+voltage across any two terminals of every thin-oxide MOS, all at the device
+pins, and it names the worst device and case. The headroom of a tail is its
+least VDS over the stepped codes at s1 s0 = 11, less the saturation voltage
+of its unit. That saturation voltage is the lowest drain voltage, in 0.05 V
+steps, at which a replica unit on the same gate carries at least 90 % of its
+current at 0.45 V. The small unit of XMT5 and XMT8 gives 0.25 V and the large
+unit 0.20 V at typical and slow_cold.
+
+==========================================  ================  ================  ================  ================
+Figure (s1 s0 = 11)                         typical           slow              fast              slow_cold       
+==========================================  ================  ================  ================  ================
+Range, code 0 to 255 (ps)                   532               644               159               611             
+Mean LSB (ps)                               2.09              2.53              0.62              2.40            
+INL, codes within 400 ps of code 0 (ps)     1.19              0.79              39.07             3.89            
+INL, codes within 286 ps of code 0 (ps)     1.11              0.74              39.07             3.91            
+Delay at code 0 (ps)                        431               586               2501              605             
+Delay at code 255 (ps)                      963               1230              2661              1216            
+sclk fall time, 20 to 80 % (ps)             25                37                18                32              
+Refresh pulse after sclk falls (ns)         1.10-2.31         1.47-2.88         0.80-1.80         1.57-3.13       
+Largest npn13G2 VCE (V)                     1.16              1.06              1.39              1.23            
+Largest npn13G2v VCE (V)                    1.98              1.64              2.45              2.16            
+Largest reverse VBE (V)                     0.53              0.09              n/a               0.80            
+Largest lv terminal voltage (V)             1.92              1.88              1.98              2.04            
+Worst npn13G2v, case                        xq62 in stepped   xq62 in ramp                        xq62 in stepped 
+Worst lv device, case                       xm5n in ramp      xmr7p in ramp                       xmr7p in ramp   
+Least VDS of XMT5 on t4 (V)                 0.79              0.83              0.71              0.54            
+Least VDS of XMT8 on t6 (V)                 0.50              0.73              0.17              0.20            
+Least VDS of XMT6 on fpm (V)                0.71              0.99              0.56              0.46            
+Saturation voltage, small unit (V)          0.25              0.25              0.30              0.25            
+Saturation voltage, large unit (V)          0.20              0.25              0.20              0.20            
+Headroom of t4 (V)                          0.54              0.58              0.41              0.29            
+Headroom of t6 (V)                          0.25              0.48              -0.13             -0.05           
+Headroom of fpm (V)                         0.51              0.74              0.36              0.26            
+Ripple, sclk edge pk-pk at code 128 (ps)    0.86              2.29              n/a               4.45            
+ib_dtc up in the ramp case (ns)             184               249               152               193             
+First sclk edge after ib_dtc is up (ns)     n/a               n/a               169               n/a             
+ib_dtc pin voltage (V)                      0.89              0.87              0.87              0.95            
+VDDA current (mA)                           2.64              1.95              3.73              2.49            
+VDDD current (mA)                           0.23              0.21              0.26              0.19            
+==========================================  ================  ================  ================  ================
+
+The typical and slow_cold columns come from the bench as it stood before its last two changes, so their ramp case ran to 200 ns and has no first-edge time, and their headroom rows are the bench's least VDS less the saturation voltages above, taken from the same replicas in a separate deck at the same corner (their own printed headroom used a reference at 1 V, which the small unit never reaches). The slow and fast columns come from the bench as committed except for the ramp case's length. The fast column was still running its ripple cases when this table was made, so its ripple row is missing and its device maxima cover the stepped and ramp cases only. The crossings fast_hot, ss_bcs, ff_wcs and fast_hot_high were not run with this circuit.
 
 The currents do not include the 20 uA of ib_dtc and are averaged over one
 cycle, so the VDDD figure includes the switching of the sclk driver, the
-refresh logic and the 10 uA of the vbp divider.
-
-The block now holds 81 PSP devices of its own and no kit cells, against 51
-of its own and 98 inside kit cells (five sg13g2_dlygate4sd3_1, an
-sg13g2_nor2b_1, eight sg13g2_or2 and two sg13g2_inv_1) before, and the
-block bench takes 96 CPU s at typical against 216 s.
+refresh logic and the 10 uA of the vbp divider. The earlier circuit drew
+2.33 mA from VDDA at typical.
 
 DTC bench with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -279,96 +314,37 @@ settings were measured at codes 0 and 255 only.
 ==========  ==========================  ==========================
 s1 s0       t0 (ps) typ / slow / fast   LSB (ps) typ / slow / fast
 ==========  ==========================  ==========================
-11          417 / 523 / 339             2.11 / 2.49 / 1.76
-10          419 / 503 / 341             1.92 / 2.41 / 1.57
-01          390 / 493 / 313             1.53 / 1.91 / 1.24
-00          381 / 486 / 304             1.31 / 1.69 / 1.02
+11          431 / 586 / 2501            2.09 / 2.53 / 0.62
+10          428 / 561 / 2465            1.92 / 2.46 / -9.67
+01          389 / 550 / 2453            1.55 / 1.97 / 0.38
+00          378 / 543 / 2450            1.34 / 1.76 / 0.27
 ==========  ==========================  ==========================
 
-Use s1 s0 = 11. It covers the 400 ps ring period with 49 ps to spare at the
-fast corner, and the calibrated gain absorbs the spread of the LSB. At the
-slow corner, s1 s0 = 10 still covers 614 ps with an LSB of 2.41 ps if a finer
-step is wanted there.
+Use s1 s0 = 11. The figures come from the block bench (schematic, no
+mismatch), and the calibrated gain absorbs the spread of the LSB.
 
 Supply ripple
 ~~~~~~~~~~~~~
 
-The model bench's DTC deck (``benches/model/dtc.sp``, run by
-``scripts/model.tcl``) puts 10 mV of 10 MHz ripple on the DTC's own VDDA and
-reads the peak-to-peak change of the delay against a quiet run over 14
-cycles. To find the path, the VDDA terminals of one group of devices at a
-time were moved to the rippled rail while the rest stayed on a quiet one
-(slow corner, schematic).
+Before this change, 10 mV of 10 MHz on the DTC's own VDDA moved the delay by
+11.1 ps peak to peak at the slow corner (model bench's DTC deck, bias on a
+quiet rail). The second limiter's loads set the common mode of l2p and l2n,
+and the DC-coupled level shifter carried it to m1 and m2, so the receiver's
+input common mode followed VDDA one to one while its NMOS pair sat in triode.
+The VDDA-fed sinks of the level shifter now cancel that path, and the pair
+keeps about 0.2 V across it.
 
-======================================================  ==================
-Devices on the rippled rail (slow corner)               Delay change (ps)
-======================================================  ==================
-All of VDDA                                             11.1
-CML buffer loads (XR11, XR12, XR21, XR22)               0.42
-Followers into the delay pair (XQ31, XQ32)              0.01
-Delay pair loads, range switches and level shifters     0.20
-Followers into the limiter (XQ51, XQ52)                 0.01
-First limiter loads (XR61, XR62)                        0.28
-Second limiter loads (XR71, XR72)                       12.0
-Followers to the receiver (XQ81, XQ82)                  0.00
-======================================================  ==================
+With the whole analog supply rippled (DTC, refbuf and bias block together)
+the block bench gives 0.86 ps at typical; 2.29 ps at slow; 4.45 ps at slow_cold (peak to peak, schematic). The figures at slow and slow_cold are over the 1.5 ps budget of the DTC and
+reference path. At slow_cold the limiter's tail XMT8 sits below its
+saturation voltage at the crossing of each edge (see the headroom rows). The
+paths were not separated one at a time, so which one dominates at these
+corners is not known.
 
-The second limiter's loads set the common mode of l2p and l2n, and the
-DC-coupled level shifter carries it to m1 and m2, so the receiver's input
-common mode follows VDDA one to one. At the slow corner the receiver
-(NMOS pair, PMOS mirror on VDDD at 1.14 V) had y2 at 0.43 V and t8 at
-0.31 V, which left the pair in triode (0.12 V across it against a
-saturation voltage of 0.21 V). Its gain then depended on the common mode,
-and the delay rose with VDDA. An ideal tail current in place of XMT12 only
-took the figure from 11.1 to 9.7 ps, so the tail, which is also in triode,
-is the smaller part.
+Crossings and mismatch
+~~~~~~~~~~~~~~~~~~~~~~
 
-A receiver pair and mirror three times wider (XMN1 at 6 x 2 um, XMN2 at
-7 x 2 um, XMP1 and XMP2 at 3 x 2 um) kept the pair near saturation and brought
-the figure from 11.1 to 3.6 ps at the slow corner and from 4.1 to 1.7 ps at
-typical (model bench's DTC deck, schematic). The change was not kept. With
-mismatch, sample 1 of the DTC bench at the slow corner stopped at 221 ns with a
-time step too small in XQ12, the INL at typical rose to 1.95 ps, and the delay
-grew by 130 to 150 ps. The circuit in the tables above is the unchanged one.
-A receiver whose input common mode is held to VDDD rather than VDDA is the
-next candidate.
-
-
-Crossings
----------
-
-``benches/blocks/dtc.sp`` was run once at each crossing of
-``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs
-resistors, capacitors and HBT at 2.375 V, 1.14 V and -40 °C, fast_hot is ff
-with bcs at the same supplies and 125 °C, and ss_bcs and ff_wcs pair one MOS
-corner with the opposite passives and HBT at 2.5 V, 1.2 V and 25 °C. Every
-figure is schematic and without mismatch.
-
-=========================================  =========  ========  ========  ========
-Figure (s1 s0 = 11)                        slow_cold  fast_hot  ss_bcs    ff_wcs
-=========================================  =========  ========  ========  ========
-Range, code 0 to 255 (ps)                  636        450       440       637
-Mean LSB (ps)                              2.49       1.76      1.72      2.50
-INL, codes within 400 ps of code 0 (ps)    1.30       **1.64**  **2.23**  1.46
-INL, codes within 286 ps of code 0 (ps)    0.88       1.21      **2.21**  1.23
-Delay at code 0 (ps)                       485        399       518       386
-Delay at code 255 (ps)                     1121       849       958       1023
-sclk fall time, 20 to 80 % (ps)            30         28        31        21
-Refresh pulse after sclk falls (ns)        1.55-3.14  0.88-1.94 1.15-2.33 1.04-2.34
-Largest lv terminal voltage (V)            1.20       1.29      1.34      1.23
-ib_dtc pin voltage (V)                     0.73       0.75      0.77      0.67
-VDDA current (mA)                          2.27       2.33      2.33      2.34
-VDDD current (mA)                          0.12       0.21      0.19      0.19
-Bench CPU time (s)                         116        94        110       112
-=========================================  =========  ========  ========  ========
-
-The range covers the 400 ps period at every crossing (440 ps at ss_bcs), and
-the LSB stays at 2.5 ps or less, with nothing to spare at ff_wcs. The INL
-misses its 1.5 ps design target at fast_hot (1.64 ps) and at ss_bcs
-(2.23 ps), where it is over the specification's 2 ps even before mismatch.
-Both have bcs capacitors, so the array's unit is smallest there, and ss_bcs
-adds the slow ss switches of that array. The worst code was not located, and
-the INL with mismatch (``benches/dtc.sp``) was not run at the crossings.
+Only slow_cold of the crossings was run with this circuit (block bench, schematic, no mismatch). Its INL is 3.89 ps against the 2 ps limit, and its limiter tail has no headroom left. The earlier circuit gave 1.30 ps there, 1.64 ps at fast_hot and 2.23 ps at ss_bcs. The signoff bench with mismatch (benches/dtc.sp, rows dtc_range and dtc_inl) was not run with this circuit, so the mismatch table below still holds the earlier circuit's figures.
 
 Design failures
 ---------------
@@ -383,7 +359,9 @@ ib_dtc fixed it.
 
 The first sclk driver had a self-biased inverter with too little drive, and
 sclk fell in 52 ps at typical. A wider first stage, one more inverter and a
-12 um final NMOS give 24 ps at typical and 35 ps at the slow corner.
+12 um final NMOS gave 24 ps at typical and 35 ps at the slow corner. For the
+sampler's larger load (about 95 fF) the last two stages were doubled, which
+gives 25 ps at typical, 37 ps at slow, 18 ps at fast, 32 ps at slow_cold (20 to 80 %).
 
 With the bottom plates left floating, the delay of a code changed by up to
 3 ps with the codes before it. The refresh pulse described above removed
@@ -398,14 +376,8 @@ DC-coupled level shifter and CMOS receiver.
 The measured delay depended on the simulator's time step. With the default
 tolerances and a 20 ps step limit, the receiver edge moved by up to 1 ps
 with the step grid and showed as 2.3 ps of INL at the fast corner, while a
-bench with a 10 ps limit gave a smooth curve. The bench now runs with
-reltol of 1e-4 and trtol of 1.
-
-The lv tail mirrors under the CML buffers, the followers and the second
-limiter sat at 1.59 to 1.62 V at the fast corner's operating point and
-higher on each swing, over the 1.6 V that thin oxide may see. rppd series
-drops of 0.45 to 0.6 V under those mirrors bring the largest lv voltage to
-1.39 V at the fast corner.
+bench with a 10 ps limit gave a smooth curve. The benches run with reltol of
+1e-4 and trtol of 1.
 
 The refresh pulse and the code gating were chains of kit cells (five delay
 cells, a NOR and eight OR gates) that held two thirds of the block's PSP
@@ -421,31 +393,56 @@ turn on and clamp them. Refreshing to vbp (0.45 V) removed the spread, to
 The operating point of one mismatch sample failed with KLU and converged
 with the default solver, so the DTC bench does not use KLU.
 
-The first mismatch runs of the DTC bench used the default tolerances and
-read up to 3.1 ps of INL at typical (two samples of five over 2 ps). Code 0
-sat 2 to 3 ps below the line and the first codes 2 ps above it, the same
-with the array's capacitor mismatch switched off. It was the time-step grid
-again: with the block bench's reltol of 1e-4 and trtol of 1 the same seeds
-give 0.6 to 1.3 ps.
+The delay pair and the limiter sat two VBE below VDDA, so their off device
+saw 1.85 to 1.98 V against the 1.6 V limit of npn13G2, and the followers
+into the limiter up to 1.7 V at slow_cold. They are now npn13G2v (2.2 V).
 
-With 10 mV of 10 MHz ripple on VDDA the delay moved by 11.1 ps peak to
-peak at the slow corner (4.1 ps at typical), which the loop passes on at
-10 MHz and which made the DTC the second largest part of the supply jitter.
-The receiver's input common mode follows VDDA through the second limiter's
-loads and the level shifter, and the receiver's NMOS pair is in triode at
-the slow corner, so its delay follows the common mode. A pair and mirror
-three times wider cut the figure to 3.6 ps, but a mismatch sample at the slow
-corner then stopped with a time step too small in XQ12 and the INL at typical
-rose to 1.95 ps, so the change was taken back (see Supply ripple). With the
-pair and mirror equally wide, y1 sat at the first inverter's threshold at the
-operating point, because the refbuf coupling leaves m1 and m2 equal, and the
-block bench's operating point failed at typical.
+The lv tail mirrors were kept below 1.6 V by rppd series drops, which work
+only while their current flows. With ib_dtc off and VDDA up, the drains
+float to within a VBE of their bases (up to 2 V). Every tail is now an
+sg13_hv_nmos. With the level shifter's sinks off, m1 and m2 float up to
+about 2 V on the thin-oxide gates of the receiver (1.98 V in a 1 ns rail
+ramp at fast), and an hv sink does not change that, so these sinks are now
+fed from VDDA through their own chain.
+
+With full-size hv units (10 um by 2 um) under every tail and no series
+resistors, the INL at typical rose from 0.72 to 9.7 ps, with codes 0 to 32
+off the line. An ideal 0.6 mA source in place of XMT5 brought it to 4.3 ps,
+so the drain capacitance on t4, which makes the tail current overshoot as
+the pair switches, was the main cause. The series resistors came back under
+the tails that have headroom for them, and XMT5 and XMT8 use 2 um by 0.45 um
+units, which gives 1.19 ps (typical, block bench). Putting the delay pair
+back on npn13G2, an ideal tail under the receiver, the earlier sclk driver
+and refresh gate, or a 4 pF hold capacitor on ib_dtc, one at a time, moved
+the figure by 0.0 to 1.3 ps and never toward the old one.
+
+At the fast corner the small units of XMT5 and XMT8 carry far more than
+their share, because a 0.45 um hv device does not track the 2 um mirror
+diode at ff and -40 C. The block bench at fast read a range of 159 ps, an
+INL of 39 ps, 3.7 mA from VDDA and 2.45 V across an npn13G2v, so this circuit
+fails there. XMT5 and XMT8 need a reference of their own unit, for example a
+small-unit diode fed by a copy of ib_dtc through a mirror, which was not
+built or run.
+
+A DC sweep of a replica drain inside the whole bench, for the tails'
+saturation voltage, did not converge (gmin and source stepping failed), so
+the replicas now sit at fixed drain voltages and are read from the
+transient. Against their current at 1 V the small hv unit never came within
+10 %, because of its output conductance, so the reference is the current at
+0.45 V.
+
+Design limits still missed
+--------------------------
+
+The following figures of this circuit miss a limit or a design target.
+
+- slow_cold: INL 3.89 ps (limit 2 ps), ripple 4.45 ps (budget 1.5 ps), npn13G2v VCE 2.16 V (limit 2.2 V, little margin), and XMT8's least VDS 0.20 V against a saturation voltage of 0.25 V.
+- fast: range 159 ps, INL 39.1 ps, npn13G2v VCE 2.45 V (limit 2.2 V), VDDA current 3.73 mA. The block does not work there (see the design failures).
+- The 1 ns ramp of VDDA and VDDD together: 1.92 V at typical, 1.88 V at slow, 1.98 V at fast, 2.04 V at slow_cold across an open bottom plate's thin-oxide switch (limit 1.6 V).
+- slow: ripple 2.29 ps (budget 1.5 ps) and mean LSB 2.53 ps against the 2.5 ps design target.
+- VDDA current 2.64 mA at typical, 1.95 mA at slow, 3.73 mA at fast, 2.49 mA at slow_cold against the 2.4 mA budget.
 
 What was not run
 ----------------
 
-Noise and jitter, supply ripple at the fast corner, the crossings of process, supply
-and temperature beyond the three corners, and an extracted layout were not
-run. INL was measured at s1 s0 = 11 only. The sclk load in both benches is
-a capacitor and two kit cells standing for the sampler, the comparator and
-the logic, not those blocks themselves.
+The signoff bench with mismatch (benches/dtc.sp) at any corner, the block bench at fast_hot, ss_bcs, ff_wcs and fast_hot_high, a ramp with VDDD up before VDDA, the ripple paths one at a time, noise and jitter, and an extracted layout were not run with this circuit. INL was measured at s1 s0 = 11 only. The sclk load is a capacitor and two kit cells standing for the sampler, the comparator and the logic, not those blocks themselves.
