@@ -289,6 +289,9 @@ What does not vary: the wire capacitors, the bench's ideal sources and the
 XSPICE register. The kit cells on sclk have MOS mismatch like
 the rest.
 
+The table below is of the earlier circuit (lv tails, npn13G2 throughout).
+This circuit has not been run on this bench.
+
 =====================  ==========================  ==========================
 Corner (5 samples)     range_ps, lowest to highest inl_ps, lowest to highest
 =====================  ==========================  ==========================
@@ -297,8 +300,8 @@ slow                   621 to 645                  0.54 to 1.96
 fast                   446 to 456                  0.73 to 1.42
 =====================  ==========================  ==========================
 
-Both rows are met at every corner, and the INL stays under the 1.5 ps
-design target at typical and fast. The slow corner comes closest (1.96 ps
+With the earlier circuit both rows were met at every corner, and the INL
+stayed under the 1.5 ps design target at typical and fast. The slow corner comes closest (1.96 ps
 in one sample), and there the LSB reaches 2.56 ps with mismatch against
 2.49 ps without. A run takes 89 CPU s at typical, 80 s at fast and 72 s at
 slow.
