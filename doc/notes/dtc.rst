@@ -221,10 +221,10 @@ sclk fall time, 20 to 80 % (ps)             25                37                
 Refresh pulse after sclk falls (ns)         1.10-2.31         1.47-2.88         0.80-1.80         1.57-3.13       
 Largest npn13G2 VCE (V)                     1.16              1.06              1.39              1.23            
 Largest npn13G2v VCE (V)                    1.98              1.64              2.45              2.16            
-Largest reverse VBE (V)                     0.53              0.09              n/a               0.80            
+Largest reverse VBE (V)                     0.53              0.09              0.96              0.80            
 Largest lv terminal voltage (V)             1.92              1.88              1.98              2.04            
-Worst npn13G2v, case                        xq62 in stepped   xq62 in ramp                        xq62 in stepped 
-Worst lv device, case                       xm5n in ramp      xmr7p in ramp                       xmr7p in ramp   
+Worst npn13G2v, case                        xq62 in stepped   xq62 in ramp      xq62 in stepped   xq62 in stepped 
+Worst lv device, case                       xm5n in ramp      xmr7p in ramp     xm5n in ramp      xmr7p in ramp   
 Least VDS of XMT5 on t4 (V)                 0.79              0.83              0.71              0.54            
 Least VDS of XMT8 on t6 (V)                 0.50              0.73              0.17              0.20            
 Least VDS of XMT6 on fpm (V)                0.71              0.99              0.56              0.46            
@@ -233,7 +233,7 @@ Saturation voltage, large unit (V)          0.20              0.25              
 Headroom of t4 (V)                          0.54              0.58              0.41              0.29            
 Headroom of t6 (V)                          0.25              0.48              -0.13             -0.05           
 Headroom of fpm (V)                         0.51              0.74              0.36              0.26            
-Ripple, sclk edge pk-pk at code 128 (ps)    0.86              2.29              n/a               4.45            
+Ripple, sclk edge pk-pk at code 128 (ps)    0.86              2.29              19.36             4.45            
 ib_dtc up in the ramp case (ns)             184               249               152               193             
 First sclk edge after ib_dtc is up (ns)     n/a               n/a               169               n/a             
 ib_dtc pin voltage (V)                      0.89              0.87              0.87              0.95            
@@ -241,7 +241,7 @@ VDDA current (mA)                           2.64              1.95              
 VDDD current (mA)                           0.23              0.21              0.26              0.19            
 ==========================================  ================  ================  ================  ================
 
-The typical and slow_cold columns come from the bench as it stood before its last two changes, so their ramp case ran to 200 ns and has no first-edge time, and their headroom rows are the bench's least VDS less the saturation voltages above, taken from the same replicas in a separate deck at the same corner (their own printed headroom used a reference at 1 V, which the small unit never reaches). The slow and fast columns come from the bench as committed except for the ramp case's length. The fast column was still running its ripple cases when this table was made, so its ripple row is missing and its device maxima cover the stepped and ramp cases only. The crossings fast_hot, ss_bcs, ff_wcs and fast_hot_high were not run with this circuit.
+The typical and slow_cold columns come from the bench as it stood before its last two changes, so their ramp case ran to 200 ns and has no first-edge time, and their headroom rows are the bench's least VDS less the saturation voltages above, taken from the same replicas in a separate deck at the same corner (their own printed headroom used a reference at 1 V, which the small unit never reaches). The slow and fast columns come from the bench as committed except for the ramp case's length. The crossings fast_hot, ss_bcs, ff_wcs and fast_hot_high were not run with this circuit.
 
 The currents do not include the 20 uA of ib_dtc and are averaged over one
 cycle, so the VDDD figure includes the switching of the sclk driver, the
@@ -338,11 +338,12 @@ The VDDA-fed sinks of the level shifter now cancel that path, and the pair
 keeps about 0.2 V across it.
 
 With the whole analog supply rippled (DTC, refbuf and bias block together)
-the block bench gives 0.86 ps at typical; 2.29 ps at slow; 4.45 ps at slow_cold (peak to peak, schematic). The figures at slow and slow_cold are over the 1.5 ps budget of the DTC and
-reference path. At slow_cold the limiter's tail XMT8 sits below its
-saturation voltage at the crossing of each edge (see the headroom rows). The
-paths were not separated one at a time, so which one dominates at these
-corners is not known.
+the block bench gives 0.86 ps at typical; 2.29 ps at slow; 19.36 ps at fast; 4.45 ps at slow_cold (peak to peak, schematic). The figures at slow, fast and slow_cold are over the 1.5 ps budget of the
+DTC and reference path, and the fast figure comes from a block that does not
+work there (see the design failures). At slow_cold the limiter's tail XMT8
+sits below its saturation voltage at the crossing of each edge (see the
+headroom rows). The paths were not separated one at a time, so which one
+dominates at these corners is not known.
 
 Crossings and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
