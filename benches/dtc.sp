@@ -24,10 +24,10 @@ XDTC va2 vd2 VSS rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
 * clk load, four flip-flop clock inputs and wire
 XCK clk VSS cap_cmim w=4.5u l=4.5u
 
-* sclk load: sampler and dummy switch gates, comparator clock, the logic's clock buffer
-* The sampler's gates are taken at 2.5 times their first estimate, for its hold capacitors and
-* wider switches, so the whole load is about 95 fF.
-XCS sclk VSS cap_cmim w=7.6u l=7.6u
+* sclk load: sampler, comparator clock, the logic's clock buffer
+* The sampler presents 235 fF (both 48 um switches, the dummy's inverter and cancelling devices, the
+* Gm window and the comparator timing). The capacitor takes it less the inverter's input.
+XCS sclk VSS cap_cmim w=12.3u l=12.3u
 XLC cmpclk sclk vl VSS sg13g2_inv_2
 XLR regclk sclk vl VSS sg13g2_buf_1
 

@@ -11,16 +11,28 @@ XMT1 t1m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=12 as=4.8p ad=4.8p ps=20.96u p
 XMT2 t2m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=16 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.32 mA
 XMT3 e2pm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=6 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.12 mA
 XMT4 e2nm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=6 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMT5 t4 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u m=30 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 0.6 mA in small units, because drain capacitance on t4 bends the code curve at low codes
+XMT5 t4 bsn VSS VSS sg13_hv_nmos w=2u l=0.45u m=30 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 0.6 mA in small units, because drain capacitance on t4 bends the code curve at low codes
 XMT6 fpm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.1 mA
 XMT7 fnm ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMT8 t6 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u m=15 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 0.3 mA, small units like XMT5
+XMT8 t6 bsn VSS VSS sg13_hv_nmos w=2u l=0.45u m=15 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 0.3 mA, small units like XMT5
 XMT9 t7m ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u m=15 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 0.3 mA
 Cw01 ib_dtc VSS 30f
 
+* reference for the small units of XMT5 and XMT8
+* A small unit on the large diode's gate gave 0.8 mA in place of 0.6 mA at typical and 1.3 mA at
+* fast, because its threshold moves with the corner unlike the long device's. This copy of ib_dtc
+* is turned round through an hv PMOS mirror into a diode of the small unit itself.
+XMC1 bsp ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 20 uA copy
+XMC2 bsp bsp VDDA VDDA sg13_hv_pmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ long, about 1.2 V below VDDA
+XMC3 bsn bsp VDDA VDDA sg13_hv_pmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMC4 bsn bsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ same unit as XMT5 and XMT8
+XCC bsn VSS cap_cmim w=26u l=26u $ 1 pF, holds the small units' gate against the kicks of t4 and t6
+Cw02 bsp VSS 10f
+Cw03 bsn VSS 20f
+
 * series resistors
 * They hide the large hv drains from the emitter nodes. t4 and t6 have no headroom for one, so their
-* tails use small units instead. A large drain on t4 makes the tail current overshoot as the pair
+* tails use small units with a diode of their own. A large drain on t4 makes the tail current overshoot as the pair
 * switches, which gave 10 ps of INL at the low codes.
 XRT1 t1 t1m VSS rppd w=1u l=9.6u $ 2.5 kOhm, 0.6 V at 0.24 mA
 XRT2 t2 t2m VSS rppd w=1u l=7.2u $ 1.9 kOhm, 0.6 V at 0.32 mA
@@ -220,12 +232,12 @@ Cw81 m1 VSS 2f
 Cw82 m2 VSS 2f
 
 * sclk driver
-XMP5 z0 y1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ small, light load on the receiver
-XMN5 z0 y1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=5 as=1.44p ad=1.44p ps=6.96u pd=6.96u $ its rising edge makes the sampling edge
-XMN3 z1 z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=3 as=0.72p ad=0.72p ps=3.96u pd=3.96u
-XMP4 sclk z1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u m=6 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=12 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 24 um for a 40 ps fall into 110 fF at the slow corner
+XMP5 z0 y1 VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.44p ad=1.44p ps=6.96u pd=6.96u $ small, light load on the receiver
+XMN5 z0 y1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+XMP3 z1 z0 VDDD VDDD sg13_lv_pmos w=3u l=0.13u m=12 as=1.44p ad=1.44p ps=6.96u pd=6.96u $ its rising edge makes the sampling edge
+XMN3 z1 z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=7 as=0.72p ad=0.72p ps=3.96u pd=3.96u
+XMP4 sclk z1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u m=14 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+XMN4 sclk z1 VSS VSS sg13_lv_nmos w=2u l=0.13u m=28 as=0.96p ad=0.96p ps=4.96u pd=4.96u $ 56 um for about 40 ps of fall into 235 fF and the wire at the slow corner
 Cw91 sclk VSS 20f
 
 .ends dtc

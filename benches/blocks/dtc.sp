@@ -44,16 +44,20 @@ XDTC va2 vd2 VSS rp rn ib_dtc c0 c1 c2 c3 c4 c5 c6 c7 s0 s1 sclk dtc
 * clk load, four flip-flop clock inputs and wire
 XCK clk VSS cap_cmim w=4.5u l=4.5u
 
-* sclk load: sampler and dummy switch gates, comparator clock, code register
-* The sampler's gates are taken at 2.5 times their first estimate, for its hold capacitors and
-* wider switches, so the whole load is about 95 fF.
-XCS sclk VSS cap_cmim w=7.6u l=7.6u
+* sclk load: sampler, comparator clock, code register
+* The sampler presents 235 fF (both 48 um switches, the dummy's inverter and cancelling devices, the
+* Gm window and the comparator timing). The capacitor takes it less the inverter's input.
+XCS sclk VSS cap_cmim w=12.3u l=12.3u
 XLC cmpclk sclk vl VSS sg13g2_inv_2
 XLR regclk sclk vl VSS sg13g2_buf_1
 
 * replicas of the tail units at fixed drain voltages, for their saturation voltage
 * They copy ib_dtc from the DTC's own mirror pin. Set 1 is the large unit (XMT6 behind fpm), set 2
-* the small unit of XMT5 and XMT8.
+* the small unit of XMT5 and XMT8, on a copy of the DTC's turn-round into a small diode.
+XREPC1 repbsp ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XREPC2 repbsp repbsp va2 va2 sg13_hv_pmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XREPC3 repbsn repbsp va2 va2 sg13_hv_pmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XREPC4 repbsn repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XREP1s2 drep1s2 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 VREP1s2 drep1s2 VSS 0.10
 XREP1s3 drep1s3 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
@@ -72,23 +76,23 @@ XREP1s9 drep1s9 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u
 VREP1s9 drep1s9 VSS 0.45
 XREP1s20 drep1s20 ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 VREP1s20 drep1s20 VSS 1.00
-XREP2s2 drep2s2 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s2 drep2s2 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s2 drep2s2 VSS 0.10
-XREP2s3 drep2s3 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s3 drep2s3 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s3 drep2s3 VSS 0.15
-XREP2s4 drep2s4 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s4 drep2s4 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s4 drep2s4 VSS 0.20
-XREP2s5 drep2s5 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s5 drep2s5 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s5 drep2s5 VSS 0.25
-XREP2s6 drep2s6 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s6 drep2s6 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s6 drep2s6 VSS 0.30
-XREP2s7 drep2s7 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s7 drep2s7 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s7 drep2s7 VSS 0.35
-XREP2s8 drep2s8 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s8 drep2s8 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s8 drep2s8 VSS 0.40
-XREP2s9 drep2s9 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s9 drep2s9 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s9 drep2s9 VSS 0.45
-XREP2s20 drep2s20 ib_dtc VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XREP2s20 drep2s20 repbsn VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 VREP2s20 drep2s20 VSS 1.00
 
 * code and range through 2 kOhm, changed 2.2 ns after each REF rising edge

@@ -32,7 +32,7 @@ Emitter followers       2 x 0.1 mA    one VBE down, into the limiter
 Two CML limiters        2 x 0.3 mA    1 kOhm, 0.3 V swing
 Level shifter           2 x 40 uA     one VBE and 15 kOhm, sinks fed from VDDA
 CMOS receiver (VDDD)    140 uA        NMOS pair with PMOS mirror
-sclk driver (VDDD)                    three inverters, last one 24 um NMOS
+sclk driver (VDDD)                    three inverters, last one 56 um NMOS
 ======================  ============  ==========================================
 
 All tails are sg13_hv_nmos mirrors of the 20 uA at ib_dtc, which sinks into
@@ -50,9 +50,14 @@ pair's tail (t4) and the first limiter's tail (t6) sit two VBE below VDDA and
 have no room for a resistor, so XMT5 and XMT8 are built from small units
 (2 um by 0.45 um). With full-size units on t4 the tail current overshot as
 the pair switched, and the INL at typical rose to 10 ps at the low codes.
-The small units do not track the mirror diode at the fast corner, where the
-block fails (see the results), so these two tails still need a reference of
-their own unit.
+A small unit does not track the long mirror diode over the corners, so the
+two tails have a reference of their own. XMC1 copies ib_dtc, an hv PMOS
+mirror (XMC2, XMC3) turns the copy round, and XMC4, one small unit, is its
+diode at node bsn, which carries 1 pF like the main pin. In an operating
+point of the mirror alone at 0.8 V of drain voltage, 30 small units carry
+0.60 mA at typical, 0.59 mA at slow, 0.62 mA at fast and 0.59 mA at
+slow_cold. On the large diode's gate they carried 0.80, 0.50, 1.30 and
+0.93 mA.
 
 Device limits
 ~~~~~~~~~~~~~
