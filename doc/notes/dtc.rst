@@ -115,11 +115,15 @@ swing between -0.15 V and 1.05 V.
 
 While ib_dtc is off, an idle detector (XMI1 to XMI4) holds the refresh
 switches on, so that the open bottom plates sit at vbp and not wherever the
-last rail movement left them. It acts only once VDDD is up. On a 1 ns ramp
-of VDDA and VDDD together the open plates still follow dp up before the
-switches conduct, and the block bench reads up to 2.0 V across a thin-oxide
-switch (see the results). The plates stay within limits only if VDDD is up
-before VDDA ramps, which was not run.
+last rail movement left them. It acts only once VDDD is up. On a fast ramp
+of VDDA the open plates would follow dp up before VDDD is there to turn the
+switches on, so every plate also has an hv NMOS clamp to VSS (XMK0P to
+XMK7N, scaled with the bit from bit 4 up). Their gate (park) is held at VDDA
+by a weak hv PMOS and 0.1 pF to VDDA while ib_dtc is off, and a mirror unit
+on ib_dtc pulls it to VSS once the bias fires. The clamps need neither VDDD
+nor the bias. In a 30 ns run of the ramp case (block bench's sources,
+schematic) the plates rose to at most 1.08 V at typical, 0.99 V at fast and
+1.07 V at slow_cold, against 1.92 V without the clamps at typical.
 
 The code bits drive the switch gates directly, so c7 carries the gates of
 256 fingers (about 0.1 pF) and must come from a buffer of the logic.
