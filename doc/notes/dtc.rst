@@ -180,9 +180,10 @@ Every figure below is schematic and comes from ``benches/blocks/dtc.sp``,
 run once a corner with ``scripts/blocksim.tcl``. The bench drives REF from a
 0 to 1.2 V source with 0.3 ns edges through 50 Ohm into refbuf, and refbuf
 into the DTC. The bias block itself supplies ib_dtc and ib_ref, from its own
-rail. sclk is loaded with 88 fF of cap_cmim for the sampler's switch gates
-(2.5 times the first estimate, for the sampler's hold capacitors and wider
-switches), an sg13g2_inv_2 and an sg13g2_buf_1, about 95 fF in all. The
+rail. sclk is loaded with the sampler's 235 fF (both 48 um switches, the
+dummy's inverter and cancelling devices, the Gm window and the comparator
+timing), as 230 fF of cap_cmim and an sg13g2_inv_2, and with an
+sg13g2_buf_1 for the code register. The
 codes reach c0 to c7 through 2 kOhm with 50 ps edges and change 2.2 ns after
 each rising edge of REF. The bench has no mismatch and runs four cases:
 
@@ -198,9 +199,8 @@ each rising edge of REF. The bench has no mismatch and runs four cases:
   block's rail follows 100 ns later, so ib_dtc stays at zero for more than
   150 ns with VDDA up (``ramp_bias_ns`` is the time at which the pin reaches
   0.5 V). The case runs to 320 ns, so that the first sclk edge after the bias
-  is up can be timed. The runs below ran it to 200 ns (typical, slow_cold)
-  or 260 ns (slow, fast), and at slow the bias came up too late for that edge,
-  so the first-edge figure is missing and the log reports the failed measure.
+  is up can be timed. At slow the bias comes up too late for that edge, so
+  the first-edge figure is missing and the log reports the failed measure.
 - Quiet and rippled runs at code 128. The second run puts 10 mV of 10 MHz on
   the rails of the DTC, refbuf and bias block together. ``ripple_pp_ps`` is
   the peak-to-peak difference of the sclk falling edge between the two runs
@@ -298,22 +298,24 @@ What does not vary: the wire capacitors, the bench's ideal sources and the
 XSPICE register. The kit cells on sclk have MOS mismatch like
 the rest.
 
-The table below is of the earlier circuit (lv tails, npn13G2 throughout).
-This circuit has not been run on this bench.
+The table below comes from ``signoff sim signoff/yardsynth.toml dtc`` at
+each corner (schematic, five samples), with the small units' own diode, the
+bottom-plate clamps and the 235 fF sclk load.
 
 =====================  ==========================  ==========================
-Corner (5 samples)     range_ps, lowest to highest inl_ps, lowest to highest
+Sample                 range_ps typ / slow / fast  inl_ps typ / slow / fast
 =====================  ==========================  ==========================
-typical                531 to 546                  0.61 to 1.29
-slow                   621 to 645                  0.54 to 1.96
-fast                   446 to 456                  0.73 to 1.42
+1                      544 / 633 / 456             0.80 / 1.10 / 0.89
+2                      526 / 605 / 445             1.48 / 1.86 / 1.54
+3                      553 / 641 / 465             0.67 / 0.92 / 0.95
+4                      535 / 614 / 454             1.61 / 1.76 / 1.61
+5                      556 / 647 / 466             1.31 / 1.68 / 1.22
 =====================  ==========================  ==========================
 
-With the earlier circuit both rows were met at every corner, and the INL
-stayed under the 1.5 ps design target at typical and fast. The slow corner comes closest (1.96 ps
-in one sample), and there the LSB reaches 2.56 ps with mismatch against
-2.49 ps without. A run takes 89 CPU s at typical, 80 s at fast and 72 s at
-slow.
+Both rows are met at every corner. The largest INL is 1.86 ps (slow,
+sample 2), against 1.96 ps for the earlier circuit, and the narrowest range
+is 445 ps (fast, sample 2). The INL exceeds the 1.5 ps design target in one
+sample at typical, three at slow and two at fast.
 
 Delay for the loop model
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -429,13 +431,18 @@ back on npn13G2, an ideal tail under the receiver, the earlier sclk driver
 and refresh gate, or a 4 pF hold capacitor on ib_dtc, one at a time, moved
 the figure by 0.0 to 1.3 ps and never toward the old one.
 
-At the fast corner the small units of XMT5 and XMT8 carry far more than
-their share, because a 0.45 um hv device does not track the 2 um mirror
-diode at ff and -40 C. The block bench at fast read a range of 159 ps, an
-INL of 39 ps, 3.7 mA from VDDA and 2.45 V across an npn13G2v, so this circuit
-fails there. XMT5 and XMT8 need a reference of their own unit, for example a
-small-unit diode fed by a copy of ib_dtc through a mirror, which was not
-built or run.
+The small units of XMT5 and XMT8 first took their gate from the large mirror
+diode. A 0.45 um hv device does not track a 2 um one over the corners, so
+these tails carried 0.8 mA in place of 0.6 mA at typical and 1.3 mA at fast.
+The block bench at fast read a range of 159 ps, an INL of 39 ps, 3.7 mA from
+VDDA and 2.45 V across an npn13G2v. The small units now have a diode of
+their own unit, fed by a copy of ib_dtc through an hv PMOS mirror, and the
+block bench at fast gives a range of 455 ps and an INL of 0.78 ps.
+
+The sclk driver was sized for about 95 fF. For the sampler's 235 fF its
+last stage went from 24 um to 56 um of NMOS and its first two stages grew
+in proportion, which gives a fall time of 39 ps at slow (block bench,
+schematic).
 
 A DC sweep of a replica drain inside the whole bench, for the tails'
 saturation voltage, did not converge (gmin and source stepping failed), so
