@@ -119,30 +119,6 @@ XMI2 idle VSS VDDD VDDD sg13_lv_pmos w=0.15u l=1u as=0.072p ad=0.072p ps=1.26u p
 XCI idle VDDD cap_cmim w=2.6u l=2.6u $ 10 fF, lifts idle with VDDD on a fast ramp
 XMI3 run idle VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XMI4 run idle VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-
-* bottom-plate clamps while the bias is off
-* On a fast rail ramp the open plates follow dp up before VDDD can turn the refresh switches on.
-* These hv clamps hold every plate at VSS from the VDDA side until ib_dtc fires.
-XMK1 park ib_dtc VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u $ 20 uA against the pull-up
-XMK2 park VSS VDDA VDDA sg13_hv_pmos w=0.3u l=10u as=0.144p ad=0.144p ps=1.56u pd=1.56u $ weak, a few uA
-XCK park VDDA cap_cmim w=8.2u l=8.2u $ 0.1 pF, lifts park with VDDA on a fast ramp
-Cw35 park VSS 20f
-XMK0P b0p park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK1P b1p park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK2P b2p park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK3P b3p park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK4P b4p park VSS VSS sg13_hv_nmos w=1u l=0.45u m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK5P b5p park VSS VSS sg13_hv_nmos w=1u l=0.45u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK6P b6p park VSS VSS sg13_hv_nmos w=1u l=0.45u m=4 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK7P b7p park VSS VSS sg13_hv_nmos w=1u l=0.45u m=8 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK0N b0n park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK1N b1n park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK2N b2n park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK3N b3n park VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-XMK4N b4n park VSS VSS sg13_hv_nmos w=1u l=0.45u m=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK5N b5n park VSS VSS sg13_hv_nmos w=1u l=0.45u m=2 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK6N b6n park VSS VSS sg13_hv_nmos w=1u l=0.45u m=4 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMK7N b7n park VSS VSS sg13_hv_nmos w=1u l=0.45u m=8 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 Cw31 ra1 VSS 2f
 Cw32 rb1 VSS 2f
 Cw33 rc1 VSS 2f

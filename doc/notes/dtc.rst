@@ -115,15 +115,11 @@ swing between -0.15 V and 1.05 V.
 
 While ib_dtc is off, an idle detector (XMI1 to XMI4) holds the refresh
 switches on, so that the open bottom plates sit at vbp and not wherever the
-last rail movement left them. It acts only once VDDD is up. On a fast ramp
-of VDDA the open plates would follow dp up before VDDD is there to turn the
-switches on, so every plate also has an hv NMOS clamp to VSS (XMK0P to
-XMK7N, scaled with the bit from bit 4 up). Their gate (park) is held at VDDA
-by a weak hv PMOS and 0.1 pF to VDDA while ib_dtc is off, and a mirror unit
-on ib_dtc pulls it to VSS once the bias fires. The clamps need neither VDDD
-nor the bias. In a 30 ns run of the ramp case (block bench's sources,
-schematic) the plates rose to at most 1.08 V at typical, 0.99 V at fast and
-1.07 V at slow_cold, against 1.92 V without the clamps at typical.
+last rail movement left them. It acts only once VDDD is up. On a 1 ns ramp
+of VDDA and VDDD together the open plates still follow dp up before the
+switches conduct, and the block bench reads up to 1.98 V across a thin-oxide
+switch (see the results). The plates stay within limits only if VDDD is up
+before VDDA ramps, which was not run.
 
 The code bits drive the switch gates directly, so c7 carries the gates of
 256 fingers (about 0.1 pF) and must come from a buffer of the logic.
@@ -221,41 +217,45 @@ unit 0.20 V at typical and slow_cold.
 Figure (s1 s0 = 11)                         typical           slow              fast              slow_cold       
 ==========================================  ================  ================  ================  ================
 Range, code 0 to 255 (ps)                   532               644               159               611             
-Mean LSB (ps)                               2.09              2.53              0.62              2.40            
-INL, codes within 400 ps of code 0 (ps)     1.19              0.79              39.07             3.89            
-INL, codes within 286 ps of code 0 (ps)     1.11              0.74              39.07             3.91            
-Delay at code 0 (ps)                        431               586               2501              605             
-Delay at code 255 (ps)                      963               1230              2661              1216            
-sclk fall time, 20 to 80 % (ps)             25                37                18                32              
-Refresh pulse after sclk falls (ns)         1.10-2.31         1.47-2.88         0.80-1.80         1.57-3.13       
-Largest npn13G2 VCE (V)                     1.16              1.06              1.39              1.23            
-Largest npn13G2v VCE (V)                    1.98              1.64              2.45              2.16            
-Largest reverse VBE (V)                     0.53              0.09              0.96              0.80            
-Largest lv terminal voltage (V)             1.92              1.88              1.98              2.04            
-Worst npn13G2v, case                        xq62 in stepped   xq62 in ramp      xq62 in stepped   xq62 in stepped 
-Worst lv device, case                       xm5n in ramp      xmr7p in ramp     xm5n in ramp      xmr7p in ramp   
-Least VDS of XMT5 on t4 (V)                 0.79              0.83              0.71              0.54            
-Least VDS of XMT8 on t6 (V)                 0.50              0.73              0.17              0.20            
-Least VDS of XMT6 on fpm (V)                0.71              0.99              0.56              0.46            
-Saturation voltage, small unit (V)          0.25              0.25              0.30              0.25            
-Saturation voltage, large unit (V)          0.20              0.25              0.20              0.20            
-Headroom of t4 (V)                          0.54              0.58              0.41              0.29            
-Headroom of t6 (V)                          0.25              0.48              -0.13             -0.05           
-Headroom of fpm (V)                         0.51              0.74              0.36              0.26            
-Ripple, sclk edge pk-pk at code 128 (ps)    0.86              2.29              19.36             4.45            
-ib_dtc up in the ramp case (ns)             184               249               152               193             
-First sclk edge after ib_dtc is up (ns)     n/a               n/a               169               n/a             
-ib_dtc pin voltage (V)                      0.89              0.87              0.87              0.95            
-VDDA current (mA)                           2.64              1.95              3.73              2.49            
-VDDD current (mA)                           0.23              0.21              0.26              0.19            
+==========================================  ================  ================  ================  ================
+Figure (s1 s0 = 11)                         typical           slow              fast              slow_cold
+==========================================  ================  ================  ================  ================
+Range, code 0 to 255 (ps)                   543               633               455               618
+Mean LSB (ps)                               2.13              2.48              1.78              2.42
+INL, codes within 400 ps of code 0 (ps)     0.69              0.78              0.78              2.14
+INL, codes within 286 ps of code 0 (ps)     0.69              0.78              0.78              1.12
+Delay at code 0 (ps)                        455               659               346               600
+Delay at code 255 (ps)                      998               1292              801               1219
+sclk fall time, 20 to 80 % (ps)             25.7              39.4              18.6              32.4
+Refresh pulse after sclk falls (ns)         1.10-2.30         1.46-2.86         0.81-1.81         1.57-3.11
+Largest npn13G2 VCE (V)                     1.23              1.06              1.40              1.37
+Largest npn13G2v VCE (V)                    1.93              1.68              2.29              2.27
+Largest reverse VBE (V)                     0.53              0.29              0.95              0.84
+Largest lv terminal voltage (V)             1.92              1.88              1.98              1.61
+Worst npn13G2v, case                        xq62 in ramp      xq62 in stepped   xq62 in ramp      xq62 in ramp
+Worst lv device, case                       xmr6n in ramp     xmr7p in ramp     xmr5n in ramp     xmn2 in ramp
+Least VDS of XMT5 on t4 (V)                 0.77              0.82              0.84              0.53
+Least VDS of XMT8 on t6 (V)                 0.60              0.67              0.60              0.38
+Least VDS of XMT6 on fpm (V)                0.89              0.89              0.92              0.75
+Saturation voltage, small unit (V)          0.25              0.30              0.25              0.25
+Saturation voltage, large unit (V)          0.20              0.25              0.20              0.20
+Headroom of t4 (V)                          0.52              0.52              0.59              0.28
+Headroom of t6 (V)                          0.35              0.37              0.35              0.13
+Headroom of fpm (V)                         0.69              0.64              0.72              0.55
+Ripple, sclk edge pk-pk at code 128 (ps)    1.03              3.04              0.56              1.82
+ib_dtc up in the ramp case (ns)             184               249               152               193
+First sclk edge after ib_dtc is up (ns)     252               n/a               201               274
+ib_dtc pin voltage (V)                      0.89              0.87              0.87              0.95
+VDDA current (mA)                           2.44              2.17              2.77              2.13
+VDDD current (mA)                           0.30              0.27              0.33              0.26
 ==========================================  ================  ================  ================  ================
 
-The typical and slow_cold columns come from the bench as it stood before its last two changes, so their ramp case ran to 200 ns and has no first-edge time, and their headroom rows are the bench's least VDS less the saturation voltages above, taken from the same replicas in a separate deck at the same corner (their own printed headroom used a reference at 1 V, which the small unit never reaches). The slow and fast columns come from the bench as committed except for the ramp case's length. The crossings fast_hot, ss_bcs, ff_wcs and fast_hot_high were not run with this circuit.
+The typical, slow and fast columns come from the circuit as committed. The slow_cold column comes from the same circuit with bottom-plate clamps that were then removed (see the design failures), which lower the range by about 1.5 % and change the ramp-case figures. The crossings fast_hot, ss_bcs, ff_wcs and fast_hot_high were not run with this circuit.
 
 The currents do not include the 20 uA of ib_dtc and are averaged over one
 cycle, so the VDDD figure includes the switching of the sclk driver, the
-refresh logic and the 10 uA of the vbp divider. The earlier circuit drew
-2.33 mA from VDDA at typical.
+refresh logic and the 10 uA of the vbp divider. The circuit before the small units had a diode of their own drew
+2.64 mA from VDDA at typical.
 
 DTC bench with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,8 +299,11 @@ XSPICE register. The kit cells on sclk have MOS mismatch like
 the rest.
 
 The table below comes from ``signoff sim signoff/yardsynth.toml dtc`` at
-each corner (schematic, five samples), with the small units' own diode, the
-bottom-plate clamps and the 235 fF sclk load.
+each corner (schematic, five samples), with the small units' own diode and
+the 235 fF sclk load. These runs still had the bottom-plate clamps that were
+then removed (see the design failures). In the block bench the clamps
+lowered the range by about 1.5 % at typical and fast and changed the INL
+by less than 0.1 ps. The runs were not repeated without them.
 
 =====================  ==========================  ==========================
 Sample                 range_ps typ / slow / fast  inl_ps typ / slow / fast
@@ -328,10 +331,10 @@ settings were measured at codes 0 and 255 only.
 ==========  ==========================  ==========================
 s1 s0       t0 (ps) typ / slow / fast   LSB (ps) typ / slow / fast
 ==========  ==========================  ==========================
-11          431 / 586 / 2501            2.09 / 2.53 / 0.62
-10          428 / 561 / 2465            1.92 / 2.46 / -9.67
-01          389 / 550 / 2453            1.55 / 1.97 / 0.38
-00          378 / 543 / 2450            1.34 / 1.76 / 0.27
+11          455 / 659 / 346             2.13 / 2.48 / 1.78
+10          457 / 635 / 343             1.94 / 2.42 / 1.60
+01          422 / 623 / 309             1.57 / 1.93 / 1.28
+00          413 / 615 / 298             1.35 / 1.71 / 1.07
 ==========  ==========================  ==========================
 
 Use s1 s0 = 11. The figures come from the block bench (schematic, no
@@ -349,17 +352,17 @@ The VDDA-fed sinks of the level shifter now cancel that path, and the pair
 keeps about 0.2 V across it.
 
 With the whole analog supply rippled (DTC, refbuf and bias block together)
-the block bench gives 0.86 ps at typical; 2.29 ps at slow; 19.36 ps at fast; 4.45 ps at slow_cold (peak to peak, schematic). The figures at slow, fast and slow_cold are over the 1.5 ps budget of the
-DTC and reference path, and the fast figure comes from a block that does not
-work there (see the design failures). At slow_cold the limiter's tail XMT8
-sits below its saturation voltage at the crossing of each edge (see the
-headroom rows). The paths were not separated one at a time, so which one
-dominates at these corners is not known.
+the block bench gives 1.03 ps at typical, 3.04 ps at slow, 0.56 ps at fast and
+1.82 ps at slow_cold (peak to peak, schematic). Before the small units had their own
+diode the figures were 0.86, 2.29, 19.36 and 4.45 ps. The 1.5 ps budget of the DTC and
+reference path is missed wherever the figure is above it. The paths were not separated one at a time,
+so which one dominates, and whether the hv PMOS turn-round of the small units' reference adds to it,
+is not known.
 
 Crossings and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Only slow_cold of the crossings was run with this circuit (block bench, schematic, no mismatch). Its INL is 3.89 ps against the 2 ps limit, and its limiter tail has no headroom left. The earlier circuit gave 1.30 ps there, 1.64 ps at fast_hot and 2.23 ps at ss_bcs. The signoff bench with mismatch (benches/dtc.sp, rows dtc_range and dtc_inl) was not run with this circuit, so the mismatch table below still holds the earlier circuit's figures.
+Only slow_cold of the crossings was run with this circuit (block bench, schematic, no mismatch). Its range is 618 ps and its INL 2.14 ps, with 0.13 V of headroom on t6 and 2.27 V across an npn13G2v (XQ62 in RAMP). Before the small units had their own diode it gave an INL of 3.89 ps and -0.05 V of headroom on t6. The earlier circuit with lv tails gave 1.30 ps there, 1.64 ps at fast_hot and 2.23 ps at ss_bcs.
 
 Design failures
 ---------------
@@ -444,6 +447,16 @@ last stage went from 24 um to 56 um of NMOS and its first two stages grew
 in proportion, which gives a fall time of 39 ps at slow (block bench,
 schematic).
 
+On a 1 ns ramp of VDDA and VDDD together the open bottom plates follow dp
+up before VDDD can turn the refresh switches on, and up to 1.98 V (fast)
+stands across a thin-oxide switch. Clamps to vbp held nothing, because vbp
+itself was lifted by the plates' charge. hv NMOS clamps to VSS, gated from
+the VDDA side while ib_dtc is off, held the plates near 1.1 V, but they hold
+dp and dn down through the array during the ramp. The limiter's off device
+XQ62 then saw 2.37 V at typical (against 1.93 V without them) and XMN2 1.79 V,
+so the clamps were removed. A fix must let the plates and dp rise together,
+for example by clamping the plates to a level that follows VDDA.
+
 A DC sweep of a replica drain inside the whole bench, for the tails'
 saturation voltage, did not converge (gmin and source stepping failed), so
 the replicas now sit at fixed drain voltages and are read from the
@@ -456,13 +469,18 @@ Design limits still missed
 
 The following figures of this circuit miss a limit or a design target.
 
-- slow_cold: INL 3.89 ps (limit 2 ps), ripple 4.45 ps (budget 1.5 ps), npn13G2v VCE 2.16 V (limit 2.2 V, little margin), and XMT8's least VDS 0.20 V against a saturation voltage of 0.25 V.
-- fast: range 159 ps, INL 39.1 ps, npn13G2v VCE 2.45 V (limit 2.2 V), VDDA current 3.73 mA. The block does not work there (see the design failures).
-- The 1 ns ramp of VDDA and VDDD together: 1.92 V at typical, 1.88 V at slow, 1.98 V at fast, 2.04 V at slow_cold across an open bottom plate's thin-oxide switch (limit 1.6 V).
-- slow: ripple 2.29 ps (budget 1.5 ps) and mean LSB 2.53 ps against the 2.5 ps design target.
-- VDDA current 2.64 mA at typical, 1.95 mA at slow, 3.73 mA at fast, 2.49 mA at slow_cold against the 2.4 mA budget.
+- typical: 1.92 V across a thin-oxide device (XMR6N in ramp, limit 1.6 V).
+- fast: 2.29 V across an npn13G2v (XQ62 in ramp, limit 2.2 V).
+- fast: 1.98 V across a thin-oxide device (XMR5N in ramp, limit 1.6 V).
+- slow_cold (with clamps): 2.27 V across an npn13G2v (XQ62 in ramp, limit 2.2 V).
+- slow_cold (with clamps): 1.61 V across a thin-oxide device (XMN2 in ramp, limit 1.6 V).
+- slow: 1.88 V across a thin-oxide device (XMR7P in ramp, limit 1.6 V).
+- slow_cold: INL 2.14 ps (limit 2 ps).
+- Ripple over the 1.5 ps budget: 3.04 ps at slow, 1.82 ps at slow_cold.
+- VDDA current over the 2.4 mA budget: 2.44 mA at typical, 2.77 mA at fast.
+- The DTC starts 68 ns after ib_dtc at typical (ramp case), because the 1 pF on bsn charges from a 20 uA copy. At slow the first edge falls after the end of the run.
 
 What was not run
 ----------------
 
-The signoff bench with mismatch (benches/dtc.sp) at any corner, the block bench at fast_hot, ss_bcs, ff_wcs and fast_hot_high, a ramp with VDDD up before VDDA, the ripple paths one at a time, noise and jitter, and an extracted layout were not run with this circuit. INL was measured at s1 s0 = 11 only. The sclk load is a capacitor and two kit cells standing for the sampler, the comparator and the logic, not those blocks themselves.
+The block bench at slow_cold without the bottom-plate clamps, the signoff bench without them, the block bench at fast_hot, ss_bcs, ff_wcs and fast_hot_high, the signoff bench with mismatch at the crossings, a ramp with VDDD up before VDDA, the ripple paths one at a time, noise and jitter, and an extracted layout were not run with this circuit. INL was measured at s1 s0 = 11 only. The sclk load is a capacitor and two kit cells standing for the sampler, the comparator and the logic, not those blocks themselves.
