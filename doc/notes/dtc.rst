@@ -362,7 +362,7 @@ is not known.
 Crossings and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Only slow_cold of the crossings was run with this circuit (block bench, schematic, no mismatch). Its range is 618 ps and its INL 2.14 ps, with 0.13 V of headroom on t6 and 2.27 V across an npn13G2v (XQ62 in RAMP). Before the small units had their own diode it gave an INL of 3.89 ps and -0.05 V of headroom on t6. The earlier circuit with lv tails gave 1.30 ps there, 1.64 ps at fast_hot and 2.23 ps at ss_bcs.
+Only slow_cold of the crossings was run with this circuit (block bench, schematic, no mismatch, with the bottom-plate clamps since removed). Its range is 618 ps and its INL 2.14 ps, with 0.13 V of headroom on t6 and 2.27 V across an npn13G2v (XQ62 in the ramp case). Before the small units had their own diode it gave an INL of 3.89 ps and -0.05 V of headroom on t6. The earlier circuit with lv tails gave 1.30 ps there, 1.64 ps at fast_hot and 2.23 ps at ss_bcs.
 
 Design failures
 ---------------
