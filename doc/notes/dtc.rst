@@ -303,7 +303,10 @@ each corner (schematic, five samples), with the small units' own diode and
 the 235 fF sclk load. These runs still had the bottom-plate clamps that were
 then removed (see the design failures). In the block bench the clamps
 lowered the range by about 1.5 % at typical and fast and changed the INL
-by less than 0.1 ps. The runs were not repeated without them.
+by less than 0.1 ps. Only typical was repeated without them, which gave a
+range of 551, 549, 561, 555 and 547 ps and an INL of 0.67, 0.97, 0.88, 1.01
+and 0.64 ps (samples 1 to 5). The draws differ from the clamped run, because
+each instance draws its own values in netlist order.
 
 =====================  ==========================  ==========================
 Sample                 range_ps typ / slow / fast  inl_ps typ / slow / fast
