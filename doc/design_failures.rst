@@ -127,6 +127,9 @@ Device ratings
 The repair of the HBT and thin-oxide ratings met these failures. Each block note gives its own figures.
 
 - DTC tails on hv devices. Full-size sg13_hv_nmos tails placed straight on the emitter nodes raised the INL at typical from 0.72 to 9.7 ps, because their drain capacitance made the tail current overshoot as the pair switched (an ideal tail in place of XMT5 gave 4.3 ps). Series rppd drops under the tails, with small hv units for XMT5 and XMT8, brought it back to 1.19 ps. The small units then failed to track their 10u/2u mirror diode at ff and -40 C, so the tails carried far more current and the range fell to 159 ps at fast. The fix gives those tails a diode of their own geometry (DTC note).
+- DTC bottom-plate clamps. On a 1 ns ramp of both rails the open bottom plates follow dp up before VDDD turns the refresh switches on. Clamps to the plates' bias level held nothing, because the plates' charge lifted that level. hv clamps to VSS gated from the VDDA side held the plates at about 1.1 V, but also held dp and dn down, so XQ62 reached 2.54 V at fast, and they were removed. A clamp must let the plates rise with dp, for example to a level that follows VDDA. This is open.
+- Prescaler reset, second round. An npn13G2v cascode with its base at 0.62 VDDA kept both devices within rating but lost the operating point at typical and slow (VBIC NaN). An emitter return that sank 0.4 mA lost it at typical, most likely because q1n fell far enough to saturate the first slave's tracking device. The reset now keeps 0.3 mA into a local copy of rst_n with a 2.5 kOhm collector rppd. A plain inverter on its base gave a 2.09 V peak just after release, because the collector rose before the emitter, and a NAND of rst_n and its copy fixed that.
+- Output buffer hold-up. The 0.9 pF hold-up capacitor on the tail lifted it to 1.87 V on a ramp at fast, so the tail mirror and the pair's reverse VBE passed 1.6 V. 0.45 pF holds every figure within 1.6 V at typical, slow and fast. The testbench's ramp run with VDDD alone up first found no operating point at fast, so it now starts with every rail at 0 V.
 - DTC tail replicas. A DC sweep of a tail replica inside the DTC testbench found no solution through gmin or source stepping. The replicas now sit at fixed drain voltages and are read from the transient.
 - Prescaler reset. An sg13_hv_nmos reset switch on q1n, and an hv MOS cascode over the npn13G2 reset device, both left the latches without a DC state at slow (VBIC NaN). An emitter return to rst_n lost the output buffer bench's operating point with three prescalers on one rst_n buffer. The npn13G2 reset was kept, and its VCE stays open (prescaler note).
 - Prescaler gate clamps. An hv clamp driven by an RC pulse from VDDA turned on too late (1.96 V on the gate), and an lv clamp enabled while ib_pre is dead broke the operating point at ss_bcs, so neither was kept.
@@ -151,6 +154,11 @@ Loop bench start
 ----------------
 
 The settling run's start error first read -8.2 ps, because the bench took it at cycle 0, whose sampling edge still carries the accumulator's reset code. It is now taken at cycle 3, the aligned edge (67.6 ps and 374 ppm at typical). The model's settling time first counted the residue pattern of N = 24.3 as a frequency error (up to 2.7 ps a ten-edge window, about 37 ppm) and read 648 ns in place of 360 ns on the test case. The locked plant's own errors are now subtracted. The model's loop part ran at a lower priority and held the settling run back by 239 s, so it now runs at the chain's priority.
+
+Device limits in the loop bench
+-------------------------------
+
+The first short transistor run with the device-limit measure stopped with "gave no vcev_max_v", because the deck of that time held no npn13G2v and the measure rightly prints no figure for a class with no device. The bench now accepts a missing figure only when the measure reports that its class is empty, and that row then fails as unmeasured instead of stopping the whole bench.
 
 Whole-rail ripple deck
 ----------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, from the specification and the plan alone, and each finding below came with a concrete failing case (R1 to R23). A second reading of the plan added the cases S1 to S5, which were found by reading alone, with nothing simulated. The first closed loop on schematic was then reviewed from its netlists, notes and waveforms and from short runs on copies of its decks, which added R24 to R31, and a reading of the revised plan found R32 to R36 in the fixes themselves. Every fix went into the plan, and no limit was eased.
+The plan was reviewed before any circuit was drawn, from the specification and the plan alone, and each finding below came with a concrete failing case (R1 to R23). A second reading of the plan added the cases S1 to S5, which were found by reading alone, with nothing simulated. The first closed loop on schematic was then reviewed from its netlists, notes and waveforms and from short runs on copies of its decks, which added R24 to R31, and a reading of the revised plan found R32 to R36 in the fixes themselves. The loop that then locked was reviewed again, which added R37 to R58. Every fix went into the plan, and no limit was eased.
 
-The last column names the test or run that covers each finding, the corner it ran at and what it gave. A figure is schematic unless it is called a model figure. The model figures come from ``model/report.py`` on the first-cut typical figures in ``tests/cases/model/typical.json``, or from the logic bench, whose plant ``model.plant`` carries the same figures. A run that is not yet made says so and gives the reason, and the part that it waits for stands in ``signoff/pending``. The loop bench makes its transistor run at typical and fast only, because at slow the whole deck gets no operating point (R24).
+The last column names the test or run that covers each finding, the corner it ran at and what it gave. A figure is schematic unless it is called a model figure. The model figures come from ``model/report.py`` on the first-cut typical figures in ``tests/cases/model/typical.json``, or from the logic bench, whose plant ``model.plant`` carries the same figures. A run that is not yet made says so and gives the reason, and the part that it waits for stands in ``signoff/pending``. The loop bench makes its transistor run at every corner.
 
 Plan
 ----
@@ -235,3 +235,128 @@ First loop on schematic
      - With a 10 us rail ramp VREG regulated only after 7.6 to 8.3 us, so with the 33 us sequence a lock time counted from the start of the ramp was 40.6 us against 40 us.
      - Count lock time from the moment both rails are within 5% of nominal, and state it in the datasheet.
      - ``model/locktime.py`` counts from the release of reset with both rails within 5% and adds the part of the rail-ramp settling that outlasts the 2 us bias hold. Row lock_time gives 19.8, 18.8 and 18.7 us (typical, slow, fast, model bench, model). The rail-ramp bench puts VREG within 1% at 0.12, 0.93 and -0.79 us after the rails on a 10 us ramp (typical, slow, fast, schematic). The project has no datasheet yet.
+
+Locked loop
+-----------
+
+The loop that locked on transistors at every corner was read again by three readers, each with one question: the circuits as a PLL designer reads them, whether every loop and model figure comes from a simulation at its corner and is measured as the specification defines it, and the logic with its bench, tests and CI. Their figures were checked against the netlists, the PDK's model files and the scripts. A further reading of the fixes, by reading and arithmetic alone, added R54 to R58. Findings whose work comes with the layout and the flow (R47 to R51) or with the model's parameters (R41, R42, R52) are open, and their last column names the test that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 28 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R37
+     - high
+     - Several npn13G2 devices sat above the PDK's 1.6 V collector-to-emitter limit. The prescaler's reset device held its collector near VDDA with base and emitter at 0 V, 2.27 to 2.63 V at every corner. The DTC's delay pair and limiter, two VBE below VDDA, left the off device at about 2 VBE (1.85 and 1.98 V at fast). The reference buffer's pair reached 1.79 to 1.87 V at fast and about 2.1 V at 2.625 V and 125 C, a case no corner ran.
+     - The DTC's delay pair, its followers and its limiter are npn13G2v (le = 1.0 um), whose speed the array's RC sets, and the reference buffer's pair is npn13G2v with a tail hold-up. The prescaler's reset device returns its emitter to a local copy of rst_n, with a 2.5 kOhm collector rppd and its base gated by a NAND of rst_n and that copy, so out of reset it sees about VDDA less VDDD. The bias's Q4 got an hv cascode and the output buffer's loads a common 20 Ohm drop. Every block testbench prints vce_max_v and vcev_max_v at the real pins.
+     - Rows loop_vce_max and loop_vcev_max over the whole transistor run, and railramp_vce_max and railramp_vcev_max over the three ramps (figures in the results table of the README). Block testbenches (schematic): DTC npn13G2 at most 1.40 V and npn13G2v 1.93, 1.68 and 2.29 V (typical, slow, fast), the last in the ramp case; reference buffer npn13G2v 1.63 to 2.04 V over typical, slow, fast and the five crossings; prescaler XQrs 1.74, 1.63 and 1.75 V, each in the ramp of both rails, within 1.6 V in the clocked run; output buffer 1.44, 1.57 and 1.49 V; bias Q4 1.13 to 1.30 V. The DTC's ramp case at fast and the prescaler's ramp stay open.
+   * - R38
+     - medium
+     - A series drop keeps a thin-oxide sink below 1.6 V only while its current flows. On a 1 ns ramp VDDA is up 43 to 110 ns before the bias fires, and the DTC's tail drains reached 1.99 V, the prescaler's XMr drain sat at VDDA until about 50 ns, and the output buffer's pair saw nearly VDDA while its tail was off. The rail-ramp bench held none of these blocks.
+     - Every DTC tail is an sg13_hv_nmos, with rppd drops under the large tails and a diode of their own for the small tails of t4 and t6. The DTC's level shifter takes its sink current from VDDA, so it is held down while ib_dtc is off. The prescaler's XMr sits under an hv cascode and its latch tails are held at 0.4 VDDA on a ramp. The ring's and ring buffer's bias pins are clamped by lv PMOS devices gated by the followers' drain node. The rail-ramp bench carries the reference buffer, DTC, prescaler and output buffer beside bias, regulator and ring, and measures every device in its netlist with ``model/devicelimits.py``.
+     - Rows railramp_vce_max, railramp_vcev_max and railramp_lv_max (README results table). Still open in the block testbenches: the DTC's thin-oxide bottom-plate switches reach 1.88 to 1.98 V on a 1 ns ramp of both rails (slow, typical, fast), because the open plates follow dp before VDDD turns the refresh switches on, and the prescaler's output-stage gates reach 2.34 V (both rails) and 3.27 V (VDDD first) at fast through the coupling capacitors. A clamp of the DTC's plates to VSS held dp down and put XQ62 at 2.54 V at fast, so it was removed.
+   * - R39
+     - high
+     - The settling run started 0.02 ring periods from lock with its stand-in ring exactly on the channel. Inside a 10 ps, 50 ppm lock test, a loop whose Gm never acted still read locked.
+     - The settling run starts with the sampling edge 0.2 ring periods late and the filter 300 ppm above the channel's voltage, through the fitted Kv. The bench prints settle_start_error_ps and settle_start_ppm, taken at the aligned third edge, and fails when the start already meets the lock test.
+     - Row lock at every corner (README results table). Outside the sign-off on the merged circuits at typical the start read 77.4 ps and 416 ppm and the settling run locked after the model's 400 ns with a 4.99 ps offset (loop bench, schematic).
+   * - R40
+     - medium
+     - The static error was read over the ten cycles before the phase step, with the accumulator preset to the settling run's offset. Ten cycles see only about half of a changed offset, so the figure was mostly the settling run's offset handed over.
+     - The transistor run steps REF before its cycle 27, and static_error_ps is the mean of cycles 19 to 26, after the transistor loop has acted for over 150 ns. The run fails when the two halves of that window differ by more than 2 ps, and prints the difference as static_drift_ps.
+     - Row static_error at every corner, with static_drift_ps beside it (README results table). ``tests/test_loopmeasure.py`` checks the window and the drift test on signals with known answers.
+   * - R41
+     - medium
+     - model_error_pct took the lock point from the settling run, so the closed transistor loop supplied a figure that the model must predict from its own block runs (30.8% at typical with the plant's own lock point against 14.3% with the borrowed one). The loop bench preset band 13 at typical while the model bench extracted in band 14.
+     - The model's lock point comes from its own sampler and Gm runs, and both benches use the band that band search picks for the channel.
+     - Open, with the model's parameters. Row model_agreement will cover it.
+   * - R42
+     - high
+     - The model bench carried many figures from the committed typical case file at every corner: the DTC's and Gm's noise, the hold capacitance, the comparator's offset (0 V) and noise, the PFD's window and dead zone, the divider and clock delays, the ring walk, the sampling jitter, the gain error and the channel list. A gain error of 1% in place of 0.5% alone moved frac_spur from -43.8 to -39.6 dBc.
+     - Every parameter comes from a block run at the same corner in the same sign-off, and only the reference source's phase-noise profile stays a stated input. The case file serves the tests alone.
+     - Open, with the model's parameters. Rows jitter, supply_jitter, lock_time and frac_spur, and the parameter file's origin, will cover it.
+   * - R43
+     - high
+     - supply_jitter rippled only the bias, regulator and V-to-I rails and took its edges at the ring. The DTC, output buffer, ring buffer, sampler, Gm, charge pump and reference buffer were never rippled, while slow kept 0.11 ps of margin.
+     - The model bench's ripple deck holds every block on its own VDDA (bias, regulator, V-to-I, reference buffer, DTC, sampler and Gm with the comparator, charge pump, ring buffer and output buffer into its load) and ripples them all at once. The oscillator side's edges are taken at OUTP minus OUTN and the reference side's at sclk's falling edge. A split at slow put the DTC's own rail at 11.21 of the reference side's 11.32 ps open loop, so the DTC's level shifter now takes a sink current that grows with VDDA and cancels VDDA at the receiver's input.
+     - Row supply_jitter (README results table). Before the DTC's mend, on the old circuits, the whole-rail measure gave 5.63 and 7.93 ps at typical and slow (model bench outside the sign-off, model). The DTC testbench with the bias on the rippled rail gives 1.03, 3.04 and 0.56 ps pk-pk open loop at typical, slow and fast (schematic), against 11.1 ps at slow before. The prescaler stays on a quiet rail as a 40 fF stand-in, and the Gm's own injection into the filter is not counted; both are written in the model note. The planted fault bias_ptat_unfiltered gave 21.5 ps at slow with the new measure (patched copy, model).
+   * - R44
+     - medium
+     - The V-to-I's XMP1 was in triode at slow_cold with vctrl at 1.6 V (48 mV across it), so by hand 11 to 41% of the VDDA ripple reached its source, 2 to 8 ps pk-pk open loop, neither measured nor listed.
+     - The V-to-I's follower is a wide short device at a higher current, so that its source holds XMP1 out of triode, and 145 fF on its source node stands for the follower's n-well, which keeps the pole above 30 MHz.
+     - The V-to-I testbench gives XMP1 1.298 V and 0.107 V at vctrl 0.4 and 1.6 V at slow_cold, against 0.048 V before, and a pole of at least 33 MHz (slow) (schematic). The ripple reaching itune at slow_cold and 1.6 V fell from 12.0 to 7.0 uA/V. The whole-rail ripple at slow_cold was run on the oscillator side only, with slow's plant: 5.60 and 5.02 ps open loop at 0.4 and 1.6 V, about 9.7 and 9.0 ps pk-pk with slow's reference share added (model, estimate), so slow_cold is open and listed.
+   * - R45
+     - medium
+     - The ring's swing at vctrl 0.4 V was 91 mV at slow and 90 mV at fast_hot against 0.2 V, and the model took the ring's noise at the channel's lock voltage only.
+     - A larger PTAT share of the ring's tail current. The sign-off ring bench prints the swing at both ends of the span.
+     - The ring bench gives at least 0.295, 0.247 and 0.306 V of differential swing at vctrl 0.4 V over 2.5 to 3.5 GHz (typical, slow, fast), and the block testbench at least 0.243 V at every crossing (fast_hot the least) (schematic). The drift is at most 171 ppm/K (ss_bcs). The larger share put the slowest band at fast_hot at 2.506 GHz, above 2.5 GHz, which is listed. The model's ring noise at both ends of the span comes with the model's parameters.
+   * - R46
+     - medium
+     - The sampler had no hold capacitor. The Gm's and comparator's gates were the hold node, so the comparator's input channel charge halved the held difference, and Ron times the hold node was 5.04 ps at slow against 5 ps.
+     - An 88 fF cap_cmim hold capacitor on each side (79 fF at bcs, above the 78 fF of Gm and comparator gate), 50 um switches, a 3.0 pF coupling capacitor with 1 kOhm bias resistors, a 22 uA Gm tail, and a comparator input pair halved to 24 um so that the hold capacitor exceeds its gate.
+     - The sampler testbench gives Ron times C of 3.34, 4.84 and 2.69 ps (typical, slow, fast) and at most 4.19 ps over the crossings (schematic). The comparator's input kick on the hold node fell from 583 to 191 mV common mode and from 60 to 21 mV differential, but its 3-sigma offset rose to 9.98 and 9.29 mV at typical and slow (7.69 to 13.0 mV at the crossings, not measurable at fast), because the halved pair halves the gain ahead of the latch. That is listed.
+   * - R47
+     - high
+     - ``rtl/fracacc.sv`` loaded the ratio from nint inside its asynchronous reset branch, which Yosys maps to asynchronous-load flip-flops that no SG13G2 cell provides, so the stock flow's mapping check stops. The code, ratio and burst registers were also unknown while rst_n was low.
+     - Reset the ratio to a constant (24), give rst_fall_n an asynchronous assert, and start the reset test's check 1 ns after rst_n falls.
+     - Open, with the flow. The flow bench's synthesis with no unmapped cell, and the reset test, will cover it.
+   * - R48
+     - medium
+     - The logic bench handed the plant the ratio one REF cycle late, so at N = 24.3 the divider edge split from the sampling edge after every carry, and an RTL that set the ratio a cycle early still passed 22 of 23 cases.
+     - Give the plant the ratio that the RTL registers on this cycle's falling edge, and assert that each divider cycle spans exactly the ring cycles between its two sampling edges.
+     - Open, with the flow. The logic bench's case at N = 24.3 will cover it.
+   * - R49
+     - medium
+     - A write of DTC_RANGE, or of GAIN_PRESET with its override set, applied at once in lock and never restarted. Range 3 to 2 at N = 24 + 2^-12 is a 9% gain error, an 8.7 ps rms sawtooth, with lock still high.
+     - Restart at band search on these writes, or refuse them outside hold, fault and calibration failure.
+     - Open, with the flow. A logic bench register case in lock will cover it.
+   * - R50
+     - medium
+     - Channels above 3.5 GHz were accepted. N_int 28 with any fraction drove ratio 29, outside the counters' tested range, and five of the bench's twelve lock cases sat at 3.5 to 3.625 GHz.
+     - Refuse N above 28.0 with a flag, and take the bench's channels from the model's list.
+     - Open, with the flow. A logic bench bad-write case will cover it.
+   * - R51
+     - low
+     - The band-search cases ran the divider at a fixed frequency, so every band read the same and the chosen band was never checked.
+     - Derive the divider's frequency from the trial band, and assert the nearest band for a channel midway between two bands, one below band 0 and one above band 31.
+     - Open, with the flow. The logic bench's band cases will cover it.
+   * - R52
+     - low
+     - Documents disagreed with the CI run and the code: superseded static errors, CPU and settling times, lock times in two orders, and notes describing an older start and an operating point that now converges.
+     - One results table, made by a script from the named run's sign-off logs and committed with its generator, which the notes and this table cite.
+     - Open, with the datasheet. The generated results table will cover it.
+   * - R53
+     - low
+     - Stale checks and comments: the ripple and rail-ramp decks counted VREG to VSS as a thin-oxide pair although the followers' drains sat elsewhere, so R29 read open for a fixed case while the R38 pairs went unchecked. The prescaler's swing comments (0.3 V) disagreed with its resistors and its bench, and a 45 kOhm comment named a 38.8 kOhm resistor.
+     - Every block testbench lists its devices with their real pins and prints the largest VCE, reverse VBE and thin-oxide pair voltage, naming the worst device. The rail-ramp deck's hand-written pairs gave way to ``model/devicelimits.py``. The prescaler's comments give 0.23 V of swing and the reference buffer's its 42 kOhm.
+     - The block testbenches at typical, slow, fast and the crossings, and the rows loop_lv_max and railramp_lv_max. The prescaler's latch swing at the operating point is 208 to 252 mV (schematic).
+   * - R54
+     - high
+     - R37's first fix, a shared drop below VDDA, cancels in the limiter, whose off-state VCE stays at about 2 VBE (1.98 V). The same drop lowers the tails, so at slow_cold t6 falls to about 0.25 V and the follower tails enter triode every cycle.
+     - npn13G2v for the delay pair, followers and limiter with no shared drop, and a tail reference of their own for the small t4 and t6 units. The DTC testbench prints the headroom of t4, t6 and fpm from replicas at slow_cold.
+     - The DTC testbench gives t6 0.35, 0.37 and 0.35 V of headroom at typical, slow and fast, and 0.13 V at slow_cold, where INL reads 2.14 ps (run with plate clamps since removed), which is listed (schematic). Rows dtc_range and dtc_inl with mismatch give 525.8 to 560.8 ps and 0.64 to 1.62 ps at typical, 604.6 to 646.6 ps and 0.92 to 1.86 ps at slow and 444.9 to 465.9 ps and 0.89 to 1.61 ps at fast (DTC bench with mismatch, five samples, schematic, slow and fast with plate clamps that moved range by about 1.5%).
+   * - R55
+     - high
+     - R40's first window, the last eight cycles of the step record, sits on the step's undershoot (-3.3 to -3.7 ps over 180 to 236 ns after the step) while its halves agree within 0.5 ps, so a 23 ps static error would read 19.5 ps and pass.
+     - As R40: the window is cycles 19 to 26 before a step at cycle 27, away from the step's undershoot.
+     - Row static_error with static_drift_ps (README results table).
+   * - R56
+     - medium
+     - R46's hold capacitor was sized by limits that do not bind, while its costs went untested: a 126 fF node needs about 40 Ohm of switch, 2.5 times the load on the DTC's sclk driver, and the coupling divider falls from 0.86 to 0.70, so Kd drops 18% and the slow crossover at 0.4 V falls to 1.50 MHz.
+     - The reading's premise was partly wrong: the old hold node was 143 fF, not 49 fF (a 20 mV charge ramp on hp at slow), and the coupling divider was 0.585, not 0.86. The fixes stand: the divider is 0.851 at slow, the DTC's sclk driver is sized for the sampler's new 235 to 257 fF, and the sampler testbench prints Kd, crossover, swing, sclk's fall and net charge at both ends of the span.
+     - Sampler testbench at slow (schematic): Kd 1.02 and 2.00 uA/rad and crossover 1.33 and 2.92 MHz at vctrl 0.4 and 1.6 V, branch swing 125 and 135 mV, sclk fall 86 ps with the stand-in driver (39.4 ps from the DTC's own driver, DTC testbench), net charge -0.19 and 2.05 fC a cycle. The net charge at the top of the span (1.30 to 2.72 fC over the corners) and the slow crossover at 0.4 V are listed.
+   * - R57
+     - medium
+     - Settling from 0.2 ring periods to within 1 ps with 50% margin takes 938 to 1286 ns, 23 to 31 CPU minutes a corner and 43 to 48 with the transistor run, which leaves the 50-minute loop budget and CI's 90 minutes no margin. The model's settling estimate also ignored the starting frequency error.
+     - ``model.step settle`` takes both starting errors and gives the time after which every ten-edge window meets the lock test, with the residue pattern's own edge errors taken out. The settling run lasts that time with 50% margin and at least 400 ns.
+     - The model gives 208, 208 and 296 ns at typical, slow and fast, so the settling runs last 400, 400 and 444 ns (model on the model's loop part). The loop bench prints settle_cpu_min and transistor_cpu_min, and the README gives them from the CI run.
+   * - R58
+     - high
+     - The loop's and rail-ramp bench's device rows were to share names, and ``signoff validate`` refuses a configuration whose rows share a name.
+     - Rows of their own: loop_vce_max, loop_vcev_max, loop_lv_max, railramp_vce_max, railramp_vcev_max and railramp_lv_max.
+     - ``signoff validate`` in CI's sign-off run accepts the configuration with the six rows.
