@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] benchlib.tcl]
 
 # read the options
 # A settle of 0 takes the model's settling time at this corner. jobs caps the bench's own block
-# and fit runs at once, beside the model's loop part, which runs one at a time.
+# and fit runs at once, beside the model's loop part, which runs two at a time.
 set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
     lockcycles 10 stepat 27 staticcycles 8 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 ppm 300 \
     start 8 transistor 1 reuse 0 jobs 2 limitrun 0] $argv]
@@ -677,11 +677,13 @@ if {$limitrun > 0} {
 }
 
 # extract the model's loop parameters beside the bench's own runs
-# The model bench's loop part runs the block decks behind the step response in its own folder, one
-# at a time. It keeps the chain's priority, because the settling run waits for its settling time.
+# The model bench's loop part runs the block decks behind the step response in its own folder, two
+# at a time. It keeps the chain's priority, because the settling run waits for its settling
+# time, and one deck at a time took 19 to 21 minutes of wall time in CI while the whole-deck fits
+# took about 5.
 set modeldir [file join $rundir model]
 set modelstart [clock seconds]
-set modelpipe [open "|env SIGNOFF_DIR=$modeldir tclsh [file join $root scripts model.tcl] -part loop -jobs 0.5 2>@1" r]
+set modelpipe [open "|env SIGNOFF_DIR=$modeldir tclsh [file join $root scripts model.tcl] -part loop -jobs 1 2>@1" r]
 
 proc model_params {} {
     global modelpipe modeldir modelstart
@@ -718,14 +720,16 @@ proc preset_residue {name args} {
 }
 set alignstop [expr {$tfirst + 4 * $period}]
 
-# start the settling deck's open-loop run on the ring deck's fit, at the side runs' niceness
+# start the settling deck's open-loop run on the ring deck's fit
 # With the Gm off the stand-in runs at the channel's frequency at either fit's channel voltage, so
-# its phase error does not wait for the whole deck's fit.
+# its phase error does not wait for the whole deck's fit. The whole-deck ring runs wait for it, so
+# it runs at the chain's priority: at the side runs' niceness it held the chain for 12 to 15
+# minutes while the model benches filled the machine.
 set settlealign [list settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
 set settlealignrun ""
 set settlealigned 0
 if {!$reuse} {
-    set settlealignrun [settle_run {*}$settlealign "" $side_niceness]
+    set settlealignrun [settle_run {*}$settlealign]
     if {$jobs < 2} {
         settle_finished $settlealignrun {*}$settlealign
         set settlealigned 1
