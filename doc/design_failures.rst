@@ -164,3 +164,8 @@ Whole-rail ripple deck
 ----------------------
 
 The first deck with every block on the rippled rail failed at parse time, because its band-code sources had the same names as the DTC's code sources. They were renamed. The whole-rail deck costs about 520 CPU s a run against 87 s for the old runs of the ring's rails, most of it in the sampler, comparator, DTC and charge pump, and two decks for the two sides cost more than one, so one deck serves both sides.
+
+Loop runs 2.5 times dearer
+--------------------------
+
+In the CI run on e23770f the settling runs took 28.1, 34.7 and 39.2 CPU minutes (typical, slow, fast) for 400, 540 and 468 ns of settling, against 10.8, 9.7 and 12.4 minutes before, and the fast transistor run about 8.5 CPU s a simulated ns against 3.5. The fast settling deck wrote 87,154 time points for 566 ns, which is the 6.58 ps maximum step, so the step count is normal and each point costs about 2.5 times more. The settling run on the circuits before the rating repairs, with the new 0.2-period start, took 29 CPU minutes on a loaded machine. Which change raised the cost (the start, the sampler's hold node and wider switches, the DTC's hv tails and larger sclk driver, or the clamps) is not yet known. The fast chain then takes over 90 minutes alone, so CI overruns its 90 minutes.

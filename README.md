@@ -30,44 +30,40 @@ The specification's rows and the state of each. Each figure names the run that m
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 2.5 GHz | 1.937 | 1.636 | 2.461 | ring bench (`benches/ring.sp`), CI run |
-| ring_high | at least 3.5 GHz | 4.804 | 3.869 | 6.018 | ring bench, CI run |
-| band_overlap | at least 5% | 9.08 | 7.23 | 8.09 | ring bench, CI run |
-| dtc_range | at least 400 ps | 531 to 546 | 621 to 645 | 446 to 456 | DTC bench with mismatch (`benches/dtc.sp`), five samples, CI run |
-| dtc_inl | at most 2 ps | 0.61 to 1.29 | 0.54 to 1.96 | 0.73 to 1.42 | DTC bench with mismatch, five samples, CI run |
-| lock_typical, lock | locked | 1 | 1 | 1 | loop bench (`scripts/loop.tcl`), settling run locked and the transistor run's divider count and correction sign right, CI run |
-| static_error | at most 20 ps | 7.68 | 7.78 | 6.82 | loop bench, transistor run, CI run |
-| ref_spur | at most -35 dBc | -50.5 | -53.9 | -49.5 | loop bench, transistor run, CI run |
-| power | at most 50 mW | 42.2 | | | loop bench, transistor run, CI run, without the logic's cells (35.8 mW at slow and 49.9 mW at fast, where the specification sets no limit) |
-| out_swing | at least 400 mVppd | 610 | 527 | 680 | loop bench, transistor run, CI run |
-| model_agreement | at most 20% | 17.7 | 27.6 | 5.8 | loop bench, transistor run against `python -m model.step compare` with the state fitted before the step, CI run |
-| jitter | at most 9 ps rms | 4.87 | 6.81 | 3.75 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel, CI run |
-| jitter_stretch (stretch) | at most 7 ps rms | 4.87 | 6.81 | 3.75 | model bench, as above |
-| supply_jitter | at most 8 ps pk-pk | 5.62 | 7.89 | 3.40 | model bench, model fed by the ripple transients, CI run |
-| lock_time | at most 40 us | 18.7 | 18.8 | 19.7 | model bench, the logic's RTL around the model's plant, CI run |
-| frac_spur (stretch) | at most -40 dBc | -35.8 | -32.3 | -41.5 | model bench, model, CI run |
-| railramp_start (project rows) | at most 200 ns | 67, 46, 0 | 110, 87, 0 | 43, 21, 0 | rail-ramp bench (`benches/railramp.sp`), start-up after both rails are within 5% on 1 ns, 100 ns and 10 us ramps, CI run |
-| railramp_settle (project rows) | at most 2 us | 1.42, 1.40, 0.08 | 1.80, 1.79, 0.90 | 1.49, 1.43, 0 | rail-ramp bench, VREG within 1% after both rails are within 5%, same ramps, CI run |
-| railramp_ring (project rows) | at least 0.2 V | 0.448, 0.448 | 0.376, 0.376 | 0.474, 0.474 | rail-ramp bench, ring swing after the 1 ns and 100 ns ramps, CI run |
+| ring_low | at most 2.5 GHz | 1.967 | 1.640 | 2.491 | ring bench (`benches/ring.sp`), CI run |
+| ring_high | at least 3.5 GHz | 4.820 | 3.895 | 6.024 | ring bench, CI run |
+| band_overlap | at least 5% | 7.97 | 6.75 | 7.26 | ring bench, CI run |
+| dtc_range | at least 400 ps | 534 to 556 | 609 to 644 | 453 to 469 | DTC bench with mismatch (`benches/dtc.sp`), five samples, CI run |
+| dtc_inl | at most 2 ps | 0.57 to 1.06 | 0.67 to 1.22 | 0.52 to 1.21 | DTC bench with mismatch, five samples, CI run |
+@LOOPROWS@
+| jitter | at most 9 ps rms | 5.32 | 8.27 | 4.46 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel, CI run |
+| jitter_stretch (stretch) | at most 7 ps rms | 5.32 | 8.27 | 4.46 | model bench, as above |
+| supply_jitter | at most 8 ps pk-pk | 3.73 | 4.79 | 2.63 | model bench, model fed by ripple transients with every block's VDDA rippled at once, CI run |
+| lock_time | at most 40 us | 19.23 | 19.26 | 18.73 | model bench, the logic's RTL around the model's plant, CI run |
+| frac_spur (stretch) | at most -40 dBc | -35.6 | -31.7 | -43.7 | model bench, model, CI run |
+| railramp_start (project rows) | at most 200 ns | 67.8, 46.0, 0 | void | void | rail-ramp bench (`benches/railramp.sp`), start-up after both rails are within 5% on 1 ns, 100 ns and 10 us ramps, CI run; the slow and fast runs stopped (`signoff/pending`) |
+| railramp_settle (project rows) | at most 2 us | 1.38, 1.36, 0.10 | void | void | rail-ramp bench, VREG within 1% after both rails are within 5%, same ramps, CI run |
+| railramp_ring (project rows) | at least 0.2 V | 0.480, 0.480 | void | void | rail-ramp bench, ring swing after the 1 ns and 100 ns ramps, CI run |
+| railramp_vce_max, railramp_vcev_max, railramp_lv_max (project rows) | at most 1.6, 2.2 and 1.6 V | 2.50, 2.41, 2.24 | void | void | rail-ramp bench, every device of its netlist over its three ramps (`model/devicelimits.py`), CI run |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 23 | | | logic bench (`tb/`, model plant at typical), CI run |
 | reset_test | 0 unknown bits | 0 | | | reset test in Icarus, CI run |
 | setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
-"CI run" is the `.ci/run` on a clean clone of the commit named in the last paragraph of this section. The model bench's crossover is 2.98, 2.60 and 2.91 MHz at the channel with about 60 degrees of phase margin (typical, slow, fast, model). The ring's own devices give 3.49, 4.90 and 2.68 ps of the jitter, and the rest comes from the V-to-I, the tuning and bias paths and the fractional residue (`doc/notes/model.rst`).
+"CI run" is the `.ci/run` on a clean clone of the commit named in the last paragraph of this section. The model bench's crossover is 2.52, 1.78 and 1.86 MHz at the channel with 59.7, 58.9 and 54.9 degrees of phase margin (typical, slow, fast, model). It fell from 2.98, 2.60 and 2.91 MHz when the sampler got its hold capacitors, which lowered Kd (1.08 uA/rad at slow), and the lower loop gain raised the jitter at slow from 6.81 to 8.27 ps (`doc/notes/sampler.rst`, `doc/notes/model.rst`).
 
 The loop bench makes two runs in turn at each corner, as the specification allows. Its decks are templates in `benches/loop/`, and `scripts/loop.tcl` runs them in sequence. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Beside these runs, the model bench's loop part (`scripts/model.tcl -part loop`) extracts the model's plant from block runs at the same corner. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts with the sampling edge 0.2 ring periods from lock and the filter 300 ppm above the channel's voltage, prints both starting errors (`settle_start_error_ps`, `settle_start_ppm`) and fails when the start already meets the lock test. It settles for the model's time to meet the lock test from that start, with 50% margin and at least 400 ns, and judges lock over the next ten reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, takes spur, power and swing from its cycles 2 to 11, and steps REF's phase by 20 ps before its cycle 27. `static_error_ps` is the mean of cycles 19 to 26, and the run fails when the two halves of that window differ by more than 2 ps (`static_drift_ps`). The step is recorded for 30 cycles. The run also prints the largest collector-to-emitter voltage of every npn13G2 and npn13G2v and the largest voltage across any two terminals of every thin-oxide MOS in its netlist (`vce_max_v`, `vcev_max_v`, `lv_max_v`, from `model/devicelimits.py`). `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign. `model_error_pct` is the largest difference over the 30 step cycles between the transistor run and the model's plant on the same step, in percent of the step. REF rests at its mean level through the operating point, so that the reference buffer's AC coupling starts balanced, and comes from a B-source without breakpoints. The settling run uses trap slightly damped (`xmu=0.4`), and the transistor runs keep plain trap, because the damping moves the transistor ring's frequency by about 2%.
 
 | Corner | Settling run | Transistor run | Run |
 |---|---|---|---|
-| typical | 10.8 | 15.8 | loop bench in CI |
-| slow | 9.7 | 13.9 | loop bench in CI |
-| fast | 12.4 | 19.6 | loop bench in CI |
+| typical | 28.1 | @TT@ | loop bench in CI |
+| slow | 34.7 | @TS@ | loop bench in CI |
+| fast | 39.2 | @TF@ | loop bench in CI |
 
 The CPU minutes above are each run's own, from the shell's `times`. The whole bench adds the DTC, ring, seed, operating-point, fit, alignment and model-part runs, some of which run side by side. The model bench runs its decks at a lower scheduling priority, so that the loop bench's chain, the longest in the sign-off, keeps its cores.
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
-The CI run is `.ci/run` on a clean clone of commit 7cee17d with an empty HOME, which ended SIGNOFF OPEN: everything that failed is listed in `signoff/pending`. It took 56 minutes on 8 cores, 43 for the sign-off of the specification and 12 for the three planted faults, which were all caught, while other simulations shared the machine. The loop bench locked at every corner, and its settling and transistor runs cost about half the CPU time of the earlier runs with a PWL source for REF, whose breakpoints had forced short steps at every REF corner. model_agreement misses at slow and stays open. The run before it, on e5e58a5, gave the same figures in 52 minutes and ended SIGNOFF FAIL only because five rows of `signoff/pending` were met, which 7cee17d removed.
+The CI run is `.ci/run` on a clean clone of commit e23770f with an empty HOME, started with nothing else on the machine. @CIRESULT@ The settling and transistor runs cost about 2.5 times the CPU time a simulated ns of the runs before the circuits' rating repairs and the new start, with the same number of time points, and the cause is not yet known. The loop's chain at the fast corner therefore takes over 90 minutes by itself, and CI does not fit in 90 minutes. The settling deck's alignment and the model's loop part, which had held the chain for 12 to 21 minutes, now run at the chain's priority and two decks at a time, which this run did not yet have.
 
 ## Layout of the repository
 
