@@ -168,4 +168,4 @@ The first deck with every block on the rippled rail failed at parse time, becaus
 Loop runs 2.5 times dearer
 --------------------------
 
-In the CI run on e23770f the settling runs took 28.1, 34.7 and 39.2 CPU minutes (typical, slow, fast) for 400, 540 and 468 ns of settling, against 10.8, 9.7 and 12.4 minutes before, and the fast transistor run about 8.5 CPU s a simulated ns against 3.5. The fast settling deck wrote 87,154 time points for 566 ns, which is the 6.58 ps maximum step, so the step count is normal and each point costs about 2.5 times more. The settling run on the circuits before the rating repairs, with the new 0.2-period start, took 29 CPU minutes on a loaded machine. Which change raised the cost (the start, the sampler's hold node and wider switches, the DTC's hv tails and larger sclk driver, or the clamps) is not yet known. The fast chain then takes over 90 minutes alone, so CI overruns its 90 minutes.
+In the CI run on e23770f the settling runs took 28.1, 34.7 and 39.2 CPU minutes (typical, slow, fast) for 400, 540 and 468 ns of settling, against 10.8, 9.7 and 12.4 minutes before, and the fast transistor run about 8.5 CPU s a simulated ns against 3.5. The fast settling deck wrote 87,154 time points for 566 ns, which is the 6.58 ps maximum step, so the step count is normal and each point costs about 2.5 times more. The settling run on the circuits before the rating repairs, with the new 0.2-period start, took 29 CPU minutes on a loaded machine. A 40 ns piece of the typical settling deck, operating point included, took 144 CPU s with the present blocks and 134 CPU s with the sampler, DTC, comparator, ring buffer, reference buffer, bias and output buffer of the commit before the repairs (one run each, outside the sign-off), so the blocks explain only a small part of it. The 0.2-period start, the bench's templates or the longer runs were not yet separated. The fast chain then takes over 90 minutes alone, so CI overruns its 90 minutes.
