@@ -14,7 +14,7 @@ bias ─► regulator (VREG) ─► ring, ring buffer
 
 You need a machine with ngspice 45, Icarus Verilog 13 with ngspice's d_cosim library, Yosys, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (about 40 CPU minutes):
+Run the closed loop at the typical corner and print its figures (about 110 CPU minutes in the CI run, 81 of them in the settling and transistor runs):
 
     make loop
 
