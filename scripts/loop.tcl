@@ -275,7 +275,7 @@ proc settle_options {extra} {
 }
 
 # settling run with behavioural oscillator and dividers
-proc settle_run {name f0 v0 kv amp vcm vstart gain accinit gmen tstop {extra ""} {nice ""}} {
+proc settle_run {name f0 v0 kv amp vcm vstart gain accinit gmen tstop {extra ""}} {
     global root templates maxstep band
     set logic [build_logic ${name}_logic loop_logic_settle.sv.in $accinit $gain]
     template_deck $name [file join $templates settle.sp] [list @NAME@ $name \
@@ -283,7 +283,7 @@ proc settle_run {name f0 v0 kv amp vcm vstart gain accinit gmen tstop {extra ""}
         @TOPFILE@ [settle_top $f0 $v0 $kv $amp $vcm] @OSCILLATOR@ [file join $root benches behavioural osc_behav.spice] \
         @LOGIC@ $logic @CODEBUFFERS@ [code_buffers] @VSTART@ $vstart @OPTIONS@ [settle_options $extra] \
         @TSTOP@ [deck_time $tstop] @MAXSTEP@ [deck_time $maxstep]]
-    return [start_run $name $nice]
+    return [start_run $name]
 }
 
 # settling deck run to its end, retried with other options when its operating point fails
