@@ -169,3 +169,10 @@ Loop runs 2.5 times dearer
 --------------------------
 
 In the CI run on e23770f the settling runs took 28.1, 34.7 and 39.2 CPU minutes (typical, slow, fast) for 400, 540 and 468 ns of settling, against 10.8, 9.7 and 12.4 minutes before, and the fast transistor run about 8.5 CPU s a simulated ns against 3.5. The fast settling deck wrote 87,154 time points for 566 ns, which is the 6.58 ps maximum step, so the step count is normal and each point costs about 2.5 times more. The settling run on the circuits before the rating repairs, with the new 0.2-period start, took 29 CPU minutes on a loaded machine. A 40 ns piece of the typical settling deck, operating point included, took 144 CPU s with the present blocks and 134 CPU s with the sampler, DTC, comparator, ring buffer, reference buffer, bias and output buffer of the commit before the repairs (one run each, outside the sign-off), so the blocks explain only a small part of it. The 0.2-period start, the bench's templates or the longer runs were not yet separated. The fast chain then takes over 90 minutes alone, so CI overruns its 90 minutes.
+
+The loop bench of commit e5e58a5, whose CI run had given the 10.8 minutes above, was then run beside the present bench on this machine at typical with a 40 ns settling time (outside the sign-off). Its open-loop alignment run of 42 ns took 189 CPU s against the present bench's 149 s, and both settling decks had spent 6.1 and 6.3 CPU minutes when they were stopped at the same point. The same old deck costs as much as the new one here, so the rise is the machine's speed and not the decks, the start or the templates. A short DTC deck took 29 CPU s with about five runs on the machine and 32 s with ten, so the load adds only about 10%. The CPU budget cannot be won back inside the runs, so the transistor run no longer waits for the settling run: both start side by side from the whole deck's fit (see the loop bench's note), the step record is 12 cycles instead of 30, and the fast corner's runs go first. Started at the fitted channel with no phase offset, the slow transistor run's static window (cycles 19 to 26) drifted by 2.18 ps, over the bench's 2 ps, because its own loop locks 10.2 ps off where the settling run's locked 2.7 ps off (loop bench outside the sign-off, slow, schematic). The step now comes at cycle 33 and the window is cycles 25 to 32.
+
+Divider counts of 26 and 23 at typical
+--------------------------------------
+
+The typical transistor run read ``count_ok = 0`` with counts of 24, 26, 23, 24, 26, 23 and so on, whose sums were right. The divider's rising edge trailed its launching ring edge by close to a whole ring period and lay 9 ps before the next ring crossing, and in each swallow cycle it came about 10 ps later, 1.3 ps after that crossing, so the measure gave the swallow cycle a count of 26 and the next one 23 (loop bench at typical, schematic). The divider itself counted right. The measure now refers every edge to the middle of the ring cycle at the edges' median lag, which reads 24 and 25 at typical, slow and fast on the same records, and still reads a slip of a whole ring cycle as a wrong count (tests of the loop measurements).

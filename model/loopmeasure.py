@@ -301,7 +301,20 @@ def divider_counts(t, div, vring, vdd_digital, t0=None, t1=None, hysteresis=HYST
     edges = edges[(edges > ring[0]) & (edges < ring[-1])] if len(ring) else edges[:0]
     if len(edges) < 2:
         raise ValueError("fewer than 2 divider edges inside the ring record")
-    return np.diff(np.searchsorted(ring, edges))
+
+    # refer each edge to the middle of the ring cycle that holds the edges' median lag
+    # The divider's edge trails the ring edge that launched it by a delay that shifts by a few ps
+    # with the prescaler's modulus. Where that delay lies close to a whole ring period, the raw edge
+    # falls on either side of a ring crossing and a count of 25 reads as 26 and then 23. Moving
+    # every edge by the same amount keeps a slip of a whole ring cycle in the counts.
+    index = np.searchsorted(ring, edges)
+    period = np.median(np.diff(ring))
+    lag = np.median((edges - ring[index - 1]) / period)
+    shifted = edges + (0.5 - lag) * period
+    shifted = shifted[(shifted > ring[0]) & (shifted < ring[-1])]
+    if len(shifted) < 2:
+        raise ValueError("fewer than 2 divider edges inside the ring record")
+    return np.diff(np.searchsorted(ring, shifted))
 
 
 def counts_ok(counts, nint, ratio):

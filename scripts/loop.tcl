@@ -7,16 +7,18 @@ source [file join [file dirname [info script]] benchlib.tcl]
 # read the options
 # A settle of 0 takes the model's settling time at this corner. jobs caps the bench's own block
 # and fit runs at once, beside the model's loop part, which runs two at a time.
-set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 30 \
-    lockcycles 10 stepat 27 staticcycles 8 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 ppm 300 \
+set options [read_options [dict create mode split nint 24 frac 0.3 settle 0 cycles 10 stepcycles 12 \
+    lockcycles 10 stepat 33 staticcycles 8 stepps 20 gain 0 accinit 0 vctrl 1.0 band -1 range 3 error 0.2 ppm 300 \
     start 8 transistor 1 reuse 0 jobs 2 limitrun 0] $argv]
 dict with options {}
 
 read_environment
 set templates [file join $root benches loop]
 
-# side runs yield to the chain of settling and transistor runs
-set side_niceness 10
+# give the fast corner's chain the CPU first
+# Its transistor run is the longest run of the sign-off, and the machine is oversubscribed while
+# every bench starts.
+if {$corner ne "fast"} { set niceness 2 }
 
 # work out the channel
 set ratio [expr {$nint + $frac}]
@@ -387,13 +389,21 @@ proc device_limit_figures {name} {
 }
 
 # recorded run of the whole deck with the device limits
-proc limited_run {name vstart gain accinit tstop tstep seeds} {
+proc limited_start {name vstart gain accinit tstop tstep seeds} {
     whole_deck $name $vstart $gain $accinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" ""
     set limits [device_limit_lines $name]
     whole_deck $name $vstart $gain $accinit start $tstop $tstep yardsynth $seeds "itl1=500 klu" "" $limits
-    lassign [finish_run [start_run $name]] text seconds
-    device_limit_figures $name
+    return [start_run $name]
+}
+
+proc limited_finish {run} {
+    lassign [finish_run $run] text seconds
+    device_limit_figures [lindex $run 0]
     return [list $text $seconds]
+}
+
+proc limited_run {args} {
+    return [limited_finish [limited_start {*}$args]]
 }
 
 # node voltages of a run's operating point
@@ -722,9 +732,7 @@ set alignstop [expr {$tfirst + 4 * $period}]
 
 # start the settling deck's open-loop run on the ring deck's fit
 # With the Gm off the stand-in runs at the channel's frequency at either fit's channel voltage, so
-# its phase error does not wait for the whole deck's fit. The whole-deck ring runs wait for it, so
-# it runs at the chain's priority: at the side runs' niceness it held the chain for 12 to 15
-# minutes while the model benches filled the machine.
+# its phase error does not wait for the whole deck's fit.
 set settlealign [list settle_align $f0 $v0 $kv $amp $vcm $vlock $gain $accinit 0 $alignstop]
 set settlealignrun ""
 set settlealigned 0
@@ -753,23 +761,13 @@ if {$transistor} {
         set opfailure "the whole deck has no operating point, see the seed_*.log and op.log files in $rundir"
         puts "loop: $opfailure"
     } else {
-        # The settling deck's alignment is finished first, so that the two ring runs do not make a
-        # fourth run beside it and the model's.
-        if {!$reuse && !$settlealigned} {
-            settle_finished $settlealignrun {*}$settlealign
-            set settlealigned 1
-        }
+        # align the transistor ring's edges beside the whole deck's ring runs
+        # The run is made at the ring deck's channel voltage, and the phase that the ring gains
+        # by the aligned edge at the whole deck's channel voltage is added from Kv afterwards.
+        set valign $vlock
+        set alignrun [transistor_run align $valign $gain $accinit 0 $alignstop 0 yardsynth $seeds "itl1=500 klu" ""]
         lassign [characterise_whole_ring $vlock $gain $seeds] f0 v0 kv vlock
     }
-}
-
-# align the transistor ring's edges, at the side runs' niceness
-# The run is made at the whole deck's channel voltage, and the phase that the ring gains at the
-# settled voltage by the aligned edge is added from Kv afterwards. It starts at once, so that it
-# fills the wait for the model's settling time and otherwise runs beside the settling run.
-set alignrun ""
-if {$transistor && $opfailure eq ""} {
-    set alignrun [transistor_run align $vlock $gain $accinit 0 $alignstop 0 yardsynth $seeds "itl1=500 klu" "" $side_niceness]
 }
 
 # start a few hundred ppm off the channel
@@ -791,9 +789,10 @@ if {$settle <= 0} {
 }
 set settlestop [expr {$tfirst + $settle * 1e-9 + ($cycles + 1) * $period}]
 
-# settling run
+# start the settling run
 # With -reuse 1 a finished settling run in the same folder is measured again instead of rerun.
 set settlecpu [file join $rundir settle.cpu]
+set settlerun ""
 if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle.dat]]} {
     set seconds_settle [string trim [slurp $settlecpu]]
     puts "loop: reusing the settling run in $rundir"
@@ -801,8 +800,30 @@ if {$reuse && [file exists $settlecpu] && [file exists [file join $rundir settle
     if {!$settlealigned} { settle_finished $settlealignrun {*}$settlealign }
     set errorinit [expr {round(fmod([preset_residue settle_align] - $error * 16777216.0 + 16777216.0, 16777216.0))}]
     puts "loop: residue preset $errorinit for the settling run ($error ring periods of error)"
-    set settlerun [settle_run settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop]
-    lassign [settle_finished $settlerun settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop] text seconds_settle
+    set settleargs [list settle $f0 $v0 $kv $amp $vcm $vstart $gain $errorinit start $settlestop]
+    set settlerun [settle_run {*}$settleargs]
+}
+
+# start the transistor run in lock beside it
+# The settling run's stand-in settles where it runs at the channel, which is the whole deck's
+# fitted channel voltage, so the transistor run starts there with its edges aligned and does not
+# wait for the settling run. Its own loop then moves to its own static phase offset, which lay
+# 7 ps from the settling run's at slow, so the step comes at cycle 33 and the static window
+# starts 200 ns in. With the step at cycle 27 the slow window still drifted by 2.2 ps.
+set inlockrun ""
+if {$transistor && $opfailure eq ""} {
+    finish_run $alignrun
+    set residue [preset_residue align --with-div --nint $nint]
+    set gained [expr {($tfirst + 3 * $period) * $kv * ($vlock - $valign) / $fout}]
+    puts "loop: the ring gains [format %.2f [expr {$gained * 1e12}]] ps by the aligned edge at [format %.5f $vlock] V against [format %.5f $valign] V"
+    set lockinit [expr {round(fmod($residue + $gained / $tring * 16777216.0 + 2 * 16777216.0, 16777216.0))}]
+    puts "loop: residue preset $lockinit for the transistor run, started at the channel's [format %.5f $vlock] V"
+    set inlockrun [limited_start inlock $vlock $gain $lockinit $tstop $tstep $seeds]
+}
+
+# finish the settling run
+if {$settlerun ne ""} {
+    lassign [settle_finished $settlerun {*}$settleargs] text seconds_settle
     set out [open $settlecpu w]
     puts $out $seconds_settle
     close $out
@@ -833,21 +854,12 @@ if {!$transistor} {
 }
 
 if {$opfailure ne ""} { fail "$opfailure, so the transistor run was not made" }
-
-# whole deck at the settled filter voltage
 set vsettled [dict get $settled vctrl_v]
 set offset [expr {[dict get $settled phase_offset_ps] * 1e-12}]
+puts "loop: the settling run settled at [format %.5f $vsettled] V against the fitted channel's [format %.5f $vlock] V"
 
-# residue preset for the settled phase offset
-finish_run $alignrun
-set residue [preset_residue align --with-div --nint $nint]
-set gained [expr {($tfirst + 3 * $period) * $kv * ($vsettled - $vlock) / $fout}]
-puts "loop: the ring gains [format %.2f [expr {$gained * 1e12}]] ps by the aligned edge at [format %.5f $vsettled] V"
-set lockinit [expr {round(fmod($residue + ($gained - $offset) / $tring * 16777216.0 + 2 * 16777216.0, 16777216.0))}]
-puts "loop: residue preset $lockinit for the transistor run ([format %.2f [expr {$offset * 1e12}]] ps of phase offset)"
-
-# transistor run started in lock, its static window and then the phase step
-lassign [limited_run inlock $vsettled $gain $lockinit $tstop $tstep $seeds] text seconds_lock
+# finish the transistor run
+lassign [limited_finish $inlockrun] text seconds_lock
 
 # measure the transistor run
 # Count, spur, power and swing come from cycles 2 to 11, the static error from the cycles just
@@ -870,7 +882,7 @@ puts "transistor_cpu_min = [format %.2f [expr {$seconds_lock / 60.0}]]"
 # model against the transistors on the phase step
 set params [model_params]
 if {[catch {exec $python -m model.step compare $params [file join $rundir step.csv] --ratio $ratio --step-ps $stepps \
-        --vctrl $vsettled --run [file join $rundir inlock.dat] --vddd $vddd --lead $stepat \
+        --vctrl $vlock --run [file join $rundir inlock.dat] --vddd $vddd --lead $stepat \
         --before $lockcycles --state --offset-ps [expr {$offset * 1e12}] --table 2>@stderr} output]} {
     fail "model comparison: $output"
 }

@@ -447,6 +447,32 @@ def test_divider_counts_known_sequence(counts):
     assert list(measured) == counts
 
 
+@pytest.mark.parametrize("shift", [15 * PS, -15 * PS])
+def test_divider_counts_with_lag_near_a_ring_period(shift):
+    # The swallow cycles' edges come 15 ps later (or earlier) than the others, across a ring crossing.
+    counts = [24, 24, 25, 24, 24, 25, 24, 24, 25, 24]
+    moved = [0.0] + [shift if count == 25 else 0.0 for count in counts]
+    t = uneven_grid(100e-9, F_RING, 11)
+    vring = 0.3 * np.sin(2 * np.pi * F_RING * (t - 0.1e-9))
+    # the pulse crosses half the rail 10 ps after its start
+    starts = 0.1e-9 + (2 + np.cumsum([0] + counts)) / F_RING + 1.0 / F_RING - shift / 2 - 10 * PS + np.array(moved)
+    div = _pulses(t, starts, 1.0e-9, 1.2)
+    assert list(lm.divider_counts(t, div, vring, 1.2)) == counts
+
+
+def test_divider_counts_keep_a_slipped_cycle():
+    # One edge a whole ring period late reads as 25 and then 23 in place of 24 and 24.
+    counts = [24, 24, 25, 24, 24, 25, 24, 24, 25, 24]
+    starts = 0.1e-9 + (2 + np.cumsum([0] + counts)) / F_RING + 0.25 / F_RING
+    starts[4] += 1 / F_RING
+    t = uneven_grid(100e-9, F_RING, 11)
+    vring = 0.3 * np.sin(2 * np.pi * F_RING * (t - 0.1e-9))
+    div = _pulses(t, starts, 1.0e-9, 1.2)
+    measured = list(lm.divider_counts(t, div, vring, 1.2))
+    assert measured == [24, 24, 25, 25, 23, 25, 24, 24, 25, 24]
+    assert lm.counts_ok(measured, 24, 24.3) == 0
+
+
 def test_counts_ok_accepts_fractional_pattern():
     assert lm.counts_ok([24, 24, 25, 24, 24, 25, 24, 24, 25, 24], 24, 24.3) == 1
 

@@ -50,35 +50,41 @@ Sequence
    the whole deck (see below) and then the whole deck's operating point
    (``op_converged``, ``op_cpu_s``). From the start, the model bench's loop
    part (``scripts/model.tcl -part loop``) extracts the model's plant from
-   block runs at the same corner in the folder ``model``, one run at a time.
-   It keeps the chain's priority, because the settling run needs its
-   settling time.
-3. A four-cycle open-loop run of the settling deck aligns its sampling edges.
-   It runs beside the seeds at niceness 10 and is finished before the next
-   step, so that the bench never has more than three runs going.
+   block runs at the same corner in the folder ``model``, two runs at a time,
+   because the settling run needs its settling time.
+3. A four-cycle open-loop run of the settling deck aligns its sampling edges,
+   beside the seeds.
 4. Two short open-loop runs of the whole deck, at the channel voltage of the
-   first fit plus and minus 50 mV, refit the stand-in.
+   first fit plus and minus 50 mV, refit the stand-in. Beside them a
+   four-cycle open-loop run of the whole deck at the first fit's channel
+   voltage aligns the transistor ring's edges, and the phase that the ring
+   gains by the aligned edge at the refitted channel voltage is added from
+   the refitted Kv.
 5. The settling run starts 0.2 ring periods from lock (the sampling edge
    late) with the filter 300 ppm of the channel's frequency above the
    channel's voltage, through the fitted Kv. ``python -m model.step settle
    --error 0.2 --ppm 300`` gives the plant's time to meet the lock test from
    that start, and the run settles for that time with 50% margin, at least
    400 ns. Lock is then judged over ten reference cycles, one residue period
-   at N = 24.3. A four-cycle transistor run at the whole deck's channel
-   voltage aligns the transistor ring's edges at niceness 10. It starts as
-   soon as the stand-in is refitted, so that it fills any wait for the
-   model's settling time and otherwise runs beside the settling run.
-6. The accumulator is preset so that the transistor run starts with the
-   settling run's mean phase error, allowing for the phase that the ring
-   gains at the settled filter voltage by the aligned edge.
-7. The transistor run runs 27 reference cycles, steps REF's phase by 20 ps
-   half a reference period after the 27th edge (cycle 26, counted from 0),
-   and records 30 cycles of the response in ``step.csv``. The first row is
-   the first stepped edge, cycle 27, at every corner.
+   at N = 24.3.
+6. The transistor run starts beside the settling run, at the whole deck's
+   fitted channel voltage with its edges aligned. The settling run's
+   stand-in settles where it runs at the channel, which is that same
+   voltage, so the transistor run does not wait for it. Its own loop then
+   moves to its own static phase offset, which lay 7 ps from the settling
+   run's at slow, so the static window starts 200 ns in.
+7. The transistor run runs 33 reference cycles, steps REF's phase by 20 ps
+   half a reference period after the 33rd edge (cycle 32, counted from 0),
+   and records 12 cycles of the response in ``step.csv``. The first row is
+   the first stepped edge, cycle 33, at every corner.
 8. ``python -m model.step compare`` runs the model's plant on the same step
-   from the state fitted to the ten edges before it (cycles 17 to 26), and
-   prints ``model_error_pct``, the largest difference over the 30 cycles in
+   from the state fitted to the ten edges before it (cycles 23 to 32), and
+   prints ``model_error_pct``, the largest difference over the 12 cycles in
    percent of the step.
+
+The fast corner's runs go at the bench's normal priority and the other
+corners' at niceness 2, because the fast transistor run is the longest run of
+the sign-off.
 
 Every run uses trap with a maximum step of T_ring/50 and KLU. The settling
 run and its alignment run damp trap slightly (``xmu=0.4``), which moves the
@@ -262,18 +268,22 @@ transistor run's cycles are counted from its first sampling edge (cycle 0).
      - Operating point of the whole deck and its CPU time
    * - ``count_ok``
      - transistor
-     - Every divider count in cycles 2 to 26 is 24 or 25, and their sum fits N
+     - Every divider count in cycles 2 to 32 is 24 or 25, and their sum fits N.
+       Each divider edge is counted from the middle of the ring cycle at the
+       edges' median lag, because the edge's delay moves by about 10 ps with
+       the prescaler's modulus and lay 9 ps before a ring crossing at typical,
+       where the raw counts read 26 and 23 around every swallow
    * - ``correction_sign_ok``
      - transistor
      - The error jumps with the 20 ps step and the loop takes back at least
        half of it
    * - ``static_error_ps``, ``phase_offset_ps``
      - transistor
-     - Magnitude and signed mean of the phase error over cycles 19 to 26,
-       over 150 ns after the start
+     - Magnitude and signed mean of the phase error over cycles 25 to 32,
+       200 ns after the start
    * - ``static_drift_ps``
      - transistor
-     - Mean of cycles 23 to 26 minus that of cycles 19 to 22. The bench fails
+     - Mean of cycles 29 to 32 minus that of cycles 25 to 28. The bench fails
        after printing its figures when it exceeds 2 ps either way
    * - ``window_ptp_ps``
      - transistor
@@ -561,7 +571,7 @@ for the transistor run at typical, 1.5 and 3.4 at fast), the new timing costs
 about 10.8 + 20.8 = 32 CPU minutes at typical and 13.6 + 25.9 = 40 at fast:
 the settling run simulates 498 ns at typical and slow and 542 ns at fast
 (400 and 444 ns of settling, ten cycles and the 10 ns lead), and the
-transistor run 462 ns (the lead, 26.5 cycles and 30 cycles after the step).
+transistor run 462 ns (the lead, 26.5 cycles and 30 cycles after the step); it now runs 32.5 cycles before the step and records 12 after it, 366 ns in all.
 
 One loop bench at typical was run with ``signoff sim`` on this branch while
 the machine carried about 13 runs on 8 cores. Its ngspice runs took 2.4 to 3

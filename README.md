@@ -57,7 +57,7 @@ The specification's rows and the state of each. Each figure names the run that m
 
 "CI run" is the `.ci/run` on a clean clone of the commit named in the last paragraph of this section. The model bench's crossover is 2.52, 1.78 and 1.86 MHz at the channel with 59.7, 58.9 and 54.9 degrees of phase margin (typical, slow, fast, model). It fell from 2.98, 2.60 and 2.91 MHz when the sampler got its hold capacitors, which lowered Kd (1.08 uA/rad at slow), and the lower loop gain raised the jitter at slow from 6.81 to 8.27 ps (`doc/notes/sampler.rst`, `doc/notes/model.rst`).
 
-The loop bench makes two runs in turn at each corner, as the specification allows. Its decks are templates in `benches/loop/`, and `scripts/loop.tcl` runs them in sequence. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Beside these runs, the model bench's loop part (`scripts/model.tcl -part loop`) extracts the model's plant from block runs at the same corner. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts with the sampling edge 0.2 ring periods from lock and the filter 300 ppm above the channel's voltage, prints both starting errors (`settle_start_error_ps`, `settle_start_ppm`) and fails when the start already meets the lock test. It settles for the model's time to meet the lock test from that start, with 50% margin and at least 400 ns, and judges lock over the next ten reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the settled filter voltage and phase offset, takes spur, power and swing from its cycles 2 to 11, and steps REF's phase by 20 ps before its cycle 27. `static_error_ps` is the mean of cycles 19 to 26, and the run fails when the two halves of that window differ by more than 2 ps (`static_drift_ps`). The step is recorded for 30 cycles. The run also prints the largest collector-to-emitter voltage of every npn13G2 and npn13G2v and the largest voltage across any two terminals of every thin-oxide MOS in its netlist (`vce_max_v`, `vcev_max_v`, `lv_max_v`, from `model/devicelimits.py`). `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign. `model_error_pct` is the largest difference over the 30 step cycles between the transistor run and the model's plant on the same step, in percent of the step. REF rests at its mean level through the operating point, so that the reference buffer's AC coupling starts balanced, and comes from a B-source without breakpoints. The settling run uses trap slightly damped (`xmu=0.4`), and the transistor runs keep plain trap, because the damping moves the transistor ring's frequency by about 2%.
+The loop bench makes two runs side by side at each corner, as the specification allows. Its decks are templates in `benches/loop/`, and `scripts/loop.tcl` runs them in sequence. It first measures the DTC's delay at codes 0 and 255 for the preset gain, fits the ring in its preset band on a deck of its own, and seeds the operating point of the whole transistor deck from three partial decks. Beside these runs, the model bench's loop part (`scripts/model.tcl -part loop`) extracts the model's plant from block runs at the same corner. Two short open-loop runs of the whole deck, at the channel voltage plus and minus 50 mV, then give the ring's frequency and gain as the whole deck loads it. The settling run uses a behavioural ring, V-to-I and dividers fitted to those runs, with every other block on transistors and the accumulator co-simulated from its RTL. It starts with the sampling edge 0.2 ring periods from lock and the filter 300 ppm above the channel's voltage, prints both starting errors (`settle_start_error_ps`, `settle_start_ppm`) and fails when the start already meets the lock test. It settles for the model's time to meet the lock test from that start, with 50% margin and at least 400 ns, and judges lock over the next ten reference cycles (`settle_locked`). The transistor run has every block on transistors. It starts from the whole deck's operating point at the whole deck's fitted channel voltage, where the settling run's stand-in settles too, with its sampling edges aligned by a short open-loop run, so it does not wait for the settling run. Its own loop moves to its own static phase offset before the static window. It takes spur, power and swing from its cycles 2 to 11, and steps REF's phase by 20 ps before its cycle 33. `static_error_ps` is the mean of cycles 25 to 32, and the run fails when the two halves of that window differ by more than 2 ps (`static_drift_ps`). The step is recorded for 12 cycles. The run also prints the largest collector-to-emitter voltage of every npn13G2 and npn13G2v and the largest voltage across any two terminals of every thin-oxide MOS in its netlist (`vce_max_v`, `vcev_max_v`, `lv_max_v`, from `model/devicelimits.py`). `locked` is 1 when the settling run locked and the transistor run shows the right count and a correction of the right sign. `model_error_pct` is the largest difference over the 12 step cycles between the transistor run and the model's plant on the same step, in percent of the step. REF rests at its mean level through the operating point, so that the reference buffer's AC coupling starts balanced, and comes from a B-source without breakpoints. The settling run uses trap slightly damped (`xmu=0.4`), and the transistor runs keep plain trap, because the damping moves the transistor ring's frequency by about 2%.
 
 | Corner | Settling run | Transistor run | Run |
 |---|---|---|---|
