@@ -176,3 +176,10 @@ Divider counts of 26 and 23 at typical
 --------------------------------------
 
 The typical transistor run read ``count_ok = 0`` with counts of 24, 26, 23, 24, 26, 23 and so on, whose sums were right. The divider's rising edge trailed its launching ring edge by close to a whole ring period and lay 9 ps before the next ring crossing, and in each swallow cycle it came about 10 ps later, 1.3 ps after that crossing, so the measure gave the swallow cycle a count of 26 and the next one 23 (loop bench at typical, schematic). The divider itself counted right. The measure now refers every edge to the middle of the ring cycle at the edges' median lag, which reads 24 and 25 at typical, slow and fast on the same records, and still reads a slip of a whole ring cycle as a wrong count (tests of the loop measurements).
+
+Rail-ramp stops at the bias start-up and the reset release
+----------------------------------------------------------
+
+In the CI run on e23770f the rail-ramp bench stopped at slow at 12.0 us and at fast at 56.5 ns, each with a time step too small. At fast the stop came on the 1 ns ramp as the bias fired and the reference buffer's tail mirror pulled its tail from 1.07 V to 0.5 V. On copies of the deck it stayed there with the DTC, prescaler and output buffer removed, and it ran through with the reference buffer removed, with its pair's self-heating switched off (``selft=0``, as a test only) or with a 1 ns step limit. At slow the stop came 15 ns into the release of the prescaler's reset, with every latch in a defined state. The stops follow the step sequence where many devices switch together, and any change of the circuit moves them. The likely mechanism is the VBIC model's thermal node: an iterate that takes the device temperature below 0 K returns NaN, and ngspice replaces a NaN only the first time, which every deck uses up at its operating point. Grids of 1 ns breakpoints over the start-ups and releases carried both stop points but stopped later (fast at 495 ns, slow at 2.002 us, typical at 5.72 us) and made the typical 10 us ramp cost about four times more, and damped trap (``xmu=0.4``) carried fast only to 104 ns, so neither was kept (signoff sim of the rail-ramp bench on copies, schematic).
+
+On a fast ramp the bias fires 40 to 110 ns after the rails while VREG comes up about 1 us later, so every tail mirror on VDDA conducts while the ring buffer's branch A is still near 0 V. Repairs tried on copies of the circuits, and not yet in them because they were made after this commit's loop runs: a 200 kOhm bleed from each prescaler latch's emitter node to its tail and a diode-connected npn13G2 from VDDD on each of its six tails kept every prescaler clock pair within 1.6 V (was 2.15 V) with the block bench's ratios, delays and currents unchanged, and 40 fF from VDDA through 5 kOhm onto the DTC limiter's tail t6 brought the largest npn13G2v to 2.09 V (was 2.41 V) with dtc_range and dtc_inl still met at typical, slow and fast. Still open on those copies: the output buffer's pair at 2.50 V, because its mirror pulls the tail to VSS once the bias is up while its off side keeps only 0.14 V of margin at fast in operation, so it needs a bias that waits for VREG or an npn13G2v pair with a tail keeper; the prescaler's output-stage gates at 2.01 to 2.23 V through the coupling capacitors; and the DTC receiver's gates at 1.79 V before the level-shift sinks' gate node has charged.

@@ -268,7 +268,7 @@ The loop that locked on transistors at every corner was read again by three read
    * - R40
      - medium
      - The static error was read over the ten cycles before the phase step, with the accumulator preset to the settling run's offset. Ten cycles see only about half of a changed offset, so the figure was mostly the settling run's offset handed over.
-     - The transistor run steps REF before its cycle 27, and static_error_ps is the mean of cycles 19 to 26, after the transistor loop has acted for over 150 ns. The run fails when the two halves of that window differ by more than 2 ps, and prints the difference as static_drift_ps.
+     - The transistor run no longer takes the settling run's offset. It starts at the whole deck's fitted channel voltage, where the settling run's stand-in settles, with its edges aligned and no offset, and runs beside the settling run. It steps REF before its cycle 33, and static_error_ps is the mean of cycles 25 to 32, after the transistor loop has acted for 200 ns. With the step at cycle 27 the slow window drifted by 2.18 ps, because the transistor loop locks 10.2 ps off where the settling run locked 2.7 ps off. The run fails when the two halves of that window differ by more than 2 ps, and prints the difference as static_drift_ps.
      - Row static_error at every corner, with static_drift_ps beside it (README results table). ``tests/test_loopmeasure.py`` checks the window and the drift test on signals with known answers.
    * - R41
      - medium
@@ -343,7 +343,7 @@ The loop that locked on transistors at every corner was read again by three read
    * - R55
      - high
      - R40's first window, the last eight cycles of the step record, sits on the step's undershoot (-3.3 to -3.7 ps over 180 to 236 ns after the step) while its halves agree within 0.5 ps, so a 23 ps static error would read 19.5 ps and pass.
-     - As R40: the window is cycles 19 to 26 before a step at cycle 27, away from the step's undershoot.
+     - As R40: the window is cycles 25 to 32 before a step at cycle 33, away from the step's undershoot.
      - Row static_error with static_drift_ps (README results table).
    * - R56
      - medium
