@@ -85,7 +85,7 @@ At slow the Gm law is nearly a sine (q_max 12 fC is never reached), and Kd is lo
 Phase step against the transistors
 ----------------------------------
 
-The loop bench steps REF by 20 ps in its transistor run and records the sampled phase error for 30 cycles in ``step.csv``, relative to the mean of the ten cycles before the step. ``python -m model.step compare`` predicts the same sequence with the plant at the run's own conditions and prints ``model_error_pct``, the largest difference over the recorded cycles in percent of the step. A missing or garbled ``step.csv`` or parameter file exits with status 1 and prints no figure.
+The loop bench steps REF by 20 ps in its transistor run and records the sampled phase error for 12 cycles in ``step.csv``, relative to the mean of the ten cycles before the step. ``python -m model.step compare`` predicts the same sequence with the plant at the run's own conditions and prints ``model_error_pct``, the largest difference over the recorded cycles in percent of the step. A missing or garbled ``step.csv`` or parameter file exits with status 1 and prints no figure.
 
 The plant is quiet (no ring walk, sampling jitter or comparator noise) and carries the channel's residue on the DTC. Its ring is scaled so that it holds the channel at the filter voltage that is given, which keeps Kv and the ring buffer's swing at that voltage.
 
