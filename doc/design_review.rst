@@ -264,7 +264,7 @@ The loop that locked on transistors at every corner was read again by three read
      - high
      - The settling run started 0.02 ring periods from lock with its stand-in ring exactly on the channel. Inside a 10 ps, 50 ppm lock test, a loop whose Gm never acted still read locked.
      - The settling run starts with the sampling edge 0.2 ring periods late and the filter 300 ppm above the channel's voltage, through the fitted Kv. The bench prints settle_start_error_ps and settle_start_ppm, taken at the aligned third edge, and fails when the start already meets the lock test.
-     - Row lock at every corner (README results table). Outside the sign-off on the merged circuits at typical the start read 77.4 ps and 416 ppm and the settling run locked after the model's 400 ns with a 4.99 ps offset (loop bench, schematic).
+     - Row lock at every corner (README results table): in the CI run on 59c51e1 the settling runs start 70.3, 65.1 and 80.4 ps and 681, 415 and 421 ppm off and lock at typical, slow and fast. Outside the sign-off on the merged circuits at typical the start read 77.4 ps and 416 ppm and the settling run locked after the model's 400 ns with a 4.99 ps offset (loop bench, schematic).
    * - R40
      - medium
      - The static error was read over the ten cycles before the phase step, with the accumulator preset to the settling run's offset. Ten cycles see only about half of a changed offset, so the figure was mostly the settling run's offset handed over.
@@ -354,7 +354,7 @@ The loop that locked on transistors at every corner was read again by three read
      - medium
      - Settling from 0.2 ring periods to within 1 ps with 50% margin takes 938 to 1286 ns, 23 to 31 CPU minutes a corner and 43 to 48 with the transistor run, which leaves the 50-minute loop budget and CI's 90 minutes no margin. The model's settling estimate also ignored the starting frequency error.
      - ``model.step settle`` takes both starting errors and gives the time after which every ten-edge window meets the lock test, with the residue pattern's own edge errors taken out. The settling run lasts that time with 50% margin and at least 400 ns.
-     - The model gives 208, 208 and 296 ns at typical, slow and fast, so the settling runs last 400, 400 and 444 ns (model on the model's loop part). The loop bench prints settle_cpu_min and transistor_cpu_min, and the README gives them from the CI run.
+     - In the CI run on 59c51e1 the settling runs last 400, 540 and 468 ns at typical, slow and fast (the model's time on the model's loop part with its margin, at least 400 ns), and the settling and transistor runs of a corner take 58 to 74 CPU minutes together, side by side. The loop bench prints settle_cpu_min and transistor_cpu_min, and the README gives them from the CI run.
    * - R58
      - high
      - The loop's and rail-ramp bench's device rows were to share names, and ``signoff validate`` refuses a configuration whose rows share a name.
