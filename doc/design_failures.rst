@@ -175,7 +175,7 @@ The loop bench of commit e5e58a5, whose CI run had given the 10.8 minutes above,
 Divider counts of 26 and 23 at typical
 --------------------------------------
 
-The typical transistor run read ``count_ok = 0`` with counts of 24, 26, 23, 24, 26, 23 and so on, whose sums were right. The divider's rising edge trailed its launching ring edge by close to a whole ring period and lay 9 ps before the next ring crossing, and in each swallow cycle it came about 10 ps later, 1.3 ps after that crossing, so the measure gave the swallow cycle a count of 26 and the next one 23 (loop bench at typical, schematic). The divider itself counted right. The measure now refers every edge to the middle of the ring cycle at the edges' median lag, which reads 24 and 25 at typical, slow and fast on the same records, and still reads a slip of a whole ring cycle as a wrong count (tests of the loop measurements).
+The typical transistor run read ``count_ok = 0`` with counts of 24, 26, 23, 24, 26, 23 and so on, whose sums were right. The divider's rising edge trailed its launching ring edge by close to a whole ring period and lay 9 ps before the next ring crossing, and in each swallow cycle it came about 10 ps later, 1.3 ps after that crossing, so the measure gave the swallow cycle a count of 26 and the next one 23 (signoff sim of the loop bench at typical, schematic). The divider itself counted right. The measure now refers every edge to the middle of the ring cycle at the edges' median lag, which reads 24 and 25 at typical, slow and fast on the records of that run and of the slow and fast runs outside the sign-off, and in the CI run on 59c51e1, and still reads a slip of a whole ring cycle as a wrong count (tests of the loop measurements).
 
 Rail-ramp stops at the bias start-up and the reset release
 ----------------------------------------------------------

@@ -72,7 +72,8 @@ Sequence
    stand-in settles where it runs at the channel, which is that same
    voltage, so the transistor run does not wait for it. Its own loop then
    moves to its own static phase offset, which lay 7 ps from the settling
-   run's at slow, so the static window starts 200 ns in.
+   run's at slow (10.9 against 2.7 ps, CI run on 59c51e1, schematic), so
+   the static window starts 200 ns in.
 7. The transistor run runs 33 reference cycles, steps REF's phase by 20 ps
    half a reference period after the 33rd edge (cycle 32, counted from 0),
    and records 12 cycles of the response in ``step.csv``. The first row is
@@ -271,7 +272,8 @@ transistor run's cycles are counted from its first sampling edge (cycle 0).
      - Every divider count in cycles 2 to 32 is 24 or 25, and their sum fits N.
        Each divider edge is counted from the middle of the ring cycle at the
        edges' median lag, because the edge's delay moves by about 10 ps with
-       the prescaler's modulus and lay 9 ps before a ring crossing at typical,
+       the prescaler's modulus and lay 9 ps before a ring crossing at typical
+       (signoff sim of the loop bench, schematic),
        where the raw counts read 26 and 23 around every swallow
    * - ``correction_sign_ok``
      - transistor
