@@ -13,6 +13,10 @@ VCTRL_HIGH = 1.8
 RATIO_MIN = 20
 RATIO_MAX = 29
 
+# clr acts on the PFD's flip-flops this long after a clk edge: the logic's register and buffer
+# (about 0.25 ns) and the PFD's own delayed reset (about 0.35 ns)
+CLR_DELAY_S = 0.6e-9
+
 
 @dataclasses.dataclass
 class PlantParams:
@@ -104,6 +108,7 @@ class CycleResult:
     f_ring: float
     phase_error_s: float
     sclk_delay_s: float
+    esc_time_s: float = None
 
     def __getitem__(self, name):
         return getattr(self, name)
@@ -311,7 +316,9 @@ class Plant:
     nearest rising ring crossing, so it is positive when the ring is early. sign follows the
     comparator: 1 when the held voltage is positive, which is when the ring is early, and a 1 pulls
     charge out of vctrl. The ratio passed to a cycle reaches the divider at REF's falling edge of
-    that cycle and is captured at the next divider edge.
+    that cycle and is captured at the next divider edge. clr_rise and clr_fall are the levels that
+    the logic gives clr after clk's rising and falling edges. Each reaches the PFD CLR_DELAY_S after
+    its clk edge, and while it is high the PFD's flip-flops are held in reset and ignore both inputs.
 
     The cycle runs from event to event (REF at the PFD, the sampling edge, the Gm window, the
     pump's dead zone and escape, the divider's terminal counts and edges). Between two events the
@@ -339,9 +346,10 @@ class Plant:
         self.ratio_now = None
         self.pending_div = []
 
-        # PFD state: +1 up, -1 down, with the absolute time it was entered
+        # PFD state: +1 up, -1 down, with the absolute time it was entered, and its reset
         self.pfd_state = 0
         self.pfd_since = 0.0
+        self.pfd_clear = False
 
     @property
     def vctrl(self):
@@ -350,7 +358,8 @@ class Plant:
     def frequency(self, band, vctrl=None):
         return ring_frequency(self.params, band, self.vctrl if vctrl is None else vctrl, self.temp_c)
 
-    def cycle(self, band, code, range_bits=3, gmen=False, cpen=False, preset=False, ratio=24, cp_k=24):
+    def cycle(self, band, code, range_bits=3, gmen=False, cpen=False, preset=False, ratio=24, cp_k=24,
+              clr_rise=False, clr_fall=False):
         p = self.params
         ratio = check_ratio(ratio)
         start = self.cycle_index * T_REF
@@ -364,7 +373,7 @@ class Plant:
         # place this cycle's edges
         clk_time = self.ref_phase_s + p.clk_delay_s
         sample_time = self.ref_phase_s + sclk_delay + p.sample_jitter_s * self.random.standard_normal()
-        fixed_events = sorted([(clk_time, "clk"), (sample_time, "sample"), (T_REF / 2, "ratio")])
+        fixed_events = sorted(self._events(clk_time, sample_time, clr_rise, clr_fall))
         gm_start = sample_time + p.gm_window_start_s
         gm_end = gm_start + p.gm_window_s
         gm_current = 0.0
@@ -375,7 +384,7 @@ class Plant:
         self._wrap(start, frequency)
 
         div_edges = []
-        escaped = False
+        escaped = None
         phase_error = 0.0
         sign = 0
         t = 0.0
@@ -386,8 +395,9 @@ class Plant:
             now = start + t
 
             # flag an error that outlasts the escape window, once
-            if self.pfd_state != 0 and start + previous < self.pfd_since + p.escape_window_s <= now + 1e-18:
-                escaped = True
+            if (escaped is None and self.pfd_state != 0
+                    and start + previous < self.pfd_since + p.escape_window_s <= now + 1e-18):
+                escaped = self.pfd_since + p.escape_window_s - start
 
             # release divider edges that are due
             for when in sorted(w for w in self.pending_div if w <= now + 1e-18):
@@ -399,9 +409,11 @@ class Plant:
 
             # handle the events due now
             while event_index < len(fixed_events) and fixed_events[event_index][0] <= t + 1e-18:
-                kind = fixed_events[event_index][1]
+                _, kind, level = fixed_events[event_index]
                 if kind == "clk":
                     self._pfd_edge(now, "clk")
+                elif kind == "clr":
+                    self._pfd_reset(level)
                 elif kind == "ratio":
                     self.ratio_bus = ratio
                 else:
@@ -455,12 +467,22 @@ class Plant:
         return CycleResult(
             sign=int(sign),
             div_edges=div_edges,
-            esc=bool(escaped),
+            esc=escaped is not None,
             vctrl=self.vctrl,
             f_ring=self.frequency(band),
             phase_error_s=float(phase_error),
             sclk_delay_s=float(sclk_delay),
+            esc_time_s=escaped,
         )
+
+    def _events(self, clk_time, sample_time, clr_rise, clr_fall):
+        """Fixed events of a cycle as (time, kind, level), with clr's only where it changes."""
+        events = [(clk_time, "clk", None), (sample_time, "sample", None), (T_REF / 2, "ratio", None)]
+        if bool(clr_rise) != self.pfd_clear:
+            events.append((clk_time + CLR_DELAY_S, "clr", bool(clr_rise)))
+        if bool(clr_fall) != bool(clr_rise):
+            events.append((clk_time + T_REF / 2 + CLR_DELAY_S, "clr", bool(clr_fall)))
+        return events
 
     def _wrap(self, now, frequency):
         """Move whole ring cycles into the count, with an edge for a terminal count already passed."""
@@ -533,8 +555,16 @@ class Plant:
         charge = p.gm_charge_max_c * math.tanh(charge / p.gm_charge_max_c)
         return error, sign, -charge / p.gm_window_s
 
+    def _pfd_reset(self, level):
+        """clr at the PFD's flip-flops: high resets them and holds them there."""
+        self.pfd_clear = level
+        if level:
+            self.pfd_state = 0
+
     def _pfd_edge(self, when, kind):
         """Tri-state PFD: clk sets up, div sets down, and the second edge resets both."""
+        if self.pfd_clear:
+            return
         if kind == "clk":
             if self.pfd_state < 0:
                 self.pfd_state = 0
@@ -559,7 +589,8 @@ class SteppedPlant(Plant):
     MAX_STEP_S = 0.5e-9
     MAX_STEPS = 10000
 
-    def cycle(self, band, code, range_bits=3, gmen=False, cpen=False, preset=False, ratio=24, cp_k=24):
+    def cycle(self, band, code, range_bits=3, gmen=False, cpen=False, preset=False, ratio=24, cp_k=24,
+              clr_rise=False, clr_fall=False):
         p = self.params
         ratio = check_ratio(ratio)
         start = self.cycle_index * T_REF
@@ -571,17 +602,13 @@ class SteppedPlant(Plant):
         # place this cycle's edges
         clk_time = self.ref_phase_s + p.clk_delay_s
         sample_time = self.ref_phase_s + sclk_delay + p.sample_jitter_s * self.random.standard_normal()
-        fixed_events = sorted([
-            (clk_time, "clk"),
-            (sample_time, "sample"),
-            (T_REF / 2, "ratio"),
-        ])
+        fixed_events = sorted(self._events(clk_time, sample_time, clr_rise, clr_fall))
         gm_start = sample_time + p.gm_window_start_s
         gm_end = gm_start + p.gm_window_s
         gm_current = 0.0
 
         div_edges = []
-        escaped = False
+        escaped = None
         phase_error = 0.0
         sign = 0
         t = 0.0
@@ -598,9 +625,11 @@ class SteppedPlant(Plant):
 
             # handle the events due now
             while event_index < len(fixed_events) and fixed_events[event_index][0] <= t + 1e-18:
-                kind = fixed_events[event_index][1]
+                _, kind, level = fixed_events[event_index]
                 if kind == "clk":
                     self._pfd_edge(start + t, "clk")
+                elif kind == "clr":
+                    self._pfd_reset(level)
                 elif kind == "ratio":
                     self.ratio_bus = int(ratio)
                 else:
@@ -642,8 +671,8 @@ class SteppedPlant(Plant):
             t += step
 
             # flag an error that outlasts the escape window, once
-            if escape_due is not None and start + t - step < escape_due <= start + t + 1e-18:
-                escaped = True
+            if escaped is None and escape_due is not None and start + t - step < escape_due <= start + t + 1e-18:
+                escaped = escape_due - start
 
             # count ring cycles and form divider edges
             while self.ring_phase >= self.ratio_now - self.count:
@@ -667,9 +696,10 @@ class SteppedPlant(Plant):
         return CycleResult(
             sign=int(sign),
             div_edges=div_edges,
-            esc=bool(escaped),
+            esc=escaped is not None,
             vctrl=self.vctrl,
             f_ring=self.frequency(band),
             phase_error_s=float(phase_error),
             sclk_delay_s=float(sclk_delay),
+            esc_time_s=escaped,
         )

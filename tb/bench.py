@@ -6,13 +6,13 @@ import math
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from model.plant import Plant, PlantParams
+from model.plant import CLR_DELAY_S, Plant, PlantParams
 
 PERIOD = 8000            # ps
 HALF = 4000
 DECISION = 2700          # comparator decision after sclk falls
 DIV_HIGH = 1500
-ESC_SET = 1300           # escape flag after REF's edge
+CLK_DELAY = 187          # clk at the PFD after REF, without a plant
 APB_CYCLES = 8           # longest register access
 PERIOD_EVENTS = 64       # most bench events in one REF period
 
@@ -53,7 +53,8 @@ class Bench:
         self.events = []
         self.order = 0
         self.esc_flag = False
-        self.clr_seen = 1
+        self.clr_rise = 1
+        self.clr_level = 1
         self.apb = []
         self.apb_phase = 0
         self.apb_result = None
@@ -162,34 +163,44 @@ class Bench:
             self._apb_rise()
             dut.clk.value = 1
 
+            # clr reaches the PFD after each clk edge with the levels of the last cycle's edges
+            clr_rise, clr_fall = self.clr_rise, out["clr"]
+            clk_delay = CLK_DELAY
+            if self.plant is not None:
+                clk_delay = int(round((self.plant.ref_phase_s + self.plant.params.clk_delay_s) * 1e12))
+            clr_delay = clk_delay + int(round(CLR_DELAY_S * 1e12))
+
             # plant for this REF period
             if self.plant is not None:
                 result = self.plant.cycle(band=out["band"], code=out["code"], range_bits=out["dtc_range"],
                                           gmen=bool(out["gmen"]), cpen=bool(out["cpen"]),
-                                          preset=bool(out["preset"]), ratio=out["ratio"], cp_k=out["cp_k"])
+                                          preset=bool(out["preset"]), ratio=out["ratio"], cp_k=out["cp_k"],
+                                          clr_rise=bool(clr_rise), clr_fall=bool(clr_fall))
                 self.last = result
                 delay = int(round(result.sclk_delay_s * 1e12))
                 edges = [int(round(t * 1e12)) for t in result.div_edges]
                 sign = result.sign
-                escape = bool(result.esc)
+                escape = result.esc_time_s
                 self._fit(out["code"], result.sclk_delay_s)
                 if self.watch is not None:
                     self.watch(self, out, result)
             else:
-                delay, edges, sign, escape = 400, [], 0, False
+                delay, edges, sign, escape = 400, [], 0, None
             if self.divider_period is not None:
                 edges = self._divider_edges(start)
-            self.plant_escapes += escape
+            self.plant_escapes += escape is not None
 
             self.schedule(start + delay, "sclk", 0)
             self.schedule(start + HALF + delay, "sclk", 1)
             self.schedule(start + delay + DECISION, "sign", sign)
             self.schedule(start + HALF, "clk", 0)
+            self.schedule(start + clr_delay, "clr", clr_rise)
+            self.schedule(start + HALF + clr_delay, "clr", clr_fall)
             for edge in edges:
                 self.schedule(start + edge, "div", 1)
                 self.schedule(start + edge + DIV_HIGH, "div", 0)
-            if escape:
-                self.schedule(start + ESC_SET, "esc", 1)
+            if escape is not None:
+                self.schedule(start + int(round(escape * 1e12)), "esc", 1)
 
             # apply the events of this period in time order
             end = start + PERIOD
@@ -201,14 +212,17 @@ class Bench:
                     await Timer(when - self.now, unit="ps")
                     self.now = when
                 if kind == "clk":
+                    self.clr_rise = level(dut.clr)
                     dut.clk.value = 0
-                    self.clr_seen = level(dut.clr)
-                    if self.clr_seen:
+                    self._apb_fall()
+                elif kind == "clr":
+                    # the PFD's flag is held clear while clr is high, so an escape then is lost
+                    self.clr_level = value
+                    if value:
                         self.esc_flag = False
                         dut.esc.value = 0
-                    self._apb_fall()
                 elif kind == "esc":
-                    if not self.clr_seen:
+                    if not self.clr_level:
                         self.esc_flag = True
                         dut.esc.value = 1
                 else:

@@ -64,10 +64,14 @@ def finish(dut, failures):
 
 
 # lock at the channels of the lock-time figure
-def lock_case(nint, fraction, label, seed):
+def lock_case(nint, fraction, label, seed, phase=None, **fields):
     async def case(dut):
         failures = []
-        bench, locked, time_us = await acquire(dut, nint, fraction, seed)
+        bench = await open_bench(dut, seed, **fields)
+        if phase is not None:
+            bench.plant.ring_phase = phase
+        await set_channel(bench, nint, fraction)
+        locked, time_us = await wait_lock(bench)
         check(dut, failures, locked, f"no lock within 40 us (state {(await bench.status())['state']})")
         if locked:
             status = await bench.status()
@@ -89,6 +93,30 @@ FRACTIONS = ((0.0, "f0"), (2**-24, "f2m24"), (2**-12, "f2m12"), (0.37, "f0p37"),
              (1 - 2**-24, "f1m2m24"))
 for index, (nint, (fraction, label)) in enumerate((n, f) for n in (20, 28) for f in FRACTIONS):
     globals()[f"lock_n{nint}_{label}"] = lock_case(nint, fraction, label, seed=11 + index)
+
+
+# lock from power-up through the PFD's clr, from four start phases of the ring
+# Band law, tuning and DTC range of the model bench's loop part at each corner (schematic block
+# runs), or the model's own typical band law, with the PFD, pump, filter and clock figures rounded.
+PFD_FIGURES = dict(dead_zone_s=0.4e-9, escape_window_s=1.2e-9, cp_up_unit_a=9e-6, cp_dn_unit_a=9e-6,
+                   r1_ohm=6e3, c1_f=35e-12, c2_f=2.5e-12, preset_ohm=15e3, div_delay_s=1e-9, clk_delay_s=0.2e-9)
+CORNER_RINGS = {
+    "typical": dict(temp_c=25.0, f_band0_hz=4.616e9, band_step=0.02681, band_power=1.3071,
+                    tune_slope_per_v=0.09076, tune_curve_per_v2=-0.02421, drift_per_k=-91.3e-6,
+                    dtc_range_s=544.6e-12),
+    "fast": dict(temp_c=-40.0, f_band0_hz=5.815e9, band_step=0.02490, band_power=1.3730,
+                 tune_slope_per_v=0.07851, tune_curve_per_v2=-0.03556, drift_per_k=-1.6e-6,
+                 dtc_range_s=456.1e-12),
+    "slow_cold": dict(temp_c=-40.0, f_band0_hz=3.858e9, band_step=0.02920, band_power=1.2706,
+                      tune_slope_per_v=0.07648, tune_curve_per_v2=-0.03206, drift_per_k=33.2e-6,
+                      dtc_range_s=633.8e-12),
+}
+CLR_CHANNELS = (("typical", 0.3, "f0p3"), ("fast", 0.0, "f0"), ("slow_cold", 0.3, "f0p3"), ("model", 0.0, "f0"))
+for corner, fraction, label in CLR_CHANNELS:
+    for quarter in range(4):
+        name = f"clr_{corner}_{label}_phase{quarter}"
+        globals()[f"lock_n24_{name}"] = lock_case(24, fraction, name, seed=3, phase=quarter / 4, **PFD_FIGURES,
+                                                  **CORNER_RINGS.get(corner, {}))
 
 
 # band search with the divider driven at a fixed frequency

@@ -198,6 +198,56 @@ def test_pfd_dead_zone_and_escape():
         assert escaped == (abs(error) > params.escape_window_s)
 
 
+def clr_release(plant_class, release, error_s=1.0e-9):
+    """Outputs and filter charge of three cycles after clr is released, div error_s after each clk.
+
+    release "rise" drops clr with the clk edge that opens the first cycle, "fall" with its falling edge.
+    """
+    band, vctrl = lock_point(PlantParams.typical(), 24.0)
+    params = quiet_params(div_delay_s=0.0, vctrl_init_v=vctrl)
+    plant = plant_class(params, seed=1)
+    frequency = plant.frequency(band)
+    target = (params.clk_delay_s + error_s) * frequency
+    cycles = int(np.ceil(target))
+    plant.ratio_now = 24
+    plant.ratio_bus = 24
+    plant.count = 24 - cycles
+    plant.ring_phase = cycles - target
+    controls = dict(band=band, code=0, cpen=True, ratio=24, cp_k=24)
+    plant.cycle(clr_rise=True, clr_fall=True, **dict(controls, cpen=False))
+    before = params.c2_f * plant.filter.v2 + params.c1_f * plant.filter.v1
+    outs = [plant.cycle(clr_rise=release == "fall", clr_fall=False, **controls)]
+    outs += [plant.cycle(**controls) for _ in range(2)]
+    after = params.c2_f * plant.filter.v2 + params.c1_f * plant.filter.v1
+    return outs, after - before, params
+
+
+def test_clr_release_pairs_edges_by_its_timing():
+    # released just after clk, the PFD takes the late div edge first and pumps down
+    outs, charge, params = clr_release(Plant, "rise")
+    unit = 24 * params.cp_dn_unit_a
+    print(f"plant: clr released after clk's rising edge gives {charge * 1e15:+.0f} fC")
+    assert charge < -2 * unit * 6e-9
+    assert outs[0].esc_time_s == pytest.approx(params.clk_delay_s + 1.0e-9 + params.escape_window_s, abs=5e-12)
+
+    # released after clk's falling edge, each div edge pairs with the clk edge before it
+    outs, charge, params = clr_release(Plant, "fall")
+    expected = 2 * 24 * params.cp_up_unit_a * (1.0e-9 - params.dead_zone_s)
+    print(f"plant: clr released after clk's falling edge gives {charge * 1e15:+.0f} fC against {expected * 1e15:+.0f}")
+    # each up pulse speeds the ring, so the next div edge comes a few ps early
+    assert charge == pytest.approx(expected, rel=0.05)
+    assert not any(out.esc for out in outs)
+    assert outs[0].esc_time_s is None
+
+
+def test_clr_holds_the_pfd_like_the_stepped_plant():
+    for release in ("rise", "fall"):
+        fast, charge_fast, _ = clr_release(Plant, release)
+        stepped, charge_stepped, _ = clr_release(SteppedPlant, release)
+        assert [out.esc for out in fast] == [out.esc for out in stepped]
+        assert charge_fast == pytest.approx(charge_stepped, rel=0.01)
+
+
 def test_ratio_outside_the_divider_is_refused():
     for ratio in (0, 19, 30, 24.5):
         plant = Plant(quiet_params(), seed=1)
