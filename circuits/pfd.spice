@@ -6,13 +6,19 @@
 Xfu qu qun clk VDDD rstb VDDD VSS sg13g2_dfrbp_1
 Xfd qd qdn div VDDD rstb VDDD VSS sg13g2_dfrbp_1
 
-* delayed reset, also held while clr is high so that the flip-flops have a defined state
+* delayed reset, also held while clr is high and en low so that the flip-flops have a defined state
+* With en high, clr clears only the flag, so the escapes of the frequency lock leave the pairing of
+* the edges alone.
 XMr1 rsta qu ra VSS sg13_lv_nmos w=0.74u l=0.13u as=0.36p ad=0.36p ps=2.46u pd=2.46u
 XMr2 ra qd VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.36p ad=0.36p ps=2.46u pd=2.46u
-XMr3 rsta clr VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.36p ad=0.36p ps=2.46u pd=2.46u
+XMr3 rsta clr rc VSS sg13_lv_nmos w=0.74u l=0.13u as=0.36p ad=0.36p ps=2.46u pd=2.46u
+XMr11 rc enb VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.36p ad=0.36p ps=2.46u pd=2.46u $ static hold, no speed needed
 XMr4 rsta qu rb VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMr5 rsta qd rb VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMr6 rb clr VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMr12 rb enb VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMr13 enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+XMr14 enb en VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMr7 rstc rsta VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 XMr8 rstc rsta VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XRr rstc rstd VSS rppd w=0.5u l=20u $ about 11 kOhm, widens the reset pulse, the kit flip-flops need it

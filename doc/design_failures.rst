@@ -183,3 +183,12 @@ Rail-ramp stops at the bias start-up and the reset release
 In the CI run on e23770f the rail-ramp bench stopped at slow at 12.0 us and at fast at 56.5 ns, each with a time step too small. At fast the stop came on the 1 ns ramp as the bias fired and the reference buffer's tail mirror pulled its tail from 1.07 V to 0.5 V. On copies of the deck it stayed there with the DTC, prescaler and output buffer removed, and it ran through with the reference buffer removed, with its pair's self-heating switched off (``selft=0``, as a test only) or with a 1 ns step limit. At slow the stop came 15 ns into the release of the prescaler's reset, with every latch in a defined state. The stops follow the step sequence where many devices switch together, and any change of the circuit moves them. The likely mechanism is the VBIC model's thermal node: an iterate that takes the device temperature below 0 K returns NaN, and ngspice replaces a NaN only the first time, which every deck uses up at its operating point. Grids of 1 ns breakpoints over the start-ups and releases carried both stop points but stopped later (fast at 495 ns, slow at 2.002 us, typical at 5.72 us) and made the typical 10 us ramp cost about four times more, and damped trap (``xmu=0.4``) carried fast only to 104 ns, so neither was kept (signoff sim of the rail-ramp bench on copies, schematic).
 
 On a fast ramp the bias fires 40 to 110 ns after the rails while VREG comes up about 1 us later, so every tail mirror on VDDA conducts while the ring buffer's branch A is still near 0 V. Repairs tried on copies of the circuits, and not yet in them because they were made after this commit's loop runs: a 200 kOhm bleed from each prescaler latch's emitter node to its tail and a diode-connected npn13G2 from VDDD on each of its six tails kept every prescaler clock pair within 1.6 V (was 2.15 V) with the block bench's ratios, delays and currents unchanged, and 40 fF from VDDA through 5 kOhm onto the DTC limiter's tail t6 brought the largest npn13G2v to 2.09 V (was 2.41 V) with dtc_range and dtc_inl still met at typical, slow and fast. Still open on those copies: the output buffer's pair at 2.50 V, because its mirror pulls the tail to VSS once the bias is up while its off side keeps only 0.14 V of margin at fast in operation, so it needs a bias that waits for VREG or an npn13G2v pair with a tail keeper; the prescaler's output-stage gates at 2.01 to 2.23 V through the coupling capacitors; and the DTC receiver's gates at 1.79 V before the level-shift sinks' gate node has charged.
+
+PFD released just after a clk edge
+----------------------------------
+
+Lock from power-up ended in FAULT on some channels and start phases once the logic bench's plant reset its PFD on ``clr`` as the circuit does. ``clr`` held both PFD flip-flops in reset and fell just after a ``clk`` edge, because it came from registers clocked by ``clk``. The ``clk`` flip-flop missed that edge, so a ``div`` edge more than about 0.6 ns later was taken first and paired with the next ``clk``. The PFD then drove ``dn`` for most of a reference period although the ring was slow, set ``esc``, and every escape in FLL raised ``clr`` again and repeated the mispairing. On the bench's 16 ``clr`` cases (N = 24.3 and 24.0 on the band laws of typical, fast and slow_cold and on the model's own, four start phases each) the logic as it was gave 3 FAULT endings and 4 locks on the second try at 36.2 to 36.7 us, with vctrl pumped to about 0 V in the failed tries (logic bench, model). The PFD testbench shows the same on transistors: released 0.25 ns after a rising edge with ``div`` 1.0 ns late, it gives 6.6 ns of ``dn`` and no ``up`` over two reference cycles at typical, and sets the flag (schematic). The old plant kept its PFD state through ``clr``, so no bench had shown it.
+
+The first repair moved ``clr`` to REF's falling edge alone. All 16 cases then locked at 18.2 to 18.7 us, but the lock-time runs on the model bench's loop-part figures at fast (``model.locktime``, outside the sign-off) did not lock N = 20 with fractions 0, 2^-24 and 2^-12 within 100 us. There the channel sits in band 31 near 0.42 V, 6% below the ring at the preset, and an escape every few cycles reset the PFD and wiped the pairing that lets it detect frequency. The same runs on the unrepaired logic locked N = 20 but failed N = 28 + 2^-12 and the band-edge channel.
+
+The PFD's reset is now ``clr`` while ``en`` is low, so in FLL an escape's ``clr`` clears only the flag, and the logic registers ``clr`` and ``cpen`` on REF's falling edge, so the PFD leaves reset half a period before the next ``clk`` edge. Every one of the 11 lock-time channels then locked at the first try in 18.22 to 18.75 us on the loop-part figures of typical, fast and slow_cold (model, rail settling left out), and the logic bench gives 43 cases and 0 failures, four new cases at N = 20 on the fast band law among them. The loop decks hold ``cpen`` low and release ``clr`` 50 ps into the transient as before, so their operating point still has the PFD in reset.

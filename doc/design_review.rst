@@ -360,3 +360,8 @@ The loop that locked on transistors at every corner was read again by three read
      - The loop's and rail-ramp bench's device rows were to share names, and ``signoff validate`` refuses a configuration whose rows share a name.
      - Rows of their own: loop_vce_max, loop_vcev_max, loop_lv_max, railramp_vce_max, railramp_vcev_max and railramp_lv_max.
      - ``signoff validate`` in CI's sign-off run accepts the configuration with the six rows.
+   * - R59
+     - high
+     - clr released just after clk reset the PFD, which paired late div edges with the next clk and pumped slow rings down.
+     - en gates the reset; clr and cpen change on clk's falling edge.
+     - Logic bench clr cases; PFD bench clr rows.

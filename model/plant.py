@@ -13,8 +13,8 @@ VCTRL_HIGH = 1.8
 RATIO_MIN = 20
 RATIO_MAX = 29
 
-# clr acts on the PFD's flip-flops this long after a clk edge: the logic's register and buffer
-# (about 0.25 ns) and the PFD's own delayed reset (about 0.35 ns)
+# clr and en act on the PFD's flip-flops this long after a clk edge: the logic's register and
+# buffer (about 0.25 ns) and the PFD's own delayed reset (about 0.35 ns)
 CLR_DELAY_S = 0.6e-9
 
 
@@ -316,9 +316,10 @@ class Plant:
     nearest rising ring crossing, so it is positive when the ring is early. sign follows the
     comparator: 1 when the held voltage is positive, which is when the ring is early, and a 1 pulls
     charge out of vctrl. The ratio passed to a cycle reaches the divider at REF's falling edge of
-    that cycle and is captured at the next divider edge. clr_rise and clr_fall are the levels that
-    the logic gives clr after clk's rising and falling edges. Each reaches the PFD CLR_DELAY_S after
-    its clk edge, and while it is high the PFD's flip-flops are held in reset and ignore both inputs.
+    that cycle and is captured at the next divider edge. clr and en are the levels that the logic
+    gives clr and the pump's enable after clk's rising and falling edges (en defaults to cpen). Each
+    pair reaches the PFD CLR_DELAY_S after its clk edge, and while clr is high and en low the PFD's
+    flip-flops are held in reset and ignore both inputs. cpen alone gates the pump over the cycle.
 
     The cycle runs from event to event (REF at the PFD, the sampling edge, the Gm window, the
     pump's dead zone and escape, the divider's terminal counts and edges). Between two events the
@@ -359,7 +360,7 @@ class Plant:
         return ring_frequency(self.params, band, self.vctrl if vctrl is None else vctrl, self.temp_c)
 
     def cycle(self, band, code, range_bits=3, gmen=False, cpen=False, preset=False, ratio=24, cp_k=24,
-              clr_rise=False, clr_fall=False):
+              clr=(False, False), en=None):
         p = self.params
         ratio = check_ratio(ratio)
         start = self.cycle_index * T_REF
@@ -373,7 +374,7 @@ class Plant:
         # place this cycle's edges
         clk_time = self.ref_phase_s + p.clk_delay_s
         sample_time = self.ref_phase_s + sclk_delay + p.sample_jitter_s * self.random.standard_normal()
-        fixed_events = sorted(self._events(clk_time, sample_time, clr_rise, clr_fall))
+        fixed_events = sorted(self._events(clk_time, sample_time, clr, (cpen, cpen) if en is None else en))
         gm_start = sample_time + p.gm_window_start_s
         gm_end = gm_start + p.gm_window_s
         gm_current = 0.0
@@ -475,13 +476,14 @@ class Plant:
             esc_time_s=escaped,
         )
 
-    def _events(self, clk_time, sample_time, clr_rise, clr_fall):
-        """Fixed events of a cycle as (time, kind, level), with clr's only where it changes."""
+    def _events(self, clk_time, sample_time, clr, en):
+        """Fixed events of a cycle as (time, kind, level), with the PFD's reset only where it changes."""
         events = [(clk_time, "clk", None), (sample_time, "sample", None), (T_REF / 2, "ratio", None)]
-        if bool(clr_rise) != self.pfd_clear:
-            events.append((clk_time + CLR_DELAY_S, "clr", bool(clr_rise)))
-        if bool(clr_fall) != bool(clr_rise):
-            events.append((clk_time + T_REF / 2 + CLR_DELAY_S, "clr", bool(clr_fall)))
+        rise, fall = (bool(level and not enable) for level, enable in zip(clr, en))
+        if rise != self.pfd_clear:
+            events.append((clk_time + CLR_DELAY_S, "clr", rise))
+        if fall != rise:
+            events.append((clk_time + T_REF / 2 + CLR_DELAY_S, "clr", fall))
         return events
 
     def _wrap(self, now, frequency):
@@ -556,7 +558,7 @@ class Plant:
         return error, sign, -charge / p.gm_window_s
 
     def _pfd_reset(self, level):
-        """clr at the PFD's flip-flops: high resets them and holds them there."""
+        """Reset of the PFD's flip-flops (clr while en is low): high resets them and holds them there."""
         self.pfd_clear = level
         if level:
             self.pfd_state = 0
@@ -590,7 +592,7 @@ class SteppedPlant(Plant):
     MAX_STEPS = 10000
 
     def cycle(self, band, code, range_bits=3, gmen=False, cpen=False, preset=False, ratio=24, cp_k=24,
-              clr_rise=False, clr_fall=False):
+              clr=(False, False), en=None):
         p = self.params
         ratio = check_ratio(ratio)
         start = self.cycle_index * T_REF
@@ -602,7 +604,7 @@ class SteppedPlant(Plant):
         # place this cycle's edges
         clk_time = self.ref_phase_s + p.clk_delay_s
         sample_time = self.ref_phase_s + sclk_delay + p.sample_jitter_s * self.random.standard_normal()
-        fixed_events = sorted(self._events(clk_time, sample_time, clr_rise, clr_fall))
+        fixed_events = sorted(self._events(clk_time, sample_time, clr, (cpen, cpen) if en is None else en))
         gm_start = sample_time + p.gm_window_start_s
         gm_end = gm_start + p.gm_window_s
         gm_current = 0.0

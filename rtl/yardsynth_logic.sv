@@ -65,6 +65,7 @@ module yardsynth_logic (
     logic        esc_sync;
     logic [1:0]  clear_count;
     logic        escape;
+    logic        pump_on;
     logic [4:0]  acc_nint;
     logic [23:0] acc_frac;
     logic [7:0]  acc_code;
@@ -125,7 +126,20 @@ module yardsynth_logic (
             clear_count <= clear_count - 2'd1;
     end
 
-    assign clr = clear_hold || clear_count != 2'd0;
+    // PFD controls
+    // clr holds the PFD's flip-flops in reset while cpen is low. Both change on clk's falling edge,
+    // so the flip-flops leave reset half a period before the next clk edge and the first comparison
+    // pairs each div edge with its nearest clk edge. Released just after a clk edge, the PFD misses
+    // that edge and pairs a late div edge with the following one, which pumps a slow ring down.
+    always_ff @(negedge clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            clr  <= 1'b1;
+            cpen <= 1'b0;
+        end else begin
+            clr  <= clear_hold || clear_count != 2'd0;
+            cpen <= pump_on;
+        end
+    end
 
     // sequencer
     sequencer seq (
@@ -135,7 +149,7 @@ module yardsynth_logic (
         .cal_settled(cal_settled), .cal_fail(cal_fail),
         .state(state), .tries(tries), .band_start(band_start), .cal_load(cal_load),
         .cal_enable(cal_enable), .freeze(freeze), .prbs_on(prbs_on),
-        .gmen(gmen), .cpen(cpen), .preset(preset), .clear_hold(clear_hold),
+        .gmen(gmen), .cpen(pump_on), .preset(preset), .clear_hold(clear_hold),
         .lock(lock), .fault(fault)
     );
 

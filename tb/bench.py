@@ -54,6 +54,7 @@ class Bench:
         self.order = 0
         self.esc_flag = False
         self.clr_rise = 1
+        self.en_rise = 0
         self.clr_level = 1
         self.apb = []
         self.apb_phase = 0
@@ -163,8 +164,9 @@ class Bench:
             self._apb_rise()
             dut.clk.value = 1
 
-            # clr reaches the PFD after each clk edge with the levels of the last cycle's edges
-            clr_rise, clr_fall = self.clr_rise, out["clr"]
+            # clr and en reach the PFD after each clk edge with the levels of the last cycle's edges
+            clr = self.clr_rise, out["clr"]
+            en = self.en_rise, out["cpen"]
             clk_delay = CLK_DELAY
             if self.plant is not None:
                 clk_delay = int(round((self.plant.ref_phase_s + self.plant.params.clk_delay_s) * 1e12))
@@ -175,7 +177,7 @@ class Bench:
                 result = self.plant.cycle(band=out["band"], code=out["code"], range_bits=out["dtc_range"],
                                           gmen=bool(out["gmen"]), cpen=bool(out["cpen"]),
                                           preset=bool(out["preset"]), ratio=out["ratio"], cp_k=out["cp_k"],
-                                          clr_rise=bool(clr_rise), clr_fall=bool(clr_fall))
+                                          clr=clr, en=en)
                 self.last = result
                 delay = int(round(result.sclk_delay_s * 1e12))
                 edges = [int(round(t * 1e12)) for t in result.div_edges]
@@ -194,8 +196,8 @@ class Bench:
             self.schedule(start + HALF + delay, "sclk", 1)
             self.schedule(start + delay + DECISION, "sign", sign)
             self.schedule(start + HALF, "clk", 0)
-            self.schedule(start + clr_delay, "clr", clr_rise)
-            self.schedule(start + HALF + clr_delay, "clr", clr_fall)
+            self.schedule(start + clr_delay, "clr", clr[0])
+            self.schedule(start + HALF + clr_delay, "clr", clr[1])
             for edge in edges:
                 self.schedule(start + edge, "div", 1)
                 self.schedule(start + edge + DIV_HIGH, "div", 0)
@@ -213,6 +215,7 @@ class Bench:
                     self.now = when
                 if kind == "clk":
                     self.clr_rise = level(dut.clr)
+                    self.en_rise = level(dut.cpen)
                     dut.clk.value = 0
                     self._apb_fall()
                 elif kind == "clr":

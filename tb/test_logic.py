@@ -111,12 +111,13 @@ CORNER_RINGS = {
                       tune_slope_per_v=0.07648, tune_curve_per_v2=-0.03206, drift_per_k=33.2e-6,
                       dtc_range_s=633.8e-12),
 }
-CLR_CHANNELS = (("typical", 0.3, "f0p3"), ("fast", 0.0, "f0"), ("slow_cold", 0.3, "f0p3"), ("model", 0.0, "f0"))
-for corner, fraction, label in CLR_CHANNELS:
+CLR_CHANNELS = (("typical", 24, 0.3, "f0p3"), ("fast", 24, 0.0, "f0"), ("fast", 20, 0.0, "f0"),
+                ("slow_cold", 24, 0.3, "f0p3"), ("model", 24, 0.0, "f0"))
+for corner, nint, fraction, label in CLR_CHANNELS:
     for quarter in range(4):
         name = f"clr_{corner}_{label}_phase{quarter}"
-        globals()[f"lock_n24_{name}"] = lock_case(24, fraction, name, seed=3, phase=quarter / 4, **PFD_FIGURES,
-                                                  **CORNER_RINGS.get(corner, {}))
+        globals()[f"lock_n{nint}_{name}"] = lock_case(nint, fraction, name, seed=3, phase=quarter / 4,
+                                                      **PFD_FIGURES, **CORNER_RINGS.get(corner, {}))
 
 
 # band search with the divider driven at a fixed frequency

@@ -199,9 +199,10 @@ def test_pfd_dead_zone_and_escape():
 
 
 def clr_release(plant_class, release, error_s=1.0e-9):
-    """Outputs and filter charge of three cycles after clr is released, div error_s after each clk.
+    """Outputs and filter charge of three cycles after the PFD leaves reset, div error_s after each clk.
 
-    release "rise" drops clr with the clk edge that opens the first cycle, "fall" with its falling edge.
+    clr falls and en rises with the clk edge that opens the first cycle for release "rise", with its
+    falling edge for "fall", and for "held" en rises first and clr falls a cycle later.
     """
     band, vctrl = lock_point(PlantParams.typical(), 24.0)
     params = quiet_params(div_delay_s=0.0, vctrl_init_v=vctrl)
@@ -214,10 +215,14 @@ def clr_release(plant_class, release, error_s=1.0e-9):
     plant.count = 24 - cycles
     plant.ring_phase = cycles - target
     controls = dict(band=band, code=0, cpen=True, ratio=24, cp_k=24)
-    plant.cycle(clr_rise=True, clr_fall=True, **dict(controls, cpen=False))
+    plant.cycle(clr=(True, True), **dict(controls, cpen=False))
     before = params.c2_f * plant.filter.v2 + params.c1_f * plant.filter.v1
-    outs = [plant.cycle(clr_rise=release == "fall", clr_fall=False, **controls)]
-    outs += [plant.cycle(**controls) for _ in range(2)]
+    if release == "held":
+        outs = [plant.cycle(clr=(True, True), en=(False, True), **controls),
+                plant.cycle(clr=(True, False), en=(True, True), **controls)]
+    else:
+        outs = [plant.cycle(clr=(release == "fall", False), en=(release == "rise", True), **controls)]
+    outs += [plant.cycle(**controls) for _ in range(3 - len(outs))]
     after = params.c2_f * plant.filter.v2 + params.c1_f * plant.filter.v1
     return outs, after - before, params
 
@@ -239,9 +244,14 @@ def test_clr_release_pairs_edges_by_its_timing():
     assert not any(out.esc for out in outs)
     assert outs[0].esc_time_s is None
 
+    # with en high, clr leaves the flip-flops running
+    outs, held, params = clr_release(Plant, "held")
+    print(f"plant: clr held a cycle after en rises gives {held * 1e15:+.0f} fC")
+    assert held == pytest.approx(charge, rel=0.01)
+
 
 def test_clr_holds_the_pfd_like_the_stepped_plant():
-    for release in ("rise", "fall"):
+    for release in ("rise", "fall", "held"):
         fast, charge_fast, _ = clr_release(Plant, release)
         stepped, charge_stepped, _ = clr_release(SteppedPlant, release)
         assert [out.esc for out in fast] == [out.esc for out in stepped]

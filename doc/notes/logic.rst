@@ -73,6 +73,8 @@ Escapes and lock
 
 ``esc`` is the PFD's sticky flag. It passes through a two-stage synchroniser. A detected escape raises ``clr`` for three cycles, which clears the flag and flushes the synchroniser, and escapes inside those 24 ns are lost. ``clr`` is also held high in HOLD, BAND, FAULT and CALFAIL. Lock is declared after 256 cycles with no escape.
 
+``clr`` and ``cpen`` are registered on REF's falling edge. While ``cpen`` is low, ``clr`` also holds the PFD's flip-flops in reset, so the two together release the PFD half a period before the next ``clk`` edge, and its first comparison pairs each ``div`` edge with the nearest ``clk`` edge. A release just after a ``clk`` edge makes the PFD miss that edge and pump a slow ring down. In FLL ``cpen`` is high and an escape's ``clr`` clears only the flag.
+
 Timing for the flow
 ~~~~~~~~~~~~~~~~~~~
 
@@ -92,6 +94,8 @@ edge                                        3 ns later
 ``count`` to ``clk``                        quasi-static, read two or more ``clk`` cycles after
                                             ``done`` toggles, so a false path or a max delay of
                                             one ``clk`` period
+``clr`` and ``cpen``, REF's rising to       half a period, launched from the state registers
+falling edge                                and captured on REF's falling edge
 ==========================================  ====================================================
 
 Ports
@@ -161,7 +165,9 @@ The bench closes the logic's loops around the phase-domain plant ``model.plant``
 
 It prints ``cpu_s``, ``cases`` and ``failures`` last, with a line for each failed case above them. You can name cases after ``logic`` to run only those. The command exits non-zero when it cannot build or run the simulation, and a failed case is reported as a figure, not as an exit code.
 
-Every case that needs a loop runs on ``model.plant`` with its typical figures. The three band-search cases and ``fll_timeout_fault`` drive ``div`` directly at a fixed frequency and use no plant. The bench drives ``clk`` every 8 ns, ``sclk`` falling at the plant's DTC delay, ``div`` from the plant's edges, ``sign`` 2.7 ns after ``sclk`` falls, and a sticky ``esc`` flag that ``clr`` clears. Outputs that are still unknown early in reset reach the plant as their reset values, because the plant refuses a ratio outside 20 to 29.
+Every case that needs a loop runs on ``model.plant``, with its typical figures unless the case names a corner. The three band-search cases and ``fll_timeout_fault`` drive ``div`` directly at a fixed frequency and use no plant. The bench drives ``clk`` every 8 ns, ``sclk`` falling at the plant's DTC delay, ``div`` from the plant's edges, ``sign`` 2.7 ns after ``sclk`` falls, and a sticky ``esc`` flag that the plant sets at the escape and ``clr`` clears. The plant's PFD takes the levels of ``clr`` and ``cpen`` after each ``clk`` edge and holds its flip-flops in reset while ``clr`` is high and ``cpen`` low, from 0.6 ns after that edge, as the PFD circuit does.
+
+The ``clr`` cases start from four ring phases on the band law, tuning and DTC range of the model bench's loop part at typical, fast and slow_cold (``tclsh scripts/model.tcl -part loop -corner C``, schematic block runs), or on the model's own typical band law, with a 0.4 ns dead zone, a 1.2 ns escape window, 9 µA a pump unit, the 6 kΩ, 35 pF and 2.5 pF filter, the preset through 15 kΩ, a 1 ns divider delay and ``clk`` 0.2 ns after REF. Outputs that are still unknown early in reset reach the plant as their reset values, because the plant refuses a ratio outside 20 to 29.
 
 Both commands work in ``$SIGNOFF_DIR`` when it is set (the signoff command benches) and in ``build/logic`` otherwise. The simulator runs under a 3 GB address-space limit, so a runaway plant stops with an error instead of reaching the machine's 6 GB kill line.
 
@@ -172,7 +178,7 @@ The reset test runs the RTL under Icarus with random inputs that change every na
 Results
 -------
 
-The figures below come from ``tclsh tb/run.tcl all`` (reset_unknowns = 0, then 23 cases and 0 failures, 33.8 CPU s for both on a shared machine). Lock time is counted from the release of ``rst_n`` and includes the 2 µs bias hold. G is compared with one ring period divided by the DTC's LSB, fitted from the plant's delays. The frequency error is the mean over the 64 cycles after lock.
+The figures below come from ``tclsh tb/run.tcl all`` (reset_unknowns = 0, then 43 cases and 0 failures, 131.5 CPU s for both on a shared machine). Lock time is counted from the release of ``rst_n`` and includes the 2 µs bias hold. G is compared with one ring period divided by the DTC's LSB, fitted from the plant's delays. The frequency error is the mean over the 64 cycles after lock.
 
 ===============================  ============  ===========  ====================================
 Case                             Lock (µs)     G error (%)  Other figures
@@ -189,6 +195,16 @@ lock_n28_f2m12                   18.75         -0.73        -4.9 ppm
 lock_n28_f0p37                   18.75         -0.20        +0.9 ppm
 lock_n28_f0p5                    18.75         +0.12        -4.3 ppm
 lock_n28_f1m2m24                 19.26         +0.58        -0.3 ppm
+lock_n24_clr_typical_f0p3, four  18.22 to      -0.22        +2.5 to +2.6 ppm
+phases                           18.23
+lock_n24_clr_fast_f0, four       18.74         +0.45        -0.9 ppm
+phases
+lock_n20_clr_fast_f0, four       19.22 to      +0.03 to     +1.3 to +2.3 ppm
+phases                           19.74         +0.08
+lock_n24_clr_slow_cold_f0p3,     18.74         -0.30        -1.3 ppm
+four phases
+lock_n24_clr_model_f0, four      18.22 to      -0.01 to     +2.3 to +2.5 ppm
+phases                           18.23         -0.09
 band_search_div_0p9                                         counts 115 to 116, trials 16, 8, 4, 2, 1
 band_search_div_1p0                                         counts 128
 band_search_div_1p1                                         counts 140 to 141, trials 16, 24, 28, 30, 31
@@ -232,4 +248,4 @@ When the accumulator moved its code and carry one cycle ahead, ``lock_n28_f1m2m2
 Not done
 --------
 
-The plant's figures are the typical first-cut figures of the block notes, and the bench runs at no other corner. The bench has no case with a divider that stops during the search, and the flow has not timed the ``sclk`` to ``clk`` paths (code capture on REF's falling edge and ``sign`` on REF's rising edge). The bias hold should come from the rail-ramp bench.
+The plant's figures are the typical first-cut figures of the block notes, and only the ``clr`` cases run on other corners' band laws. The bench has no case with a divider that stops during the search, and the flow has not timed the ``sclk`` to ``clk`` paths (code capture on REF's falling edge and ``sign`` on REF's rising edge). The bias hold should come from the rail-ramp bench.

@@ -6,7 +6,9 @@ The PFD compares the reference clock ``clk`` with the divider output ``div`` for
 How it works
 ------------
 
-Two sg13g2_dfrbp_1 flip-flops with D tied high are clocked by ``clk`` and ``div``. When both are set, or while ``clr`` is high, an AOI gate pulls ``rsta`` low, and an inverter, 11 kΩ of rppd into 18 fF of cap_cmim and a second inverter pass it on as the active-low reset ``rstb``. The kit flip-flops need this delay in their reset path to reset reliably. The internal outputs ``qu`` and ``qd`` therefore form an ordinary tri-state PFD whose net pulse, ``qu`` AND NOT ``qd``, is as wide as the phase error. Because ``clr`` also resets both flip-flops, the PFD has a defined state whenever ``clr`` is high, and the logic holds ``clr`` high through reset. A ``clr`` pulse in operation costs one comparison.
+Two sg13g2_dfrbp_1 flip-flops with D tied high are clocked by ``clk`` and ``div``. When both are set, or while ``clr`` is high and ``en`` low, a complex gate pulls ``rsta`` low, and an inverter, 11 kΩ of rppd into 18 fF of cap_cmim and a second inverter pass it on as the active-low reset ``rstb``. The kit flip-flops need this delay in their reset path to reset reliably. The internal outputs ``qu`` and ``qd`` therefore form an ordinary tri-state PFD whose net pulse, ``qu`` AND NOT ``qd``, is as wide as the phase error.
+
+With ``en`` low, ``clr`` also holds both flip-flops in reset, so the PFD has a defined state at the operating point and through the logic's reset, band search and fault states. With ``en`` high, ``clr`` clears only ``esc``, and the flip-flops keep their pairing of the edges through the escapes of the frequency lock. The flip-flops leave reset about 0.35 ns after ``clr`` falls or ``en`` rises (typical). The logic changes both on ``clk``'s falling edge, so the first comparison pairs each ``div`` edge with its nearest ``clk`` edge. Released just after a ``clk`` rising edge instead, the ``clk`` flip-flop misses that edge, a ``div`` edge that follows it is taken first, and the PFD drives ``dn`` for most of a reference period while the ring is slow (the row for a release after the rising edge below).
 
 Each internal output also passes through a delay of an inverter, 20 kΩ of rppd into about 14 fF of cap_cmim, and a second inverter. ``up`` is the AND of ``en``, ``qu``, ``qd`` inverted and the delayed ``qu`` (a NAND4 and an inverter), and ``dn`` is its mirror image. The delayed copy starts the output pulse one dead zone after the error begins, and the other flip-flop ends it, so an error shorter than the dead zone never reaches the pump and a longer one gives a pulse that is shorter by the dead zone.
 
@@ -25,7 +27,7 @@ VSS        supply      ground
 clk        in          reference clock from refbuf, rising edge active
 div        in          divider output, rising edge active
 en         in          1 lets ``up`` and ``dn`` reach the charge pump
-clr        in          1 clears ``esc`` and holds both flip-flops in reset
+clr        in          1 clears ``esc``, and holds both flip-flops in reset while ``en`` is 0
 up         out         raise ``vctrl``, pulse width is the error minus the dead zone
 dn         out         lower ``vctrl``
 esc        out         sticky, set by an error beyond about 1.2 ns
@@ -34,7 +36,9 @@ esc        out         sticky, set by an error beyond about 1.2 ns
 Results
 -------
 
-All figures are schematic, from ``benches/blocks/pfd.sp``. The bench computes its operating point with ``clr`` high, then drives ``clk`` and ``div`` at 125 MHz through sg13g2_buf_2 cells, with ``div`` offset by a different phase error in each cycle. ``up`` and ``dn`` drive the charge pump itself (k = 21, output held at 1 V). The dead zone is 0.9 ns minus the width of the output pulse for a 0.9 ns error, taken at 0.6 V. The escape flag is read at the end of the cycle with the given error, and 1 means set. The escape window runs from ``qu`` (or ``qd``) rising to the npn collector falling in the 1.4 ns cycles. The flag needs a short pulse beyond that to set, so the error at which it sets is a little longer than the window.
+All figures are schematic, from ``benches/blocks/pfd.sp`` (``tclsh scripts/blocksim.tcl benches/blocks/pfd.sp CORNER DIR``). The bench computes its operating point with ``clr`` high and ``en`` low, then drives ``clk`` and ``div`` at 125 MHz through sg13g2_buf_2 cells, with ``div`` offset by a different phase error in each cycle. ``up`` and ``dn`` drive the charge pump itself (k = 21, output held at 1 V). The dead zone is 0.9 ns minus the width of the output pulse for a 0.9 ns error, taken at 0.6 V. The escape flag is read at the end of the cycle with the given error, and 1 means set. The escape window runs from ``qu`` (or ``qd``) rising to the npn collector falling in the 1.4 ns cycles. The flag needs a short pulse beyond that to set, so the error at which it sets is a little longer than the window.
+
+After 98 ns the bench releases ``clr`` four times, each time 0.25 ns after a ``clk`` edge, with ``div`` 1.0 ns from ``clk``. The widths of ``up`` and ``dn`` above 0.6 V are summed over the two reference cycles after ``clr`` falls, and ``esc`` is read at their end. In the first release ``en`` stays high. In the other three ``en`` falls as ``clr`` rises and rises as ``clr`` falls, after a rising edge of ``clk`` with ``div`` late, and after a falling edge (as the logic drives both) with ``div`` late and then early. A correct pairing gives two pulses of 1.0 ns minus the dead zone in the right direction and no flag.
 
 ============================  ==========  ==========  ==========
 Figure                        typical     slow        fast
@@ -53,11 +57,25 @@ esc after clr                 0           0           0
 esc after a -1.4 ns error     1           1           1
 up peak with en = 0 (V)       0.000       0.000       0.000
 dn peak with en = 0 (V)       0.000       0.000       0.000
-VDDD current (µA)             55.3        54.5        58.7
-max_lv_v (V)                  1.41        1.34        1.48
+clr with en high, after a     1.18, 0, 0  0.98, 0, 0  1.38, 0, 0
+rising edge, div late: up,
+dn (ns), esc
+clr and en after a rising     0, 6.60, 1  0.49, 0, 0  0, 6.69, 1
+edge, div late: up, dn (ns),
+esc
+clr and en after a falling    1.19, 0, 0  0.98, 0, 0  1.38, 0, 0
+edge, div late: up, dn (ns),
+esc
+clr and en after a falling    0, 1.19, 0  0, 0.99, 0  0, 1.37, 0
+edge, div early: up, dn
+(ns), esc
+VDDD current (µA)             58.8        57.9        62.4
+max_lv_v (V)                  1.41        1.33        1.47
 ============================  ==========  ==========  ==========
 
-``max_lv_v`` is the spread between the highest and the lowest voltage on the block's nodes, an upper bound for the voltage across any thin-oxide device. The bench now prints it as ``lv_max_v``, the name that every block bench uses, together with ``vce_max_v`` and ``vbe_rev_max_v`` of the two escape sensors XQe1 and XQe2, whose collectors and bases stay within VDDD. The bench takes about 27 s of CPU time a corner, against 37 s before with a lighter load. The block has 132 MOS devices (64 of its own and the two sg13g2_dfrbp_1) and two npn13G2, against 166 MOS in kit cells before.
+The release after a rising edge pairs the late ``div`` edge with the next ``clk`` edge at typical and fast, 6.6 ns of ``dn`` where 1.2 ns of ``up`` is right, and sets the flag. At slow the flip-flops leave reset after the first late ``div`` edge too, so that comparison is lost and the next pairs correctly. The logic therefore never releases the flip-flops just after a rising edge of ``clk``.
+
+``max_lv_v`` is the spread between the highest and the lowest voltage on the block's nodes, an upper bound for the voltage across any thin-oxide device. The bench prints it as ``lv_max_v``, the name that every block bench uses, together with ``vce_max_v`` and ``vbe_rev_max_v`` of the two escape sensors XQe1 and XQe2, whose collectors and bases stay within VDDD. The VDDD current is the mean from 4 to 100 ns. The block has 136 MOS devices (68 of its own and the two sg13g2_dfrbp_1) and two npn13G2.
 
 Design notes
 ------------
@@ -69,7 +87,7 @@ In lock the error at the PFD is expected to stay inside the dead zone, so a flag
 Crossings
 ---------
 
-``benches/blocks/pfd.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 1.14 V and -40 °C, fast_hot is ff with bcs at 1.14 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 1.2 V and 25 °C. Every figure is schematic, and each run took 38 s to 41 s of CPU time.
+``benches/blocks/pfd.sp`` was run once at each crossing of ``scripts/corners.tcl`` (``make crossings``). slow_cold is ss MOS with wcs resistors, capacitors and HBT at 1.14 V and -40 °C, fast_hot is ff with bcs at 1.14 V and 125 °C, and ss_bcs and ff_wcs pair one MOS corner with the opposite passives and HBT at 1.2 V and 25 °C. Every figure is schematic, and each run took 38 s to 41 s of CPU time. These runs predate the gating of the reset by ``en`` and the four ``clr`` releases, and were not repeated.
 
 ============================  ==========  ==========  ==========  ==========
 Figure                        slow_cold   fast_hot    ss_bcs      ff_wcs
