@@ -374,7 +374,7 @@ class Plant:
         # place this cycle's edges
         clk_time = self.ref_phase_s + p.clk_delay_s
         sample_time = self.ref_phase_s + sclk_delay + p.sample_jitter_s * self.random.standard_normal()
-        fixed_events = sorted(self._events(clk_time, sample_time, clr, (cpen, cpen) if en is None else en))
+        fixed_events = sorted(self._events(clk_time, sample_time, clr, en or (cpen, cpen)))
         gm_start = sample_time + p.gm_window_start_s
         gm_end = gm_start + p.gm_window_s
         gm_current = 0.0
@@ -604,7 +604,7 @@ class SteppedPlant(Plant):
         # place this cycle's edges
         clk_time = self.ref_phase_s + p.clk_delay_s
         sample_time = self.ref_phase_s + sclk_delay + p.sample_jitter_s * self.random.standard_normal()
-        fixed_events = sorted(self._events(clk_time, sample_time, clr, (cpen, cpen) if en is None else en))
+        fixed_events = sorted(self._events(clk_time, sample_time, clr, en or (cpen, cpen)))
         gm_start = sample_time + p.gm_window_start_s
         gm_end = gm_start + p.gm_window_s
         gm_current = 0.0
