@@ -192,3 +192,8 @@ Lock from power-up ended in FAULT on some channels and start phases once the log
 The first repair moved ``clr`` to REF's falling edge alone. All 16 cases then locked at 18.2 to 18.7 us, but the lock-time runs on the model bench's loop-part figures at fast (``model.locktime``, outside the sign-off) did not lock N = 20 with fractions 0, 2^-24 and 2^-12 within 100 us. There the channel sits in band 31 near 0.42 V, 6% below the ring at the preset, and an escape every few cycles reset the PFD and wiped the pairing that lets it detect frequency. The same runs on the unrepaired logic locked N = 20 but failed N = 28 + 2^-12 and the band-edge channel.
 
 The PFD's reset is now ``clr`` while ``en`` is low, so in FLL an escape's ``clr`` clears only the flag, and the logic registers ``clr`` and ``cpen`` on REF's falling edge, so the PFD leaves reset half a period before the next ``clk`` edge. Every one of the 11 lock-time channels then locked at the first try in 18.22 to 18.75 us on the loop-part figures of typical, fast and slow_cold (model, rail settling left out), and the logic bench gives 43 cases and 0 failures, four new cases at N = 20 on the fast band law among them. The loop decks hold ``cpen`` low and release ``clr`` 50 ps into the transient as before, so their operating point still has the PFD in reset.
+
+Sign-off over its 90 minutes
+----------------------------
+
+The CI run on 623be30 took 104.5 minutes on 8 cores, against 81 minutes on 59c51e1 with the same decks but for four static devices in the PFD. Every loop run cost 20 to 27% more CPU time than on 59c51e1, and the model bench's decks that hold no PFD cost 18 to 42% more than the same decks outside the sign-off beside five other jobs, so the rise comes with the machine's load and not with the decks. The loop bench, the longest chain, ended 77 minutes into the run and the faults took 27 more. No change has been made for it yet. The faults phase reruns the whole model bench at three corners for ``bias_ptat_unfiltered``, which is the first place to cut.

@@ -14,7 +14,7 @@ bias ─► regulator (VREG) ─► ring, ring buffer
 
 You need a machine with ngspice 45, Icarus Verilog 13 with ngspice's d_cosim library, Yosys, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (58 CPU minutes in the settling and transistor runs at typical in the CI run, which go side by side, and 60 minutes of wall time beside the rest of the sign-off):
+Run the closed loop at the typical corner and print its figures (71 CPU minutes in the settling and transistor runs at typical in the CI run, which go side by side, and about 75 minutes of wall time beside the rest of the sign-off):
 
     make loop
 
@@ -36,11 +36,11 @@ The specification's rows and the state of each. Each figure names the run that m
 | dtc_range | at least 400 ps | 534 to 556 | 609 to 644 | 453 to 469 | DTC bench with mismatch (`benches/dtc.sp`), five samples, CI run |
 | dtc_inl | at most 2 ps | 0.57 to 1.06 | 0.67 to 1.22 | 0.52 to 1.21 | DTC bench with mismatch, five samples, CI run |
 | lock_typical, lock | locked | 1 | 1 | 1 | loop bench (`scripts/loop.tcl`): settling runs locked at every corner from 0.2 ring periods and +300 ppm off, and every transistor run shows the right divider count and correction sign, CI run |
-| static_error | at most 20 ps | 3.25 | 10.89 | 1.84 | loop bench, transistor run, cycles 25 to 32 (drift -0.24, -1.56 and -0.48 ps), CI run |
+| static_error | at most 20 ps | 3.25 | 10.89 | 1.81 | loop bench, transistor run, cycles 25 to 32 (drift -0.24, -1.56 and -0.47 ps), CI run |
 | ref_spur | at most -35 dBc | -61.3 | -64.5 | -52.9 | loop bench, transistor run, CI run |
 | power | at most 50 mW at typical | 42.5 | (36.2) | (50.4) | loop bench, transistor run, CI run, without the logic's cells; the specification sets power at typical only |
 | out_swing | at least 400 mVppd | 609 | 531 | 675 | loop bench, transistor run, CI run |
-| model_agreement | at most 20% | 22.2 | 12.2 | 6.3 | loop bench, transistor run against `python -m model.step compare`, CI run (`signoff/pending`) |
+| model_agreement | at most 20% | 22.2 | 12.2 | 6.1 | loop bench, transistor run against `python -m model.step compare`, CI run (`signoff/pending`) |
 | loop_vce_max, loop_vcev_max, loop_lv_max (project rows) | at most 1.6, 2.2 and 1.6 V | 1.39, 1.87, 1.48 | 1.28, 1.81, 1.51 | 1.48, 2.01, 1.59 | loop bench, every device of the whole transistor deck through the transistor run (`model/devicelimits.py`), CI run |
 | jitter | at most 9 ps rms | 5.32 | 8.27 | 4.46 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel, CI run |
 | jitter_stretch (stretch) | at most 7 ps rms | 5.32 | 8.27 | 4.46 | model bench, as above |
@@ -51,7 +51,7 @@ The specification's rows and the state of each. Each figure names the run that m
 | railramp_settle (project rows) | at most 2 us | 1.38, 1.36, 0.10 | void | void | rail-ramp bench, VREG within 1% after both rails are within 5%, same ramps, CI run |
 | railramp_ring (project rows) | at least 0.2 V | 0.480, 0.480 | void | void | rail-ramp bench, ring swing after the 1 ns and 100 ns ramps, CI run |
 | railramp_vce_max, railramp_vcev_max, railramp_lv_max (project rows) | at most 1.6, 2.2 and 1.6 V | 2.50, 2.41, 2.24 | void | void | rail-ramp bench, every device of its netlist over its three ramps (`model/devicelimits.py`), CI run |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 23 | | | logic bench (`tb/`, model plant at typical), CI run |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 43 | | | logic bench (`tb/`, model plant at typical and, for the PFD's clr cases, at the band laws of typical, fast and slow_cold), CI run |
 | reset_test | 0 unknown bits | 0 | | | reset test in Icarus, CI run |
 | setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
@@ -61,15 +61,15 @@ The loop bench makes two runs side by side at each corner, as the specification 
 
 | Corner | Settling run | Transistor run | Run |
 |---|---|---|---|
-| typical | 22.4 | 35.4 | loop bench in CI |
-| slow | 27.5 | 32.0 | loop bench in CI |
-| fast | 29.9 | 43.9 | loop bench in CI |
+| typical | 27.7 | 43.7 | loop bench in CI |
+| slow | 32.9 | 38.4 | loop bench in CI |
+| fast | 37.7 | 55.7 | loop bench in CI |
 
 The CPU minutes above are each run's own, from the shell's `times`. The whole bench adds the DTC, ring, seed, operating-point, fit, alignment and model-part runs, some of which run side by side. The model bench runs its decks at a lower scheduling priority, so that the loop bench's chain, the longest in the sign-off, keeps its cores.
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
-The CI run is `.ci/run` on a clean clone of commit 59c51e1 with an empty HOME, which took 81 minutes on 8 cores. The two loop runs of a corner together take 58 to 74 CPU minutes, over the 50 that the loop bench aims at. The settling deck of an earlier commit, whose CI run took 10.8 CPU minutes for it, costs as much on this machine as the present one, about 2.5 times more, so the rise is not in the decks (`doc/design_failures.rst`). They now run side by side, which kept the loop bench within 60 minutes of CI's wall time at every corner.
+The CI run is `.ci/run` on a clean clone of commit 623be30 with an empty HOME, which took 104.5 minutes on 8 cores (75.6 minutes of spec items and 27.3 of faults), over the 90 minutes that CI must keep to. The run on 59c51e1 took 81 minutes with the same decks but for the PFD's four added devices, which are static in the loop decks. In this run every loop run cost 20 to 27% more CPU time than in that one, and the model bench's DTC, sampler, band and tuning decks, which hold no PFD, cost 18 to 42% more than the same decks run outside the sign-off beside five other jobs (`scripts/model.tcl -part loop`). The two loop runs of a corner together took 71 to 93 CPU minutes, over the 50 that the loop bench aims at. They run side by side, which kept the loop bench within about 75 minutes of CI's wall time at every corner.
 
 ## Layout of the repository
 
