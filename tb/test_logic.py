@@ -46,8 +46,10 @@ async def mean_frequency(bench, cycles=64):
     return total / cycles
 
 
-async def acquire(dut, nint, fraction, seed, **fields):
+async def acquire(dut, nint, fraction, seed, phase=None, **fields):
     bench = await open_bench(dut, seed, **fields)
+    if phase is not None:
+        bench.plant.ring_phase = phase
     await set_channel(bench, nint, fraction)
     locked, time_us = await wait_lock(bench)
     return bench, locked, time_us
@@ -67,11 +69,7 @@ def finish(dut, failures):
 def lock_case(nint, fraction, label, seed, phase=None, **fields):
     async def case(dut):
         failures = []
-        bench = await open_bench(dut, seed, **fields)
-        if phase is not None:
-            bench.plant.ring_phase = phase
-        await set_channel(bench, nint, fraction)
-        locked, time_us = await wait_lock(bench)
+        bench, locked, time_us = await acquire(dut, nint, fraction, seed, phase, **fields)
         check(dut, failures, locked, f"no lock within 40 us (state {(await bench.status())['state']})")
         if locked:
             status = await bench.status()

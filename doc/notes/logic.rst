@@ -123,9 +123,10 @@ dtc_range[1:0]      out     DTC range bits s1 s0
 ratio[4:0]          out     divider ratio, changes on REF's falling edge
 cp_k[4:0]           out     charge pump scale, N_int
 gmen                out     sampler Gm enable
-cpen                out     charge pump enable
+cpen                out     charge pump enable, changes on REF's falling edge
 preset              out     filter preset switch
-clr                 out     clears the PFD's escape flag
+clr                 out     clears the PFD's escape flag, holds its flip-flops in reset
+                            while ``cpen`` is 0, changes on REF's falling edge
 fault               out     1 in FAULT or CALFAIL
 ==================  ======  ==============================================================
 
