@@ -14,7 +14,7 @@ bias ─► regulator (VREG) ─► ring, ring buffer
 
 You need a machine with ngspice 45, Icarus Verilog 13 with ngspice's d_cosim library, Yosys, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (71 CPU minutes in the settling and transistor runs at typical in the CI run, which go side by side, and about 75 minutes of wall time beside the rest of the sign-off):
+Run the closed loop at the typical corner and print its figures (75 CPU minutes in the settling and transistor runs at typical in the CI run, which go side by side, and about 80 minutes of wall time beside the rest of the sign-off):
 
     make loop
 
@@ -61,15 +61,15 @@ The loop bench makes two runs side by side at each corner, as the specification 
 
 | Corner | Settling run | Transistor run | Run |
 |---|---|---|---|
-| typical | 27.7 | 43.7 | loop bench in CI |
-| slow | 32.9 | 38.4 | loop bench in CI |
-| fast | 37.7 | 55.7 | loop bench in CI |
+| typical | 30.9 | 44.5 | loop bench in CI |
+| slow | 36.0 | 40.6 | loop bench in CI |
+| fast | 42.1 | 57.5 | loop bench in CI |
 
 The CPU minutes above are each run's own, from the shell's `times`. The whole bench adds the DTC, ring, seed, operating-point, fit, alignment and model-part runs, some of which run side by side. The model bench runs its decks at a lower scheduling priority, so that the loop bench's chain, the longest in the sign-off, keeps its cores.
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
-The CI run is `.ci/run` on a clean clone of commit 623be30 with an empty HOME, which took 104.5 minutes on 8 cores (75.6 minutes of spec items and 27.3 of faults), over the 90 minutes that CI must keep to. The run on 59c51e1 took 81 minutes with the same decks but for the PFD's four added devices, which are static in the loop decks. In this run every loop run cost 20 to 27% more CPU time than in that one, and the model bench's DTC, sampler, band and tuning decks, which hold no PFD, cost 18 to 42% more than the same decks run outside the sign-off beside five other jobs (`scripts/model.tcl -part loop`). The two loop runs of a corner together took 71 to 93 CPU minutes, over the 50 that the loop bench aims at. They run side by side, which kept the loop bench within about 75 minutes of CI's wall time at every corner.
+The CI run is `.ci/run` on a clean clone of commit 370887e with an empty HOME, which took 105.8 minutes on 8 cores (81.3 minutes of spec items and 22.4 of faults), over the 90 minutes that CI must keep to. The same run on 623be30, whose decks and logic are the same, took 104.5 minutes, and its settling runs cost 7 to 12% less CPU time than these. The run on 59c51e1 took 81 minutes with the same decks but for the PFD's four added devices, which are static in the loop decks. Against that run every loop run here cost 26 to 41% more CPU time, and at typical the model bench's DTC, sampler, band and tuning decks, which hold no PFD, cost 35 to 50% more than the same decks run outside the sign-off beside five other jobs (`scripts/model.tcl -part loop`). The two loop runs of a corner together took 75 to 100 CPU minutes, over the 50 that the loop bench aims at. They run side by side, and the loop bench ended 76 to 83 minutes into the run.
 
 ## Layout of the repository
 
