@@ -196,4 +196,4 @@ The PFD's reset is now ``clr`` while ``en`` is low, so in FLL an escape's ``clr`
 Sign-off over its 90 minutes
 ----------------------------
 
-The CI runs on 623be30 and 370887e took 104.5 and 105.8 minutes on 8 cores, against 81 minutes on 59c51e1 with the same decks but for four static devices in the PFD. The two later commits differ only in a test's helper and the documents, yet the second run's settling runs cost 7 to 12% more CPU time than the first's. Against 59c51e1 every loop run cost 20 to 41% more CPU time, and the model bench's decks that hold no PFD cost 18 to 50% more than the same decks outside the sign-off beside five other jobs, so the rise comes with the machine's load and not with the decks. In both runs about 25 simulations shared the 8 cores while the model bench ran (load average 26). The loop bench, the longest chain, ended 77 to 83 minutes into the run and the faults took 22 to 27 more. No change has been made for it yet. The faults phase reruns the whole model bench at three corners for ``bias_ptat_unfiltered``, which is the first place to cut.
+The CI runs on 623be30 and 370887e took 104.5 and 105.8 minutes on 8 cores, against 81 minutes on 59c51e1 with the same decks but for four static devices in the PFD. The two later commits differ only in a test's helper and the documents, yet the second run's settling runs cost 7 to 12% more CPU time than the first's. Against 59c51e1 every loop run cost 20 to 41% more CPU time, and the model bench's decks that hold no PFD cost 18 to 50% more than the same decks outside the sign-off beside five other jobs, so the rise comes with the machine's load and not with the decks. While the model bench ran, 20 to 25 simulations shared the 8 cores (load average 14 to 26, read during both runs). The loop bench, the longest chain, ended 77 to 83 minutes into the run and the faults took 22 to 27 more. No change has been made for it yet. The faults phase reruns the whole model bench at three corners for ``bias_ptat_unfiltered``, which is the first place to cut.
