@@ -93,6 +93,13 @@ for index, (nint, (fraction, label)) in enumerate((n, f) for n in (20, 28) for f
     globals()[f"lock_n{nint}_{label}"] = lock_case(nint, fraction, label, seed=11 + index)
 
 
+# lock just outside the near-integer band, 1e-4 beyond 2^-6 from N = 23 and 24, from three seeds
+BOUNDARY_FRACTIONS = (((0x040000 + 1678) / 2**24, "f2m6p"), ((0xFC0000 - 1678) / 2**24, "f1m2m6m"))
+for fraction, label in BOUNDARY_FRACTIONS:
+    for seed in (3, 5, 7):
+        globals()[f"lock_n23_{label}_s{seed}"] = lock_case(23, fraction, f"{label}_s{seed}", seed=seed)
+
+
 # lock from power-up through the PFD's clr, from four start phases of the ring
 # Band law, tuning and DTC range of the model bench's loop part at each corner (schematic block
 # runs), or the model's own typical band law, with the PFD, pump, filter and clock figures rounded.
