@@ -197,3 +197,14 @@ Sign-off over its 90 minutes
 ----------------------------
 
 The CI runs on 623be30 and 370887e took 104.5 and 105.8 minutes on 8 cores, against 81 minutes on 59c51e1 with the same decks but for four static devices in the PFD. The two later commits differ only in a test's helper and the documents, yet the second run's settling runs cost 7 to 12% more CPU time than the first's. Against 59c51e1 every loop run cost 20 to 41% more CPU time, and the model bench's decks that hold no PFD cost 18 to 50% more than the same decks outside the sign-off beside five other jobs, so the rise comes with the machine's load and not with the decks. While the model bench ran, 20 to 25 simulations shared the 8 cores (load average 14 to 26, read during both runs). The loop bench, the longest chain, ended 77 to 83 minutes into the run and the faults took 22 to 27 more. No change has been made for it yet. The faults phase reruns the whole model bench at three corners for ``bias_ptat_unfiltered``, which is the first place to cut.
+
+Calibration just outside 2^-6 of an integer
+-------------------------------------------
+
+Lock cases at N = 23 + 2^-6 + 1e-4 and 23 + 1 - 2^-6 - 1e-4 (fraction words 0x040000 + 1678 and 0xFC0000 - 1678) with seeds 3, 5 and 7 failed five of six: four were still in CAL and one in CHECK at 40 us, and seed 3 at the first channel locked at 24.88 us with G 1.59% low (logic bench, model, commit a1617e9). No earlier lock case had a fraction just outside the burst's 2^-6. There the code ramps through its range in about 64 cycles and the loop tracks out the ramp, so only the wraps carry the gain error. A trace of the seed-5 case showed G swinging between about 158 and 190 codes (one ring period is 164) at the first step of one code for some 1200 cycles. After each wrap the phase error kept its sign for some 30 cycles, each of those cycles moved G by a whole code the same way, and so one wrap moved G by 10 to 20% and the windows of 64 updates never balanced. A Python copy of the calibration on ``model.plant`` (outside the sign-off, not kept) showed the same at 23 + 1 - 2^-6 - 1e-4: G alternated between about 132 and 166 codes from one window to the next.
+
+A wider burst, to 2^-5, was tried first on a copy of the logic. The six cases then locked at 18.2 to 18.7 us, but at 23 + 2^-5 - 2^-24 with seeds 3, 5 and 7 and at 20 + 2^-5 - 2^-24 with seed 3 none locked within 40 us: the ring has to move 3.9 MHz to the integer channel and back, and at N = 23 the phase error ran through half a ring period after CAL, while at N = 20 the first try already failed in HANDOVER (logic bench plant, model). The burst therefore stays within 2^-6.
+
+In the Python copy, over 16 fractions and 8 seeds at N = 23 on the typical plant, a 16-cycle mean alone removed the swing but left fraction 1/3 1.3% off, whose middle code sits at the mean; a G/8 band around the mean alone left 23 + 2^-6 + 1e-4 1.2% off; with both and a last step of 1/32 code the worst was 0.7%. On the logic bench's plant that calibration, still starting at one code, locked every boundary case, but CAL took up to 1188 cycles on the fast band law against its 1500-cycle limit. Starting at half a code instead, with the same last step, CAL took 385 to 847 cycles over 37 channels between 2^-6 + 1e-4 and 0.63 at N = 20 to 27 on the typical, fast and slow_cold band laws, every one locked within 40 us, and G was within 0.96% (runs on the logic bench's plant outside its case list, model).
+
+The calibration now averages the code over 16 cycles, makes no update within G/8 of the mean, and steps from half a code down to 1/32 code, with G held in 8.5. The logic bench gives 53 cases and 0 failures, ten boundary cases among them (the two channels at three seeds, and at seed 3 on the fast and slow_cold band laws), which lock at 19.02 to 22.57 us with G within 0.66%. The lock-time runs on the model bench's loop-part figures (``model.locktime``, outside the sign-off, rail settling left out) give 19.73, 19.72 and 20.28 us at typical, fast and slow_cold, against 18.22 to 18.75 us before, since calibration now takes longer. Two figures of those 37 channels stay close to or outside their mark and were not changed here: N = 27.5 on the slow_cold band law calibrates 0.96% low, where the logic before gave 0.86% low, because only codes 0 and G/2 are used and the DTC's nonlinearity at G/2 sets the sign-LMS result; and N = 27 + 1 - 2^-6 - 1e-4 on that band law with seed 5 failed its first try in HANDOVER, before any calibration, and locked at 31.78 us on the second, as the logic before did at 30.98 us.

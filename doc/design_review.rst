@@ -365,3 +365,8 @@ The loop that locked on transistors at every corner was read again by three read
      - clr released just after clk reset the PFD, which paired late div edges with the next clk and pumped slow rings down.
      - en gates the reset; clr and cpen change on clk's falling edge.
      - Logic bench clr cases; PFD bench clr rows.
+   * - R60
+     - high
+     - Just outside 2^-6, the error after each wrap keeps its sign for 30 cycles; whole-code steps swung G and CAL timed out.
+     - 16-cycle mean, G/8 dead band, steps half a code to 1/32.
+     - Logic bench boundary cases.

@@ -116,6 +116,13 @@ CORNER_RINGS = {
                       tune_slope_per_v=0.07648, tune_curve_per_v2=-0.03206, drift_per_k=33.2e-6,
                       dtc_range_s=633.8e-12),
 }
+
+# the boundary channels on the band laws, tuning and DTC range of fast and slow_cold
+for corner in ("fast", "slow_cold"):
+    for fraction, label in BOUNDARY_FRACTIONS:
+        globals()[f"lock_n23_{label}_{corner}"] = lock_case(23, fraction, f"{label}_{corner}", seed=3,
+                                                            **CORNER_RINGS[corner])
+
 CLR_CHANNELS = (("typical", 24, 0.3, "f0p3"), ("fast", 24, 0.0, "f0"), ("fast", 20, 0.0, "f0"),
                 ("slow_cold", 24, 0.3, "f0p3"), ("model", 24, 0.0, "f0"))
 for corner, nint, fraction, label in CLR_CHANNELS:

@@ -52,16 +52,18 @@ A count above 128 means that the ring runs fast, so the trial bit is kept (a hig
 DTC gain calibration
 ~~~~~~~~~~~~~~~~~~~~
 
-The gain G is held in 8.4 fixed point (``gain``, codes a ring period times 16) in ``rtl/dtccal.sv``. It starts from GAIN_PRESET at every restart and is limited to 64 to 255 codes. Reaching either limit sets the calibration failure flag, which ends in CALFAIL and never in lock.
+The gain G is held in 8.5 fixed point in ``rtl/dtccal.sv`` and read out in 8.4 (``gain``, codes a ring period times 16). It starts from GAIN_PRESET at every restart and is limited to 64 to 255 codes. Reaching either limit sets the calibration failure flag, which ends in CALFAIL and never in lock.
 
 The regressor comes from the DTC code itself. The code register output is captured on REF's falling edge, about 3 ns after it has moved on ``sclk``'s falling edge, so the captured value is the code in place for the next sampling edge k+1. The regressor is registered on edge k+1, and on edge k+2 it is combined with ``sign``, the comparator's decision on edge k+1, which the comparator holds until its next decision. This is the fixed pipeline: the code from r_k is in place before edge k+1, the decision on edge k+1 is captured before the next code change, and the update at k+2 uses r_k. Because the regressor is taken from the applied code, the alignment does not depend on the accumulator's internal latency.
 
 ``sign`` is 1 when the ring is early (held voltage positive). G is raised when the sign differs from the regressor and lowered otherwise. Two regressors are used:
 
 - Within 2^-6 of an integer N, the accumulator is frozen at the nearest integer (its fraction input is 0 and N_int is raised by one for fractions above 1 - 2^-6) from HANDOVER on. During CAL a PRBS15 picks code G or 0 each cycle, and the regressor is whether the applied code is above G/2. After CAL the residue runs again and G is held.
-- Elsewhere the regressor is the sign of the code minus its running mean (a first-order average over 64 cycles). No update is made while the code stands still. The updates continue in CHECK and LOCKED at the smallest step.
+- Elsewhere the regressor is the sign of the code minus its running mean, a first-order average over 16 cycles. No update is made while the code stands still or lies within G/8 of the mean. The updates continue in CHECK and LOCKED at the smallest step.
 
-The step starts at one code (16 LSB of G) and is halved each time a window of 64 updates balances within plus or minus 16, down to 1/16 code. One more balanced window at the smallest step marks the calibration as settled.
+The step starts at half a code and is halved each time a window of 64 updates balances within plus or minus 16, down to 1/32 code. One more balanced window at the smallest step marks the calibration as settled.
+
+These figures are set by the channels just outside 2^-6 of an integer, whose code ramps through its range in about 64 cycles. The loop tracks out the ramp, so only the wraps carry the gain error, and the phase error after a wrap keeps its sign for some 30 cycles. With the 16-cycle mean the regressor changes sign within that time, and the first step is half a code because whole-code steps over those 30 updates made G swing about a tenth either side of its value. The G/8 band keeps out codes whose sign the mean's ripple would set, such as the middle one of the three codes at fraction 1/3. The burst stays within 2^-6, where the ring moves at most 2 MHz to the integer channel.
 
 Accumulator and DTC code
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -179,61 +181,69 @@ The reset test runs the RTL under Icarus with random inputs that change every na
 Results
 -------
 
-The figures below come from ``tclsh tb/run.tcl all`` (reset_unknowns = 0, then 43 cases and 0 failures, 131.5 CPU s for both on a shared machine). Lock time is counted from the release of ``rst_n`` and includes the 2 µs bias hold. G is compared with one ring period divided by the DTC's LSB, fitted from the plant's delays. The frequency error is the mean over the 64 cycles after lock.
+The figures below come from ``tclsh tb/run.tcl all`` (reset_unknowns = 0, then 53 cases and 0 failures, 129.0 CPU s for both on a shared machine). Lock time is counted from the release of ``rst_n`` and includes the 2 µs bias hold. G is compared with one ring period divided by the DTC's LSB, fitted from the plant's delays. The frequency error is the mean over the 64 cycles after lock.
 
 ===============================  ============  ===========  ====================================
 Case                             Lock (µs)     G error (%)  Other figures
 ===============================  ============  ===========  ====================================
-lock_n20_f0                      18.74         -0.02        +1.8 ppm
-lock_n20_f2m24                   18.74         -0.29        -0.9 ppm
-lock_n20_f2m12                   18.74         -0.20        +0.8 ppm
-lock_n20_f0p37                   18.74         -0.03        +5.2 ppm
+lock_n20_f0                      18.74         +0.11        +1.8 ppm
+lock_n20_f2m24                   18.74         -0.09        -0.9 ppm
+lock_n20_f2m12                   18.74         -0.01        +0.7 ppm
+lock_n20_f0p37                   19.74         +0.10        +3.7 ppm
 lock_n20_f0p5                    18.74         -0.01        -3.5 ppm
-lock_n20_f1m2m24                 18.74         -0.22        +2.7 ppm
-lock_n28_f0                      18.74         -0.30        +0.4 ppm
-lock_n28_f2m24                   18.75         -0.20        -2.6 ppm
-lock_n28_f2m12                   18.75         -0.73        -4.9 ppm
-lock_n28_f0p37                   18.75         -0.20        +0.9 ppm
-lock_n28_f0p5                    18.75         +0.12        -4.3 ppm
-lock_n28_f1m2m24                 19.26         +0.58        -0.3 ppm
-lock_n24_clr_typical_f0p3, four  18.22 to      -0.22        +2.5 to +2.6 ppm
-phases                           18.23
-lock_n24_clr_fast_f0, four       18.74         +0.45        -0.9 ppm
+lock_n20_f1m2m24                 18.74         +0.02        +2.7 ppm
+lock_n28_f0                      19.25         -0.16        +1.7 ppm
+lock_n28_f2m24                   19.26         -0.34        +1.6 ppm
+lock_n28_f2m12                   19.26         -0.33        -1.7 ppm
+lock_n28_f0p37                   19.69         -0.29        +3.3 ppm
+lock_n28_f0p5                    18.74         -0.72        -4.5 ppm
+lock_n28_f1m2m24                 19.26         +0.34        -0.3 ppm
+lock_n23_f2m6p, seeds 3, 5, 7    19.02 to      -0.16 to     +0.6 to +8.4 ppm
+                                 19.04         +0.03
+lock_n23_f1m2m6m, seeds 3, 5, 7  19.82 to      +0.14 to     -0.7 to +4.5 ppm
+                                 22.57         +0.45
+lock_n23_f2m6p_fast              20.47         -0.02        -1.6 ppm
+lock_n23_f1m2m6m_fast            19.82         +0.35        -0.0 ppm
+lock_n23_f2m6p_slow_cold         21.26         -0.66        -5.0 ppm
+lock_n23_f1m2m6m_slow_cold       20.46         -0.01        -3.8 ppm
+lock_n24_clr_typical_f0p3, four  18.86         -0.05 to     -0.1 to +0.0 ppm
+phases                                         -0.06
+lock_n24_clr_fast_f0, four       18.74         +0.18        -0.9 ppm
 phases
-lock_n20_clr_fast_f0, four       19.22 to      +0.03 to     +1.3 to +2.3 ppm
-phases                           19.74         +0.08
-lock_n24_clr_slow_cold_f0p3,     18.74         -0.30        -1.3 ppm
+lock_n20_clr_fast_f0, four       19.74 to      -0.03 to     -4.9 to +1.5 ppm
+phases                           20.26         +0.02
+lock_n24_clr_slow_cold_f0p3,     19.58         -0.29        +3.6 ppm
 four phases
-lock_n24_clr_model_f0, four      18.22 to      -0.01 to     +2.3 to +2.5 ppm
-phases                           18.23         -0.09
+lock_n24_clr_model_f0, four      18.22         -0.01        +2.3 ppm
+phases
 band_search_div_0p9                                         counts 115 to 116, trials 16, 8, 4, 2, 1
 band_search_div_1p0                                         counts 128
 band_search_div_1p1                                         counts 140 to 141, trials 16, 24, 28, 30, 31
 escape_single                                               one escape drops lock, BAND within 12 cycles
 channel_change_20_to_28          16.66                      relock at 3.5000 GHz
-warming_m40_to_125                                          lock held, no restart, vctrl 1.127 V at 125 C, +6.9 ppm
-n24p3_no_escape                                             0 escapes in 10,000 cycles, worst sampling error 7.0 ps
+warming_m40_to_125                                          lock held, no restart, vctrl 1.127 V at 125 C, +0.7 ppm
+n24p3_no_escape                                             0 escapes in 10,000 cycles, worst sampling error 6.7 ps
 calibration_impossible                                      CALFAIL at 255 codes, never locked (250 ps DTC range)
-gain_holds_f2m12                                            G 157.56 codes, unchanged over 12,288 cycles
+gain_holds_f2m12                                            G 157.50 codes, unchanged over 12,288 cycles
 bad_register_writes                                         8 bad writes refused, nothing lost
 fll_timeout_fault                                           two band searches, then FAULT at 38.3 µs
 ===============================  ============  ===========  ====================================
 
-The lock time is set by the sequence's fixed counts: 2 µs of bias hold, 5.8 µs of band search, at least 3 µs of FLL, 2 µs of hand-over, about 3.9 µs of calibration and 2 µs of lock check. Every channel was within 7 ppm of its frequency after lock, against the bench's 100 ppm limit.
+The boundary cases lie 1e-4 outside 2^-6 of N = 23 and 24 (fraction words 0x040000 + 1678 and 0xFC0000 - 1678); the ``_fast`` and ``_slow_cold`` ones use the band law, tuning and DTC range of the model bench's loop part at those corners. The lock time is set by the sequence's fixed counts and the calibration: 2 µs of bias hold, 5.8 µs of band search, at least 3 µs of FLL, 2 µs of hand-over, 3.1 to 6.8 µs of calibration (read from traces of 37 channels between 2^-6 + 1e-4 and 0.63 at N = 20 to 27 on the typical, fast and slow_cold band laws, run on the same plant outside the bench's case list) and 2 µs of lock check. Every channel was within 9 ppm of its frequency after lock, against the bench's 100 ppm limit.
 
 Planted fault
 -------------
 
-``tests/faults/calibration_lag.patch`` (for ``patch -p1`` from the project root, on a copy only) adds a one-cycle lag to the calibration pipeline of ``rtl/dtccal.sv``. The DTC code is captured once more on REF's falling edge before it is used, so the regressor that meets the comparator's sign is one cycle older than the fixed pipeline allows. On a copy with the patch the bench reported 15 failures of 23 cases (40.8 CPU s):
+``tests/faults/calibration_lag.patch`` (for ``patch -p1`` from the project root, on a copy only) adds a one-cycle lag to the calibration pipeline of ``rtl/dtccal.sv``. The DTC code is captured once more on REF's falling edge before it is used, so the regressor that meets the comparator's sign is one cycle older than the fixed pipeline allows. On a copy with the patch the bench reported 35 failures of 53 cases (158.3 CPU s):
 
-- At fractions 0.37 and 0.5 (N = 20 and 28) the calibration ran into a gain limit and ended in CALFAIL, so those channels never locked.
-- At the other lock channels G ended 16 to 30% away from one ring period.
-- ``calibration_impossible`` locked with G at 98.19 codes instead of setting the failure flag.
-- ``n24p3_no_escape`` saw 3267 escapes and a worst sampling error of 164.5 ps, and ``warming_m40_to_125`` was not locked at 125 °C.
+- At fractions 0.37 and 0.5 (N = 20 and 28) and on the slow_cold ``clr`` cases the calibration ran into a gain limit and ended in CALFAIL, so those channels never locked.
+- At the other lock channels at N = 20, 24 and 28 G ended 3.9 to 31% away from one ring period. The ten boundary cases just outside 2^-6 still passed, because a code that ramps slowly barely changes in one cycle.
+- ``calibration_impossible`` locked instead of setting the failure flag.
+- ``n24p3_no_escape`` saw a worst sampling error of 76.4 ps, and ``warming_m40_to_125`` was not locked at 125 °C.
 
 On the clean tree the same bench reports 0 failures, so the bench catches this pipeline fault.
 
-Yosys (``yosys -p "read_slang rtl/*.sv; synth -top yardsynth_logic"``) runs clean and gives 3540 generic cells, of which 322 are flip-flops. Five of those are asynchronous-load flip-flops from the accumulator's ratio register, which loads N_int in reset.
+Yosys (``yosys -p "read_slang rtl/*.sv; synth -top yardsynth_logic"``) runs clean and gives 3640 generic cells, of which 325 are flip-flops. Five of those are asynchronous-load flip-flops from the accumulator's ratio register, which loads N_int in reset.
 
 Design failures
 ---------------
