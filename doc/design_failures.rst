@@ -198,6 +198,8 @@ Sign-off over its 90 minutes
 
 The CI runs on 623be30 and 370887e took 104.5 and 105.8 minutes on 8 cores, against 81 minutes on 59c51e1 with the same decks but for four static devices in the PFD. The two later commits differ only in a test's helper and the documents, yet the second run's settling runs cost 7 to 12% more CPU time than the first's. Against 59c51e1 every loop run cost 20 to 41% more CPU time, and the model bench's decks that hold no PFD cost 18 to 50% more than the same decks outside the sign-off beside five other jobs, so the rise comes with the machine's load and not with the decks. While the model bench ran, 20 to 25 simulations shared the 8 cores (load average 14 to 26, read during both runs). The loop bench, the longest chain, ended 77 to 83 minutes into the run and the faults took 22 to 27 more. No change has been made for it yet. The faults phase reruns the whole model bench at three corners for ``bias_ptat_unfiltered``, which is the first place to cut.
 
+The CI run on ced93dc, which changes only the calibration logic and the logic bench's cases, took 89.3 minutes (68.4 of spec items and 18.7 of faults), with load averages of 17.7 and 25.9 read twice in its first half hour, close to the earlier runs. Its settling runs took 24.0, 28.7 and 34.3 CPU minutes and its transistor runs 36.0, 33.2 and 47.9 (typical, slow, fast), 20 to 29% less than on 370887e with the same decks, so the run time follows the machine's speed from run to run. CI kept to its 90 minutes this time with almost no margin, so the cut named above is still needed.
+
 Calibration just outside 2^-6 of an integer
 -------------------------------------------
 

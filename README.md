@@ -14,7 +14,7 @@ bias ─► regulator (VREG) ─► ring, ring buffer
 
 You need a machine with ngspice 45, Icarus Verilog 13 with ngspice's d_cosim library, Yosys, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (75 CPU minutes in the settling and transistor runs at typical in the CI run, which go side by side, and about 80 minutes of wall time beside the rest of the sign-off):
+Run the closed loop at the typical corner and print its figures (60 CPU minutes in the settling and transistor runs at typical in the CI run, which go side by side, and about 70 minutes of wall time beside the rest of the sign-off):
 
     make loop
 
@@ -45,13 +45,13 @@ The specification's rows and the state of each. Each figure names the run that m
 | jitter | at most 9 ps rms | 5.32 | 8.27 | 4.46 | model bench (`scripts/model.tcl`), model estimate from .noise and impulse sensitivity, worst channel, CI run |
 | jitter_stretch (stretch) | at most 7 ps rms | 5.32 | 8.27 | 4.46 | model bench, as above |
 | supply_jitter | at most 8 ps pk-pk | 3.73 | 4.79 | 2.63 | model bench, model fed by ripple transients with every block's VDDA rippled at once, CI run |
-| lock_time | at most 40 us | 19.23 | 19.26 | 18.73 | model bench, the logic's RTL around the model's plant, CI run |
+| lock_time | at most 40 us | 19.72 | 19.78 | 19.73 | model bench, the logic's RTL around the model's plant, CI run |
 | frac_spur (stretch) | at most -40 dBc | -35.6 | -31.7 | -43.7 | model bench, model, CI run |
 | railramp_start (project rows) | at most 200 ns | 67.8, 46.0, 0 | void | void | rail-ramp bench (`benches/railramp.sp`), start-up after both rails are within 5% on 1 ns, 100 ns and 10 us ramps, CI run; the slow and fast runs stopped (`signoff/pending`) |
 | railramp_settle (project rows) | at most 2 us | 1.38, 1.36, 0.10 | void | void | rail-ramp bench, VREG within 1% after both rails are within 5%, same ramps, CI run |
 | railramp_ring (project rows) | at least 0.2 V | 0.480, 0.480 | void | void | rail-ramp bench, ring swing after the 1 ns and 100 ns ramps, CI run |
 | railramp_vce_max, railramp_vcev_max, railramp_lv_max (project rows) | at most 1.6, 2.2 and 1.6 V | 2.50, 2.41, 2.24 | void | void | rail-ramp bench, every device of its netlist over its three ramps (`model/devicelimits.py`), CI run |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 43 | | | logic bench (`tb/`, model plant at typical and, for the PFD's clr cases, at the band laws of typical, fast and slow_cold), CI run |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 53 | | | logic bench (`tb/`, model plant at typical and, for the PFD's clr cases and the channels just outside 2^-6 of an integer, at the band laws of typical, fast and slow_cold), CI run |
 | reset_test | 0 unknown bits | 0 | | | reset test in Icarus, CI run |
 | setup_slack, hold_slack, route_violations | | not yet | | | the OpenROAD flow is not built |
 
@@ -61,15 +61,15 @@ The loop bench makes two runs side by side at each corner, as the specification 
 
 | Corner | Settling run | Transistor run | Run |
 |---|---|---|---|
-| typical | 30.9 | 44.5 | loop bench in CI |
-| slow | 36.0 | 40.6 | loop bench in CI |
-| fast | 42.1 | 57.5 | loop bench in CI |
+| typical | 24.0 | 36.0 | loop bench in CI |
+| slow | 28.7 | 33.2 | loop bench in CI |
+| fast | 34.3 | 47.9 | loop bench in CI |
 
 The CPU minutes above are each run's own, from the shell's `times`. The whole bench adds the DTC, ring, seed, operating-point, fit, alignment and model-part runs, some of which run side by side. The model bench runs its decks at a lower scheduling priority, so that the loop bench's chain, the longest in the sign-off, keeps its cores.
 
 The lock transient of the typical settling run is in `doc/lock_settle_typical.png`, and that of the all-behavioural loop in `doc/lock_behavioural.png`. The tuning curves of the ring bench at three corners are in `doc/ring_tuning.png`. Each block's own testbench results are in its note in `doc/notes/`, the logic's register map and bench in `doc/notes/logic.rst`, and the model in `doc/notes/model.rst`. The design review and the failures met on the way are in `doc/design_review.rst` and `doc/design_failures.rst`.
 
-The CI run is `.ci/run` on a clean clone of commit 370887e with an empty HOME, which took 105.8 minutes on 8 cores (81.3 minutes of spec items and 22.4 of faults), over the 90 minutes that CI must keep to. The same run on 623be30, whose decks and logic are the same, took 104.5 minutes, and its settling runs cost 7 to 12% less CPU time than these. The run on 59c51e1 took 81 minutes with the same decks but for the PFD's four added devices, which are static in the loop decks. Against that run every loop run here cost 26 to 41% more CPU time, and at typical the model bench's DTC, sampler, band and tuning decks, which hold no PFD, cost 35 to 50% more than the same decks run outside the sign-off beside five other jobs (`scripts/model.tcl -part loop`). The two loop runs of a corner together took 75 to 100 CPU minutes, over the 50 that the loop bench aims at. They run side by side, and the loop bench ended 76 to 83 minutes into the run.
+The CI run is `.ci/run` on a clean clone of commit ced93dc with an empty HOME, which took 89.3 minutes on 8 cores (68.4 minutes of spec items and 18.7 of faults), within the 90 minutes that CI must keep to but with almost no margin; the loop bench ended 67 to 71 minutes into the run. The runs on 370887e and 623be30, whose decks are the same, took 105.8 and 104.5 minutes, and their loop runs cost 20 to 29% more CPU time than these (`doc/design_failures.rst`, "Sign-off over its 90 minutes"). The two loop runs of a corner together took 60 to 82 CPU minutes, over the 50 that the loop bench aims at.
 
 ## Layout of the repository
 
